@@ -1,0 +1,4 @@
+# inv_1: Y = !A
+cell inv_1 -pins {A Y} -columns {
+    {A {n MN0 VGND Y 550} {p MP0 VPWR Y 840}}
+}

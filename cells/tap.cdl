@@ -1,0 +1,3 @@
+* tap: well and substrate ties; no devices  (hand-written)
+.SUBCKT thickhop_src__tap VGND VPWR
+.ENDS

@@ -1,0 +1,16 @@
+# Magic batch entry: build one cell.  env: TH_CELL (cell source), TH_TEMPLATE, TH_OUT, TH_FORCE
+source [file join [file dirname [file normalize [info script]]] .. thickhop thickhop.tcl]
+set rc 0
+if {[catch {
+    set top [thickhop::build $env(TH_CELL) $env(TH_TEMPLATE) $env(TH_OUT) [expr {[info exists env(TH_FORCE)] ? $env(TH_FORCE) : 0}]]
+    if {$env(TH_TEMPLATE) ne "src"} {
+        set src [file rootname $env(TH_CELL)].cdl
+        thickhop::map_cdl $src [file join $env(TH_OUT) $top.cdl]
+    }
+    puts "built $top"
+} err]} {
+    puts stderr $err
+    set rc 1
+}
+quit -noprompt
+exit $rc

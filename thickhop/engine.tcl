@@ -1,0 +1,380 @@
+# thick-hop layout engine: one engine for every cell and both row templates.
+#
+# A cell source names devices, nets and column order only.  The engine reads the
+# row template (templates/<name>.tcl, a dict of numbers), places Magic's sky130
+# gencell devices column by column (n-channel in the lower half, p-channel in the
+# upper half), draws poly gate bridges and contacts, rails, wells and taps, routes
+# every net on a grid of li1 and met1 with a small maze router, and labels ports.
+# All lengths are integer nanometres; Magic internal units are 5 nm.
+
+namespace eval thickhop {
+    variable T {}          ;# current row template
+    variable R {}          ;# layer rules
+    variable C {}          ;# current cell description
+    variable shapes {}     ;# router view: {net layer x0 y0 x1 y1}
+    variable mcons {}      ;# placed mcon centres {x y}
+    variable paintq {}     ;# {layer x0 y0 x1 y1} to paint
+    variable labels {}     ;# {name layer x0 y0 x1 y1 class use}
+    variable root [file dirname [file dirname [file normalize [info script]]]]
+}
+
+proc thickhop::fail {cell msg} {
+    error "thickhop: cell '$cell': $msg" {} THICKHOP
+}
+
+proc thickhop::load_template {name} {
+    variable root
+    variable T
+    variable R
+    set f [file join $root templates $name.tcl]
+    if {![file exists $f]} { error "thickhop: unknown template '$name'" }
+    set T [source $f]
+    set R [source [file join $root templates rules.tcl]]
+    return $T
+}
+
+# ---------------------------------------------------------------- cell sources
+# cell NAME ?-pins {..}? ?-columns {..}? ?-tap 1?
+#   column: {GATE_NET DEVICE ?DEVICE?}, device: {n|p NAME NET_LEFT NET_RIGHT W_NM ?L_NM?}
+proc thickhop::cell {name args} {
+    variable C
+    set C [dict create name $name pins {} columns {} tap 0]
+    foreach {k v} $args {
+        set k [string trimleft $k -]
+        if {$k ni {pins columns tap}} { fail $name "unknown option -$k" }
+        dict set C $k $v
+    }
+}
+
+proc thickhop::read_cell {file} {
+    variable C
+    set C {}
+    if {[catch {namespace eval ::thickhop [list source $file]} err]} {
+        error "thickhop: cell source '$file' is malformed: $err"
+    }
+    if {$C eq ""} { error "thickhop: cell source '$file' defines no cell" }
+    set name [dict get $C name]
+    foreach col [dict get $C columns] {
+        if {[llength $col] < 2} { fail $name "column '$col' needs a gate net and a device" }
+        foreach d [lrange $col 1 end] {
+            if {[llength $d] < 5} { fail $name "device '$d' needs {n|p NAME NET NET W}" }
+            lassign $d k dn
+            if {$k ni {n p}} { fail $name "device '$dn' has unknown kind '$k' (n or p)" }
+            if {![string is integer -strict [lindex $d 4]]} {
+                fail $name "device '$dn' width '[lindex $d 4]' is not an integer in nm"
+            }
+        }
+    }
+    return $C
+}
+
+# Map the cell's devices onto the current template: model name, W, L.
+# check_l 0 draws whatever L is asked (used only to build a planted fault).
+proc thickhop::map_devices {{check_l 1}} {
+    variable T
+    variable C
+    set name [dict get $C name]
+    set devs {}
+    set ci 0
+    foreach col [dict get $C columns] {
+        set g [lindex $col 0]
+        foreach d [lrange $col 1 end] {
+            lassign $d k dn nl nr w l
+            set model [dict get [dict get $T devices] [expr {$k eq "n" ? "nfet" : "pfet"}]]
+            if {$l eq ""} { set l [dict get $T lmin] }
+            set w [expr {max($w, [dict get $T wmin])}]
+            if {$check_l && $l < [dict get $T lmin]} {
+                fail $name "device $dn: $model at L = [format %.3f [expr {$l/1000.0}]] um is below the template's minimum L = [format %.3f [expr {[dict get $T lmin]/1000.0}]] um"
+            }
+            lappend devs [dict create kind $k name $dn gate $g left $nl right $nr w $w l $l model $model col $ci]
+        }
+        incr ci
+    }
+    return $devs
+}
+
+# ---------------------------------------------------------------- geometry
+proc thickhop::q {layer x0 y0 x1 y1} {
+    variable paintq
+    lappend paintq [list $layer $x0 $y0 $x1 $y1]
+}
+proc thickhop::add_shape {net layer x0 y0 x1 y1 {paint 1}} {
+    variable shapes
+    lappend shapes [list $net $layer $x0 $y0 $x1 $y1]
+    if {$paint} { q $layer $x0 $y0 $x1 $y1 }
+}
+proc thickhop::i5 {v} { return [expr {int(round($v / 5.0))}] }
+proc thickhop::snap5 {v} { return [expr {int(round($v / 5.0)) * 5}] }
+
+# Read a saved gencell: rects per layer, in nm relative to the device origin.
+proc thickhop::read_mag_rects {path} {
+    set f [open $path]
+    set txt [read $f]
+    close $f
+    set scale 10
+    if {[regexp {magscale 1 2} $txt]} { set scale 5 }
+    set layer ""
+    set out [dict create]
+    foreach line [split $txt \n] {
+        if {[regexp {^<< (\S+) >>} $line -> layer]} { continue }
+        if {[regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $line -> a b c d]} {
+            dict lappend out $layer [list [expr {$a*$scale}] [expr {$b*$scale}] [expr {$c*$scale}] [expr {$d*$scale}]]
+        }
+    }
+    return $out
+}
+
+proc thickhop::bbox {rects} {
+    set x0 1e9; set y0 1e9; set x1 -1e9; set y1 -1e9
+    foreach r $rects {
+        lassign $r a b c d
+        set x0 [expr {min($x0,$a)}]; set y0 [expr {min($y0,$b)}]
+        set x1 [expr {max($x1,$c)}]; set y1 [expr {max($y1,$d)}]
+    }
+    return [list [expr {int($x0)}] [expr {int($y0)}] [expr {int($x1)}] [expr {int($y1)}]]
+}
+
+# Make (or reuse) the gencell of one device; return its geometry summary.
+proc thickhop::device_cell {dev outdir} {
+    variable gencache
+    set key [list [dict get $dev model] [dict get $dev w] [dict get $dev l]]
+    if {[info exists gencache($key)]} { return $gencache($key) }
+    set gname [magic::gencell_makecell sky130::[dict get $dev model] \
+        w [expr {[dict get $dev w]/1000.0}] l [expr {[dict get $dev l]/1000.0}] \
+        nf 1 m 1 guard 0 viasrc 0 viadrn 0 viagate 0 topc 0 botc 0]
+    # keep gencells of different libraries apart
+    set path [file join $outdir $gname]
+    load $gname
+    cellname writeable $gname true
+    save $path
+    set g [read_mag_rects $path.mag]
+    set diffs {}
+    set cont {}
+    set li {}
+    set gate {}
+    set poly {}
+    dict for {ly rs} $g {
+        switch -regexp -- $ly {
+            {^(mv)?[np]diffc$}            { set cont [concat $cont $rs] }
+            {^(mv)?[np]diff$}             { set diffs [concat $diffs $rs] }
+            {^(mv)?[np]mos(hvt|lvt)?$}    { set gate [concat $gate $rs] }
+            {^poly$}                      { set poly [concat $poly $rs] }
+            {^locali$}                    { set li [concat $li $rs] }
+        }
+    }
+    set cont [lsort -integer -index 0 $cont]
+    if {[llength $cont] != 2} { error "thickhop: gencell $gname: expected 2 diffusion contacts, found [llength $cont]" }
+    set terms {}
+    foreach c $cont {
+        set parts [list $c]
+        foreach r $li {
+            if {[lindex $r 0] >= [lindex $c 0] && [lindex $r 2] <= [lindex $c 2]} { lappend parts $r }
+        }
+        lappend terms [bbox $parts]
+    }
+    set nw {}
+    if {[dict exists $g nwell]} { set nw [bbox [dict get $g nwell]] }
+    set info [dict create cell $gname diff [bbox [concat $diffs $gate]] gate [bbox $gate] \
+        poly [bbox $poly] sd $terms nwell $nw]
+    set gencache($key) $info
+    return $info
+}
+
+# ---------------------------------------------------------------- placement
+proc thickhop::sites_for {nm} {
+    variable T
+    set s [dict get $T site_w]
+    return [expr {int(ceil(double($nm) / $s))}]
+}
+
+# Place and route the current cell.  extra = routing sites added between columns.
+proc thickhop::draw_cell {devs outdir extra} {
+    variable T
+    variable R
+    variable C
+    variable shapes {}
+    variable mcons {}
+    variable paintq {}
+    variable labels {}
+    set name [dict get $C name]
+    set H  [dict get $T row_h]
+    set S  [dict get $T site_w]
+    set ds [dict get $T diff_s]
+    set liw [dict get $R li_w]
+    set lis [dict get $R li_s]
+    set rl  [expr {[dict get $T rail_li_w] / 2}]
+
+    # ---- geometry of each device's gencell
+    set ncol [llength [dict get $C columns]]
+    for {set i 0} {$i < $ncol} {incr i} { set colw($i) 0 }
+    set gi {}
+    foreach d $devs {
+        set g [device_cell $d $outdir]
+        lappend gi $g
+        lassign [dict get $g diff] x0 - x1 -
+        set c [dict get $d col]
+        set colw($c) [expr {max($colw($c), $x1 - $x0)}]
+    }
+
+    # ---- column centres on site centres
+    set xc {}
+    set prev_edge [expr {-$ds / 2.0}]
+    for {set i 0} {$i < $ncol} {incr i} {
+        set want [expr {$prev_edge + $ds + $colw($i) / 2.0}]
+        if {$i > 0} { set want [expr {$want + $extra * $S}] }
+        set k [expr {int(ceil(($want - $S / 2.0) / $S))}]
+        set x [expr {$k * $S + $S / 2}]
+        lappend xc $x
+        set prev_edge [expr {$x + $colw($i) / 2.0}]
+    }
+    set W [expr {[sites_for [expr {$prev_edge + $ds / 2.0}]] * $S}]
+
+    # ---- vertical plan
+    set ybot [expr {$rl + $lis}]            ;# lowest li1 of a non-rail net
+    set ytop [expr {$H - $rl - $lis}]
+    set ndtop 0
+    set pdbot $H
+    set places {}
+    foreach d $devs g $gi {
+        set x [lindex $xc [dict get $d col]]
+        lassign [dict get $g diff] dx0 dy0 dx1 dy1
+        set sdb [lindex [bbox [dict get $g sd]] 1]
+        set sdt [lindex [bbox [dict get $g sd]] 3]
+        if {[dict get $d kind] eq "n"} {
+            set y [expr {$ybot - $sdb}]
+            set ndtop [expr {max($ndtop, $y + $dy1)}]
+        } else {
+            set y [expr {$ytop - $sdt}]
+            set pdbot [expr {min($pdbot, $y + $dy0)}]
+        }
+        lappend places [list $x $y]
+    }
+    # the n-well edge is a row constant, so that wells of abutting cells line up
+    set ynw [dict get $T nwell_y]
+    if {$ndtop + [dict get $T nwell_ndiff_s] > $ynw} {
+        fail $name "n-channel devices too wide for the row: n-diff top [expr {$ndtop/1000.0}] um must stay [expr {[dict get $T nwell_ndiff_s]/1000.0}] um below the n-well edge at [expr {$ynw/1000.0}] um"
+    }
+    foreach d $devs g $gi p $places {
+        set nw [dict get $g nwell]
+        if {$nw ne "" && [lindex $p 1] + [lindex $nw 1] < $ynw} {
+            fail $name "device [dict get $d name]: its gencell n-well reaches [expr {([lindex $p 1] + [lindex $nw 1])/1000.0}] um, below the row's n-well edge at [expr {$ynw/1000.0}] um"
+        }
+    }
+    if {$pdbot - [dict get $T nwell_pdiff_enc] < $ynw} {
+        fail $name "p-channel devices too wide for the row: p-diff bottom [expr {$pdbot/1000.0}] um must stay [expr {[dict get $T nwell_pdiff_enc]/1000.0}] um above the n-well edge at [expr {$ynw/1000.0}] um"
+    }
+    set padlo [expr {$ndtop + [dict get $T licon_diff_s] + [dict get $R cut] / 2}]
+    set padhi [expr {$pdbot - [dict get $T licon_diff_s] - [dict get $R cut] / 2}]
+
+    # ---- rails, wells
+    set mr [expr {[dict get $T rail_m1_w] / 2}]
+    add_shape VGND m1 0 -$mr $W $mr
+    add_shape VPWR m1 0 [expr {$H - $mr}] $W [expr {$H + $mr}]
+    add_shape VGND li 0 -$rl $W $rl
+    add_shape VPWR li 0 [expr {$H - $rl}] $W [expr {$H + $rl}]
+    for {set x [expr {$S / 2}]} {$x < $W} {incr x $S} {
+        foreach y [list 0 $H] { q mcon [expr {$x-85}] [expr {$y-85}] [expr {$x+85}] [expr {$y+85}]; lappend mcons [list $x $y] }
+    }
+    q nwell 0 $ynw $W [expr {$H + [dict get $T nwell_ext]}]
+    q pwell 0 0 $W [expr {$ynw - [dict get $T nwell_ndiff_s]}]
+    lappend labels [list VGND m1 0 -$mr $W $mr ground inout]
+    lappend labels [list VPWR m1 0 [expr {$H - $mr}] $W [expr {$H + $mr}] power inout]
+    lappend labels [list VPB nwell 0 $ynw $W [expr {$H + [dict get $T nwell_ext]}] power inout]
+    lappend labels [list VNB pwell 0 0 $W [expr {$ynw - [dict get $T nwell_ndiff_s]}] ground inout]
+
+    # ---- devices, gate poly and gate contacts
+    set uses {}
+    set colgates {}
+    foreach d $devs g $gi p $places {
+        lassign $p x y
+        lappend uses [list [dict get $g cell] $x $y [dict get $d name]]
+        lassign [dict get $g sd] s0 s1
+        foreach r [list $s0 $s1] net [list [dict get $d left] [dict get $d right]] {
+            lassign $r a b c e
+            add_shape $net li [expr {$x+$a}] [expr {$y+$b}] [expr {$x+$c}] [expr {$y+$e}] 0
+        }
+        dict lappend colgates [dict get $d col] [list $d $g $x $y]
+    }
+    set padx [dict get $R poly_pad_x]
+    set pady [dict get $R poly_pad_y]
+    set lipy [dict get $R li_pad_y]
+    set tracks [track_ys]
+    dict for {ci lst} $colgates {
+        set ns [lsearch -all -inline -index 0 -glob $lst *kind\ n*]
+        set nd {}; set pd {}
+        foreach e $lst { if {[dict get [lindex $e 0] kind] eq "n"} { set nd $e } else { set pd $e } }
+        set shared [expr {$nd ne "" && $pd ne "" && [dict get [lindex $nd 0] gate] eq [dict get [lindex $pd 0] gate]}]
+        if {$shared} {
+            set want [expr {($padlo + $padhi) / 2}]
+            set yc [pick_track $tracks $padlo $padhi $want]
+            draw_gate $name $nd $yc up
+            draw_gate $name $pd $yc down
+            gate_contact [dict get [lindex $nd 0] gate] [lindex $nd 2] $yc [expr {max([dict get [lindex $nd 0] l],[dict get [lindex $pd 0] l])}]
+        } else {
+            set ylo $padlo
+            set yhi $padhi
+            if {$nd ne "" && $pd ne ""} {
+                if {$yhi - $ylo < $lipy + $lis} {
+                    fail $name "column $ci: n and p gates on different nets need [expr {($lipy+$lis)/1000.0}] um between their contacts; the row leaves [expr {($yhi-$ylo)/1000.0}] um"
+                }
+            }
+            if {$nd ne ""} {
+                draw_gate $name $nd $ylo up
+                gate_contact [dict get [lindex $nd 0] gate] [lindex $nd 2] $ylo [dict get [lindex $nd 0] l]
+            }
+            if {$pd ne ""} {
+                draw_gate $name $pd $yhi down
+                gate_contact [dict get [lindex $pd 0] gate] [lindex $pd 2] $yhi [dict get [lindex $pd 0] l]
+            }
+        }
+    }
+
+    # ---- route every net
+    set nets [dict create]
+    foreach s $shapes {
+        set n [lindex $s 0]
+        if {$n ni {VPWR VGND}} { dict set nets $n 1 }
+    }
+    route_all $name [dict keys $nets] [dict get $C pins] $W $H
+    return [list $W $H $uses]
+}
+
+proc thickhop::track_ys {} {
+    variable T
+    set ys {}
+    for {set y [dict get $T track_y0]} {$y < [dict get $T row_h]} {incr y [dict get $T track_pitch]} { lappend ys $y }
+    return $ys
+}
+
+proc thickhop::pick_track {tracks lo hi want} {
+    set best ""
+    foreach t $tracks {
+        if {$t >= $lo && $t <= $hi && ($best eq "" || abs($t - $want) < abs($best - $want))} { set best $t }
+    }
+    if {$best eq ""} { set best [snap5 [expr {($lo + $hi) / 2.0}]] }
+    if {$best < $lo || $best > $hi} { set best [snap5 $lo] }
+    return $best
+}
+
+# Poly from a device's gate end to the contact at yc.
+proc thickhop::draw_gate {cell e yc dir} {
+    lassign $e d g x y
+    lassign [dict get $g gate] gx0 gy0 gx1 gy1
+    lassign [dict get $g poly] px0 py0 px1 py1
+    if {$dir eq "up"} {
+        q poly [expr {$x+$gx0}] [expr {$y+$py1}] [expr {$x+$gx1}] $yc
+    } else {
+        q poly [expr {$x+$gx0}] $yc [expr {$x+$gx1}] [expr {$y+$py0}]
+    }
+}
+
+proc thickhop::gate_contact {net x yc l} {
+    variable R
+    set c [expr {[dict get $R cut] / 2}]
+    set px [expr {max([dict get $R poly_pad_x], $l) / 2}]
+    set py [expr {[dict get $R poly_pad_y] / 2}]
+    set ly [expr {[dict get $R li_pad_y] / 2}]
+    q poly [expr {$x-$px}] [expr {$yc-$py}] [expr {$x+$px}] [expr {$yc+$py}]
+    q polycont [expr {$x-$c}] [expr {$yc-$c}] [expr {$x+$c}] [expr {$yc+$c}]
+    add_shape $net li [expr {$x-$c}] [expr {$yc-$ly}] [expr {$x+$c}] [expr {$yc+$ly}]
+}

@@ -1,0 +1,50 @@
+# thick-hop retargeter: source cell -> thick cell.
+# The layout is redrawn by the same engine on the thick template (map_devices
+# chooses model, W and L and refuses L below the template minimum); the thick
+# CDL is the hand-written source CDL with each device mapped the same way.
+# Width rule (template key width_rule): w_thick = max(wmin, w_src), l = lmin.
+
+proc thickhop::map_cdl {srccdl dstcdl} {
+    variable T
+    variable C
+    set devs [map_devices]
+    set name [dict get $C name]
+    set f [open $srccdl]
+    set lines [split [read $f] \n]
+    close $f
+    set src [source [file join $::thickhop::root templates src.tcl]]
+    set out {}
+    set seen {}
+    foreach line $lines {
+        if {[regexp -nocase {^\s*\.subckt\s+(\S+)(.*)$} $line -> sub rest]} {
+            set base [string range $sub [string length [dict get $src prefix]] end]
+            if {$sub ne "[dict get $src prefix]$base" || $base ne $name} {
+                fail $name "source CDL subckt '$sub' is not [dict get $src prefix]$name"
+            }
+            lappend out ".SUBCKT [dict get $T prefix]$name$rest"
+        } elseif {[regexp -nocase {^\s*X(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(.*)$} $line -> dn d g s b model params]} {
+            set i [lsearch -exact [lmap x $devs {dict get $x name}] $dn]
+            if {$i < 0} { fail $name "CDL device X$dn is not in the cell source" }
+            set dev [lindex $devs $i]
+            set kind [expr {[dict get $dev kind] eq "n" ? "nfet" : "pfet"}]
+            if {$model ne [dict get [dict get $src devices] $kind]} {
+                fail $name "CDL device X$dn: unknown device '$model' (expected [dict get [dict get $src devices] $kind])"
+            }
+            lappend seen $dn
+            set w [format %.3f [expr {[dict get $dev w] / 1000.0}]]
+            set l [format %.3f [expr {[dict get $dev l] / 1000.0}]]
+            lappend out "X$dn $d $g $s $b [dict get $dev model] w=$w l=$l"
+        } else {
+            lappend out $line
+        }
+    }
+    if {[llength $seen] != [llength $devs]} {
+        fail $name "source CDL has [llength $seen] devices, the cell source [llength $devs]"
+    }
+    set tmp $dstcdl.tmp
+    set f [open $tmp w]
+    puts $f "* [dict get $T prefix]$name: mapped by thick-hop from [file tail $srccdl] (never extracted)"
+    puts -nonewline $f [join $out \n]
+    close $f
+    file rename -force $tmp $dstcdl
+}

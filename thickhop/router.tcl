@@ -1,0 +1,320 @@
+# thick-hop cell router: a maze router on a non-uniform grid of li1 and met1.
+#
+# Grid lines: half-site columns, every terminal centre, the template's met1 tracks.
+# A wire, node or via is legal when its rectangle keeps the layer's spacing to
+# every shape of another net (rails, device terminals, gate contacts, earlier
+# routes) and to the cell edge (half a spacing, so that cells abut).  Nets are
+# routed one after another, each grown as a tree from its first terminal.
+# Every signal pin also gets an access point: li1 on a site-centre column and a
+# met1 track row with room for a router's via, which becomes the port.
+
+proc thickhop::layer_w {L} {
+    variable R
+    return [dict get $R ${L}_w]
+}
+proc thickhop::layer_s {L} {
+    variable R
+    return [dict get $R ${L}_s]
+}
+
+# Is rectangle r on layer L clear of every other net's shape?
+proc thickhop::clear {net L x0 y0 x1 y1} {
+    variable shapes
+    variable bound
+    set s [layer_s $L]
+    set e [expr {$s / 2}]
+    if {$x0 < $e || $x1 > [dict get $bound W] - $e} { return 0 }
+    if {$y0 < [dict get $bound ylo] || $y1 > [dict get $bound yhi]} { return 0 }
+    foreach sh $shapes {
+        lassign $sh n l a b c d
+        if {$l ne $L || $n eq $net} continue
+        if {$x0 - $s < $c && $a < $x1 + $s && $y0 - $s < $d && $b < $y1 + $s} { return 0 }
+    }
+    return 1
+}
+
+proc thickhop::node_rect {L x y} {
+    set h [expr {[layer_w $L] / 2}]
+    return [list [expr {$x-$h}] [expr {$y-$h}] [expr {$x+$h}] [expr {$y+$h}]]
+}
+proc thickhop::pad_rect {x y} {
+    variable R
+    set hx [expr {[dict get $R m1_pad_x] / 2}]
+    set hy [expr {[dict get $R m1_pad_y] / 2}]
+    return [list [expr {$x-$hx}] [expr {$y-$hy}] [expr {$x+$hx}] [expr {$y+$hy}]]
+}
+proc thickhop::seg_rect {L x0 y0 x1 y1} {
+    set h [expr {[layer_w $L] / 2}]
+    return [list [expr {min($x0,$x1)-$h}] [expr {min($y0,$y1)-$h}] [expr {max($x0,$x1)+$h}] [expr {max($y0,$y1)+$h}]]
+}
+
+proc thickhop::mcon_ok {net x y} {
+    variable R
+    variable mcons
+    set d [expr {[dict get $R cut] + [dict get $R mcon_s]}]
+    foreach m $mcons {
+        lassign $m mx my
+        if {$mx == $x && $my == $y} continue
+        if {abs($mx - $x) < $d && abs($my - $y) < $d} { return 0 }
+    }
+    return 1
+}
+
+proc thickhop::via_ok {net x y} {
+    if {![clear $net li {*}[node_rect li $x $y]]} { return 0 }
+    if {![clear $net m1 {*}[pad_rect $x $y]]} { return 0 }
+    return [mcon_ok $net $x $y]
+}
+
+proc thickhop::uniq_sorted {l} {
+    return [lsort -integer -unique $l]
+}
+
+proc thickhop::route_all {cell nets pins W H} {
+    variable T
+    variable shapes
+    variable bound
+    variable R
+    set S [dict get $T site_w]
+    set rl [expr {[dict get $T rail_li_w] / 2}]
+    set bound [dict create W $W ylo -$rl yhi [expr {$H + $rl}]]
+    # ---- grid
+    set xs {}
+    for {set x [expr {$S / 2}]} {$x < $W} {incr x [expr {$S / 2}]} { lappend xs $x }
+    set ys [concat [track_ys] [list 0 $H]]
+    foreach sh $shapes {
+        lassign $sh n l a b c d
+        if {$l ne "li" || ($c - $a) > 2 * $S} continue
+        lappend xs [expr {($a + $c) / 2}]
+        lappend ys [expr {($b + $d) / 2}] [expr {$b + 85}] [expr {$d - 85}]
+    }
+    set xs [uniq_sorted [lmap v $xs {snap5 $v}]]
+    set ys [uniq_sorted [lmap v $ys {snap5 $v}]]
+    set ys [lmap v $ys {expr {$v >= 0 && $v <= $H ? $v : [continue]}}]
+
+    # rail nets first (short drops), then the nets with most terminals
+    set order {}
+    foreach n $nets { lappend order [list $n [llength [terminals $n]]] }
+    set order [lsort -integer -decreasing -index 1 $order]
+    set order [concat {{VGND 0} {VPWR 0}} $order]
+    foreach e $order {
+        set n [lindex $e 0]
+        route_net $cell $n $xs $ys [expr {$n in $pins}]
+    }
+    fill_slots
+}
+
+# Terminal shapes of one net (li1 rectangles); the rail counts as one terminal.
+proc thickhop::terminals {net} {
+    variable shapes
+    set out {}
+    foreach sh $shapes {
+        lassign $sh n l a b c d
+        if {$n eq $net && $l eq "li"} { lappend out [list $a $b $c $d] }
+    }
+    return $out
+}
+
+proc thickhop::route_net {cell net xs ys want_pin} {
+    variable T
+    variable shapes
+    set terms [terminals $net]
+    set nx [llength $xs]
+    set ny [llength $ys]
+    # node sets of each terminal
+    set tsets {}
+    foreach t $terms {
+        lassign $t a b c d
+        set set {}
+        for {set i 0} {$i < $nx} {incr i} {
+            set x [lindex $xs $i]
+            if {$x < $a || $x > $c} continue
+            for {set j 0} {$j < $ny} {incr j} {
+                set y [lindex $ys $j]
+                if {$y < $b || $y > $d} continue
+                lappend set "li,$i,$j"
+            }
+        }
+        if {$set eq ""} { fail $cell "net $net: terminal $t has no grid point" }
+        lappend tsets $set
+    }
+    if {[llength $tsets] == 1 && !$want_pin} return
+    set pinset {}
+    if {$want_pin} {
+        set S [dict get $T site_w]
+        set tys [track_ys]
+        for {set i 0} {$i < $nx} {incr i} {
+            set x [lindex $xs $i]
+            if {($x - $S / 2) % $S != 0} continue
+            for {set j 0} {$j < $ny} {incr j} {
+                set y [lindex $ys $j]
+                if {$y ni $tys} continue
+                if {[clear $net li {*}[node_rect li $x $y]] && [clear $net m1 {*}[pad_rect $x $y]]} {
+                    lappend pinset "li,$i,$j"
+                }
+            }
+        }
+        if {$pinset eq ""} { fail $cell "net $net: no free pin access point on a track" }
+        lappend tsets $pinset
+    }
+    set tree [lindex $tsets 0]
+    set todo [lrange $tsets 1 end]
+    while {[llength $todo]} {
+        # targets: union of remaining terminal sets
+        set tgt [dict create]
+        set k 0
+        foreach ts $todo { foreach nd $ts { dict set tgt $nd $k }; incr k }
+        set path [search $net $tree $tgt $xs $ys]
+        if {$path eq ""} { error "thickhop: cell '$cell': cannot route net $net" {} ROUTE }
+        set hit [dict get $tgt [lindex $path end]]
+        set reached [lindex $todo $hit]
+        if {$want_pin && $reached eq $pinset} {
+            # a pin is a choice of access points: only the one reached joins the net
+            set pinnode [lindex $path end]
+            set reached {}
+        }
+        commit_path $net $path $xs $ys
+        set tree [concat $tree $path $reached]
+        set todo [lreplace $todo $hit $hit]
+    }
+    if {$want_pin} {
+        if {![info exists pinnode]} {
+            # the pin set was the seed terminal; pick its first node on the tree
+            set pinnode [lindex $pinset 0]
+        }
+        lassign [split $pinnode ,] L i j
+        set x [lindex $xs $i]
+        set y [lindex $ys $j]
+        variable labels
+        add_shape $net m1 {*}[pad_rect $x $y] 0
+        lappend labels [list $net li {*}[node_rect li $x $y] signal pin]
+    }
+}
+
+# Dijkstra from the tree to any target node.
+proc thickhop::search {net tree tgt xs ys} {
+    set nx [llength $xs]
+    set ny [llength $ys]
+    set dist [dict create]
+    set prev [dict create]
+    set open [dict create]
+    foreach nd $tree {
+        lassign [split $nd ,] L i j
+        if {[node_ok $net $L [lindex $xs $i] [lindex $ys $j]] || 1} {
+            dict set dist $nd 0
+            dict set open $nd 0
+        }
+    }
+    set done [dict create]
+    while {[dict size $open]} {
+        set best ""
+        set bc 1e18
+        dict for {nd c} $open { if {$c < $bc} { set bc $c; set best $nd } }
+        dict unset open $best
+        dict set done $best 1
+        if {[dict exists $tgt $best]} {
+            set path [list $best]
+            while {[dict exists $prev $best]} { set best [dict get $prev $best]; set path [linsert $path 0 $best] }
+            return $path
+        }
+        lassign [split $best ,] L i j
+        set x [lindex $xs $i]
+        set y [lindex $ys $j]
+        set nbrs {}
+        foreach {di dj} {1 0 -1 0 0 1 0 -1} {
+            set i2 [expr {$i + $di}]
+            set j2 [expr {$j + $dj}]
+            if {$i2 < 0 || $j2 < 0 || $i2 >= $nx || $j2 >= $ny} continue
+            lappend nbrs [list $L $i2 $j2 seg]
+        }
+        lappend nbrs [list [expr {$L eq "li" ? "m1" : "li"}] $i $j via]
+        foreach nb $nbrs {
+            lassign $nb L2 i2 j2 kind
+            set nd2 "$L2,$i2,$j2"
+            if {[dict exists $done $nd2]} continue
+            set x2 [lindex $xs $i2]
+            set y2 [lindex $ys $j2]
+            if {$kind eq "via"} {
+                if {![via_ok $net $x $y]} continue
+                set cost 700
+            } else {
+                if {![clear $net $L2 {*}[seg_rect $L2 $x $y $x2 $y2]]} continue
+                set cost [expr {abs($x2-$x) + abs($y2-$y)}]
+                if {$L2 eq "m1"} { set cost [expr {2 * $cost}] }
+            }
+            set nc [expr {$bc + $cost}]
+            if {![dict exists $dist $nd2] || $nc < [dict get $dist $nd2]} {
+                dict set dist $nd2 $nc
+                dict set prev $nd2 $best
+                dict set open $nd2 $nc
+            }
+        }
+    }
+    return ""
+}
+
+proc thickhop::node_ok {net L x y} {
+    return [clear $net $L {*}[node_rect $L $x $y]]
+}
+
+proc thickhop::commit_path {net path xs ys} {
+    variable mcons
+    variable R
+    set c [expr {[dict get $R cut] / 2}]
+    set prevL ""
+    foreach nd $path {
+        lassign [split $nd ,] L i j
+        set x [lindex $xs $i]
+        set y [lindex $ys $j]
+        if {$prevL ne ""} {
+            if {$prevL ne $L} {
+                add_shape $net li {*}[node_rect li $x $y]
+                add_shape $net m1 {*}[pad_rect $x $y]
+                if {[list $x $y] ni $mcons} {
+                    q mcon [expr {$x-$c}] [expr {$y-$c}] [expr {$x+$c}] [expr {$y+$c}]
+                    lappend mcons [list $x $y]
+                }
+            } else {
+                add_shape $net $L {*}[seg_rect $L $px $py $x $y]
+            }
+        } elseif {[llength $path] == 1} {
+            add_shape $net $L {*}[node_rect $L $x $y]
+        }
+        set prevL $L
+        set px $x
+        set py $y
+    }
+}
+
+# Close gaps narrower than the spacing rule between two shapes of one net.
+proc thickhop::fill_slots {} {
+    variable shapes
+    foreach L {li m1} {
+        set s [layer_s $L]
+        set byn [dict create]
+        foreach sh $shapes {
+            lassign $sh n l a b c d
+            if {$l eq $L} { dict lappend byn $n [list $a $b $c $d] }
+        }
+        dict for {n rs} $byn {
+            set k [llength $rs]
+            for {set p 0} {$p < $k} {incr p} {
+                lassign [lindex $rs $p] a0 b0 c0 d0
+                for {set r [expr {$p+1}]} {$r < $k} {incr r} {
+                    lassign [lindex $rs $r] a1 b1 c1 d1
+                    # horizontal gap with vertical overlap
+                    set oy0 [expr {max($b0,$b1)}]; set oy1 [expr {min($d0,$d1)}]
+                    set ox0 [expr {max($a0,$a1)}]; set ox1 [expr {min($c0,$c1)}]
+                    if {$oy1 > $oy0} {
+                        set g0 [expr {min($c0,$c1)}]; set g1 [expr {max($a0,$a1)}]
+                        if {$g1 > $g0 && $g1 - $g0 < $s} { add_shape $n $L $g0 $oy0 $g1 $oy1 }
+                    }
+                    if {$ox1 > $ox0} {
+                        set g0 [expr {min($d0,$d1)}]; set g1 [expr {max($b0,$b1)}]
+                        if {$g1 > $g0 && $g1 - $g0 < $s} { add_shape $n $L $ox0 $g0 $ox1 $g1 }
+                    }
+                }
+            }
+        }
+    }
+}

@@ -1,0 +1,143 @@
+# thick-hop: build one cell at one row template inside Magic (sky130A).
+#   source thickhop/thickhop.tcl
+#   thickhop::build CELLFILE TEMPLATE OUTDIR ?-force?
+# Writes OUTDIR/<prefix><cell>.mag and .gds (and the gencells it uses), and for
+# the thick template the mapped CDL.  On any error nothing of the cell is left.
+
+set _d [file dirname [file normalize [info script]]]
+source [file join $_d engine.tcl]
+source [file join $_d router.tcl]
+source [file join $_d retarget.tcl]
+unset _d
+
+proc thickhop::layer_name {L} {
+    return [dict get {li locali m1 metal1} $L]
+}
+
+proc thickhop::emit {top W H uses} {
+    variable paintq
+    variable labels
+    variable T
+    variable outdir_now
+    addpath $outdir_now
+    cellname create $top
+    load $top
+    snap internal
+    # contacts last: painting a routing layer over a contact would replace it
+    set cuts {}
+    set flat {}
+    foreach p $paintq {
+        if {[string match *cont* [lindex $p 0]] || [lindex $p 0] eq "mcon"} { lappend cuts $p } else { lappend flat $p }
+    }
+    foreach p [concat $flat $cuts] {
+        lassign $p L x0 y0 x1 y1
+        if {$L in {li m1}} { set L [layer_name $L] }
+        box values [i5 $x0] [i5 $y0] [i5 $x1] [i5 $y1]
+        paint $L
+    }
+    foreach u $uses {
+        lassign $u g x y iname
+        box values [i5 $x] [i5 $y] [i5 $x] [i5 $y]
+        getcell $g child 0 0
+        identify $iname
+    }
+    set idx 1
+    foreach lb $labels {
+        lassign $lb name L x0 y0 x1 y1 cls use
+        if {$L in {li m1}} { set L [layer_name $L] }
+        box values [i5 $x0] [i5 $y0] [i5 $x1] [i5 $y1]
+        label $name c $L
+        port $name make $idx
+        port $name class inout
+        port $name use [expr {$cls eq "signal" ? "signal" : $cls}]
+        incr idx
+    }
+    box values 0 0 [i5 $W] [i5 $H]
+    property FIXED_BBOX "0 0 [i5 $W] [i5 $H]"
+}
+
+# Port order: signal pins in the cell's order, then VGND VNB VPB VPWR.
+proc thickhop::order_labels {pins} {
+    variable labels
+    set out {}
+    foreach p [concat $pins {VGND VNB VPB VPWR}] {
+        set i [lsearch -index 0 $labels $p]
+        if {$i < 0} { error "thickhop: pin $p was not drawn" }
+        lappend out [lindex $labels $i]
+    }
+    set labels $out
+}
+
+proc thickhop::draw_tap {} {
+    variable T
+    variable R
+    variable paintq {}
+    variable labels {}
+    set H [dict get $T row_h]
+    set W [expr {[dict get $T tap_sites] * [dict get $T site_w]}]
+    set x [expr {$W / 2}]
+    set c [expr {[dict get $R cut] / 2}]
+    set tw [expr {[dict get $T tap_w] / 2}]
+    set enc [dict get $T tap_enc]
+    set rl [expr {[dict get $T rail_li_w] / 2}]
+    set mr [expr {[dict get $T rail_m1_w] / 2}]
+    lassign [dict get $T tap_layers] - pt - ptc - nt - ntc
+    set ext [dict get $T nwell_ext]
+    set nwe [dict get $T nwell_pdiff_enc]
+    # p tap just above the ground rail, n tap just below the power rail
+    set py0 $rl
+    set py1 [expr {$py0 + 2*$enc + 2*$c}]
+    q $pt [expr {$x-$tw}] $py0 [expr {$x+$tw}] $py1
+    q $ptc [expr {$x-$c}] [expr {$py0+$enc}] [expr {$x+$c}] [expr {$py1-$enc}]
+    q li [expr {$x-$c}] -$rl [expr {$x+$c}] [expr {$py1-$enc+80}]
+    set ny1 [expr {min($H - $rl, $H + $ext - $nwe)}]
+    set ny0 [expr {$ny1 - 2*$enc - 2*$c}]
+    q $nt [expr {$x-$tw}] $ny0 [expr {$x+$tw}] $ny1
+    q $ntc [expr {$x-$c}] [expr {$ny0+$enc}] [expr {$x+$c}] [expr {$ny1-$enc}]
+    q li [expr {$x-$c}] [expr {$ny0+$enc-80}] [expr {$x+$c}] [expr {$H+$rl}]
+    set ynw [dict get $T nwell_y]
+    q nwell 0 $ynw $W [expr {$H + $ext}]
+    q li 0 -$rl $W $rl
+    q li 0 [expr {$H-$rl}] $W [expr {$H+$rl}]
+    q m1 0 -$mr $W $mr
+    q m1 0 [expr {$H-$mr}] $W [expr {$H+$mr}]
+    set S [dict get $T site_w]
+    for {set xx [expr {$S/2}]} {$xx < $W} {incr xx $S} {
+        foreach y [list 0 $H] { q mcon [expr {$xx-85}] [expr {$y-85}] [expr {$xx+85}] [expr {$y+85}] }
+    }
+    lappend labels [list VGND m1 0 -$mr $W $mr ground inout]
+    lappend labels [list VPWR m1 0 [expr {$H-$mr}] $W [expr {$H+$mr}] power inout]
+    return [list $W $H]
+}
+
+proc thickhop::build {cellfile tname outdir {force 0}} {
+    variable T
+    variable C
+    variable gencache
+    array unset gencache
+    load_template $tname
+    read_cell $cellfile
+    set name [dict get $C name]
+    set top [dict get $T prefix]$name
+    file mkdir $outdir
+    variable outdir_now [file normalize $outdir]
+    foreach ext {mag gds cdl} { file delete -force [file join $outdir $top.$ext] }
+    if {[dict get $C tap]} {
+        lassign [draw_tap] W H
+        set uses {}
+    } else {
+        set devs [map_devices [expr {!$force}]]
+        set res ""
+        for {set extra 0} {$extra <= 3} {incr extra} {
+            if {![catch {draw_cell $devs $outdir $extra} res opts]} break
+            if {[dict get $opts -errorcode] ne "ROUTE"} { return -options $opts $res }
+            if {$extra == 3} { fail $name "cannot route: $res" }
+        }
+        lassign $res W H uses
+        order_labels [dict get $C pins]
+    }
+    emit $top $W $H $uses
+    save [file join $outdir $top]
+    gds write [file join $outdir $top.gds]
+    return $top
+}
