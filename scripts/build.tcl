@@ -5,12 +5,15 @@ if {[catch {
     set top [thickhop::build $env(TH_CELL) $env(TH_TEMPLATE) $env(TH_OUT) [expr {[info exists env(TH_FORCE)] ? $env(TH_FORCE) : 0}]]
     if {$env(TH_TEMPLATE) ne "src"} {
         set src [file rootname $env(TH_CELL)].cdl
-        thickhop::map_cdl $src [file join $env(TH_OUT) $top.cdl]
+        if {[catch {thickhop::map_cdl $src [file join $env(TH_OUT) $top.cdl]} e o]} {
+            foreach f $thickhop::built { file delete -force $f }
+            return -options $o $e
+        }
     }
     puts "built $top"
 } err]} {
     puts stderr $err
     set rc 1
 }
+if {$rc} { exit 1 }
 quit -noprompt
-exit $rc

@@ -85,12 +85,14 @@ proc thickhop::draw_tap {} {
     set ext [dict get $T nwell_ext]
     set nwe [dict get $T nwell_pdiff_enc]
     # p tap just above the ground rail, n tap just below the power rail
-    set py0 $rl
+    # taps reach the row edge so that taps of mirrored rows merge
+    set py0 0
     set py1 [expr {$py0 + 2*$enc + 2*$c}]
     q $pt [expr {$x-$tw}] $py0 [expr {$x+$tw}] $py1
     q $ptc [expr {$x-$c}] [expr {$py0+$enc}] [expr {$x+$c}] [expr {$py1-$enc}]
     q li [expr {$x-$c}] -$rl [expr {$x+$c}] [expr {$py1-$enc+80}]
-    set ny1 [expr {min($H - $rl, $H + $ext - $nwe)}]
+    set ny1 $H
+    if {$ext < $nwe} { fail tap "the n-well must extend [expr {$nwe/1000.0}] um past the row edge to enclose the n-tap" }
     set ny0 [expr {$ny1 - 2*$enc - 2*$c}]
     q $nt [expr {$x-$tw}] $ny0 [expr {$x+$tw}] $ny1
     q $ntc [expr {$x-$c}] [expr {$ny0+$enc}] [expr {$x+$c}] [expr {$ny1-$enc}]
@@ -111,6 +113,17 @@ proc thickhop::draw_tap {} {
 }
 
 proc thickhop::build {cellfile tname outdir {force 0}} {
+    variable built {}
+    if {[catch {build_views $cellfile $tname $outdir $force} res opts]} {
+        # leave no half-written view behind
+        foreach f $built { file delete -force $f }
+        return -options $opts $res
+    }
+    return $res
+}
+
+proc thickhop::build_views {cellfile tname outdir force} {
+    variable built
     variable T
     variable C
     variable gencache
@@ -121,7 +134,10 @@ proc thickhop::build {cellfile tname outdir {force 0}} {
     set top [dict get $T prefix]$name
     file mkdir $outdir
     variable outdir_now [file normalize $outdir]
-    foreach ext {mag gds cdl} { file delete -force [file join $outdir $top.$ext] }
+    foreach ext {mag gds cdl} {
+        file delete -force [file join $outdir $top.$ext]
+        lappend built [file join $outdir $top.$ext]
+    }
     if {[dict get $C tap]} {
         lassign [draw_tap] W H
         set uses {}

@@ -1,0 +1,38 @@
+# thick-hop: `make` builds every cell at both templates; `make test` proves them.
+SHELL   := /bin/bash
+CELLS   := tap inv_1 nand2_1 nor2_1
+LOGIC   := $(filter-out tap,$(CELLS))
+B       := build
+SRC_MAG := $(CELLS:%=$(B)/thickhop_src/thickhop_src__%.mag)
+THK_MAG := $(CELLS:%=$(B)/thickhop/thickhop__%.mag)
+ENGINE  := $(wildcard thickhop/*.tcl templates/*.tcl) scripts/build.tcl
+RESULTS := $(CELLS:%=$(B)/thickhop_src/chk/thickhop_src__%.result) \
+           $(CELLS:%=$(B)/thickhop/chk/thickhop__%.result) \
+           $(B)/thickhop_src/chk/array.result $(B)/thickhop/chk/array.result
+MAKEFLAGS += -j$(shell nproc)
+
+.PHONY: all test clean damage
+all: $(SRC_MAG) $(THK_MAG)
+
+$(B)/thickhop_src/thickhop_src__%.mag: cells/%.tcl cells/%.cdl $(ENGINE)
+	@scripts/build_cell.sh src $*
+$(B)/thickhop/thickhop__%.mag: cells/%.tcl cells/%.cdl $(ENGINE)
+	@scripts/build_cell.sh thick $*
+
+$(B)/thickhop_src/chk/thickhop_src__%.result: $(B)/thickhop_src/thickhop_src__%.mag $(B)/thickhop_src/thickhop_src__tap.mag scripts/check_cell.*
+	@scripts/check_cell.sh src $*
+$(B)/thickhop/chk/thickhop__%.result: $(B)/thickhop/thickhop__%.mag $(B)/thickhop/thickhop__tap.mag scripts/check_cell.*
+	@scripts/check_cell.sh thick $*
+$(B)/thickhop_src/chk/array.result: $(SRC_MAG) scripts/array.*
+	@scripts/array.sh src $(LOGIC)
+$(B)/thickhop/chk/array.result: $(THK_MAG) scripts/array.*
+	@scripts/array.sh thick $(LOGIC)
+
+damage: all
+	@tests/damage.sh
+
+test: $(RESULTS) damage
+	@scripts/report.sh $(RESULTS)
+
+clean:
+	rm -rf $(B)
