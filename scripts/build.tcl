@@ -3,7 +3,7 @@ source [file join [file dirname [file normalize [info script]]] .. thickhop thic
 set rc 0
 if {[catch {
     set top [thickhop::build $env(TH_CELL) $env(TH_TEMPLATE) $env(TH_OUT) [expr {[info exists env(TH_FORCE)] ? $env(TH_FORCE) : 0}]]
-    if {$env(TH_TEMPLATE) ne "src"} {
+    if {$env(TH_TEMPLATE) ne "src" && ![info exists env(TH_FORCE)]} {
         set src [file rootname $env(TH_CELL)].cdl
         if {[catch {thickhop::map_cdl $src [file join $env(TH_OUT) $top.cdl]} e o]} {
             foreach f $thickhop::built { file delete -force $f }

@@ -1,21 +1,29 @@
 #!/bin/bash
 # Check one built cell: Magic drc(full) and KLayout deck between two taps, LVS
 # against its CDL, device count against the source CDL, pins on tracks.
-# usage: check_cell.sh TEMPLATE CELL   -> build/<lib>/chk/<top>.result (one line)
+# usage: check_cell.sh TEMPLATE CELL [LIBDIR [CDL]] -> LIBDIR/chk/<top>.result (one line)
+#   LIBDIR defaults to build/<lib>; a damaged copy lives in a directory of its own.
 set -u
 . "$(dirname "$0")/lib.sh"
 t=$1; c=$2
 lib=$(lib_of $t); p=$(prefix_of $t); top=$p$c
-dir=$TOP_DIR/build/$lib; work=$dir/chk; mkdir -p $work
+dir=${3:-$TOP_DIR/build/$lib}; work=$dir/chk; mkdir -p $work
 rm -f $work/$top.result
 TH_DIR=$dir TH_TOP=$top TH_TAP=${p}tap TH_WORK=$work magic_run "$TOP_DIR/scripts/check_cell.tcl" >$work/$top.magic.log 2>&1
 mdrc=$(awk '/^magic_drc/ {print $2}' $work/$top.drc 2>/dev/null); mdrc=${mdrc:-ERR}
 kdrc=$(klayout_drc $work/${top}_wrap.gds ${top}_wrap $work/$top.lyrdb)
-if [ $t = src ]; then cdl=$TOP_DIR/cells/$c.cdl; else cdl=$dir/$top.cdl; fi
+if [ $t = src ]; then cdl=$TOP_DIR/cells/$c.cdl; else cdl=$TOP_DIR/build/$lib/$top.cdl; fi
+cdl=${4:-$cdl}
 lvs=$(lvs_run $work/$top.spice $top $cdl $top $work/$top.lvs)
 ndev=$(grep -ci '^X' $cdl); nsrc=$(grep -ci '^X' $TOP_DIR/cells/$c.cdl)
+# a cell without devices (tap): netgen has nothing to match; the ports must agree
+# and the extraction must find no device either
+if [ "$nsrc" = 0 ] && [ "$lvs" = FAIL ] && grep -q 'has no elements' $work/$top.lvs \
+   && grep -q 'Cell pin lists are equivalent' $work/$top.lvs && ! grep -qi '^X' $work/$top.spice; then
+    lvs=ports
+fi
 pins=$(tclsh "$TOP_DIR/scripts/pincheck.tcl" $t $dir/$top.mag $TOP_DIR/cells/$c.cdl 2>&1 | tail -1)
 ok=pass
-[ "$mdrc" = 0 ] && [ "$kdrc" = 0 ] && [ "$lvs" = match ] && [ "$ndev" = "$nsrc" ] && [ "$pins" = ok ] || ok=FAIL
+[ "$mdrc" = 0 ] && [ "$kdrc" = 0 ] && { [ "$lvs" = match ] || [ "$lvs" = ports ]; } && [ "$ndev" = "$nsrc" ] && [ "$pins" = ok ] || ok=FAIL
 printf '%-24s %-6s magic=%s klayout=%s lvs=%s devices=%s/%s pins=%s %s\n' $c $t "$mdrc" "$kdrc" $lvs $ndev $nsrc "$pins" $ok >$work/$top.result
 cat $work/$top.result

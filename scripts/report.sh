@@ -11,6 +11,7 @@ mkdir -p $(dirname $out)
   for r in "$@"; do [ -f "$r" ] && cat "$r" || echo "MISSING $r FAIL"; done
   [ -f $TOP_DIR/build/damage/summary.txt ] && cat $TOP_DIR/build/damage/summary.txt
 } | tee $out
-fails=$(grep -c 'FAIL' $out)
+fails=$(grep -c 'FAIL$' $out)
+grep -qE '^planted faults: [0-9]+ caught, 0 missed' $out || fails=$((fails+1))
 echo "report: $out"
 [ "$fails" = 0 ] || { echo "$fails line(s) failed"; exit 1; }

@@ -1,0 +1,22 @@
+# Planted layout faults on a copy of a built cell, in Magic.
+# env: TH_DIR (copy of the library), TH_TOP, TH_FAULT (spacing | contact)
+addpath $env(TH_DIR)
+load $env(TH_TOP)
+cellname writeable $env(TH_TOP) true
+snap internal
+lassign [property FIXED_BBOX] x0 y0 x1 y1
+switch $env(TH_FAULT) {
+    spacing {
+        # a met1 bar 0.10 um below the VPWR rail (met1 spacing is 0.14 um)
+        set top [expr {$y1 - 48 - 20}]
+        box values [expr {$x1/2 - 30}] [expr {$top - 60}] [expr {$x1/2 + 30}] $top
+        paint metal1
+    }
+    contact {
+        # remove the gate contact of the first column: the only contact of input A
+        box values 0 0 [expr {$x1/2}] $y1
+        erase polycont
+    }
+}
+save [file join $env(TH_DIR) $env(TH_TOP)]
+quit -noprompt

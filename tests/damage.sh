@@ -1,0 +1,68 @@
+#!/bin/bash
+# Planted faults: each damaged copy must be caught, or this test fails.
+# Writes build/damage/summary.txt (fault, check that caught it, result).
+set -u
+. "$(dirname "$0")/../scripts/lib.sh"
+D=$TOP_DIR/build/damage; rm -rf $D; mkdir -p $D
+sum=$D/summary.txt; : >$sum
+row() { printf '%-44s %-40s %s\n' "$1" "$2" "$3" >>$sum; }
+
+copylib() { # template name -> dir with a copy of the built library
+    local d=$D/$2; mkdir -p $d
+    cp $TOP_DIR/build/$(lib_of $1)/*.mag $d/
+    echo $d
+}
+field() { sed -n "s/.* $1=\([^ ]*\).*/\1/p" "$2"; }
+
+# 1. spacing below rule, both templates: Magic and KLayout must both report it
+for t in src thick; do
+    d=$(copylib $t spacing_$t); top=$(prefix_of $t)nand2_1
+    TH_DIR=$d TH_TOP=$top TH_FAULT=spacing magic_run $TOP_DIR/tests/cases/damage.tcl >$d/damage.log 2>&1
+    $TOP_DIR/scripts/check_cell.sh $t nand2_1 $d >/dev/null
+    m=$(field magic $d/chk/$top.result); k=$(field klayout $d/chk/$top.result)
+    if [ "$m" != 0 ] && [ "$m" != ERR ] && [ "$k" != 0 ] && [ "$k" != ERR ]; then
+        row "met1 spacing 0.10 um ($t nand2_1)" "Magic drc=$m, KLayout=$k" caught
+    else row "met1 spacing 0.10 um ($t nand2_1)" "Magic drc=$m, KLayout=$k" FAIL; fi
+done
+
+# 2. the only contact of a node removed: LVS must fail
+for t in src thick; do
+    d=$(copylib $t contact_$t); top=$(prefix_of $t)nand2_1
+    TH_DIR=$d TH_TOP=$top TH_FAULT=contact magic_run $TOP_DIR/tests/cases/damage.tcl >$d/damage.log 2>&1
+    $TOP_DIR/scripts/check_cell.sh $t nand2_1 $d >/dev/null
+    l=$(field lvs $d/chk/$top.result)
+    [ "$l" = FAIL ] && row "gate contact of A removed ($t nand2_1)" "LVS: no unique match" caught \
+                    || row "gate contact of A removed ($t nand2_1)" "LVS=$l" FAIL
+done
+
+# 3. thick gate at L = 0.15 um: refused by the retargeter ...
+d=$D/refuse; mkdir -p $d
+if TH_CELL=$TOP_DIR/tests/cases/bad_thick_l.tcl TH_TEMPLATE=thick TH_OUT=$d magic_run $TOP_DIR/scripts/build.tcl >$d/log 2>&1; then
+    row "thick gate L=0.15 um (retarget)" "built without complaint" FAIL
+elif grep -q "cell 'nand2_1': device MN0: .* L = 0.150 um is below" $d/log && [ -z "$(ls $d/*.mag $d/*.gds $d/*.cdl 2>/dev/null | grep thickhop__)" ]; then
+    row "thick gate L=0.15 um (retarget)" "refused: $(grep -o 'device MN0.*minimum' $d/log | head -1 | cut -c1-30)..." caught
+else row "thick gate L=0.15 um (retarget)" "wrong error or views left" FAIL; fi
+# ... and, drawn anyway, caught by DRC or LVS
+d=$(copylib thick short_l); top=thickhop__nand2_1
+TH_CELL=$TOP_DIR/tests/cases/bad_thick_l.tcl TH_TEMPLATE=thick TH_OUT=$d TH_FORCE=1 magic_run $TOP_DIR/scripts/build.tcl >$d/build.log 2>&1
+$TOP_DIR/scripts/check_cell.sh thick nand2_1 $d >/dev/null
+m=$(field magic $d/chk/$top.result); k=$(field klayout $d/chk/$top.result); l=$(field lvs $d/chk/$top.result)
+if [ -f $d/$top.mag ] && { [ "$m" != 0 ] || [ "$l" = FAIL ]; }; then
+    row "thick gate L=0.15 um (forced layout)" "Magic drc=$m KLayout=$k LVS=$l" caught
+else row "thick gate L=0.15 um (forced layout)" "Magic drc=$m KLayout=$k LVS=$l" FAIL; fi
+
+# 4. bad input stops with a clear error naming the cell, and leaves no view
+for c in bad_malformed:"malformed" bad_kind:"unknown kind 'x'" bad_row:"too wide for the row"; do
+    f=${c%%:*}; want=${c#*:}; d=$D/$f; mkdir -p $d
+    for t in src thick; do
+        if TH_CELL=$TOP_DIR/tests/cases/$f.tcl TH_TEMPLATE=$t TH_OUT=$d magic_run $TOP_DIR/scripts/build.tcl >$d/$t.log 2>&1; then
+            row "bad input $f ($t)" "accepted" FAIL
+        elif grep -q "$want" $d/$t.log && grep -q "inv_1\|$f" $d/$t.log && [ -z "$(ls $d/*.mag $d/*.gds $d/*.cdl 2>/dev/null | grep __inv_1)" ]; then
+            row "bad input $f ($t)" "stopped: $want" caught
+        else row "bad input $f ($t)" "no clear error, or views left" FAIL; fi
+    done
+done
+n=$(grep -c ' caught$' $sum); f=$(grep -c ' FAIL$' $sum)
+echo "planted faults: $n caught, $f missed" >>$sum
+cat $sum
+[ $f = 0 ]
