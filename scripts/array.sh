@@ -1,9 +1,10 @@
 #!/bin/bash
-# Abutment array of a library: array.sh TEMPLATE CELL... -> build/<lib>/chk/array.result
+# Abutment array of a library: array.sh TEMPLATE CELL... -> <libdir>/chk/array.result
+# env TH_LIBDIR overrides the library directory (for a damaged copy).
 set -u
 . "$(dirname "$0")/lib.sh"
 t=$1; shift
-lib=$(lib_of $t); p=$(prefix_of $t); dir=$TOP_DIR/build/$lib; work=$dir/chk/array
+lib=$(lib_of $t); p=$(prefix_of $t); dir=${TH_LIBDIR:-$TOP_DIR/build/$lib}; work=$dir/chk/array
 mkdir -p $work; rm -f $dir/chk/array.result
 TH_DIR=$dir TH_PREFIX=$p TH_CELLS="$*" TH_WORK=$work magic_run "$TOP_DIR/scripts/array.tcl" >$work/magic.log 2>&1
 mdrc=$(awk '/^magic_drc/ {print $2}' $work/array.drc 2>/dev/null); mdrc=${mdrc:-ERR}
@@ -13,3 +14,6 @@ ok=pass
 [ "$mdrc" = 0 ] && [ "$kdrc" = 0 ] && [ "${rails##* }" = ok ] || ok=FAIL
 printf '%-24s %-6s magic=%s klayout=%s rails: %s %s\n' "array(2 rows)" $t "$mdrc" "$kdrc" "$rails" $ok >$dir/chk/array.result
 cat $dir/chk/array.result
+mkdir -p $TOP_DIR/build/reports
+[ -z "${TH_LIBDIR:-}" ] && klayout -zz -r $TOP_DIR/scripts/render.py -rd gds=$work/array.gds -rd png=$TOP_DIR/build/reports/array_$t.png >/dev/null 2>&1
+true

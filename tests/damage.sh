@@ -51,7 +51,32 @@ if [ -f $d/$top.mag ] && { [ "$m" != 0 ] || [ "$l" = FAIL ]; }; then
     row "thick gate L=0.15 um (forced layout)" "Magic drc=$m KLayout=$k LVS=$l" caught
 else row "thick gate L=0.15 um (forced layout)" "Magic drc=$m KLayout=$k LVS=$l" FAIL; fi
 
-# 4. bad input stops with a clear error naming the cell, and leaves no view
+# 4. a signal pin moved off the track grid, and two pins swapped in order: the pin check
+d=$(copylib thick pins); top=thickhop__nand2_1
+awk '/^rlabel locali .* Y$/ {$3+=24; $5+=24} {print}' $d/$top.mag >$d/x && mv $d/x $d/$top.mag
+r=$(tclsh $TOP_DIR/scripts/pincheck.tcl thick $d/$top.mag $TOP_DIR/cells/nand2_1.cdl | tail -1)
+[ "$r" != ok ] && row "pin Y moved 0.12 um off its track (thick)" "pin check: ${r:0:34}" caught || row "pin Y moved 0.12 um off its track (thick)" "pin check: $r" FAIL
+sed 's/^\(\.SUBCKT \S*\) A B /\1 B A /' $TOP_DIR/cells/nand2_1.cdl >$d/order.cdl
+r=$(tclsh $TOP_DIR/scripts/pincheck.tcl thick $TOP_DIR/build/thickhop/$top.mag $d/order.cdl | tail -1)
+[ "$r" != ok ] && row "pin order A,B swapped (thick)" "pin check: ${r:0:34}" caught || row "pin order A,B swapped (thick)" "pin check: $r" FAIL
+
+# 5. a mapped CDL that lost a device: device count (and LVS)
+d=$(copylib thick count)
+grep -v '^XMN1' $TOP_DIR/build/thickhop/$top.cdl >$d/short.cdl
+$TOP_DIR/scripts/check_cell.sh thick nand2_1 $d $d/short.cdl >/dev/null
+n=$(field devices $d/chk/$top.result)
+[ "$n" = 3/4 ] && row "mapped CDL lost a device (thick nand2_1)" "device count $n, LVS=$(field lvs $d/chk/$top.result)" caught \
+               || row "mapped CDL lost a device" "device count $n" FAIL
+
+# 6. a VPWR rail cut at one cell's edge: the array's rail check
+d=$(copylib thick rail)
+TH_DIR=$d TH_TOP=$top TH_FAULT=rail magic_run $TOP_DIR/tests/cases/damage.tcl >$d/damage.log 2>&1
+TH_LIBDIR=$d $TOP_DIR/scripts/array.sh thick inv_1 nand2_1 nor2_1 >/dev/null
+r=$(cat $d/chk/array.result)
+case "$r" in *"VPWR=2"*FAIL) row "VPWR rail cut at nand2_1's edge (thick)" "rails: row has 2 VPWR nets" caught ;;
+             *) row "VPWR rail cut at nand2_1's edge (thick)" "array: ${r:0:60}" FAIL ;; esac
+
+# 7. bad input stops with a clear error naming the cell, and leaves no view
 for c in bad_malformed:"malformed" bad_kind:"unknown kind 'x'" bad_row:"too wide for the row"; do
     f=${c%%:*}; want=${c#*:}; d=$D/$f; mkdir -p $d
     for t in src thick; do

@@ -1,5 +1,5 @@
 # Planted layout faults on a copy of a built cell, in Magic.
-# env: TH_DIR (copy of the library), TH_TOP, TH_FAULT (spacing | contact)
+# env: TH_DIR (copy of the library), TH_TOP, TH_FAULT (spacing | contact | rail)
 addpath $env(TH_DIR)
 load $env(TH_TOP)
 cellname writeable $env(TH_TOP) true
@@ -11,6 +11,13 @@ switch $env(TH_FAULT) {
         set top [expr {$y1 - 48 - 20}]
         box values [expr {$x1/2 - 30}] [expr {$top - 60}] [expr {$x1/2 + 30}] $top
         paint metal1
+    }
+    rail {
+        # cut the VPWR rail (met1 and the li1 under it) at the cell's left edge
+        box values 0 [expr {$y1 - 60}] 40 [expr {$y1 + 60}]
+        erase metal1
+        erase locali
+        erase mcon
     }
     contact {
         # remove the gate contact of the first column: the only contact of input A

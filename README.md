@@ -1,0 +1,87 @@
+# thick-hop
+
+A standard-cell retargeter for SKY130, written in Tcl that runs inside Magic 8.3.
+Each cell is described once (`cells/<cell>.tcl`: devices, nets, column order) beside a
+hand-written CDL schematic (`cells/<cell>.cdl`). One layout engine draws it on either row
+template; the retargeter moves it from the 1.8 V source template to the thick-oxide template.
+
+## Two commands
+
+    make        # build every cell at both templates into build/ (git-ignored)
+    make test   # sign-off: DRC (Magic and KLayout), LVS, pins, abutment arrays, planted faults
+
+Both run in parallel on all cores (`-j$(nproc)` is set in the Makefile). Nothing beyond the
+tools this machine ships is needed (magic, netgen, klayout, tclsh, the sky130A kit at
+`$PDK_ROOT`). `.ci/run` calls `make test`. The sign-off table is printed and kept in
+`build/reports/foundation.txt` (a copy of the last landed run is in `reports/`), with a
+KLayout picture of each abutment array in `build/reports/array_<template>.png`.
+
+## Layout
+
+    thickhop/engine.tcl    placement: gencells, gate poly and contacts, rails, wells
+    thickhop/router.tcl    maze router on li1 + met1 (grid: half-site columns, terminals, tracks)
+    thickhop/retarget.tcl  device mapping and the mapped CDL
+    thickhop/thickhop.tcl  build one cell: paint, place, label ports, write .mag/.gds
+    templates/src.tcl      source row: 2.72 um, 0.46 um site, nfet_01v8 / pfet_01v8_hvt, 1.8 V
+    templates/thick.tcl    thick row: 4.07 um, 0.48 um site (SITE thickhop_site), g5v0d10v5, 3.3 V
+    templates/rules.tcl    li1 / met1 / mcon / licon rules shared by both rows
+    cells/                 <cell>.tcl + hand-written <cell>.cdl
+    scripts/               Magic, KLayout, netgen and shell steps of the checks
+    tests/cases/           planted faults and bad inputs the project writes itself
+
+Templates are data (Tcl dicts, lengths in nm); the engine reads every number from them.
+A cell source says nothing about coordinates.
+
+### Row templates
+
+| | source (`thickhop_src`) | thick (`thickhop`) |
+|---|---|---|
+| row height | 2.72 um | 4.07 um |
+| site | 0.46 um (`thickhop_src_site`) | 0.48 um (`thickhop_site`) |
+| rails | met1 0.48 um over li1 0.17 um, mcon every site | same |
+| devices | nfet_01v8, pfet_01v8_hvt, L = 0.15 um | nfet_g5v0d10v5, pfet_g5v0d10v5, L = 0.50 um |
+| n-well edge | 1.27 um | 2.035 um |
+| horizontal met1 tracks | y = 0.17 + k x 0.34 um | y = 0.185 + k x 0.37 um (11 tracks) |
+| vertical track positions | site centres, x = 0.23 + k x 0.46 um | site centres, x = 0.24 + k x 0.48 um |
+| taps | separate `tap` cell, 2 sites | separate `tap` cell, 2 sites |
+
+**Pin grid.** Every signal pin is a li1 shape that covers at least one routing-track
+position: a site centre (x) on a horizontal met1 track (y), with room around it for an
+mcon and its met1 pad, so a router reaches the pin with one via. `scripts/pincheck.tcl`
+checks this and that pin names and order equal the source CDL's
+(signal pins in the cell's order, then VGND VNB VPB VPWR).
+
+### Cell sources
+
+    cell nand2_1 -pins {A B Y} -columns {
+        {A {n MN0 VGND n1 550} {p MP0 VPWR Y 840}}
+        {B {n MN1 n1 Y 550}    {p MP1 Y VPWR 840}}
+    }
+
+A column is a gate net with its n and/or p device; a device is
+`{n|p NAME LEFT_NET RIGHT_NET W_nm ?L_nm?}`. The CDL names each device `X<NAME>`.
+
+### Retargeting rule (this release)
+
+Device kinds map by the template (`nfet_01v8 -> nfet_g5v0d10v5`,
+`pfet_01v8_hvt -> pfet_g5v0d10v5`); widths are kept (`w_thick = max(wmin, w_src)`) and
+L is the template's minimum, 0.50 um. A device asked below the template's minimum L is
+refused with an error naming the cell and device. The thick CDL is the hand-written source
+CDL with every device mapped by the same procedure (never extracted from layout).
+Leakage-minimising sizing comes with the characterisation issue.
+
+## What `make test` checks
+
+Per cell and template: Magic `drc(full)` and the kit's KLayout deck (`sky130A_mr.drc`,
+feol/beol/offgrid on) with the cell placed between two tap cells; netgen LVS of the Magic
+extraction against the hand-written CDL (source) or the mapped CDL (thick), a pass being a
+unique match with no property errors; thick device count equal to the source's; pins on
+tracks. Per template: an abutment array (tap, all cells, tap; two rows, the second mirrored
+about the shared VPWR rail) clean in both DRC tools, and an extraction of the same rows
+without taps (so the substrate cannot join rail pieces) finds one VPWR and one VGND net per
+row. Planted faults (`tests/damage.sh`), each must be caught: met1 spacing 0.10 um (Magic
+and KLayout), the only gate contact of A removed (LVS), a thick gate at L = 0.15 um
+(refused by the retargeter; drawn anyway, caught by Magic DRC and LVS), a pin moved off its
+track, pin order swapped, a mapped CDL that lost a device, a rail cut at a cell edge, and
+bad inputs (malformed source, unknown device kind, a device the row cannot hold), which
+stop with an error naming the cell and leave no view behind.
