@@ -23,7 +23,19 @@ if [ "$nsrc" = 0 ] && [ "$lvs" = FAIL ] && grep -q 'has no elements' $work/$top.
     lvs=ports
 fi
 pins=$(tclsh "$TOP_DIR/scripts/pincheck.tcl" $t $dir/$top.mag $TOP_DIR/cells/$c.cdl 2>&1 | tail -1)
+# function after extraction (cells with a Verilog model): tt and ss
+func=n/a
+if [ -f $TOP_DIR/cells/$c.v ]; then
+    TH_DIR=$dir TH_TOP=$top TH_WORK=$work/pex magic_run "$TOP_DIR/scripts/pex.tcl" >$work/$top.pex.log 2>&1
+    func=""
+    for corner in tt ss; do
+        r=$(tclsh "$TOP_DIR/scripts/func.tcl" $t $c $corner $work/pex/$top.pex.spice $work/func 2>&1 | tail -1)
+        echo "$r" >$work/$top.func.$corner
+        case "$r" in "$corner ok"*) func="$func$corner:ok," ;; *) func="$func$corner:FAIL," ;; esac
+    done
+    func=${func%,}
+fi
 ok=pass
-[ "$mdrc" = 0 ] && [ "$kdrc" = 0 ] && { [ "$lvs" = match ] || [ "$lvs" = ports ]; } && [ "$ndev" = "$nsrc" ] && [ "$pins" = ok ] || ok=FAIL
-printf '%-24s %-6s magic=%s klayout=%s lvs=%s devices=%s/%s pins=%s %s\n' $c $t "$mdrc" "$kdrc" $lvs $ndev $nsrc "$pins" $ok >$work/$top.result
+[ "$mdrc" = 0 ] && [ "$kdrc" = 0 ] && { [ "$lvs" = match ] || [ "$lvs" = ports ]; } && [ "$ndev" = "$nsrc" ] && [ "$pins" = ok ] && [[ "$func" != *FAIL* ]] || ok=FAIL
+printf '%-10s %-6s magic=%s klayout=%s lvs=%s devices=%s/%s pins=%s func=%s %s\n' $c $t "$mdrc" "$kdrc" $lvs $ndev $nsrc "$pins" "$func" $ok >$work/$top.result
 cat $work/$top.result

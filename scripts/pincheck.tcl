@@ -28,7 +28,8 @@ for {set y [dict get $T track_y0]} {$y < [dict get $T row_h]} {incr y [dict get 
 foreach p $ports {
     lassign $p idx name layer x0 y0 x1 y1 use
     if {$use ne "signal"} continue
-    if {$layer ne "locali"} { puts "pin $name is on $layer, not li1"; exit 1 }
+    # an mcon (viali) is li1 too: a pin may sit where the cell drops a via
+    if {$layer ni {locali viali}} { puts "pin $name is on $layer, not li1"; exit 1 }
     set hit 0
     for {set x [expr {$S/2}]} {$x < $x1 + $S} {incr x $S} {
         foreach y $tracks { if {$x >= $x0 && $x <= $x1 && $y >= $y0 && $y <= $y1} { set hit 1 } }

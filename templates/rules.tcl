@@ -5,5 +5,5 @@ return [dict create \
     cut 170   mcon_s 190 \
     m1_pad_x 290  m1_pad_y 230 \
     poly_pad_x 330 poly_pad_y 270 poly_s 210 \
-    li_pad_y 330 \
+    li_pad_x 330 \
 ]

@@ -22,9 +22,10 @@ return [dict create \
     nwell_ndiff_s   340 \
     nwell_ext   240 \
     nwell_y     1270 \
-    licon_diff_s 190 \
+    licon_diff_s 235 \
     tap_layers  {ptap psubdiff ptapc psubdiffcont ntap nsubdiff ntapc nsubdiffcont} \
     tap_sites   2 \
     tap_enc     120 \
     tap_w       290 \
+    tap_span    26000 \
 ]

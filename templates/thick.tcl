@@ -21,9 +21,10 @@ return [dict create \
     nwell_ndiff_s   340 \
     nwell_ext   330 \
     nwell_y     2035 \
-    licon_diff_s 190 \
+    licon_diff_s 235 \
     tap_layers  {ptap mvpsubdiff ptapc mvpsubdiffcont ntap mvnsubdiff ntapc mvnsubdiffcont} \
     tap_sites   2 \
     tap_enc     120 \
     tap_w       290 \
+    tap_span    26000 \
 ]

@@ -9,7 +9,7 @@ row() { printf '%-44s %-40s %s\n' "$1" "$2" "$3" >>$sum; }
 
 copylib() { # template name -> dir with a copy of the built library
     local d=$D/$2; mkdir -p $d
-    cp $TOP_DIR/build/$(lib_of $1)/*.mag $d/
+    cp -r $TOP_DIR/build/$(lib_of $1)/*.mag $TOP_DIR/build/$(lib_of $1)/gen_* $d/
     echo $d
 }
 field() { sed -n "s/.* $1=\([^ ]*\).*/\1/p" "$2"; }

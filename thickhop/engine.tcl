@@ -34,14 +34,17 @@ proc thickhop::load_template {name} {
 }
 
 # ---------------------------------------------------------------- cell sources
-# cell NAME ?-pins {..}? ?-columns {..}? ?-tap 1?
-#   column: {GATE_NET DEVICE ?DEVICE?}, device: {n|p NAME NET_LEFT NET_RIGHT W_NM ?L_NM?}
+# cell NAME ?-pins {..}? ?-columns {..}? ?-tap 1? ?-sites N?
+#   column: {GATE DEVICE ?DEVICE?}; GATE is a net, or {N_GATE P_GATE} when the
+#   column's two devices have different gates.
+#   device: {n|p NAME NET_LEFT NET_RIGHT W_NM ?L_NM?}
+#   -sites N: the cell is at least N sites wide (decaps, fills); no columns = no devices.
 proc thickhop::cell {name args} {
     variable C
-    set C [dict create name $name pins {} columns {} tap 0]
+    set C [dict create name $name pins {} columns {} tap 0 sites 0]
     foreach {k v} $args {
         set k [string trimleft $k -]
-        if {$k ni {pins columns tap}} { fail $name "unknown option -$k" }
+        if {$k ni {pins columns tap sites}} { fail $name "unknown option -$k" }
         dict set C $k $v
     }
 }
@@ -77,9 +80,11 @@ proc thickhop::map_devices {{check_l 1}} {
     set devs {}
     set ci 0
     foreach col [dict get $C columns] {
-        set g [lindex $col 0]
+        # the gate is one net, or {n_gate p_gate} when the column's devices differ
+        set gl [lindex $col 0]
         foreach d [lrange $col 1 end] {
             lassign $d k dn nl nr w l
+            set g [lindex $gl [expr {$k eq "p" && [llength $gl] > 1}]]
             set model [dict get [dict get $T devices] [expr {$k eq "n" ? "nfet" : "pfet"}]]
             if {$l eq ""} { set l [dict get $T lmin] }
             set w [expr {max($w, [dict get $T wmin])}]
@@ -89,6 +94,50 @@ proc thickhop::map_devices {{check_l 1}} {
             lappend devs [dict create kind $k name $dn gate $g left $nl right $nr w $w l $l model $model col $ci]
         }
         incr ci
+    }
+    return [orient $devs]
+}
+
+# Diffusion order: each device may be flipped (its two diffusion nets swapped).
+# Per kind, a Viterbi pass picks the orientations that put the most shared nets
+# side by side between neighbouring devices (a shared signal net counts 2, a
+# shared rail 1), so series nodes become short straps, not routes across the cell.
+proc thickhop::orient {devs} {
+    foreach k {n p} {
+        set idx {}
+        set i 0
+        foreach d $devs { if {[dict get $d kind] eq $k} { lappend idx $i }; incr i }
+        if {![llength $idx]} continue
+        # score(o) for the first device, then extend
+        set best [list [list 0 {0}] [list 0 {1}]]
+        set prevd [lindex $devs [lindex $idx 0]]
+        foreach i [lrange $idx 1 end] {
+            set d [lindex $devs $i]
+            set nb {}
+            foreach o {0 1} {
+                set cur [expr {$o ? [dict get $d right] : [dict get $d left]}]
+                set top ""
+                foreach po {0 1} {
+                    lassign [lindex $best $po] sc path
+                    set pr [expr {$po ? [dict get $prevd left] : [dict get $prevd right]}]
+                    set g [expr {$pr eq $cur ? ($cur in {VPWR VGND} ? 1 : 2) : 0}]
+                    if {$top eq "" || $sc + $g > [lindex $top 0]} { set top [list [expr {$sc + $g}] [concat $path $o]] }
+                }
+                lappend nb $top
+            }
+            set best $nb
+            set prevd $d
+        }
+        set path [lindex [lsort -integer -decreasing -index 0 $best] 0 1]
+        foreach i $idx o $path {
+            if {$o} {
+                set d [lindex $devs $i]
+                set l [dict get $d left]
+                dict set d left [dict get $d right]
+                dict set d right $l
+                lset devs $i $d
+            }
+        }
     }
     return $devs
 }
@@ -100,8 +149,23 @@ proc thickhop::q {layer x0 y0 x1 y1} {
 }
 proc thickhop::add_shape {net layer x0 y0 x1 y1 {paint 1}} {
     variable shapes
-    lappend shapes [list $net $layer $x0 $y0 $x1 $y1]
-    if {$paint} { q $layer $x0 $y0 $x1 $y1 }
+    set sh [list $net $layer $x0 $y0 $x1 $y1]
+    lappend shapes $sh
+    bin_add $sh
+    # paint: 1 draw it, 0 drawn elsewhere (gencell terminals), reserve: keep-out only
+    if {$paint eq "reserve"} { variable reserved; lappend reserved $sh } elseif {$paint} { q $layer $x0 $y0 $x1 $y1 }
+}
+# Shapes are also kept in 1 um x-bins per layer, for the router's spacing checks.
+proc thickhop::bin_add {sh} {
+    variable bins
+    lassign $sh n l a b c d
+    for {set k [expr {$a / 1000}]} {$k <= $c / 1000} {incr k} { lappend bins($l,$k) $sh }
+}
+proc thickhop::rebin {} {
+    variable bins
+    variable shapes
+    array unset bins
+    foreach sh $shapes { bin_add $sh }
 }
 proc thickhop::i5 {v} { return [expr {int(round($v / 5.0))}] }
 proc thickhop::snap5 {v} { return [expr {int(round($v / 5.0)) * 5}] }
@@ -143,7 +207,9 @@ proc thickhop::device_cell {dev outdir} {
         w [expr {[dict get $dev w]/1000.0}] l [expr {[dict get $dev l]/1000.0}] \
         nf 1 m 1 guard 0 viasrc 0 viadrn 0 viagate 0 topc 0 botc 0]
     # keep gencells of different libraries apart
-    set path [file join $outdir $gname]
+    # each cell keeps its gencells in a folder of its own, so cells build in parallel
+    set path [file join $outdir gen_[dict get $::thickhop::C name] $gname]
+    file mkdir [file dirname $path]
     load $gname
     cellname writeable $gname true
     save $path
@@ -193,7 +259,11 @@ proc thickhop::draw_cell {devs outdir extra} {
     variable R
     variable C
     variable shapes {}
+    variable bins
+    array unset bins
     variable mcons {}
+    variable reserved {}
+    variable cuts {}
     variable paintq {}
     variable labels {}
     set name [dict get $C name]
@@ -216,18 +286,33 @@ proc thickhop::draw_cell {devs outdir extra} {
         set colw($c) [expr {max($colw($c), $x1 - $x0)}]
     }
 
-    # ---- column centres on site centres
-    set xc {}
-    set prev_edge [expr {-$ds / 2.0}]
-    for {set i 0} {$i < $ncol} {incr i} {
-        set want [expr {$prev_edge + $ds + $colw($i) / 2.0}]
-        if {$i > 0} { set want [expr {$want + $extra * $S}] }
-        set k [expr {int(ceil(($want - $S / 2.0) / $S))}]
-        set x [expr {$k * $S + $S / 2}]
-        lappend xc $x
-        set prev_edge [expr {$x + $colw($i) / 2.0}]
+    # ---- column centres on site centres; a cell wider than the template's
+    # tap_span gets tap columns inside it (latch-up: every diffusion within
+    # reach of a tap when the cell sits between two tap cells)
+    set tapbefore {}
+    for {set pass 0} {$pass < 2} {incr pass} {
+        set xc {}
+        set tapx {}
+        set prev_edge [expr {-$ds / 2.0}]
+        for {set i 0} {$i < $ncol} {incr i} {
+            if {$i in $tapbefore} {
+                set want [expr {$prev_edge + $ds + [dict get $T tap_w] / 2.0}]
+                set x [expr {int(ceil(($want - $S / 2.0) / $S)) * $S + $S / 2}]
+                lappend tapx $x
+                set prev_edge [expr {$x + [dict get $T tap_w] / 2.0}]
+            }
+            set want [expr {$prev_edge + $ds + $colw($i) / 2.0}]
+            if {$i > 0} { set want [expr {$want + $extra * $S}] }
+            set k [expr {int(ceil(($want - $S / 2.0) / $S))}]
+            set x [expr {$k * $S + $S / 2}]
+            lappend xc $x
+            set prev_edge [expr {$x + $colw($i) / 2.0}]
+        }
+        set ntap 0
+        if {$ntap == 0 || $pass == 1} break
+        for {set j 1} {$j <= $ntap} {incr j} { lappend tapbefore [expr {int(round($ncol * $j / ($ntap + 1.0)))}] }
     }
-    set W [expr {[sites_for [expr {$prev_edge + $ds / 2.0}]] * $S}]
+    set W [expr {max([sites_for [expr {$prev_edge + $ds / 2.0}]], [dict get $C sites]) * $S}]
 
     # ---- vertical plan
     set ybot [expr {$rl + $lis}]            ;# lowest li1 of a non-rail net
@@ -282,6 +367,8 @@ proc thickhop::draw_cell {devs outdir extra} {
     lappend labels [list VPB nwell 0 $ynw $W [expr {$H + [dict get $T nwell_ext]}] power inout]
     lappend labels [list VNB pwell 0 0 $W [expr {$ynw - [dict get $T nwell_ndiff_s]}] ground inout]
 
+    foreach x $tapx { tap_column $x 1 }
+
     # ---- devices, gate poly and gate contacts
     set uses {}
     set colgates {}
@@ -297,7 +384,7 @@ proc thickhop::draw_cell {devs outdir extra} {
     }
     set padx [dict get $R poly_pad_x]
     set pady [dict get $R poly_pad_y]
-    set lipy [dict get $R li_pad_y]
+    set lipy [dict get $R cut]
     set tracks [track_ys]
     dict for {ci lst} $colgates {
         set ns [lsearch -all -inline -index 0 -glob $lst *kind\ n*]
@@ -305,8 +392,9 @@ proc thickhop::draw_cell {devs outdir extra} {
         foreach e $lst { if {[dict get [lindex $e 0] kind] eq "n"} { set nd $e } else { set pd $e } }
         set shared [expr {$nd ne "" && $pd ne "" && [dict get [lindex $nd 0] gate] eq [dict get [lindex $pd 0] gate]}]
         if {$shared} {
-            set want [expr {($padlo + $padhi) / 2}]
-            set yc [pick_track $tracks $padlo $padhi $want]
+            # the contact sits low in the channel: the channel above it stays free
+            # for li1 runs between columns
+            set yc [snap5 [expr {$padlo + 2.5}]]
             draw_gate $name $nd $yc up
             draw_gate $name $pd $yc down
             gate_contact [dict get [lindex $nd 0] gate] [lindex $nd 2] $yc [expr {max([dict get [lindex $nd 0] l],[dict get [lindex $pd 0] l])}]
@@ -335,7 +423,14 @@ proc thickhop::draw_cell {devs outdir extra} {
         set n [lindex $s 0]
         if {$n ni {VPWR VGND}} { dict set nets $n 1 }
     }
-    route_all $name [dict keys $nets] [dict get $C pins] $W $H
+    if {[catch {route_all $name [dict keys $nets] [dict get $C pins] $W $H} err opts]} {
+        if {[info exists ::env(TH_DEBUG)]} {
+            # debugging aid: the partial routing as <debugdir>/<cell>_fail.gds
+            emit ${name}_fail $W $H $uses
+            gds write [file join $::env(TH_DEBUG) ${name}_fail_$extra.gds]
+        }
+        return -options $opts $err
+    }
     return [list $W $H $uses]
 }
 
@@ -373,8 +468,11 @@ proc thickhop::gate_contact {net x yc l} {
     set c [expr {[dict get $R cut] / 2}]
     set px [expr {max([dict get $R poly_pad_x], $l) / 2}]
     set py [expr {[dict get $R poly_pad_y] / 2}]
-    set ly [expr {[dict get $R li_pad_y] / 2}]
+    set lx [expr {[dict get $R li_pad_x] / 2}]
     q poly [expr {$x-$px}] [expr {$yc-$py}] [expr {$x+$px}] [expr {$yc+$py}]
     q polycont [expr {$x-$c}] [expr {$yc-$c}] [expr {$x+$c}] [expr {$yc+$c}]
-    add_shape $net li [expr {$x-$c}] [expr {$yc-$ly}] [expr {$x+$c}] [expr {$yc+$ly}]
+    variable cuts
+    lappend cuts [list $x $yc]
+    # li1 pad lies along the row: 0.08 um past the contact on its two short sides
+    add_shape $net li [expr {$x-$lx}] [expr {$yc-$c}] [expr {$x+$lx}] [expr {$yc+$c}]
 }

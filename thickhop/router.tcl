@@ -25,10 +25,14 @@ proc thickhop::clear {net L x0 y0 x1 y1} {
     set e [expr {$s / 2}]
     if {$x0 < $e || $x1 > [dict get $bound W] - $e} { return 0 }
     if {$y0 < [dict get $bound ylo] || $y1 > [dict get $bound yhi]} { return 0 }
-    foreach sh $shapes {
-        lassign $sh n l a b c d
-        if {$l ne $L || $n eq $net} continue
-        if {$x0 - $s < $c && $a < $x1 + $s && $y0 - $s < $d && $b < $y1 + $s} { return 0 }
+    variable bins
+    for {set k [expr {($x0 - $s) / 1000}]} {$k <= ($x1 + $s) / 1000} {incr k} {
+        if {![info exists bins($L,$k)]} continue
+        foreach sh $bins($L,$k) {
+            lassign $sh n l a b c d
+            if {$n eq $net} continue
+            if {$x0 - $s < $c && $a < $x1 + $s && $y0 - $s < $d && $b < $y1 + $s} { return 0 }
+        }
     }
     return 1
 }
@@ -46,6 +50,19 @@ proc thickhop::pad_rect {x y} {
 proc thickhop::seg_rect {L x0 y0 x1 y1} {
     set h [expr {[layer_w $L] / 2}]
     return [list [expr {min($x0,$x1)-$h}] [expr {min($y0,$y1)-$h}] [expr {max($x0,$x1)+$h}] [expr {max($y0,$y1)+$h}]]
+}
+
+# Would a li1 square at (x, y) overlap a contact cut (gate contact or mcon)?
+proc thickhop::on_cut {x y} {
+    variable cuts
+    variable mcons
+    variable R
+    set h [expr {[dict get $R li_w] / 2 + [dict get $R cut] / 2}]
+    foreach m [concat $cuts $mcons] {
+        lassign $m mx my
+        if {abs($mx - $x) < $h && abs($my - $y) < $h} { return 1 }
+    }
+    return 0
 }
 
 proc thickhop::mcon_ok {net x y} {
@@ -81,7 +98,9 @@ proc thickhop::route_all {cell nets pins W H} {
     # ---- grid
     set xs {}
     for {set x [expr {$S / 2}]} {$x < $W} {incr x [expr {$S / 2}]} { lappend xs $x }
-    set ys [concat [track_ys] [list 0 $H]]
+    # track rows and the rows halfway between them
+    set ys [list 0 $H]
+    foreach y [track_ys] { lappend ys $y [expr {$y + [dict get $T track_pitch] / 2}] }
     foreach sh $shapes {
         lassign $sh n l a b c d
         if {$l ne "li" || ($c - $a) > 2 * $S} continue
@@ -89,6 +108,21 @@ proc thickhop::route_all {cell nets pins W H} {
         lappend ys [expr {($b + $d) / 2}] [expr {$b + 85}] [expr {$d - 85}]
     }
     set xs [uniq_sorted [lmap v $xs {snap5 $v}]]
+    # drop grid columns that would run a wire partly over a terminal: a wire
+    # either lines up with a terminal or clears it (a partial overlap leaves
+    # notches narrower than the li1 width)
+    set tx {}
+    foreach sh $shapes {
+        lassign $sh n l a b c d
+        if {$l eq "li" && ($c - $a) <= 2 * $S} { lappend tx [expr {($a + $c) / 2}] }
+    }
+    set keep {}
+    foreach x $xs {
+        set ok 1
+        foreach t $tx { if {$x != $t && abs($x - $t) < [dict get $R li_w]} { set ok 0; break } }
+        if {$ok} { lappend keep $x }
+    }
+    set xs $keep
     set ys [uniq_sorted [lmap v $ys {snap5 $v}]]
     set ys [lmap v $ys {expr {$v >= 0 && $v <= $H ? $v : [continue]}}]
 
@@ -96,12 +130,39 @@ proc thickhop::route_all {cell nets pins W H} {
     set order {}
     foreach n $nets { lappend order [list $n [llength [terminals $n]]] }
     set order [lsort -integer -decreasing -index 1 $order]
-    set order [concat {{VGND 0} {VPWR 0}} $order]
-    foreach e $order {
-        set n [lindex $e 0]
-        route_net $cell $n $xs $ys [expr {$n in $pins}]
+    set order [concat VGND VPWR [lmap e $order {lindex $e 0}]]
+    # A net that cannot be routed moves to the front and routing starts again
+    # (rip-up of everything routed so far), a few times before giving up.
+    variable mcons
+    variable paintq
+    variable labels
+    variable reserved
+    set saved [list $shapes $mcons $paintq $labels $reserved]
+    for {set try 0} {$try < 12} {incr try} {
+        lassign $saved shapes mcons paintq labels reserved
+        rebin
+        set failed ""
+        # met1 over a terminal of a net still to be routed costs extra: that
+        # terminal may need the spot for its own via
+        variable pending
+        set pending {}
+        foreach n $order {
+            foreach t [terminals $n] { lappend pending [list $n {*}$t] }
+        }
+        foreach n $order {
+            set pending [lsearch -all -inline -not -index 0 $pending $n]
+            if {[catch {route_net $cell $n $xs $ys [expr {$n in $pins}]} err opts]} {
+                if {[dict get $opts -errorcode] ne "ROUTE"} { return -options $opts $err }
+                set failed $n
+                break
+            }
+        }
+        if {$failed eq ""} { fill_slots; return }
+        set i [lsearch $order $failed]
+        if {$i <= 2} break
+        set order [linsert [lreplace $order $i $i] 2 $failed]
     }
-    fill_slots
+    error "thickhop: cell '$cell': cannot route net $failed" {} ROUTE
 }
 
 # Terminal shapes of one net (li1 rectangles); the rail counts as one terminal.
@@ -149,12 +210,12 @@ proc thickhop::route_net {cell net xs ys want_pin} {
             for {set j 0} {$j < $ny} {incr j} {
                 set y [lindex $ys $j]
                 if {$y ni $tys} continue
-                if {[clear $net li {*}[node_rect li $x $y]] && [clear $net m1 {*}[pad_rect $x $y]]} {
+                if {[clear $net li {*}[node_rect li $x $y]] && [clear $net m1 {*}[pad_rect $x $y]] && ![on_cut $x $y]} {
                     lappend pinset "li,$i,$j"
                 }
             }
         }
-        if {$pinset eq ""} { fail $cell "net $net: no free pin access point on a track" }
+        if {$pinset eq ""} { error "thickhop: cell '$cell': net $net: no free pin access point on a track" {} ROUTE }
         lappend tsets $pinset
     }
     set tree [lindex $tsets 0]
@@ -186,32 +247,40 @@ proc thickhop::route_net {cell net xs ys want_pin} {
         set x [lindex $xs $i]
         set y [lindex $ys $j]
         variable labels
-        add_shape $net m1 {*}[pad_rect $x $y] 0
+        add_shape $net m1 {*}[pad_rect $x $y] reserve
         lappend labels [list $net li {*}[node_rect li $x $y] signal pin]
     }
 }
 
-# Dijkstra from the tree to any target node.
+# A* from the tree to any target node.  The open list is kept sorted by
+# estimated cost (lsearch -bisect); the estimate is the distance to the targets'
+# bounding box, which never overestimates.
 proc thickhop::search {net tree tgt xs ys} {
     set nx [llength $xs]
     set ny [llength $ys]
+    set tx0 1e12; set ty0 1e12; set tx1 -1e12; set ty1 -1e12
+    foreach nd [dict keys $tgt] {
+        lassign [split $nd ,] L i j
+        set x [lindex $xs $i]; set y [lindex $ys $j]
+        set tx0 [expr {min($tx0,$x)}]; set tx1 [expr {max($tx1,$x)}]
+        set ty0 [expr {min($ty0,$y)}]; set ty1 [expr {max($ty1,$y)}]
+    }
     set dist [dict create]
     set prev [dict create]
-    set open [dict create]
+    set open {}
     foreach nd $tree {
-        lassign [split $nd ,] L i j
-        if {[node_ok $net $L [lindex $xs $i] [lindex $ys $j]] || 1} {
-            dict set dist $nd 0
-            dict set open $nd 0
-        }
+        dict set dist $nd 0
+        lappend open [list 0 $nd]
     }
+    set open [lsort -integer -index 0 $open]
     set done [dict create]
-    while {[dict size $open]} {
-        set best ""
-        set bc 1e18
-        dict for {nd c} $open { if {$c < $bc} { set bc $c; set best $nd } }
-        dict unset open $best
+    set head 0
+    while {$head < [llength $open]} {
+        set best [lindex $open $head 1]
+        incr head
+        if {[dict exists $done $best]} continue
         dict set done $best 1
+        set bc [dict get $dist $best]
         if {[dict exists $tgt $best]} {
             set path [list $best]
             while {[dict exists $prev $best]} { set best [dict get $prev $best]; set path [linsert $path 0 $best] }
@@ -235,22 +304,35 @@ proc thickhop::search {net tree tgt xs ys} {
             set x2 [lindex $xs $i2]
             set y2 [lindex $ys $j2]
             if {$kind eq "via"} {
-                if {![via_ok $net $x $y]} continue
                 set cost 700
             } else {
-                if {![clear $net $L2 {*}[seg_rect $L2 $x $y $x2 $y2]]} continue
                 set cost [expr {abs($x2-$x) + abs($y2-$y)}]
-                if {$L2 eq "m1"} { set cost [expr {2 * $cost}] }
+                if {$L2 eq "li" && $y2 == $y} { set cost [expr {3 * $cost}] }
+                if {$L2 eq "m1"} { set cost [expr {$cost + [blocks_pending $net $x2 $y2]}] }
             }
             set nc [expr {$bc + $cost}]
-            if {![dict exists $dist $nd2] || $nc < [dict get $dist $nd2]} {
-                dict set dist $nd2 $nc
-                dict set prev $nd2 $best
-                dict set open $nd2 $nc
-            }
+            if {[dict exists $dist $nd2] && $nc >= [dict get $dist $nd2]} continue
+            if {$kind eq "via"} {
+                if {![via_ok $net $x $y]} continue
+            } elseif {![clear $net $L2 {*}[seg_rect $L2 $x $y $x2 $y2]]} continue
+            dict set dist $nd2 $nc
+            dict set prev $nd2 $best
+            set h [expr {max(0, $tx0 - $x2, $x2 - $tx1) + max(0, $ty0 - $y2, $y2 - $ty1)}]
+            set e [list [expr {$nc + $h}] $nd2]
+            set at [lsearch -bisect -integer -index 0 [lrange $open $head end] [lindex $e 0]]
+            set open [linsert $open [expr {$head + $at + 1}] $e]
         }
     }
     return ""
+}
+
+proc thickhop::blocks_pending {net x y} {
+    variable pending
+    foreach t $pending {
+        lassign $t n a b c d
+        if {$n ne $net && $x > $a - 200 && $x < $c + 200 && $y > $b - 150 && $y < $d + 150} { return 3000 }
+    }
+    return 0
 }
 
 proc thickhop::node_ok {net L x y} {
@@ -286,15 +368,35 @@ proc thickhop::commit_path {net path xs ys} {
     }
 }
 
+# Does one shape of the list already cover the whole gap (x0,y0)-(x1,y1)?
+proc thickhop::covered {rs x0 y0 x1 y1} {
+    foreach r $rs {
+        lassign $r a b c d
+        if {$a <= $x0 && $c >= $x1 && $b <= $y0 && $d >= $y1} { return 1 }
+    }
+    return 0
+}
+
+proc thickhop::widen {lo hi w min max} {
+    if {$hi - $lo >= $w} { return [list $lo $hi] }
+    set m [expr {($lo + $hi) / 2}]
+    set lo [expr {max($min, $m - $w / 2)}]
+    set hi [expr {min($max, $lo + $w)}]
+    set lo [expr {min($lo, $hi - $w)}]
+    return [list $lo $hi]
+}
+
 # Close gaps narrower than the spacing rule between two shapes of one net.
 proc thickhop::fill_slots {} {
     variable shapes
     foreach L {li m1} {
         set s [layer_s $L]
         set byn [dict create]
+        variable reserved
         foreach sh $shapes {
             lassign $sh n l a b c d
-            if {$l eq $L} { dict lappend byn $n [list $a $b $c $d] }
+            # a pin's reserved via pad is a keep-out, not geometry
+            if {$l eq $L && $sh ni $reserved} { dict lappend byn $n [list $a $b $c $d] }
         }
         dict for {n rs} $byn {
             set k [llength $rs]
@@ -305,13 +407,21 @@ proc thickhop::fill_slots {} {
                     # horizontal gap with vertical overlap
                     set oy0 [expr {max($b0,$b1)}]; set oy1 [expr {min($d0,$d1)}]
                     set ox0 [expr {max($a0,$a1)}]; set ox1 [expr {min($c0,$c1)}]
+                    # a fill is at least one wire wide, grown inside the two shapes' extent
+                    set w [layer_w $L]
                     if {$oy1 > $oy0} {
                         set g0 [expr {min($c0,$c1)}]; set g1 [expr {max($a0,$a1)}]
-                        if {$g1 > $g0 && $g1 - $g0 < $s} { add_shape $n $L $g0 $oy0 $g1 $oy1 }
+                        if {$g1 > $g0 && $g1 - $g0 < $s && ![covered $rs $g0 $oy0 $g1 $oy1]} {
+                            lassign [widen $oy0 $oy1 $w [expr {min($b0,$b1)}] [expr {max($d0,$d1)}]] f0 f1
+                            add_shape $n $L $g0 $f0 $g1 $f1
+                        }
                     }
                     if {$ox1 > $ox0} {
                         set g0 [expr {min($d0,$d1)}]; set g1 [expr {max($b0,$b1)}]
-                        if {$g1 > $g0 && $g1 - $g0 < $s} { add_shape $n $L $ox0 $g0 $ox1 $g1 }
+                        if {$g1 > $g0 && $g1 - $g0 < $s && ![covered $rs $ox0 $g0 $ox1 $g1]} {
+                            lassign [widen $ox0 $ox1 $w [expr {min($a0,$a1)}] [expr {max($c0,$c1)}]] f0 f1
+                            add_shape $n $L $f0 $g0 $f1 $g1
+                        }
                     }
                 }
             }

@@ -19,7 +19,9 @@ proc thickhop::emit {top W H uses} {
     variable labels
     variable T
     variable outdir_now
+    variable C
     addpath $outdir_now
+    addpath [file join $outdir_now gen_[dict get $C name]]
     cellname create $top
     load $top
     snap internal
@@ -68,42 +70,48 @@ proc thickhop::order_labels {pins} {
     set labels $out
 }
 
-proc thickhop::draw_tap {} {
+# Substrate and n-well ties at column x: a p-tap on the ground rail and an
+# n-tap under the power rail, each strapped to its rail in li1.  Used by the
+# tap cell and, inside wide cells, as a tap column (shapes join the router's view).
+proc thickhop::tap_column {x {route 0}} {
     variable T
     variable R
-    variable paintq {}
-    variable labels {}
     set H [dict get $T row_h]
-    set W [expr {[dict get $T tap_sites] * [dict get $T site_w]}]
-    set x [expr {$W / 2}]
     set c [expr {[dict get $R cut] / 2}]
     set tw [expr {[dict get $T tap_w] / 2}]
     set enc [dict get $T tap_enc]
     set rl [expr {[dict get $T rail_li_w] / 2}]
-    set mr [expr {[dict get $T rail_m1_w] / 2}]
     lassign [dict get $T tap_layers] - pt - ptc - nt - ntc
     set ext [dict get $T nwell_ext]
     set nwe [dict get $T nwell_pdiff_enc]
-    # p tap just above the ground rail, n tap just below the power rail
-    # taps reach the row edge so that taps of mirrored rows merge
-    set py0 0
-    set py1 [expr {$py0 + 2*$enc + 2*$c}]
-    q $pt [expr {$x-$tw}] $py0 [expr {$x+$tw}] $py1
-    q $ptc [expr {$x-$c}] [expr {$py0+$enc}] [expr {$x+$c}] [expr {$py1-$enc}]
-    q li [expr {$x-$c}] -$rl [expr {$x+$c}] [expr {$py1-$enc+80}]
-    set ny1 $H
     if {$ext < $nwe} { fail tap "the n-well must extend [expr {$nwe/1000.0}] um past the row edge to enclose the n-tap" }
-    set ny0 [expr {$ny1 - 2*$enc - 2*$c}]
-    q $nt [expr {$x-$tw}] $ny0 [expr {$x+$tw}] $ny1
-    q $ntc [expr {$x-$c}] [expr {$ny0+$enc}] [expr {$x+$c}] [expr {$ny1-$enc}]
-    q li [expr {$x-$c}] [expr {$ny0+$enc-80}] [expr {$x+$c}] [expr {$H+$rl}]
-    set ynw [dict get $T nwell_y]
-    q nwell 0 $ynw $W [expr {$H + $ext}]
+    # taps reach the row edge so that taps of mirrored rows merge
+    set py1 [expr {2*$enc + 2*$c}]
+    q $pt [expr {$x-$tw}] 0 [expr {$x+$tw}] $py1
+    q $ptc [expr {$x-$c}] $enc [expr {$x+$c}] [expr {$py1-$enc}]
+    add_shape VGND li [expr {$x-$c}] -$rl [expr {$x+$c}] [expr {$py1-$enc+80}]
+    set ny0 [expr {$H - 2*$enc - 2*$c}]
+    q $nt [expr {$x-$tw}] $ny0 [expr {$x+$tw}] $H
+    q $ntc [expr {$x-$c}] [expr {$ny0+$enc}] [expr {$x+$c}] [expr {$H-$enc}]
+    add_shape VPWR li [expr {$x-$c}] [expr {$ny0+$enc-80}] [expr {$x+$c}] [expr {$H+$rl}]
+}
+
+proc thickhop::draw_tap {} {
+    variable T
+    variable paintq {}
+    variable labels {}
+    variable shapes {}
+    set H [dict get $T row_h]
+    set S [dict get $T site_w]
+    set W [expr {[dict get $T tap_sites] * $S}]
+    set rl [expr {[dict get $T rail_li_w] / 2}]
+    set mr [expr {[dict get $T rail_m1_w] / 2}]
+    tap_column [expr {$W / 2}]
+    q nwell 0 [dict get $T nwell_y] $W [expr {$H + [dict get $T nwell_ext]}]
     q li 0 -$rl $W $rl
     q li 0 [expr {$H-$rl}] $W [expr {$H+$rl}]
     q m1 0 -$mr $W $mr
     q m1 0 [expr {$H-$mr}] $W [expr {$H+$mr}]
-    set S [dict get $T site_w]
     for {set xx [expr {$S/2}]} {$xx < $W} {incr xx $S} {
         foreach y [list 0 $H] { q mcon [expr {$xx-85}] [expr {$y-85}] [expr {$xx+85}] [expr {$y+85}] }
     }
@@ -144,10 +152,11 @@ proc thickhop::build_views {cellfile tname outdir force} {
     } else {
         set devs [map_devices [expr {!$force}]]
         set res ""
-        for {set extra 0} {$extra <= 3} {incr extra} {
+        for {set extra 0} {$extra <= 2} {incr extra} {
             if {![catch {draw_cell $devs $outdir $extra} res opts]} break
             if {[dict get $opts -errorcode] ne "ROUTE"} { return -options $opts $res }
-            if {$extra == 3} { fail $name "cannot route: $res" }
+            if {$extra == 2} { fail $name "cannot route: $res" }
+            puts "thickhop: $name: $res; widening by one site between columns"
         }
         lassign $res W H uses
         order_labels [dict get $C pins]

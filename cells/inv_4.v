@@ -1,0 +1,6 @@
+// inv_4: Y = !A
+module inv_4 (A, Y);
+  input  A;
+  output Y;
+  assign Y = ~A;
+endmodule

@@ -1,0 +1,6 @@
+// nand2_1: Y = !(A & B)
+module nand2_1 (A, B, Y);
+  input  A, B;
+  output Y;
+  assign Y = ~(A & B);
+endmodule
