@@ -3,8 +3,23 @@
 # array_rails.spice/.ext (the same rows without taps) for the rail check.
 source [file join [file dirname [file normalize [info script]]] assemble.tcl]
 set p $env(TH_PREFIX)
+# a tap cell wherever the next cell would carry the row past TH_TAP_PITCH (nm)
+# since the last tap, as a placer's tap insertion does
+proc width_nm {c} {
+    load $c
+    lassign [property FIXED_BBOX] x0 y0 x1 y1
+    return [expr {($x1 - $x0) * 5}]
+}
+addpath $env(TH_DIR)
+foreach d [glob -nocomplain -type d [file join $env(TH_DIR) gen_*]] { addpath $d }
 set row [list ${p}tap]
-foreach c $env(TH_CELLS) { lappend row $p$c }
+set run 0
+foreach c $env(TH_CELLS) {
+    set w [width_nm $p$c]
+    if {$run + $w > $env(TH_TAP_PITCH)} { lappend row ${p}tap; set run 0 }
+    lappend row $p$c
+    incr run $w
+}
 lappend row ${p}tap
 set work $env(TH_WORK)
 file mkdir $work

@@ -26,10 +26,10 @@ pins=$(tclsh "$TOP_DIR/scripts/pincheck.tcl" $t $dir/$top.mag $TOP_DIR/cells/$c.
 # function after extraction (cells with a Verilog model): tt and ss
 func=n/a
 if [ -f $TOP_DIR/cells/$c.v ]; then
-    TH_DIR=$dir TH_TOP=$top TH_WORK=$work/pex magic_run "$TOP_DIR/scripts/pex.tcl" >$work/$top.pex.log 2>&1
+    TH_DIR=$dir TH_TOP=$top TH_WORK=$work/pex_$top magic_run "$TOP_DIR/scripts/pex.tcl" >$work/$top.pex.log 2>&1
     func=""
     for corner in tt ss; do
-        r=$(tclsh "$TOP_DIR/scripts/func.tcl" $t $c $corner $work/pex/$top.pex.spice $work/func 2>&1 | tail -1)
+        r=$(tclsh "$TOP_DIR/scripts/func.tcl" $t $c $corner $work/pex_$top/$top.pex.spice $work/func 2>&1 | tail -1)
         echo "$r" >$work/$top.func.$corner
         case "$r" in "$corner ok"*) func="$func$corner:ok," ;; *) func="$func$corner:FAIL," ;; esac
     done

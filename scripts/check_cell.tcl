@@ -11,7 +11,11 @@ file mkdir $work
 cd $work
 addpath $dir
 load $top
-extract path $work
+# each cell extracts into a folder of its own: gencells of the same name are
+# shared between cells, and checks run in parallel
+file mkdir $work/ext_$top
+cd $work/ext_$top
+extract path $work/ext_$top
 extract all
 ext2spice lvs
 ext2spice -o $work/$top.spice

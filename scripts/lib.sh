@@ -21,3 +21,5 @@ lvs_run() { # layout.spice top schematic.cdl top out
         echo FAIL
     fi
 }
+# the template's tap pitch (nm): the widest stretch of a row between two taps
+tap_pitch() { tclsh <(echo "puts [dict get [source $TOP_DIR/templates/$1.tcl] tap_span]"); }

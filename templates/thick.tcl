@@ -26,5 +26,5 @@ return [dict create \
     tap_sites   2 \
     tap_enc     120 \
     tap_w       290 \
-    tap_span    26000 \
+    tap_span    29000 \
 ]

@@ -149,11 +149,12 @@ proc thickhop::q {layer x0 y0 x1 y1} {
 }
 proc thickhop::add_shape {net layer x0 y0 x1 y1 {paint 1}} {
     variable shapes
+    # paint: 1 draw it, 0 drawn elsewhere (gencell terminals), reserve: a
+    # keep-out only (tagged with a 7th element)
     set sh [list $net $layer $x0 $y0 $x1 $y1]
+    if {$paint eq "reserve"} { lappend sh reserve } elseif {$paint} { q $layer $x0 $y0 $x1 $y1 }
     lappend shapes $sh
     bin_add $sh
-    # paint: 1 draw it, 0 drawn elsewhere (gencell terminals), reserve: keep-out only
-    if {$paint eq "reserve"} { variable reserved; lappend reserved $sh } elseif {$paint} { q $layer $x0 $y0 $x1 $y1 }
 }
 # Shapes are also kept in 1 um x-bins per layer, for the router's spacing checks.
 proc thickhop::bin_add {sh} {
@@ -262,7 +263,6 @@ proc thickhop::draw_cell {devs outdir extra} {
     variable bins
     array unset bins
     variable mcons {}
-    variable reserved {}
     variable cuts {}
     variable paintq {}
     variable labels {}
@@ -286,33 +286,22 @@ proc thickhop::draw_cell {devs outdir extra} {
         set colw($c) [expr {max($colw($c), $x1 - $x0)}]
     }
 
-    # ---- column centres on site centres; a cell wider than the template's
-    # tap_span gets tap columns inside it (latch-up: every diffusion within
-    # reach of a tap when the cell sits between two tap cells)
-    set tapbefore {}
-    for {set pass 0} {$pass < 2} {incr pass} {
-        set xc {}
-        set tapx {}
-        set prev_edge [expr {-$ds / 2.0}]
-        for {set i 0} {$i < $ncol} {incr i} {
-            if {$i in $tapbefore} {
-                set want [expr {$prev_edge + $ds + [dict get $T tap_w] / 2.0}]
-                set x [expr {int(ceil(($want - $S / 2.0) / $S)) * $S + $S / 2}]
-                lappend tapx $x
-                set prev_edge [expr {$x + [dict get $T tap_w] / 2.0}]
-            }
-            set want [expr {$prev_edge + $ds + $colw($i) / 2.0}]
-            if {$i > 0} { set want [expr {$want + $extra * $S}] }
-            set k [expr {int(ceil(($want - $S / 2.0) / $S))}]
-            set x [expr {$k * $S + $S / 2}]
-            lappend xc $x
-            set prev_edge [expr {$x + $colw($i) / 2.0}]
-        }
-        set ntap 0
-        if {$ntap == 0 || $pass == 1} break
-        for {set j 1} {$j <= $ntap} {incr j} { lappend tapbefore [expr {int(round($ncol * $j / ($ntap + 1.0)))}] }
+    # ---- column centres on site centres
+    set xc {}
+    set prev_edge [expr {-$ds / 2.0}]
+    for {set i 0} {$i < $ncol} {incr i} {
+        set want [expr {$prev_edge + $ds + $colw($i) / 2.0}]
+        if {$i > 0} { set want [expr {$want + $extra * $S}] }
+        set k [expr {int(ceil(($want - $S / 2.0) / $S))}]
+        set x [expr {$k * $S + $S / 2}]
+        lappend xc $x
+        set prev_edge [expr {$x + $colw($i) / 2.0}]
     }
     set W [expr {max([sites_for [expr {$prev_edge + $ds / 2.0}]], [dict get $C sites]) * $S}]
+    # latch-up: every diffusion must be in reach of the tap cells at the cell's ends
+    if {$W > [dict get $T tap_span]} {
+        fail $name "[expr {$W/1000.0}] um wide, more than the [expr {[dict get $T tap_span]/1000.0}] um a row may run between tap cells"
+    }
 
     # ---- vertical plan
     set ybot [expr {$rl + $lis}]            ;# lowest li1 of a non-rail net
@@ -366,8 +355,6 @@ proc thickhop::draw_cell {devs outdir extra} {
     lappend labels [list VPWR m1 0 [expr {$H - $mr}] $W [expr {$H + $mr}] power inout]
     lappend labels [list VPB nwell 0 $ynw $W [expr {$H + [dict get $T nwell_ext]}] power inout]
     lappend labels [list VNB pwell 0 0 $W [expr {$ynw - [dict get $T nwell_ndiff_s]}] ground inout]
-
-    foreach x $tapx { tap_column $x 1 }
 
     # ---- devices, gate poly and gate contacts
     set uses {}

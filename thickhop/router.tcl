@@ -116,6 +116,10 @@ proc thickhop::route_all {cell nets pins W H} {
         lassign $sh n l a b c d
         if {$l eq "li" && ($c - $a) <= 2 * $S} { lappend tx [expr {($a + $c) / 2}] }
     }
+    # and add the columns that abut a terminal or clear it by one spacing
+    set w [dict get $R li_w]
+    foreach t $tx { lappend xs [expr {$t - $w}] [expr {$t + $w}] [expr {$t - 2 * $w}] [expr {$t + 2 * $w}] }
+    set xs [uniq_sorted $xs]
     set keep {}
     foreach x $xs {
         set ok 1
@@ -136,10 +140,9 @@ proc thickhop::route_all {cell nets pins W H} {
     variable mcons
     variable paintq
     variable labels
-    variable reserved
-    set saved [list $shapes $mcons $paintq $labels $reserved]
+    set saved [list $shapes $mcons $paintq $labels]
     for {set try 0} {$try < 12} {incr try} {
-        lassign $saved shapes mcons paintq labels reserved
+        lassign $saved shapes mcons paintq labels
         rebin
         set failed ""
         # met1 over a terminal of a net still to be routed costs extra: that
@@ -178,6 +181,7 @@ proc thickhop::terminals {net} {
 
 proc thickhop::route_net {cell net xs ys want_pin} {
     variable T
+    variable R
     variable shapes
     set terms [terminals $net]
     set nx [llength $xs]
@@ -248,6 +252,14 @@ proc thickhop::route_net {cell net xs ys want_pin} {
         set y [lindex $ys $j]
         variable labels
         add_shape $net m1 {*}[pad_rect $x $y] reserve
+        # the pin's li1 meets the minimum area on its own: two wire widths long
+        set h [expr {[dict get $R li_w] / 2}]
+        foreach r [list [list [expr {$x-$h}] [expr {$y-3*$h}] [expr {$x+$h}] [expr {$y+$h}]] \
+                        [list [expr {$x-$h}] [expr {$y-$h}] [expr {$x+$h}] [expr {$y+3*$h}]] \
+                        [list [expr {$x-3*$h}] [expr {$y-$h}] [expr {$x+$h}] [expr {$y+$h}]] \
+                        [list [expr {$x-$h}] [expr {$y-$h}] [expr {$x+3*$h}] [expr {$y+$h}]]] {
+            if {[clear $net li {*}$r]} { add_shape $net li {*}$r; break }
+        }
         lappend labels [list $net li {*}[node_rect li $x $y] signal pin]
     }
 }
@@ -392,11 +404,10 @@ proc thickhop::fill_slots {} {
     foreach L {li m1} {
         set s [layer_s $L]
         set byn [dict create]
-        variable reserved
         foreach sh $shapes {
             lassign $sh n l a b c d
             # a pin's reserved via pad is a keep-out, not geometry
-            if {$l eq $L && $sh ni $reserved} { dict lappend byn $n [list $a $b $c $d] }
+            if {$l eq $L && [llength $sh] == 6} { dict lappend byn $n [list $a $b $c $d] }
         }
         dict for {n rs} $byn {
             set k [llength $rs]

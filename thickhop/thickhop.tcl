@@ -71,9 +71,8 @@ proc thickhop::order_labels {pins} {
 }
 
 # Substrate and n-well ties at column x: a p-tap on the ground rail and an
-# n-tap under the power rail, each strapped to its rail in li1.  Used by the
-# tap cell and, inside wide cells, as a tap column (shapes join the router's view).
-proc thickhop::tap_column {x {route 0}} {
+# n-tap under the power rail, each strapped to its rail in li1.
+proc thickhop::tap_column {x} {
     variable T
     variable R
     set H [dict get $T row_h]
