@@ -35,6 +35,13 @@ if [ -f $TOP_DIR/cells/$c.v ]; then
     done
     func=${func%,}
 fi
+# a decap: its capacitance and leakage (no function to check)
+if [[ $c == decap_* ]]; then
+    TH_DIR=$dir TH_TOP=$top TH_WORK=$work/pex_$top magic_run "$TOP_DIR/scripts/pex.tcl" >$work/$top.pex.log 2>&1
+    r=$(tclsh "$TOP_DIR/scripts/decap.tcl" $t $c $work/pex_$top/$top.pex.spice $work/decap_$top 2>&1 | tail -1)
+    func="decap:${r// /,}"
+    [[ "$r" == *ok ]] || func="$func,FAIL"
+fi
 ok=pass
 [ "$mdrc" = 0 ] && [ "$kdrc" = 0 ] && { [ "$lvs" = match ] || [ "$lvs" = ports ]; } && [ "$ndev" = "$nsrc" ] && [ "$pins" = ok ] && [[ "$func" != *FAIL* ]] || ok=FAIL
 printf '%-10s %-6s magic=%s klayout=%s lvs=%s devices=%s/%s pins=%s func=%s %s\n' $c $t "$mdrc" "$kdrc" $lvs $ndev $nsrc "$pins" "$func" $ok >$work/$top.result

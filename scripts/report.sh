@@ -10,6 +10,12 @@ mkdir -p $(dirname $out)
   printf '%-24s %-6s %s\n' cell templ "checks"
   for r in "$@"; do [ -f "$r" ] && cat "$r" || echo "MISSING $r FAIL"; done
   [ -f $TOP_DIR/build/damage/summary.txt ] && cat $TOP_DIR/build/damage/summary.txt
+  echo "cell widths in sites (source 0.46 um / thick 0.48 um):"
+  for m in $TOP_DIR/build/thickhop/thickhop__*.mag; do
+      c=$(basename $m .mag); c=${c#thickhop__}; s=$TOP_DIR/build/thickhop_src/thickhop_src__$c.mag
+      ws=-; [ -f $s ] && ws=$(awk '/FIXED_BBOX/ {print $5*5/460}' $s)
+      printf '  %-10s %4s %4s\n' $c $ws $(awk '/FIXED_BBOX/ {print $5*5/480}' $m)
+  done
 } | tee $out
 fails=$(grep -c 'FAIL$' $out)
 grep -qE '^planted faults: [0-9]+ caught, 0 missed' $out || fails=$((fails+1))

@@ -76,7 +76,19 @@ r=$(cat $d/chk/array.result)
 case "$r" in *"VPWR=2"*FAIL) row "VPWR rail cut at nand2_1's edge (thick)" "rails: row has 2 VPWR nets" caught ;;
              *) row "VPWR rail cut at nand2_1's edge (thick)" "array: ${r:0:60}" FAIL ;; esac
 
-# 7. bad input stops with a clear error naming the cell, and leaves no view
+# 7. logic faults drawn into the layout: LVS and the function check must both fail
+for f in mux2_1:mux2_1_swap_s_a0:"S and A0 swapped" incdec_1:incdec_1_swap_dn_a:"DN and A swapped" fa_1:fa_1_cut_carry:"carry node COB cut"; do
+    c=${f%%:*}; rest=${f#*:}; case=${rest%%:*}; what=${rest#*:}
+    d=$(copylib thick $case); top=thickhop__$c
+    TH_CELL=$TOP_DIR/tests/cases/$case.tcl TH_TEMPLATE=thick TH_OUT=$d TH_FORCE=1 magic_run $TOP_DIR/scripts/build.tcl >$d/build.log 2>&1
+    $TOP_DIR/scripts/check_cell.sh thick $c $d >/dev/null
+    l=$(field lvs $d/chk/$top.result); fn=$(field func $d/chk/$top.result)
+    if [ -f $d/$top.mag ] && [ "$l" = FAIL ] && [[ "$fn" = *tt:FAIL* ]] && [[ "$fn" = *ss:FAIL* ]]; then
+        row "$what ($c, thick)" "LVS=$l, function $fn" caught
+    else row "$what ($c, thick)" "LVS=$l, function $fn" FAIL; fi
+done
+
+# 8. bad input stops with a clear error naming the cell, and leaves no view
 for c in bad_malformed:"malformed" bad_kind:"unknown kind 'x'" bad_row:"too wide for the row"; do
     f=${c%%:*}; want=${c#*:}; d=$D/$f; mkdir -p $d
     for t in src thick; do

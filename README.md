@@ -70,16 +70,68 @@ refused with an error naming the cell and device. The thick CDL is the hand-writ
 CDL with every device mapped by the same procedure (never extracted from layout).
 Leakage-minimising sizing comes with the characterisation issue.
 
+## Cells (first release)
+
+| cell | pins (in order) | function |
+|---|---|---|
+| `inv_1`, `inv_2`, `inv_4` | A, Y | Y = !A (1, 2, 4 fingers) |
+| `buf_2`, `buf_4` | A, X | X = A |
+| `nand2_1`, `nor2_1` | A, B, Y | Y = !(A.B), !(A+B) |
+| `xor2_1` | A, B, X | X = A ^ B (nor2 into aoi21) |
+| `mux2_1` | A0, A1, S, X | X = S ? A1 : A0 (aoi22 + inverters) |
+| `ha_1` | A, B, COUT, SUM | COUT = A.B, SUM = A ^ B |
+| `fa_1` | A, B, CIN, COUT, SUM | mirror carry, SUM = (A ^ B) ^ CIN |
+| `incdec_1` | A, CI, DN, S, CO | S = A ^ CI, CO = CI.(A ^ DN) |
+| `pri_1` | REQ, GI, GNT, GO | GNT = REQ.GI, GO = GI.!REQ |
+| `dfrtp_1` | D, CLK, RESET_B, Q | rising edge, asynchronous active-low reset (clocked inverters, NAND keepers) |
+| `conb_1` | HI, LO | tie cell (no gate on a rail) |
+| `decap_4`, `fill_1/2/4`, `tap` | - | decoupling, filler, well/substrate ties |
+
+Every cell has `cells/<cell>.tcl` (devices, nets, columns), a hand-written `cells/<cell>.cdl`
+and, for logic, a Verilog functional model `cells/<cell>.v` (the views issue reuses it).
+Cell widths in sites are printed at the end of the report.
+
+**Not yet in the source row:** `fa_1` and `incdec_1` are built and signed off at the thick
+template only (`THICK_ONLY` in the Makefile). In the 2.72 um source row the engine's router
+needs extra columns for them and the cell then exceeds the tap span (29 um: every diffusion
+within 15 um of the tap cells at its ends), so the build stops with that error. A denser
+source-row style (shared diffusion, gate contacts off the channel) is the fix that remains.
+
+### Engine notes
+
+- Devices are separate gencells in columns (n low, p high); a column's devices share a gate
+  net or name two (`{N_GATE P_GATE}`) for clocked inverters. Each device may be flipped; a
+  Viterbi pass per device kind chooses the flips that put shared nets side by side.
+- Gate contacts sit low in the channel; li1 pads lie along the row.
+- The router is an A* maze router on li1 and met1 over a non-uniform grid (site columns,
+  terminal columns, track rows and half-track rows). Grid columns that would run a wire
+  partly over a device terminal are dropped (a partial overlap next to a diffusion contact
+  leaves li1 narrower than 0.17 um). A net that fails moves to the front and all nets are
+  routed again (up to 12 orders); then the columns move apart by a site (up to 2 sites).
+- Same-net gaps below the spacing rule are filled; every pin gets a track position with a
+  reserved met1 pad for the router's via and enough li1 to meet the minimum area.
+
 ## What `make test` checks
 
 Per cell and template: Magic `drc(full)` and the kit's KLayout deck (`sky130A_mr.drc`,
 feol/beol/offgrid on) with the cell placed between two tap cells; netgen LVS of the Magic
 extraction against the hand-written CDL (source) or the mapped CDL (thick), a pass being a
 unique match with no property errors; thick device count equal to the source's; pins on
-tracks. Per template: an abutment array (tap, all cells, tap; two rows, the second mirrored
+tracks; function after extraction: ngspice runs the Magic extraction with parasitic
+capacitance over every input vector (both orders, so each edge is seen both ways; for
+`dfrtp_1` the sequence in `cells/dfrtp_1.steps`: capture of 0 and 1, hold, reset asserted and
+released with the clock high and low), at tt (25 C, 1.8 / 3.3 V) and ss (100 C, 1.6 / 3.0 V),
+one ngspice session per cell and corner; each output sampled 0.5 ns before the next step
+must be within 10 % of a rail and equal the Verilog model run by Icarus over the same steps.
+`conb_1` is checked the same way (tie levels); `decap_4` by its capacitance between the rails
+(AC at 1 MHz, at least 0.5 fF) and DC leakage (at most 1 nA) at tt; fills and taps by having
+no device in their extraction. Per template: an abutment array (tap, all cells, tap; two rows, the second mirrored
 about the shared VPWR rail) clean in both DRC tools, and an extraction of the same rows
 without taps (so the substrate cannot join rail pieces) finds one VPWR and one VGND net per
-row. Planted faults (`tests/damage.sh`), each must be caught: met1 spacing 0.10 um (Magic
+row. The array holds every cell; a tap cell is inserted wherever the row would run past the
+template's tap span since the last tap, as a placer's tap insertion does. Planted faults (`tests/damage.sh`), each must be caught: S and A0 swapped in `mux2_1`,
+DN and A swapped in `incdec_1`, the carry node of `fa_1` cut (each by LVS and by the function
+check at both corners), met1 spacing 0.10 um (Magic
 and KLayout), the only gate contact of A removed (LVS), a thick gate at L = 0.15 um
 (refused by the retargeter; drawn anyway, caught by Magic DRC and LVS), a pin moved off its
 track, pin order swapped, a mapped CDL that lost a device, a rail cut at a cell edge, and
