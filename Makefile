@@ -1,9 +1,9 @@
 # thick-hop: `make` builds every cell at both templates; `make test` proves them.
 SHELL   := /bin/bash
-CELLS   := tap inv_1 inv_2 inv_4 buf_2 buf_4 nand2_1 nor2_1 xor2_1 mux2_1 ha_1 pri_1 dfrtp_1 conb_1 decap_4 fill_1 fill_2 fill_4
+CELLS   := tap inv_1 inv_2 inv_4 buf_2 buf_4 nand2_1 nor2_1 xor2_1 mux2_1 ha_1 incdec_1 pri_1 dfrtp_1 conb_1 decap_4 fill_1 fill_2 fill_4
 # drawn, clean and checked at the thick template only: in the 2.72 um source row
-# they do not yet route within the tap span (see README)
-THICK_ONLY := fa_1 incdec_1
+# it does not yet route within the tap span (see README)
+THICK_ONLY := fa_1
 LOGIC   := $(filter-out tap,$(CELLS))
 B       := build
 SRC_MAG := $(CELLS:%=$(B)/thickhop_src/thickhop_src__%.mag)

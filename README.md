@@ -91,9 +91,9 @@ Every cell has `cells/<cell>.tcl` (devices, nets, columns), a hand-written `cell
 and, for logic, a Verilog functional model `cells/<cell>.v` (the views issue reuses it).
 Cell widths in sites are printed at the end of the report.
 
-**Not yet in the source row:** `fa_1` and `incdec_1` are built and signed off at the thick
-template only (`THICK_ONLY` in the Makefile). In the 2.72 um source row the engine's router
-needs extra columns for them and the cell then exceeds the tap span (29 um: every diffusion
+**Not yet in the source row:** `fa_1` is built and signed off at the thick template only
+(`THICK_ONLY` in the Makefile). In the 2.72 um source row the engine's router needs an extra
+site between its 16 columns and the cell then exceeds the tap span (29 um: every diffusion
 within 15 um of the tap cells at its ends), so the build stops with that error. A denser
 source-row style (shared diffusion, gate contacts off the channel) is the fix that remains.
 
