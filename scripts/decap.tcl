@@ -21,6 +21,7 @@ puts $f "VVPWR VPWR 0 DC $vdd AC 1\nVVPB VPB VPWR 0\nVVGND VGND 0 0\nVVNB VNB 0 
 puts $f "X1 $ports $top"
 puts $f ".control\nop\nlet ileak = -i(VVPWR)\necho \"ILEAK \$&ileak\"\nac lin 1 1meg 1meg\nlet c = imag(-i(VVPWR)) / (2 * 3.14159265 * 1e6)\necho \"CAP \$&c\"\n.endc\n.end"
 close $f
+set ::env(OMP_NUM_THREADS) 1
 catch {exec ngspice -b $deck >& [file join $work $cell.decap.log]}
 set f [open [file join $work $cell.decap.log]]; set l [read $f]; close $f
 if {![regexp {ILEAK\s+(\S+)} $l -> i] || ![regexp {CAP\s+(\S+)} $l -> c]} { puts "decap: no result FAIL"; exit 1 }

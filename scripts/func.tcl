@@ -100,6 +100,8 @@ foreach s $steps {
 }
 puts $f ".tran 0.02n [expr {[llength $steps] * $period}]n\n.end"
 close $f
+# one thread: OpenMP threads of parallel ngspice runs would fight over the cores
+set ::env(OMP_NUM_THREADS) 1
 set log [file join $work $cell.$corner.log]
 catch {exec ngspice -b $deck >& $log}
 set f [open $log]; set ltxt [read $f]; close $f
