@@ -372,9 +372,7 @@ proc thickhop::draw_cell {devs outdir extra} {
     set padx [dict get $R poly_pad_x]
     set pady [dict get $R poly_pad_y]
     set lipy [dict get $R cut]
-    set tracks [track_ys]
     dict for {ci lst} $colgates {
-        set ns [lsearch -all -inline -index 0 -glob $lst *kind\ n*]
         set nd {}; set pd {}
         foreach e $lst { if {[dict get [lindex $e 0] kind] eq "n"} { set nd $e } else { set pd $e } }
         set shared [expr {$nd ne "" && $pd ne "" && [dict get [lindex $nd 0] gate] eq [dict get [lindex $pd 0] gate]}]
@@ -426,16 +424,6 @@ proc thickhop::track_ys {} {
     set ys {}
     for {set y [dict get $T track_y0]} {$y < [dict get $T row_h]} {incr y [dict get $T track_pitch]} { lappend ys $y }
     return $ys
-}
-
-proc thickhop::pick_track {tracks lo hi want} {
-    set best ""
-    foreach t $tracks {
-        if {$t >= $lo && $t <= $hi && ($best eq "" || abs($t - $want) < abs($best - $want))} { set best $t }
-    }
-    if {$best eq ""} { set best [snap5 [expr {($lo + $hi) / 2.0}]] }
-    if {$best < $lo || $best > $hi} { set best [snap5 $lo] }
-    return $best
 }
 
 # Poly from a device's gate end to the contact at yc.

@@ -347,10 +347,6 @@ proc thickhop::blocks_pending {net x y} {
     return 0
 }
 
-proc thickhop::node_ok {net L x y} {
-    return [clear $net $L {*}[node_rect $L $x $y]]
-}
-
 proc thickhop::commit_path {net path xs ys} {
     variable mcons
     variable R
