@@ -16,12 +16,11 @@ set deck [file join $work $cell.decap.spice]
 set f [open $deck w]
 puts $f "* decap $top: capacitance and leakage, $proc $temp C $vdd V"
 puts $f ".lib \"$::env(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice\" $proc"
-puts $f ".include \"$clean\"\n.temp $temp"
+puts $f ".include \"$clean\"\n.temp $temp\n.option num_threads=1"
 puts $f "VVPWR VPWR 0 DC $vdd AC 1\nVVPB VPB VPWR 0\nVVGND VGND 0 0\nVVNB VNB 0 0"
 puts $f "X1 $ports $top"
 puts $f ".control\nop\nlet ileak = -i(VVPWR)\necho \"ILEAK \$&ileak\"\nac lin 1 1meg 1meg\nlet c = imag(-i(VVPWR)) / (2 * 3.14159265 * 1e6)\necho \"CAP \$&c\"\n.endc\n.end"
 close $f
-set ::env(OMP_NUM_THREADS) 1
 catch {exec ngspice -b $deck >& [file join $work $cell.decap.log]}
 set f [open [file join $work $cell.decap.log]]; set l [read $f]; close $f
 if {![regexp {ILEAK\s+(\S+)} $l -> i] || ![regexp {CAP\s+(\S+)} $l -> c]} { puts "decap: no result FAIL"; exit 1 }

@@ -73,7 +73,9 @@ puts $f "* function of $top after extraction, corner $corner ($proc, $temp C, $v
 puts $f ".lib \"$::env(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice\" $proc"
 puts $f ".include \"$pex\""
 puts $f ".temp $temp"
-puts $f ".option noinit"
+# one thread: ngspice defaults to 2 OpenMP threads, and parallel benches that
+# each spin two threads on two cores run 15x slower (measured)
+puts $f ".option noinit num_threads=1"
 puts $f "VVPWR VPWR 0 $vdd\nVVPB VPB 0 $vdd\nVVGND VGND 0 0\nVVNB VNB 0 0"
 foreach p $ins {
     set k [lsearch $ins $p]
@@ -100,8 +102,6 @@ foreach s $steps {
 }
 puts $f ".tran 0.02n [expr {[llength $steps] * $period}]n\n.end"
 close $f
-# one thread: OpenMP threads of parallel ngspice runs would fight over the cores
-set ::env(OMP_NUM_THREADS) 1
 set log [file join $work $cell.$corner.log]
 catch {exec ngspice -b $deck >& $log}
 set f [open $log]; set ltxt [read $f]; close $f

@@ -254,7 +254,8 @@ proc thickhop::sites_for {nm} {
     return [expr {int(ceil(double($nm) / $s))}]
 }
 
-# Place and route the current cell.  extra = routing sites added between columns.
+# Place and route the current cell.  extra = routing sites added between columns,
+# on average: a fraction spreads whole sites evenly (0.5 = one site every second gap).
 proc thickhop::draw_cell {devs outdir extra} {
     variable T
     variable R
@@ -291,7 +292,9 @@ proc thickhop::draw_cell {devs outdir extra} {
     set prev_edge [expr {-$ds / 2.0}]
     for {set i 0} {$i < $ncol} {incr i} {
         set want [expr {$prev_edge + $ds + $colw($i) / 2.0}]
-        if {$i > 0} { set want [expr {$want + $extra * $S}] }
+        if {$i > 0} {
+            set want [expr {$want + (int(floor($i * $extra)) - int(floor(($i - 1) * $extra))) * $S}]
+        }
         set k [expr {int(ceil(($want - $S / 2.0) / $S))}]
         set x [expr {$k * $S + $S / 2}]
         lappend xc $x

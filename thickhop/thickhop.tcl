@@ -151,11 +151,12 @@ proc thickhop::build_views {cellfile tname outdir force} {
     } else {
         set devs [map_devices [expr {!$force}]]
         set res ""
-        for {set extra 0} {$extra <= 2} {incr extra} {
+        # widen in half-site steps (on average per gap) until the router succeeds
+        foreach extra {0 0.5 1 1.5 2} {
             if {![catch {draw_cell $devs $outdir $extra} res opts]} break
             if {[dict get $opts -errorcode] ne "ROUTE"} { return -options $opts $res }
             if {$extra == 2} { fail $name "cannot route: $res" }
-            puts "thickhop: $name: $res; widening by one site between columns"
+            puts "thickhop: $name: $res; widening to [expr {$extra + 0.5}] sites between columns"
         }
         lassign $res W H uses
         order_labels [dict get $C pins]
