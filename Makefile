@@ -1,36 +1,119 @@
-# thick-hop: `make` builds every cell at both templates; `make test` proves them.
+# thick-hop: `make` builds every cell at both templates and the thick library's views;
+# `make test` proves them.  `make release` copies the regenerated views into lib/.
 SHELL   := /bin/bash
 CELLS   := tap inv_1 inv_2 inv_4 buf_2 buf_4 nand2_1 nor2_1 xor2_1 mux2_1 ha_1 incdec_1 pri_1 dfrtp_1 conb_1 decap_4 fill_1 fill_2 fill_4
 # drawn, clean and checked at the thick template only: in the 2.72 um source row
 # it does not yet route within the tap span (see README)
 THICK_ONLY := fa_1
+THK_CELLS := $(CELLS) $(THICK_ONLY)
 LOGIC   := $(filter-out tap,$(CELLS))
+CORNERS := tt_025C_3v30 ss_100C_3v00 ff_n40C_3v60 tt_125C_3v30
 B       := build
+T       := $(B)/thickhop
 SRC_MAG := $(CELLS:%=$(B)/thickhop_src/thickhop_src__%.mag)
-THK_MAG := $(CELLS:%=$(B)/thickhop/thickhop__%.mag) $(THICK_ONLY:%=$(B)/thickhop/thickhop__%.mag)
-ENGINE  := $(wildcard thickhop/*.tcl templates/*.tcl) scripts/build.tcl
+THK_MAG := $(THK_CELLS:%=$(T)/thickhop__%.mag)
+ENGINE  := thickhop/engine.tcl thickhop/router.tcl thickhop/retarget.tcl thickhop/thickhop.tcl $(wildcard templates/*.tcl) scripts/build.tcl
+BENCH   := thickhop/bench.tcl templates/corners.tcl
 RESULTS := $(CELLS:%=$(B)/thickhop_src/chk/thickhop_src__%.result) \
-           $(CELLS:%=$(B)/thickhop/chk/thickhop__%.result) \
-           $(THICK_ONLY:%=$(B)/thickhop/chk/thickhop__%.result) \
-           $(B)/thickhop_src/chk/array.result $(B)/thickhop/chk/array.result
+           $(THK_CELLS:%=$(T)/chk/thickhop__%.result) \
+           $(B)/thickhop_src/chk/array.result $(T)/chk/array.result \
+           $(T)/chk/lef.result $(T)/chk/liberty.result $(T)/chk/verilog.result
+LIBS    := $(CORNERS:%=$(T)/lib/thickhop__%.lib)
+VIEWS   := $(T)/thickhop.lef $(LIBS) $(T)/thickhop.v
+DATASHEETS := $(THK_CELLS:%=$(T)/datasheets/%.md)
 MAKEFLAGS += -j$(shell nproc)
+# keep every intermediate (extractions, scales, per-cell Liberty groups)
+.SECONDARY:
+MODELS  := $(wildcard cells/*.v)
 
-.PHONY: all test clean damage
-all: $(SRC_MAG) $(THK_MAG)
+.PHONY: all test clean damage release
+all: $(SRC_MAG) $(THK_MAG) $(VIEWS) $(T)/reports/sizing.txt $(T)/reports/leakage.txt datasheets
+.PHONY: datasheets
+datasheets: $(DATASHEETS)
 
+# ---- sizing (thick): the width scale with least leakage under the delay bound
+$(T)/size/%.scale: cells/%.tcl cells/%.cdl $(MODELS) scripts/size.tcl $(BENCH) thickhop/engine.tcl thickhop/retarget.tcl
+	@mkdir -p $(@D); echo "size   $*"; tclsh scripts/size.tcl $* $(@D)/work $@ >$(@D)/$*.log 2>&1 || { tail -3 $(@D)/$*.log >&2; exit 1; }
+
+# ---- layout
 $(B)/thickhop_src/thickhop_src__%.mag: cells/%.tcl cells/%.cdl $(ENGINE)
 	@scripts/build_cell.sh src $*
-$(B)/thickhop/thickhop__%.mag: cells/%.tcl cells/%.cdl $(ENGINE)
-	@scripts/build_cell.sh thick $*
+$(T)/thickhop__%.mag: cells/%.tcl cells/%.cdl $(ENGINE) $(T)/size/%.scale
+	@TH_SCALE=$$(cat $(T)/size/$*.scale) scripts/build_cell.sh thick $*
 
+# ---- checks per cell
 $(B)/thickhop_src/chk/thickhop_src__%.result: $(B)/thickhop_src/thickhop_src__%.mag $(B)/thickhop_src/thickhop_src__tap.mag scripts/check_cell.*
 	@scripts/check_cell.sh src $*
-$(B)/thickhop/chk/thickhop__%.result: $(B)/thickhop/thickhop__%.mag $(B)/thickhop/thickhop__tap.mag scripts/check_cell.*
+$(T)/chk/thickhop__%.result: $(T)/thickhop__%.mag $(T)/thickhop__tap.mag scripts/check_cell.*
 	@scripts/check_cell.sh thick $*
 $(B)/thickhop_src/chk/array.result: $(SRC_MAG) scripts/array.*
 	@scripts/array.sh src $(LOGIC)
-$(B)/thickhop/chk/array.result: $(THK_MAG) scripts/array.*
+$(T)/chk/array.result: $(THK_MAG) scripts/array.*
 	@scripts/array.sh thick $(LOGIC) $(THICK_ONLY)
+
+# ---- LEF: Magic's lef write per cell, merged with the SITE into one library
+$(T)/lef/thickhop__%.lef: $(T)/thickhop__%.mag scripts/lef.tcl templates/thick.tcl
+	@mkdir -p $(@D); TH_DIR=$(T) TH_TOP=thickhop__$* TH_OUT=$(@D) scripts/magic.sh scripts/lef.tcl >$(@D)/thickhop__$*.log 2>&1; \
+	 [ -f $@ ] || { grep -h '^thickhop:' $(@D)/thickhop__$*.log >&2; echo "LEF of $* failed (see $(@D)/thickhop__$*.log)" >&2; exit 1; }
+$(T)/thickhop.lef: $(THK_CELLS:%=$(T)/lef/thickhop__%.lef) scripts/lef_lib.sh templates/thick.tcl
+	@scripts/lef_lib.sh thick $(T)/lef $@ $(THK_CELLS)
+# every PORT RECT on its net's layout shape, and the committed LEF equals the regenerated one
+$(T)/chk/lef.result: $(T)/thickhop.lef scripts/lefcheck.tcl lib/thickhop.lef
+	@mkdir -p $(@D)/lef; rm -f $@ $(@D)/lef/lefcheck.txt; \
+	 TH_LEF=$< TH_DIR=$(T) TH_WORK=$(@D)/lef scripts/magic.sh scripts/lefcheck.tcl >$(@D)/lef/magic.log 2>&1; rc=$$?; \
+	 n=$$(grep -c ' ok$$' $(@D)/lef/lefcheck.txt 2>/dev/null); bad=$$(grep -m1 ' FAIL ' $(@D)/lef/lefcheck.txt 2>/dev/null); \
+	 cmp -s $< lib/thickhop.lef && same=yes || same=no; \
+	 ok=pass; [ $$rc = 0 ] && [ "$$n" = $(words $(THK_CELLS)) ] && [ $$same = yes ] || ok=FAIL; \
+	 printf '%-24s %-6s pins on shapes %s/%s, lib/thickhop.lef current=%s %s%s\n' "lef(all macros)" thick "$${n:-0}" $(words $(THK_CELLS)) $$same "$${bad:+($$bad) }" $$ok >$@; cat $@
+
+# ---- extraction with parasitic capacitance, for characterisation and leakage
+$(T)/pex/thickhop__%.pex.spice: $(T)/thickhop__%.mag scripts/pex.tcl
+	@mkdir -p $(@D)/$*; TH_DIR=$(CURDIR)/$(T) TH_TOP=thickhop__$* TH_WORK=$(CURDIR)/$(@D)/$* scripts/magic.sh scripts/pex.tcl >$(@D)/$*.log 2>&1; \
+	 cp $(@D)/$*/thickhop__$*.pex.spice $@
+$(B)/thickhop_src/pex/thickhop_src__%.pex.spice: $(B)/thickhop_src/thickhop_src__%.mag scripts/pex.tcl
+	@mkdir -p $(@D)/$*; TH_DIR=$(CURDIR)/$(B)/thickhop_src TH_TOP=thickhop_src__$* TH_WORK=$(CURDIR)/$(@D)/$* scripts/magic.sh scripts/pex.tcl >$(@D)/$*.log 2>&1; \
+	 cp $(@D)/$*/thickhop_src__$*.pex.spice $@
+
+# ---- leakage over all input states, 25 C and 125 C, source and thick
+$(T)/leak/%.txt: $(T)/pex/thickhop__%.pex.spice scripts/leak.tcl $(BENCH) $(MODELS)
+	@mkdir -p $(@D); tclsh scripts/leak.tcl thick $* $< $(@D)/work >$@.tmp && mv $@.tmp $@
+$(B)/thickhop_src/leak/%.txt: $(B)/thickhop_src/pex/thickhop_src__%.pex.spice scripts/leak.tcl $(BENCH) $(MODELS)
+	@mkdir -p $(@D); tclsh scripts/leak.tcl src $* $< $(@D)/work >$@.tmp && mv $@.tmp $@
+$(T)/reports/leakage.txt: $(THK_CELLS:%=$(T)/leak/%.txt) $(CELLS:%=$(B)/thickhop_src/leak/%.txt) scripts/leak_report.sh
+	@mkdir -p $(@D); scripts/leak_report.sh $@ $(THK_CELLS) >/dev/null
+
+# ---- Liberty: one ngspice session per cell and corner
+define CHAR_RULE
+$(T)/char/$(1)/%.lib: $(T)/pex/thickhop__%.pex.spice scripts/char.tcl scripts/char_seq.tcl $(BENCH) $(MODELS)
+	@mkdir -p $$(@D)/work; tclsh scripts/char.tcl $$* $(1) $$< $$(@D)/work/$$* $$@ 2>$$(@D)/$$*.err || { cat $$(@D)/$$*.err >&2; exit 1; }
+$(T)/lib/thickhop__$(1).lib: $(THK_CELLS:%=$(T)/char/$(1)/%.lib) scripts/liberty.tcl
+	@mkdir -p $$(@D); tclsh scripts/liberty.tcl $(1) $$@ $(THK_CELLS:%=$(T)/char/$(1)/%.lib)
+endef
+$(foreach c,$(CORNERS),$(eval $(call CHAR_RULE,$(c))))
+$(T)/chk/liberty.result: $(LIBS) $(CORNERS:%=lib/thickhop__%.lib) scripts/libcheck.sh
+	@scripts/libcheck.sh $(CORNERS) >$@; cat $@
+
+# ---- Verilog: models with specify blocks; function, arcs and faults checked by Icarus
+$(T)/thickhop.v: $(wildcard cells/*.v) $(wildcard cells/*.cdl) scripts/verilog.tcl Makefile
+	@tclsh scripts/verilog.tcl $@
+$(T)/chk/verilog.result: $(T)/thickhop.v lib/thickhop.v tests/verilog_check.sh tests/verilog_check.tcl
+	@mkdir -p $(@D); if tests/verilog_check.sh >$(@D)/verilog.log 2>&1 && cmp -s $< lib/thickhop.v; then r=pass; else r=FAIL; fi; \
+	 printf '%-24s %-6s %s %s\n' "verilog(all cells)" thick "$$(grep -c PASS $(@D)/verilog.log) cell checks, lib/thickhop.v current=$$(cmp -s $< lib/thickhop.v && echo yes || echo no)" $$r >$@; cat $@
+
+# ---- datasheets: one page per thick cell, with a KLayout picture of the layout
+$(T)/datasheets/%.png: $(T)/thickhop__%.mag scripts/render.py
+	@mkdir -p $(@D); klayout -zz -r scripts/render.py -rd gds=$(T)/thickhop__$*.gds -rd png=$@ >/dev/null 2>&1
+$(T)/datasheets/%.md: $(LIBS) $(T)/datasheets/%.png $(T)/size/%.scale scripts/datasheet.tcl
+	@tclsh scripts/datasheet.tcl $* $(T)/lib $(T)/size $(T)/datasheets/$*.png $@
+
+# ---- reports
+$(T)/reports/sizing.txt: $(THK_CELLS:%=$(T)/size/%.scale)
+	@mkdir -p $(@D); cat $(THK_CELLS:%=$(T)/size/%.scale.txt) >$@
+
+release: $(VIEWS)
+	cp $(T)/thickhop.lef lib/thickhop.lef
+	cp $(LIBS) lib/
+	cp $(T)/thickhop.v lib/thickhop.v
 
 damage: all
 	@tests/damage.sh

@@ -16,6 +16,13 @@ mkdir -p $(dirname $out)
       ws=-; [ -f $s ] && ws=$(awk '/FIXED_BBOX/ {print $5*5/460}' $s)
       printf '  %-10s %4s %4s\n' $c $ws $(awk '/FIXED_BBOX/ {print $5*5/480}' $m)
   done
+  L=$TOP_DIR/build/thickhop/reports
+  if [ -f $L/sizing.txt ]; then
+      echo "sizing (thick): scale chosen, leakage summed over states at 125 C, worst delay vs bound"
+      awk '/ bound / {c = $1; b = $3} /<- chosen/ {printf "  %-10s s=%-5s leak125=%9.1f pW  delay=%s ns <= %s ns\n", c, $1, $3, $4, b}
+           /no combinational timing arc/ {printf "  %-10s s=1     (no combinational arc)\n", $1}' $L/sizing.txt
+  fi
+  [ -f $L/leakage.txt ] && cat $L/leakage.txt
 } | tee $out
 fails=$(grep -c 'FAIL$' $out)
 grep -qE '^planted faults: [0-9]+ caught, 0 missed' $out || fails=$((fails+1))

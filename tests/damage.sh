@@ -99,6 +99,25 @@ for c in bad_malformed:"malformed" bad_kind:"unknown kind 'x'" bad_row:"too wide
         else row "bad input $f ($t)" "no clear error, or views left" FAIL; fi
     done
 done
+# 9. views: a LEF pin moved off its shape (lefcheck), a Liberty delay halved (arc re-simulation)
+$TOP_DIR/tests/damage_lef.sh >>$sum
+d=$D/libdelay; mkdir -p $d; lib=$TOP_DIR/build/thickhop/lib/thickhop__tt_025C_3v30.lib
+# every value of nand2_1's first cell_rise table halved
+awk '/^  cell \(thickhop__nand2_1\)/ {c = 1} /^  cell \(/ && !/nand2_1/ {c = 0}
+     c && !done && /cell_rise \(/ {t = 1}
+     t && /values|^ *"/ { line = $0; out = "";
+         while (match(line, /-?[0-9]+\.?[0-9]*(e-?[0-9]+)?/)) {
+             out = out substr(line, 1, RSTART - 1) sprintf("%.5g", substr(line, RSTART, RLENGTH) / 2); line = substr(line, RSTART + RLENGTH) }
+         $0 = out line }
+     t && /\);/ {t = 0; done = 1}
+     {print}' $lib >$d/halved.lib
+if cmp -s $lib $d/halved.lib; then row "Liberty delay halved (nand2_1 cell_rise)" "no table changed" FAIL
+elif ! tclsh $TOP_DIR/scripts/arccheck.tcl $lib tt_025C_3v30 $TOP_DIR/build/thickhop/pex $d/good nand2_1 >$d/good.txt 2>&1; then
+    row "Liberty delay halved (nand2_1 cell_rise)" "undamaged Liberty fails: $(head -c 40 $d/good.txt)" FAIL
+elif tclsh $TOP_DIR/scripts/arccheck.tcl $d/halved.lib tt_025C_3v30 $TOP_DIR/build/thickhop/pex $d/bad nand2_1 >$d/bad.txt 2>&1; then
+    row "Liberty delay halved (nand2_1 cell_rise)" "arc check passed it" FAIL
+else row "Liberty delay halved (nand2_1 cell_rise)" "arc re-sim: rise $(grep -o 'rise sim [^)]*)' $d/bad.txt | sed 's/ table / vs /')" caught; fi
+
 n=$(grep -c ' caught$' $sum); f=$(grep -c ' FAIL$' $sum)
 echo "planted faults: $n caught, $f missed" >>$sum
 cat $sum

@@ -15,6 +15,7 @@ namespace eval thickhop {
     variable mcons {}      ;# placed mcon centres {x y}
     variable paintq {}     ;# {layer x0 y0 x1 y1} to paint
     variable labels {}     ;# {name layer x0 y0 x1 y1 class use}
+    variable scale {}      ;# width scale chosen by the sizing bench ({} = keep w_src)
     variable root [file dirname [file dirname [file normalize [info script]]]]
 }
 
@@ -87,6 +88,9 @@ proc thickhop::map_devices {{check_l 1}} {
             set g [lindex $gl [expr {$k eq "p" && [llength $gl] > 1}]]
             set model [dict get [dict get $T devices] [expr {$k eq "n" ? "nfet" : "pfet"}]]
             if {$l eq ""} { set l [dict get $T lmin] }
+            # sizing: w = max(wmin, s * w_src) on a 10 nm grid; s = 0 puts every device at wmin
+            variable scale
+            if {$scale ne ""} { set w [expr {int(round($w * $scale / 10.0)) * 10}] }
             set w [expr {max($w, [dict get $T wmin])}]
             if {$check_l && $l < [dict get $T lmin]} {
                 fail $name "device $dn: $model at L = [format %.3f [expr {$l/1000.0}]] um is below the template's minimum L = [format %.3f [expr {[dict get $T lmin]/1000.0}]] um"

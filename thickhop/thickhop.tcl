@@ -50,12 +50,24 @@ proc thickhop::emit {top W H uses} {
         box values [i5 $x0] [i5 $y0] [i5 $x1] [i5 $y1]
         label $name c $L
         port $name make $idx
-        port $name class inout
+        port $name class [expr {$cls eq "signal" ? [pin_dir $name] : "inout"}]
         port $name use [expr {$cls eq "signal" ? "signal" : $cls}]
         incr idx
     }
     box values 0 0 [i5 $W] [i5 $H]
     property FIXED_BBOX "0 0 [i5 $W] [i5 $H]"
+}
+
+# A signal pin on a device's source or drain is driven by the cell: output;
+# a pin that only reaches gates is an input.
+proc thickhop::pin_dir {pin} {
+    variable C
+    foreach col [dict get $C columns] {
+        foreach d [lrange $col 1 end] {
+            if {$pin in [lrange $d 2 3]} { return output }
+        }
+    }
+    return input
 }
 
 # Port order: signal pins in the cell's order, then VGND VNB VPB VPWR.

@@ -1,0 +1,224 @@
+# Liberty characterisation of one thick cell at one corner, on its Magic-extracted
+# netlist (parasitic capacitance), in one ngspice session that loads the models once.
+# usage: tclsh char.tcl CELL CORNER PEX.spice WORKDIR OUT.lib
+#   OUT.lib: the cell's Liberty group (merged into lib/ by scripts/liberty.tcl)
+# Measures, for every timing arc, over SLEWS x LOADS: 50 % delay, 20-80 % output
+# transition and internal energy; input pin capacitance; leakage per input state.
+# dfrtp_1 (a sequential model): CLK->Q, RESET_B->Q, and setup/hold/recovery/removal
+# by bisection.
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root thickhop bench.tcl]
+lassign $argv cell corner pex work out
+file mkdir $work
+set T [source [file join $root templates thick.tcl]]
+set C [dict get [source [file join $root templates corners.tcl]] thick_lib $corner]
+lassign $C proc temp vdd
+set top [dict get $T prefix]$cell
+# table axes: input transition 20-80 % (ns), output load (pF)
+set SLEWS {0.06 0.12 0.25 0.5 1.0 2.0 4.0}
+set LOADS {0.0005 0.002 0.005 0.01 0.02 0.04 0.08}
+# TH_ARC="slew load": re-simulate only the first arc at that one point (used by
+# scripts/arccheck.tcl); prints "ARC <cell_rise> <cell_fall>" in ns and writes no Liberty
+set arconly [info exists ::env(TH_ARC)]
+if {$arconly} { lassign $::env(TH_ARC) s0 l0; set SLEWS [list $s0]; set LOADS [list $l0] }
+set vh [expr {$vdd / 2.0}]; set v20 [expr {0.2 * $vdd}]; set v80 [expr {0.8 * $vdd}]
+
+lassign [bench::model_io $cell] ins outs seq
+set clean [bench::clean_pex $pex [file join $work $top.pex.clean.spice]]
+set ports [bench::ports $clean $top]
+set deck [file join $work $cell.$corner.char.spice]
+set log  [file join $work $cell.$corner.char.log]
+
+proc vec {name vals} {
+    set s "let $name = vector([llength $vals])\n"
+    set i 0
+    foreach v $vals { append s "let ${name}\[$i\] = $v\n"; incr i }
+    return $s
+}
+proc dc_pulse {v} { return "\[ $v $v 0 1n 1n 1 2 \]" }
+proc dc_pwl {v} { return "\[ 0 $v 400n $v \]" }
+proc num {log key} {
+    if {![regexp -line "^$key\\s+(\\S+)" $log -> v]} { error "char: no result '$key'" }
+    return $v
+}
+# cell width (nm) from the built layout's FIXED_BBOX
+proc cell_w {cell} {
+    global root top
+    set f [open [file join $root build thickhop $top.mag]]; set t [read $f]; close $f
+    if {![regexp {FIXED_BBOX (\S+) (\S+) (\S+) (\S+)} $t -> x0 - x1 -]} { error "char: $top has no FIXED_BBOX" }
+    return [expr {($x1 - $x0) * 5}]
+}
+proc pg_pins {} {
+    global ports
+    set s ""
+    foreach {p t} {VPWR primary_power VGND primary_ground VPB nwell VNB pwell} {
+        if {$p ni $ports} continue
+        append s "    pg_pin ($p) {\n      pg_type : $t;\n      voltage_name : $p;\n    }\n"
+    }
+    return $s
+}
+proc fmt {vals} { return [join [lmap v $vals {format %.5g $v}] ", "] }
+
+set f [open $deck w]
+puts $f "* characterisation of $top, corner $corner ($proc, $temp C, $vdd V)"
+puts -nonewline $f [bench::deck_head $proc $temp $vdd [list $clean]]
+puts $f "VVPWR VPWR 0 $vdd\nVVPB VPB 0 $vdd\nVVGND VGND 0 0\nVVNB VNB 0 0"
+foreach p $ins { puts $f [expr {$seq ? "V$p $p 0 PWL(0 0 1n 0)" : "V$p $p 0 PULSE(0 0 0 1n 1n 1 2)"}] }
+foreach o $outs { puts $f "C$o $o 0 5f" }
+puts $f "X1 $ports $top"
+puts $f ".control"
+# loop variables live in the const plot: a vector first made after a tran would
+# belong to that tran's plot and vanish at the next one
+puts $f [join [lmap v {si li tr t2 cl k_lo k_hi k_x it te te2 a1 a2 a3 a4} {format "let %s = 0" $v}] \n]
+puts -nonewline $f [vec slews [lmap s $SLEWS {expr {$s * 1e-9}}]]
+puts -nonewline $f [vec loads [lmap l $LOADS {expr {$l * 1e-12}}]]
+
+set PW 40e-9
+set TSTOP 95e-9
+if {!$seq} {
+    set arcs [expr {[llength $ins] ? [bench::arcs $cell $work] : {}}]
+    set ai 0
+    foreach a $arcs {
+        lassign $a in o sense side
+        foreach {p v} $side { puts $f "alter @V$p\[pulse\] = [dc_pulse [expr {$v * $vdd}]]" }
+        set oe1 [expr {$sense eq "positive_unate" ? "rise" : "fall"}]
+        set oe2 [expr {$sense eq "positive_unate" ? "fall" : "rise"}]
+        puts $f "let si = 0\nwhile si < [llength $SLEWS]\n let tr = slews\[si\] / 0.6\n let t2 = 1n + tr + $PW"
+        puts $f " alter @V$in\[pulse\] = \[ 0 $vdd 1n \$&tr \$&tr $PW 200n \]"
+        puts $f " let li = 0\n while li < [llength $LOADS]\n  let cl = loads\[li\]\n  alter C$o \$&cl"
+        puts $f "  tran 5p $TSTOP 0 50p"
+        puts $f "  meas tran m_d1 trig v($in) val=$vh rise=1 targ v($o) val=$vh $oe1=1"
+        puts $f "  meas tran m_d2 trig v($in) val=$vh fall=1 targ v($o) val=$vh $oe2=1"
+        puts $f "  meas tran m_tr1 trig v($o) val=[expr {$oe1 eq "rise" ? $v20 : $v80}] $oe1=1 targ v($o) val=[expr {$oe1 eq "rise" ? $v80 : $v20}] $oe1=1"
+        puts $f "  meas tran m_tr2 trig v($o) val=[expr {$oe2 eq "rise" ? $v20 : $v80}] $oe2=1 targ v($o) val=[expr {$oe2 eq "rise" ? $v80 : $v20}] $oe2=1"
+        puts $f "  meas tran m_q1 integ i(VVPWR) from=0.5n to=\$&t2"
+        puts $f "  meas tran m_q2 integ i(VVPWR) from=\$&t2 to=$TSTOP"
+        puts $f "  meas tran m_c1 integ i(V$in) from=0.5n to=\$&t2"
+        puts $f "  meas tran m_c2 integ i(V$in) from=\$&t2 to=$TSTOP"
+        puts $f "  echo \"R $ai \$&si \$&li \$&m_d1 \$&m_d2 \$&m_tr1 \$&m_tr2 \$&m_q1 \$&m_q2 \$&m_c1 \$&m_c2\""
+        puts $f "  let li = li + 1\n end\n let si = si + 1\nend"
+        # leave the input low for the next arc
+        puts $f "alter @V$in\[pulse\] = [dc_pulse 0]"
+        incr ai
+        if {$arconly} break
+    }
+    # leakage per input state
+    set n [llength $ins]
+    for {set v 0} {$v < (1 << $n)} {incr v} {
+        foreach p $ins b [bench::bits $v $n] { puts $f "alter @V$p\[pulse\] = [dc_pulse [expr {$b * $vdd}]]" }
+        puts $f "op\nlet m_il = -(i(VVPWR) + i(VVPB))\necho \"L $v \$&m_il\""
+    }
+} else {
+    source [file join $root scripts char_seq.tcl]
+}
+puts $f "quit\n.endc\n.end"
+close $f
+
+set t0 [clock milliseconds]
+set lg [bench::spice $deck $log]
+set secs [expr {([clock milliseconds] - $t0) / 1000.0}]
+if {$arconly} {
+    if {![regexp -line {^R 0 0 0 (\S+) (\S+)} $lg -> d1 d2] || ![string is double -strict $d1] || ![string is double -strict $d2]} {
+        error "char: $cell: arc re-simulation failed (see $log)"
+    }
+    # R gives the delays after the input's rising and falling edge
+    if {$seq || [lindex $arcs 0 2] eq "positive_unate"} { puts "ARC [expr {$d1 * 1e9}] [expr {$d2 * 1e9}]" } else { puts "ARC [expr {$d2 * 1e9}] [expr {$d1 * 1e9}]" }
+    exit 0
+}
+
+# ---------------------------------------------------------------- Liberty group
+proc tbl {name vals {tmpl thickhop_delay_7x7} {indent "        "}} {
+    global SLEWS LOADS
+    set rows {}
+    for {set s 0} {$s < [llength $SLEWS]} {incr s} {
+        lappend rows "\"[fmt [lrange $vals [expr {$s * [llength $LOADS]}] [expr {($s + 1) * [llength $LOADS] - 1}]]]\""
+    }
+    return "$indent$name ($tmpl) {\n$indent  values ([join $rows ", \\\n$indent          "]);\n$indent}\n"
+}
+
+set L ""
+if {!$seq} {
+    # parse the arc results
+    array set res {}
+    foreach {- ai si li rest} [regexp -all -line -inline {^R (\d+) (\d+) (\d+) (.*)$} $lg] {
+        set vals [regexp -all -inline {\S+} $rest]
+        if {[llength $vals] != 8} { error "char: $cell $corner: arc $ai point $si,$li: a measurement failed: $rest" }
+        set res($ai,$si,$li) $vals
+    }
+    set ns [llength $SLEWS]; set nl [llength $LOADS]
+    if {[array size res] != [llength $arcs] * $ns * $nl} {
+        error "char: $cell $corner: [array size res] of [expr {[llength $arcs] * $ns * $nl}] table points measured (see $log)"
+    }
+    # input capacitance: charge into the pin over each edge / vdd, mid table point
+    set cin {}
+    set ai 0
+    foreach a $arcs {
+        lassign $res($ai,3,3) - - - - - - c1 c2
+        dict lappend cin [lindex $a 0] [expr {abs($c1) / $vdd * 1e12}] [expr {abs($c2) / $vdd * 1e12}]
+        incr ai
+    }
+    # leakage per state
+    set n [llength $ins]
+    set leak {}
+    for {set v 0} {$v < (1 << $n)} {incr v} { lappend leak [expr {[num $lg "L $v"] * $vdd * 1e12}] }  ;# pW
+    append L "  cell ($top) {\n"
+    append L "    area : [format %.4f [expr {[cell_w $cell] * [dict get $T row_h] / 1e6}]];\n"
+    append L "    cell_leakage_power : [format %.5g [expr {[tcl::mathop::+ {*}$leak] / [llength $leak]}]];\n"
+    for {set v 0} {$v < (1 << $n) && $n > 0} {incr v} {
+        set when [join [lmap p $ins b [bench::bits $v $n] {expr {$b ? $p : "!$p"}}] &]
+        append L "    leakage_power () {\n      when : \"$when\";\n      value : [format %.5g [lindex $leak $v]];\n    }\n"
+    }
+    append L [pg_pins]
+    foreach p $ins {
+        set cs [dict get $cin $p]
+        set cr [lindex $cs 0]; set cf [lindex $cs 1]
+        set cm [expr {[tcl::mathop::+ {*}$cs] / [llength $cs]}]
+        append L "    pin ($p) {\n      direction : input;\n      related_power_pin : VPWR;\n      related_ground_pin : VGND;\n"
+        append L "      capacitance : [format %.5f $cm];\n      rise_capacitance : [format %.5f $cr];\n      fall_capacitance : [format %.5f $cf];\n    }\n"
+    }
+    foreach o $outs {
+        append L "    pin ($o) {\n      direction : output;\n      related_power_pin : VPWR;\n      related_ground_pin : VGND;\n"
+        append L "      function : \"[bench::function $cell $o $work]\";\n      max_capacitance : [lindex $LOADS end];\n"
+        set ai 0
+        foreach a $arcs {
+            lassign $a in oo sense side nsense
+            if {$oo ne $o} { incr ai; continue }
+            set when [join [lmap {p v} $side {expr {$v ? $p : "!$p"}}] &]
+            set d1 {}; set d2 {}; set t1 {}; set t2 {}; set e1 {}; set e2 {}
+            for {set s 0} {$s < $ns} {incr s} {
+                for {set l 0} {$l < $nl} {incr l} {
+                    lassign $res($ai,$s,$l) a1 a2 b1 b2 q1 q2
+                    set cl [expr {[lindex $LOADS $l] * 1e-12}]
+                    lappend d1 [expr {$a1 * 1e9}]; lappend d2 [expr {$a2 * 1e9}]
+                    lappend t1 [expr {$b1 * 1e9}]; lappend t2 [expr {$b2 * 1e9}]
+                    # internal energy (pJ): supply energy less what charges the load
+                    set eq1 [expr {-$q1 * $vdd}]; set eq2 [expr {-$q2 * $vdd}]
+                    set out1 [expr {$sense eq "positive_unate" ? "rise" : "fall"}]
+                    if {$out1 eq "rise"} { set eq1 [expr {$eq1 - $cl * $vdd * $vdd}] } else { set eq2 [expr {$eq2 - $cl * $vdd * $vdd}] }
+                    lappend e1 [expr {$eq1 * 1e12}]; lappend e2 [expr {$eq2 * 1e12}]
+                }
+            }
+            # out1 = output edge caused by the input's rising edge
+            if {$sense eq "positive_unate"} {
+                set cr $d1; set cf $d2; set rt $t1; set ft $t2; set rp $e1; set fp $e2
+            } else {
+                set cr $d2; set cf $d1; set rt $t2; set ft $t1; set rp $e2; set fp $e1
+            }
+            append L "      timing () {\n        related_pin : \"$in\";\n        timing_sense : $sense;\n"
+            if {$nsense > 1 && $when ne ""} { append L "        when : \"$when\";\n        sdf_cond : \"$when\";\n" }
+            append L [tbl cell_rise $cr] [tbl rise_transition $rt] [tbl cell_fall $cf] [tbl fall_transition $ft]
+            append L "      }\n"
+            append L "      internal_power () {\n        related_pin : \"$in\";\n"
+            if {$nsense > 1 && $when ne ""} { append L "        when : \"$when\";\n" }
+            append L [tbl rise_power $rp thickhop_power_7x7] [tbl fall_power $fp thickhop_power_7x7] "      }\n"
+            incr ai
+        }
+        append L "    }\n"
+    }
+    append L "  }\n"
+} else {
+    set L [seq_liberty $lg]
+}
+set f [open $out.tmp w]; puts -nonewline $f $L; close $f
+file rename -force $out.tmp $out
+puts "char $cell $corner: [llength [regexp -all -line -inline {^R } $lg]] points, ngspice [format %.1f $secs] s"

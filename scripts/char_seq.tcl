@@ -1,0 +1,159 @@
+# Sequential part of char.tcl (sourced by it): benches for a rising-edge flop with
+# an active-low asynchronous reset (pins D CLK RESET_B -> Q), and its Liberty group.
+# Writes into the open deck $f; uses SLEWS LOADS vdd vh v20 v80 from char.tcl.
+lassign $ins pD pCK pR
+set pQ [lindex $outs 0]
+if {[llength $ins] != 3 || [llength $outs] != 1} { error "char: $cell: sequential benches need D CLK RESET_B -> Q" }
+set TS 0.25e-9    ;# slew of the pins a constraint is not measured against (20-80 %)
+set CLD 0.005e-12 ;# load during constraint and leakage benches
+
+# ---- CLK -> Q: capture 1 at the edge at 20 ns, 0 at the edge at 80 ns
+# reset first (0-5 ns): a DC start leaves the flop in either state
+puts $f "alter @V$pR\[pwl\] = \[ 0 0 5n 0 5.2n $vdd 400n $vdd \]"
+puts $f "alter @V$pD\[pwl\] = \[ 0 0 2n 0 2.1n $vdd 52n $vdd 52.1n 0 200n 0 \]"
+puts $f "let si = 0\nwhile si < [llength $SLEWS]\n let tr = slews\[si\] / 0.6"
+puts $f " let a1 = 20n + tr\n let a2 = 40n + tr\n let a3 = 80n + tr\n let a4 = 100n + tr"
+puts $f " alter @V$pCK\[pwl\] = \[ 0 0 20n 0 \$&a1 $vdd 40n $vdd \$&a2 0 80n 0 \$&a3 $vdd 100n $vdd \$&a4 0 200n 0 \]"
+puts $f " let li = 0\n while li < [llength $LOADS]\n  let cl = loads\[li\]\n  alter C$pQ \$&cl"
+puts $f "  tran 5p 140n 0 50p"
+puts $f "  meas tran m_d1 trig v($pCK) val=$vh rise=1 targ v($pQ) val=$vh rise=1"
+puts $f "  meas tran m_d2 trig v($pCK) val=$vh rise=2 targ v($pQ) val=$vh fall=1"
+puts $f "  meas tran m_tr1 trig v($pQ) val=$v20 rise=1 targ v($pQ) val=$v80 rise=1"
+puts $f "  meas tran m_tr2 trig v($pQ) val=$v80 fall=1 targ v($pQ) val=$v20 fall=1"
+puts $f "  meas tran m_q1 integ i(VVPWR) from=15n to=75n"
+puts $f "  meas tran m_q2 integ i(VVPWR) from=75n to=135n"
+puts $f "  meas tran m_c1 integ i(V$pCK) from=15n to=35n"
+puts $f "  meas tran m_c2 integ i(V$pCK) from=35n to=55n"
+puts $f "  meas tran m_c3 integ i(V$pD) from=1n to=15n"
+puts $f "  echo \"R 0 \$&si \$&li \$&m_d1 \$&m_d2 \$&m_tr1 \$&m_tr2 \$&m_q1 \$&m_q2 \$&m_c1 \$&m_c2 \$&m_c3\""
+puts $f "  let li = li + 1\n end\n let si = si + 1\nend"
+
+if {$arconly} return
+# ---- RESET_B -> Q (clear): capture 1 at 20 ns, reset falls at 50 ns
+set trs [expr {$TS / 0.6}]
+puts $f "alter @V$pD\[pwl\] = [dc_pwl $vdd]"
+puts $f "alter @V$pCK\[pwl\] = \[ 0 0 20n 0 [expr {20e-9 + $trs}] $vdd 30n $vdd [expr {30e-9 + $trs}] 0 200n 0 \]"
+puts $f "let si = 0\nwhile si < [llength $SLEWS]\n let tr = slews\[si\] / 0.6\n let a1 = 50n + tr"
+puts $f " alter @V$pR\[pwl\] = \[ 0 $vdd 50n $vdd \$&a1 0 200n 0 \]"
+puts $f " let li = 0\n while li < [llength $LOADS]\n  let cl = loads\[li\]\n  alter C$pQ \$&cl"
+puts $f "  tran 5p 78n 0 50p"
+puts $f "  meas tran m_d1 trig v($pR) val=$vh fall=1 targ v($pQ) val=$vh fall=1"
+puts $f "  meas tran m_tr1 trig v($pQ) val=$v80 fall=1 targ v($pQ) val=$v20 fall=1"
+puts $f "  meas tran m_q1 integ i(VVPWR) from=45n to=78n"
+puts $f "  meas tran m_c1 integ i(V$pR) from=45n to=78n"
+puts $f "  echo \"S \$&si \$&li \$&m_d1 \$&m_tr1 \$&m_q1 \$&m_c1\""
+puts $f "  let li = li + 1\n end\n let si = si + 1\nend"
+
+# ---- constraints by bisection: pre-edge at 20 ns sets Q0, main edge at 60 ns,
+# Q read at 78 ns.  Each test: which source moves, and the pass condition.
+puts $f "alter C$pQ $CLD"
+puts $f "alter @V$pCK\[pwl\] = \[ 0 0 20n 0 [expr {20e-9 + $trs}] $vdd 40n $vdd [expr {40e-9 + $trs}] 0 [expr {60e-9 - $trs / 2}] 0 [expr {60e-9 + $trs / 2}] $vdd 200n $vdd \]"
+set T0 60e-9
+set tests {
+    setup_rise  {q0 0 sig D dir before v0 0 v1 1 pass 1}
+    setup_fall  {q0 1 sig D dir before v0 1 v1 0 pass 0}
+    hold_rise   {q0 1 sig D dir after  v0 0 v1 1 pass 0}
+    hold_fall   {q0 0 sig D dir after  v0 1 v1 0 pass 1}
+    recovery    {q0 0 sig R dir before v0 0 v1 1 pass 1}
+    removal     {q0 0 sig R dir after  v0 0 v1 1 pass 0}
+}
+foreach {name t} $tests {
+    dict with t {}
+    set pass [dict get $t pass]
+    puts $f "let k_lo = -3n\nlet k_hi = 6n\nlet it = 0\nwhile it < 11"
+    puts $f " let k_x = (k_lo + k_hi) / 2"
+    # the moving edge crosses 50 % at T0 -+ x
+    puts $f " let te = [expr {$T0}] [expr {$dir eq "before" ? "-" : "+"}] k_x - [expr {$trs / 2}]\n let te2 = te + $trs"
+    if {[dict get $t sig] eq "D"} {
+        # D: Q0 for the pre-edge, then v0, switching to v1 at te
+        puts $f " alter @V$pR\[pwl\] = [dc_pwl $vdd]"
+        puts $f " alter @V$pD\[pwl\] = \[ 0 [expr {$q0 * $vdd}] 30n [expr {$q0 * $vdd}] 30.2n [expr {$v0 * $vdd}] \$&te [expr {$v0 * $vdd}] \$&te2 [expr {$v1 * $vdd}] 100n [expr {$v1 * $vdd}] \]"
+    } else {
+        # RESET_B: asserted from 30 ns (Q = 0), released at te; D = 1
+        puts $f " alter @V$pD\[pwl\] = \[ 0 $vdd 100n $vdd \]"
+        puts $f " alter @V$pR\[pwl\] = \[ 0 $vdd 30n $vdd 30.2n 0 \$&te 0 \$&te2 $vdd 100n $vdd \]"
+    }
+    puts $f " tran 5p 78n 0 50p"
+    puts $f " meas tran m_qf find v($pQ) at=78n"
+    set ok [expr {$pass ? "m_qf > $vh" : "m_qf < $vh"}]
+    puts $f " if $ok\n  let k_hi = k_x\n else\n  let k_lo = k_x\n end\n let it = it + 1\nend"
+    puts $f "echo \"K $name \$&k_hi\""
+}
+
+# ---- leakage per state (bench::seq_leak: Q set, current read 1 ms after the last edge)
+set states [bench::seq_states]
+puts -nonewline $f [bench::seq_leak $pD $pCK $pR $pQ $vdd ""]
+
+proc seq_liberty {lg} {
+    global cell top T vdd vh SLEWS LOADS states pD pCK pR pQ work
+    set ns [llength $SLEWS]; set nl [llength $LOADS]
+    foreach {- si li rest} [regexp -all -line -inline {^R 0 (\d+) (\d+) (.*)$} $lg] { set R($si,$li) [regexp -all -inline {\S+} $rest] }
+    foreach {- si li rest} [regexp -all -line -inline {^S (\d+) (\d+) (.*)$} $lg] { set S($si,$li) [regexp -all -inline {\S+} $rest] }
+    if {[array size R] != $ns * $nl || [array size S] != $ns * $nl} { error "char: $cell: CLK->Q [array size R] / RESET_B->Q [array size S] of [expr {$ns * $nl}] points measured" }
+    foreach k [array names R] { if {[llength $R($k)] != 9} { error "char: $cell: CLK->Q point $k failed: $R($k)" } }
+    foreach k [array names S] { if {[llength $S($k)] != 4} { error "char: $cell: RESET_B->Q point $k failed: $S($k)" } }
+    foreach n {setup_rise setup_fall hold_rise hold_fall recovery removal} {
+        set K($n) [expr {[num $lg "K $n"] * 1e9}]
+        if {$K($n) > 5.9} { error "char: $cell: $n did not converge (no passing time up to 6 ns)" }
+    }
+    set leak {}
+    set li 0
+    foreach s $states {
+        lassign $s d c r q
+        if {![regexp -line "^L $li (\\S+) (\\S+)" $lg -> il qv]} { error "char: $cell: leakage state $s not measured" }
+        if {($qv > $vh) != $q} { error "char: $cell: leakage state D=$d CLK=$c RESET_B=$r did not hold Q=$q" }
+        lappend leak [expr {$il * $vdd * 1e12}]
+        incr li
+    }
+    set d1 {}; set d2 {}; set t1 {}; set t2 {}; set e1 {}; set e2 {}; set cd {}; set ct {}
+    for {set s 0} {$s < $ns} {incr s} {
+        for {set l 0} {$l < $nl} {incr l} {
+            lassign $R($s,$l) a1 a2 b1 b2 q1 q2
+            set cl [expr {[lindex $LOADS $l] * 1e-12}]
+            lappend d1 [expr {$a1 * 1e9}]; lappend d2 [expr {$a2 * 1e9}]
+            lappend t1 [expr {$b1 * 1e9}]; lappend t2 [expr {$b2 * 1e9}]
+            lappend e1 [expr {(-$q1 * $vdd - $cl * $vdd * $vdd) * 1e12}]; lappend e2 [expr {-$q2 * $vdd * 1e12}]
+            lassign $S($s,$l) a1 b1
+            lappend cd [expr {$a1 * 1e9}]; lappend ct [expr {$b1 * 1e9}]
+        }
+    }
+    lassign $R(3,3) - - - - - - c1 c2
+    set cck [expr {(abs($c1) + abs($c2)) / 2 / $vdd * 1e12}]
+    lassign $R(3,3) - - - - - - - - c3
+    set cdd [expr {abs($c3) / $vdd * 1e12}]
+    lassign $S(3,3) - - - c1
+    set crb [expr {abs($c1) / $vdd * 1e12}]
+    set L "  cell ($top) {\n"
+    append L "    area : [format %.4f [expr {[cell_w $cell] * [dict get $T row_h] / 1e6}]];\n"
+    append L "    cell_leakage_power : [format %.5g [expr {[tcl::mathop::+ {*}$leak] / [llength $leak]}]];\n"
+    foreach s $states l $leak {
+        lassign $s d c r q
+        set when [join [lmap p [list $pD $pCK $pR $pQ] b $s {expr {$b ? $p : "!$p"}}] &]
+        append L "    leakage_power () {\n      when : \"$when\";\n      value : [format %.5g $l];\n    }\n"
+    }
+    append L [pg_pins]
+    append L "    ff (IQ, IQN) {\n      next_state : \"$pD\";\n      clocked_on : \"$pCK\";\n      clear : \"!$pR\";\n    }\n"
+    set sc "(scalar)"
+    append L "    pin ($pD) {\n      direction : input;\n      related_power_pin : VPWR;\n      related_ground_pin : VGND;\n      capacitance : [format %.5f $cdd];\n"
+    foreach {tt a b} {setup_rising setup_rise setup_fall hold_rising hold_rise hold_fall} {
+        append L "      timing () {\n        related_pin : \"$pCK\";\n        timing_type : $tt;\n"
+        append L "        rise_constraint $sc {\n          values (\"[format %.5g $K($a)]\");\n        }\n"
+        append L "        fall_constraint $sc {\n          values (\"[format %.5g $K($b)]\");\n        }\n      }\n"
+    }
+    append L "    }\n"
+    append L "    pin ($pCK) {\n      direction : input;\n      clock : true;\n      related_power_pin : VPWR;\n      related_ground_pin : VGND;\n      capacitance : [format %.5f $cck];\n    }\n"
+    append L "    pin ($pR) {\n      direction : input;\n      related_power_pin : VPWR;\n      related_ground_pin : VGND;\n      capacitance : [format %.5f $crb];\n"
+    foreach {tt a} {recovery_rising recovery removal_rising removal} {
+        append L "      timing () {\n        related_pin : \"$pCK\";\n        timing_type : $tt;\n"
+        append L "        rise_constraint $sc {\n          values (\"[format %.5g $K($a)]\");\n        }\n      }\n"
+    }
+    append L "    }\n"
+    append L "    pin ($pQ) {\n      direction : output;\n      function : \"IQ\";\n      related_power_pin : VPWR;\n      related_ground_pin : VGND;\n      max_capacitance : [lindex $LOADS end];\n"
+    append L "      timing () {\n        related_pin : \"$pCK\";\n        timing_type : rising_edge;\n        timing_sense : non_unate;\n"
+    append L [tbl cell_rise $d1] [tbl rise_transition $t1] [tbl cell_fall $d2] [tbl fall_transition $t2] "      }\n"
+    append L "      timing () {\n        related_pin : \"$pR\";\n        timing_type : clear;\n        timing_sense : positive_unate;\n"
+    append L [tbl cell_fall $cd] [tbl fall_transition $ct] "      }\n"
+    append L "      internal_power () {\n        related_pin : \"$pCK\";\n" [tbl rise_power $e1 thickhop_power_7x7] [tbl fall_power $e2 thickhop_power_7x7] "      }\n"
+    append L "    }\n  }\n"
+    return $L
+}

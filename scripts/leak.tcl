@@ -1,0 +1,48 @@
+# Leakage of one cell summed over all its input states, at 25 C and 125 C (tt, the
+# template's supply), on its Magic-extracted netlist; one ngspice session.
+# usage: tclsh leak.tcl TEMPLATE CELL PEX.spice WORKDIR -> "LEAK <sum25_pW> <sum125_pW> <states>"
+# A reset flop: the states of bench::seq_states (Q held at 0 and 1).
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root thickhop bench.tcl]
+lassign $argv tname cell pex work
+file mkdir $work
+set T [source [file join $root templates $tname.tcl]]
+lassign [dict get [source [file join $root templates corners.tcl]] leak $tname] proc vdd
+set top [dict get $T prefix]$cell
+lassign [bench::model_io $cell] ins outs seq
+set clean [bench::clean_pex $pex [file join $work $top.pex.clean.spice]]
+set ports [bench::ports $clean $top]
+set deck [file join $work $cell.leak.spice]
+set f [open $deck w]
+puts $f "* leakage of $top over all input states, $proc, $vdd V, 25 C and 125 C"
+puts -nonewline $f [bench::deck_head $proc 25 $vdd [list $clean]]
+puts $f "VVPWR VPWR 0 $vdd\nVVPB VPB 0 $vdd\nVVGND VGND 0 0\nVVNB VNB 0 0"
+foreach p $ins { puts $f "V$p $p 0 PWL(0 0 1n 0)" }
+foreach o $outs { puts $f "C$o $o 0 5f" }
+puts $f "X1 $ports $top"
+puts $f ".control"
+set n [llength $ins]
+foreach tc {25 125} {
+    puts $f "option temp=$tc"
+    if {$seq} {
+        puts -nonewline $f [bench::seq_leak {*}$ins [lindex $outs 0] $vdd $tc]
+    } else {
+        for {set v 0} {$v < (1 << $n)} {incr v} {
+            foreach p $ins b [bench::bits $v $n] { puts $f "alter @V$p\[pwl\] = \[ 0 [expr {$b * $vdd}] 1n [expr {$b * $vdd}] \]" }
+            puts $f "op\nlet m_ilk = -(i(VVPWR) + i(VVPB))\necho \"L$tc $v \$&m_ilk\""
+        }
+    }
+}
+puts $f "quit\n.endc\n.end"
+close $f
+set lg [bench::spice $deck [file join $work $cell.leak.log]]
+set res {}
+foreach tc {25 125} {
+    set got [regexp -all -line -inline "^L$tc \\d+ (\\S+)" $lg]
+    set want [expr {$seq ? [llength [bench::seq_states]] : (1 << $n)}]
+    if {[llength $got] != 2 * $want} { error "leak: $cell at $tc C: [expr {[llength $got] / 2}] of $want states measured (see $work/$cell.leak.log)" }
+    set sum 0.0
+    foreach {- i} $got { set sum [expr {$sum + $i * $vdd * 1e12}] }
+    lappend res $sum
+}
+puts [format "LEAK %.4g %.4g %d" {*}$res $want]

@@ -1,0 +1,28 @@
+#!/bin/bash
+# Liberty sign-off: per corner, the regenerated library equals the committed lib/ copy
+# and OpenSTA reads it with no error or warning; at tt one arc per cell re-simulated
+# between table points is within 10 % of the table (scripts/arccheck.tcl).
+# usage: libcheck.sh CORNER... -> one line per corner and per cell; last line pass|FAIL
+set -u
+. "$(dirname "$0")/lib.sh"
+T=$TOP_DIR/build/thickhop; W=$T/chk/libchk; rm -rf $W; mkdir -p $W
+ok=pass
+for c in "$@"; do
+    new=$T/lib/thickhop__$c.lib; old=$TOP_DIR/lib/thickhop__$c.lib
+    cmp -s $new $old && same=yes || { same=no; ok=FAIL; }
+    printf 'read_liberty %s\nexit\n' $new >$W/$c.sta.tcl
+    sta -no_init -no_splash -exit $W/$c.sta.tcl >$W/$c.sta.log 2>&1; rc=$?
+    n=$(grep -ciE 'error|warning' $W/$c.sta.log)
+    [ $rc = 0 ] && [ $n = 0 ] && sta_ok=ok || { sta_ok="FAIL($n)"; ok=FAIL; }
+    cells=$(grep -c '^  cell (' $new)
+    printf '%-24s %-6s %s cells, OpenSTA read %s, lib/ current=%s\n' "liberty $c" thick $cells $sta_ok $same
+done
+cells=$(sed -n 's/^  cell (thickhop__\(.*\)) {/\1/p' $T/lib/thickhop__tt_025C_3v30.lib)
+printf '%s\n' $cells | xargs -P $(nproc) -I{} sh -c "tclsh $TOP_DIR/scripts/arccheck.tcl $T/lib/thickhop__tt_025C_3v30.lib tt_025C_3v30 $T/pex $W {} >$W/arc_{}.txt 2>&1 || echo FAIL >>$W/arc_{}.txt"
+narc=0
+for x in $cells; do
+    if grep -q FAIL $W/arc_$x.txt; then ok=FAIL; sed 's/^/  /' $W/arc_$x.txt | head -3; fi
+    grep -q '^arc ' $W/arc_$x.txt && narc=$((narc + 1))
+done
+worst=$(cat $W/arc_*.txt | grep -o '([0-9.]*%)' | tr -d '()%' | sort -g | tail -1)
+printf '%-24s %-6s %s arcs re-simulated at 0.35 ns / 7 fF, worst error %s%% (limit 10 %%) %s\n' "liberty arcs" thick $narc "${worst:-?}" $ok

@@ -1,0 +1,159 @@
+# Leakage-minimal sizing of one thick cell under the library's delay bound.
+# usage: tclsh size.tcl CELL WORKDIR OUT.scale
+# Candidates: every device at w = max(wmin, s * w_src) for s in SCALES (L = lmin).
+# One ngspice session (models loaded once) simulates all candidates side by side on
+# their mapped CDL: leakage summed over all input states at 25 C and 125 C, and the worst
+# 50 % delay of every arc (both edges) at the bound point.  The candidate with the
+# least leakage summed over all input states at 125 C (where an always-on cell leaks
+# most; 25 C is reported too) that meets the bound is chosen; OUT.scale holds s, OUT.scale.txt the
+# trade-off table.  No candidate meeting the bound stops with an error.
+#
+# The bound (README): at tt, 25 C, 3.3 V, input transition 0.5 ns (20-80 %) and a
+# load of 5 fF per unit of drive (cell name suffix _N), every arc's delay <= BOUND_NS
+# per logic stage on its path (STAGES below, counted from the source netlist).
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root thickhop bench.tcl]
+source [file join $root thickhop engine.tcl]
+source [file join $root thickhop retarget.tcl]
+lassign $argv cell work out
+file mkdir $work
+set SCALES {0 0.5 0.75 1 1.5 2 3}
+set BOUND_NS 0.30
+set SLEW 0.5e-9
+set CL_UNIT 5e-15
+# logic stages from input to output (inverting stages on the longest path)
+set STAGES {inv_1 1 inv_2 1 inv_4 1 buf_2 2 buf_4 2 nand2_1 1 nor2_1 1 xor2_1 2
+            mux2_1 3 ha_1 2 fa_1 3 incdec_1 3 pri_1 2 conb_1 1 dfrtp_1 3}
+
+set T [thickhop::load_template thick]
+lassign [dict get [source [file join $root templates corners.tcl]] thick tt] proc temp vdd
+set srccdl [file join $root cells $cell.cdl]
+set top [dict get $T prefix]$cell
+
+# ---- candidate netlists
+set nets {}
+set i 0
+foreach s $SCALES {
+    thickhop::read_cell [file join $root cells $cell.tcl]
+    set thickhop::scale $s
+    set cdl [file join $work $cell.s$i.cdl]
+    thickhop::map_cdl $srccdl $cdl
+    # rename the subckt per candidate
+    set f [open $cdl]; set t [read $f]; close $f
+    set f [open $cdl w]; puts $f [regsub -nocase -line "^(\\.SUBCKT\\s+)$top\\M" $t "\\1${top}_s$i"]; close $f
+    lappend nets $cdl
+    incr i
+}
+set ports [bench::ports [lindex $nets 0] ${top}_s0]
+
+set has_model [file exists [file join $root cells $cell.v]]
+if {$has_model} { lassign [bench::model_io $cell] ins outs seq } else { set ins {}; set outs {}; set seq 0 }
+# a cell with no combinational arc (tap, fills, decap, conb_1, the flop) has no delay
+# to trade: its widths stay w_src (s = 1)
+if {!$has_model || $seq || ![llength [bench::arcs $cell $work]]} {
+    set f [open $out.txt w]
+    puts $f [format "%-10s no combinational timing arc: widths kept (s = 1)" $cell]
+    close $f
+    set f [open $out w]; puts $f 1; close $f
+    puts "size $cell: s = 1 (no combinational arc)"
+    exit 0
+}
+if {![regexp {_(\d+)$} $cell -> drive]} { error "size: cell '$cell': no drive suffix _N in its name" }
+set CL [expr {$CL_UNIT * $drive}]
+set nst [expr {[dict exists $STAGES $cell] ? [dict get $STAGES $cell] : 1}]
+set bound [expr {$BOUND_NS * $nst}]
+
+set deck [file join $work $cell.size.spice]
+set f [open $deck w]
+puts $f "* sizing candidates of $top, tt 25 C $vdd V"
+puts -nonewline $f [bench::deck_head $proc $temp $vdd $nets]
+puts $f "VVGND VGND 0 0\nVVNB VNB 0 0"
+foreach p $ins { puts $f "V$p $p 0 PULSE(0 0 0 1n 1n 1 2)" }
+set i 0
+foreach s $SCALES {
+    # own supply per candidate (its leakage), own outputs
+    puts $f "VVPWR$i VPWR$i 0 $vdd"
+    set conn [lmap p $ports {
+        if {$p in {VPWR VPB}} { set _ VPWR$i } elseif {$p in $outs} { set _ ${p}_$i } else { set _ $p }
+    }]
+    puts $f "X$i [join $conn] ${top}_s$i"
+    foreach o $outs { puts $f "C${o}_$i ${o}_$i 0 $CL" }
+    incr i
+}
+set nc [llength $SCALES]
+set vh [expr {$vdd / 2.0}]
+puts $f ".control"
+set arcs {}
+if {$has_model && !$seq} {
+    set arcs [bench::arcs $cell $work]
+    set ai 0
+    foreach a $arcs {
+        lassign $a in o sense side
+        foreach p $ins { if {$p ne $in} { puts $f "alter @V$p\[pulse\] = \[ [set v [expr {[dict get $side $p] * $vdd}]] $v 0 1n 1n 1 2 \]" } }
+        set tr [expr {$SLEW / 0.6}]
+        puts $f "alter @V$in\[pulse\] = \[ 0 $vdd 1n $tr $tr 30n 100n \]"
+        puts $f "tran 5p 70n 0 50p"
+        set e1 [expr {$sense eq "positive_unate" ? "rise" : "fall"}]
+        set e2 [expr {$sense eq "positive_unate" ? "fall" : "rise"}]
+        for {set i 0} {$i < $nc} {incr i} {
+            puts $f "meas tran m_a${i} trig v($in) val=$vh rise=1 targ v(${o}_$i) val=$vh $e1=1"
+            puts $f "meas tran m_b${i} trig v($in) val=$vh fall=1 targ v(${o}_$i) val=$vh $e2=1"
+            puts $f "echo \"D $ai $i \$&m_a${i} \$&m_b${i}\""
+        }
+        puts $f "alter @V$in\[pulse\] = \[ 0 0 0 1n 1n 1 2 \]"
+        incr ai
+    }
+}
+# leakage per input state, every candidate, at 25 C and 125 C (a flop: inputs at 0)
+set nin [expr {$seq ? 0 : [llength $ins]}]
+foreach tc {25 125} {
+    puts $f "option temp=$tc"
+    for {set v 0} {$v < (1 << $nin)} {incr v} {
+        foreach p [lrange $ins 0 [expr {$nin - 1}]] b [bench::bits $v $nin] {
+            puts $f "alter @V$p\[pulse\] = \[ [set x [expr {$b * $vdd}]] $x 0 1n 1n 1 2 \]"
+        }
+        puts $f "op"
+        for {set i 0} {$i < $nc} {incr i} { puts $f "let m_l$i = -i(VVPWR$i)\necho \"L $tc $v $i \$&m_l$i\"" }
+    }
+}
+puts $f "quit\n.endc\n.end"
+close $f
+set lg [bench::spice $deck [file join $work $cell.size.log]]
+
+# ---- choose
+set rows {}
+set choice ""
+for {set i 0} {$i < $nc} {incr i} {
+    foreach tc {25 125} {
+        set lk($tc) 0.0
+        set got [regexp -all -line -inline "^L $tc \\d+ $i (\\S+)" $lg]
+        if {[llength $got] != 2 * (1 << $nin)} { error "size: $cell: leakage of candidate $i at $tc C not measured (see $work/$cell.size.log)" }
+        foreach {- x} $got { set lk($tc) [expr {$lk($tc) + $x * $vdd * 1e12}] }
+    }
+    set leak $lk(125)
+    set worst 0.0
+    foreach {- ai a b} [regexp -all -line -inline "^D (\\d+) $i (\\S+) (\\S+)" $lg] {
+        if {![string is double -strict $a] || ![string is double -strict $b]} { set worst 1e9; break }
+        set worst [expr {max($worst, $a * 1e9, $b * 1e9)}]
+    }
+    if {[llength $arcs] && [llength [regexp -all -line -inline "^D \\d+ $i " $lg]] != [llength $arcs]} { error "size: $cell: delays of candidate $i not measured" }
+    set ok [expr {$worst <= $bound}]
+    lappend rows [list [lindex $SCALES $i] $leak $worst $ok $lk(25)]
+}
+# least leakage among those meeting the bound
+foreach r [lsort -real -index 1 $rows] { if {[lindex $r 3]} { set choice $r; break } }
+if {$choice eq ""} {
+    error "size: cell '$cell': no width scale up to [lindex $SCALES end] meets the delay bound [format %.2f $bound] ns (worst [format %.3f [lindex [lindex $rows end] 2]] ns)"
+}
+set f [open $out.txt.tmp w]
+puts $f [format "%-10s bound %.2f ns (%d stage(s), load %.0f fF, slew 0.5 ns, tt 25 C %.1f V)" $cell $bound $nst [expr {$CL * 1e15}] $vdd]
+puts $f [format "  %-6s %16s %17s %10s %s" scale "leak_25C_sum(pW)" "leak_125C_sum(pW)" "delay(ns)" ""]
+foreach r $rows {
+    lassign $r s l d ok l25
+    puts $f [format "  %-6s %16.2f %17.1f %10s %s%s" $s $l25 $l [expr {[llength $arcs] ? [format %.3f $d] : "-"}] [expr {$ok ? "meets" : "misses"}] [expr {$r eq $choice ? "  <- chosen" : ""}]]
+}
+close $f
+file rename -force $out.txt.tmp $out.txt
+set f [open $out.tmp w]; puts $f [lindex $choice 0]; close $f
+file rename -force $out.tmp $out
+puts "size $cell: s = [lindex $choice 0] (leakage summed over states [format %.1f [lindex $choice 4]] pW at 25 C, [format %.1f [lindex $choice 1]] pW at 125 C, delay [format %.3f [lindex $choice 2]] ns <= [format %.2f $bound] ns)"

@@ -1,0 +1,171 @@
+# thick-hop benches: what every ngspice bench of a cell needs (tclsh, no Magic).
+#   model_io   ports of the cell's Verilog model (cells/<cell>.v)
+#   truth      the model's truth table, by Icarus (combinational cells)
+#   arcs       input -> output timing arcs, sense and a sensitising side vector
+#   deck_head  .lib/.include/.temp/supplies of one corner, one OpenMP thread
+#   spice      run ngspice on a deck, return its log
+namespace eval bench {
+    variable root [file dirname [file dirname [file normalize [info script]]]]
+}
+
+proc bench::model_io {cell} {
+    variable root
+    # no model (tap, fills, decap): no signal pins, nothing sequential
+    if {![file exists [file join $root cells $cell.v]]} { return [list {} {} 0] }
+    set f [open [file join $root cells $cell.v]]; set vtxt [read $f]; close $f
+    set ins {}; set outs {}
+    foreach {- d names} [regexp -all -inline {(input|output)\s+([^;]+);} $vtxt] {
+        set names [lmap n [split $names ,] {string trim $n}]
+        if {$d eq "input"} { lappend ins {*}$names } else { lappend outs {*}$names }
+    }
+    set seq [regexp {posedge|negedge} $vtxt]
+    return [list $ins $outs $seq]
+}
+
+# vector v (0 .. 2^n-1; first input is the most significant bit) -> input values
+proc bench::bits {v n} {
+    set out {}
+    for {set i [expr {$n - 1}]} {$i >= 0} {incr i -1} { lappend out [expr {($v >> $i) & 1}] }
+    return $out
+}
+
+# Truth table of a combinational model: list indexed by v of output value lists.
+proc bench::truth {cell work} {
+    variable root
+    lassign [model_io $cell] ins outs seq
+    if {$seq} { error "bench: $cell is sequential, no truth table" }
+    file mkdir $work
+    set tb [file join $work ${cell}_truth.v]
+    set f [open $tb w]
+    puts $f "`timescale 1ns/1ps\nmodule tb;"
+    if {[llength $ins]} { puts $f "  reg [join $ins {, }];" }
+    puts $f "  wire [join $outs {, }];"
+    puts $f "  $cell dut ([join [lmap p [concat $ins $outs] {format .%s(%s) $p $p}] {, }]);"
+    puts $f "  initial begin"
+    set n [llength $ins]
+    for {set v 0} {$v < (1 << $n)} {incr v} {
+        if {$n} { puts $f "    [join [lmap p $ins b [bits $v $n] {format {%s = 1'b%s;} $p $b}] { }]" }
+        puts $f "    #1 \$display(\"T [join [lmap o $outs {format %%b}] { }]\", [join $outs {, }]);"
+    }
+    puts $f "    \$finish;\n  end\nendmodule"
+    close $f
+    exec iverilog -o $tb.vvp $tb [file join $root cells $cell.v]
+    set tab {}
+    foreach l [split [exec vvp -n $tb.vvp] \n] {
+        if {[regexp {^T (.*)$} $l -> r]} { lappend tab $r }
+    }
+    return $tab
+}
+
+# Timing arcs of a combinational cell: {in out sense side} with side a dict
+# pin -> value of the other inputs.  A pair that is positive for some side
+# vectors and negative for others gives one arc of each sense.
+proc bench::arcs {cell work} {
+    lassign [model_io $cell] ins outs
+    set tab [truth $cell $work]
+    set n [llength $ins]
+    set arcs {}
+    foreach o $outs {
+        set k [lsearch $outs $o]
+        foreach in $ins {
+            set i [lsearch $ins $in]
+            set bit [expr {1 << ($n - 1 - $i)}]
+            set found {}
+            for {set v 0} {$v < (1 << $n)} {incr v} {
+                if {$v & $bit} continue
+                set lo [lindex $tab $v $k]; set hi [lindex $tab [expr {$v | $bit}] $k]
+                if {$lo eq $hi} continue
+                set sense [expr {$hi ? "positive_unate" : "negative_unate"}]
+                if {[dict exists $found $sense]} continue
+                set side {}
+                foreach p $ins b [bits $v $n] { if {$p ne $in} { dict set side $p $b } }
+                dict set found $sense $side
+            }
+            dict for {sense side} $found { lappend arcs [list $in $o $sense $side [dict size $found]] }
+        }
+    }
+    return $arcs
+}
+
+# Liberty function of an output: sum of products of the truth table.
+proc bench::function {cell o work} {
+    lassign [model_io $cell] ins outs
+    set tab [truth $cell $work]
+    set k [lsearch $outs $o]
+    set n [llength $ins]
+    set terms {}
+    for {set v 0} {$v < (1 << $n)} {incr v} {
+        if {[lindex $tab $v $k]} {
+            lappend terms "([join [lmap p $ins b [bits $v $n] {expr {$b ? $p : "!$p"}}] &])"
+        }
+    }
+    if {![llength $terms]} { return "0" }
+    if {[llength $terms] == (1 << $n)} { return "1" }
+    # a single-input function reads better plain
+    if {$n == 1} { return [expr {[lindex $tab 1 $k] ? [lindex $ins 0] : "!([lindex $ins 0])"}] }
+    return [join $terms |]
+}
+
+# Deck head for one corner: models, netlist, temperature, supplies.
+proc bench::deck_head {proc temp vdd netlists} {
+    set h ".lib \"$::env(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice\" $proc\n"
+    foreach n $netlists { append h ".include \"$n\"\n" }
+    # one OpenMP thread: ngspice's default of 2 makes parallel benches 15x slower;
+    # gear integration: the trapezoidal rule rang on a flop output (a false crossing)
+    append h ".temp $temp\n.option noinit num_threads=1 method=gear\n"
+    return $h
+}
+
+# Port order of a subckt in a netlist file.
+proc bench::ports {netlist top} {
+    set f [open $netlist]; set t [read $f]; close $f
+    if {![regexp -nocase -line "^\\.subckt\\s+$top\\s+(.*)$" $t -> p]} { error "bench: no subckt $top in $netlist" }
+    return [string trim $p]
+}
+
+# A Magic extraction made usable by ngspice (drop the **FLOATING marks).
+proc bench::clean_pex {pex out} {
+    set f [open $pex]; set t [read $f]; close $f
+    set f [open $out w]; puts $f [regsub -all {\s+\*\*FLOATING} $t ""]; close $f
+    return $out
+}
+
+proc bench::spice {deck log} {
+    catch {exec ngspice -b $deck >& $log}
+    set f [open $log]; set t [read $f]; close $f
+    return $t
+}
+
+# Leakage states of a reset flop (pins D CLK RESET_B -> Q): {D CLK RESET_B Q},
+# Q = 1 only with RESET_B = 1.
+proc bench::seq_states {} {
+    set states {}
+    foreach r {1 0} {
+        foreach q [expr {$r ? {0 1} : {0}}] {
+            foreach d {0 1} { foreach c {0 1} { lappend states [list $d $c $r $q] } }
+        }
+    }
+    return $states
+}
+# Deck lines measuring each state's supply current (echo "L<tag> k i v(Q)"): Q is
+# reset (0-5 ns), captured at 20 ns, then CLK, RESET_B and D take their final values
+# (D last, so CLK's final edge captures Q again).  Nodes between two off devices
+# settle through leakage alone, for tens of microseconds (measured: 100 pA at 1 us,
+# 35 pA from 100 us to 100 ms), so the current is read at 2 ms.  PWL sources.
+proc bench::seq_leak {pD pCK pR pQ vdd tag} {
+    # gear integration: with 100 us steps the trapezoidal rule rings (measured: uA
+    # of false current); gear gives the DC values of an op in the same state
+    set s "option method=gear\n"
+    set k 0
+    foreach st [seq_states] {
+        lassign $st d c r q
+        append s "alter @V$pD\[pwl\] = \[ 0 [expr {$q * $vdd}] 45n [expr {$q * $vdd}] 45.2n [expr {$d * $vdd}] 4m [expr {$d * $vdd}] \]\n"
+        append s "alter @V$pCK\[pwl\] = \[ 0 0 20n 0 20.2n $vdd 30n $vdd 30.2n 0 40n 0 40.2n [expr {$c * $vdd}] 4m [expr {$c * $vdd}] \]\n"
+        append s "alter @V$pR\[pwl\] = \[ 0 0 5n 0 5.2n $vdd 40n $vdd 40.2n [expr {$r * $vdd}] 4m [expr {$r * $vdd}] \]\n"
+        append s "tran 1n 3m 0 100u\n"
+        append s "meas tran m_il find i(VVPWR) at=2m\nmeas tran m_ib find i(VVPB) at=2m\nmeas tran m_qv find v($pQ) at=2m\n"
+        append s "let m_ilk = -(m_il + m_ib)\necho \"L$tag $k \$&m_ilk \$&m_qv\"\n"
+        incr k
+    }
+    return $s
+}

@@ -61,14 +61,31 @@ checks this and that pin names and order equal the source CDL's
 A column is a gate net with its n and/or p device; a device is
 `{n|p NAME LEFT_NET RIGHT_NET W_nm ?L_nm?}`. The CDL names each device `X<NAME>`.
 
-### Retargeting rule (this release)
+### Retargeting rule and leakage-minimal sizing
 
 Device kinds map by the template (`nfet_01v8 -> nfet_g5v0d10v5`,
-`pfet_01v8_hvt -> pfet_g5v0d10v5`); widths are kept (`w_thick = max(wmin, w_src)`) and
-L is the template's minimum, 0.50 um. A device asked below the template's minimum L is
-refused with an error naming the cell and device. The thick CDL is the hand-written source
-CDL with every device mapped by the same procedure (never extracted from layout).
-Leakage-minimising sizing comes with the characterisation issue.
+`pfet_01v8_hvt -> pfet_g5v0d10v5`) and L is the template's minimum, 0.50 um. A device asked
+below the template's minimum L is refused with an error naming the cell and device. The
+thick CDL is the hand-written source CDL with every device mapped by the same procedure
+(never extracted from layout).
+
+Widths are chosen by `scripts/size.tcl` before the thick layout is drawn: every device gets
+`w = max(wmin, s * w_src)` (10 nm grid, wmin = 0.42 um) for one scale `s` per cell out of
+`0, 0.5, 0.75, 1, 1.5, 2, 3` (s = 0: every device at wmin). One ngspice session simulates
+all candidates side by side on their mapped CDL and keeps the one with the **least leakage
+summed over all input states at 125 C** (where an always-on cell leaks most; the 25 C sum is
+reported too) that meets the **delay bound**:
+
+> at tt, 25 C, 3.3 V, input transition 0.5 ns (20-80 %), load 5 fF per unit of drive
+> (`_1` 5 fF, `_2` 10 fF, `_4` 20 fF), every arc's 50 % delay (rise and fall) is at most
+> **0.30 ns per logic stage** on the cell's path (1 for inverters/nand/nor, 2 for buffers,
+> xor, ha, pri, 3 for mux, fa, incdec).
+
+No candidate meeting the bound stops the build with an error naming the cell. Cells without
+a combinational arc (tap, fills, decap, `conb_1`, `dfrtp_1`, whose devices are all at wmin
+already) keep `w_src`. The trade-off per cell (leakage at 25/125 C and worst delay of every
+candidate, the choice marked) is `build/thickhop/reports/sizing.txt`; a copy of the last
+landed run is in `reports/sizing.txt`.
 
 ## Cells (first release)
 
@@ -110,6 +127,52 @@ source-row style (shared diffusion, gate contacts off the channel) is the fix th
   routed again (up to 12 orders); then the columns move apart by a site (up to 2 sites).
 - Same-net gaps below the spacing rule are filled; every pin gets a track position with a
   reserved met1 pad for the router's via and enough li1 to meet the minimum area.
+
+## Views of the thick library (`lib/`)
+
+`make` regenerates every view under `build/thickhop/`; `make release` copies LEF, Liberty
+and Verilog into `lib/` (committed); `make test` fails when the committed copy differs.
+
+- **Liberty** `lib/thickhop__<corner>.lib`, corners `tt_025C_3v30`, `ss_100C_3v00`,
+  `ff_n40C_3v60`, `tt_125C_3v30` (`templates/corners.tcl`). `scripts/char.tcl` simulates the
+  Magic extraction (parasitic capacitance) of each cell in one ngspice session per cell and
+  corner (models loaded once, all points swept in `.control` loops). NLDM tables 7 slews
+  (0.06-4 ns, 20-80 %) x 7 loads (0.5-80 fF): 50 % delay, 20-80 % transition and internal
+  energy (supply energy less the load's C V^2 on a rising output) for every arc; arcs and
+  unateness come from the Verilog model's truth table (a non-unate pair gets one arc per
+  sense with its `when`); input capacitance from the charge into the pin; leakage per
+  input state (`when`) by DC operating point, `cell_leakage_power` their mean; `pg_pin`
+  groups. `dfrtp_1`: `ff` group, CLK->Q (`rising_edge`), RESET_B->Q (`clear`), and
+  setup/hold (D) and recovery/removal (RESET_B) by bisection (11 steps, 0.25 ns slews, 5 fF);
+  its leakage states hold Q at 0 and 1 and are read 2 ms after the last edge (nodes between
+  two off devices settle through leakage alone; gear integration). OpenSTA reads every file
+  with no error or warning.
+- **LEF** `lib/thickhop.lef`: the SITE `thickhop_site` (0.48 x 4.07 um, from the template) and
+  one macro per cell written by Magic's `lef write` (`scripts/lef.tcl`: CLASS CORE, CORE
+  WELLTAP for `tap`, CORE SPACER for fills and decap; SYMMETRY X Y; pins are each port's
+  shapes on their real layers, with directions from the layout: a pin on a source/drain is
+  an output, a pin reaching only gates an input; VPWR/VPB USE POWER, VGND/VNB USE GROUND;
+  obstructions as Magic writes them). Each macro is checked to have ORIGIN 0 0 and SIZE
+  equal to the cell's FIXED_BBOX; it loads into OpenROAD after the kit's tech LEF.
+- **Verilog** `lib/thickhop.v` (`scripts/verilog.tcl`): one module per cell, ports in CDL
+  order, power pins only under `USE_POWER_PINS`, the body of the hand-written model, a
+  `specify` block with one zero-delay path per arc (sense from the truth table; the flop's
+  edge paths, `$setuphold` and `$recrem`); tap/fill/decap are modules with power ports only.
+- **Datasheets** `build/thickhop/datasheets/<cell>.md` (+ KLayout PNG): function, pins and
+  capacitance, size, sizing choice, delays at slew 0.25 ns / 5 fF at all corners,
+  leakage per input state at 25 and 125 C, corners.
+- **Leakage report** `build/thickhop/reports/leakage.txt` (copy in `reports/leakage.txt`):
+  per cell, leakage summed over all input states at 25 C and 125 C (tt) for the source cell
+  (1.8 V) and the thick cell (3.3 V), with the ratio; `scripts/leak.tcl` on each extraction.
+
+View checks in `make test`: committed LEF/Liberty/Verilog equal the regenerated ones; every
+LEF PORT RECT lies on the layout shape of its net on its layer (`scripts/lefcheck.tcl`); one
+arc per cell re-simulated at slew 0.35 ns / 7 fF (between table points) is within 10 % of
+the table's bilinear interpolation (`scripts/arccheck.tcl`, rise and fall); Icarus compiles
+`lib/thickhop.v` with and without `USE_POWER_PINS`, matches every model over every vector and
+its specify paths equal the model's arcs (`tests/verilog_check.sh`). Planted view faults: a
+LEF pin moved 0.5 um off its shape (`tests/damage_lef.sh`), a Liberty delay table halved
+(arc check), plus the Verilog checker's own damaged copies.
 
 ## What `make test` checks
 
