@@ -30,7 +30,8 @@ set deck [file join $work $cell.$corner.char.spice]
 set log  [file join $work $cell.$corner.char.log]
 
 proc vec {name vals} {
-    set s "let $name = vector([llength $vals])\n"
+    # one spare element: a vector of length 1 is a scalar ngspice will not index
+    set s "let $name = vector([expr {[llength $vals] + 1}])\n"
     set i 0
     foreach v $vals { append s "let ${name}\[$i\] = $v\n"; incr i }
     return $s

@@ -23,6 +23,9 @@ set rc [catch {
         default { set class "CORE" }
     }
     if {![file exists [file join $env(TH_DIR) $top.mag]]} { error "cell $top not found in $env(TH_DIR)" }
+    # other checks of the same cell run in parallel and hold its file lock; a
+    # read-only cell would silently drop the LEF properties set below
+    locking disable
     addpath $env(TH_DIR)
     load $top
     property LEFclass $class

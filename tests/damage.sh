@@ -116,7 +116,12 @@ elif ! tclsh $TOP_DIR/scripts/arccheck.tcl $lib tt_025C_3v30 $TOP_DIR/build/thic
     row "Liberty delay halved (nand2_1 cell_rise)" "undamaged Liberty fails: $(head -c 40 $d/good.txt)" FAIL
 elif tclsh $TOP_DIR/scripts/arccheck.tcl $d/halved.lib tt_025C_3v30 $TOP_DIR/build/thickhop/pex $d/bad nand2_1 >$d/bad.txt 2>&1; then
     row "Liberty delay halved (nand2_1 cell_rise)" "arc check passed it" FAIL
-else row "Liberty delay halved (nand2_1 cell_rise)" "arc re-sim: rise $(grep -o 'rise sim [^)]*)' $d/bad.txt | sed 's/ table / vs /')" caught; fi
+else row "Liberty delay halved (nand2_1 cell_rise)" "arc re-sim: $(grep -o 'rise sim [^)]*)' $d/bad.txt | sed 's/ table / vs /')" caught; fi
+# the Verilog view's damaged copies (tests/verilog_check.sh plants and checks them)
+$TOP_DIR/tests/verilog_check.sh >$D/verilog.log 2>&1
+sed -n '/^== planted faults/,$p' $D/verilog.log | while read -r f chk res rest; do
+    case "$res" in caught|FAIL) row "Verilog view: $f" "$chk check" $res ;; esac
+done
 
 n=$(grep -c ' caught$' $sum); f=$(grep -c ' FAIL$' $sum)
 echo "planted faults: $n caught, $f missed" >>$sum

@@ -130,9 +130,11 @@ proc bench::clean_pex {pex out} {
     return $out
 }
 
+# ngspice goes on after an error in .control: any "Error" line fails the bench
 proc bench::spice {deck log} {
     catch {exec ngspice -b $deck >& $log}
     set f [open $log]; set t [read $f]; close $f
+    if {[regexp -line {^Error.*$} $t err]} { error "bench: ngspice: $err (see $log)" }
     return $t
 }
 

@@ -109,10 +109,13 @@ and, for logic, a Verilog functional model `cells/<cell>.v` (the views issue reu
 Cell widths in sites are printed at the end of the report.
 
 **Not yet in the source row:** `fa_1` is built and signed off at the thick template only
-(`THICK_ONLY` in the Makefile). In the 2.72 um source row the engine's router needs an extra
-site between its 16 columns and the cell then exceeds the tap span (29 um: every diffusion
-within 15 um of the tap cells at its ends), so the build stops with that error. A denser
-source-row style (shared diffusion, gate contacts off the channel) is the fix that remains.
+(`THICK_ONLY` in the Makefile). In the 2.72 um source row the router needs more than one
+extra site per gap between its 16 columns (it fails at 0.5, 1 and 1.5 sites per gap) and
+the cell then exceeds the tap span (29 um: every diffusion within 15 um of the tap cells
+at its ends), so the build stops with that error. A 28-transistor mirror adder (14
+columns) was tried as well and fails the same way. A denser source-row style (gate
+contacts off the channel, a router that negotiates congestion instead of re-ordering
+nets) is the fix that remains.
 
 ### Engine notes
 
@@ -124,7 +127,8 @@ source-row style (shared diffusion, gate contacts off the channel) is the fix th
   terminal columns, track rows and half-track rows). Grid columns that would run a wire
   partly over a device terminal are dropped (a partial overlap next to a diffusion contact
   leaves li1 narrower than 0.17 um). A net that fails moves to the front and all nets are
-  routed again (up to 12 orders); then the columns move apart by a site (up to 2 sites).
+  routed again (up to 12 orders); then the columns move apart in half-site steps on
+  average (one extra site every second gap, then every gap, ... up to 2 sites per gap).
 - Same-net gaps below the spacing rule are filled; every pin gets a track position with a
   reserved met1 pad for the router's via and enough li1 to meet the minimum area.
 
