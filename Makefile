@@ -32,14 +32,14 @@ all: $(SRC_MAG) $(THK_MAG) $(VIEWS) $(T)/reports/sizing.txt $(T)/reports/leakage
 datasheets: $(DATASHEETS)
 
 # ---- sizing (thick): the width scale with least leakage under the delay bound
-$(T)/size/%.scale: cells/%.tcl cells/%.cdl $(MODELS) scripts/size.tcl $(BENCH) thickhop/engine.tcl thickhop/retarget.tcl
+$(T)/size/%.scale: cells/%.tcl cells/%.cdl $(MODELS) scripts/size.tcl $(BENCH) templates/thick.tcl thickhop/engine.tcl thickhop/retarget.tcl
 	@mkdir -p $(@D); echo "size   $*"; tclsh scripts/size.tcl $* $(@D)/work $@ >$(@D)/$*.log 2>&1 || { tail -3 $(@D)/$*.log >&2; exit 1; }
 
 # ---- layout
 $(B)/thickhop_src/thickhop_src__%.mag: cells/%.tcl cells/%.cdl $(ENGINE)
 	@scripts/build_cell.sh src $*
 $(T)/thickhop__%.mag: cells/%.tcl cells/%.cdl $(ENGINE) $(T)/size/%.scale
-	@TH_SCALE=$$(cat $(T)/size/$*.scale) scripts/build_cell.sh thick $*
+	@TH_SCALE="$$(cat $(T)/size/$*.scale)" scripts/build_cell.sh thick $*
 
 # ---- checks per cell
 $(B)/thickhop_src/chk/thickhop_src__%.result: $(B)/thickhop_src/thickhop_src__%.mag $(B)/thickhop_src/thickhop_src__tap.mag scripts/check_cell.*
@@ -106,6 +106,17 @@ $(T)/datasheets/%.png: $(T)/thickhop__%.mag scripts/render.py
 $(T)/datasheets/%.md: $(LIBS) $(T)/datasheets/%.png $(T)/size/%.scale scripts/datasheet.tcl
 	@tclsh scripts/datasheet.tcl $* $(T)/lib $(T)/size $(T)/datasheets/$*.png $@
 
+# ---- no cell of ours equals a kit cell (diffusion, poly, met1 XOR, 8 orientations).
+# Not yet in make test: the source-row fills equal sky130_fd_sc_hd fills on these layers
+# (rails only, same row); see README.  `make kitxor` runs it and the planted copy.
+KIT_HD  := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/gds/sky130_fd_sc_hd.gds
+KIT_HVL ?= $(abspath $(CURDIR)/../shared/anchors/sky130_fd_sc_hvl/gds)
+.PHONY: kitxor
+kitxor: $(SRC_MAG) $(THK_MAG)
+	@mkdir -p $(T)/chk/kitxor; klayout -b -r scripts/kitxor.py -rd ours="$(SRC_MAG:.mag=.gds) $(THK_MAG:.mag=.gds)" \
+	   -rd kit="$(KIT_HD) $(KIT_HVL)" -rd report=$(T)/chk/kitxor/report.txt >$(T)/chk/kitxor/log 2>&1; \
+	 cat $(T)/chk/kitxor/report.txt; KITXOR_HVL=$(KIT_HVL) tests/damage_kitxor.sh
+
 # ---- reports
 $(T)/reports/sizing.txt: $(THK_CELLS:%=$(T)/size/%.scale)
 	@mkdir -p $(@D); cat $(THK_CELLS:%=$(T)/size/%.scale.txt) >$@
@@ -115,11 +126,21 @@ release: $(VIEWS)
 	cp $(LIBS) lib/
 	cp $(T)/thickhop.v lib/thickhop.v
 
+# make test runs these stages in order (scripts/stages.sh times each)
+.PHONY: layouts cellchecks views viewchecks report
+layouts: $(SRC_MAG) $(THK_MAG)
+cellchecks: $(filter-out %/lef.result %/liberty.result %/verilog.result,$(RESULTS))
+views: all
+viewchecks: $(filter %/lef.result %/liberty.result %/verilog.result,$(RESULTS))
+
 damage: all
 	@tests/damage.sh
 
-test: $(RESULTS) damage
+report: $(RESULTS)
 	@scripts/report.sh $(RESULTS)
+
+test:
+	@scripts/stages.sh
 
 clean:
 	rm -rf $(B)

@@ -83,7 +83,11 @@ if {[file exists $v]} {
 }
 puts $f "**Function:** $func  "
 puts $f "**Size:** [expr {$W / [dict get $T site_w]}] sites x 1 row = [format %.2f [expr {$W / 1000.0}]] um x [format %.2f [expr {$H / 1000.0}]] um (area $area um2), site `[dict get $T site_name]`  "
-puts $f "**Devices:** nfet_g5v0d10v5 / pfet_g5v0d10v5, L = [format %.2f [expr {[dict get $T lmin] / 1000.0}]] um; sizing: [lindex [split $sizing \n] 0]\n"
+set sl [list 1 [dict get $T lmin]]
+set scf [file join $sizedir $cell.scale]
+if {[file exists $scf]} { set ch [open $scf]; set sl [string trim [read $ch]]; close $ch }
+puts $f "**Devices:** nfet_g5v0d10v5 / pfet_g5v0d10v5, width scale s = [lindex $sl 0] (w = max(0.42 um, s * w_src)), L = [format %.2f [expr {[lindex $sl 1] / 1000.0}]] um  "
+puts $f "**Sizing:** [lindex [split $sizing \n] 0]\n"
 puts $f "!\[layout\]([file tail $png])\n"
 puts $f "## Pins\n\n| pin | direction | capacitance (pF, tt) | function |\n|---|---|---|---|"
 foreach p $pins { lassign $p n d c fn; puts $f "| $n | $d | $c | $fn |" }

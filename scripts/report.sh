@@ -18,13 +18,16 @@ mkdir -p $(dirname $out)
   done
   L=$TOP_DIR/build/thickhop/reports
   if [ -f $L/sizing.txt ]; then
-      echo "sizing (thick): scale chosen, leakage summed over states at 125 C, worst delay vs bound"
-      awk '/ bound / {c = $1; b = $3} /<- chosen/ {printf "  %-10s s=%-5s leak125=%9.1f pW  delay=%s ns <= %s ns\n", c, $1, $3, $4, b}
-           /no combinational timing arc/ {printf "  %-10s s=1     (no combinational arc)\n", $1}' $L/sizing.txt
+      echo "sizing (thick): width scale s and L chosen, leakage summed over states at 125 C, worst delay vs bound"
+      awk '/ bound / {c = $1; b = $3} /<- chosen/ {printf "  %-10s s=%-5s L=%4s nm leak125=%9.1f pW  delay=%s ns <= %s ns\n", c, $1, $2, $4, $5, b}
+           /no combinational timing arc/ {printf "  %-10s s=1     L= 500 nm (no combinational arc)\n", $1}' $L/sizing.txt
   fi
   [ -f $L/leakage.txt ] && cat $L/leakage.txt
+  [ -f $TOP_DIR/build/reports/stages.txt ] && { echo "stage times ($(nproc) cores):"; cat $TOP_DIR/build/reports/stages.txt; }
 } | tee $out
 fails=$(grep -c 'FAIL$' $out)
 grep -qE '^planted faults: [0-9]+ caught, 0 missed' $out || fails=$((fails+1))
+np=$(grep -cE ' (pass|caught)$' $out)
+echo "$np passed, $fails failed" | tee -a $out
 echo "report: $out"
 [ "$fails" = 0 ] || { echo "$fails line(s) failed"; exit 1; }

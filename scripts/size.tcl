@@ -1,12 +1,13 @@
 # Leakage-minimal sizing of one thick cell under the library's delay bound.
 # usage: tclsh size.tcl CELL WORKDIR OUT.scale
-# Candidates: every device at w = max(wmin, s * w_src) for s in SCALES (L = lmin).
+# Candidates: every device at w = max(wmin, s * w_src) for s in SCALES, and at every
+# gate length L of the template's lchoices (a device whose source gives L keeps it).
 # One ngspice session (models loaded once) simulates all candidates side by side on
 # their mapped CDL: leakage summed over all input states at 25 C and 125 C, and the worst
 # 50 % delay of every arc (both edges) at the bound point.  The candidate with the
 # least leakage summed over all input states at 125 C (where an always-on cell leaks
 # most; 25 C is reported too) that meets the bound is chosen; OUT.scale holds s, OUT.scale.txt the
-# trade-off table.  No candidate meeting the bound stops with an error.
+# trade-off table ("s L_nm").  No candidate meeting the bound stops with an error.
 #
 # The bound (README): at tt, 25 C, 3.3 V, input transition 0.5 ns (20-80 %) and a
 # load of 5 fF per unit of drive (cell name suffix _N), every arc's delay <= BOUND_NS
@@ -17,7 +18,7 @@ source [file join $root thickhop engine.tcl]
 source [file join $root thickhop retarget.tcl]
 lassign $argv cell work out
 file mkdir $work
-set SCALES {0 0.5 0.75 1 1.5 2 3}
+set SCALES {0 0.75 1 1.5 2 3}
 set BOUND_NS 0.30
 set SLEW 0.5e-9
 set CL_UNIT 5e-15
@@ -26,16 +27,25 @@ set STAGES {inv_1 1 inv_2 1 inv_4 1 buf_2 2 buf_4 2 nand2_1 1 nor2_1 1 xor2_1 2
             mux2_1 3 ha_1 2 fa_1 3 incdec_1 3 pri_1 2 conb_1 1 dfrtp_1 3}
 
 set T [thickhop::load_template thick]
+set CANDS {}
+foreach L [dict get $T lchoices] { foreach sc $SCALES { lappend CANDS [list $sc $L] } }
 lassign [dict get [source [file join $root templates corners.tcl]] thick tt] proc temp vdd
 set srccdl [file join $root cells $cell.cdl]
 set top [dict get $T prefix]$cell
 
 # ---- candidate netlists
 set nets {}
+set fits {}
 set i 0
-foreach s $SCALES {
+foreach s $CANDS {
     thickhop::read_cell [file join $root cells $cell.tcl]
-    set thickhop::scale $s
+    lassign $s thickhop::scale thickhop::lsize
+    # a candidate with a device wider than the row holds is simulated but never chosen
+    set fit 1
+    foreach d [thickhop::map_devices] {
+        if {[dict get $d w] > [dict get $T wmax_[dict get $d kind]]} { set fit 0 }
+    }
+    lappend fits $fit
     set cdl [file join $work $cell.s$i.cdl]
     thickhop::map_cdl $srccdl $cdl
     # rename the subckt per candidate
@@ -51,11 +61,12 @@ if {$has_model} { lassign [bench::model_io $cell] ins outs seq } else { set ins 
 # a cell with no combinational arc (tap, fills, decap, conb_1, the flop) has no delay
 # to trade: its widths stay w_src (s = 1)
 if {!$has_model || $seq || ![llength [bench::arcs $cell $work]]} {
+    set keep [list 1 [dict get $T lmin]]
     set f [open $out.txt w]
-    puts $f [format "%-10s no combinational timing arc: widths kept (s = 1)" $cell]
+    puts $f [format "%-10s no combinational timing arc: widths and L kept (s = 1, L = %s nm)" $cell [lindex $keep 1]]
     close $f
-    set f [open $out w]; puts $f 1; close $f
-    puts "size $cell: s = 1 (no combinational arc)"
+    set f [open $out w]; puts $f $keep; close $f
+    puts "size $cell: s = 1, L = [lindex $keep 1] nm (no combinational arc)"
     exit 0
 }
 if {![regexp {_(\d+)$} $cell -> drive]} { error "size: cell '$cell': no drive suffix _N in its name" }
@@ -70,7 +81,7 @@ puts -nonewline $f [bench::deck_head $proc $temp $vdd $nets]
 puts $f "VVGND VGND 0 0\nVVNB VNB 0 0"
 foreach p $ins { puts $f "V$p $p 0 PULSE(0 0 0 1n 1n 1 2)" }
 set i 0
-foreach s $SCALES {
+foreach s $CANDS {
     # own supply per candidate (its leakage), own outputs
     puts $f "VVPWR$i VPWR$i 0 $vdd"
     set conn [lmap p $ports {
@@ -80,7 +91,7 @@ foreach s $SCALES {
     foreach o $outs { puts $f "C${o}_$i ${o}_$i 0 $CL" }
     incr i
 }
-set nc [llength $SCALES]
+set nc [llength $CANDS]
 set vh [expr {$vdd / 2.0}]
 puts $f ".control"
 set arcs {}
@@ -137,23 +148,23 @@ for {set i 0} {$i < $nc} {incr i} {
         set worst [expr {max($worst, $a * 1e9, $b * 1e9)}]
     }
     if {[llength $arcs] && [llength [regexp -all -line -inline "^D \\d+ $i " $lg]] != [llength $arcs]} { error "size: $cell: delays of candidate $i not measured" }
-    set ok [expr {$worst <= $bound}]
-    lappend rows [list [lindex $SCALES $i] $leak $worst $ok $lk(25)]
+    set ok [expr {$worst <= $bound && [lindex $fits $i]}]
+    lappend rows [list [lindex $CANDS $i] $leak $worst $ok $lk(25)]
 }
 # least leakage among those meeting the bound
 foreach r [lsort -real -index 1 $rows] { if {[lindex $r 3]} { set choice $r; break } }
 if {$choice eq ""} {
-    error "size: cell '$cell': no width scale up to [lindex $SCALES end] meets the delay bound [format %.2f $bound] ns (worst [format %.3f [lindex [lindex $rows end] 2]] ns)"
+    error "size: cell '$cell': no candidate (scale up to [lindex $SCALES end], any L) meets the delay bound [format %.2f $bound] ns (worst [format %.3f [lindex [lindex $rows end] 2]] ns)"
 }
 set f [open $out.txt.tmp w]
 puts $f [format "%-10s bound %.2f ns (%d stage(s), load %.0f fF, slew 0.5 ns, tt 25 C %.1f V)" $cell $bound $nst [expr {$CL * 1e15}] $vdd]
-puts $f [format "  %-6s %16s %17s %10s %s" scale "leak_25C_sum(pW)" "leak_125C_sum(pW)" "delay(ns)" ""]
+puts $f [format "  %-5s %5s %16s %17s %10s %s" scale L(nm) "leak_25C_sum(pW)" "leak_125C_sum(pW)" "delay(ns)" ""]
 foreach r $rows {
     lassign $r s l d ok l25
-    puts $f [format "  %-6s %16.2f %17.1f %10s %s%s" $s $l25 $l [expr {[llength $arcs] ? [format %.3f $d] : "-"}] [expr {$ok ? "meets" : "misses"}] [expr {$r eq $choice ? "  <- chosen" : ""}]]
+    puts $f [format "  %-5s %5s %16.2f %17.1f %10s %s%s" {*}$s $l25 $l [expr {[llength $arcs] ? [format %.3f $d] : "-"}] [expr {$ok ? "meets" : ($d <= $bound ? "too wide for the row" : "misses")}] [expr {$r eq $choice ? "  <- chosen" : ""}]]
 }
 close $f
 file rename -force $out.txt.tmp $out.txt
 set f [open $out.tmp w]; puts $f [lindex $choice 0]; close $f
 file rename -force $out.tmp $out
-puts "size $cell: s = [lindex $choice 0] (leakage summed over states [format %.1f [lindex $choice 4]] pW at 25 C, [format %.1f [lindex $choice 1]] pW at 125 C, delay [format %.3f [lindex $choice 2]] ns <= [format %.2f $bound] ns)"
+puts "size $cell: s L = [lindex $choice 0] (leakage summed over states [format %.1f [lindex $choice 4]] pW at 25 C, [format %.1f [lindex $choice 1]] pW at 125 C, delay [format %.3f [lindex $choice 2]] ns <= [format %.2f $bound] ns)"

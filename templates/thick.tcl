@@ -1,4 +1,10 @@
 # Thick row template: 3.3 V (5 V later), g5v0d10v5 devices, 11 met1 tracks.  Lengths in nm.
+# lchoices: gate lengths the sizing bench may pick.  Longer L cuts leakage at 125 C
+# five- to tenfold, but a cell at L > 0.5 um ends its thick-oxide (hvi) region 0.35 um
+# inside its edge while an L = 0.5 um neighbour's crosses it: hvi.2a (0.7 um) fails in
+# abutment.  Until the engine aligns hvi at cell edges, only 0.5 um.
+# wmax_n/wmax_p: the widest device the row holds (measured with the engine: n 1.45 um
+# and p 1.50 um are refused); the sizing bench offers nothing wider.
 return [dict create \
     name        thick \
     library     thickhop \
@@ -14,8 +20,11 @@ return [dict create \
     pin_layer   li \
     devices     {nfet sky130_fd_pr__nfet_g5v0d10v5 pfet sky130_fd_pr__pfet_g5v0d10v5} \
     lmin        500 \
+    lchoices    {500} \
     wmin        420 \
-    width_rule  {w_thick = max(wmin, w_src); l = lmin} \
+    wmax_n      1400 \
+    wmax_p      1400 \
+    width_rule  {w_thick = max(wmin, s * w_src), l from lchoices: scripts/size.tcl} \
     diff_s      300 \
     nwell_pdiff_enc 330 \
     nwell_ndiff_s   340 \

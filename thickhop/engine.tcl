@@ -16,6 +16,7 @@ namespace eval thickhop {
     variable paintq {}     ;# {layer x0 y0 x1 y1} to paint
     variable labels {}     ;# {name layer x0 y0 x1 y1 class use}
     variable scale {}      ;# width scale chosen by the sizing bench ({} = keep w_src)
+    variable lsize {}      ;# gate length chosen by the sizing bench ({} = template lmin)
     variable root [file dirname [file dirname [file normalize [info script]]]]
 }
 
@@ -87,7 +88,9 @@ proc thickhop::map_devices {{check_l 1}} {
             lassign $d k dn nl nr w l
             set g [lindex $gl [expr {$k eq "p" && [llength $gl] > 1}]]
             set model [dict get [dict get $T devices] [expr {$k eq "n" ? "nfet" : "pfet"}]]
-            if {$l eq ""} { set l [dict get $T lmin] }
+            # L: the cell's own, else the sizing's choice, else the template minimum
+            variable lsize
+            if {$l eq ""} { set l [expr {$lsize ne "" ? $lsize : [dict get $T lmin]}] }
             # sizing: w = max(wmin, s * w_src) on a 10 nm grid; s = 0 puts every device at wmin
             variable scale
             if {$scale ne ""} { set w [expr {int(round($w * $scale / 10.0)) * 10}] }

@@ -174,7 +174,9 @@ proc thickhop::build_views {cellfile tname outdir force} {
         order_labels [dict get $C pins]
     }
     emit $top $W $H $uses
-    save [file join $outdir $top]
+    # GDS first: saving under a path renames the cell to that path, and the GDS
+    # structure must be named $top
     gds write [file join $outdir $top.gds]
+    save [file join $outdir $top]
     return $top
 }

@@ -1,0 +1,18 @@
+#!/bin/bash
+# make test, stage by stage, each stage parallel inside (-j$(nproc)); prints the
+# time of every stage and keeps the table in build/reports/stages.txt.
+set -u
+cd "$(dirname "$0")/.."
+mkdir -p build/reports
+out=build/reports/stages.txt; : >$out.tmp
+rc=0
+for s in layouts cellchecks views viewchecks damage; do
+    echo "== stage $s"
+    t0=$(date +%s)
+    make --no-print-directory $s || { rc=1; echo "stage $s failed"; }
+    printf '%-12s %5d s\n' $s $(( $(date +%s) - t0 )) >>$out.tmp
+    [ $rc = 0 ] || break
+done
+mv $out.tmp $out
+echo "stage times ($(nproc) cores):"; cat $out
+[ $rc = 0 ] && make --no-print-directory report

@@ -10,7 +10,12 @@ template; the retargeter moves it from the 1.8 V source template to the thick-ox
     make        # build every cell at both templates into build/ (git-ignored)
     make test   # sign-off: DRC (Magic and KLayout), LVS, pins, abutment arrays, planted faults
 
-Both run in parallel on all cores (`-j$(nproc)` is set in the Makefile). Nothing beyond the
+Both run in parallel on all cores (`-j$(nproc)` is set in the Makefile); `make test` runs
+its stages in order (layouts, cell checks, views, view checks, planted faults) and prints
+the time of each (`scripts/stages.sh`). Measured from a clean clone: about 7-8 minutes on
+8 cores and 29.5 minutes on 2 (`taskset -c 0,1 bash .ci/run`). Every ngspice deck sets
+`.option num_threads=1`: ngspice 45 defaults to two OpenMP threads, and two benches that
+each spin two threads on two cores ran 15 times slower (94 s instead of 5.5 s, measured). Nothing beyond the
 tools this machine ships is needed (magic, netgen, klayout, tclsh, the sky130A kit at
 `$PDK_ROOT`). `.ci/run` calls `make test`. The sign-off table is printed and kept in
 `build/reports/foundation.txt` (a copy of the last landed run is in `reports/`), with a
@@ -69,21 +74,31 @@ below the template's minimum L is refused with an error naming the cell and devi
 thick CDL is the hand-written source CDL with every device mapped by the same procedure
 (never extracted from layout).
 
-Widths are chosen by `scripts/size.tcl` before the thick layout is drawn: every device gets
-`w = max(wmin, s * w_src)` (10 nm grid, wmin = 0.42 um) for one scale `s` per cell out of
-`0, 0.5, 0.75, 1, 1.5, 2, 3` (s = 0: every device at wmin). One ngspice session simulates
-all candidates side by side on their mapped CDL and keeps the one with the **least leakage
-summed over all input states at 125 C** (where an always-on cell leaks most; the 25 C sum is
-reported too) that meets the **delay bound**:
+Widths and gate length are chosen by `scripts/size.tcl` before the thick layout is drawn:
+every device gets `w = max(wmin, s * w_src)` (10 nm grid, wmin = 0.42 um) for one scale `s`
+per cell out of `0, 0.75, 1, 1.5, 2, 3` (s = 0: every device at wmin; no device wider
+than the row holds, `wmax_n`/`wmax_p` = 1.4 um), and one gate length `L` out of the
+template's `lchoices`. One ngspice session simulates all candidates side by side on their
+mapped CDL and keeps the one with the **least leakage summed over all input states at
+125 C** (where an always-on cell leaks most; the 25 C sum is reported too) that meets the
+**delay bound**:
 
 > at tt, 25 C, 3.3 V, input transition 0.5 ns (20-80 %), load 5 fF per unit of drive
 > (`_1` 5 fF, `_2` 10 fF, `_4` 20 fF), every arc's 50 % delay (rise and fall) is at most
 > **0.30 ns per logic stage** on the cell's path (1 for inverters/nand/nor, 2 for buffers,
 > xor, ha, pri, 3 for mux, fa, incdec).
 
+**Gate length, measured but not yet used.** With `lchoices` 0.5/0.75/1.0 um the bench
+cuts leakage at 125 C five- to tenfold (inv_1 1067 -> 248 pW, xor2_1 6185 -> 1175 pW,
+incdec_1 31.3 -> 6.1 nW, all within the bound), and every cell passes alone, but in the
+abutment array a cell at L > 0.5 um ends its thick-oxide implant (hvi, grown 0.185 um
+from mv diffusion by the kit's Magic rules) 0.35 um inside its edge while an L = 0.5 um
+neighbour's crosses the edge: KLayout hvi.2a (0.7 um) fails. The template therefore offers
+L = 0.5 um only until the engine aligns hvi at cell edges.
+
 No candidate meeting the bound stops the build with an error naming the cell. Cells without
-a combinational arc (tap, fills, decap, `conb_1`, `dfrtp_1`, whose devices are all at wmin
-already) keep `w_src`. The trade-off per cell (leakage at 25/125 C and worst delay of every
+a combinational arc (tap, fills, decap, `conb_1`, `dfrtp_1`) keep `w_src` and L = 0.5 um
+(the flop has no delay bound of its own yet; it is the largest leaker, see the report). The trade-off per cell (leakage at 25/125 C and worst delay of every
 candidate, the choice marked) is `build/thickhop/reports/sizing.txt`; a copy of the last
 landed run is in `reports/sizing.txt`.
 
@@ -177,6 +192,21 @@ the table's bilinear interpolation (`scripts/arccheck.tcl`, rise and fall); Icar
 its specify paths equal the model's arcs (`tests/verilog_check.sh`). Planted view faults: a
 LEF pin moved 0.5 um off its shape (`tests/damage_lef.sh`), a Liberty delay table halved
 (arc check), plus the Verilog checker's own damaged copies.
+
+**No cell equal to a kit cell (`make kitxor`, not yet in `make test`).** `scripts/kitxor.py`
+(KLayout batch) flattens every cell of both libraries and every cell of the kit's
+`sky130_fd_sc_hd` GDS and of `sky130_fd_sc_hvl` (`../shared/anchors/sky130_fd_sc_hvl/gds`),
+merges diffusion (65/20 with tap 65/44), poly (66/20) and met1 (68/20), and XORs each layer
+for all 8 orientations, aligned at the origins and at the lower-left corners. Only pairs
+that agree in merged area, polygon count and bounding-box size per layer are XORed (all
+invariant under rotation and mirroring, so the result equals the exhaustive XOR,
+`-rd exhaustive=1`); about 18,000 pairs take under 2 s. `tests/damage_kitxor.sh` plants the
+kit's `inv_1` (as is, and mirrored, rotated and moved) under `build/` and must see exactly
+those reported. **Finding:** all 20 thick cells and 16 source cells differ from every kit
+cell, but the source fills `fill_1/2/4` equal `sky130_fd_sc_hd__fill_1/2/4` on these three
+layers: they hold only the rails, and the source row has hd's height, site and rail width.
+They differ in wells, li1 labels and boundary. Until the release gate decides how a
+rails-only cell of the same row is told apart, the check is run by hand.
 
 ## What `make test` checks
 
