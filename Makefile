@@ -90,7 +90,7 @@ $(T)/lib/thickhop__$(1).lib: $(THK_CELLS:%=$(T)/char/$(1)/%.lib) scripts/liberty
 	@mkdir -p $$(@D); tclsh scripts/liberty.tcl $(1) $$@ $(THK_CELLS:%=$(T)/char/$(1)/%.lib)
 endef
 $(foreach c,$(CORNERS),$(eval $(call CHAR_RULE,$(c))))
-$(T)/chk/liberty.result: $(LIBS) $(CORNERS:%=lib/thickhop__%.lib) scripts/libcheck.sh
+$(T)/chk/liberty.result: $(LIBS) $(CORNERS:%=lib/thickhop__%.lib) scripts/libcheck.sh scripts/libcmp.tcl scripts/arccheck.tcl
 	@scripts/libcheck.sh $(CORNERS) >$@; cat $@
 
 # ---- Verilog: models with specify blocks; function, arcs and faults checked by Icarus

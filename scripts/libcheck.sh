@@ -1,5 +1,6 @@
 #!/bin/bash
 # Liberty sign-off: per corner, the regenerated library equals the committed lib/ copy
+# (tokens equal, numbers within 0.1 %)
 # and OpenSTA reads it with no error or warning; at tt one arc per cell re-simulated
 # between table points is within 10 % of the table (scripts/arccheck.tcl).
 # usage: libcheck.sh CORNER... -> one line per corner and per cell; last line pass|FAIL
@@ -9,7 +10,8 @@ T=$TOP_DIR/build/thickhop; W=$T/chk/libchk; rm -rf $W; mkdir -p $W
 ok=pass
 for c in "$@"; do
     new=$T/lib/thickhop__$c.lib; old=$TOP_DIR/lib/thickhop__$c.lib
-    cmp -s $new $old && same=yes || { same=no; ok=FAIL; }
+    # numbers within 0.1 % (scripts/libcmp.tcl): ngspice reruns differ in the fifth digit
+    tclsh $TOP_DIR/scripts/libcmp.tcl $new $old >$W/$c.cmp 2>&1 && same=yes || { same="no ($(head -c 60 $W/$c.cmp))"; ok=FAIL; }
     printf 'read_liberty %s\nexit\n' $new >$W/$c.sta.tcl
     sta -no_init -no_splash -exit $W/$c.sta.tcl >$W/$c.sta.log 2>&1; rc=$?
     n=$(grep -ciE 'error|warning' $W/$c.sta.log)

@@ -117,6 +117,10 @@ elif ! tclsh $TOP_DIR/scripts/arccheck.tcl $lib tt_025C_3v30 $TOP_DIR/build/thic
 elif tclsh $TOP_DIR/scripts/arccheck.tcl $d/halved.lib tt_025C_3v30 $TOP_DIR/build/thickhop/pex $d/bad nand2_1 >$d/bad.txt 2>&1; then
     row "Liberty delay halved (nand2_1 cell_rise)" "arc check passed it" FAIL
 else row "Liberty delay halved (nand2_1 cell_rise)" "arc re-sim: $(grep -o 'rise sim [^)]*)' $d/bad.txt | sed 's/ table / vs /')" caught; fi
+# ... and the comparison with the committed copy (numbers within 0.1 %) sees it too
+r=$(tclsh $TOP_DIR/scripts/libcmp.tcl $d/halved.lib $lib)
+[ "$r" != same ] && row "Liberty delay halved, against committed copy" "libcmp: ${r:0:38}" caught \
+                 || row "Liberty delay halved, against committed copy" "libcmp: same" FAIL
 # the Verilog view's damaged copies (tests/verilog_check.sh plants and checks them)
 $TOP_DIR/tests/verilog_check.sh >$D/verilog.log 2>&1
 sed -n '/^== planted faults/,$p' $D/verilog.log | while read -r f chk res rest; do

@@ -184,7 +184,10 @@ and Verilog into `lib/` (committed); `make test` fails when the committed copy d
   per cell, leakage summed over all input states at 25 C and 125 C (tt) for the source cell
   (1.8 V) and the thick cell (3.3 V), with the ratio; `scripts/leak.tcl` on each extraction.
 
-View checks in `make test`: committed LEF/Liberty/Verilog equal the regenerated ones; every
+View checks in `make test`: committed LEF and Verilog equal the regenerated ones byte for
+byte, and the committed Liberty equals the regenerated one token for token with every
+number within 0.1 % (`scripts/libcmp.tcl`: two ngspice runs of the same deck on this machine
+differed in the fifth significant digit, 816.84 against 816.85 pW); every
 LEF PORT RECT lies on the layout shape of its net on its layer (`scripts/lefcheck.tcl`); one
 arc per cell re-simulated at slew 0.35 ns / 7 fF (between table points) is within 10 % of
 the table's bilinear interpolation (`scripts/arccheck.tcl`, rise and fall); Icarus compiles
