@@ -204,7 +204,7 @@ for all 8 orientations, aligned at the origins and at the lower-left corners. On
 that agree in merged area, polygon count and bounding-box size per layer are XORed (all
 invariant under rotation and mirroring, so the result equals the exhaustive XOR,
 `-rd exhaustive=1`); about 18,000 pairs take under 2 s. `tests/damage_kitxor.sh` plants the
-kit's `inv_1` (as is, and mirrored, rotated and moved) under `build/` and must see exactly
+copies of our own `inv_1` (one as a reference cell added to the kit set, two as ours: as is, and mirrored, rotated and moved; no kit cell is copied) under `build/` and must see exactly
 those reported. **Finding:** all 20 thick cells and 16 source cells differ from every kit
 cell, but the source fills `fill_1/2/4` equal `sky130_fd_sc_hd__fill_1/2/4` on these three
 layers: they hold only the rails, and the source row has hd's height, site and rail width.
