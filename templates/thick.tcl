@@ -1,3 +1,6 @@
+# Low-domain devices (-oxide thin, a level shifter's input stage) keep thin oxide; a
+# p-channel one sits in an n-well island of its own (lvwell_*: Magic nwell.8 asks 2.0 um
+# from any HV n-well, diff/tap rules 0.825 um from mv diffusion).
 # Thick row template: 3.3 V (5 V later), g5v0d10v5 devices, 11 met1 tracks.  Lengths in nm.
 # lchoices: gate lengths the sizing bench may pick.  Longer L cuts leakage at 125 C
 # five- to tenfold, but a cell at L > 0.5 um ends its thick-oxide (hvi) region 0.35 um
@@ -20,6 +23,12 @@ return [dict create \
     pin_layer   li \
     devices     {nfet sky130_fd_pr__nfet_g5v0d10v5 pfet sky130_fd_pr__pfet_g5v0d10v5} \
     lmin        500 \
+    thin_devices {nfet sky130_fd_pr__nfet_01v8 pfet sky130_fd_pr__pfet_01v8_hvt} \
+    thin_lmin   150 \
+    lvwell_pdiff_enc 180 \
+    lvwell_ntap_enc  180 \
+    lvwell_hvwell_s 2000 \
+    lvwell_mvdiff_s  825 \
     lchoices    {500} \
     wmin        420 \
     wmax_n      1400 \

@@ -39,14 +39,19 @@ proc thickhop::load_template {name} {
 # cell NAME ?-pins {..}? ?-columns {..}? ?-tap 1? ?-sites N?
 #   column: {GATE DEVICE ?DEVICE?}; GATE is a net, or {N_GATE P_GATE} when the
 #   column's two devices have different gates.
-#   device: {n|p NAME NET_LEFT NET_RIGHT W_NM ?L_NM?}
+#   device: {n|p NAME NET_LEFT NET_RIGHT W_NM ?L_NM? ?-oxide thin? ?-well NET?}
+#     -oxide thin: a device of the low domain; it keeps the template's thin-oxide
+#       model (thin_devices) and is never retargeted to thick oxide.
+#     -well NET: a p-channel device in an n-well island of its own, tied to NET
+#       (drawn in the band of the row that clears every other n-well, see draw_cell).
+#   -supplies {NET ..}: extra supply pins (e.g. LVPWR), brought out on met2.
 #   -sites N: the cell is at least N sites wide (decaps, fills); no columns = no devices.
 proc thickhop::cell {name args} {
     variable C
-    set C [dict create name $name pins {} columns {} tap 0 sites 0]
+    set C [dict create name $name pins {} supplies {} columns {} tap 0 sites 0]
     foreach {k v} $args {
         set k [string trimleft $k -]
-        if {$k ni {pins columns tap sites}} { fail $name "unknown option -$k" }
+        if {$k ni {pins supplies columns tap sites}} { fail $name "unknown option -$k" }
         dict set C $k $v
     }
 }
@@ -68,9 +73,31 @@ proc thickhop::read_cell {file} {
             if {![string is integer -strict [lindex $d 4]]} {
                 fail $name "device '$dn' width '[lindex $d 4]' is not an integer in nm"
             }
+            lassign [dev_opts $name $d] l opts
+            if {$l ne "" && ![string is integer -strict $l]} { fail $name "device '$dn' length '$l' is not an integer in nm" }
+            dict for {o v} $opts {
+                switch -- $o {
+                    oxide { if {$v ni {thin thick}} { fail $name "device '$dn': unknown oxide '$v' (thin or thick)" } }
+                    well  { if {$k ne "p"} { fail $name "device '$dn': only a p-channel device sits in an n-well island (-well)" } }
+                    default { fail $name "device '$dn': unknown option -$o" }
+                }
+            }
         }
     }
     return $C
+}
+
+# A device's optional L (6th word) and its options after it: {L {opt value ..}}
+proc thickhop::dev_opts {cell d} {
+    set rest [lrange $d 5 end]
+    set l ""
+    if {[llength $rest] % 2} { set l [lindex $rest 0]; set rest [lrange $rest 1 end] }
+    set opts {}
+    foreach {o v} $rest {
+        if {![string match -* $o]} { fail $cell "device '[lindex $d 1]': '$o' is not an option" }
+        dict set opts [string range $o 1 end] $v
+    }
+    return [list $l $opts]
 }
 
 # Map the cell's devices onto the current template: model name, W, L.
@@ -85,20 +112,26 @@ proc thickhop::map_devices {{check_l 1}} {
         # the gate is one net, or {n_gate p_gate} when the column's devices differ
         set gl [lindex $col 0]
         foreach d [lrange $col 1 end] {
-            lassign $d k dn nl nr w l
+            lassign $d k dn nl nr w
+            lassign [dev_opts $name $d] l opts
+            set oxide [expr {[dict exists $opts oxide] ? [dict get $opts oxide] : "thick"}]
+            set well [expr {[dict exists $opts well] ? [dict get $opts well] : ""}]
             set g [lindex $gl [expr {$k eq "p" && [llength $gl] > 1}]]
-            set model [dict get [dict get $T devices] [expr {$k eq "n" ? "nfet" : "pfet"}]]
+            # a thin-oxide device of the low domain keeps the thin model and its L
+            set dkey [expr {$oxide eq "thin" && [dict exists $T thin_devices] ? "thin_devices" : "devices"}]
+            set lmin [expr {$dkey eq "thin_devices" ? [dict get $T thin_lmin] : [dict get $T lmin]}]
+            set model [dict get [dict get $T $dkey] [expr {$k eq "n" ? "nfet" : "pfet"}]]
             # L: the cell's own, else the sizing's choice, else the template minimum
             variable lsize
-            if {$l eq ""} { set l [expr {$lsize ne "" ? $lsize : [dict get $T lmin]}] }
+            if {$l eq ""} { set l [expr {$lsize ne "" && $dkey eq "devices" ? $lsize : $lmin}] }
             # sizing: w = max(wmin, s * w_src) on a 10 nm grid; s = 0 puts every device at wmin
             variable scale
-            if {$scale ne ""} { set w [expr {int(round($w * $scale / 10.0)) * 10}] }
+            if {$scale ne "" && $dkey eq "devices"} { set w [expr {int(round($w * $scale / 10.0)) * 10}] }
             set w [expr {max($w, [dict get $T wmin])}]
-            if {$check_l && $l < [dict get $T lmin]} {
-                fail $name "device $dn: $model at L = [format %.3f [expr {$l/1000.0}]] um is below the template's minimum L = [format %.3f [expr {[dict get $T lmin]/1000.0}]] um"
+            if {$check_l && $l < $lmin} {
+                fail $name "device $dn: $model at L = [format %.3f [expr {$l/1000.0}]] um is below the template's minimum L = [format %.3f [expr {$lmin/1000.0}]] um"
             }
-            lappend devs [dict create kind $k name $dn gate $g left $nl right $nr w $w l $l model $model col $ci]
+            lappend devs [dict create kind $k name $dn gate $g left $nl right $nr w $w l $l model $model col $ci well $well oxide $oxide]
         }
         incr ci
     }
