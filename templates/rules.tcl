@@ -6,4 +6,6 @@ return [dict create \
     m1_pad_x 290  m1_pad_y 230 \
     poly_pad_x 330 poly_pad_y 270 poly_s 210 \
     li_pad_x 330 \
+    via1_w 260  via1_m1_x 320  via1_m1_y 260 \
+    m2_pin_w 300  m2_end 300 \
 ]

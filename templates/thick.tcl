@@ -1,6 +1,7 @@
 # Low-domain devices (-oxide thin, a level shifter's input stage) keep thin oxide; a
 # p-channel one sits in an n-well island of its own (lvwell_*: Magic nwell.8 asks 2.0 um
-# from any HV n-well, diff/tap rules 0.825 um from mv diffusion).
+# from any HV n-well, 0.885 um from mv diffusion: HVI grows 0.185 um from it and
+# stays 0.7 um from LV n-well, hvi.5; diff/tap asks 0.825).
 # Thick row template: 3.3 V (5 V later), g5v0d10v5 devices, 11 met1 tracks.  Lengths in nm.
 # lchoices: gate lengths the sizing bench may pick.  Longer L cuts leakage at 125 C
 # five- to tenfold, but a cell at L > 0.5 um ends its thick-oxide (hvi) region 0.35 um
@@ -28,7 +29,9 @@ return [dict create \
     lvwell_pdiff_enc 180 \
     lvwell_ntap_enc  180 \
     lvwell_hvwell_s 2000 \
-    lvwell_mvdiff_s  825 \
+    lvwell_mvdiff_s  885 \
+    lvwell_tap_s     270 \
+    lvwell_tap_layers {nsubdiff nsubdiffcont} \
     lchoices    {500} \
     wmin        420 \
     wmax_n      1400 \

@@ -315,32 +315,66 @@ proc thickhop::draw_cell {devs outdir extra} {
     set lis [dict get $R li_s]
     set rl  [expr {[dict get $T rail_li_w] / 2}]
 
-    # ---- geometry of each device's gencell
+    # ---- geometry of each device's gencell, and its footprint per band.
+    # A part is {band class lo hi} relative to the column centre: band "low" (n
+    # devices and p devices in an n-well island) or "high" (p devices in the row's
+    # n-well); class mv (thick oxide), thin, or island (lo/hi include the island's
+    # n-well, which also holds its n-tap right of the device).
     set ncol [llength [dict get $C columns]]
-    for {set i 0} {$i < $ncol} {incr i} { set colw($i) 0 }
+    for {set i 0} {$i < $ncol} {incr i} { set colparts($i) {} }
     set gi {}
     foreach d $devs {
         set g [device_cell $d $outdir]
         lappend gi $g
         lassign [dict get $g diff] x0 - x1 -
         set c [dict get $d col]
-        set colw($c) [expr {max($colw($c), $x1 - $x0)}]
+        if {[dict get $d well] ne ""} {
+            if {![dict exists $T lvwell_hvwell_s]} { fail $name "device [dict get $d name]: the [dict get $T name] row has no n-well islands (-well)" }
+            set e [dict get $T lvwell_pdiff_enc]
+            set part [list low island [expr {$x0 - $e}] [expr {$x1 + [dict get $T lvwell_tap_s] + [dict get $T tap_w] + [dict get $T lvwell_ntap_enc]}]]
+        } else {
+            set part [list [expr {[dict get $d kind] eq "n" ? "low" : "high"}] [expr {[dict get $d oxide] eq "thin" ? "thin" : "mv"}] $x0 $x1]
+        }
+        dict set d band [lindex $part 0]
+        lset devs [lsearch -exact [lmap x $devs {dict get $x name}] [dict get $d name]] $d
+        lappend colparts($c) $part
     }
 
-    # ---- column centres on site centres
+    # ---- column centres on site centres, every part clear of the parts placed
+    # before it (gap_between: diffusion spacing; an island keeps its n-well away
+    # from mv diffusion and from every HV n-well, the cell edges included)
     set xc {}
-    set prev_edge [expr {-$ds / 2.0}]
+    set placed {}
+    set isl {}
     for {set i 0} {$i < $ncol} {incr i} {
-        set want [expr {$prev_edge + $ds + $colw($i) / 2.0}]
+        set want -1e9
+        foreach q $colparts($i) {
+            lassign $q qb qc qlo qhi
+            set want [expr {max($want, $ds / 2.0 - $qlo)}]
+            if {$qc eq "island"} { set want [expr {max($want, [dict get $T lvwell_hvwell_s] - $qlo)}] }
+            foreach p $placed {
+                set g [gap_between $p $q]
+                if {$g ne ""} { set want [expr {max($want, [lindex $p 3] + $g - $qlo)}] }
+            }
+        }
         if {$i > 0} {
             set want [expr {$want + (int(floor($i * $extra)) - int(floor(($i - 1) * $extra))) * $S}]
         }
         set k [expr {int(ceil(($want - $S / 2.0) / $S))}]
         set x [expr {$k * $S + $S / 2}]
         lappend xc $x
-        set prev_edge [expr {$x + $colw($i) / 2.0}]
+        foreach q $colparts($i) {
+            lassign $q qb qc qlo qhi
+            lappend placed [list $qb $qc [expr {$x + $qlo}] [expr {$x + $qhi}]]
+            if {$qc eq "island"} { lappend isl [expr {$x + $qlo}] [expr {$x + $qhi}] }
+        }
     }
-    set W [expr {max([sites_for [expr {$prev_edge + $ds / 2.0}]], [dict get $C sites]) * $S}]
+    set right [expr {$ds / 2.0}]
+    foreach p $placed {
+        set right [expr {max($right, [lindex $p 3] + $ds / 2.0)}]
+        if {[lindex $p 1] eq "island"} { set right [expr {max($right, [lindex $p 3] + [dict get $T lvwell_hvwell_s])}] }
+    }
+    set W [expr {max([sites_for $right], [dict get $C sites]) * $S}]
     # latch-up: every diffusion must be in reach of the tap cells at the cell's ends
     if {$W > [dict get $T tap_span]} {
         fail $name "[expr {$W/1000.0}] um wide, more than the [expr {[dict get $T tap_span]/1000.0}] um a row may run between tap cells"
@@ -357,7 +391,7 @@ proc thickhop::draw_cell {devs outdir extra} {
         lassign [dict get $g diff] dx0 dy0 dx1 dy1
         set sdb [lindex [bbox [dict get $g sd]] 1]
         set sdt [lindex [bbox [dict get $g sd]] 3]
-        if {[dict get $d kind] eq "n"} {
+        if {[dict get $d band] eq "low"} {
             set y [expr {$ybot - $sdb}]
             set ndtop [expr {max($ndtop, $y + $dy1)}]
         } else {
@@ -373,7 +407,7 @@ proc thickhop::draw_cell {devs outdir extra} {
     }
     foreach d $devs g $gi p $places {
         set nw [dict get $g nwell]
-        if {$nw ne "" && [lindex $p 1] + [lindex $nw 1] < $ynw} {
+        if {$nw ne "" && [dict get $d well] eq "" && [lindex $p 1] + [lindex $nw 1] < $ynw} {
             fail $name "device [dict get $d name]: its gencell n-well reaches [expr {([lindex $p 1] + [lindex $nw 1])/1000.0}] um, below the row's n-well edge at [expr {$ynw/1000.0}] um"
         }
     }
@@ -392,12 +426,33 @@ proc thickhop::draw_cell {devs outdir extra} {
     for {set x [expr {$S / 2}]} {$x < $W} {incr x $S} {
         foreach y [list 0 $H] { q mcon [expr {$x-85}] [expr {$y-85}] [expr {$x+85}] [expr {$y+85}]; lappend mcons [list $x $y] }
     }
-    q nwell 0 $ynw $W [expr {$H + [dict get $T nwell_ext]}]
-    q pwell 0 0 $W [expr {$ynw - [dict get $T nwell_ndiff_s]}]
+    # the row's n-well, except around n-well islands; p-well marks all but the islands
+    set nwx0 0
+    set nwx1 $W
+    set pwy [expr {$ynw - [dict get $T nwell_ndiff_s]}]
+    if {![llength $isl]} { q pwell 0 0 $W $pwy }
+    set vnb [list 0 0 $W $pwy]
+    if {[llength $isl]} {
+        set hs [dict get $T lvwell_hvwell_s]
+        set i0 [lindex [lsort -integer $isl] 0]
+        set i1 [lindex [lsort -integer $isl] end]
+        foreach p $placed {
+            if {[lindex $p 0] eq "high" && [lindex $p 3] < $i0} { fail $name "an n-well island must sit left of every p-channel device of the row" }
+        }
+        set nwx0 [expr {$i1 + $hs}]
+        set px 0
+        foreach r [lsort -integer -index 0 [draw_islands $name $devs $gi $places $H]] {
+            lassign $r a - c
+            if {$a > $px} { q pwell $px 0 $a $pwy; if {$px == 0} { set vnb [list 0 0 $a $pwy] } }
+            set px $c
+        }
+        q pwell $px 0 $W $pwy
+    }
+    q nwell $nwx0 $ynw $nwx1 [expr {$H + [dict get $T nwell_ext]}]
     lappend labels [list VGND m1 0 -$mr $W $mr ground inout]
     lappend labels [list VPWR m1 0 [expr {$H - $mr}] $W [expr {$H + $mr}] power inout]
-    lappend labels [list VPB nwell 0 $ynw $W [expr {$H + [dict get $T nwell_ext]}] power inout]
-    lappend labels [list VNB pwell 0 0 $W [expr {$ynw - [dict get $T nwell_ndiff_s]}] ground inout]
+    lappend labels [list VPB nwell $nwx0 $ynw $nwx1 [expr {$H + [dict get $T nwell_ext]}] power inout]
+    lappend labels [list VNB pwell {*}$vnb ground inout]
 
     # ---- devices, gate poly and gate contacts
     set uses {}
@@ -417,7 +472,7 @@ proc thickhop::draw_cell {devs outdir extra} {
     set lipy [dict get $R cut]
     dict for {ci lst} $colgates {
         set nd {}; set pd {}
-        foreach e $lst { if {[dict get [lindex $e 0] kind] eq "n"} { set nd $e } else { set pd $e } }
+        foreach e $lst { if {[dict get [lindex $e 0] band] eq "low"} { set nd $e } else { set pd $e } }
         set shared [expr {$nd ne "" && $pd ne "" && [dict get [lindex $nd 0] gate] eq [dict get [lindex $pd 0] gate]}]
         if {$shared} {
             # the contact sits low in the channel: the channel above it stays free
@@ -451,7 +506,7 @@ proc thickhop::draw_cell {devs outdir extra} {
         set n [lindex $s 0]
         if {$n ni {VPWR VGND}} { dict set nets $n 1 }
     }
-    if {[catch {route_all $name [dict keys $nets] [dict get $C pins] $W $H} err opts]} {
+    if {[catch {route_all $name [dict keys $nets] [concat [dict get $C pins] [dict get $C supplies]] $W $H} err opts]} {
         if {[info exists ::env(TH_DEBUG)]} {
             # debugging aid: the partial routing as <debugdir>/<cell>_fail.gds
             emit ${name}_fail $W $H $uses
@@ -459,7 +514,110 @@ proc thickhop::draw_cell {devs outdir extra} {
         }
         return -options $opts $err
     }
+    supply_pins $W $H
     return [list $W $H $uses]
+}
+
+# Smallest x gap from placed part p to a new part q (both {band class x0 x1}).
+proc thickhop::gap_between {p q} {
+    variable T
+    lassign $p pb pc
+    lassign $q qb qc
+    set ds [dict get $T diff_s]
+    if {$pc eq "island" || $qc eq "island"} {
+        set o [expr {$pc eq "island" ? $qc : $pc}]
+        set ob [expr {$pc eq "island" ? $qb : $pb}]
+        if {$o eq "island"} { return 0 }
+        # the row's HV n-well (over every high-band part) stays lvwell_hvwell_s away
+        if {$ob eq "high"} { return [expr {[dict get $T lvwell_hvwell_s] + [dict get $T nwell_pdiff_enc]}] }
+        if {$o eq "mv"} { return [dict get $T lvwell_mvdiff_s] }
+        return [dict get $T nwell_ndiff_s]
+    }
+    # columns never overlap, whatever their bands: gate poly and contacts of a
+    # column run through the whole row
+    return $ds
+}
+
+# Extra supply pins (-supplies, e.g. LVPWR) leave on met2, never on a shared rail:
+# the router's access point (li1 on a track, with its met1 pad) gets an mcon, a
+# via1 and a vertical met2 strip over the row's height, on the site column, which
+# becomes the port.  A block's power grid reaches it from met3 (via2 anywhere on it).
+proc thickhop::supply_pins {W H} {
+    variable C
+    variable T
+    variable R
+    variable labels
+    set c [expr {[dict get $R cut] / 2}]
+    foreach net [dict get $C supplies] {
+        set i [lsearch -index 0 $labels $net]
+        lassign [lindex $labels $i] - - x0 y0 x1 y1
+        set x [expr {($x0 + $x1) / 2}]
+        set y [expr {($y0 + $y1) / 2}]
+        q mcon [expr {$x-$c}] [expr {$y-$c}] [expr {$x+$c}] [expr {$y+$c}]
+        lassign [supply_pad $x $y] a b cc d
+        q m1 $a $b $cc $d
+        set v [expr {[dict get $R via1_w] / 2}]
+        q via1 [expr {$x-$v}] [expr {$y-$v}] [expr {$x+$v}] [expr {$y+$v}]
+        set hw [expr {[dict get $R m2_pin_w] / 2}]
+        set m [dict get $R m2_end]
+        q m2 [expr {$x-$hw}] $m [expr {$x+$hw}] [expr {$H-$m}]
+        lset labels $i [list $net m2 [expr {$x-$hw}] $m [expr {$x+$hw}] [expr {$H-$m}] power inout]
+    }
+}
+proc thickhop::supply_pad {x y} {
+    variable R
+    set hx [expr {[dict get $R via1_m1_x] / 2}]
+    set hy [expr {[dict get $R via1_m1_y] / 2}]
+    return [list [expr {$x-$hx}] [expr {$y-$hy}] [expr {$x+$hx}] [expr {$y+$hy}]]
+}
+
+# N-well islands: around each -well device an n-well of its own with an n-tap
+# right of the device, strapped in li1 as a terminal of the island's net.  The
+# island must clear the n-well of the mirrored row above (lvwell_hvwell_s).
+proc thickhop::draw_islands {name devs gi places H} {
+    variable T
+    variable R
+    set c [expr {[dict get $R cut] / 2}]
+    set enc [dict get $T tap_enc]
+    set tw [dict get $T tap_w]
+    lassign [dict get $T lvwell_tap_layers] ntl ntcl
+    set out {}
+    foreach d $devs g $gi p $places {
+        set net [dict get $d well]
+        if {$net eq ""} continue
+        lassign $p x y
+        lassign [dict get $g diff] dx0 dy0 dx1 dy1
+        set ym [expr {$y + ($dy0 + $dy1) / 2}]
+        # the n-tap: contact centred on the device's diffusion, 0.12 um enclosure along y
+        set tx0 [expr {$x + $dx1 + [dict get $T lvwell_tap_s]}]
+        set tx1 [expr {$tx0 + $tw}]
+        set txm [expr {($tx0 + $tx1) / 2}]
+        set ty0 [expr {min($y + $dy0, $ym - $c - $enc)}]
+        set ty1 [expr {max($y + $dy1, $ym + $c + $enc)}]
+        q $ntl $tx0 $ty0 $tx1 $ty1
+        q $ntcl [expr {$txm - $c}] [expr {$ym - $c}] [expr {$txm + $c}] [expr {$ym + $c}]
+        add_shape $net li [expr {$txm - $c}] [expr {$ym - $c - 85}] [expr {$txm + $c}] [expr {$ym + $c + 85}]
+        set e [dict get $T lvwell_pdiff_enc]
+        set et [dict get $T lvwell_ntap_enc]
+        set nx0 [expr {$x + $dx0 - $e}]
+        set nx1 [expr {$tx1 + $et}]
+        set ny0 [expr {min($y + $dy0 - $e, $ty0 - $et)}]
+        set ny1 [expr {max($y + $dy1 + $e, $ty1 + $et)}]
+        # the gencell draws an n-well of its own: the island covers it
+        set gw [dict get $g nwell]
+        if {$gw ne ""} {
+            lassign $gw gx0 gy0 gx1 gy1
+            set nx0 [expr {min($nx0, $x + $gx0)}]; set ny0 [expr {min($ny0, $y + $gy0)}]
+            set nx1 [expr {max($nx1, $x + $gx1)}]; set ny1 [expr {max($ny1, $y + $gy1)}]
+        }
+        set lim [expr {$H - [dict get $T nwell_ext] - [dict get $T lvwell_hvwell_s]}]
+        if {$ny1 > $lim} {
+            fail $name "device [dict get $d name]: its n-well island reaches [expr {$ny1/1000.0}] um; the mirrored row's n-well needs it below [expr {$lim/1000.0}] um"
+        }
+        q nwell $nx0 $ny0 $nx1 $ny1
+        lappend out [list $nx0 $ny0 $nx1 $ny1]
+    }
+    return $out
 }
 
 proc thickhop::track_ys {} {

@@ -182,7 +182,9 @@ proc thickhop::terminals {net} {
 proc thickhop::route_net {cell net xs ys want_pin} {
     variable T
     variable R
+    variable C
     variable shapes
+    set supply [expr {$net in [dict get $C supplies]}]
     set terms [terminals $net]
     set nx [llength $xs]
     set ny [llength $ys]
@@ -215,6 +217,8 @@ proc thickhop::route_net {cell net xs ys want_pin} {
                 set y [lindex $ys $j]
                 if {$y ni $tys} continue
                 if {[clear $net li {*}[node_rect li $x $y]] && [clear $net m1 {*}[pad_rect $x $y]] && ![on_cut $x $y]} {
+                    # a supply pin carries its own via1: a larger met1 pad and room for an mcon
+                    if {$supply && !([clear $net m1 {*}[supply_pad $x $y]] && [mcon_ok $net $x $y])} continue
                     lappend pinset "li,$i,$j"
                 }
             }
@@ -251,7 +255,8 @@ proc thickhop::route_net {cell net xs ys want_pin} {
         set x [lindex $xs $i]
         set y [lindex $ys $j]
         variable labels
-        add_shape $net m1 {*}[pad_rect $x $y] reserve
+        add_shape $net m1 {*}[expr {$supply ? [supply_pad $x $y] : [pad_rect $x $y]}] reserve
+        if {$supply} { variable mcons; lappend mcons [list $x $y] }
         # the pin's li1 meets the minimum area on its own: two wire widths long
         set h [expr {[dict get $R li_w] / 2}]
         foreach r [list [list [expr {$x-$h}] [expr {$y-3*$h}] [expr {$x+$h}] [expr {$y+$h}]] \

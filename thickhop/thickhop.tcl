@@ -11,7 +11,7 @@ source [file join $_d retarget.tcl]
 unset _d
 
 proc thickhop::layer_name {L} {
-    return [dict get {li locali m1 metal1} $L]
+    return [dict get {li locali m1 metal1 m2 metal2} $L]
 }
 
 proc thickhop::emit {top W H uses} {
@@ -29,11 +29,11 @@ proc thickhop::emit {top W H uses} {
     set cuts {}
     set flat {}
     foreach p $paintq {
-        if {[string match *cont* [lindex $p 0]] || [lindex $p 0] eq "mcon"} { lappend cuts $p } else { lappend flat $p }
+        if {[string match *cont* [lindex $p 0]] || [lindex $p 0] in {mcon via1}} { lappend cuts $p } else { lappend flat $p }
     }
     foreach p [concat $flat $cuts] {
         lassign $p L x0 y0 x1 y1
-        if {$L in {li m1}} { set L [layer_name $L] }
+        if {$L in {li m1 m2}} { set L [layer_name $L] }
         box values [i5 $x0] [i5 $y0] [i5 $x1] [i5 $y1]
         paint $L
     }
@@ -46,7 +46,7 @@ proc thickhop::emit {top W H uses} {
     set idx 1
     foreach lb $labels {
         lassign $lb name L x0 y0 x1 y1 cls use
-        if {$L in {li m1}} { set L [layer_name $L] }
+        if {$L in {li m1 m2}} { set L [layer_name $L] }
         box values [i5 $x0] [i5 $y0] [i5 $x1] [i5 $y1]
         label $name c $L
         port $name make $idx
@@ -74,7 +74,8 @@ proc thickhop::pin_dir {pin} {
 proc thickhop::order_labels {pins} {
     variable labels
     set out {}
-    foreach p [concat $pins {VGND VNB VPB VPWR}] {
+    variable C
+    foreach p [concat $pins [dict get $C supplies] {VGND VNB VPB VPWR}] {
         set i [lsearch -index 0 $labels $p]
         if {$i < 0} { error "thickhop: pin $p was not drawn" }
         lappend out [lindex $labels $i]
