@@ -6,16 +6,22 @@ CELLS   := tap inv_1 inv_2 inv_4 buf_2 buf_4 nand2_1 nor2_1 xor2_1 mux2_1 ha_1 i
 # it does not yet route within the tap span (see README)
 THICK_ONLY := fa_1
 THK_CELLS := $(CELLS) $(THICK_ONLY)
+# level shifters: thick library only, sized by their own benches (cells/<cell>.tcl keeps
+# the chosen widths; scripts/lsup_size.tcl shows the trade-off), checked like every cell
+# plus the shifter benches (scripts/lsup_bench.tcl)
+LS_CELLS := lsup_1
 LOGIC   := $(filter-out tap,$(CELLS))
 CORNERS := tt_025C_3v30 ss_100C_3v00 ff_n40C_3v60 tt_125C_3v30
 B       := build
 T       := $(B)/thickhop
 SRC_MAG := $(CELLS:%=$(B)/thickhop_src/thickhop_src__%.mag)
 THK_MAG := $(THK_CELLS:%=$(T)/thickhop__%.mag)
+LS_MAG  := $(LS_CELLS:%=$(T)/thickhop__%.mag)
 ENGINE  := thickhop/engine.tcl thickhop/router.tcl thickhop/retarget.tcl thickhop/thickhop.tcl $(wildcard templates/*.tcl) scripts/build.tcl
 BENCH   := thickhop/bench.tcl templates/corners.tcl
 RESULTS := $(CELLS:%=$(B)/thickhop_src/chk/thickhop_src__%.result) \
            $(THK_CELLS:%=$(T)/chk/thickhop__%.result) \
+           $(LS_CELLS:%=$(T)/chk/thickhop__%.result) $(LS_CELLS:%=$(T)/chk/%.bench.result) \
            $(B)/thickhop_src/chk/array.result $(T)/chk/array.result \
            $(T)/chk/lef.result $(T)/chk/liberty.result $(T)/chk/verilog.result
 LIBS    := $(CORNERS:%=$(T)/lib/thickhop__%.lib)
@@ -27,7 +33,7 @@ MAKEFLAGS += -j$(shell nproc)
 MODELS  := $(wildcard cells/*.v)
 
 .PHONY: all test clean damage release
-all: $(SRC_MAG) $(THK_MAG) $(VIEWS) $(T)/reports/sizing.txt $(T)/reports/leakage.txt datasheets
+all: $(SRC_MAG) $(THK_MAG) $(LS_MAG) $(LS_CELLS:%=$(T)/reports/%.txt) $(VIEWS) $(T)/reports/sizing.txt $(T)/reports/leakage.txt datasheets
 .PHONY: datasheets
 datasheets: $(DATASHEETS)
 
@@ -40,6 +46,18 @@ $(B)/thickhop_src/thickhop_src__%.mag: cells/%.tcl cells/%.cdl $(ENGINE)
 	@scripts/build_cell.sh src $*
 $(T)/thickhop__%.mag: cells/%.tcl cells/%.cdl $(ENGINE) $(T)/size/%.scale
 	@TH_SCALE="$$(cat $(T)/size/$*.scale)" scripts/build_cell.sh thick $*
+$(LS_MAG): $(T)/thickhop__%.mag: cells/%.tcl cells/%.cdl $(ENGINE)
+	@scripts/build_cell.sh thick $*
+
+# ---- level-shifter benches on the extraction: lowest working LVPWR per corner, swing,
+# delay, energy, leakage with LVPWR on and off, Monte Carlo, thin-oxide stress
+$(LS_CELLS:%=$(T)/reports/%.txt): $(T)/reports/%.txt: $(T)/pex/thickhop__%.pex.spice scripts/lsup_bench.tcl templates/corners.tcl
+	@mkdir -p $(@D) $(T)/bench/$*; echo "bench  $*"; rm -f $@; \
+	 tclsh scripts/lsup_bench.tcl $< $(T)/bench/$* $@.tmp >$(T)/bench/$*.log 2>&1; rc=$$?; \
+	 [ -f $@.tmp ] && mv $@.tmp $@; [ $$rc = 0 ] || { tail -3 $(T)/bench/$*.log >&2; true; }; echo $$rc >$(T)/bench/$*.rc
+$(LS_CELLS:%=$(T)/chk/%.bench.result): $(T)/chk/%.bench.result: $(T)/reports/%.txt
+	@mkdir -p $(@D); rc=$$(cat $(T)/bench/$*.rc); last=$$(tail -1 $(T)/bench/$*.log); \
+	 printf '%-10s %-6s benches: %s %s\n' $* thick "$$last" $$([ "$$rc" = 0 ] && echo pass || echo FAIL) >$@; cat $@
 
 # ---- checks per cell
 $(B)/thickhop_src/chk/thickhop_src__%.result: $(B)/thickhop_src/thickhop_src__%.mag $(B)/thickhop_src/thickhop_src__tap.mag scripts/check_cell.*
@@ -48,8 +66,8 @@ $(T)/chk/thickhop__%.result: $(T)/thickhop__%.mag $(T)/thickhop__tap.mag scripts
 	@scripts/check_cell.sh thick $*
 $(B)/thickhop_src/chk/array.result: $(SRC_MAG) scripts/array.*
 	@scripts/array.sh src $(LOGIC)
-$(T)/chk/array.result: $(THK_MAG) scripts/array.*
-	@scripts/array.sh thick $(LOGIC) $(THICK_ONLY)
+$(T)/chk/array.result: $(THK_MAG) $(LS_MAG) scripts/array.*
+	@scripts/array.sh thick $(LOGIC) $(THICK_ONLY) $(LS_CELLS) $(LS_CELLS)
 
 # ---- LEF: Magic's lef write per cell, merged with the SITE into one library
 $(T)/lef/thickhop__%.lef: $(T)/thickhop__%.mag scripts/lef.tcl templates/thick.tcl
@@ -128,7 +146,7 @@ release: $(VIEWS)
 
 # make test runs these stages in order (scripts/stages.sh times each)
 .PHONY: layouts cellchecks views viewchecks report
-layouts: $(SRC_MAG) $(THK_MAG)
+layouts: $(SRC_MAG) $(THK_MAG) $(LS_MAG)
 cellchecks: $(filter-out %/lef.result %/liberty.result %/verilog.result,$(RESULTS))
 views: all
 viewchecks: $(filter %/lef.result %/liberty.result %/verilog.result,$(RESULTS))

@@ -77,16 +77,25 @@ puts $f ".temp $temp"
 # each spin two threads on two cores run 15x slower (measured)
 puts $f ".option noinit num_threads=1"
 puts $f "VVPWR VPWR 0 $vdd\nVVPB VPB 0 $vdd\nVVGND VGND 0 0\nVVNB VNB 0 0"
+# a level shifter (a cell with extra supplies, -supplies in its source): its
+# inputs swing to the low supply LVPWR, the corner's fourth value
+set f2 [open [file join $root cells $cell.tcl]]; set ctxt [read $f2]; close $f2
+set vin $vdd
+if {[regexp {\-supplies\s+\{([^\}]*)\}} $ctxt -> sup] && [llength $sup]} {
+    lassign [dict get $corners $corner] - - - vin
+    if {$vin eq ""} { puts "$corner FAIL: corner $corner of $tname gives no low supply for $cell"; exit 1 }
+    foreach s $sup { puts $f "V$s $s 0 $vin" }
+}
 foreach p $ins {
     set k [lsearch $ins $p]
     set pwl {}
     set prev [lindex $steps 0 $k]
-    lappend pwl 0 [expr {$prev * $vdd}]
+    lappend pwl 0 [expr {$prev * $vin}]
     set i 0
     foreach s $steps {
         set v [lindex $s $k]
         if {$v != $prev} {
-            lappend pwl [format %gn [expr {$i * $period}]] [expr {$prev * $vdd}] [format %gn [expr {$i * $period + $tr}]] [expr {$v * $vdd}]
+            lappend pwl [format %gn [expr {$i * $period}]] [expr {$prev * $vin}] [format %gn [expr {$i * $period + $tr}]] [expr {$v * $vin}]
             set prev $v
         }
         incr i

@@ -1,0 +1,24 @@
+# Planted fault: lsup_1 whose output inverter is supplied from LVPWR, not VPWR: X stops
+# at the low supply, short of full swing.  The swing check must catch it.
+# lsup_1: 1.8 V -> thick-supply level up-shifter (section 4.2 of the first reference).
+# Thick cell only.  The inner inverter lives in the low domain: thin oxide, its
+# p-channel device in an n-well island of its own on LVPWR (-well).  Every other
+# device can see the thick supply and is retargeted to thick oxide.
+#   AB = !A (LVPWR);  OUTB pulled down by A (MN1, and MN3 over MN5 gated by OUT),
+#   OUT pulled down by AB (MN2, and MN4 over MN6 gated by OUTB);
+#   pull-ups: VPWR - diode MP3 - d1 - MP1(OUT) - OUTB,  VPWR - diode MP4 - d2 - MP2(OUTB) - OUT;
+#   X = !OUTB on VPWR.  LVPWR is a supply pin on met2 (-supplies).
+cell lsup_1 -pins {A X} -supplies {LVPWR} -columns {
+    {OUT  {n MN5 VGND s1 420}}
+    {A    {n MN3 s1 OUTB 1000}}
+    {A    {n MN1 OUTB VGND 1000}}
+    {A    {n MNI VGND AB 420 150 -oxide thin}}
+    {A    {p MPI AB LVPWR 420 150 -oxide thin -well LVPWR}}
+    {AB   {n MN2 VGND OUT 1000}}
+    {AB   {n MN4 OUT s2 1000}}
+    {{OUTB d1}  {n MN6 s2 VGND 420}  {p MP3 d1 VPWR 420}}
+    {OUT  {p MP1 OUTB d1 420}}
+    {OUTB {p MP2 OUT d2 420}}
+    {d2   {p MP4 VPWR d2 420}}
+    {OUTB {n MNO VGND X 420}   {p MPO X LVPWR 840}}
+}
