@@ -17,6 +17,8 @@ T       := $(B)/thickhop
 SRC_MAG := $(CELLS:%=$(B)/thickhop_src/thickhop_src__%.mag)
 THK_MAG := $(THK_CELLS:%=$(T)/thickhop__%.mag)
 LS_MAG  := $(LS_CELLS:%=$(T)/thickhop__%.mag)
+# every cell of the thick library's views (LEF, Liberty, Verilog, datasheets)
+VIEW_CELLS := $(THK_CELLS) $(LS_CELLS)
 ENGINE  := thickhop/engine.tcl thickhop/router.tcl thickhop/retarget.tcl thickhop/thickhop.tcl $(wildcard templates/*.tcl) scripts/build.tcl
 BENCH   := thickhop/bench.tcl templates/corners.tcl
 RESULTS := $(CELLS:%=$(B)/thickhop_src/chk/thickhop_src__%.result) \
@@ -26,7 +28,7 @@ RESULTS := $(CELLS:%=$(B)/thickhop_src/chk/thickhop_src__%.result) \
            $(T)/chk/lef.result $(T)/chk/liberty.result $(T)/chk/verilog.result
 LIBS    := $(CORNERS:%=$(T)/lib/thickhop__%.lib)
 VIEWS   := $(T)/thickhop.lef $(LIBS) $(T)/thickhop.v
-DATASHEETS := $(THK_CELLS:%=$(T)/datasheets/%.md)
+DATASHEETS := $(VIEW_CELLS:%=$(T)/datasheets/%.md)
 MAKEFLAGS += -j$(shell nproc)
 # keep every intermediate (extractions, scales, per-cell Liberty groups)
 .SECONDARY:
@@ -73,16 +75,16 @@ $(T)/chk/array.result: $(THK_MAG) $(LS_MAG) scripts/array.*
 $(T)/lef/thickhop__%.lef: $(T)/thickhop__%.mag scripts/lef.tcl templates/thick.tcl
 	@mkdir -p $(@D); TH_DIR=$(T) TH_TOP=thickhop__$* TH_OUT=$(@D) scripts/magic.sh scripts/lef.tcl >$(@D)/thickhop__$*.log 2>&1; \
 	 [ -f $@ ] || { grep -h '^thickhop:' $(@D)/thickhop__$*.log >&2; echo "LEF of $* failed (see $(@D)/thickhop__$*.log)" >&2; exit 1; }
-$(T)/thickhop.lef: $(THK_CELLS:%=$(T)/lef/thickhop__%.lef) scripts/lef_lib.sh templates/thick.tcl
-	@scripts/lef_lib.sh thick $(T)/lef $@ $(THK_CELLS)
+$(T)/thickhop.lef: $(VIEW_CELLS:%=$(T)/lef/thickhop__%.lef) scripts/lef_lib.sh templates/thick.tcl
+	@scripts/lef_lib.sh thick $(T)/lef $@ $(VIEW_CELLS)
 # every PORT RECT on its net's layout shape, and the committed LEF equals the regenerated one
 $(T)/chk/lef.result: $(T)/thickhop.lef scripts/lefcheck.tcl lib/thickhop.lef
 	@mkdir -p $(@D)/lef; rm -f $@ $(@D)/lef/lefcheck.txt; \
 	 TH_LEF=$< TH_DIR=$(T) TH_WORK=$(@D)/lef scripts/magic.sh scripts/lefcheck.tcl >$(@D)/lef/magic.log 2>&1; rc=$$?; \
 	 n=$$(grep -c ' ok$$' $(@D)/lef/lefcheck.txt 2>/dev/null); bad=$$(grep -m1 ' FAIL ' $(@D)/lef/lefcheck.txt 2>/dev/null); \
 	 cmp -s $< lib/thickhop.lef && same=yes || same=no; \
-	 ok=pass; [ $$rc = 0 ] && [ "$$n" = $(words $(THK_CELLS)) ] && [ $$same = yes ] || ok=FAIL; \
-	 printf '%-24s %-6s pins on shapes %s/%s, lib/thickhop.lef current=%s %s%s\n' "lef(all macros)" thick "$${n:-0}" $(words $(THK_CELLS)) $$same "$${bad:+($$bad) }" $$ok >$@; cat $@
+	 ok=pass; [ $$rc = 0 ] && [ "$$n" = $(words $(VIEW_CELLS)) ] && [ $$same = yes ] || ok=FAIL; \
+	 printf '%-24s %-6s pins on shapes %s/%s, lib/thickhop.lef current=%s %s%s\n' "lef(all macros)" thick "$${n:-0}" $(words $(VIEW_CELLS)) $$same "$${bad:+($$bad) }" $$ok >$@; cat $@
 
 # ---- extraction with parasitic capacitance, for characterisation and leakage
 $(T)/pex/thickhop__%.pex.spice: $(T)/thickhop__%.mag scripts/pex.tcl
@@ -104,8 +106,8 @@ $(T)/reports/leakage.txt: $(THK_CELLS:%=$(T)/leak/%.txt) $(CELLS:%=$(B)/thickhop
 define CHAR_RULE
 $(T)/char/$(1)/%.lib: $(T)/pex/thickhop__%.pex.spice scripts/char.tcl scripts/char_seq.tcl $(BENCH) $(MODELS)
 	@mkdir -p $$(@D)/work; tclsh scripts/char.tcl $$* $(1) $$< $$(@D)/work/$$* $$@ 2>$$(@D)/$$*.err || { cat $$(@D)/$$*.err >&2; exit 1; }
-$(T)/lib/thickhop__$(1).lib: $(THK_CELLS:%=$(T)/char/$(1)/%.lib) scripts/liberty.tcl
-	@mkdir -p $$(@D); tclsh scripts/liberty.tcl $(1) $$@ $(THK_CELLS:%=$(T)/char/$(1)/%.lib)
+$(T)/lib/thickhop__$(1).lib: $(VIEW_CELLS:%=$(T)/char/$(1)/%.lib) scripts/liberty.tcl
+	@mkdir -p $$(@D); tclsh scripts/liberty.tcl $(1) $$@ $(VIEW_CELLS:%=$(T)/char/$(1)/%.lib)
 endef
 $(foreach c,$(CORNERS),$(eval $(call CHAR_RULE,$(c))))
 $(T)/chk/liberty.result: $(LIBS) $(CORNERS:%=lib/thickhop__%.lib) scripts/libcheck.sh scripts/libcmp.tcl scripts/arccheck.tcl
@@ -123,6 +125,8 @@ $(T)/datasheets/%.png: $(T)/thickhop__%.mag scripts/render.py
 	@mkdir -p $(@D); klayout -zz -r scripts/render.py -rd gds=$(T)/thickhop__$*.gds -rd png=$@ >/dev/null 2>&1
 $(T)/datasheets/%.md: $(LIBS) $(T)/datasheets/%.png $(T)/size/%.scale scripts/datasheet.tcl
 	@tclsh scripts/datasheet.tcl $* $(T)/lib $(T)/size $(T)/datasheets/$*.png $@
+$(LS_CELLS:%=$(T)/datasheets/%.md): $(T)/datasheets/%.md: $(LIBS) $(T)/datasheets/%.png $(T)/reports/%.txt scripts/datasheet.tcl
+	@tclsh scripts/datasheet.tcl $* $(T)/lib $(T)/size $(T)/datasheets/$*.png $@ $(T)/reports/$*.txt
 
 # ---- no cell of ours equals a kit cell (diffusion, poly, met1 XOR, 8 orientations).
 # Not yet in make test: the source-row fills equal sky130_fd_sc_hd fills on these layers

@@ -12,8 +12,12 @@ lassign $argv cell corner pex work out
 file mkdir $work
 set T [source [file join $root templates thick.tcl]]
 set C [dict get [source [file join $root templates corners.tcl]] thick_lib $corner]
-lassign $C proc temp vdd
+lassign $C proc temp vdd vlow
 set top [dict get $T prefix]$cell
+# a level shifter's inputs swing to its low supply (LVPWR), its outputs to VPWR
+set sup [bench::supplies $cell]
+set vin [expr {[llength $sup] ? $vlow : $vdd}]
+set vhi [expr {$vin / 2.0}]
 # table axes: input transition 20-80 % (ns), output load (pF)
 set SLEWS {0.06 0.12 0.25 0.5 1.0 2.0 4.0}
 set LOADS {0.0005 0.002 0.005 0.01 0.02 0.04 0.08}
@@ -52,11 +56,23 @@ proc cell_w {cell} {
 proc pg_pins {} {
     global ports
     set s ""
-    foreach {p t} {VPWR primary_power VGND primary_ground VPB nwell VNB pwell} {
+    global sup
+    foreach {p t} [concat {VPWR primary_power VGND primary_ground VPB nwell VNB pwell} {*}[lmap x $sup {list $x primary_power}]] {
         if {$p ni $ports} continue
         append s "    pg_pin ($p) {\n      pg_type : $t;\n      voltage_name : $p;\n    }\n"
     }
     return $s
+}
+# the supply ranges of the library's corners: low (LVPWR) and high (VPWR)
+proc lowrange {} {
+    global root
+    set v [lmap {k c} [dict get [source [file join $root templates corners.tcl]] thick_lib] {lindex $c 3}]
+    return [list [tcl::mathfunc::min {*}$v] [tcl::mathfunc::max {*}$v]]
+}
+proc highrange {} {
+    global root
+    set v [lmap {k c} [dict get [source [file join $root templates corners.tcl]] thick_lib] {lindex $c 2}]
+    return [list [tcl::mathfunc::min {*}$v] [tcl::mathfunc::max {*}$v]]
 }
 proc fmt {vals} { return [join [lmap v $vals {format %.5g $v}] ", "] }
 
@@ -64,6 +80,7 @@ set f [open $deck w]
 puts $f "* characterisation of $top, corner $corner ($proc, $temp C, $vdd V)"
 puts -nonewline $f [bench::deck_head $proc $temp $vdd [list $clean]]
 puts $f "VVPWR VPWR 0 $vdd\nVVPB VPB 0 $vdd\nVVGND VGND 0 0\nVVNB VNB 0 0"
+foreach p $sup { puts $f "V$p $p 0 $vin" }
 foreach p $ins { puts $f [expr {$seq ? "V$p $p 0 PWL(0 0 1n 0)" : "V$p $p 0 PULSE(0 0 0 1n 1n 1 2)"}] }
 foreach o $outs { puts $f "C$o $o 0 5f" }
 puts $f "X1 $ports $top"
@@ -81,19 +98,24 @@ if {!$seq} {
     set ai 0
     foreach a $arcs {
         lassign $a in o sense side
-        foreach {p v} $side { puts $f "alter @V$p\[pulse\] = [dc_pulse [expr {$v * $vdd}]]" }
+        foreach {p v} $side { puts $f "alter @V$p\[pulse\] = [dc_pulse [expr {$v * $vin}]]" }
         set oe1 [expr {$sense eq "positive_unate" ? "rise" : "fall"}]
         set oe2 [expr {$sense eq "positive_unate" ? "fall" : "rise"}]
         puts $f "let si = 0\nwhile si < [llength $SLEWS]\n let tr = slews\[si\] / 0.6\n let t2 = 1n + tr + $PW"
-        puts $f " alter @V$in\[pulse\] = \[ 0 $vdd 1n \$&tr \$&tr $PW 200n \]"
+        puts $f " alter @V$in\[pulse\] = \[ 0 $vin 1n \$&tr \$&tr $PW 200n \]"
         puts $f " let li = 0\n while li < [llength $LOADS]\n  let cl = loads\[li\]\n  alter C$o \$&cl"
         puts $f "  tran 5p $TSTOP 0 50p"
-        puts $f "  meas tran m_d1 trig v($in) val=$vh rise=1 targ v($o) val=$vh $oe1=1"
-        puts $f "  meas tran m_d2 trig v($in) val=$vh fall=1 targ v($o) val=$vh $oe2=1"
+        puts $f "  meas tran m_d1 trig v($in) val=$vhi rise=1 targ v($o) val=$vh $oe1=1"
+        puts $f "  meas tran m_d2 trig v($in) val=$vhi fall=1 targ v($o) val=$vh $oe2=1"
         puts $f "  meas tran m_tr1 trig v($o) val=[expr {$oe1 eq "rise" ? $v20 : $v80}] $oe1=1 targ v($o) val=[expr {$oe1 eq "rise" ? $v80 : $v20}] $oe1=1"
         puts $f "  meas tran m_tr2 trig v($o) val=[expr {$oe2 eq "rise" ? $v20 : $v80}] $oe2=1 targ v($o) val=[expr {$oe2 eq "rise" ? $v80 : $v20}] $oe2=1"
         puts $f "  meas tran m_q1 integ i(VVPWR) from=0.5n to=\$&t2"
         puts $f "  meas tran m_q2 integ i(VVPWR) from=\$&t2 to=$TSTOP"
+        # a level shifter's low supply also delivers internal energy
+        foreach p $sup {
+            puts $f "  meas tran m_s1 integ i(V$p) from=0.5n to=\$&t2\n  meas tran m_s2 integ i(V$p) from=\$&t2 to=$TSTOP"
+            puts $f "  let m_q1 = m_q1 + m_s1 * $vin / $vdd\n  let m_q2 = m_q2 + m_s2 * $vin / $vdd"
+        }
         puts $f "  meas tran m_c1 integ i(V$in) from=0.5n to=\$&t2"
         puts $f "  meas tran m_c2 integ i(V$in) from=\$&t2 to=$TSTOP"
         puts $f "  echo \"R $ai \$&si \$&li \$&m_d1 \$&m_d2 \$&m_tr1 \$&m_tr2 \$&m_q1 \$&m_q2 \$&m_c1 \$&m_c2\""
@@ -106,8 +128,9 @@ if {!$seq} {
     # leakage per input state
     set n [llength $ins]
     for {set v 0} {$v < (1 << $n)} {incr v} {
-        foreach p $ins b [bench::bits $v $n] { puts $f "alter @V$p\[pulse\] = [dc_pulse [expr {$b * $vdd}]]" }
-        puts $f "op\nlet m_il = -(i(VVPWR) + i(VVPB))\necho \"L $v \$&m_il\""
+        foreach p $ins b [bench::bits $v $n] { puts $f "alter @V$p\[pulse\] = [dc_pulse [expr {$b * $vin}]]" }
+        # leakage as a current from VPWR (power / vdd): a low supply's share scaled by vin / vdd
+        puts $f "op\nlet m_il = -(i(VVPWR) + i(VVPB)[join [lmap p $sup {format " + i(V%s) * %s / %s" $p $vin $vdd}] {}])\necho \"L $v \$&m_il\""
     }
 } else {
     source [file join $root scripts char_seq.tcl]
@@ -155,7 +178,7 @@ if {!$seq} {
     set ai 0
     foreach a $arcs {
         lassign $res($ai,3,3) - - - - - - c1 c2
-        dict lappend cin [lindex $a 0] [expr {abs($c1) / $vdd * 1e12}] [expr {abs($c2) / $vdd * 1e12}]
+        dict lappend cin [lindex $a 0] [expr {abs($c1) / $vin * 1e12}] [expr {abs($c2) / $vin * 1e12}]
         incr ai
     }
     # leakage per state
@@ -164,6 +187,12 @@ if {!$seq} {
     for {set v 0} {$v < (1 << $n)} {incr v} { lappend leak [expr {[num $lg "L $v"] * $vdd * 1e12}] }  ;# pW
     append L "  cell ($top) {\n"
     append L "    area : [format %.4f [expr {[cell_w $cell] * [dict get $T row_h] / 1e6}]];\n"
+    if {[llength $sup]} {
+        # a level shifter, low (input) to high (output) supply
+        append L "    is_level_shifter : true;\n    level_shifter_type : LH;\n"
+        append L "    input_voltage_range ([join [lmap v [lowrange] {format %.2f $v}] {, }]);\n"
+        append L "    output_voltage_range ([join [lmap v [highrange] {format %.2f $v}] {, }]);\n"
+    }
     append L "    cell_leakage_power : [format %.5g [expr {[tcl::mathop::+ {*}$leak] / [llength $leak]}]];\n"
     for {set v 0} {$v < (1 << $n) && $n > 0} {incr v} {
         set when [join [lmap p $ins b [bench::bits $v $n] {expr {$b ? $p : "!$p"}}] &]
@@ -174,7 +203,8 @@ if {!$seq} {
         set cs [dict get $cin $p]
         set cr [lindex $cs 0]; set cf [lindex $cs 1]
         set cm [expr {[tcl::mathop::+ {*}$cs] / [llength $cs]}]
-        append L "    pin ($p) {\n      direction : input;\n      related_power_pin : VPWR;\n      related_ground_pin : VGND;\n"
+        append L "    pin ($p) {\n      direction : input;\n      related_power_pin : [expr {[llength $sup] ? [lindex $sup 0] : "VPWR"}];\n      related_ground_pin : VGND;\n"
+        if {[llength $sup]} { append L "      level_shifter_data_pin : true;\n" }
         append L "      capacitance : [format %.5f $cm];\n      rise_capacitance : [format %.5f $cr];\n      fall_capacitance : [format %.5f $cf];\n    }\n"
     }
     foreach o $outs {

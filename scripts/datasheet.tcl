@@ -1,9 +1,12 @@
 # One-page datasheet of a thick cell (Markdown), from its Liberty files, its sizing
 # and its layout picture.  usage: tclsh datasheet.tcl CELL LIBDIR SIZEDIR PNG OUT.md
 # Delays are read at the table point slew 0.25 ns / load 5 fF (an index point, not
-# interpolated), for every corner.
+# interpolated), for every corner.  A level shifter (a cell with -supplies) gets its
+# bench report (scripts/lsup_bench.tcl) as a section: usage ... OUT.md ?REPORT.txt?
 set root [file dirname [file dirname [file normalize [info script]]]]
-lassign $argv cell libdir sizedir png out
+lassign $argv cell libdir sizedir png out extra
+source [file join $root thickhop bench.tcl]
+set sup [bench::supplies $cell]
 set T [source [file join $root templates thick.tcl]]
 set corners [dict get [source [file join $root templates corners.tcl]] thick_lib]
 set top [dict get $T prefix]$cell
@@ -86,12 +89,17 @@ puts $f "**Size:** [expr {$W / [dict get $T site_w]}] sites x 1 row = [format %.
 set sl [list 1 [dict get $T lmin]]
 set scf [file join $sizedir $cell.scale]
 if {[file exists $scf]} { set ch [open $scf]; set sl [string trim [read $ch]]; close $ch }
+if {[llength $sup]} {
+    puts $f "**Devices:** nfet_g5v0d10v5 / pfet_g5v0d10v5; the input stage on [join $sup ,] is thin oxide (nfet_01v8, pfet_01v8_hvt in an n-well island on [join $sup ,]); widths and lengths in cells/$cell.tcl, chosen by scripts/lsup_size.tcl  "
+    puts $f "**Supplies:** [join $sup ,] (low, input side) on a met2 strip of the cell's own; VPWR (thick, output side) on the rails  "
+} else {
 puts $f "**Devices:** nfet_g5v0d10v5 / pfet_g5v0d10v5, width scale s = [lindex $sl 0] (w = max(0.42 um, s * w_src)), L = [format %.2f [expr {[lindex $sl 1] / 1000.0}]] um  "
+}
 puts $f "**Sizing:** [lindex [split $sizing \n] 0]\n"
 puts $f "!\[layout\]([file tail $png])\n"
 puts $f "## Pins\n\n| pin | direction | capacitance (pF, tt) | function |\n|---|---|---|---|"
 foreach p $pins { lassign $p n d c fn; puts $f "| $n | $d | $c | $fn |" }
-foreach p {VPWR VGND VPB VNB} { if {[string first "pg_pin ($p)" $g] >= 0} { puts $f "| $p | power | - | - |" } }
+foreach p [concat {VPWR VGND VPB VNB} $sup] { if {[string first "pg_pin ($p)" $g] >= 0} { puts $f "| $p | power | - | - |" } }
 set tms [timings $g]
 if {[llength $tms]} {
     puts $f "\n## Timing at input slew 0.25 ns (20-80 %), load 5 fF (ns)\n"
@@ -124,8 +132,12 @@ set w125 [regexp -all -inline {leakage_power \(\) \{\s*when : "([^"]*)";\s*value
 foreach {- w a} $w25 {- - b} $w125 { puts $f "| `$w` | $a | $b |" }
 regexp {cell_leakage_power : (\S+);} $g -> m25; regexp {cell_leakage_power : (\S+);} $g125 -> m125
 puts $f "| mean (cell_leakage_power) | $m25 | $m125 |"
-puts $f "\n## Corners\n\n| corner | process | temperature | supply |\n|---|---|---|---|"
-dict for {c v} $corners { lassign $v p t vv; puts $f "| $c | $p | $t C | $vv V |" }
+puts $f "\n## Corners\n\n| corner | process | temperature | supply | LVPWR (level shifters) |\n|---|---|---|---|---|"
+dict for {c v} $corners { lassign $v p t vv vl; puts $f "| $c | $p | $t C | $vv V | $vl V |" }
+if {$extra ne ""} {
+    set ch [open $extra]; set rt [read $ch]; close $ch
+    puts $f "\n## Level-shifter benches (scripts/lsup_bench.tcl, extracted netlist)\n\n```\n[string trim $rt]\n```"
+}
 puts $f "\nViews: `lib/thickhop.lef`, `lib/thickhop__<corner>.lib`, `lib/thickhop.v`; layout `build/thickhop/$top.mag`."
 close $f
 file rename -force $out.tmp $out

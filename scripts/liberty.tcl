@@ -3,7 +3,7 @@
 # Deterministic (no dates, no paths): the committed lib/ copy must equal it.
 set root [file dirname [file dirname [file normalize [info script]]]]
 set argv [lassign $argv corner out]
-lassign [dict get [source [file join $root templates corners.tcl]] thick_lib $corner] proc temp vdd
+lassign [dict get [source [file join $root templates corners.tcl]] thick_lib $corner] proc temp vdd vlow
 # the table axes are char.tcl's: read them from there, one definition
 set f [open [file join $root scripts char.tcl]]; set ct [read $f]; close $f
 regexp -line {^set SLEWS \{([^\}]*)\}} $ct -> slews
@@ -19,7 +19,7 @@ append h "  pulling_resistance_unit : \"1kohm\";\n  leakage_power_unit : \"1pW\"
 append h "  nom_process : 1.0;\n  nom_temperature : $temp;\n  nom_voltage : $vdd;\n"
 append h "  operating_conditions ($corner) {\n    process : 1.0;\n    temperature : $temp;\n    voltage : $vdd;\n  }\n"
 append h "  default_operating_conditions : $corner;\n"
-foreach {p v} [list VPWR $vdd VGND 0 VPB $vdd VNB 0] { append h "  voltage_map ($p, $v);\n" }
+foreach {p v} [list VPWR $vdd VGND 0 VPB $vdd VNB 0 LVPWR $vlow] { append h "  voltage_map ($p, $v);\n" }
 foreach e {rise fall} {
     append h "  input_threshold_pct_$e : 50;\n  output_threshold_pct_$e : 50;\n"
     append h "  slew_lower_threshold_pct_$e : 20;\n  slew_upper_threshold_pct_$e : 80;\n"

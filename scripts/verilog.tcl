@@ -16,7 +16,7 @@
 # naming the cell.
 
 set root [file normalize [file join [file dirname [info script]] ..]]
-set powerPins {VGND VNB VPB VPWR}
+set powerPins {LVPWR VGND VNB VPB VPWR}
 
 # specify entries for sequential models (rising edge, asynchronous active-low reset)
 set seqSpecify {
@@ -177,7 +177,7 @@ proc arcs {m table} {
 set out [file join $root lib thickhop.v]
 set cells {}
 if {[llength $argv] > 0} { set out [lindex $argv 0]; set cells [lrange $argv 1 end] }
-if {[llength $cells] == 0} { set cells [concat [makeVar CELLS] [makeVar THICK_ONLY]] }
+if {[llength $cells] == 0} { set cells [concat [makeVar CELLS] [makeVar THICK_ONLY] [makeVar LS_CELLS]] }
 
 set models [dict create]
 set combo [dict create]

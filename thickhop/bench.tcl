@@ -22,6 +22,15 @@ proc bench::model_io {cell} {
     return [list $ins $outs $seq]
 }
 
+# Extra supplies of a cell (-supplies in cells/<cell>.tcl, e.g. a level shifter's
+# LVPWR): its inputs are driven from them.
+proc bench::supplies {cell} {
+    variable root
+    set f [open [file join $root cells $cell.tcl]]; set t [read $f]; close $f
+    if {[regexp {\-supplies\s+\{([^\}]*)\}} $t -> s]} { return [string trim $s] }
+    return {}
+}
+
 # vector v (0 .. 2^n-1; first input is the most significant bit) -> input values
 proc bench::bits {v n} {
     set out {}
