@@ -7,6 +7,8 @@
 #   AB = !A (LVPWR);  OUTB pulled down by A (MN1, and MN3 over MN5 gated by OUT),
 #   OUT pulled down by AB (MN2, and MN4 over MN6 gated by OUTB);
 #   pull-ups: VPWR - diode MP3 - d1 - MP1(OUT) - OUTB,  VPWR - diode MP4 - d2 - MP2(OUTB) - OUT;
+#   keepers MNK1 (OUTB, gate OUT) and MNK2 (OUT, gate OUTB) hold the low side of the
+#   latch when the input stage is off (LVPWR = 0): X keeps its last value;
 #   X = !OUTB on VPWR.  LVPWR is a supply pin on met2 (-supplies).
 cell lsup_1 -pins {A X} -supplies {LVPWR} -columns {
     {OUT  {n MN5 VGND s1 420}}
@@ -17,8 +19,8 @@ cell lsup_1 -pins {A X} -supplies {LVPWR} -columns {
     {AB   {n MN2 VGND OUT 1000}}
     {AB   {n MN4 OUT s2 1000}}
     {{OUTB d1}  {n MN6 s2 VGND 420}  {p MP3 d1 VPWR 420}}
-    {OUT  {p MP1 OUTB d1 420}}
-    {OUTB {p MP2 OUT d2 420}}
+    {OUT  {n MNK1 OUTB VGND 420} {p MP1 OUTB d1 420}}
+    {OUTB {n MNK2 OUT VGND 420}  {p MP2 OUT d2 420}}
     {d2   {p MP4 VPWR d2 420}}
     {OUTB {n MNO VGND X 420}   {p MPO X LVPWR 840}}
 }
