@@ -8,6 +8,9 @@
 * inner inverter, low domain: AB = !A on LVPWR
 XMNI AB A VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XMPI AB A LVPWR LVPWR sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
+* gate capacitor on AB: holds the inner inverter's output against the input edge's
+* kick through its gate-drain capacitance (thin-oxide stress)
+XMC0 VGND AB VGND VNB sky130_fd_pr__nfet_01v8 w=1.4 l=4.0
 * input pull-downs
 XMN1 OUTB A VGND VNB sky130_fd_pr__nfet_01v8 w=1.0 l=0.5
 XMN2 OUT AB VGND VNB sky130_fd_pr__nfet_01v8 w=1.0 l=0.5

@@ -489,4 +489,29 @@ module thickhop__fa_1 (
 endmodule
 `endcelldefine
 
+// lsup_1: level up-shifter, X = A (A in the LVPWR domain, X in the VPWR domain)
+`celldefine
+module thickhop__lsup_1 (
+    A,
+    X
+`ifdef USE_POWER_PINS
+    , LVPWR, VGND, VNB, VPB, VPWR
+`endif
+);
+`ifdef USE_POWER_PINS
+  inout  LVPWR;
+  inout  VGND;
+  inout  VNB;
+  inout  VPB;
+  inout  VPWR;
+`endif
+  input  A;
+  output X;
+  assign X = A;
+  specify
+    (A +=> X) = (0, 0);
+  endspecify
+endmodule
+`endcelldefine
+
 `default_nettype wire

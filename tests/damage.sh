@@ -88,6 +88,18 @@ for f in mux2_1:mux2_1_swap_s_a0:"S and A0 swapped" incdec_1:incdec_1_swap_dn_a:
     else row "$what ($c, thick)" "LVS=$l, function $fn" FAIL; fi
 done
 
+# 7b. lsup_1 whose output stage is supplied from LVPWR: X stops short of full swing, and
+#     the level-shifter benches (swing check) must fail on its extraction
+d=$(copylib thick lsup_swing); top=thickhop__lsup_1
+TH_CELL=$TOP_DIR/tests/cases/lsup_1_out_lvpwr.tcl TH_TEMPLATE=thick TH_OUT=$d TH_FORCE=1 magic_run $TOP_DIR/scripts/build.tcl >$d/build.log 2>&1
+TH_DIR=$d TH_TOP=$top TH_WORK=$d/pex magic_run $TOP_DIR/scripts/pex.tcl >$d/pex.log 2>&1
+if [ ! -f $d/pex/$top.pex.spice ]; then row "lsup_1 output stage on LVPWR" "not built" FAIL
+elif tclsh $TOP_DIR/scripts/lsup_bench.tcl $d/pex/$top.pex.spice $d/bench $d/bench.txt >$d/bench.log 2>&1; then
+    row "lsup_1 output stage on LVPWR" "benches passed it" FAIL
+elif tail -1 $d/bench.log | grep -q 'swing check failed'; then
+    row "lsup_1 output stage on LVPWR" "swing: $(tail -1 $d/bench.log | grep -o 'X [0-9.]* V after rise' | head -1)" caught
+else row "lsup_1 output stage on LVPWR" "failed, but not by the swing check" FAIL; fi
+
 # 8. bad input stops with a clear error naming the cell, and leaves no view
 for c in bad_malformed:"malformed" bad_kind:"unknown kind 'x'" bad_row:"too wide for the row"; do
     f=${c%%:*}; want=${c#*:}; d=$D/$f; mkdir -p $d
