@@ -64,7 +64,22 @@ checks this and that pin names and order equal the source CDL's
     }
 
 A column is a gate net with its n and/or p device; a device is
-`{n|p NAME LEFT_NET RIGHT_NET W_nm ?L_nm?}`. The CDL names each device `X<NAME>`.
+`{n|p NAME LEFT_NET RIGHT_NET W_nm ?L_nm? ?-oxide thin? ?-well NET?}`. The CDL names each
+device `X<NAME>`. Options for cells that span two supply domains (the level shifter):
+
+- `-oxide thin`: a device of the low (1.8 V) domain. It keeps the template's thin-oxide
+  model (`thin_devices`, `thin_lmin` in `templates/thick.tcl`) and is never retargeted.
+- `-well NET`: a p-channel device in an n-well island of its own, tied to `NET` by an n-tap
+  inside the island. The engine places it in the low band of the row, the only place where
+  the island clears every HV n-well by 2.0 um (Magic `nwell.8`): its own row's, the mirrored
+  row's above, and the neighbours' at both cell edges. It keeps the island 0.885 um from mv
+  diffusion (HVI grows 0.185 um and must stay 0.7 um from LV n-well, `hvi.5`) and stops
+  the row's n-well 2.0 um away. A device whose island would not fit stops the build
+  with an error naming the cell and device.
+- `cell ... -supplies {LVPWR}`: an extra supply pin. It is routed like a signal to an
+  access point on a track, then brought out on met2: an mcon, a via1 and a vertical met2
+  strip 0.30 um wide over the row height (0.30 um inset at both ends). That strip is the
+  port (USE POWER in the LEF). It is never on a shared rail.
 
 ### Retargeting rule and leakage-minimal sizing
 
@@ -118,6 +133,7 @@ landed run is in `reports/sizing.txt`.
 | `dfrtp_1` | D, CLK, RESET_B, Q | rising edge, asynchronous active-low reset (clocked inverters, NAND keepers) |
 | `conb_1` | HI, LO | tie cell (no gate on a rail) |
 | `decap_4`, `fill_1/2/4`, `tap` | - | decoupling, filler, well/substrate ties |
+| `lsup_1` (thick only) | A, X, LVPWR | level up-shifter, X = A: A in the LVPWR (1.8 V) domain, X on VPWR |
 
 Every cell has `cells/<cell>.tcl` (devices, nets, columns), a hand-written `cells/<cell>.cdl`
 and, for logic, a Verilog functional model `cells/<cell>.v` (the views issue reuses it).
@@ -146,6 +162,91 @@ nets) is the fix that remains.
   average (one extra site every second gap, then every gap, ... up to 2 sites per gap).
 - Same-net gaps below the spacing rule are filled; every pin gets a track position with a
   reserved met1 pad for the router's via and enough li1 to meet the minimum area.
+
+## Level up-shifter `lsup_1`
+
+The level converter of section 4.2 of the first reference, re-sized for SKY130. It is a
+row cell of the thick library only: single height, 4.07 um, 52 sites (24.96 um). 17 devices:
+
+| devices | role | SKY130 device, W x L (um) |
+|---|---|---|
+| MNI, MPI | inner inverter on LVPWR (AB = !A), the differential input | nfet_01v8 0.42 x 0.15; pfet_01v8_hvt 0.42 x 0.15 in an n-well island on LVPWR |
+| MN1, MN2 | input pull-downs of OUTB (gate A) and OUT (gate AB) | nfet_g5v0d10v5 1.4 x 0.5 |
+| MN3-MN5, MN4-MN6 | stacked pull-downs: upper gate A / AB, lower gate fed back from OUT / OUTB | nfet_g5v0d10v5 0.42 x 0.5 |
+| MP1, MP2 | cross-coupled pull-ups (gates OUT / OUTB) | pfet_g5v0d10v5 0.42 x 1.0 |
+| MP3, MP4 | diode-connected PMOS in series with them (current limiters) | pfet_g5v0d10v5 0.42 x 0.5 |
+| MNK1, MNK2 | keepers of the latch's low node (gates OUT / OUTB) | nfet_g5v0d10v5 0.42 x 0.5 |
+| MC0 | gate capacitor on AB | nfet_g5v0d10v5 1.4 x 4.0 |
+| MNO, MPO | output inverter on VPWR, X = !OUTB | nfet_g5v0d10v5 0.42 x 0.5; pfet_g5v0d10v5 0.84 x 0.5 |
+
+**Mixed thresholds.** The low-threshold thin-oxide pair sits where the input lives (only
+nodes that stay at or below LVPWR). Every device whose node can reach VPWR is thick oxide
+with its higher threshold: the pull-ups play the reference's HVT role, made weaker still by
+L = 1 um on MP1/MP2. **Native NMOS:** `scripts/lsup_size.tcl` measured
+`sky130_fd_pr__nfet_05v0_nvt` (L >= 0.9 um) as MN3/MN4. It lowered the worst-case lowest
+LVPWR by 25 mV at the recommended widths, and by nothing at the first widths, and it added
+1-8 % leakage. It is not used; the cell has the four device types, plus the thick gate
+capacitor.
+
+**What was added to the reference, and why (measured on the extraction):**
+
+- *Keepers MNK1/MNK2.* With LVPWR = 0, A and AB are both 0 and the input stage is off.
+  Without keepers the latch's low node floated up to 1.16 V at -40 C. X sagged to 3.12 V and
+  the output stage drew 14 uA.
+- *Gate capacitor MC0 on AB.* At LVPWR = 1.95 V a 100 ps input edge kicked AB 54 mV above
+  LVPWR through the inner inverter's gate-drain capacitance, and the thin NMOS saw 2.00 V.
+  With MC0 the worst is 1.966 V.
+
+**LVPWR and height.** LVPWR enters on a met2 strip of its own, 0.30 um wide, on a site
+column (x = 7.29-7.59 um in the cell), from 0.30 um to 3.77 um. A router or power grid reaches it
+from a met3 stripe with a via2 anywhere along it, or on met2. VPWR/VGND stay on the shared
+met1 rails. The thin p-device's island is tied to LVPWR; its body is never on VPB.
+
+**Benches** (`scripts/lsup_bench.tcl` on the Magic extraction, report
+`build/thickhop/reports/lsup_1.txt`, copy in `reports/lsup_1.txt`; about 2.5 min on one core):
+
+- *Input.* A comes from a source that swings 0 .. LVPWR with 100 ps linear edges (60 ps 20-80 %,
+  the fastest slew of the Liberty tables). 5 fF on X. VPWR = 3.3 V.
+- *Working.* After each input edge, X must be within 5 % of the rail 30 ns later. Both 50 %
+  delays (A at LVPWR/2 to X at VPWR/2) must be **below 20 ns**, a bound that still lets the
+  always-on counter run at 25 MHz.
+- *Lowest working LVPWR* (bisection on a 25 mV grid):
+
+  | corner | -40 C | 25 C | 125 C |
+  |---|---|---|---|
+  | tt | 1.100 | 1.000 | 0.900 |
+  | ss | 1.200 | 1.125 | 0.975 |
+  | ff | 0.925 | 0.925 | 0.825 |
+  | sf | 1.225 | 1.100 | 0.925 |
+  | fs | 1.150 | 1.100 | 1.000 |
+
+  The worst case is 1.225 V at sf -40 C. **Stated lowest input supply: 1.325 V.** Monte
+  Carlo (kit `sf_mm`, MC_MM_SWITCH = 1, 200 samples at -40 C) fails 65/200 at 1.225 V
+  and 0/200 at 1.325 V.
+- *tt 25 C against LVPWR.* At 1.8 V, X swings -0.04 to 3.33 V. The delay is 0.30 ns rising
+  and 6.4 ns falling. Energy per transition is 0.23 pJ (rise) and 0.46 pJ (fall) from VPWR,
+  plus 15-77 fJ from LVPWR and the input. At 1.0 V the delays are 2.0 and 18.5 ns.
+- *Leakage at tt, LVPWR at 1.8 V.* A = 0: 264 pW at 25 C, 12.2 nW at 125 C. A = 1: 93 pW at
+  25 C, 3.7 nW at 125 C. In state 0, OUTB sits a diode drop below VPWR, so the output PMOS is
+  not fully off.
+- *Leakage with LVPWR = 0* (the 1.8 V domain asleep, A = 0). **X holds the value it had when
+  LVPWR went down**, within 5 % of its rail over 100 ms at every corner (tt/ss/ff/sf/fs,
+  -40/25/125 C). Holding 0: 261 pW at 25 C, 12.2 nW at 125 C. Holding 1: 86 pW and 3.7 nW.
+  LVPWR itself draws nothing.
+- *Power-up.* When VPWR comes up with LVPWR already at 0, the state of X is not defined:
+  the benches saw both 0 and 1. X is defined from the first conversion after LVPWR is up.
+- *Thin-oxide stress.* In every transient of the run (all corners, holds, power-ups and
+  Monte Carlo), the largest voltage between any two terminals of MNI and MPI is
+  **1.966 V** (limit 1.98 V).
+- *Fail conditions.* The script exits 1 on a swing failure, on a corner with no working
+  LVPWR up to 1.8 V, or on stress above 1.98 V.
+
+**Views.** The Liberty cell has `is_level_shifter`, `level_shifter_type : LH`,
+`input_voltage_range (1.60, 1.95)` and `output_voltage_range (3.00, 3.60)`. A has
+`related_power_pin : LVPWR` and `level_shifter_data_pin`, and there is a `pg_pin (LVPWR)`.
+Each corner gives LVPWR in `templates/corners.tcl` and in `voltage_map`: 1.80, 1.60, 1.95
+and 1.80 V. The LEF has LVPWR USE POWER on met2, and the Verilog view has LVPWR among the
+power pins. The datasheet appends the bench report.
 
 ## Views of the thick library (`lib/`)
 
@@ -223,6 +324,8 @@ capacitance over every input vector (both orders, so each edge is seen both ways
 released with the clock high and low), at tt (25 C, 1.8 / 3.3 V) and ss (100 C, 1.6 / 3.0 V),
 one ngspice session per cell and corner; each output sampled 0.5 ns before the next step
 must be within 10 % of a rail and equal the Verilog model run by Icarus over the same steps.
+`lsup_1` is checked the same way with A driven from LVPWR (1.8 V at tt, 1.6 V at ss), and
+its benches run on the extraction (`scripts/lsup_bench.tcl`, above).
 `conb_1` is checked the same way (tie levels); `decap_4` by its capacitance between the rails
 (AC at 1 MHz, at least 0.5 fF) and DC leakage (at most 1 nA) at tt; fills and taps by having
 no device in their extraction. Per template: an abutment array (tap, all cells, tap; two rows, the second mirrored
@@ -234,6 +337,7 @@ DN and A swapped in `incdec_1`, the carry node of `fa_1` cut (each by LVS and by
 check at both corners), met1 spacing 0.10 um (Magic
 and KLayout), the only gate contact of A removed (LVS), a thick gate at L = 0.15 um
 (refused by the retargeter; drawn anyway, caught by Magic DRC and LVS), a pin moved off its
-track, pin order swapped, a mapped CDL that lost a device, a rail cut at a cell edge, and
+track, pin order swapped, `lsup_1` with its output stage on LVPWR (the benches' swing
+check), a mapped CDL that lost a device, a rail cut at a cell edge, and
 bad inputs (malformed source, unknown device kind, a device the row cannot hold), which
 stop with an error naming the cell and leave no view behind.
