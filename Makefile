@@ -99,8 +99,8 @@ $(T)/leak/%.txt: $(T)/pex/thickhop__%.pex.spice scripts/leak.tcl $(BENCH) $(MODE
 	@mkdir -p $(@D); tclsh scripts/leak.tcl thick $* $< $(@D)/work >$@.tmp && mv $@.tmp $@
 $(B)/thickhop_src/leak/%.txt: $(B)/thickhop_src/pex/thickhop_src__%.pex.spice scripts/leak.tcl $(BENCH) $(MODELS)
 	@mkdir -p $(@D); tclsh scripts/leak.tcl src $* $< $(@D)/work >$@.tmp && mv $@.tmp $@
-$(T)/reports/leakage.txt: $(THK_CELLS:%=$(T)/leak/%.txt) $(CELLS:%=$(B)/thickhop_src/leak/%.txt) scripts/leak_report.sh
-	@mkdir -p $(@D); scripts/leak_report.sh $@ $(THK_CELLS) >/dev/null
+$(T)/reports/leakage.txt: $(VIEW_CELLS:%=$(T)/leak/%.txt) $(CELLS:%=$(B)/thickhop_src/leak/%.txt) scripts/leak_report.sh
+	@mkdir -p $(@D); scripts/leak_report.sh $@ $(VIEW_CELLS) >/dev/null
 
 # ---- Liberty: one ngspice session per cell and corner
 define CHAR_RULE

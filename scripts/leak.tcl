@@ -7,7 +7,10 @@ source [file join $root thickhop bench.tcl]
 lassign $argv tname cell pex work
 file mkdir $work
 set T [source [file join $root templates $tname.tcl]]
-lassign [dict get [source [file join $root templates corners.tcl]] leak $tname] proc vdd
+lassign [dict get [source [file join $root templates corners.tcl]] leak $tname] proc vdd vlow
+# a level shifter: inputs on its low supply (LVPWR), whose power counts as well
+set sup [bench::supplies $cell]
+set vin [expr {[llength $sup] ? $vlow : $vdd}]
 set top [dict get $T prefix]$cell
 lassign [bench::model_io $cell] ins outs seq
 set clean [bench::clean_pex $pex [file join $work $top.pex.clean.spice]]
@@ -17,6 +20,7 @@ set f [open $deck w]
 puts $f "* leakage of $top over all input states, $proc, $vdd V, 25 C and 125 C"
 puts -nonewline $f [bench::deck_head $proc 25 $vdd [list $clean]]
 puts $f "VVPWR VPWR 0 $vdd\nVVPB VPB 0 $vdd\nVVGND VGND 0 0\nVVNB VNB 0 0"
+foreach p $sup { puts $f "V$p $p 0 $vin" }
 foreach p $ins { puts $f "V$p $p 0 PWL(0 0 1n 0)" }
 foreach o $outs { puts $f "C$o $o 0 5f" }
 puts $f "X1 $ports $top"
@@ -28,8 +32,9 @@ foreach tc {25 125} {
         puts -nonewline $f [bench::seq_leak {*}$ins [lindex $outs 0] $vdd $tc]
     } else {
         for {set v 0} {$v < (1 << $n)} {incr v} {
-            foreach p $ins b [bench::bits $v $n] { puts $f "alter @V$p\[pwl\] = \[ 0 [expr {$b * $vdd}] 1n [expr {$b * $vdd}] \]" }
-            puts $f "op\nlet m_ilk = -(i(VVPWR) + i(VVPB))\necho \"L$tc $v \$&m_ilk\""
+            foreach p $ins b [bench::bits $v $n] { puts $f "alter @V$p\[pwl\] = \[ 0 [expr {$b * $vin}] 1n [expr {$b * $vin}] \]" }
+            # as a current from VPWR: a low supply's power divided by vdd
+            puts $f "op\nlet m_ilk = -(i(VVPWR) + i(VVPB)[join [lmap p $sup {format " + i(V%s) * %s / %s" $p $vin $vdd}] {}])\necho \"L$tc $v \$&m_ilk\""
         }
     }
 }

@@ -12,5 +12,5 @@ return [dict create \
         ss_100C_3v00 {ss 100 3.00 1.60} \
         ff_n40C_3v60 {ff -40 3.60 1.95} \
         tt_125C_3v30 {tt 125 3.30 1.80}] \
-    leak  [dict create src {tt 1.80} thick {tt 3.30}] \
+    leak  [dict create src {tt 1.80} thick {tt 3.30 1.80}] \
 ]
