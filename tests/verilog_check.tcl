@@ -2,7 +2,7 @@
 #
 #   tclsh tests/verilog_check.tcl LIB.v ?-DUSE_POWER_PINS?
 #
-# For every cell of the Makefile's CELLS and THICK_ONLY:
+# For every cell of the Makefile's CELLS, THICK_ONLY and LS_CELLS:
 #   - logic cell (cells/<cell>.v): thickhop__<cell> is instantiated by position in
 #     cells/<cell>.cdl's pin order (power pins appended when -DUSE_POWER_PINS, tied to their
 #     rails), the model cells/<cell>.v by name, side by side. Combinational cells run over
@@ -21,8 +21,8 @@ set root [file normalize [file join [file dirname [info script]] ..]]
 lassign $argv lib define
 set lib [file normalize $lib]
 set pp [expr {$define eq "-DUSE_POWER_PINS"}]
-set powerPins {VGND VNB VPB VPWR}
-set rails {VGND vgnd VNB vnb VPB vpb VPWR vpwr}
+set powerPins {LVPWR VGND VNB VPB VPWR}
+set rails {LVPWR lvpwr VGND vgnd VNB vnb VPB vpb VPWR vpwr}
 
 proc slurp {p} { set f [open $p]; set t [read $f]; close $f; return $t }
 proc makeVar {name} {
@@ -50,11 +50,11 @@ proc modelDirs {cell} {
     return $d
 }
 
-set cells [concat [makeVar CELLS] [makeVar THICK_ONLY]]
+set cells [concat [makeVar CELLS] [makeVar THICK_ONLY] [makeVar LS_CELLS]]
 set tmp [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] thickhop_vcheck.[pid]]
 file mkdir $tmp
 
-set tb "`timescale 1ns / 1ps\nmodule tb;\n  integer v, s, bad;\n  wire vgnd = 1'b0, vnb = 1'b0, vpb = 1'b1, vpwr = 1'b1;\n"
+set tb "`timescale 1ns / 1ps\nmodule tb;\n  integer v, s, bad;\n  wire vgnd = 1'b0, vnb = 1'b0, vpb = 1'b1, vpwr = 1'b1, lvpwr = 1'b1;\n"
 set run ""
 set info [dict create]
 set n 0
