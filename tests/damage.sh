@@ -101,7 +101,7 @@ elif tail -1 $d/bench.log | grep -q 'swing check failed'; then
 else row "lsup_1 output stage on LVPWR" "failed, but not by the swing check" FAIL; fi
 
 # 8. bad input stops with a clear error naming the cell, and leaves no view
-for c in bad_malformed:"malformed" bad_kind:"unknown kind 'x'" bad_row:"too wide for the row"; do
+for c in bad_malformed:"malformed" bad_kind:"unknown kind 'x'" bad_row:"too wide for the row" bad_island:"n-well island"; do
     f=${c%%:*}; want=${c#*:}; d=$D/$f; mkdir -p $d
     for t in src thick; do
         if TH_CELL=$TOP_DIR/tests/cases/$f.tcl TH_TEMPLATE=$t TH_OUT=$d magic_run $TOP_DIR/scripts/build.tcl >$d/$t.log 2>&1; then

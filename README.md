@@ -339,5 +339,5 @@ and KLayout), the only gate contact of A removed (LVS), a thick gate at L = 0.15
 (refused by the retargeter; drawn anyway, caught by Magic DRC and LVS), a pin moved off its
 track, pin order swapped, `lsup_1` with its output stage on LVPWR (the benches' swing
 check), a mapped CDL that lost a device, a rail cut at a cell edge, and
-bad inputs (malformed source, unknown device kind, a device the row cannot hold), which
+bad inputs (malformed source, unknown device kind, a device the row cannot hold, an n-well island the row cannot hold), which
 stop with an error naming the cell and leave no view behind.
