@@ -15,7 +15,7 @@ its stages in order (layouts, cell checks, views, view checks, planted faults) a
 the time of each (`scripts/stages.sh`). Measured from a clean clone
 on 2026-12-16, with lsup_1 in the library: 25.7 min on 8 cores (77 passed, 0 failed). On
 2 cores (`taskset -c 0,1 bash .ci/run`) the run is **over the 60-minute limit**: 64.5 min
-(all 77 checks pass), of which the views stage took about 50 min.
+(79 passed, 0 failed), of which the views stage took 43 min.
 The 8-core run used 115 CPU-minutes. Characterisation of fa_1 and incdec_1 (441 points per
 corner, 270-360 s each) dominates; cutting it is the open work of the release gate. Every ngspice deck sets
 `.option num_threads=1`: ngspice 45 defaults to two OpenMP threads, and two benches that
