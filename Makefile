@@ -20,12 +20,12 @@ LS_MAG  := $(LS_CELLS:%=$(T)/thickhop__%.mag)
 # every cell of the thick library's views (LEF, Liberty, Verilog, datasheets)
 VIEW_CELLS := $(THK_CELLS) $(LS_CELLS)
 ENGINE  := thickhop/engine.tcl thickhop/router.tcl thickhop/retarget.tcl thickhop/thickhop.tcl $(wildcard templates/*.tcl) scripts/build.tcl
-BENCH   := thickhop/bench.tcl templates/corners.tcl
+BENCH   := thickhop/bench.tcl thickhop/models.tcl templates/corners.tcl
 RESULTS := $(CELLS:%=$(B)/thickhop_src/chk/thickhop_src__%.result) \
            $(THK_CELLS:%=$(T)/chk/thickhop__%.result) \
            $(LS_CELLS:%=$(T)/chk/thickhop__%.result) $(LS_CELLS:%=$(T)/chk/%.bench.result) \
            $(B)/thickhop_src/chk/array.result $(T)/chk/array.result \
-           $(T)/chk/lef.result $(T)/chk/liberty.result $(T)/chk/verilog.result
+           $(T)/chk/lef.result $(T)/chk/liberty.result $(T)/chk/verilog.result $(T)/chk/kitxor.result
 LIBS    := $(CORNERS:%=$(T)/lib/thickhop__%.lib)
 VIEWS   := $(T)/thickhop.lef $(LIBS) $(T)/thickhop.v
 DATASHEETS := $(VIEW_CELLS:%=$(T)/datasheets/%.md)
@@ -129,15 +129,23 @@ $(LS_CELLS:%=$(T)/datasheets/%.md): $(T)/datasheets/%.md: $(LIBS) $(T)/datasheet
 	@tclsh scripts/datasheet.tcl $* $(T)/lib $(T)/size $(T)/datasheets/$*.png $@ $(T)/reports/$*.txt
 
 # ---- no cell of ours equals a kit cell (diffusion, poly, met1 XOR, 8 orientations).
-# Not yet in make test: the source-row fills equal sky130_fd_sc_hd fills on these layers
-# (rails only, same row); see README.  `make kitxor` runs it and the planted copy.
+# In make test (viewchecks; the planted copy in the damage stage).  `make kitxor` runs
+# both by hand.
 KIT_HD  := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/gds/sky130_fd_sc_hd.gds
-KIT_HVL ?= $(abspath $(CURDIR)/../shared/anchors/sky130_fd_sc_hvl/gds)
+# the anchors beside the project (../shared), wherever the clone lives on this machine
+KIT_HVL ?= $(firstword $(wildcard $(abspath $(CURDIR)/../shared/anchors/sky130_fd_sc_hvl/gds) /work/shared/anchors/sky130_fd_sc_hvl/gds) \
+             $(abspath $(CURDIR)/../shared/anchors/sky130_fd_sc_hvl/gds))
+export KITXOR_HVL := $(KIT_HVL)
 .PHONY: kitxor
-kitxor: $(SRC_MAG) $(THK_MAG)
-	@mkdir -p $(T)/chk/kitxor; klayout -b -r scripts/kitxor.py -rd ours="$(SRC_MAG:.mag=.gds) $(THK_MAG:.mag=.gds)" \
-	   -rd kit="$(KIT_HD) $(KIT_HVL)" -rd report=$(T)/chk/kitxor/report.txt >$(T)/chk/kitxor/log 2>&1; \
-	 cat $(T)/chk/kitxor/report.txt; KITXOR_HVL=$(KIT_HVL) tests/damage_kitxor.sh
+kitxor: $(T)/chk/kitxor.result
+	@KITXOR_HVL=$(KIT_HVL) tests/damage_kitxor.sh
+# every cell of both libraries against every hd cell and every hvl anchor cell
+$(T)/chk/kitxor.result: $(SRC_MAG) $(THK_MAG) $(LS_MAG) scripts/kitxor.py
+	@mkdir -p $(T)/chk/kitxor; klayout -b -r scripts/kitxor.py -rd ours="$(SRC_MAG:.mag=.gds) $(THK_MAG:.mag=.gds) $(LS_MAG:.mag=.gds)" \
+	   -rd kit="$(KIT_HD) $(KIT_HVL)" -rd report=$(T)/chk/kitxor/report.txt >$(T)/chk/kitxor/log 2>&1; rc=$$?; \
+	 nk=$$(sed -n 's/^ours: \([0-9]*\) cells.*kit: \([0-9]*\) cells.*/\1 ours vs \2 kit cells/p' $(T)/chk/kitxor/report.txt 2>/dev/null); \
+	 ne=$$(sed -n 's/^equal pairs: //p' $(T)/chk/kitxor/report.txt 2>/dev/null); \
+	 printf '%-24s %-6s %s, equal pairs %s %s\n' "kitxor(all cells)" both "$${nk:-no report}" "$${ne:-?}" $$([ $$rc = 0 ] && [ "$$ne" = 0 ] && echo pass || echo FAIL) >$@; cat $@
 
 # ---- reports
 $(T)/reports/sizing.txt: $(THK_CELLS:%=$(T)/size/%.scale)
@@ -151,9 +159,9 @@ release: $(VIEWS)
 # make test runs these stages in order (scripts/stages.sh times each)
 .PHONY: layouts cellchecks views viewchecks report
 layouts: $(SRC_MAG) $(THK_MAG) $(LS_MAG)
-cellchecks: $(filter-out %/lef.result %/liberty.result %/verilog.result,$(RESULTS))
+cellchecks: $(filter-out %/lef.result %/liberty.result %/verilog.result %/kitxor.result,$(RESULTS))
 views: all
-viewchecks: $(filter %/lef.result %/liberty.result %/verilog.result,$(RESULTS))
+viewchecks: $(filter %/lef.result %/liberty.result %/verilog.result %/kitxor.result,$(RESULTS))
 
 damage: all
 	@tests/damage.sh

@@ -87,12 +87,16 @@ puts $f "X1 $ports $top"
 puts $f ".control"
 # loop variables live in the const plot: a vector first made after a tran would
 # belong to that tran's plot and vanish at the next one
-puts $f [join [lmap v {si li tr t2 cl k_lo k_hi k_x it te te2 a1 a2 a3 a4} {format "let %s = 0" $v}] \n]
+puts $f [join [lmap v {si li tr t2 cl k_lo k_hi k_x it te te2 a1 a2 a3 a4 pw ts tc1 tc2 tm ok} {format "let %s = 0" $v}] \n]
+puts $f "let pwv = vector([expr {[llength $LOADS] + 1}])"
 puts -nonewline $f [vec slews [lmap s $SLEWS {expr {$s * 1e-9}}]]
 puts -nonewline $f [vec loads [lmap l $LOADS {expr {$l * 1e-12}}]]
 
-set PW 40e-9
-set TSTOP 95e-9
+# settling window after each edge: starts at PW0, doubles up to PWMAX (then the
+# cell is reported unsettled); smallest maximum time step TMIN
+set PW0 5e-9
+set PWMAX 400e-9
+set TMIN 20e-12
 if {!$seq} {
     set arcs [expr {[llength $ins] ? [bench::arcs $cell $work] : {}}]
     set ai 0
@@ -101,24 +105,36 @@ if {!$seq} {
         foreach {p v} $side { puts $f "alter @V$p\[pulse\] = [dc_pulse [expr {$v * $vin}]]" }
         set oe1 [expr {$sense eq "positive_unate" ? "rise" : "fall"}]
         set oe2 [expr {$sense eq "positive_unate" ? "fall" : "rise"}]
-        puts $f "let si = 0\nwhile si < [llength $SLEWS]\n let tr = slews\[si\] / 0.6\n let t2 = 1n + tr + $PW"
-        puts $f " alter @V$in\[pulse\] = \[ 0 $vin 1n \$&tr \$&tr $PW 200n \]"
+        # Window and step adapt to the point: each edge is followed by a settling
+        # window pw, doubled until the output sits within 1 % of its rail half-way
+        # through it (pw per load is remembered from the previous slew row); the
+        # maximum step is 1/8 of the previous point's output transition, 20 ps at least.
+        set f1 [expr {$oe1 eq "rise" ? $vdd : 0}]; set f2 [expr {$vdd - $f1}]
+        puts $f "let li = 0\nwhile li < [llength $LOADS]\n let pwv\[li\] = $PW0\n let li = li + 1\nend"
+        puts $f "let si = 0\nwhile si < [llength $SLEWS]\n let tr = slews\[si\] / 0.6\n let tm = $TMIN"
         puts $f " let li = 0\n while li < [llength $LOADS]\n  let cl = loads\[li\]\n  alter C$o \$&cl"
-        puts $f "  tran 5p $TSTOP 0 50p"
+        puts $f "  let pw = pwv\[li\]\n  let ok = 0\n  while ok < 1"
+        puts $f "   let t2 = 1n + tr + pw\n   let ts = t2 + tr + pw\n   let tc1 = t2 - pw / 2\n   let tc2 = ts - pw / 2"
+        puts $f "   alter @V$in\[pulse\] = \[ 0 $vin 1n \$&tr \$&tr \$&pw 200n \]"
+        puts $f "   tran 5p \$&ts 0 \$&tm"
+        puts $f "   meas tran m_v1 find v($o) at=\$&tc1\n   meas tran m_v2 find v($o) at=\$&tc2"
+        puts $f "   if abs(m_v1 - $f1) < [expr {0.01 * $vdd}] & abs(m_v2 - $f2) < [expr {0.01 * $vdd}]\n    let ok = 1\n   else\n    let pw = pw * 2\n   end"
+        puts $f "   if pw > $PWMAX\n    echo \"UNSETTLED $ai \$&si \$&li\"\n    quit\n   end\n  end\n  let pwv\[li\] = pw"
         puts $f "  meas tran m_d1 trig v($in) val=$vhi rise=1 targ v($o) val=$vh $oe1=1"
         puts $f "  meas tran m_d2 trig v($in) val=$vhi fall=1 targ v($o) val=$vh $oe2=1"
         puts $f "  meas tran m_tr1 trig v($o) val=[expr {$oe1 eq "rise" ? $v20 : $v80}] $oe1=1 targ v($o) val=[expr {$oe1 eq "rise" ? $v80 : $v20}] $oe1=1"
         puts $f "  meas tran m_tr2 trig v($o) val=[expr {$oe2 eq "rise" ? $v20 : $v80}] $oe2=1 targ v($o) val=[expr {$oe2 eq "rise" ? $v80 : $v20}] $oe2=1"
         puts $f "  meas tran m_q1 integ i(VVPWR) from=0.5n to=\$&t2"
-        puts $f "  meas tran m_q2 integ i(VVPWR) from=\$&t2 to=$TSTOP"
+        puts $f "  meas tran m_q2 integ i(VVPWR) from=\$&t2 to=\$&ts"
         # a level shifter's low supply also delivers internal energy
         foreach p $sup {
-            puts $f "  meas tran m_s1 integ i(V$p) from=0.5n to=\$&t2\n  meas tran m_s2 integ i(V$p) from=\$&t2 to=$TSTOP"
+            puts $f "  meas tran m_s1 integ i(V$p) from=0.5n to=\$&t2\n  meas tran m_s2 integ i(V$p) from=\$&t2 to=\$&ts"
             puts $f "  let m_q1 = m_q1 + m_s1 * $vin / $vdd\n  let m_q2 = m_q2 + m_s2 * $vin / $vdd"
         }
         puts $f "  meas tran m_c1 integ i(V$in) from=0.5n to=\$&t2"
-        puts $f "  meas tran m_c2 integ i(V$in) from=\$&t2 to=$TSTOP"
+        puts $f "  meas tran m_c2 integ i(V$in) from=\$&t2 to=\$&ts"
         puts $f "  echo \"R $ai \$&si \$&li \$&m_d1 \$&m_d2 \$&m_tr1 \$&m_tr2 \$&m_q1 \$&m_q2 \$&m_c1 \$&m_c2\""
+        puts $f "  let tm = m_tr1 / 8\n  if m_tr2 < m_tr1\n   let tm = m_tr2 / 8\n  end\n  if tm < $TMIN\n   let tm = $TMIN\n  end"
         puts $f "  let li = li + 1\n end\n let si = si + 1\nend"
         # leave the input low for the next arc
         puts $f "alter @V$in\[pulse\] = [dc_pulse 0]"
@@ -162,6 +178,9 @@ proc tbl {name vals {tmpl thickhop_delay_7x7} {indent "        "}} {
 
 set L ""
 if {!$seq} {
+    if {[regexp -line {^UNSETTLED (\d+) (\d+) (\d+)} $lg -> ai si li]} {
+        error "char: $cell $corner: arc $ai point $si,$li: the output did not settle within [expr {$PWMAX * 1e9}] ns"
+    }
     # parse the arc results
     array set res {}
     foreach {- ai si li rest} [regexp -all -line -inline {^R (\d+) (\d+) (\d+) (.*)$} $lg] {

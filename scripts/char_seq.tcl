@@ -6,16 +6,25 @@ set pQ [lindex $outs 0]
 if {[llength $ins] != 3 || [llength $outs] != 1} { error "char: $cell: sequential benches need D CLK RESET_B -> Q" }
 set TS 0.25e-9    ;# slew of the pins a constraint is not measured against (20-80 %)
 set CLD 0.005e-12 ;# load during constraint and leakage benches
+# maximum time step of the table benches: 1/8 of the previous point's output
+# transition (loads grow along a row), never below TSEQ
+set TSEQ 50e-12
+proc seq_step {trs} {
+    global TSEQ
+    set s "  let tm = [lindex $trs 0] / 8\n"
+    foreach t [lrange $trs 1 end] { append s "  if $t / 8 < tm\n   let tm = $t / 8\n  end\n" }
+    return "$s  if tm < $TSEQ\n   let tm = $TSEQ\n  end"
+}
 
 # ---- CLK -> Q: capture 1 at the edge at 20 ns, 0 at the edge at 80 ns
 # reset first (0-5 ns): a DC start leaves the flop in either state
 puts $f "alter @V$pR\[pwl\] = \[ 0 0 5n 0 5.2n $vdd 400n $vdd \]"
 puts $f "alter @V$pD\[pwl\] = \[ 0 0 2n 0 2.1n $vdd 52n $vdd 52.1n 0 200n 0 \]"
-puts $f "let si = 0\nwhile si < [llength $SLEWS]\n let tr = slews\[si\] / 0.6"
+puts $f "let si = 0\nwhile si < [llength $SLEWS]\n let tr = slews\[si\] / 0.6\n let tm = $TSEQ"
 puts $f " let a1 = 20n + tr\n let a2 = 40n + tr\n let a3 = 80n + tr\n let a4 = 100n + tr"
 puts $f " alter @V$pCK\[pwl\] = \[ 0 0 20n 0 \$&a1 $vdd 40n $vdd \$&a2 0 80n 0 \$&a3 $vdd 100n $vdd \$&a4 0 200n 0 \]"
 puts $f " let li = 0\n while li < [llength $LOADS]\n  let cl = loads\[li\]\n  alter C$pQ \$&cl"
-puts $f "  tran 5p 140n 0 50p"
+puts $f "  tran 5p 140n 0 \$&tm"
 puts $f "  meas tran m_d1 trig v($pCK) val=$vh rise=1 targ v($pQ) val=$vh rise=1"
 puts $f "  meas tran m_d2 trig v($pCK) val=$vh rise=2 targ v($pQ) val=$vh fall=1"
 puts $f "  meas tran m_tr1 trig v($pQ) val=$v20 rise=1 targ v($pQ) val=$v80 rise=1"
@@ -26,6 +35,7 @@ puts $f "  meas tran m_c1 integ i(V$pCK) from=15n to=35n"
 puts $f "  meas tran m_c2 integ i(V$pCK) from=35n to=55n"
 puts $f "  meas tran m_c3 integ i(V$pD) from=1n to=15n"
 puts $f "  echo \"R 0 \$&si \$&li \$&m_d1 \$&m_d2 \$&m_tr1 \$&m_tr2 \$&m_q1 \$&m_q2 \$&m_c1 \$&m_c2 \$&m_c3\""
+puts $f [seq_step {m_tr1 m_tr2}]
 puts $f "  let li = li + 1\n end\n let si = si + 1\nend"
 
 if {$arconly} return
@@ -33,15 +43,16 @@ if {$arconly} return
 set trs [expr {$TS / 0.6}]
 puts $f "alter @V$pD\[pwl\] = [dc_pwl $vdd]"
 puts $f "alter @V$pCK\[pwl\] = \[ 0 0 20n 0 [expr {20e-9 + $trs}] $vdd 30n $vdd [expr {30e-9 + $trs}] 0 200n 0 \]"
-puts $f "let si = 0\nwhile si < [llength $SLEWS]\n let tr = slews\[si\] / 0.6\n let a1 = 50n + tr"
+puts $f "let si = 0\nwhile si < [llength $SLEWS]\n let tr = slews\[si\] / 0.6\n let tm = $TSEQ\n let a1 = 50n + tr"
 puts $f " alter @V$pR\[pwl\] = \[ 0 $vdd 50n $vdd \$&a1 0 200n 0 \]"
 puts $f " let li = 0\n while li < [llength $LOADS]\n  let cl = loads\[li\]\n  alter C$pQ \$&cl"
-puts $f "  tran 5p 78n 0 50p"
+puts $f "  tran 5p 78n 0 \$&tm"
 puts $f "  meas tran m_d1 trig v($pR) val=$vh fall=1 targ v($pQ) val=$vh fall=1"
 puts $f "  meas tran m_tr1 trig v($pQ) val=$v80 fall=1 targ v($pQ) val=$v20 fall=1"
 puts $f "  meas tran m_q1 integ i(VVPWR) from=45n to=78n"
 puts $f "  meas tran m_c1 integ i(V$pR) from=45n to=78n"
 puts $f "  echo \"S \$&si \$&li \$&m_d1 \$&m_tr1 \$&m_q1 \$&m_c1\""
+puts $f [seq_step {m_tr1}]
 puts $f "  let li = li + 1\n end\n let si = si + 1\nend"
 
 # ---- constraints by bisection: pre-edge at 20 ns sets Q0, main edge at 60 ns,

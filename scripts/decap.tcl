@@ -3,6 +3,7 @@
 # usage: tclsh decap.tcl TEMPLATE CELL PEX.spice WORKDIR -> "C=.. fF I=.. pA ok|FAIL"
 # Pass: C >= 0.5 fF and leakage <= 1 nA.
 set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root thickhop models.tcl]
 lassign $argv tname cell pex work
 file mkdir $work
 set T [source [file join $root templates $tname.tcl]]
@@ -15,7 +16,7 @@ set f [open $clean w]; puts $f [regsub -all {\s+\*\*FLOATING} $ptxt ""]; close $
 set deck [file join $work $cell.decap.spice]
 set f [open $deck w]
 puts $f "* decap $top: capacitance and leakage, $proc $temp C $vdd V"
-puts $f ".lib \"$::env(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice\" $proc"
+puts $f ".lib \"[models::lib]\" $proc"
 puts $f ".include \"$clean\"\n.temp $temp\n.option num_threads=1"
 puts $f "VVPWR VPWR 0 DC $vdd AC 1\nVVPB VPB VPWR 0\nVVGND VGND 0 0\nVVNB VNB 0 0"
 puts $f "X1 $ports $top"

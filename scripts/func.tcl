@@ -6,6 +6,7 @@
 # per step: input values in the model's input order).  One ngspice session per
 # cell and corner loads the models once and runs the whole sequence.
 set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root thickhop models.tcl]
 lassign $argv tname cell corner pex work
 file mkdir $work
 set T [source [file join $root templates $tname.tcl]]
@@ -70,7 +71,7 @@ set pex $clean
 set deck [file join $work $cell.$corner.spice]
 set f [open $deck w]
 puts $f "* function of $top after extraction, corner $corner ($proc, $temp C, $vdd V)"
-puts $f ".lib \"$::env(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice\" $proc"
+puts $f ".lib \"[models::lib]\" $proc"
 puts $f ".include \"$pex\""
 puts $f ".temp $temp"
 # one thread: ngspice defaults to 2 OpenMP threads, and parallel benches that
@@ -109,7 +110,9 @@ foreach s $steps {
     foreach o $outs { puts $f ".meas tran s${i}_$o find v($o) at=[format %gn [expr {($i + 1) * $period - 0.5}]]" }
     incr i
 }
-puts $f ".tran 0.02n [expr {[llength $steps] * $period}]n\n.end"
+# settled levels only: steps of at most 0.25 ns (the 0.2 ns input edges are
+# breakpoints, so the solver still resolves them)
+puts $f ".tran 0.02n [expr {[llength $steps] * $period}]n 0 0.25n\n.end"
 close $f
 set log [file join $work $cell.$corner.log]
 catch {exec ngspice -b $deck >& $log}

@@ -22,6 +22,7 @@
 # when a corner has no working LVPWR up to 1.80 V, or when thin-oxide stress > 1.98 V.
 set t00 [clock milliseconds]
 set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root thickhop models.tcl]
 if {[llength $argv] != 3} { puts "usage: tclsh lsup_bench.tcl NETLIST WORKDIR REPORT.txt"; exit 2 }
 lassign $argv netlist work report
 set netlist [file normalize $netlist]; set work [file normalize $work]; set report [file normalize $report]
@@ -167,7 +168,7 @@ proc pwl {args} {
 proc head {lib temp} {
     global clean TOP TOPPORTS topmap CL VPWR
     set h "* lsup_1 bench ($lib, $temp C)\n"
-    append h ".lib \"$::env(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice\" $lib\n"
+    append h ".lib \"[models::lib]\" $lib\n"
     append h ".include \"$clean\"\n.temp $temp\n"
     # one OpenMP thread (parallel benches crawl otherwise); gear as in thickhop/bench.tcl
     append h ".option noinit num_threads=1 method=gear\n"

@@ -11,6 +11,7 @@
 #   LVPWR off (X and I(VPWR) after 100 ms) at -40 C and 125 C in every corner.
 set t00 [clock milliseconds]
 set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root thickhop models.tcl]
 if {[llength $argv] != 2} { puts "usage: tclsh lsup_size.tcl MAPPED.cdl WORKDIR"; exit 2 }
 lassign $argv netlist work
 set netlist [file normalize $netlist]; set work [file normalize $work]
@@ -81,7 +82,7 @@ proc pwl {args} {
 proc head {lib fam} {
     global work TOP ports VPWR LN
     set h "* lsup_1 sizing ($lib, $fam)\n"
-    append h ".lib \"$::env(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice\" $lib\n"
+    append h ".lib \"[models::lib]\" $lib\n"
     append h ".param wa=1.0 wb=1.0 lc=0.5 ld=0.5 lnat=$LN\n"
     append h ".include \"[file join $work lsup_size_$fam.cdl]\"\n.temp 25\n"
     append h ".option noinit num_threads=1 method=gear\n"

@@ -28,4 +28,5 @@ return [dict create \
     tap_enc     120 \
     tap_w       290 \
     tap_span    29000 \
+    spacer_poly {150 500 2220} \
 ]

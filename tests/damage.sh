@@ -91,7 +91,10 @@ done
 # 7b. lsup_1 whose output stage is supplied from LVPWR: X stops short of full swing, and
 #     the level-shifter benches (swing check) must fail on its extraction
 d=$(copylib thick lsup_swing); top=thickhop__lsup_1
-TH_CELL=$TOP_DIR/tests/cases/lsup_1_out_lvpwr.tcl TH_TEMPLATE=thick TH_OUT=$d TH_FORCE=1 magic_run $TOP_DIR/scripts/build.tcl >$d/build.log 2>&1
+# the damaged source is derived from the cell's own, so it follows every resize
+sed 's/{p MPO X VPWR /{p MPO X LVPWR /' $TOP_DIR/cells/lsup_1.tcl >$d/lsup_1_out_lvpwr.tcl
+if cmp -s $TOP_DIR/cells/lsup_1.tcl $d/lsup_1_out_lvpwr.tcl; then row "lsup_1 output stage on LVPWR" "the fault could not be planted (MPO not found)" FAIL; fi
+TH_CELL=$d/lsup_1_out_lvpwr.tcl TH_TEMPLATE=thick TH_OUT=$d TH_FORCE=1 magic_run $TOP_DIR/scripts/build.tcl >$d/build.log 2>&1
 TH_DIR=$d TH_TOP=$top TH_WORK=$d/pex magic_run $TOP_DIR/scripts/pex.tcl >$d/pex.log 2>&1
 if [ ! -f $d/pex/$top.pex.spice ]; then row "lsup_1 output stage on LVPWR" "not built" FAIL
 elif tclsh $TOP_DIR/scripts/lsup_bench.tcl $d/pex/$top.pex.spice $d/bench $d/bench.txt >$d/bench.log 2>&1; then
@@ -138,6 +141,9 @@ $TOP_DIR/tests/verilog_check.sh >$D/verilog.log 2>&1
 sed -n '/^== planted faults/,$p' $D/verilog.log | while read -r f chk res rest; do
     case "$res" in caught|FAIL) row "Verilog view: $f" "$chk check" $res ;; esac
 done
+
+# a kit cell planted among ours (built from our own inv_1, no kit cell copied): kitxor
+$TOP_DIR/tests/damage_kitxor.sh >>$sum
 
 n=$(grep -c ' caught$' $sum); f=$(grep -c ' FAIL$' $sum)
 echo "planted faults: $n caught, $f missed" >>$sum

@@ -7,6 +7,7 @@
 namespace eval bench {
     variable root [file dirname [file dirname [file normalize [info script]]]]
 }
+source [file join $bench::root thickhop models.tcl]
 
 proc bench::model_io {cell} {
     variable root
@@ -117,7 +118,7 @@ proc bench::function {cell o work} {
 
 # Deck head for one corner: models, netlist, temperature, supplies.
 proc bench::deck_head {proc temp vdd netlists} {
-    set h ".lib \"$::env(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice\" $proc\n"
+    set h ".lib \"[models::lib]\" $proc\n"
     foreach n $netlists { append h ".include \"$n\"\n" }
     # one OpenMP thread: ngspice's default of 2 makes parallel benches 15x slower;
     # gear integration: the trapezoidal rule rang on a flop output (a false crossing)

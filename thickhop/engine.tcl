@@ -426,6 +426,13 @@ proc thickhop::draw_cell {devs outdir extra} {
     for {set x [expr {$S / 2}]} {$x < $W} {incr x $S} {
         foreach y [list 0 $H] { q mcon [expr {$x-85}] [expr {$y-85}] [expr {$x+85}] [expr {$y+85}]; lappend mcons [list $x $y] }
     }
+    # a filler (a cell without devices) holds one dummy poly stripe per site where the
+    # template asks for it (spacer_poly {width y0 y1}): poly density in the row, and a
+    # fill of ours is never a rails-only copy of a kit fill of the same row
+    if {![llength $devs] && [dict exists $T spacer_poly]} {
+        lassign [dict get $T spacer_poly] pw py0 py1
+        for {set x [expr {$S / 2}]} {$x < $W} {incr x $S} { q poly [expr {$x - $pw / 2}] $py0 [expr {$x + $pw / 2}] $py1 }
+    }
     # the row's n-well, except around n-well islands; p-well marks all but the islands
     set nwx0 0
     set nwx1 $W
@@ -554,7 +561,7 @@ proc thickhop::supply_pins {W H} {
         set x [expr {($x0 + $x1) / 2}]
         set y [expr {($y0 + $y1) / 2}]
         q mcon [expr {$x-$c}] [expr {$y-$c}] [expr {$x+$c}] [expr {$y+$c}]
-        lassign [supply_pad $x $y] a b cc d
+        lassign [pad_rect $x $y via1_m1] a b cc d
         q m1 $a $b $cc $d
         set v [expr {[dict get $R via1_w] / 2}]
         q via1 [expr {$x-$v}] [expr {$y-$v}] [expr {$x+$v}] [expr {$y+$v}]
@@ -563,12 +570,6 @@ proc thickhop::supply_pins {W H} {
         q m2 [expr {$x-$hw}] $m [expr {$x+$hw}] [expr {$H-$m}]
         lset labels $i [list $net m2 [expr {$x-$hw}] $m [expr {$x+$hw}] [expr {$H-$m}] power inout]
     }
-}
-proc thickhop::supply_pad {x y} {
-    variable R
-    set hx [expr {[dict get $R via1_m1_x] / 2}]
-    set hy [expr {[dict get $R via1_m1_y] / 2}]
-    return [list [expr {$x-$hx}] [expr {$y-$hy}] [expr {$x+$hx}] [expr {$y+$hy}]]
 }
 
 # N-well islands: around each -well device an n-well of its own with an n-tap

@@ -41,10 +41,12 @@ proc thickhop::node_rect {L x y} {
     set h [expr {[layer_w $L] / 2}]
     return [list [expr {$x-$h}] [expr {$y-$h}] [expr {$x+$h}] [expr {$y+$h}]]
 }
-proc thickhop::pad_rect {x y} {
+# A met1 pad centred at (x, y): a pin pad (m1_pad_x/y), or with kind "via1" the
+# landing of a supply's via1 (via1_m1_x/y).
+proc thickhop::pad_rect {x y {kind m1_pad}} {
     variable R
-    set hx [expr {[dict get $R m1_pad_x] / 2}]
-    set hy [expr {[dict get $R m1_pad_y] / 2}]
+    set hx [expr {[dict get $R ${kind}_x] / 2}]
+    set hy [expr {[dict get $R ${kind}_y] / 2}]
     return [list [expr {$x-$hx}] [expr {$y-$hy}] [expr {$x+$hx}] [expr {$y+$hy}]]
 }
 proc thickhop::seg_rect {L x0 y0 x1 y1} {
@@ -218,7 +220,7 @@ proc thickhop::route_net {cell net xs ys want_pin} {
                 if {$y ni $tys} continue
                 if {[clear $net li {*}[node_rect li $x $y]] && [clear $net m1 {*}[pad_rect $x $y]] && ![on_cut $x $y]} {
                     # a supply pin carries its own via1: a larger met1 pad and room for an mcon
-                    if {$supply && !([clear $net m1 {*}[supply_pad $x $y]] && [mcon_ok $net $x $y])} continue
+                    if {$supply && !([clear $net m1 {*}[pad_rect $x $y via1_m1]] && [mcon_ok $net $x $y])} continue
                     lappend pinset "li,$i,$j"
                 }
             }
@@ -255,7 +257,7 @@ proc thickhop::route_net {cell net xs ys want_pin} {
         set x [lindex $xs $i]
         set y [lindex $ys $j]
         variable labels
-        add_shape $net m1 {*}[expr {$supply ? [supply_pad $x $y] : [pad_rect $x $y]}] reserve
+        add_shape $net m1 {*}[expr {$supply ? [pad_rect $x $y via1_m1] : [pad_rect $x $y]}] reserve
         if {$supply} { variable mcons; lappend mcons [list $x $y] }
         # the pin's li1 meets the minimum area on its own: two wire widths long
         set h [expr {[dict get $R li_w] / 2}]

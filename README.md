@@ -20,6 +20,12 @@ The 8-core run used 115 CPU-minutes. Characterisation of fa_1 and incdec_1 (441 
 corner, 270-360 s each) dominates; cutting it is the open work of the release gate. Every ngspice deck sets
 `.option num_threads=1`: ngspice 45 defaults to two OpenMP threads, and two benches that
 each spin two threads on two cores ran 15 times slower (94 s instead of 5.5 s, measured). Nothing beyond the
+tools this machine ships is needed. Every bench loads the kit's own model library through
+`thickhop/models.tcl`: `build/models/sky130.lib.spice` is the kit's `combined/sky130.lib.spice`
+(every corner section, its parameter and global includes, verbatim) with the FET models cut
+down to the five devices we use, written once per build. It loads in 0.9 s instead of 8.5 s,
+and the results are bit-identical (fa_1's 49-point arc table and the leakage of nand2_1 and
+lsup_1 compared); nothing of the kit is committed. Nothing beyond the
 tools this machine ships is needed (magic, netgen, klayout, tclsh, the sky130A kit at
 `$PDK_ROOT`). `.ci/run` calls `make test`. The sign-off table is printed and kept in
 `build/reports/foundation.txt` (a copy of the last landed run is in `reports/`), with a
@@ -260,7 +266,14 @@ and Verilog into `lib/` (committed); `make test` fails when the committed copy d
 - **Liberty** `lib/thickhop__<corner>.lib`, corners `tt_025C_3v30`, `ss_100C_3v00`,
   `ff_n40C_3v60`, `tt_125C_3v30` (`templates/corners.tcl`). `scripts/char.tcl` simulates the
   Magic extraction (parasitic capacitance) of each cell in one ngspice session per cell and
-  corner (models loaded once, all points swept in `.control` loops). NLDM tables 7 slews
+  corner (models loaded once, all points swept in `.control` loops). Each table point
+  runs a pulse whose settling window after each edge starts at 5 ns and doubles until the
+  output is within 1 % of its rail half-way through the window (a point that needs more
+  than 400 ns stops the build with the cell, arc and point); the maximum time step is 1/8
+  of the previous point's output transition, at least 20 ps. Against a 2 ps-step, 40 ns
+  window reference (fa_1 A->COUT, 49 points) delays agree within 0.3 %, transitions
+  within 3.5 %, energies within 1 %; the former fixed 40 ns windows at 50 ps steps were
+  off by up to 17 % on fast transitions and took 2x the time. NLDM tables 7 slews
   (0.06-4 ns, 20-80 %) x 7 loads (0.5-80 fF): 50 % delay, 20-80 % transition and internal
   energy (supply energy less the load's C V^2 on a rising output) for every arc; arcs and
   unateness come from the Verilog model's truth table (a non-unate pair gets one arc per
@@ -301,7 +314,7 @@ its specify paths equal the model's arcs (`tests/verilog_check.sh`). Planted vie
 LEF pin moved 0.5 um off its shape (`tests/damage_lef.sh`), a Liberty delay table halved
 (arc check), plus the Verilog checker's own damaged copies.
 
-**No cell equal to a kit cell (`make kitxor`, not yet in `make test`).** `scripts/kitxor.py`
+**No cell equal to a kit cell (in `make test`; `make kitxor` by hand).** `scripts/kitxor.py`
 (KLayout batch) flattens every cell of both libraries and every cell of the kit's
 `sky130_fd_sc_hd` GDS and of `sky130_fd_sc_hvl` (`../shared/anchors/sky130_fd_sc_hvl/gds`),
 merges diffusion (65/20 with tap 65/44), poly (66/20) and met1 (68/20), and XORs each layer
@@ -310,11 +323,12 @@ that agree in merged area, polygon count and bounding-box size per layer are XOR
 invariant under rotation and mirroring, so the result equals the exhaustive XOR,
 `-rd exhaustive=1`); about 18,000 pairs take under 2 s. `tests/damage_kitxor.sh` plants the
 copies of our own `inv_1` (one as a reference cell added to the kit set, two as ours: as is, and mirrored, rotated and moved; no kit cell is copied) under `build/` and must see exactly
-those reported. **Finding:** all 20 thick cells and 16 source cells differ from every kit
-cell, but the source fills `fill_1/2/4` equal `sky130_fd_sc_hd__fill_1/2/4` on these three
-layers: they hold only the rails, and the source row has hd's height, site and rail width.
-They differ in wells, li1 labels and boundary. Until the release gate decides how a
-rails-only cell of the same row is told apart, the check is run by hand.
+those reported (in the damage stage). Every cell of both libraries (39 plus `lsup_1`)
+differs from every kit cell. The source-row fills, which once held only the rails and so
+equalled `sky130_fd_sc_hd__fill_1/2/4` on these layers, now carry one dummy poly stripe per
+site (template key `spacer_poly`, drawn by the engine for any cell without devices: poly
+density in the row). The hvl anchors are read from `../shared/anchors` beside the clone
+(or `/work/shared/anchors`); without them the check fails, it is never skipped.
 
 ## What `make test` checks
 
