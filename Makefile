@@ -1,10 +1,9 @@
 # thick-hop: `make` builds every cell at both templates and the thick library's views;
 # `make test` proves them.  `make release` copies the regenerated views into lib/.
 SHELL   := /bin/bash
-CELLS   := tap inv_1 inv_2 inv_4 buf_2 buf_4 nand2_1 nor2_1 xor2_1 mux2_1 ha_1 incdec_1 pri_1 dfrtp_1 conb_1 decap_4 fill_1 fill_2 fill_4
-# drawn, clean and checked at the thick template only: in the 2.72 um source row
-# it does not yet route within the tap span (see README)
-THICK_ONLY := fa_1
+CELLS   := tap inv_1 inv_2 inv_4 buf_2 buf_4 nand2_1 nor2_1 xor2_1 mux2_1 ha_1 fa_1 incdec_1 pri_1 dfrtp_1 conb_1 decap_4 fill_1 fill_2 fill_4
+# cells drawn and checked at the thick template only (none at present)
+THICK_ONLY :=
 THK_CELLS := $(CELLS) $(THICK_ONLY)
 # level shifters: thick library only, sized by their own benches (cells/<cell>.tcl keeps
 # the chosen widths; scripts/lsup_size.tcl shows the trade-off), checked like every cell
@@ -21,11 +20,14 @@ LS_MAG  := $(LS_CELLS:%=$(T)/thickhop__%.mag)
 VIEW_CELLS := $(THK_CELLS) $(LS_CELLS)
 ENGINE  := thickhop/engine.tcl thickhop/router.tcl thickhop/retarget.tcl thickhop/thickhop.tcl $(wildcard templates/*.tcl) scripts/build.tcl
 BENCH   := thickhop/bench.tcl thickhop/models.tcl templates/corners.tcl
+# the blocks of issue 6 (proof block lockcode, every-cell block): flow/blocks.mk
+include flow/blocks.mk
 RESULTS := $(CELLS:%=$(B)/thickhop_src/chk/thickhop_src__%.result) \
            $(THK_CELLS:%=$(T)/chk/thickhop__%.result) \
            $(LS_CELLS:%=$(T)/chk/thickhop__%.result) $(LS_CELLS:%=$(T)/chk/%.bench.result) \
            $(B)/thickhop_src/chk/array.result $(T)/chk/array.result \
-           $(T)/chk/lef.result $(T)/chk/liberty.result $(T)/chk/verilog.result $(T)/chk/kitxor.result
+           $(T)/chk/lef.result $(T)/chk/liberty.result $(T)/chk/verilog.result $(T)/chk/kitxor.result \
+           $(THB_BLOCKS:%=$(B)/blocks/chk/%.result)
 LIBS    := $(CORNERS:%=$(T)/lib/thickhop__%.lib)
 VIEWS   := $(T)/thickhop.lef $(LIBS) $(T)/thickhop.v
 DATASHEETS := $(VIEW_CELLS:%=$(T)/datasheets/%.md)
@@ -69,14 +71,17 @@ $(T)/chk/thickhop__%.result: $(T)/thickhop__%.mag $(T)/thickhop__tap.mag scripts
 $(B)/thickhop_src/chk/array.result: $(SRC_MAG) scripts/array.*
 	@scripts/array.sh src $(LOGIC)
 $(T)/chk/array.result: $(THK_MAG) $(LS_MAG) scripts/array.*
-	@scripts/array.sh thick $(LOGIC) $(THICK_ONLY) $(LS_CELLS) $(LS_CELLS)
+	@TH_ISLAND_CELLS="$(LS_CELLS)" scripts/array.sh thick $(LOGIC) $(THICK_ONLY) $(LS_CELLS) $(LS_CELLS)
 
 # ---- LEF: Magic's lef write per cell, merged with the SITE into one library
 $(T)/lef/thickhop__%.lef: $(T)/thickhop__%.mag scripts/lef.tcl templates/thick.tcl
 	@mkdir -p $(@D); TH_DIR=$(T) TH_TOP=thickhop__$* TH_OUT=$(@D) scripts/magic.sh scripts/lef.tcl >$(@D)/thickhop__$*.log 2>&1; \
 	 [ -f $@ ] || { grep -h '^thickhop:' $(@D)/thickhop__$*.log >&2; echo "LEF of $* failed (see $(@D)/thickhop__$*.log)" >&2; exit 1; }
-$(T)/thickhop.lef: $(VIEW_CELLS:%=$(T)/lef/thickhop__%.lef) scripts/lef_lib.sh templates/thick.tcl
-	@scripts/lef_lib.sh thick $(T)/lef $@ $(VIEW_CELLS)
+# ... plus each cell's mcon cuts as OBS (scripts/lef_cuts.py: Magic's lef write leaves them out)
+$(T)/thickhop.lef: $(VIEW_CELLS:%=$(T)/lef/thickhop__%.lef) scripts/lef_lib.sh scripts/lef_cuts.py templates/thick.tcl
+	@scripts/lef_lib.sh thick $(T)/lef $@.nocuts $(VIEW_CELLS) && \
+	 klayout -b -r scripts/lef_cuts.py -rd lef_in=$@.nocuts -rd gds_dir=$(T) -rd lef_out=$@.tmp >$(T)/lef/cuts.log 2>&1 && \
+	 mv $@.tmp $@ || { cat $(T)/lef/cuts.log >&2; exit 1; }
 # every PORT RECT on its net's layout shape, and the committed LEF equals the regenerated one
 $(T)/chk/lef.result: $(T)/thickhop.lef scripts/lefcheck.tcl lib/thickhop.lef
 	@mkdir -p $(@D)/lef; rm -f $@ $(@D)/lef/lefcheck.txt; \
@@ -157,9 +162,9 @@ release: $(VIEWS)
 	cp $(T)/thickhop.v lib/thickhop.v
 
 # make test runs these stages in order (scripts/stages.sh times each)
-.PHONY: layouts cellchecks views viewchecks report
+.PHONY: layouts cellchecks views viewchecks report blocks
 layouts: $(SRC_MAG) $(THK_MAG) $(LS_MAG)
-cellchecks: $(filter-out %/lef.result %/liberty.result %/verilog.result %/kitxor.result,$(RESULTS))
+cellchecks: $(filter-out %/lef.result %/liberty.result %/verilog.result %/kitxor.result $(B)/blocks/%,$(RESULTS))
 views: all
 viewchecks: $(filter %/lef.result %/liberty.result %/verilog.result %/kitxor.result,$(RESULTS))
 

@@ -276,6 +276,39 @@ module thickhop__ha_1 (
 endmodule
 `endcelldefine
 
+// fa_1: COUT = maj(A, B, CIN), SUM = A ^ B ^ CIN
+`celldefine
+module thickhop__fa_1 (
+    A,
+    B,
+    CIN,
+    COUT,
+    SUM
+`ifdef USE_POWER_PINS
+    , VGND, VNB, VPB, VPWR
+`endif
+);
+`ifdef USE_POWER_PINS
+  inout  VGND;
+  inout  VNB;
+  inout  VPB;
+  inout  VPWR;
+`endif
+  input  A, B, CIN;
+  output COUT, SUM;
+  assign COUT = (A & B) | (CIN & (A | B));
+  assign SUM  = A ^ B ^ CIN;
+  specify
+    (A +=> COUT) = (0, 0);
+    (A => SUM) = (0, 0);
+    (B +=> COUT) = (0, 0);
+    (B => SUM) = (0, 0);
+    (CIN +=> COUT) = (0, 0);
+    (CIN => SUM) = (0, 0);
+  endspecify
+endmodule
+`endcelldefine
+
 // incdec_1: up/down counter slice. S = A ^ CI; CO = CI & (A ^ DN):
 // carries on A=1 counting up (DN=0), borrows on A=0 counting down (DN=1).
 `celldefine
@@ -453,39 +486,6 @@ module thickhop__fill_4 (
   inout  VPB;
   inout  VPWR;
 `endif
-endmodule
-`endcelldefine
-
-// fa_1: COUT = maj(A, B, CIN), SUM = A ^ B ^ CIN
-`celldefine
-module thickhop__fa_1 (
-    A,
-    B,
-    CIN,
-    COUT,
-    SUM
-`ifdef USE_POWER_PINS
-    , VGND, VNB, VPB, VPWR
-`endif
-);
-`ifdef USE_POWER_PINS
-  inout  VGND;
-  inout  VNB;
-  inout  VPB;
-  inout  VPWR;
-`endif
-  input  A, B, CIN;
-  output COUT, SUM;
-  assign COUT = (A & B) | (CIN & (A | B));
-  assign SUM  = A ^ B ^ CIN;
-  specify
-    (A +=> COUT) = (0, 0);
-    (A => SUM) = (0, 0);
-    (B +=> COUT) = (0, 0);
-    (B => SUM) = (0, 0);
-    (CIN +=> COUT) = (0, 0);
-    (CIN => SUM) = (0, 0);
-  endspecify
 endmodule
 `endcelldefine
 

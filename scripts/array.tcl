@@ -1,4 +1,5 @@
-# Abutment array: two rows of TH_CELLS between taps, the second mirrored (shared VPWR).
+# Abutment array: three rows of TH_CELLS between taps, the second mirrored (shared VPWR),
+# the third upright on it (shared VGND).
 # env: TH_DIR TH_PREFIX TH_CELLS TH_WORK.  Writes WORK/array.drc, array.gds (with taps);
 # array_rails.spice/.ext (the same rows without taps) for the rail check.
 source [file join [file dirname [file normalize [info script]]] assemble.tcl]
@@ -32,7 +33,30 @@ extract path $work
 extract all
 ext2spice lvs
 ext2spice -o $work/array_rails.spice
-thickhop_assemble array [list $row $row] $env(TH_DIR)
+# A third row shares the ground rail with the second (row 2 upright over the mirrored
+# row 1): every cell then abuts a row at both rails.  In it the first copy of each
+# cell with an n-well island (TH_ISLAND_CELLS) is replaced by fills with a tap under
+# its island, the second copy stays, so islands face a tap and an island across the rail.
+set row3 $row
+foreach ic [expr {[info exists env(TH_ISLAND_CELLS)] ? $env(TH_ISLAND_CELLS) : ""}] {
+    set i [lsearch -exact $row3 $p$ic]
+    if {$i < 0} continue
+    set f [open [file join $env(TH_DIR) $p$ic.mag]]; set t [read $f]; close $f
+    regexp {<< nwell >>\n((?:rect [^\n]*\n)+)} $t -> rects
+    # the island: the n-well rectangle that starts lowest
+    set best ""
+    foreach {- x0 y0 x1 y1} [regexp -all -inline {rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $rects] {
+        if {$best eq "" || $y0 < [lindex $best 1]} { set best [list $x0 $y0 $x1 $y1] }
+    }
+    set w [width_nm $p$ic]
+    set fw [width_nm ${p}fill_1]
+    set nlead [expr {int([lindex $best 0] * 5 / $fw)}]
+    set tw [width_nm ${p}tap]
+    set rest [expr {($w - $nlead * $fw - $tw) / $fw}]
+    set sub [concat [lrepeat $nlead ${p}fill_1] [list ${p}tap] [lrepeat $rest ${p}fill_1]]
+    set row3 [lreplace $row3 $i $i {*}$sub]
+}
+thickhop_assemble array [list $row $row $row3] $env(TH_DIR)
 drc style drc(full)
 drc check
 drc catchup

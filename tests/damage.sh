@@ -77,10 +77,19 @@ case "$r" in *"VPWR=2"*FAIL) row "VPWR rail cut at nand2_1's edge (thick)" "rail
              *) row "VPWR rail cut at nand2_1's edge (thick)" "array: ${r:0:60}" FAIL ;; esac
 
 # 7. logic faults drawn into the layout: LVS and the function check must both fail
+#    The damaged sources are derived from the cells' own by sed, so they follow every
+#    change of the cell (a gate net swapped at the head of each column, or a node cut).
+swap_gates() { sed -E "s/^(    \{)$1( +\{)/\1@@\2/; s/^(    \{)$2( +\{)/\1$1\2/; s/^(    \{)@@( +\{)/\1$2\2/" ; }
 for f in mux2_1:mux2_1_swap_s_a0:"S and A0 swapped" incdec_1:incdec_1_swap_dn_a:"DN and A swapped" fa_1:fa_1_cut_carry:"carry node COB cut"; do
     c=${f%%:*}; rest=${f#*:}; case=${rest%%:*}; what=${rest#*:}
     d=$(copylib thick $case); top=thickhop__$c
-    TH_CELL=$TOP_DIR/tests/cases/$case.tcl TH_TEMPLATE=thick TH_OUT=$d TH_FORCE=1 magic_run $TOP_DIR/scripts/build.tcl >$d/build.log 2>&1
+    case $case in
+        mux2_1_swap_s_a0)   swap_gates S A0 <$TOP_DIR/cells/$c.tcl >$d/$case.tcl ;;
+        incdec_1_swap_dn_a) swap_gates A DN <$TOP_DIR/cells/$c.tcl >$d/$case.tcl ;;
+        fa_1_cut_carry)     sed 's/{p MP2 y2 COB /{p MP2 y2 COBcut /' $TOP_DIR/cells/$c.tcl >$d/$case.tcl ;;
+    esac
+    if cmp -s $TOP_DIR/cells/$c.tcl $d/$case.tcl; then row "$what ($c, thick)" "the fault could not be planted" FAIL; continue; fi
+    TH_CELL=$d/$case.tcl TH_TEMPLATE=thick TH_OUT=$d TH_FORCE=1 magic_run $TOP_DIR/scripts/build.tcl >$d/build.log 2>&1
     $TOP_DIR/scripts/check_cell.sh thick $c $d >/dev/null
     l=$(field lvs $d/chk/$top.result); fn=$(field func $d/chk/$top.result)
     if [ -f $d/$top.mag ] && [ "$l" = FAIL ] && [[ "$fn" = *tt:FAIL* ]] && [[ "$fn" = *ss:FAIL* ]]; then
@@ -142,6 +151,13 @@ sed -n '/^== planted faults/,$p' $D/verilog.log | while read -r f chk res rest; 
     case "$res" in caught|FAIL) row "Verilog view: $f" "$chk check" $res ;; esac
 done
 
+# the blocks (issue 6): damaged netlists, models, schematics and a cut routed wire
+(cd $TOP_DIR && bash tests/blocks_damage.sh) >$D/blocks.log 2>&1; brc=$?
+grep -E ' (caught|MISSED)$' $D/blocks.log | while read -r line; do
+    res=${line##* }; name=${line% *}; name=$(echo "$name" | sed 's/ *$//')
+    row "block: $name" "tests/blocks_damage.sh" $([ "$res" = caught ] && echo caught || echo FAIL)
+done
+[ $brc = 0 ] || [ $brc = 1 ] || row "block damage campaign" "did not run (rc=$brc, see $D/blocks.log)" FAIL
 # a kit cell planted among ours (built from our own inv_1, no kit cell copied): kitxor
 $TOP_DIR/tests/damage_kitxor.sh >>$sum
 

@@ -369,6 +369,17 @@ proc thickhop::draw_cell {devs outdir extra} {
             if {$qc eq "island"} { lappend isl [expr {$x + $qlo}] [expr {$x + $qhi}] }
         }
     }
+    # thick-oxide marking (HVI) over the whole cell, so that it merges with its
+    # neighbours' in any abutment, except an x band around thin-oxide parts (and
+    # islands) that keeps hvi_lv_s from them: thickhop::emit writes it as MASKHINTS_HVI
+    variable hvi_gaps {}
+    if {[dict exists $T hvi_lv_s]} {
+        foreach p $placed {
+            if {[lindex $p 1] in {thin island}} {
+                lappend hvi_gaps [list [expr {[lindex $p 2] - [dict get $T hvi_lv_s]}] [expr {[lindex $p 3] + [dict get $T hvi_lv_s]}]]
+            }
+        }
+    }
     set right [expr {$ds / 2.0}]
     foreach p $placed {
         set right [expr {max($right, [lindex $p 3] + $ds / 2.0)}]
@@ -391,7 +402,16 @@ proc thickhop::draw_cell {devs outdir extra} {
         lassign [dict get $g diff] dx0 dy0 dx1 dy1
         set sdb [lindex [bbox [dict get $g sd]] 1]
         set sdt [lindex [bbox [dict get $g sd]] 3]
-        if {[dict get $d band] eq "low"} {
+        if {[dict get $d band] eq "low" && [dict get $d well] ne ""} {
+            # an island device: as low as the island may reach.  Its n-well (the
+            # gencell's, which the island covers, and the island's own enclosure)
+            # starts lvwell_edge_s above the ground edge: clear of the mv diffusion
+            # and taps of the mirrored row below, and of its islands
+            set e [dict get $T lvwell_pdiff_enc]
+            set bot [expr {$dy0 - $e}]
+            if {[dict get $g nwell] ne ""} { set bot [expr {min($bot, [lindex [dict get $g nwell] 1])}] }
+            set y [expr {max($ybot - $sdb, [dict get $T lvwell_edge_s] - $bot)}]
+        } elseif {[dict get $d band] eq "low"} {
             set y [expr {$ybot - $sdb}]
             set ndtop [expr {max($ndtop, $y + $dy1)}]
         } else {
@@ -612,6 +632,9 @@ proc thickhop::draw_islands {name devs gi places H} {
             set nx1 [expr {max($nx1, $x + $gx1)}]; set ny1 [expr {max($ny1, $y + $gy1)}]
         }
         set lim [expr {$H - [dict get $T nwell_ext] - [dict get $T lvwell_hvwell_s]}]
+        if {$ny0 < [dict get $T lvwell_edge_s]} {
+            fail $name "device [dict get $d name]: its n-well island starts at [expr {$ny0/1000.0}] um; the mirrored row below needs it above [expr {[dict get $T lvwell_edge_s]/1000.0}] um"
+        }
         if {$ny1 > $lim} {
             fail $name "device [dict get $d name]: its n-well island reaches [expr {$ny1/1000.0}] um; the mirrored row's n-well needs it below [expr {$lim/1000.0}] um"
         }

@@ -56,6 +56,23 @@ proc thickhop::emit {top W H uses} {
     }
     box values 0 0 [i5 $W] [i5 $H]
     property FIXED_BBOX "0 0 [i5 $W] [i5 $H]"
+    # a thick row marks the whole cell thick-oxide (HVI, written at gds write), less
+    # the bands the engine keeps for thin-oxide parts
+    if {[dict exists $T hvi_lv_s]} {
+        variable hvi_gaps
+        set x 0
+        set r {}
+        foreach g [lsort -real -index 0 $hvi_gaps] {
+            lassign $g a b
+            if {$a > $x} { lappend r [i5 $x] 0 [i5 [expr {int($a)}]] [i5 $H] }
+            set x [expr {max($x, int(ceil($b)))}]
+        }
+        if {$x < $W} { lappend r [i5 $x] 0 [i5 $W] [i5 $H] }
+        # Magic 8.3.629 writes a mask hint's value empty into the .mag (reloaded, the
+        # cell has none): the rectangles are kept in THICKHOP_HVI as well, and
+        # thickhop_hints (scripts/assemble.tcl) puts them back on a loaded cell
+        if {[llength $r]} { property MASKHINTS_HVI $r; property THICKHOP_HVI $r }
+    }
 }
 
 # A signal pin on a device's source or drain is driven by the cell: output;
@@ -97,10 +114,13 @@ proc thickhop::tap_column {x} {
     set ext [dict get $T nwell_ext]
     set nwe [dict get $T nwell_pdiff_enc]
     if {$ext < $nwe} { fail tap "the n-well must extend [expr {$nwe/1000.0}] um past the row edge to enclose the n-tap" }
-    # taps reach the row edge so that taps of mirrored rows merge
-    set py1 [expr {2*$enc + 2*$c}]
-    q $pt [expr {$x-$tw}] 0 [expr {$x+$tw}] $py1
-    q $ptc [expr {$x-$c}] $enc [expr {$x+$c}] [expr {$py1-$enc}]
+    # the n-tap reaches the row edge so that n-taps of mirrored rows merge; the p-tap
+    # starts ptap_edge_s above the ground edge (0 = merged with the row below's; a row
+    # that holds n-well islands keeps its taps clear of the islands of the row below)
+    set py0 [expr {[dict exists $T ptap_edge_s] ? [dict get $T ptap_edge_s] : 0}]
+    set py1 [expr {$py0 + 2*$enc + 2*$c}]
+    q $pt [expr {$x-$tw}] $py0 [expr {$x+$tw}] $py1
+    q $ptc [expr {$x-$c}] [expr {$py0+$enc}] [expr {$x+$c}] [expr {$py1-$enc}]
     add_shape VGND li [expr {$x-$c}] -$rl [expr {$x+$c}] [expr {$py1-$enc+80}]
     set ny0 [expr {$H - 2*$enc - 2*$c}]
     q $nt [expr {$x-$tw}] $ny0 [expr {$x+$tw}] $H
@@ -158,6 +178,7 @@ proc thickhop::build_views {cellfile tname outdir force} {
         file delete -force [file join $outdir $top.$ext]
         lappend built [file join $outdir $top.$ext]
     }
+    variable hvi_gaps {}
     if {[dict get $C tap]} {
         lassign [draw_tap] W H
         set uses {}

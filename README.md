@@ -118,8 +118,16 @@ cuts leakage at 125 C five- to tenfold (inv_1 1067 -> 248 pW, xor2_1 6185 -> 117
 incdec_1 31.3 -> 6.1 nW, all within the bound), and every cell passes alone, but in the
 abutment array a cell at L > 0.5 um ends its thick-oxide implant (hvi, grown 0.185 um
 from mv diffusion by the kit's Magic rules) 0.35 um inside its edge while an L = 0.5 um
-neighbour's crosses the edge: KLayout hvi.2a (0.7 um) fails. The template therefore offers
-L = 0.5 um only until the engine aligns hvi at cell edges.
+neighbour's crosses the edge: KLayout hvi.2a (0.7 um) fails. The template offered
+L = 0.5 um only until the engine aligned hvi at cell edges. It now does: every thick cell
+carries its thick-oxide marking (HVI, 75/20) over its whole area, less a band 0.7 um
+(`hvi_lv_s`) around thin-oxide parts, as a Magic mask hint written at `gds write`
+(`MASKHINTS_HVI`; Magic 8.3.629 writes the hint's value empty into the .mag, so the
+rectangles are kept in `THICKHOP_HVI` too and put back by our Magic scripts that load
+cells: `thickhop_hints` in `scripts/assemble.tcl`, `flow/merge.tcl`). Fills, taps and
+`decap_4`, which ended their HVI inside their edges (or had none), no longer leave
+hvi.2a gaps in a hierarchical GDS: the blocks' hierarchical GDS is checked as well.
+Longer L is the next use of it (not yet enabled).
 
 No candidate meeting the bound stops the build with an error naming the cell. Cells without
 a combinational arc (tap, fills, decap, `conb_1`, `dfrtp_1`) keep `w_src` and L = 0.5 um
@@ -149,14 +157,11 @@ Every cell has `cells/<cell>.tcl` (devices, nets, columns), a hand-written `cell
 and, for logic, a Verilog functional model `cells/<cell>.v` (the views issue reuses it).
 Cell widths in sites are printed at the end of the report.
 
-**Not yet in the source row:** `fa_1` is built and signed off at the thick template only
-(`THICK_ONLY` in the Makefile). In the 2.72 um source row the router needs more than one
-extra site per gap between its 16 columns (it fails at 0.5, 1 and 1.5 sites per gap) and
-the cell then exceeds the tap span (29 um: every diffusion within 15 um of the tap cells
-at its ends), so the build stops with that error. A 28-transistor mirror adder (14
-columns) was tried as well and fails the same way. A denser source-row style (gate
-contacts off the channel, a router that negotiates congestion instead of re-ordering
-nets) is the fix that remains.
+**`fa_1` in the source row.** In the 2.72 um row `fa_1` routes with one extra site per gap
+only in a column order that keeps each XOR's NOR and AOI halves together and puts the
+carry last (`cells/fa_1.tcl`: XOR A^B, XOR P^CIN, then the mirror carry): 55 sites
+(25.3 um, inside the 29 um tap span) at the source template and 48 at the thick one.
+Sixteen orders were tried; the former (carry first) needed 1.5 sites per gap, 32.2 um.
 
 ### Engine notes
 
@@ -211,6 +216,11 @@ capacitor.
 column (x = 7.29-7.59 um in the cell), from 0.30 um to 3.77 um. A router or power grid reaches it
 from a met3 stripe with a via2 anywhere along it, or on met2. VPWR/VGND stay on the shared
 met1 rails. The thin p-device's island is tied to LVPWR; its body is never on VPB.
+The island starts 0.64 um above the ground edge (`lvwell_edge_s`) and the thick template's
+p-taps 0.245 um above it (`ptap_edge_s`), so a row abutting at the VGND rail keeps its taps
+0.885 um and its mv diffusion more from the island, and a mirrored island 1.28 um away
+(the first blocks found the island reaching 0.035 um past the edge, a fault the two-row
+array could not show: hvi.5 against the row below).
 
 **Benches** (`scripts/lsup_bench.tcl` on the Magic extraction, report
 `build/thickhop/reports/lsup_1.txt`, copy in `reports/lsup_1.txt`; about 2.5 min on one core):
@@ -346,8 +356,11 @@ must be within 10 % of a rail and equal the Verilog model run by Icarus over the
 its benches run on the extraction (`scripts/lsup_bench.tcl`, above).
 `conb_1` is checked the same way (tie levels); `decap_4` by its capacitance between the rails
 (AC at 1 MHz, at least 0.5 fF) and DC leakage (at most 1 nA) at tt; fills and taps by having
-no device in their extraction. Per template: an abutment array (tap, all cells, tap; two rows, the second mirrored
-about the shared VPWR rail) clean in both DRC tools, and an extraction of the same rows
+no device in their extraction. Per template: an abutment array (tap, all cells, tap; three rows, the second mirrored
+about the shared VPWR rail, the third upright on the second's VGND rail, so every cell
+abuts rows at both rails; in the third row the first `lsup_1` is replaced by fills with a
+tap right under the island of the `lsup_1` below, the second `lsup_1` faces another one)
+clean in both DRC tools, and an extraction of the same rows
 without taps (so the substrate cannot join rail pieces) finds one VPWR and one VGND net per
 row. The array holds every cell; a tap cell is inserted wherever the row would run past the
 template's tap span since the last tap, as a placer's tap insertion does. Planted faults (`tests/damage.sh`), each must be caught: S and A0 swapped in `mux2_1`,
