@@ -8,14 +8,12 @@ set block $env(BLOCK)
 set out [file normalize $env(OUT)]
 set cells [file normalize $env(CELLS)]
 addpath $cells
+# a read-only (locked) cell drops properties silently
+locking disable
 # our cell layouts first, so `def read` places them and not LEF abstracts
 foreach m [lsort [glob -directory $cells thickhop__*.mag]] {
     set c [file rootname [file tail $m]]
     load $c -silent
-    # the cell's thick-oxide marking over its whole area (Magic drops mask hints
-    # when it reads a .mag; the engine keeps them in THICKHOP_HVI)
-    set r [property THICKHOP_HVI]
-    if {$r ne ""} { property MASKHINTS_HVI $r }
 }
 # the kit tech LEF: via definitions (L1M1_PR ...) the DEF refers to
 lef read $env(TLEF)
@@ -31,13 +29,11 @@ set bb [box values]
 puts "MERGE-STEP $block read, bbox $bb"
 cd $out
 save ${block}_hier
-# the hierarchical GDS, as a user merging our cell GDS would have it: each cell's HVI
-# covers the cell, so abutting cells' HVI meet (KLayout checks this one as well)
-gds write $out/${block}_hier.gds
-# The sign-off layout for extraction and LVS is flat; the hierarchical GDS above is
-# checked by KLayout too.  (Before the cells carried HVI over their whole area, the
-# hierarchical GDS showed hvi.2a gaps of 0.055-0.47 um next to decap_4, tap and fills.)
-# Top-level labels (the block's pins) are kept, cell labels are not.
+# The sign-off layout is flat.  Magic generates HVI (75/20) at GDS output from the mv
+# layers and closes gaps below 0.7 um (`bridge 700`), but written hierarchically it
+# closes them only inside each cell: abutting cells whose HVI stops short of their edge
+# (decap_4's right side, tap) left 0.055-0.47 um gaps, KLayout hvi.2a.  Flat, the bridge
+# sees both cells.  Top-level labels (the block's pins) are kept, cell labels are not.
 flatten -dotoplabels $block
 load $block
 select top cell

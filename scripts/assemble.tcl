@@ -2,13 +2,6 @@
 # Row 0 is upright.  Each next row is mirrored about the rail it shares with the
 # row below (row 1 shares VPWR with row 0, row 2 shares VGND with row 1, ...).
 # Cells are read from DIR; a cell's extent is its FIXED_BBOX.
-# Put a loaded cell's thick-oxide marking back (THICKHOP_HVI -> MASKHINTS_HVI; see
-# thickhop::emit): Magic drops mask hints when it reads a .mag.
-proc thickhop_hints {c} {
-    load $c
-    set r [property THICKHOP_HVI]
-    if {$r ne ""} { property MASKHINTS_HVI $r }
-}
 proc thickhop_assemble {top rows dir} {
     addpath $dir
     cellname create $top
@@ -18,7 +11,7 @@ proc thickhop_assemble {top rows dir} {
     foreach row $rows {
         set x 0
         foreach c $row {
-            thickhop_hints $c
+            load $c
             lassign [property FIXED_BBOX] x0 y0 x1 y1
             load $top
             set H [expr {$y1 - $y0}]

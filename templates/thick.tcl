@@ -2,10 +2,15 @@
 # p-channel one sits in an n-well island of its own (lvwell_*: Magic nwell.8 asks 2.0 um
 # from any HV n-well, 0.885 um from mv diffusion: HVI grows 0.185 um from it and
 # stays 0.7 um from LV n-well, hvi.5; diff/tap asks 0.825).  Across the ground edge the
-# mirrored row below is any row: its taps start ptap_edge_s = 0.245 um above the edge
-# (p-taps of two rows no longer merge: 0.49 um apart, mv diff spacing 0.30), its n diff
-# 0.38 um; an island starts lvwell_edge_s = 0.64 um above the edge: 0.885 um from those
-# taps, and 1.28 um from a mirrored island below (n-well spacing 1.27 um).
+# mirrored row below is any row: its n diff starts 0.38 um from the edge, its HVI at the
+# edge; an island starts lvwell_edge_s = 0.70 um above the edge: 0.7 um from that HVI
+# (hvi.5), 1.08 um from that n diff (hvi.5 + nsd/psd.5 asks 0.825), 1.4 um from a
+# mirrored island below.  With the island 1.04 um tall it ends at 1.74 um, the limit the
+# row above sets (2.0 um from its n-well): no height to spare.  A tap of the row below
+# (its p-tap reaches the edge) must not sit under an island: 0.70 < 0.825 um.  Moving the
+# p-tap 0.135 um off the edge satisfies that, but the HVI Magic draws around it then
+# leaves 0.055 um hvi.2a slivers against nor2_1 and conb_1; a 0.6 um p-tap fixes those and
+# breaks hvntm.1 / diff/tap.15b.  Open until the engine draws HVI to cell edges.
 # Thick row template: 3.3 V (5 V later), g5v0d10v5 devices, 11 met1 tracks.  Lengths in nm.
 # lchoices: gate lengths the sizing bench may pick.  Longer L cuts leakage at 125 C
 # five- to tenfold, but a cell at L > 0.5 um ends its thick-oxide (hvi) region 0.35 um
@@ -35,9 +40,7 @@ return [dict create \
     lvwell_hvwell_s 2000 \
     lvwell_mvdiff_s  885 \
     lvwell_tap_s     270 \
-    lvwell_edge_s    640 \
-    ptap_edge_s      245 \
-    hvi_lv_s         700 \
+    lvwell_edge_s    700 \
     lvwell_tap_layers {nsubdiff nsubdiffcont} \
     lchoices    {500} \
     wmin        420 \

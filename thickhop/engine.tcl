@@ -369,17 +369,7 @@ proc thickhop::draw_cell {devs outdir extra} {
             if {$qc eq "island"} { lappend isl [expr {$x + $qlo}] [expr {$x + $qhi}] }
         }
     }
-    # thick-oxide marking (HVI) over the whole cell, so that it merges with its
-    # neighbours' in any abutment, except an x band around thin-oxide parts (and
-    # islands) that keeps hvi_lv_s from them: thickhop::emit writes it as MASKHINTS_HVI
-    variable hvi_gaps {}
-    if {[dict exists $T hvi_lv_s]} {
-        foreach p $placed {
-            if {[lindex $p 1] in {thin island}} {
-                lappend hvi_gaps [list [expr {[lindex $p 2] - [dict get $T hvi_lv_s]}] [expr {[lindex $p 3] + [dict get $T hvi_lv_s]}]]
-            }
-        }
-    }
+    set isl_rects {}
     set right [expr {$ds / 2.0}]
     foreach p $placed {
         set right [expr {max($right, [lindex $p 3] + $ds / 2.0)}]
@@ -468,7 +458,8 @@ proc thickhop::draw_cell {devs outdir extra} {
         }
         set nwx0 [expr {$i1 + $hs}]
         set px 0
-        foreach r [lsort -integer -index 0 [draw_islands $name $devs $gi $places $H]] {
+        set isl_rects [draw_islands $name $devs $gi $places $H]
+        foreach r [lsort -integer -index 0 $isl_rects] {
             lassign $r a - c
             if {$a > $px} { q pwell $px 0 $a $pwy; if {$px == 0} { set vnb [list 0 0 $a $pwy] } }
             set px $c

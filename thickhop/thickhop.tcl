@@ -56,23 +56,6 @@ proc thickhop::emit {top W H uses} {
     }
     box values 0 0 [i5 $W] [i5 $H]
     property FIXED_BBOX "0 0 [i5 $W] [i5 $H]"
-    # a thick row marks the whole cell thick-oxide (HVI, written at gds write), less
-    # the bands the engine keeps for thin-oxide parts
-    if {[dict exists $T hvi_lv_s]} {
-        variable hvi_gaps
-        set x 0
-        set r {}
-        foreach g [lsort -real -index 0 $hvi_gaps] {
-            lassign $g a b
-            if {$a > $x} { lappend r [i5 $x] 0 [i5 [expr {int($a)}]] [i5 $H] }
-            set x [expr {max($x, int(ceil($b)))}]
-        }
-        if {$x < $W} { lappend r [i5 $x] 0 [i5 $W] [i5 $H] }
-        # Magic 8.3.629 writes a mask hint's value empty into the .mag (reloaded, the
-        # cell has none): the rectangles are kept in THICKHOP_HVI as well, and
-        # thickhop_hints (scripts/assemble.tcl) puts them back on a loaded cell
-        if {[llength $r]} { property MASKHINTS_HVI $r; property THICKHOP_HVI $r }
-    }
 }
 
 # A signal pin on a device's source or drain is driven by the cell: output;
@@ -178,7 +161,9 @@ proc thickhop::build_views {cellfile tname outdir force} {
         file delete -force [file join $outdir $top.$ext]
         lappend built [file join $outdir $top.$ext]
     }
-    variable hvi_gaps {}
+    # the cell's gencells start afresh: a stale extraction (.ext) of an older gencell
+    # of the same name would be reused by the next `extract all`
+    file delete -force [file join $outdir gen_$name]
     if {[dict get $C tap]} {
         lassign [draw_tap] W H
         set uses {}

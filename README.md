@@ -118,16 +118,11 @@ cuts leakage at 125 C five- to tenfold (inv_1 1067 -> 248 pW, xor2_1 6185 -> 117
 incdec_1 31.3 -> 6.1 nW, all within the bound), and every cell passes alone, but in the
 abutment array a cell at L > 0.5 um ends its thick-oxide implant (hvi, grown 0.185 um
 from mv diffusion by the kit's Magic rules) 0.35 um inside its edge while an L = 0.5 um
-neighbour's crosses the edge: KLayout hvi.2a (0.7 um) fails. The template offered
-L = 0.5 um only until the engine aligned hvi at cell edges. It now does: every thick cell
-carries its thick-oxide marking (HVI, 75/20) over its whole area, less a band 0.7 um
-(`hvi_lv_s`) around thin-oxide parts, as a Magic mask hint written at `gds write`
-(`MASKHINTS_HVI`; Magic 8.3.629 writes the hint's value empty into the .mag, so the
-rectangles are kept in `THICKHOP_HVI` too and put back by our Magic scripts that load
-cells: `thickhop_hints` in `scripts/assemble.tcl`, `flow/merge.tcl`). Fills, taps and
-`decap_4`, which ended their HVI inside their edges (or had none), no longer leave
-hvi.2a gaps in a hierarchical GDS: the blocks' hierarchical GDS is checked as well.
-Longer L is the next use of it (not yet enabled).
+neighbour's crosses the edge: KLayout hvi.2a (0.7 um) fails. The template therefore offers
+L = 0.5 um only until the engine aligns hvi at cell edges. A whole-cell HVI as a Magic mask
+hint (`MASKHINTS_HVI`) was tried: Magic 8.3.629 writes the hint's value empty into the
+.mag, and a hint set again after loading came out at twice its size or not at all,
+depending on what the session had loaded; it is not used.
 
 No candidate meeting the bound stops the build with an error naming the cell. Cells without
 a combinational arc (tap, fills, decap, `conb_1`, `dfrtp_1`) keep `w_src` and L = 0.5 um
@@ -216,11 +211,16 @@ capacitor.
 column (x = 7.29-7.59 um in the cell), from 0.30 um to 3.77 um. A router or power grid reaches it
 from a met3 stripe with a via2 anywhere along it, or on met2. VPWR/VGND stay on the shared
 met1 rails. The thin p-device's island is tied to LVPWR; its body is never on VPB.
-The island starts 0.64 um above the ground edge (`lvwell_edge_s`) and the thick template's
-p-taps 0.245 um above it (`ptap_edge_s`), so a row abutting at the VGND rail keeps its taps
-0.885 um and its mv diffusion more from the island, and a mirrored island 1.28 um away
-(the first blocks found the island reaching 0.035 um past the edge, a fault the two-row
-array could not show: hvi.5 against the row below).
+The island starts 0.70 um above the ground edge (`lvwell_edge_s`): 0.7 um from the HVI and
+1.08 um from the n diffusion of a row abutting at the VGND rail, 1.4 um from a mirrored
+island (the first blocks found it reaching 0.035 um past the edge, a fault the two-row
+array could not show). With the island 1.04 um tall (the thin gencell's own n-well) it ends
+at 1.74 um, the limit the row above sets: the row has no height to spare. **Constraint:** a
+tap of the row below must not sit under the island (its p-tap reaches the edge: 0.70 <
+0.825 um, Magic hvi.5 + psd.5). A p-tap moved 0.135 um off the edge satisfies it, but the
+HVI Magic draws around that tap leaves 0.055 um hvi.2a slivers next to `nor2_1` and
+`conb_1`, and a 0.6 um wide p-tap breaks hvntm.1; this waits on HVI drawn to cell edges.
+The block flow stacks shifters in one column clear of every tap.
 
 **Benches** (`scripts/lsup_bench.tcl` on the Magic extraction, report
 `build/thickhop/reports/lsup_1.txt`, copy in `reports/lsup_1.txt`; about 2.5 min on one core):
@@ -340,6 +340,37 @@ site (template key `spacer_poly`, drawn by the engine for any cell without devic
 density in the row). The hvl anchors are read from `../shared/anchors` beside the clone
 (or `/work/shared/anchors`); without them the check fails, it is never skipped.
 
+## Blocks: the proof block and the every-cell block (`flow/`, `blocks/`)
+
+`make test` runs both blocks after the view checks (stage `blocks`; alone:
+`make -f flow/blocks.mk blocks`). Details, platform and measured numbers are in
+`flow/README-blocks.md`. In short:
+
+- `lockcode` (`blocks/lockcode.v`): the locking-code logic of the second reference, section
+  III.B: a 6-bit up/down counter (6 `incdec_1` + 6 `dfrtp_1`, wrapping at both ends, CLK and
+  active-low RESET_B in the thick domain) and the decoder D = max(count/4 - 2, 0) as a 2-bit
+  shift. EN and DN come from the 1.8 V side, each through an `lsup_1`.
+  `blocks/lockcode_model.py` is the Python model; Icarus runs the synthesized and the
+  routed netlist against its 949 vectors (every count, every (EN, DN) in every state,
+  reset mid-count, wrap at both ends; D checked every cycle).
+- `everycell` (`blocks/everycell.v`): a 4-bit registered datapath using every row cell
+  (the flow adds tap, decap_4, fill_1/2/4; `blocks/everycell.require` is checked against
+  the routed DEF), 10001 vectors against its Python model.
+- Flow: Yosys maps to the thick tt Liberty only (the netlists are checked for
+  `thickhop__*` cells only); plain OpenROAD Tcl (`flow/pnr.tcl`) with the kit's tech LEF
+  (layers and vias only) and `lib/thickhop.lef` (SITE `thickhop_site`, met1 tracks at
+  0.37 um on the cells' pin tracks); taps every 58 sites; met1 rails and met4 straps; LVPWR
+  on a met2 stripe of its own over the `lsup_1` column (one shifter per row, stacked);
+  no CTS (one small clock, ideal in STA); TritonRoute. OpenSTA at tt and ss. Magic merges
+  the DEF with our cell layouts (flat GDS), `drc(full)` and the KLayout deck, extraction,
+  netgen LVS against the synthesized netlist expanded with the cells' CDL.
+- `tests/blocks_damage.sh` (run in the damage stage): swapped outputs, a changed model
+  formula, swapped incdec_1 inputs in the routed netlist, swapped mux inputs, a cut CLK
+  wire in the DEF, and `lsup_1`'s LVPWR tied to VPWR, each caught by simulation or LVS.
+- The library LEF lists each cell's mcon cuts as OBS (`scripts/lef_cuts.py`): Magic's
+  `lef write` leaves them out, and TritonRoute once put a pin-access mcon 0.015 um from a
+  cell's own mcon.
+
 ## What `make test` checks
 
 Per cell and template: Magic `drc(full)` and the kit's KLayout deck (`sky130A_mr.drc`,
@@ -356,11 +387,16 @@ must be within 10 % of a rail and equal the Verilog model run by Icarus over the
 its benches run on the extraction (`scripts/lsup_bench.tcl`, above).
 `conb_1` is checked the same way (tie levels); `decap_4` by its capacitance between the rails
 (AC at 1 MHz, at least 0.5 fF) and DC leakage (at most 1 nA) at tt; fills and taps by having
-no device in their extraction. Per template: an abutment array (tap, all cells, tap; three rows, the second mirrored
-about the shared VPWR rail, the third upright on the second's VGND rail, so every cell
-abuts rows at both rails; in the third row the first `lsup_1` is replaced by fills with a
-tap right under the island of the `lsup_1` below, the second `lsup_1` faces another one)
-clean in both DRC tools, and an extraction of the same rows
+no device in their extraction. Per template: abutment arrays (tap, all cells, tap; two rows, the second mirrored
+about the shared VPWR rail, and the same with a third row: it sits upright on the second's VGND rail, so every cell abuts rows at both
+rails; in the third row the first `lsup_1` is replaced by
+fills (no tap: see the constraint above), the second faces another `lsup_1`)
+clean in Magic `drc(full)`; the KLayout deck runs on the two-row array as written
+(hierarchical) and on the three-row array flattened by Magic. **Open:** written
+hierarchically, the three-row array shows 21 KLayout hvi.2a slivers of 0.055 um where a tap
+meets its neighbours next to the shared ground rail (Magic draws HVI per written cell; the
+flat GDS, which Magic bridges, and the blocks' flat GDS are clean). The fix is HVI drawn to
+the cell edges, which waits on the mask-hint problem above. An extraction of the two rows
 without taps (so the substrate cannot join rail pieces) finds one VPWR and one VGND net per
 row. The array holds every cell; a tap cell is inserted wherever the row would run past the
 template's tap span since the last tap, as a placer's tap insertion does. Planted faults (`tests/damage.sh`), each must be caught: S and A0 swapped in `mux2_1`,

@@ -63,8 +63,8 @@ and `$fatal` on any mismatch. They run on the synthesized netlist and on the rou
   met4 straps (1.6 um) per tap span, connected to met1 by via stacks. The straps extend
   to the die edge and act as the block pins.
 - **LVPWR:** LVPWR is a special net of its own, never on a shared rail. All
-  `lsup_1` instances are fixed in one column, right after the first tap, in R0 and MX
-  rows. Both orientations keep the cell's LVPWR met2 strip at x = 7.29-7.59 um. One met2
+  `lsup_1` instances are fixed in one column, right after the first tap, one per row from row 0 (R0 and MX
+  rows alike). Both orientations keep the LVPWR met2 strip at x = 7.29-7.59 um. One met2
   stripe (0.30 um, on a site-centre track) runs over those strips from the block pin
   `LVPWR` (met2, bottom edge) to the top of the last shifter's strip. The script stops
   if a power-grid shape comes within 1 um of that column.
@@ -136,14 +136,11 @@ Planted faults (`tests/blocks_damage.sh`), all caught:
 
 ## Cell findings (reported, not changed)
 
-- **lsup_1:** the LVPWR n-well island (LEF: nwell 5.935-7.585 x -0.035-1.005 um) reaches
-  0.035 um past the cell's VGND edge. Place a row so that it abuts that edge (it shares
-  the VGND rail; in lockcode an R0 row over an MX shifter) and Magic reports "Can't
-  overlap those layers" (the island over the neighbour's pwell) and
-  `hvi.5 + nsd/psd.5` (mv diffusion within 0.825 um of the LV n-well). The abutment
-  array never tests this: its rows share VPWR. The flow therefore puts a shifter only in
-  row 0 or in the top row (even row count, MX), where its VGND edge is the core edge. This
-  allows at most 2 shifters per block; the script stops beyond that.
+- **lsup_1** (fixed): its LVPWR n-well island reached 0.035 um past the cell's VGND edge, so
+  a row abutting there failed Magic hvi.5. The engine now starts the island 0.70 um above
+  the edge and the thick taps' p-tap 0.185 um above it; the library's abutment array has
+  a third row on the shared VGND rail (a tap and another island under each island).
+  The flow stacks shifters one per row in the LVPWR column.
 - **decap_4:** its low-band HVI ends at x = 1.445 of 1.92 um, 0.475 um inside the right
   edge. **tap:** its HVI is 0.06-0.90 of 0.96 um. Abutted to a cell whose HVI crosses
   its edge, the hierarchical GDS keeps HVI slivers (KLayout hvi.2a, 0.47 and 0.055 um).
