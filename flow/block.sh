@@ -103,6 +103,13 @@ step klayout klayout -b -r $PDK_ROOT/sky130A/libs.tech/klayout/drc/sky130A_mr.dr
 klayout_drc=NA
 [ -s $D/$B.lyrdb ] && klayout_drc=$(grep -c '<item>' $D/$B.lyrdb)
 [ "$klayout_drc" = 0 ] || fail "KLayout DRC $klayout_drc"
+# the hierarchical GDS (cells as structures, as a user merges our cell GDS)
+step klayout_hier klayout -b -r $PDK_ROOT/sky130A/libs.tech/klayout/drc/sky130A_mr.drc -rd input=$D/${B}_hier.gds -rd top_cell=${B}_hier \
+    -rd report=$D/${B}_hier.lyrdb -rd feol=1 -rd beol=1 -rd offgrid=1 || fail klayout_hier
+klayout_hier=NA
+[ -s $D/${B}_hier.lyrdb ] && klayout_hier=$(grep -c '<item>' $D/${B}_hier.lyrdb)
+[ "$klayout_hier" = 0 ] || fail "KLayout DRC of the hierarchical GDS $klayout_hier"
+klayout_drc=$klayout_drc/$klayout_hier
 
 # ---------------------------------------------------------------- LVS
 lvsrun() {

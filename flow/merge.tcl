@@ -4,6 +4,7 @@
 # DRC and extraction run in a fresh session (flow/signoff.tcl): extracted in this
 # session (with the hierarchical cells and their renamed gencells still in memory)
 # the flat block lost every nfet_g5v0d10v5 (measured: 0 of 233).
+source [file join [file dirname [file dirname [file normalize [info script]]]] thickhop hints.tcl]
 set block $env(BLOCK)
 set out [file normalize $env(OUT)]
 set cells [file normalize $env(CELLS)]
@@ -29,17 +30,20 @@ set bb [box values]
 puts "MERGE-STEP $block read, bbox $bb"
 cd $out
 save ${block}_hier
-# The sign-off layout is flat.  Magic generates HVI (75/20) at GDS output from the mv
-# layers and closes gaps below 0.7 um (`bridge 700`), but written hierarchically it
-# closes them only inside each cell: abutting cells whose HVI stops short of their edge
-# (decap_4's right side, tap) left 0.055-0.47 um gaps, KLayout hvi.2a.  Flat, the bridge
-# sees both cells.  Top-level labels (the block's pins) are kept, cell labels are not.
+# the hierarchical GDS, as a user merging our cell GDS has it (KLayout checks it too):
+# each cell carries its thick-oxide marking to its edges (thickhop::hints)
+thickhop::hints ${block}_hier
+gds write $out/${block}_hier.gds
+# The layout for extraction and LVS is flat (extraction of the flat block is what the
+# LVS compares); Magic draws HVI over the merged mv layers there as well.
+# Top-level labels (the block's pins) are kept, cell labels are not.
 flatten -dotoplabels $block
 load $block
 select top cell
 set nuse [llength [cellname list children $block]]
 puts "MERGE-STEP flattened: $nuse child cells left"
 save $block
+thickhop::hints $block
 gds write $out/$block.gds
 puts "MERGE-STEP flat gds written"
 

@@ -13,8 +13,8 @@ k3=$(klayout_drc $work/array3.gds array3_flat $work/array3.lyrdb)
 k3h=$(klayout_drc $work/array3_hier.gds array3 $work/array3_hier.lyrdb)
 rails=$(tclsh "$TOP_DIR/scripts/rails.tcl" $work/array_rails.spice $work/array_rails.ext 2>&1 | tail -1)
 ok=pass
-[ "$mdrc" = 0 ] && [ "$kdrc" = 0 ] && [ "$k3" = 0 ] && [ "${rails##* }" = ok ] || ok=FAIL
-printf '%-24s %-6s magic=%s klayout=%s 3rows:flat=%s(hier=%s) rails: %s %s\n' "array(2+3 rows)" $t "$mdrc" "$kdrc" "$k3" "$k3h" "$rails" $ok >$dir/chk/array.result
+[ "$mdrc" = 0 ] && [ "$kdrc" = 0 ] && [ "$k3" = 0 ] && [ "$k3h" = 0 ] && [ "${rails##* }" = ok ] || ok=FAIL
+printf '%-24s %-6s magic=%s klayout=%s 3rows:flat=%s,hier=%s rails: %s %s\n' "array(2+3 rows)" $t "$mdrc" "$kdrc" "$k3" "$k3h" "$rails" $ok >$dir/chk/array.result
 cat $dir/chk/array.result
 mkdir -p $TOP_DIR/build/reports
 [ -z "${TH_LIBDIR:-}" ] && klayout -zz -r $TOP_DIR/scripts/render.py -rd gds=$work/array.gds -rd png=$TOP_DIR/build/reports/array_$t.png >/dev/null 2>&1

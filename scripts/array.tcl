@@ -35,23 +35,32 @@ ext2spice lvs
 ext2spice -o $work/array_rails.spice
 # A third row shares the ground rail with the second (row 2 upright over the mirrored
 # row 1): every cell then abuts a row at both rails.  In it the first copy of each
-# cell with an n-well island (TH_ISLAND_CELLS) is replaced by fills (an island must not
-# have a tap under it: see templates/thick.tcl), the second copy stays, so islands face
-# fills and an island across the rail.
+# cell with an n-well island (TH_ISLAND_CELLS) is replaced by fills with a tap right
+# under its island, the second copy stays, so islands face a tap and an island across
+# the rail.
 set row3 $row
 foreach ic [expr {[info exists env(TH_ISLAND_CELLS)] ? $env(TH_ISLAND_CELLS) : ""}] {
     set i [lsearch -exact $row3 $p$ic]
     if {$i < 0} continue
+    set f [open [file join $env(TH_DIR) $p$ic.mag]]; set t [read $f]; close $f
+    regexp {<< nwell >>\n((?:rect [^\n]*\n)+)} $t -> rects
+    # the island: the n-well rectangle that starts lowest
+    set best ""
+    foreach {- x0 y0 x1 y1} [regexp -all -inline {rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $rects] {
+        if {$best eq "" || $y0 < [lindex $best 1]} { set best [list $x0 $y0 $x1 $y1] }
+    }
     set w [width_nm $p$ic]
     set fw [width_nm ${p}fill_1]
-    set sub [lrepeat [expr {$w / $fw}] ${p}fill_1]
+    set tw [width_nm ${p}tap]
+    set nlead [expr {int([lindex $best 0] * 5 / $fw)}]
+    set rest [expr {($w - $nlead * $fw - $tw) / $fw}]
+    set sub [concat [lrepeat $nlead ${p}fill_1] [list ${p}tap] [lrepeat $rest ${p}fill_1]]
     set row3 [lreplace $row3 $i $i {*}$sub]
 }
 # Magic drc(full) on both arrays; each is written as GDS for the KLayout deck: the
-# two-row array as it is (hierarchical), the three-row array flattened by Magic
-# (array3.gds, the check) and hierarchical (array3_hier.gds, reported): Magic draws HVI
-# at GDS output per written cell, and around a tap next to the shared ground rail it
-# leaves 0.055 um HVI slivers between cells (hvi.2a) that the flat GDS closes.
+# two-row array as it is (hierarchical), the three-row array both hierarchical
+# (array3_hier.gds) and flattened by Magic (array3.gds).  Every GDS write first puts
+# each cell's thick-oxide marking back (thickhop::hints).
 set f [open $work/array.drc w]
 set total 0
 foreach {name rows} [list array [list $row $row] array3 [list $row $row $row3]] {
@@ -65,11 +74,14 @@ foreach {name rows} [list array [list $row $row] array3 [list $row $row $row3]] 
     select top cell
     foreach {why boxes} [drc listall why] { puts $f "  $name: [llength $boxes] $why" }
     if {$name eq "array"} {
+        thickhop::hints array
         gds write $work/array.gds
     } else {
+        thickhop::hints array3
         gds write $work/array3_hier.gds
         flatten array3_flat
         load array3_flat
+        thickhop::hints array3_flat
         gds write $work/array3.gds
     }
 }

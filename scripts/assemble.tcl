@@ -1,3 +1,4 @@
+source [file join [file dirname [file dirname [file normalize [info script]]]] thickhop hints.tcl]
 # Abut cells into rows: thickhop_assemble TOP {{cellA cellB ..} {row2 ..}} DIR
 # Row 0 is upright.  Each next row is mirrored about the rail it shares with the
 # row below (row 1 shares VPWR with row 0, row 2 shares VGND with row 1, ...).

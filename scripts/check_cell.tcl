@@ -31,5 +31,6 @@ puts $f "magic_drc $n"
 select top cell
 foreach {why boxes} [drc listall why] { puts $f "  [llength $boxes] $why" }
 close $f
+thickhop::hints $wrap
 gds write $work/$wrap.gds
 quit -noprompt

@@ -41,6 +41,10 @@ return [dict create \
     lvwell_mvdiff_s  885 \
     lvwell_tap_s     270 \
     lvwell_edge_s    700 \
+    ptap_edge_s      215 \
+    hvi_lv_s         700 \
+    hvi_lvdiff_s     300 \
+    hvi_w            600 \
     lvwell_tap_layers {nsubdiff nsubdiffcont} \
     lchoices    {500} \
     wmin        420 \

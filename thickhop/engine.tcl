@@ -403,6 +403,11 @@ proc thickhop::draw_cell {devs outdir extra} {
             set y [expr {max($ybot - $sdb, [dict get $T lvwell_edge_s] - $bot)}]
         } elseif {[dict get $d band] eq "low"} {
             set y [expr {$ybot - $sdb}]
+            # a thin-oxide device of a thick row: its diffusion hvi_w + hvi_lvdiff_s above
+            # the edge, so that the cell's HVI keeps a strip of legal width under it
+            if {[dict get $d oxide] eq "thin" && [dict exists $T hvi_lvdiff_s]} {
+                set y [expr {max($y, [dict get $T hvi_w] + [dict get $T hvi_lvdiff_s] - $dy0)}]
+            }
             set ndtop [expr {max($ndtop, $y + $dy1)}]
         } else {
             set y [expr {$ytop - $sdt}]
@@ -472,6 +477,28 @@ proc thickhop::draw_cell {devs outdir extra} {
     lappend labels [list VPB nwell $nwx0 $ynw $nwx1 [expr {$H + [dict get $T nwell_ext]}] power inout]
     lappend labels [list VNB pwell {*}$vnb ground inout]
 
+    # ---- thick-oxide marking (HVI): the whole cell, so that it meets its neighbours'
+    # in any abutment, less a rectangle around each thin-oxide device: hvi_lv_s (0.7 um,
+    # hvi.5) around an island's n-well, hvi_lvdiff_s around a thin diffusion
+    # (thickhop::emit keeps it as THICKHOP_HVI, written as a mask hint: thickhop::hints)
+    variable hvi_gaps {}
+    if {[dict exists $T hvi_lv_s]} {
+        foreach d $devs g $gi p $places {
+            if {[dict get $d oxide] ne "thin"} continue
+            lassign $p x y
+            lassign [dict get $g diff] dx0 dy0 dx1 dy1
+            if {[dict get $d well] ne ""} {
+                set m [dict get $T hvi_lv_s]
+                foreach r $isl_rects {
+                    lassign $r a b c e
+                    if {$a <= $x + $dx0 && $c >= $x + $dx1} { lappend hvi_gaps [list [expr {$a - $m}] [expr {$b - $m}] [expr {$c + $m}] [expr {$e + $m}]] }
+                }
+            } else {
+                set m [dict get $T hvi_lvdiff_s]
+                lappend hvi_gaps [list [expr {$x + $dx0 - $m}] [expr {$y + $dy0 - $m}] [expr {$x + $dx1 + $m}] [expr {$y + $dy1 + $m}]]
+            }
+        }
+    }
     # ---- devices, gate poly and gate contacts
     set uses {}
     set colgates {}

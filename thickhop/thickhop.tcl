@@ -8,6 +8,7 @@ set _d [file dirname [file normalize [info script]]]
 source [file join $_d engine.tcl]
 source [file join $_d router.tcl]
 source [file join $_d retarget.tcl]
+source [file join $_d hints.tcl]
 unset _d
 
 proc thickhop::layer_name {L} {
@@ -56,7 +57,36 @@ proc thickhop::emit {top W H uses} {
     }
     box values 0 0 [i5 $W] [i5 $H]
     property FIXED_BBOX "0 0 [i5 $W] [i5 $H]"
+    # a thick row marks the whole cell thick-oxide (HVI), less the rectangles the engine
+    # keeps around thin-oxide parts (hvi_gaps), cut into rectangles by a sweep over x.
+    # Kept in THICKHOP_HVI (internal units); thickhop::hints writes it as Magic's mask
+    # hint before each gds write.
+    variable hvi_gaps
+    if {[dict exists $T hvi_lv_s]} {
+        set gaps {}
+        foreach g $hvi_gaps {
+            lassign $g a b c e
+            lappend gaps [list [expr {max(0, int($a))}] [expr {max(0, int($b))}] [expr {min($W, int(ceil($c)))}] [expr {min($H, int(ceil($e)))}]]
+        }
+        set xs [list 0 $W]
+        foreach g $gaps { lappend xs [lindex $g 0] [lindex $g 2] }
+        set xs [lsort -integer -unique $xs]
+        set r {}
+        foreach xa [lrange $xs 0 end-1] xb [lrange $xs 1 end] {
+            set cut {}
+            foreach g $gaps { lassign $g a b c e; if {$a <= $xa && $c >= $xb} { lappend cut [list $b $e] } }
+            set y 0
+            foreach iv [lsort -integer -index 0 $cut] {
+                lassign $iv b e
+                if {$b > $y} { lappend r [i5 $xa] [i5 $y] [i5 $xb] [i5 $b] }
+                set y [expr {max($y, $e)}]
+            }
+            if {$y < $H} { lappend r [i5 $xa] [i5 $y] [i5 $xb] [i5 $H] }
+        }
+        property THICKHOP_HVI $r
+    }
 }
+
 
 # A signal pin on a device's source or drain is driven by the cell: output;
 # a pin that only reaches gates is an input.
@@ -164,6 +194,7 @@ proc thickhop::build_views {cellfile tname outdir force} {
     # the cell's gencells start afresh: a stale extraction (.ext) of an older gencell
     # of the same name would be reused by the next `extract all`
     file delete -force [file join $outdir gen_$name]
+    variable hvi_gaps {}
     if {[dict get $C tap]} {
         lassign [draw_tap] W H
         set uses {}
@@ -183,6 +214,7 @@ proc thickhop::build_views {cellfile tname outdir force} {
     emit $top $W $H $uses
     # GDS first: saving under a path renames the cell to that path, and the GDS
     # structure must be named $top
+    hints $top
     gds write [file join $outdir $top.gds]
     save [file join $outdir $top]
     return $top

@@ -119,10 +119,19 @@ incdec_1 31.3 -> 6.1 nW, all within the bound), and every cell passes alone, but
 abutment array a cell at L > 0.5 um ends its thick-oxide implant (hvi, grown 0.185 um
 from mv diffusion by the kit's Magic rules) 0.35 um inside its edge while an L = 0.5 um
 neighbour's crosses the edge: KLayout hvi.2a (0.7 um) fails. The template therefore offers
-L = 0.5 um only until the engine aligns hvi at cell edges. A whole-cell HVI as a Magic mask
-hint (`MASKHINTS_HVI`) was tried: Magic 8.3.629 writes the hint's value empty into the
-.mag, and a hint set again after loading came out at twice its size or not at all,
-depending on what the session had loaded; it is not used.
+L = 0.5 um only until the engine aligned hvi at cell edges. It now does (longer L is not
+yet enabled): every thick cell marks its whole area thick-oxide (HVI, 75/20), less a
+rectangle around each thin-oxide part (0.7 um around an n-well island, `hvi_lv_s`; 0.3 um
+around a thin diffusion, `hvi_lvdiff_s`, which sits 0.9 um above the ground edge so that
+a 0.6 um HVI strip runs under it). Magic writes it as a mask hint (`MASKHINTS_HVI`) at
+`gds write`. Magic 8.3.629 writes a hint's value empty into the .mag, and a hint set while
+cells are still being loaded came out scaled or not at all, so the rectangles are kept in
+the cell property `THICKHOP_HVI` and `thickhop::hints` (`thickhop/hints.tcl`) sets the hint
+on every cell of ours right before each `gds write` (cell build, cell checks, arrays,
+blocks). Sourcing it also turns Magic's file locking off: a cell locked by a parallel
+check is read-only and silently drops properties (the tap, first of all). Fills, taps and
+`decap_4`, whose HVI used to stop inside their edges (or was missing), now meet their
+neighbours' in any abutment, so hierarchical GDS is clean too.
 
 No candidate meeting the bound stops the build with an error naming the cell. Cells without
 a combinational arc (tap, fills, decap, `conb_1`, `dfrtp_1`) keep `w_src` and L = 0.5 um
@@ -215,12 +224,10 @@ The island starts 0.70 um above the ground edge (`lvwell_edge_s`): 0.7 um from t
 1.08 um from the n diffusion of a row abutting at the VGND rail, 1.4 um from a mirrored
 island (the first blocks found it reaching 0.035 um past the edge, a fault the two-row
 array could not show). With the island 1.04 um tall (the thin gencell's own n-well) it ends
-at 1.74 um, the limit the row above sets: the row has no height to spare. **Constraint:** a
-tap of the row below must not sit under the island (its p-tap reaches the edge: 0.70 <
-0.825 um, Magic hvi.5 + psd.5). A p-tap moved 0.135 um off the edge satisfies it, but the
-HVI Magic draws around that tap leaves 0.055 um hvi.2a slivers next to `nor2_1` and
-`conb_1`, and a 0.6 um wide p-tap breaks hvntm.1; this waits on HVI drawn to cell edges.
-The block flow stacks shifters in one column clear of every tap.
+at 1.74 um, the limit the row above sets: the row has no height to spare. The thick tap's
+p-tap starts 0.215 um above its ground edge (`ptap_edge_s`): 0.915 um from an island over
+it (Magic hvi.5 + psd.5 asks 0.825), 0.43 um from the mirrored tap below, and the HVI Magic
+draws around it stays inside the tap cell.
 
 **Benches** (`scripts/lsup_bench.tcl` on the Magic extraction, report
 `build/thickhop/reports/lsup_1.txt`, copy in `reports/lsup_1.txt`; about 2.5 min on one core):
@@ -390,13 +397,10 @@ its benches run on the extraction (`scripts/lsup_bench.tcl`, above).
 no device in their extraction. Per template: abutment arrays (tap, all cells, tap; two rows, the second mirrored
 about the shared VPWR rail, and the same with a third row: it sits upright on the second's VGND rail, so every cell abuts rows at both
 rails; in the third row the first `lsup_1` is replaced by
-fills (no tap: see the constraint above), the second faces another `lsup_1`)
-clean in Magic `drc(full)`; the KLayout deck runs on the two-row array as written
-(hierarchical) and on the three-row array flattened by Magic. **Open:** written
-hierarchically, the three-row array shows 21 KLayout hvi.2a slivers of 0.055 um where a tap
-meets its neighbours next to the shared ground rail (Magic draws HVI per written cell; the
-flat GDS, which Magic bridges, and the blocks' flat GDS are clean). The fix is HVI drawn to
-the cell edges, which waits on the mask-hint problem above. An extraction of the two rows
+fills with a tap right under the island of the `lsup_1` below, the second faces another
+`lsup_1`)
+clean in Magic `drc(full)` and in the KLayout deck (the two-row array as written, the
+three-row array both hierarchical and flattened by Magic). An extraction of the two rows
 without taps (so the substrate cannot join rail pieces) finds one VPWR and one VGND net per
 row. The array holds every cell; a tap cell is inserted wherever the row would run past the
 template's tap span since the last tap, as a placer's tap insertion does. Planted faults (`tests/damage.sh`), each must be caught: S and A0 swapped in `mux2_1`,

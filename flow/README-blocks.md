@@ -83,11 +83,10 @@ and `$fatal` on any mismatch. They run on the synthesized netlist and on the rou
     the level shifter (7.8 ns at tt on DN). The reg-to-reg Fmax is reported separately.
 - **Merge:** Magic loads our cell .mag files, the kit tech LEF (for via definitions) and
   the DEF, saves `<block>_hier.mag`, and writes a **flat** `<block>.mag` and
-  `<block>.gds` (`flow/merge.tcl`). Why flat: Magic generates HVI (75/20) at GDS output
-  and bridges gaps below 0.7 um, but written hierarchically it bridges only inside each
-  cell. The hierarchical GDS of lockcode had 11 KLayout `hvi.2a` errors at three
-  abutments: decap_4|decap_4, decap_4|dfrtp_1 and dfrtp_1|tap. See the cell notes below.
-  Flat, the count is 0.
+  `<block>.gds` (`flow/merge.tcl`) for extraction, LVS and DRC, and a hierarchical
+  `<block>_hier.gds` that the KLayout deck checks as well. (Before the cells carried HVI
+  to their edges, the hierarchical GDS of lockcode had 11 `hvi.2a` errors at
+  decap_4|decap_4, decap_4|dfrtp_1 and dfrtp_1|tap; now 0.)
 - **Sign-off:** `flow/signoff.tcl` runs in a fresh Magic session.
   - It extracts first (`extract all; ext2spice lvs`), then runs `drc(full)`. Measured: after
     `drc style drc(full)` in the same session, the extraction found no
@@ -141,7 +140,8 @@ Planted faults (`tests/blocks_damage.sh`), all caught:
   the edge and the thick taps' p-tap 0.185 um above it; the library's abutment array has
   a third row on the shared VGND rail (a tap and another island under each island).
   The flow stacks shifters one per row in the LVPWR column.
-- **decap_4:** its low-band HVI ends at x = 1.445 of 1.92 um, 0.475 um inside the right
-  edge. **tap:** its HVI is 0.06-0.90 of 0.96 um. Abutted to a cell whose HVI crosses
-  its edge, the hierarchical GDS keeps HVI slivers (KLayout hvi.2a, 0.47 and 0.055 um).
+- **decap_4, tap** (fixed): their HVI stopped short of their edges and left hvi.2a slivers in
+  a hierarchical GDS. Every thick cell now carries HVI to its edges (`thickhop/hints.tcl`);
+  the flow writes `<block>_hier.gds` and checks it with the KLayout deck as well
+  (`klayout=flat/hier` in the result line).
   The flat GDS is clean.
