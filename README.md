@@ -12,12 +12,13 @@ template; the retargeter moves it from the 1.8 V source template to the thick-ox
 
 Both run in parallel on all cores (`-j$(nproc)` is set in the Makefile); `make test` runs
 its stages in order (layouts, cell checks, views, view checks, planted faults) and prints
-the time of each (`scripts/stages.sh`). Measured from a clean clone
-on 2026-12-16, with lsup_1 in the library: 25.7 min on 8 cores (77 passed, 0 failed). On
-2 cores (`taskset -c 0,1 bash .ci/run`) the run is **over the 60-minute limit**: 64.5 min
-(79 passed, 0 failed), of which the views stage took 43 min.
-The 8-core run used 115 CPU-minutes. Characterisation of fa_1 and incdec_1 (441 points per
-corner, 270-360 s each) dominates; cutting it is the open work of the release gate. Every ngspice deck sets
+the time of each (`scripts/stages.sh`). Measured from a clean clone beside the project on
+2026-12-16, on 2 cores (`taskset -c 0,1 bash .ci/run`): **35.2 min** (2113 s; 93 passed,
+0 failed; 62.5 CPU-minutes). Stages: layouts 133 s, cell checks 366 s, views 1305 s, view
+checks 15 s, blocks 114 s, planted faults 180 s. (The same run took 64.5 min before the
+model-library cut and the adaptive characterisation below; on 6 cores the checks after a
+build take 6.7 min.) Characterisation of fa_1, incdec_1 and dfrtp_1 is still the largest
+part of the views stage. Every ngspice deck sets
 `.option num_threads=1`: ngspice 45 defaults to two OpenMP threads, and two benches that
 each spin two threads on two cores ran 15 times slower (94 s instead of 5.5 s, measured). Nothing beyond the
 tools this machine ships is needed. Every bench loads the kit's own model library through
