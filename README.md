@@ -11,7 +11,7 @@ template; the retargeter moves it from the 1.8 V source template to the thick-ox
     make test   # sign-off: DRC (Magic and KLayout), LVS, pins, abutment arrays, planted faults
 
 Both run in parallel on all cores (`-j$(nproc)` is set in the Makefile); `make test` runs
-its stages in order (layouts, cell checks, views, view checks, planted faults) and prints
+its stages in order (layouts, cell checks, views, view checks, blocks, planted faults) and prints
 the time of each (`scripts/stages.sh`). Measured from a clean clone beside the project on
 2026-12-16, on 2 cores (`taskset -c 0,1 bash .ci/run`): **35.2 min** (2113 s; 93 passed,
 0 failed; 62.5 CPU-minutes). Stages: layouts 133 s, cell checks 366 s, views 1305 s, view
