@@ -15,9 +15,10 @@ its stages in order (layouts, cell checks, views, view checks, blocks, planted f
 the time of each (`scripts/stages.sh`). Measured from a clean clone beside the project on
 2026-12-16, on 2 cores (`taskset -c 0,1 bash .ci/run`): **35.2 min** (2113 s; 93 passed,
 0 failed; 62.5 CPU-minutes). Stages: layouts 133 s, cell checks 366 s, views 1305 s, view
-checks 15 s, blocks 114 s, planted faults 180 s. (The same run took 64.5 min before the
-model-library cut and the adaptive characterisation below; on 6 cores the checks after a
-build take 6.7 min.) Characterisation of fa_1, incdec_1 and dfrtp_1 is still the largest
+checks 15 s, blocks 114 s, planted faults 180 s. On all 8 cores: 16.5 min (991 s; layouts 84 s, cell
+checks 183 s, views 425 s, view checks 5 s, blocks 113 s, planted faults 181 s). (The
+2-core run took 64.5 min before the model-library cut and the adaptive characterisation
+below.) Characterisation of fa_1, incdec_1 and dfrtp_1 is still the largest
 part of the views stage. Every ngspice deck sets
 `.option num_threads=1`: ngspice 45 defaults to two OpenMP threads, and two benches that
 each spin two threads on two cores ran 15 times slower (94 s instead of 5.5 s, measured). Nothing beyond the
