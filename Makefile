@@ -1,5 +1,6 @@
 # thick-hop: `make` builds every cell at both templates and the thick library's views;
-# `make test` proves them.  `make release` copies the regenerated views into lib/.
+# `make test` proves them.  `make update-lib` copies the regenerated views into lib/;
+# `make release` does so only while UNMET.md holds no row.
 SHELL   := /bin/bash
 CELLS   := tap inv_1 inv_2 inv_4 buf_2 buf_4 nand2_1 nor2_1 xor2_1 mux2_1 ha_1 fa_1 incdec_1 pri_1 dfrtp_1 conb_1 decap_4 fill_1 fill_2 fill_4
 # cells drawn and checked at the thick template only (none at present)
@@ -27,6 +28,7 @@ RESULTS := $(CELLS:%=$(B)/thickhop_src/chk/thickhop_src__%.result) \
            $(LS_CELLS:%=$(T)/chk/thickhop__%.result) $(LS_CELLS:%=$(T)/chk/%.bench.result) \
            $(B)/thickhop_src/chk/array.result $(T)/chk/array.result \
            $(T)/chk/lef.result $(T)/chk/liberty.result $(T)/chk/verilog.result $(T)/chk/kitxor.result \
+           $(T)/chk/kitcompare.result $(T)/chk/gmin.result \
            $(THB_BLOCKS:%=$(B)/blocks/chk/%.result)
 LIBS    := $(CORNERS:%=$(T)/lib/thickhop__%.lib)
 VIEWS   := $(T)/thickhop.lef $(LIBS) $(T)/thickhop.v
@@ -152,21 +154,86 @@ $(T)/chk/kitxor.result: $(SRC_MAG) $(THK_MAG) $(LS_MAG) scripts/kitxor.py
 	 ne=$$(sed -n 's/^equal pairs: //p' $(T)/chk/kitxor/report.txt 2>/dev/null); \
 	 printf '%-24s %-6s %s, equal pairs %s %s\n' "kitxor(all cells)" both "$${nk:-no report}" "$${ne:-?}" $$([ $$rc = 0 ] && [ "$$ne" = 0 ] && echo pass || echo FAIL) >$@; cat $@
 
+# ---- kitcompare (issue 13): our benches on our thick cells and on the kit's hvl cells of
+# the same function (extracted by Magic from the anchors' GDS, read in place, under build/
+# only): leakage at tt 25/125 C, delay and energy at 0.25 ns x 5/20 fF, input capacitance,
+# area.  Writes build/reports/kitcompare.txt and the rows of the targets missed; the check
+# fails when UNMET.md's kitcompare rows differ from them (`make unmet` rewrites them).
+KC       := $(B)/kitcompare
+KC_PAIRS := inv_1:inv_1 inv_2:inv_2 inv_4:inv_4 buf_2:buf_2 buf_4:buf_4 nand2_1:nand2_1 nor2_1:nor2_1 \
+            xor2_1:xor2_1 mux2_1:mux2_1 dfrtp_1:dfrtp_1 conb_1:conb_1 decap_4:decap_4 lsup_1:lsbuflv2hv_1
+KC_OURS  := $(foreach p,$(KC_PAIRS),$(word 1,$(subst :, ,$(p))))
+KC_AXES  := {0.25} {0.005 0.02}
+KIT_HVL_LEF = $(KIT_HVL)/../lef
+KC_CHAR  := scripts/char.tcl scripts/char_seq.tcl $(BENCH) $(MODELS)
+define KC_RULE
+$(KC)/kit/$(1).pex.spice: $(KIT_HVL)/sky130_fd_sc_hvl__$(2).gds scripts/kitpex.tcl
+	@mkdir -p $$(@D)/$(1); TH_GDS=$$< TH_TOP=sky130_fd_sc_hvl__$(2) TH_WORK=$(CURDIR)/$$(@D)/$(1) scripts/magic.sh scripts/kitpex.tcl >$$(@D)/$(1).log 2>&1; \
+	 cp $$(@D)/$(1)/sky130_fd_sc_hvl__$(2).pex.spice $$@ || { tail -3 $$(@D)/$(1).log >&2; exit 1; }
+$(KC)/kit/$(1).lib: $(KC)/kit/$(1).pex.spice $(KC_CHAR)
+	@echo "kitcmp kit $(2)"; w=$$$$(awk '/^  SIZE/ {printf "%d", $$$$2 * 1000; exit}' $(KIT_HVL_LEF)/sky130_fd_sc_hvl__$(2).lef); \
+	 TH_TOP=sky130_fd_sc_hvl__$(2) TH_CELLW=$$$$w TH_AXES="$(KC_AXES)" tclsh scripts/char.tcl $(1) tt_025C_3v30 $$< $$(@D)/work/$(1) $$@ >$$(@D)/$(1).char.log 2>&1 || { tail -3 $$(@D)/$(1).char.log >&2; exit 1; }
+$(KC)/kit/$(1).leak: $(KC)/kit/$(1).pex.spice scripts/leak.tcl $(BENCH) $(MODELS)
+	@TH_TOP=sky130_fd_sc_hvl__$(2) tclsh scripts/leak.tcl thick $(1) $$< $$(@D)/work/$(1) >$$@.tmp && mv $$@.tmp $$@
+endef
+$(foreach p,$(KC_PAIRS),$(eval $(call KC_RULE,$(word 1,$(subst :, ,$(p))),$(word 2,$(subst :, ,$(p))))))
+$(KC)/ours/%.lib: $(T)/pex/thickhop__%.pex.spice $(KC_CHAR)
+	@mkdir -p $(@D); echo "kitcmp ours $*"; TH_AXES="$(KC_AXES)" tclsh scripts/char.tcl $* tt_025C_3v30 $< $(@D)/work/$* $@ >$(@D)/$*.char.log 2>&1 || { tail -3 $(@D)/$*.char.log >&2; exit 1; }
+# our leakage is the leakage report's own measurement (the same bench)
+$(KC)/ours/%.leak: $(T)/leak/%.txt
+	@mkdir -p $(@D); cp $< $@
+$(KC)/gmin: $(BENCH)
+	@mkdir -p $(@D); tclsh <(echo 'source thickhop/bench.tcl; puts $$bench::gmin') >$@
+$(B)/reports/kitcompare.txt: $(foreach s,ours kit,$(foreach c,$(KC_OURS),$(KC)/$(s)/$(c).lib $(KC)/$(s)/$(c).leak)) $(KC)/gmin scripts/kitcompare.tcl
+	@mkdir -p $(@D); tclsh scripts/kitcompare.tcl report $(KC) $(KIT_HVL_LEF) $@ $(KC)/unmet_rows.md $(KC_PAIRS) >/dev/null
+.PHONY: kitcompare unmet
+kitcompare: $(T)/chk/kitcompare.result
+# UNMET.md's kitcompare rows rewritten from the last measurement (commit the result)
+unmet: $(B)/reports/kitcompare.txt
+	@tclsh scripts/kitcompare.tcl update $(KC)/unmet_rows.md UNMET.md; echo "UNMET.md: kitcompare rows rewritten"
+$(T)/chk/kitcompare.result: $(B)/reports/kitcompare.txt UNMET.md scripts/kitcompare.tcl
+	@mkdir -p $(@D); st=$$(tclsh scripts/kitcompare.tcl selftest); u=$$(tclsh scripts/kitcompare.tcl check $(KC)/unmet_rows.md UNMET.md); rc=$$?; \
+	 met=$$(sed -n 's/^cells meeting each target: //p' $<); \
+	 printf '%-24s %-6s %s cells vs hvl; met: %s; selftest %s; UNMET.md %s %s\n' "kitcompare" thick $(words $(KC_PAIRS)) "$$met" "$${st#selftest }" "$${u:0:120}" \
+	   $$([ $$rc = 0 ] && [ "$$st" = "selftest ok" ] && echo pass || echo FAIL) >$@; cat $@
+
+# ---- gmin (issue 13): leakage states of a few cells re-measured with gmin 1000x lower
+# (under build/gmin-work, outside the audited folders)
+# move by at most 1 %; every ngspice deck the benches wrote sets the benches' gmin
+GMIN_CELLS := $(T)/pex/thickhop__inv_1.pex.spice $(T)/pex/thickhop__nand2_1.pex.spice $(T)/pex/thickhop__dfrtp_1.pex.spice \
+              $(T)/pex/thickhop__lsup_1.pex.spice $(B)/thickhop_src/pex/thickhop_src__inv_1.pex.spice $(B)/thickhop_src/pex/thickhop_src__nand2_1.pex.spice
+$(T)/chk/gmin.result: $(GMIN_CELLS) scripts/gmincheck.tcl scripts/leak.tcl $(BENCH) $(B)/reports/kitcompare.txt $(T)/chk/liberty.result
+	@mkdir -p $(@D)/gmin; rm -rf $(B)/gmin-work; st=$$(tclsh scripts/gmincheck.tcl selftest); \
+	 tclsh scripts/gmincheck.tcl measure $(B)/gmin-work >$(@D)/gmin/measure.txt 2>&1; m=$$?; \
+	 tclsh scripts/gmincheck.tcl audit $(B)/thickhop $(B)/thickhop_src $(KC) >$(@D)/gmin/audit.txt 2>&1; a=$$?; \
+	 printf '%-24s %-6s %s; %s; selftest %s %s\n' "gmin" both "$$(tail -1 $(@D)/gmin/measure.txt | cut -c1-90)" "$$(tail -1 $(@D)/gmin/audit.txt | cut -c1-90)" "$${st#selftest }" \
+	   $$([ $$m = 0 ] && [ $$a = 0 ] && [ "$$st" = "selftest ok" ] && echo pass || echo FAIL) >$@; cat $@
+
 # ---- reports
 $(T)/reports/sizing.txt: $(THK_CELLS:%=$(T)/size/%.scale)
 	@mkdir -p $(@D); cat $(THK_CELLS:%=$(T)/size/%.scale.txt) >$@
 
-release: $(VIEWS)
+# `make update-lib`: copy the regenerated views into lib/, the committed copy that make
+# test compares with the views it builds (commit the result)
+.PHONY: update-lib
+update-lib: $(VIEWS)
 	cp $(T)/thickhop.lef lib/thickhop.lef
 	cp $(LIBS) lib/
 	cp $(T)/thickhop.v lib/thickhop.v
+# a release (lib/ current, then a tag) is cut only when UNMET.md holds no row
+UNMET_ROWS = $(shell awk '/^\|/ && !/^\|[- |]*$$/ && !/^\| figure /' UNMET.md | wc -l)
+release:
+	@if [ "$(UNMET_ROWS)" != 0 ]; then echo "release refused: UNMET.md holds $(UNMET_ROWS) figure(s) not yet met" >&2; exit 1; fi
+	@$(MAKE) --no-print-directory update-lib
+	@echo "release: lib/ current, UNMET.md empty; tag it (git tag vX.Y)"
 
 # make test runs these stages in order (scripts/stages.sh times each)
 .PHONY: layouts cellchecks views viewchecks report blocks
 layouts: $(SRC_MAG) $(THK_MAG) $(LS_MAG)
-cellchecks: $(filter-out %/lef.result %/liberty.result %/verilog.result %/kitxor.result $(B)/blocks/%,$(RESULTS))
+VIEWCHECKS := %/lef.result %/liberty.result %/verilog.result %/kitxor.result %/kitcompare.result %/gmin.result
+cellchecks: $(filter-out $(VIEWCHECKS) $(B)/blocks/%,$(RESULTS))
 views: all
-viewchecks: $(filter %/lef.result %/liberty.result %/verilog.result %/kitxor.result,$(RESULTS))
+viewchecks: $(filter $(VIEWCHECKS),$(RESULTS))
 
 damage: all
 	@tests/damage.sh

@@ -14,6 +14,9 @@ set T [source [file join $root templates thick.tcl]]
 set C [dict get [source [file join $root templates corners.tcl]] thick_lib $corner]
 lassign $C proc temp vdd vlow
 set top [dict get $T prefix]$cell
+# TH_TOP: another subckt in PEX with the function of CELL's model (kitcompare runs
+# these benches on the kit's cells); TH_CELLW: its width (nm)
+if {[info exists ::env(TH_TOP)]} { set top $::env(TH_TOP) }
 # a level shifter's inputs swing to its low supply (LVPWR), its outputs to VPWR
 set sup [bench::supplies $cell]
 set vin [expr {[llength $sup] ? $vlow : $vdd}]
@@ -25,6 +28,10 @@ set LOADS {0.0005 0.002 0.005 0.01 0.02 0.04 0.08}
 # scripts/arccheck.tcl); prints "ARC <cell_rise> <cell_fall>" in ns and writes no Liberty
 set arconly [info exists ::env(TH_ARC)]
 if {$arconly} { lassign $::env(TH_ARC) s0 l0; set SLEWS [list $s0]; set LOADS [list $l0] }
+# TH_AXES="{slews} {loads}": other table axes (kitcompare); the Liberty keeps the above
+if {[info exists ::env(TH_AXES)]} { lassign $::env(TH_AXES) SLEWS LOADS }
+# input capacitance is read at one table point: (0.5 ns, 10 fF), or the nearest the axes hold
+set CPS [expr {min(3, [llength $SLEWS] - 1)}]; set CPL [expr {min(3, [llength $LOADS] - 1)}]
 set vh [expr {$vdd / 2.0}]; set v20 [expr {0.2 * $vdd}]; set v80 [expr {0.8 * $vdd}]
 
 lassign [bench::model_io $cell] ins outs seq
@@ -49,6 +56,7 @@ proc num {log key} {
 # cell width (nm) from the built layout's FIXED_BBOX
 proc cell_w {cell} {
     global root top
+    if {[info exists ::env(TH_CELLW)]} { return $::env(TH_CELLW) }
     set f [open [file join $root build thickhop $top.mag]]; set t [read $f]; close $f
     if {![regexp {FIXED_BBOX (\S+) (\S+) (\S+) (\S+)} $t -> x0 - x1 -]} { error "char: $top has no FIXED_BBOX" }
     return [expr {($x1 - $x0) * 5}]
@@ -124,8 +132,12 @@ if {!$seq} {
         puts $f "  meas tran m_d2 trig v($in) val=$vhi fall=1 targ v($o) val=$vh $oe2=1"
         puts $f "  meas tran m_tr1 trig v($o) val=[expr {$oe1 eq "rise" ? $v20 : $v80}] $oe1=1 targ v($o) val=[expr {$oe1 eq "rise" ? $v80 : $v20}] $oe1=1"
         puts $f "  meas tran m_tr2 trig v($o) val=[expr {$oe2 eq "rise" ? $v20 : $v80}] $oe2=1 targ v($o) val=[expr {$oe2 eq "rise" ? $v80 : $v20}] $oe2=1"
+        # supply charge: VPWR and VPB (the n-well tie), the supplies leakage counts
         puts $f "  meas tran m_q1 integ i(VVPWR) from=0.5n to=\$&t2"
         puts $f "  meas tran m_q2 integ i(VVPWR) from=\$&t2 to=\$&ts"
+        puts $f "  meas tran m_b1 integ i(VVPB) from=0.5n to=\$&t2"
+        puts $f "  meas tran m_b2 integ i(VVPB) from=\$&t2 to=\$&ts"
+        puts $f "  let m_q1 = m_q1 + m_b1\n  let m_q2 = m_q2 + m_b2"
         # a level shifter's low supply also delivers internal energy
         foreach p $sup {
             puts $f "  meas tran m_s1 integ i(V$p) from=0.5n to=\$&t2\n  meas tran m_s2 integ i(V$p) from=\$&t2 to=\$&ts"
@@ -196,14 +208,14 @@ if {!$seq} {
     set cin {}
     set ai 0
     foreach a $arcs {
-        lassign $res($ai,3,3) - - - - - - c1 c2
+        lassign $res($ai,$CPS,$CPL) - - - - - - c1 c2
         dict lappend cin [lindex $a 0] [expr {abs($c1) / $vin * 1e12}] [expr {abs($c2) / $vin * 1e12}]
         incr ai
     }
     # leakage per state
     set n [llength $ins]
     set leak {}
-    for {set v 0} {$v < (1 << $n)} {incr v} { lappend leak [expr {[num $lg "L $v"] * $vdd * 1e12}] }  ;# pW
+    for {set v 0} {$v < (1 << $n)} {incr v} { lappend leak [bench::leak_pw [num $lg "L $v"] $vdd] }  ;# pW
     append L "  cell ($top) {\n"
     append L "    area : [format %.4f [expr {[cell_w $cell] * [dict get $T row_h] / 1e6}]];\n"
     if {[llength $sup]} {

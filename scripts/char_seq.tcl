@@ -29,8 +29,12 @@ puts $f "  meas tran m_d1 trig v($pCK) val=$vh rise=1 targ v($pQ) val=$vh rise=1
 puts $f "  meas tran m_d2 trig v($pCK) val=$vh rise=2 targ v($pQ) val=$vh fall=1"
 puts $f "  meas tran m_tr1 trig v($pQ) val=$v20 rise=1 targ v($pQ) val=$v80 rise=1"
 puts $f "  meas tran m_tr2 trig v($pQ) val=$v80 fall=1 targ v($pQ) val=$v20 fall=1"
+# supply charge: VPWR and VPB (the n-well tie), the supplies leakage counts
 puts $f "  meas tran m_q1 integ i(VVPWR) from=15n to=75n"
 puts $f "  meas tran m_q2 integ i(VVPWR) from=75n to=135n"
+puts $f "  meas tran m_b1 integ i(VVPB) from=15n to=75n"
+puts $f "  meas tran m_b2 integ i(VVPB) from=75n to=135n"
+puts $f "  let m_q1 = m_q1 + m_b1\n  let m_q2 = m_q2 + m_b2"
 puts $f "  meas tran m_c1 integ i(V$pCK) from=15n to=35n"
 puts $f "  meas tran m_c2 integ i(V$pCK) from=35n to=55n"
 puts $f "  meas tran m_c3 integ i(V$pD) from=1n to=15n"
@@ -50,6 +54,7 @@ puts $f "  tran 5p 78n 0 \$&tm"
 puts $f "  meas tran m_d1 trig v($pR) val=$vh fall=1 targ v($pQ) val=$vh fall=1"
 puts $f "  meas tran m_tr1 trig v($pQ) val=$v80 fall=1 targ v($pQ) val=$v20 fall=1"
 puts $f "  meas tran m_q1 integ i(VVPWR) from=45n to=78n"
+puts $f "  meas tran m_b1 integ i(VVPB) from=45n to=78n\n  let m_q1 = m_q1 + m_b1"
 puts $f "  meas tran m_c1 integ i(V$pR) from=45n to=78n"
 puts $f "  echo \"S \$&si \$&li \$&m_d1 \$&m_tr1 \$&m_q1 \$&m_c1\""
 puts $f [seq_step {m_tr1}]
@@ -96,7 +101,7 @@ set states [bench::seq_states]
 puts -nonewline $f [bench::seq_leak $pD $pCK $pR $pQ $vdd ""]
 
 proc seq_liberty {lg} {
-    global cell top T vdd vh SLEWS LOADS states pD pCK pR pQ work
+    global cell top T vdd vh SLEWS LOADS states pD pCK pR pQ work CPS CPL
     set ns [llength $SLEWS]; set nl [llength $LOADS]
     foreach {- si li rest} [regexp -all -line -inline {^R 0 (\d+) (\d+) (.*)$} $lg] { set R($si,$li) [regexp -all -inline {\S+} $rest] }
     foreach {- si li rest} [regexp -all -line -inline {^S (\d+) (\d+) (.*)$} $lg] { set S($si,$li) [regexp -all -inline {\S+} $rest] }
@@ -113,7 +118,7 @@ proc seq_liberty {lg} {
         lassign $s d c r q
         if {![regexp -line "^L $li (\\S+) (\\S+)" $lg -> il qv]} { error "char: $cell: leakage state $s not measured" }
         if {($qv > $vh) != $q} { error "char: $cell: leakage state D=$d CLK=$c RESET_B=$r did not hold Q=$q" }
-        lappend leak [expr {$il * $vdd * 1e12}]
+        lappend leak [bench::leak_pw $il $vdd]
         incr li
     }
     set d1 {}; set d2 {}; set t1 {}; set t2 {}; set e1 {}; set e2 {}; set cd {}; set ct {}
@@ -128,11 +133,11 @@ proc seq_liberty {lg} {
             lappend cd [expr {$a1 * 1e9}]; lappend ct [expr {$b1 * 1e9}]
         }
     }
-    lassign $R(3,3) - - - - - - c1 c2
+    lassign $R($CPS,$CPL) - - - - - - c1 c2
     set cck [expr {(abs($c1) + abs($c2)) / 2 / $vdd * 1e12}]
-    lassign $R(3,3) - - - - - - - - c3
+    lassign $R($CPS,$CPL) - - - - - - - - c3
     set cdd [expr {abs($c3) / $vdd * 1e12}]
-    lassign $S(3,3) - - - c1
+    lassign $S($CPS,$CPL) - - - c1
     set crb [expr {abs($c1) / $vdd * 1e12}]
     set L "  cell ($top) {\n"
     append L "    area : [format %.4f [expr {[cell_w $cell] * [dict get $T row_h] / 1e6}]];\n"

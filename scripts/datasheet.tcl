@@ -132,6 +132,7 @@ set w125 [regexp -all -inline {leakage_power \(\) \{\s*when : "([^"]*)";\s*value
 foreach {- w a} $w25 {- - b} $w125 { puts $f "| `$w` | $a | $b |" }
 regexp {cell_leakage_power : (\S+);} $g -> m25; regexp {cell_leakage_power : (\S+);} $g125 -> m125
 puts $f "| mean (cell_leakage_power) | $m25 | $m125 |"
+puts $f "\nLeakage is the power drawn from VPWR and VPB together (and LVPWR for a level shifter) at the\nDC operating point of each state, ngspice gmin = $bench::gmin S; internal energy counts the same supplies."
 puts $f "\n## Corners\n\n| corner | process | temperature | supply | LVPWR (level shifters) |\n|---|---|---|---|---|"
 dict for {c v} $corners { lassign $v p t vv vl; puts $f "| $c | $p | $t C | $vv V | $vl V |" }
 if {$extra ne ""} {

@@ -3,7 +3,7 @@
 # usage: tclsh decap.tcl TEMPLATE CELL PEX.spice WORKDIR -> "C=.. fF I=.. pA ok|FAIL"
 # Pass: C >= 0.5 fF and leakage <= 1 nA.
 set root [file dirname [file dirname [file normalize [info script]]]]
-source [file join $root thickhop models.tcl]
+source [file join $root thickhop bench.tcl]
 lassign $argv tname cell pex work
 file mkdir $work
 set T [source [file join $root templates $tname.tcl]]
@@ -17,7 +17,7 @@ set deck [file join $work $cell.decap.spice]
 set f [open $deck w]
 puts $f "* decap $top: capacitance and leakage, $proc $temp C $vdd V"
 puts $f ".lib \"[models::lib]\" $proc"
-puts $f ".include \"$clean\"\n.temp $temp\n.option num_threads=1"
+puts $f ".include \"$clean\"\n.temp $temp\n.option num_threads=1 gmin=$bench::gmin"
 puts $f "VVPWR VPWR 0 DC $vdd AC 1\nVVPB VPB VPWR 0\nVVGND VGND 0 0\nVVNB VNB 0 0"
 puts $f "X1 $ports $top"
 puts $f ".control\nop\nlet ileak = -i(VVPWR)\necho \"ILEAK \$&ileak\"\nac lin 1 1meg 1meg\nlet c = imag(-i(VVPWR)) / (2 * 3.14159265 * 1e6)\necho \"CAP \$&c\"\n.endc\n.end"

@@ -6,7 +6,7 @@
 # per step: input values in the model's input order).  One ngspice session per
 # cell and corner loads the models once and runs the whole sequence.
 set root [file dirname [file dirname [file normalize [info script]]]]
-source [file join $root thickhop models.tcl]
+source [file join $root thickhop bench.tcl]
 lassign $argv tname cell corner pex work
 file mkdir $work
 set T [source [file join $root templates $tname.tcl]]
@@ -76,7 +76,7 @@ puts $f ".include \"$pex\""
 puts $f ".temp $temp"
 # one thread: ngspice defaults to 2 OpenMP threads, and parallel benches that
 # each spin two threads on two cores run 15x slower (measured)
-puts $f ".option noinit num_threads=1"
+puts $f ".option noinit num_threads=1 gmin=$bench::gmin"
 puts $f "VVPWR VPWR 0 $vdd\nVVPB VPB 0 $vdd\nVVGND VGND 0 0\nVVNB VNB 0 0"
 # a level shifter (a cell with extra supplies, -supplies in its source): its
 # inputs swing to the low supply LVPWR, the corner's fourth value

@@ -1,6 +1,7 @@
 # Leakage of one cell summed over all its input states, at 25 C and 125 C (tt, the
 # template's supply), on its Magic-extracted netlist; one ngspice session.
-# usage: tclsh leak.tcl TEMPLATE CELL PEX.spice WORKDIR -> "LEAK <sum25_pW> <sum125_pW> <states>"
+# usage: tclsh leak.tcl TEMPLATE CELL PEX.spice WORKDIR -> "LEAK <sum25_pW> <sum125_pW> <states>",
+#   then one line "STATE <temp_C> <state> <pW>" per input state
 # A reset flop: the states of bench::seq_states (Q held at 0 and 1).
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root thickhop bench.tcl]
@@ -12,6 +13,8 @@ lassign [dict get [source [file join $root templates corners.tcl]] leak $tname] 
 set sup [bench::supplies $cell]
 set vin [expr {[llength $sup] ? $vlow : $vdd}]
 set top [dict get $T prefix]$cell
+# TH_TOP: another subckt in PEX with the function of CELL's model (kitcompare)
+if {[info exists ::env(TH_TOP)]} { set top $::env(TH_TOP) }
 lassign [bench::model_io $cell] ins outs seq
 set clean [bench::clean_pex $pex [file join $work $top.pex.clean.spice]]
 set ports [bench::ports $clean $top]
@@ -47,7 +50,14 @@ foreach tc {25 125} {
     set want [expr {$seq ? [llength [bench::seq_states]] : (1 << $n)}]
     if {[llength $got] != 2 * $want} { error "leak: $cell at $tc C: [expr {[llength $got] / 2}] of $want states measured (see $work/$cell.leak.log)" }
     set sum 0.0
-    foreach {- i} $got { set sum [expr {$sum + $i * $vdd * 1e12}] }
+    set k 0
+    foreach {- i} $got {
+        set p [bench::leak_pw $i $vdd]
+        set sum [expr {$sum + $p}]
+        lappend states [format "STATE %d %d %.6g" $tc $k $p]
+        incr k
+    }
     lappend res $sum
 }
 puts [format "LEAK %.4g %.4g %d" {*}$res $want]
+puts [join $states \n]

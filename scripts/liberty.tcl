@@ -8,10 +8,18 @@ lassign [dict get [source [file join $root templates corners.tcl]] thick_lib $co
 set f [open [file join $root scripts char.tcl]]; set ct [read $f]; close $f
 regexp -line {^set SLEWS \{([^\}]*)\}} $ct -> slews
 regexp -line {^set LOADS \{([^\}]*)\}} $ct -> loads
+source [file join $root thickhop bench.tcl]
 set name thickhop__$corner
 set h "/* thick-hop thick-oxide library (g5v0d10v5, 3.3 V), corner $corner:\n"
 append h "   process $proc, $temp C, $vdd V.  Characterised by ngspice on the Magic-extracted\n"
-append h "   layout of each cell (scripts/char.tcl).  Generated: do not edit. */\n"
+append h "   layout of each cell (scripts/char.tcl).\n"
+append h "   Supplies counted: leakage_power and cell_leakage_power are the power drawn from\n"
+append h "   VPWR and VPB (the n-well tie) together, and for a level shifter from LVPWR too, at\n"
+append h "   the DC operating point of each input state (a flop: 2 ms after its last edge);\n"
+append h "   cell_leakage_power is the mean over the states.  Internal energy counts the same\n"
+append h "   supplies (VPWR + VPB, plus LVPWR), less C V^2 of the load on a rising output.\n"
+append h "   ngspice gmin = $bench::gmin S (its default, 1e-12 S, adds 3.3 pA per node at 3.3 V).\n"
+append h "   Generated: do not edit. */\n"
 append h "library ($name) {\n"
 append h "  delay_model : table_lookup;\n  technology (cmos);\n  revision : 1.0;\n"
 append h "  time_unit : \"1ns\";\n  voltage_unit : \"1V\";\n  current_unit : \"1mA\";\n"

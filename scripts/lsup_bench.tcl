@@ -22,7 +22,7 @@
 # when a corner has no working LVPWR up to 1.80 V, or when thin-oxide stress > 1.98 V.
 set t00 [clock milliseconds]
 set root [file dirname [file dirname [file normalize [info script]]]]
-source [file join $root thickhop models.tcl]
+source [file join $root thickhop bench.tcl]
 if {[llength $argv] != 3} { puts "usage: tclsh lsup_bench.tcl NETLIST WORKDIR REPORT.txt"; exit 2 }
 lassign $argv netlist work report
 set netlist [file normalize $netlist]; set work [file normalize $work]; set report [file normalize $report]
@@ -171,7 +171,7 @@ proc head {lib temp} {
     append h ".lib \"[models::lib]\" $lib\n"
     append h ".include \"$clean\"\n.temp $temp\n"
     # one OpenMP thread (parallel benches crawl otherwise); gear as in thickhop/bench.tcl
-    append h ".option noinit num_threads=1 method=gear\n"
+    append h ".option noinit num_threads=1 method=gear gmin=$bench::gmin\n"
     # A: the low domain's levels exactly (0 .. LVPWR), 100 ps edges 0-100 % (60 ps 20-80 %,
     # the fastest slew of the Liberty tables); VSA senses the pin current
     foreach {v n val} [list VVPWR vpwr $VPWR VVPB vpb $VPWR VVGND vgnd 0 VVNB vnb 0 VLV lvpwr 1.8 VLVD lvd 1.8 VA ad 0] {

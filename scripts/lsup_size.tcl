@@ -11,7 +11,7 @@
 #   LVPWR off (X and I(VPWR) after 100 ms) at -40 C and 125 C in every corner.
 set t00 [clock milliseconds]
 set root [file dirname [file dirname [file normalize [info script]]]]
-source [file join $root thickhop models.tcl]
+source [file join $root thickhop bench.tcl]
 if {[llength $argv] != 2} { puts "usage: tclsh lsup_size.tcl MAPPED.cdl WORKDIR"; exit 2 }
 lassign $argv netlist work
 set netlist [file normalize $netlist]; set work [file normalize $work]
@@ -85,7 +85,7 @@ proc head {lib fam} {
     append h ".lib \"[models::lib]\" $lib\n"
     append h ".param wa=1.0 wb=1.0 lc=0.5 ld=0.5 lnat=$LN\n"
     append h ".include \"[file join $work lsup_size_$fam.cdl]\"\n.temp 25\n"
-    append h ".option noinit num_threads=1 method=gear\n"
+    append h ".option noinit num_threads=1 method=gear gmin=$bench::gmin\n"
     foreach {v n val} [list VVPWR VPWR $VPWR VVPB VPB $VPWR VVGND VGND 0 VVNB VNB 0 VLV LVPWR 1.8 VA A 0] {
         append h "$v $n 0 PWL([string trim [pwl 0 $val] {[] }])\n"
     }

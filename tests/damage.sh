@@ -161,6 +161,37 @@ done
 # a kit cell planted among ours (built from our own inv_1, no kit cell copied): kitxor
 $TOP_DIR/tests/damage_kitxor.sh >>$sum
 
+# 10. leakage benches at ngspice's default gmin (1e-12 S): the gmin test must see the
+#     states move when gmin drops 1000x; a deck stripped of its gmin option: the audit
+d=$D/gmin; mkdir -p $d
+if TH_GMIN=1e-12 tclsh $TOP_DIR/scripts/gmincheck.tcl measure $d/work >$d/measure.txt 2>&1; then
+    row "leakage benches at the default gmin 1e-12 S" "gmin test passed them" FAIL
+elif grep -q 'FAIL$' $d/measure.txt; then
+    row "leakage benches at the default gmin 1e-12 S" "gmin test: $(tail -1 $d/measure.txt | grep -o 'worst move [0-9.]* %')" caught
+else row "leakage benches at the default gmin 1e-12 S" "failed, but not on a state ($(tail -1 $d/measure.txt | cut -c1-40))" FAIL; fi
+mkdir -p $d/decks; cp $TOP_DIR/build/thickhop/leak/work/inv_1.leak.spice $d/decks/good.spice
+sed 's/ gmin=[^ ]*//' $d/decks/good.spice >$d/decks/nogmin.spice
+if cmp -s $d/decks/good.spice $d/decks/nogmin.spice; then row "leakage deck without its gmin option" "could not be planted" FAIL
+elif ! tclsh $TOP_DIR/scripts/gmincheck.tcl audit $d/decks >$d/audit.txt 2>&1 && grep -q 'nogmin.spice (gmin=default)' $d/audit.txt && ! grep -q 'good.spice' $d/audit.txt; then
+    row "leakage deck without its gmin option" "audit: 1 of 2 decks without gmin" caught
+else row "leakage deck without its gmin option" "audit: $(tail -1 $d/audit.txt | cut -c1-40)" FAIL; fi
+
+# 11. UNMET.md out of date against kitcompare: a missed target's row removed, and a
+#     row's ratio 10 % off
+d=$D/unmet; mkdir -p $d; rows=$TOP_DIR/build/kitcompare/unmet_rows.md
+if [ ! -s $rows ]; then row "UNMET.md row removed / ratio off" "no kitcompare rows to plant on" FAIL
+else
+    awk '!done && /^\|.*\(kitcompare\)/ {done = 1; next} {print}' $TOP_DIR/UNMET.md >$d/removed.md
+    tclsh $TOP_DIR/scripts/kitcompare.tcl check $rows $d/removed.md >$d/removed.txt 2>&1 \
+        && row "UNMET.md: a missed target's row removed" "check passed it" FAIL \
+        || row "UNMET.md: a missed target's row removed" "check: $(cut -c1-40 $d/removed.txt)" caught
+    awk -F'|' '!done && /\(kitcompare\)/ && $4 ~ /^ [0-9.]+ / {split($4, m, " "); sub(m[1], sprintf("%.3g", m[1] * 1.1), $4); done = 1} {print}' OFS='|' $TOP_DIR/UNMET.md >$d/ratio.md
+    if cmp -s $TOP_DIR/UNMET.md $d/ratio.md; then row "UNMET.md: a ratio 10 % off" "could not be planted" FAIL
+    else tclsh $TOP_DIR/scripts/kitcompare.tcl check $rows $d/ratio.md >$d/ratio.txt 2>&1 \
+        && row "UNMET.md: a ratio 10 % off" "check passed it" FAIL \
+        || row "UNMET.md: a ratio 10 % off" "check: $(cut -c1-40 $d/ratio.txt)" caught; fi
+fi
+
 n=$(grep -c ' caught$' $sum); f=$(grep -c ' FAIL$' $sum)
 echo "planted faults: $n caught, $f missed" >>$sum
 cat $sum

@@ -6,6 +6,20 @@
 #   spice      run ngspice on a deck, return its log
 namespace eval bench {
     variable root [file dirname [file dirname [file normalize [info script]]]]
+    # gmin (S), the conductance ngspice puts across every pn junction and device.
+    # Its default, 1e-12 S, draws 3.3 pA per node at 3.3 V: two thirds of a thick
+    # inverter's leakage at 25 C.  Every bench runs with GMIN, far below any current
+    # we report (README, "Leakage"); TH_GMIN overrides it for the gmin test.
+    variable gmin [expr {[info exists ::env(TH_GMIN)] ? $::env(TH_GMIN) : 1e-20}]
+    # Below 1 fW a supply current is the solver's rounding, not a device (seen: +-5e-5 pW
+    # on cells without a leakage path, tie cells and decaps): reported as 0
+    variable leak_floor 1e-3
+}
+# a leakage current (A) at supply vdd -> power in pW, 0 below the floor
+proc bench::leak_pw {amps vdd} {
+    variable leak_floor
+    set p [expr {$amps * $vdd * 1e12}]
+    return [expr {abs($p) < $leak_floor ? 0.0 : $p}]
 }
 source [file join $bench::root thickhop models.tcl]
 
@@ -122,7 +136,7 @@ proc bench::deck_head {proc temp vdd netlists} {
     foreach n $netlists { append h ".include \"$n\"\n" }
     # one OpenMP thread: ngspice's default of 2 makes parallel benches 15x slower;
     # gear integration: the trapezoidal rule rang on a flop output (a false crossing)
-    append h ".temp $temp\n.option noinit num_threads=1 method=gear\n"
+    append h ".temp $temp\n.option noinit num_threads=1 method=gear gmin=$bench::gmin\n"
     return $h
 }
 

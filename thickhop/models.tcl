@@ -6,33 +6,43 @@
 # (benches run in parallel); `models::lib` returns its path.
 #   usage (tclsh): source thickhop/models.tcl; puts ".lib \"[models::lib]\" tt"
 namespace eval models {
-    variable root [file dirname [file dirname [file normalize [info script]]]]
+    variable self [file normalize [info script]]
+    variable root [file dirname [file dirname $self]]
     # every device a cell source, a retargeted cell or a bench may name
     variable used {sky130_fd_pr__nfet_01v8 sky130_fd_pr__pfet_01v8_hvt
                    sky130_fd_pr__nfet_g5v0d10v5 sky130_fd_pr__pfet_g5v0d10v5
                    sky130_fd_pr__nfet_05v0_nvt}
+    # devices of the kit's cells that make kitcompare reads (hvl conb_1 ties through poly)
+    variable used_res {sky130_fd_pr__res_generic_po}
 }
 
 proc models::lib {} {
     variable root
     variable used
+    variable used_res
+    variable self
     set kit [file join $::env(PDK_ROOT) sky130A libs.tech combined]
     set out [file join $root build models]
     set lib [file join $out sky130.lib.spice]
     set fet [file join $out models_fet.spice]
-    if {[file exists $lib] && [file mtime $lib] >= [file mtime [file join $kit sky130.lib.spice]]} { return $lib }
+    set res [file join $out models_resistors.spice]
+    if {[file exists $lib] && [file mtime $lib] >= [file mtime [file join $kit sky130.lib.spice]]
+        && [file mtime $lib] >= [file mtime $self]} { return $lib }
     file mkdir $out
     set tag [pid].[clock microseconds]
-    # the used subcircuits of the kit's continuous FET models, verbatim
-    set f [open [file join $kit continuous models_fet.spice]]; set t [read $f]; close $f
-    set o ""; set keep 0; set found {}
-    foreach l [split $t \n] {
-        if {[regexp {^\.subckt\s+(\S+)} $l -> n]} { set keep [expr {$n in $used}]; if {$keep} { lappend found $n } }
-        if {$keep} { append o $l \n }
-        if {[string match .ends* $l]} { set keep 0 }
+    # the used subcircuits of the kit's continuous FET and resistor models, verbatim;
+    # of the resistor file also everything outside its subcircuits (its parameters)
+    foreach {src names dst outside} [list models_fet.spice $used $fet 0 models_resistors.spice $used_res $res 1] {
+        set f [open [file join $kit continuous $src]]; set t [read $f]; close $f
+        set o ""; set keep $outside; set found {}
+        foreach l [split $t \n] {
+            if {[regexp {^\.subckt\s+(\S+)} $l -> n]} { set keep [expr {$n in $names}]; if {$keep} { lappend found $n } }
+            if {$keep} { append o $l \n }
+            if {[string match .ends* $l]} { set keep $outside }
+        }
+        foreach n $names { if {$n ni $found} { error "models: $n is not in the kit's $src" } }
+        set f [open $dst.$tag w]; puts -nonewline $f $o; close $f
     }
-    foreach n $used { if {$n ni $found} { error "models: $n is not in the kit's models_fet.spice" } }
-    set f [open $fet.$tag w]; puts -nonewline $f $o; close $f
     # the kit's library sections with their parameter and global includes, the FET
     # models from the subset, and no other device family
     set f [open [file join $kit sky130.lib.spice]]; set t [read $f]; close $f
@@ -40,6 +50,7 @@ proc models::lib {} {
     foreach l [split $t \n] {
         if {[regexp {^\.include\s+"?([^"\s]+)} $l -> p]} {
             if {$p eq "continuous/models_fet.spice"} { append o ".include \"$fet\"\n" } \
+            elseif {$p eq "continuous/models_resistors.spice"} { append o ".include \"$res\"\n" } \
             elseif {[regexp {^continuous/(parameters_|models_global)} $p]} { append o ".include \"[file join $kit $p]\"\n" }
             continue
         }
@@ -47,6 +58,7 @@ proc models::lib {} {
     }
     set f [open $lib.$tag w]; puts -nonewline $f $o; close $f
     file rename -force $fet.$tag $fet
+    file rename -force $res.$tag $res
     file rename -force $lib.$tag $lib
     return $lib
 }

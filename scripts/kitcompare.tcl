@@ -1,0 +1,306 @@
+# kitcompare: our thick cells against the kit's sky130_fd_sc_hvl cells of the same
+# function, both extracted by Magic and run through the same benches of ours
+# (scripts/char.tcl at tt_025C_3v30 on the axes slew 0.25 ns x loads 5 and 20 fF,
+# scripts/leak.tcl at tt 25 C and 125 C).  The kit is read in place; nothing of it is
+# written outside build/.
+#
+# usage:
+#   tclsh kitcompare.tcl report KCDIR LEFDIR OUT.txt ROWS.md PAIR...   (PAIR = ours:kit)
+#       KCDIR/{ours,kit}/<ours>.lib and .leak -> the report OUT.txt and the rows that
+#       miss a target, as UNMET.md table rows, in ROWS.md
+#   tclsh kitcompare.tcl check ROWS.md UNMET.md     -> "current" or what differs (exit 1)
+#   tclsh kitcompare.tcl update ROWS.md UNMET.md    -> UNMET.md's kitcompare rows replaced
+#   tclsh kitcompare.tcl selftest                   -> the target and check gates at their limits
+#
+# Targets (issue 13), ratio = ours / kit:
+#   leakage at tt 125 C <= 0.2 (5x less), at tt 25 C <= 0.5 (2x less), worst 50 % delay
+#   at 20 fF <= 1.5, area in sites <= 1.  Every compared cell with the figure; decap_4
+#   and conb_1 have no delay.
+set root [file dirname [file dirname [file normalize [info script]]]]
+set TARGETS {
+    leak125 {le 0.2  "leakage at tt 125 C, ours / kit" 18}
+    leak25  {le 0.5  "leakage at tt 25 C, ours / kit"  18}
+    delay20 {le 1.5  "worst delay at 20 fF, ours / kit" 18}
+    sites   {le 1.0  "area in sites, ours / kit"        19}
+}
+# area targets of the multi-stage cells belong to the second density issue
+set DENSE2 {xor2_1 mux2_1 dfrtp_1 lsup_1}
+# a ratio recorded in UNMET.md may differ from today's measurement by this much
+set RTOL 0.05
+
+# ---------------------------------------------------------------- Liberty group parser
+# -> nested list {name arg attrs children}; attrs a flat key/value list, `values` as
+# a list of numbers (one table row after another)
+proc lib_parse {text} {
+    set text [regsub -all {\\\n\s*} $text ""]
+    set stack [list [list root "" {} {}]]
+    foreach l [split $text \n] {
+        set l [string trim $l]
+        if {$l eq "" || [string match /\** $l]} continue
+        if {[regexp {^(\w+)\s*\(([^)]*)\)\s*\{$} $l -> n a]} {
+            lappend stack [list $n [string trim $a {" }] {} {}]
+        } elseif {$l eq "\}"} {
+            if {[llength $stack] < 2} { error "kitcompare: unbalanced Liberty group" }
+            set g [lindex $stack end]; set stack [lrange $stack 0 end-1]
+            set p [lindex $stack end]; lset p 3 [concat [lindex $p 3] [list $g]]; lset stack end $p
+        } elseif {[regexp {^values\s*\((.*)\);$} $l -> v]} {
+            set p [lindex $stack end]
+            lset p 2 [concat [lindex $p 2] [list values [regexp -all -inline {[-+]?[0-9.]+(?:[eE][-+]?\d+)?} $v]]]
+            lset stack end $p
+        } elseif {[regexp {^(\w+)\s*:\s*(.*);$} $l -> k v]} {
+            set p [lindex $stack end]; lset p 2 [concat [lindex $p 2] [list $k [string trim $v {" }]]]; lset stack end $p
+        }
+    }
+    if {[llength $stack] != 1} { error "kitcompare: unbalanced Liberty group" }
+    return [lindex $stack 0 3]
+}
+proc kids {g name} { return [lsearch -all -inline -index 0 [lindex $g 3] $name] }
+proc attr {g key {def ""}} { set a [lindex $g 2]; return [expr {[dict exists $a $key] ? [dict get $a $key] : $def}] }
+
+# figures of one side from its Liberty group (axes: 1 slew x loads {5 fF, 20 fF})
+proc lib_figures {file} {
+    set f [open $file]; set t [read $f]; close $f
+    set cells [lib_parse $t]
+    if {[llength $cells] != 1} { error "kitcompare: $file holds [llength $cells] cell groups" }
+    set c [lindex $cells 0]
+    set r [dict create cin {} d5r {} d5f {} d20r {} d20f {} e5 {} e20 {}]
+    foreach p [kids $c pin] {
+        if {[attr $p direction] eq "input"} {
+            dict set r cin [expr {max([expr {[dict get $r cin] eq "" ? 0 : [dict get $r cin]}], [attr $p capacitance] * 1e3)}]
+            continue
+        }
+        foreach tg [kids $p timing] {
+            foreach {tbl k} {cell_rise r cell_fall f} {
+                foreach g [kids $tg $tbl] {
+                    set v [attr $g values]
+                    if {[llength $v] != 2} { error "kitcompare: $file: $tbl of [attr $tg related_pin] has [llength $v] values, not 2" }
+                    foreach ld {5 20} x $v { dict set r d$ld$k [maxof [dict get $r d$ld$k] $x] }
+                }
+            }
+        }
+        foreach ip [kids $p internal_power] {
+            set rp [attr [lindex [kids $ip rise_power] 0] values]; set fp [attr [lindex [kids $ip fall_power] 0] values]
+            if {[llength $rp] != 2 || [llength $fp] != 2} { error "kitcompare: $file: internal power of [attr $ip related_pin] incomplete" }
+            # energy per output transition, mean of the rising and the falling one (fJ)
+            foreach ld {5 20} a $rp b $fp { dict set r e$ld [maxof [dict get $r e$ld] [expr {($a + $b) / 2 * 1e3}]] }
+        }
+    }
+    return $r
+}
+proc maxof {a b} { return [expr {$a eq "" ? $b : max($a, $b)}] }
+proc leak_figures {file} {
+    set f [open $file]; set t [read $f]; close $f
+    if {![regexp -line {^LEAK (\S+) (\S+) (\d+)} $t -> s25 s125 n] || $n < 1} { error "kitcompare: no leakage in $file" }
+    return [dict create leak25 [expr {$s25 / $n}] leak125 [expr {$s125 / $n}] states $n]
+}
+# sites (0.48 x 4.07 um each): ours from the layout's FIXED_BBOX, the kit's from its LEF
+proc our_sites {cell} {
+    global root
+    set f [open [file join $root build thickhop thickhop__$cell.mag]]; set t [read $f]; close $f
+    if {![regexp {FIXED_BBOX (\S+) (\S+) (\S+) (\S+)} $t -> x0 y0 x1 y1]} { error "kitcompare: thickhop__$cell has no FIXED_BBOX" }
+    return [expr {($x1 - $x0) * 5 / 480.0}]
+}
+proc kit_sites {lefdir kcell} {
+    set f [open [file join $lefdir sky130_fd_sc_hvl__$kcell.lef]]; set t [read $f]; close $f
+    if {![regexp {MACRO\s+\S+.*?SIZE\s+(\S+)\s+BY\s+(\S+)} $t -> w h]} { error "kitcompare: no SIZE in the kit's $kcell LEF" }
+    # a double-height cell (unithvdbl) counts as the single-row sites of its area
+    return [expr {$w * $h / (0.48 * 4.07)}]
+}
+
+# ---------------------------------------------------------------- targets
+# ratio r against target {le limit ...}: 1 if met.  A kit figure of 0 gives r = Inf.
+# Both 0 (no leakage path in either: below the benches' 1 fW floor) gives "" and meets.
+proc ratio {ours kit} {
+    if {$kit == 0} { return [expr {$ours == 0 ? "" : "Inf"}] }
+    return [expr {double($ours) / $kit}]
+}
+proc meets {r t} {
+    lassign $t op lim
+    if {$r eq "Inf"} { return 0 }
+    if {$r eq ""} { return 1 }
+    return [expr {$op eq "le" ? $r <= $lim : $r >= $lim}]
+}
+proc fmtr {r} { return [expr {$r eq "Inf" ? "inf" : ($r eq "" ? "0/0" : [format %.3g $r])}] }
+proc fmtv {v {f %.3g}} {
+    if {$v eq ""} { return - }
+    # pW, fJ, fF of 100 and more as whole numbers
+    if {$f eq "%.3g" && abs($v) >= 100} { return [format %.0f $v] }
+    return [format $f $v]
+}
+
+# ---------------------------------------------------------------- UNMET.md rows
+# a kitcompare row: | <cell> <what> (kitcompare) | <= lim | ratio (ours / kit unit) | issue |
+proc rows_of {file} {
+    set rows {}
+    if {![file exists $file]} { return $rows }
+    set f [open $file]; set t [read $f]; close $f
+    foreach l [split $t \n] {
+        if {![regexp {^\|\s*([^|]*\(kitcompare\))\s*\|([^|]*)\|([^|]*)\|([^|]*)\|\s*$} $l -> fig tgt meas iss]} continue
+        dict set rows [string trim $fig] [list [string trim $tgt] [string trim $meas] [string trim $iss] $l]
+    }
+    return $rows
+}
+# -> list of differences between the measured rows and UNMET.md's kitcompare rows
+proc differ {want have} {
+    global RTOL
+    set d {}
+    dict for {k w} $want {
+        if {![dict exists $have $k]} { lappend d "missing in UNMET.md: $k"; continue }
+        lassign $w wt wm; lassign [dict get $have $k] ht hm
+        if {$wt ne $ht} { lappend d "$k: target '$ht', should be '$wt'"; continue }
+        set a [lindex $wm 0]; set b [lindex $hm 0]
+        if {$a eq "inf" || $b eq "inf"} {
+            if {$a ne $b} { lappend d "$k: measured $a, UNMET.md says $b" }
+        } elseif {![string is double -strict $b] || abs($a - $b) > $RTOL * max(abs($a), abs($b))} {
+            lappend d "$k: measured $a, UNMET.md says $b"
+        }
+    }
+    dict for {k h} $have { if {![dict exists $want $k]} { lappend d "met now, still in UNMET.md: $k" } }
+    return $d
+}
+
+proc cmd_report {kc lefdir out rowsfile pairs} {
+    global TARGETS DENSE2
+    set gmin ""
+    set data {}
+    foreach p $pairs {
+        lassign [split $p :] o k
+        foreach side {ours kit} {
+            set fig [dict merge [lib_figures [file join $kc $side $o.lib]] [leak_figures [file join $kc $side $o.leak]]]
+            dict set fig sites [expr {$side eq "ours" ? [our_sites $o] : [kit_sites $lefdir $k]}]
+            dict set data $o $side $fig
+        }
+        dict set data $o kit_name $k
+    }
+    set f [open [file join $kc gmin]]; set gmin [string trim [read $f]]; close $f
+    set L {}
+    lappend L "kitcompare: our thick cells (thickhop__*) against the kit's sky130_fd_sc_hvl cells of the same function,"
+    lappend L "both extracted by Magic and simulated by the same benches of ours (tt, 3.3 V, LVPWR 1.8 V; gmin $gmin S)."
+    lappend L "Ratio = ours / kit.  Leakage: mean over all input states of the power drawn from VPWR and VPB (and LVPWR"
+    lappend L "for the level shifter).  Delay: 50 %, input slew 0.25 ns (20-80 %), worst arc.  Energy: internal energy per"
+    lappend L "output transition (mean of rise and fall, supply VPWR + VPB less the load's C V^2), worst arc.  Cin: largest"
+    lappend L "input pin capacitance.  Sites: 0.48 x 4.07 um; a double-height kit cell counts as its area in sites."
+    lappend L ""
+    lappend L [format "%-9s %-13s %6s %6s %6s | %9s %9s %6s | %9s %9s %6s" cell kit sites "" ratio "leak25 pW" "" ratio "leak125pW" "" ratio]
+    lappend L [format "%-9s %-13s %6s %6s %6s | %9s %9s %6s | %9s %9s %6s" "" "" ours kit "" ours kit "" ours kit ""]
+    dict for {o d} $data {
+        set a [dict get $d ours]; set b [dict get $d kit]
+        lappend L [format "%-9s %-13s %6s %6s %6s | %9s %9s %6s | %9s %9s %6s" $o [dict get $d kit_name] \
+            [fmtv [dict get $a sites] %.1f] [fmtv [dict get $b sites] %.1f] [fmtr [ratio [dict get $a sites] [dict get $b sites]]] \
+            [fmtv [dict get $a leak25]] [fmtv [dict get $b leak25]] [fmtr [ratio [dict get $a leak25] [dict get $b leak25]]] \
+            [fmtv [dict get $a leak125]] [fmtv [dict get $b leak125]] [fmtr [ratio [dict get $a leak125] [dict get $b leak125]]]]
+    }
+    lappend L ""
+    lappend L "tt 25 C 3.3 V, slew 0.25 ns: worst delay (ns, rise / fall), energy (fJ), Cin (fF); ours, kit, ratio"
+    lappend L [format "%-9s | %-23s | %-23s | %-23s | %-23s | %-17s | %-17s | %-17s" cell "delay rise 5 fF" "delay fall 5 fF" "delay rise 20 fF" "delay fall 20 fF" "energy 5 fF" "energy 20 fF" "Cin"]
+    dict for {o d} $data {
+        set a [dict get $d ours]; set b [dict get $d kit]
+        set row [format "%-9s" $o]
+        foreach {k w} {d5r 23 d5f 23 d20r 23 d20f 23 e5 17 e20 17 cin 17} {
+            set x [dict get $a $k]; set y [dict get $b $k]
+            set fm [expr {[string match d* $k] ? "%.3f" : "%.3g"}]
+            set cell [expr {$x eq "" && $y eq "" ? "-" : "[fmtv $x $fm] [fmtv $y $fm] [expr {$x eq "" || $y eq "" ? "-" : [fmtr [ratio $x $y]]}]"}]
+            append row [format " | %-${w}s" $cell]
+        }
+        lappend L $row
+    }
+    # targets
+    set rows {}
+    set count {}
+    dict for {o d} $data {
+        set a [dict get $d ours]; set b [dict get $d kit]
+        foreach {key t} $TARGETS {
+            lassign $t op lim what iss
+            if {$key eq "delay20"} {
+                if {[dict get $a d20r] eq "" && [dict get $a d20f] eq ""} continue
+                set x [expr {max([maxof [dict get $a d20r] 0], [maxof [dict get $a d20f] 0])}]
+                set y [expr {max([maxof [dict get $b d20r] 0], [maxof [dict get $b d20f] 0])}]
+                set unit ns; set fm %.3f
+            } else {
+                set x [dict get $a $key]; set y [dict get $b $key]
+                set unit [expr {$key eq "sites" ? "sites" : "pW"}]; set fm [expr {$key eq "sites" ? "%.1f" : "%.3g"}]
+            }
+            set r [ratio $x $y]
+            # neither cell has a path for this figure (0 / 0): not counted
+            if {$r eq ""} continue
+            dict incr count $key,n
+            if {[meets $r $t]} { dict incr count $key,met; continue }
+            if {$key eq "sites" && $o in $DENSE2} { set iss 20 }
+            set meas "[fmtr $r] ([fmtv $x $fm] / [fmtv $y $fm] $unit)"
+            dict set rows "$o $what (kitcompare)" [list "<= $lim" $meas $iss]
+        }
+    }
+    lappend L ""
+    set tl {}
+    foreach {key t} $TARGETS {
+        lassign $t op lim what
+        lappend tl "$key <= ${lim}x [expr {[dict exists $count $key,met] ? [dict get $count $key,met] : 0}]/[dict get $count $key,n]"
+    }
+    lappend L "cells meeting each target: [join $tl {, }] (0/0, no leakage path in either cell, not counted)"
+    set fo [open $out.tmp w]; puts $fo [join $L \n]; close $fo
+    file rename -force $out.tmp $out
+    set fo [open $rowsfile.tmp w]
+    dict for {k r} $rows { lassign $r tg ms is; puts $fo "| $k | $tg | $ms | $is |" }
+    close $fo
+    file rename -force $rowsfile.tmp $rowsfile
+    puts [join $L \n]
+}
+
+proc cmd_check {rowsfile unmet} {
+    set d [differ [rows_of $rowsfile] [rows_of $unmet]]
+    if {[llength $d]} { puts "UNMET.md not current: [join $d {; }]"; exit 1 }
+    puts "current"
+}
+proc cmd_update {rowsfile unmet} {
+    set f [open $unmet]; set t [read $f]; close $f
+    set new {}
+    set f [open $rowsfile]; set rows [split [string trim [read $f]] \n]; close $f
+    set done 0
+    foreach l [split $t \n] {
+        if {[regexp {^\|[^|]*\(kitcompare\)\s*\|} $l]} {
+            if {!$done} { lappend new {*}$rows; set done 1 }
+            continue
+        }
+        lappend new $l
+    }
+    if {!$done} {
+        # no kitcompare row yet: after the table's last row
+        set i [lindex [lsearch -all -regexp $new {^\|}] end]
+        set new [linsert $new [expr {$i + 1}] {*}$rows]
+    }
+    set f [open $unmet.tmp w]; puts -nonewline $f [join $new \n]; close $f
+    file rename -force $unmet.tmp $unmet
+}
+
+# each gate just inside and just past its limit, on each side
+proc cmd_selftest {} {
+    global TARGETS RTOL
+    set bad {}
+    foreach {key t} $TARGETS {
+        lassign $t op lim
+        foreach {r want} [list [expr {$lim * 0.99}] 1 $lim 1 [expr {$lim * 1.001}] 0 [expr {$lim * 1.01}] 0 Inf 0] {
+            if {[meets $r $t] != $want} { lappend bad "$key: ratio $r against $lim gave [meets $r $t]" }
+        }
+    }
+    if {[ratio 0 0] ne "" || ![meets [ratio 0 0] {le 0.2}] || [ratio 1 0] ne "Inf" || [meets [ratio 1 0] {le 0.2}]} { lappend bad "ratio with a kit figure of 0" }
+    # UNMET.md rows: a ratio RTOL*0.9 off passes, RTOL*1.1 off fails, both sides
+    set w [dict create "x (kitcompare)" [list "<= 0.2" "0.800 (8 / 10 pW)" 18]]
+    foreach {s want} [list [expr {1 + 0.9 * $RTOL}] 0 [expr {1 - 0.9 * $RTOL}] 0 [expr {1 + 1.1 * $RTOL}] 1 [expr {1 / (1 + 1.1 * $RTOL)}] 1] {
+        set h [dict create "x (kitcompare)" [list "<= 0.2" "[format %.4f [expr {0.8 * $s}]] (8 / 10 pW)" 18]]
+        if {([llength [differ $w $h]] > 0) != $want} { lappend bad "UNMET ratio scaled by $s: [expr {$want ? "passed" : "failed"}]" }
+    }
+    if {![llength [differ $w {}]]} { lappend bad "a missing row passed" }
+    if {![llength [differ {} $w]]} { lappend bad "a stale row passed" }
+    if {![llength [differ $w [dict create "x (kitcompare)" [list "<= 0.5" "0.800 (8 / 10 pW)" 18]]]]} { lappend bad "a changed target passed" }
+    if {[llength $bad]} { puts "selftest FAIL: [join $bad {; }]"; exit 1 }
+    puts "selftest ok"
+}
+
+set argv [lassign $argv mode]
+switch -- $mode {
+    report   { cmd_report {*}[lrange $argv 0 3] [lrange $argv 4 end] }
+    check    { cmd_check {*}$argv }
+    update   { cmd_update {*}$argv }
+    selftest { cmd_selftest }
+    default  { puts "usage: kitcompare.tcl report|check|update|selftest ..."; exit 2 }
+}
