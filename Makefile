@@ -191,11 +191,15 @@ kitcompare: $(T)/chk/kitcompare.result
 # UNMET.md's kitcompare rows rewritten from the last measurement (commit the result)
 unmet: $(B)/reports/kitcompare.txt
 	@tclsh scripts/kitcompare.tcl update $(KC)/unmet_rows.md UNMET.md; echo "UNMET.md: kitcompare rows rewritten"
-$(T)/chk/kitcompare.result: $(B)/reports/kitcompare.txt UNMET.md scripts/kitcompare.tcl
+# ... and tests/kitcross.py re-simulates the figures of inv_1 and nand2_1 (ours and kit)
+# with its own code, testbenches and measurements
+$(T)/chk/kitcompare.result: $(B)/reports/kitcompare.txt UNMET.md scripts/kitcompare.tcl tests/kitcross.py
 	@mkdir -p $(@D); st=$$(tclsh scripts/kitcompare.tcl selftest); u=$$(tclsh scripts/kitcompare.tcl check $(KC)/unmet_rows.md UNMET.md); rc=$$?; \
-	 met=$$(sed -n 's/^cells meeting each target: //p' $<); \
-	 printf '%-24s %-6s %s cells vs hvl; met: %s; selftest %s; UNMET.md %s %s\n' "kitcompare" thick $(words $(KC_PAIRS)) "$$met" "$${st#selftest }" "$${u:0:120}" \
-	   $$([ $$rc = 0 ] && [ "$$st" = "selftest ok" ] && echo pass || echo FAIL) >$@; cat $@
+	 rm -rf $(B)/kitcross.*; xs=$$(python3 tests/kitcross.py --selftest); python3 tests/kitcross.py $< >$(KC)/kitcross.txt 2>&1; xr=$$?; \
+	 met=$$(sed -n 's/^cells meeting each target: \([^(]*\).*/\1/p' $<); \
+	 printf '%-24s %-6s %s cells vs hvl; met: %s; selftest %s/%s; kitcross: %s; UNMET.md %s %s\n' "kitcompare" thick $(words $(KC_PAIRS)) "$$met" "$${st#selftest }" "$${xs#selftest }" \
+	   "$$(tail -1 $(KC)/kitcross.txt | sed 's/^kitcross: //; s/ re-simulated//; s/ pass$$//' | cut -c1-80)" "$${u:0:120}" \
+	   $$([ $$rc = 0 ] && [ "$$st" = "selftest ok" ] && [ "$$xs" = "selftest ok" ] && [ $$xr = 0 ] && echo pass || echo FAIL) >$@; cat $@
 
 # ---- gmin (issue 13): leakage states of a few cells re-measured with gmin 1000x lower
 # (under build/gmin-work, outside the audited folders)

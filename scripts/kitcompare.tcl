@@ -90,8 +90,17 @@ proc lib_figures {file} {
 proc maxof {a b} { return [expr {$a eq "" ? $b : max($a, $b)}] }
 proc leak_figures {file} {
     set f [open $file]; set t [read $f]; close $f
-    if {![regexp -line {^LEAK (\S+) (\S+) (\d+)} $t -> s25 s125 n] || $n < 1} { error "kitcompare: no leakage in $file" }
-    return [dict create leak25 [expr {$s25 / $n}] leak125 [expr {$s125 / $n}] states $n]
+    # the mean of the states as leak.tcl printed them (6 digits; its LEAK sums have 4)
+    set r [dict create leak25 0.0 leak125 0.0]
+    set n [dict create 25 0 125 0]
+    foreach {- tc k p} [regexp -all -line -inline {^STATE (\d+) (\d+) (\S+)} $t] {
+        dict set r leak$tc [expr {[dict get $r leak$tc] + double($p)}]
+        dict incr n $tc
+    }
+    if {[dict get $n 25] < 1 || [dict get $n 25] != [dict get $n 125]} { error "kitcompare: no leakage states in $file" }
+    foreach tc {25 125} { dict set r leak$tc [expr {[dict get $r leak$tc] / [dict get $n $tc]}] }
+    dict set r states [dict get $n 25]
+    return $r
 }
 # sites (0.48 x 4.07 um each): ours from the layout's FIXED_BBOX, the kit's from its LEF
 proc our_sites {cell} {

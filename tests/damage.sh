@@ -176,6 +176,32 @@ elif ! tclsh $TOP_DIR/scripts/gmincheck.tcl audit $d/decks >$d/audit.txt 2>&1 &&
     row "leakage deck without its gmin option" "audit: 1 of 2 decks without gmin" caught
 else row "leakage deck without its gmin option" "audit: $(tail -1 $d/audit.txt | cut -c1-40)" FAIL; fi
 
+# 12. the kitcompare report damaged: inv_1's rise and fall delays at 20 fF swapped, and
+#     nand2_1's kit leakage at 125 C doubled; the independent re-simulation must object
+d=$D/kitcross; mkdir -p $d; rep=$TOP_DIR/build/reports/kitcompare.txt
+python3 - $rep $d <<'PY'
+import re, sys
+rep, d = sys.argv[1], sys.argv[2]
+lines = open(rep).read().split("\n")
+sw, db = list(lines), list(lines)
+for i, l in enumerate(lines):
+    p = l.split("|")
+    if len(p) == 8 and p[0].strip() == "inv_1":       # second table: d5r d5f d20r d20f ...
+        p[3], p[4] = " " + p[4].strip().ljust(len(p[3]) - 1), " " + p[3].strip().ljust(len(p[4]) - 1)
+        sw[i] = "|".join(p)
+    m = re.match(r"^(nand2_1\s.*\|\s+\S+\s+)(\S+)(\s+\S+\s*)$", l)   # first table: kit leak125
+    if m and l.count("|") == 2:
+        db[i] = m.group(1) + "%.0f" % (2 * float(m.group(2))) + m.group(3)
+open(d + "/swapped.txt", "w").write("\n".join(sw))
+open(d + "/doubled.txt", "w").write("\n".join(db))
+PY
+for c in swapped:"inv_1 delay rise/fall at 20 fF swapped" doubled:"nand2_1 kit leakage at 125 C doubled"; do
+    f=${c%%:*}; what=${c#*:}
+    if cmp -s $rep $d/$f.txt; then row "kitcompare report: $what" "could not be planted" FAIL; continue; fi
+    if python3 $TOP_DIR/tests/kitcross.py $d/$f.txt >$d/$f.log 2>&1; then row "kitcompare report: $what" "kitcross passed it" FAIL
+    else row "kitcompare report: $what" "kitcross: $(grep -c '%.*FAIL$' $d/$f.log) figure(s) disagree" caught; fi
+done
+
 # 11. UNMET.md out of date against kitcompare: a missed target's row removed, and a
 #     row's ratio 10 % off
 d=$D/unmet; mkdir -p $d; rows=$TOP_DIR/build/kitcompare/unmet_rows.md

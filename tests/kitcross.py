@@ -1,0 +1,233 @@
+#!/usr/bin/env python3
+"""Independent re-simulation of the kitcompare report (issue 13).
+
+Different code from the benches (Python, its own testbench netlists written around the
+same Magic extractions, its own measurements with .meas in batch mode), for inv_1 and
+nand2_1, ours and the kit's.  Every figure of theirs in the report (leakage at 25 and
+125 C, delay rise and fall at 5 and 20 fF, energy at 5 and 20 fF, Cin, sites) must agree
+within the tolerance below, tight enough to catch a factor of 2, swapped rise and fall,
+and a best arc reported for the worst.
+
+usage: kitcross.py REPORT.txt [--selftest]  (run from the project root, after make kitcompare)
+Last line: a summary; exit 1 on any disagreement.
+"""
+import os
+import re
+import subprocess
+import sys
+import tempfile
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+VDD, VLOW = 3.3, 1.8
+SLEW = 0.25e-9 / 0.6              # 20-80 % of 0.25 ns -> 0-100 % ramp
+GMIN = 1e-20
+# relative tolerance per figure: leakage and delay tight, energy and Cin looser (their
+# windows and integration limits differ from the benches')
+TOL = {"leak": 0.02, "delay": 0.03, "energy": 0.08, "cin": 0.08, "sites": 0.001}
+# cell -> (inputs, output, {input: other inputs' values that sensitise it})
+CELLS = {
+    "inv_1": (["A"], "Y", {"A": {}}),
+    "nand2_1": (["A", "B"], "Y", {"A": {"B": 1}, "B": {"A": 1}}),
+}
+
+
+def netlists(cell):
+    ours = os.path.join(ROOT, "build/thickhop/pex/thickhop__%s.pex.spice" % cell)
+    kit = os.path.join(ROOT, "build/kitcompare/kit/%s.pex.spice" % cell)
+    return {"ours": (ours, "thickhop__" + cell), "kit": (kit, "sky130_fd_sc_hvl__" + cell)}
+
+
+def subckt_ports(path, top):
+    with open(path) as f:
+        text = f.read()
+    m = re.search(r"^\.subckt\s+%s\s+(.*)$" % re.escape(top), text, re.M | re.I)
+    if not m:
+        raise SystemExit("kitcross: no subckt %s in %s" % (top, path))
+    return text.replace("**FLOATING", ""), m.group(1).split()
+
+
+def run(deck, work, name):
+    path = os.path.join(work, name + ".cir")
+    with open(path, "w") as f:
+        f.write(deck)
+    out = subprocess.run(["ngspice", "-b", path], capture_output=True, text=True, cwd=work)
+    return out.stdout + out.stderr
+
+
+def head(work, cell, side, temp):
+    path, top = netlists(cell)[side]
+    text, ports = subckt_ports(path, top)
+    local = os.path.join(work, "%s_%s.sp" % (side, cell))
+    with open(local, "w") as f:
+        f.write(text)
+    lib = os.path.join(ROOT, "build/models/sky130.lib.spice")
+    h = ['* kitcross %s %s' % (side, cell), '.lib "%s" tt' % lib, '.include "%s"' % local,
+         '.temp %g' % temp, '.option num_threads=1 gmin=%g method=gear' % GMIN,
+         'vpwr VPWR 0 %g' % VDD, 'vpb VPB 0 %g' % VDD, 'vgnd VGND 0 0', 'vnb VNB 0 0',
+         'xdut %s %s' % (" ".join(ports), top)]
+    return h
+
+
+def leakage(work, cell, side, temp):
+    """mean over input states of (I(VPWR) + I(VPB)) x VDD, in pW (one .op deck per state)"""
+    ins = CELLS[cell][0]
+    total = 0.0
+    for v in range(1 << len(ins)):
+        h = head(work, cell, side, temp)
+        for i, p in enumerate(ins):
+            h.append("v%s %s 0 %g" % (p, p, VDD * ((v >> (len(ins) - 1 - i)) & 1)))
+        h += [".control", "op", "print i(vpwr)", "print i(vpb)", ".endc", ".end"]
+        log = run("\n".join(h) + "\n", work, "leak_%s_%s_%d_%d" % (side, cell, temp, v))
+        vals = re.findall(r"^i\(vp\w+\)\s*=\s*(\S+)", log, re.M)
+        if len(vals) != 2:
+            raise SystemExit("kitcross: %s %s leakage state %d: no result\n%s" % (side, cell, v, log[-400:]))
+        p = -(float(vals[0]) + float(vals[1])) * VDD * 1e12
+        total += 0.0 if abs(p) < 1e-3 else p
+    return total / (1 << len(ins))
+
+
+def dynamic(work, cell, side, cl):
+    """per input: 50 % delays of the output fall (input rise) and rise (input fall), energy
+    per output transition (mean of both, load's C V^2 taken off the rising one), and Cin"""
+    ins, out, sens = CELLS[cell]
+    res = {}
+    t1, t2, tend = 2e-9, 12e-9, 22e-9
+    for p in ins:
+        h = head(work, cell, side, 25)
+        for q in ins:
+            if q != p:
+                h.append("v%s %s 0 %g" % (q, q, VDD * sens[p][q]))
+        h.append("vin %s_s 0 PWL(0 0 %g 0 %g %g %g %g %g 0)" % (p, t1, t1 + SLEW, VDD, t2, VDD, t2 + SLEW))
+        h.append("vsense %s_s %s 0" % (p, p))
+        h.append("cload %s 0 %g" % (out, cl))
+        h.append(".tran 2p %g" % tend)
+        half = VDD / 2
+        h.append(".meas tran tpf TRIG v(%s) VAL=%g RISE=1 TARG v(%s) VAL=%g FALL=1" % (p, half, out, half))
+        h.append(".meas tran tpr TRIG v(%s) VAL=%g FALL=1 TARG v(%s) VAL=%g RISE=1" % (p, half, out, half))
+        for tag, a, b in (("1", 1e-9, t2 - 0.5e-9), ("2", t2 - 0.5e-9, tend)):
+            h.append(".meas tran qp%s INTEG i(vpwr) FROM=%g TO=%g" % (tag, a, b))
+            h.append(".meas tran qb%s INTEG i(vpb) FROM=%g TO=%g" % (tag, a, b))
+        h.append(".meas tran qin INTEG i(vsense) FROM=1e-9 TO=%g" % (t2 - 0.5e-9))
+        h.append(".end")
+        log = run("\n".join(h) + "\n", work, "dyn_%s_%s_%s_%g" % (side, cell, p, cl * 1e15))
+        m = dict((k.lower(), float(v)) for k, v in re.findall(r"^(\w+)\s*=\s*([-+0-9.eE]+)", log, re.M))
+        need = ["tpf", "tpr", "qp1", "qb1", "qp2", "qb2", "qin"]
+        if any(k not in m for k in need):
+            raise SystemExit("kitcross: %s %s %s: measurement missing\n%s" % (side, cell, p, log[-600:]))
+        # output falls in window 1 (input rise), rises in window 2 (input fall)
+        e_fall = -(m["qp1"] + m["qb1"]) * VDD
+        e_rise = -(m["qp2"] + m["qb2"]) * VDD - cl * VDD * VDD
+        res[p] = {"fall": m["tpf"] * 1e9, "rise": m["tpr"] * 1e9,
+                  "energy": (e_fall + e_rise) / 2 * 1e15, "cin": abs(m["qin"]) / VDD * 1e15}
+    return res
+
+
+def figures(work, cell, side):
+    f = {"leak25": leakage(work, cell, side, 25), "leak125": leakage(work, cell, side, 125)}
+    for ld, cl in (("5", 5e-15), ("20", 20e-15)):
+        d = dynamic(work, cell, side, cl)
+        f["d%sr" % ld] = max(x["rise"] for x in d.values())
+        f["d%sf" % ld] = max(x["fall"] for x in d.values())
+        f["e%s" % ld] = max(x["energy"] for x in d.values())
+        if ld == "20":
+            f["cin"] = max(x["cin"] for x in d.values())
+    f["sites"] = sites(cell, side)
+    return f
+
+
+def sites(cell, side):
+    """from the LEFs: ours lib/thickhop.lef, the kit's anchor LEF; 0.48 x 4.07 um sites"""
+    if side == "ours":
+        with open(os.path.join(ROOT, "lib/thickhop.lef")) as f:
+            t = f.read()
+        m = re.search(r"MACRO thickhop__%s\b.*?SIZE\s+(\S+)\s+BY\s+(\S+)" % cell, t, re.S)
+    else:
+        lef = os.path.join(ROOT, "..", "shared/anchors/sky130_fd_sc_hvl/lef/sky130_fd_sc_hvl__%s.lef" % cell)
+        if not os.path.exists(lef):
+            lef = "/work/shared/anchors/sky130_fd_sc_hvl/lef/sky130_fd_sc_hvl__%s.lef" % cell
+        with open(lef) as f:
+            t = f.read()
+        m = re.search(r"MACRO.*?SIZE\s+(\S+)\s+BY\s+(\S+)", t, re.S)
+    return float(m.group(1)) * float(m.group(2)) / (0.48 * 4.07)
+
+
+def report_figures(path):
+    """the report's figures of each cell: {cell: {side: {figure: value}}}"""
+    with open(path) as f:
+        lines = f.read().splitlines()
+    rep = {}
+    for line in lines:
+        m = re.match(r"^(\w+)\s+(\w+)\s+([\d.]+)\s+([\d.]+)\s+\S+\s+\|\s+(\S+)\s+(\S+)\s+\S+\s+\|\s+(\S+)\s+(\S+)\s+\S+\s*$", line)
+        if m:
+            c = m.group(1)
+            rep.setdefault(c, {"ours": {}, "kit": {}})
+            for side, k in (("ours", 0), ("kit", 1)):
+                rep[c][side]["sites"] = float(m.group(3 + k))
+                rep[c][side]["leak25"] = float(m.group(5 + k))
+                rep[c][side]["leak125"] = float(m.group(7 + k))
+            continue
+        parts = [x.strip() for x in line.split("|")]
+        if len(parts) == 8 and parts[0] in rep:
+            for key, cell in zip(["d5r", "d5f", "d20r", "d20f", "e5", "e20", "cin"], parts[1:]):
+                v = cell.split()
+                if len(v) == 3:
+                    rep[parts[0]]["ours"][key] = float(v[0])
+                    rep[parts[0]]["kit"][key] = float(v[1])
+    return rep
+
+
+def kind(key):
+    return {"l": "leak", "d": "delay", "e": "energy", "c": "cin", "s": "sites"}[key[0]]
+
+
+def agree(a, b, tol):
+    return abs(a - b) <= tol * max(abs(a), abs(b)) + 1e-9
+
+
+def limit(key):
+    """the gate of a figure: its tolerance plus the report's 3-digit rounding (0.5 %)"""
+    return TOL[kind(key)] + 0.005
+
+
+def selftest():
+    bad = []
+    for key in ("leak25", "d20r", "e20", "cin", "sites"):
+        t = limit(key)
+        for s, want in ((1 + 0.9 * t, True), (1 - 0.9 * t, True), (1 / (1 - 1.1 * t), False), (1 - 1.1 * t, False), (2.0, False), (0.5, False)):
+            if agree(1.0, s, t) != want:
+                bad.append("%s scaled by %g" % (key, s))
+    print("selftest " + ("ok" if not bad else "FAIL: " + ", ".join(bad)))
+    return not bad
+
+
+def main():
+    if "--selftest" in sys.argv:
+        sys.exit(0 if selftest() else 1)
+    rep = report_figures(sys.argv[1])
+    work = tempfile.mkdtemp(prefix="kitcross.", dir=os.path.join(ROOT, "build"))
+    bad = 0
+    n = 0
+    print("%-8s %-5s %-8s %12s %12s %7s" % ("cell", "side", "figure", "report", "kitcross", "diff"))
+    for cell in CELLS:
+        if cell not in rep:
+            print("kitcross: %s not in the report FAIL" % cell)
+            sys.exit(1)
+        for side in ("ours", "kit"):
+            got = figures(work, cell, side)
+            for key, val in sorted(got.items()):
+                if key not in rep[cell][side]:
+                    print("%-8s %-5s %-8s missing in the report FAIL" % (cell, side, key))
+                    bad += 1
+                    continue
+                r = rep[cell][side][key]
+                # the report prints 3 significant digits: allow that rounding as well
+                ok = agree(r, val, limit(key))
+                n += 1
+                bad += 0 if ok else 1
+                print("%-8s %-5s %-8s %12.4g %12.4g %6.1f%% %s" % (cell, side, key, r, val, 100 * abs(r - val) / max(abs(r), abs(val), 1e-30), "" if ok else "FAIL"))
+    print("kitcross: %d figures of inv_1 and nand2_1 (ours and kit) re-simulated, %d disagree %s" % (n, bad, "pass" if not bad else "FAIL"))
+    sys.exit(1 if bad else 0)
+
+
+if __name__ == "__main__":
+    main()
