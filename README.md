@@ -10,6 +10,9 @@ template; the retargeter moves it from the 1.8 V source template to the thick-ox
     make        # build every cell at both templates into build/ (git-ignored)
     make test   # sign-off: DRC (Magic and KLayout), LVS, pins, abutment arrays, planted faults
 
+Figures not yet met are listed in `UNMET.md` (one row each); `.ci/run` prints it after the
+test, and `make release` is refused while it holds a row.
+
 Both run in parallel on all cores (`-j$(nproc)` is set in the Makefile); `make test` runs
 its stages in order (layouts, cell checks, views, view checks, blocks, planted faults) and prints
 the time of each (`scripts/stages.sh`). Measured from a clean clone beside the project on
@@ -116,8 +119,9 @@ mapped CDL and keeps the one with the **least leakage summed over all input stat
 > xor, ha, pri, 3 for mux, fa, incdec).
 
 **Gate length, measured but not yet used.** With `lchoices` 0.5/0.75/1.0 um the bench
-cuts leakage at 125 C five- to tenfold (inv_1 1067 -> 248 pW, xor2_1 6185 -> 1175 pW,
-incdec_1 31.3 -> 6.1 nW, all within the bound), and every cell passes alone, but in the
+cut leakage at 125 C five- to tenfold (inv_1 1067 -> 248 pW, xor2_1 6185 -> 1175 pW,
+incdec_1 31.3 -> 6.1 nW, all within the bound; measured before the benches set gmin, which
+moves 125 C sums by 1-3 %), and every cell passes alone, but in the
 abutment array a cell at L > 0.5 um ends its thick-oxide implant (hvi, grown 0.185 um
 from mv diffusion by the kit's Magic rules) 0.35 um inside its edge while an L = 0.5 um
 neighbour's crosses the edge: KLayout hvi.2a (0.7 um) fails. The template therefore offers
@@ -243,30 +247,32 @@ draws around it stays inside the tap cell.
 
   | corner | -40 C | 25 C | 125 C |
   |---|---|---|---|
-  | tt | 1.100 | 1.000 | 0.900 |
-  | ss | 1.200 | 1.125 | 0.975 |
-  | ff | 0.925 | 0.925 | 0.825 |
+  | tt | 1.075 | 1.000 | 0.875 |
+  | ss | 1.200 | 1.100 | 0.975 |
+  | ff | 0.925 | 0.900 | 0.825 |
   | sf | 1.225 | 1.100 | 0.925 |
-  | fs | 1.150 | 1.100 | 1.000 |
+  | fs | 1.125 | 1.075 | 1.000 |
 
   The worst case is 1.225 V at sf -40 C. **Stated lowest input supply: 1.325 V.** Monte
-  Carlo (kit `sf_mm`, MC_MM_SWITCH = 1, 200 samples at -40 C) fails 65/200 at 1.225 V
+  Carlo (kit `sf_mm`, MC_MM_SWITCH = 1, 200 samples at -40 C) fails 41/200 at 1.225 V
   and 0/200 at 1.325 V.
 - *tt 25 C against LVPWR.* At 1.8 V, X swings -0.04 to 3.33 V. The delay is 0.30 ns rising
   and 6.4 ns falling. Energy per transition is 0.23 pJ (rise) and 0.46 pJ (fall) from VPWR,
   plus 15-77 fJ from LVPWR and the input. At 1.0 V the delays are 2.0 and 18.5 ns.
-- *Leakage at tt, LVPWR at 1.8 V.* A = 0: 264 pW at 25 C, 12.2 nW at 125 C. A = 1: 93 pW at
-  25 C, 3.7 nW at 125 C. In state 0, OUTB sits a diode drop below VPWR, so the output PMOS is
-  not fully off.
+- *Leakage at tt, LVPWR at 1.8 V* (VPWR + VPB + LVPWR, gmin 1e-20 S). A = 0: 108 pW at
+  25 C, 12.1 nW at 125 C. A = 1: 39 pW at 25 C, 3.6 nW at 125 C. In state 0, OUTB sits a
+  diode drop below VPWR, so the output PMOS is not fully off. (With ngspice's default gmin
+  the 25 C figures read 264 and 93 pW: 60 % of them was the simulator.)
 - *Leakage with LVPWR = 0* (the 1.8 V domain asleep, A = 0). **X holds the value it had when
   LVPWR went down**, within 5 % of its rail over 100 ms at every corner (tt/ss/ff/sf/fs,
-  -40/25/125 C). Holding 0: 261 pW at 25 C, 12.2 nW at 125 C. Holding 1: 86 pW and 3.7 nW.
+  -40/25/125 C). Holding 0: 108 pW at 25 C, 12.0 nW at 125 C. Holding 1: 33 pW and 3.6 nW.
   LVPWR itself draws nothing.
 - *Power-up.* When VPWR comes up with LVPWR already at 0, the state of X is not defined:
   the benches saw both 0 and 1. X is defined from the first conversion after LVPWR is up.
 - *Thin-oxide stress.* In every transient of the run (all corners, holds, power-ups and
   Monte Carlo), the largest voltage between any two terminals of MNI and MPI is
-  **1.966 V** (limit 1.98 V).
+  **1.978 V** (limit 1.98 V; MPI drain-source at LVPWR = 1.95 V, tt 25 C, bench 2; MNI's
+  worst is 1.967 V). The margin is 2 mV.
 - *Fail conditions.* The script exits 1 on a swing failure, on a corner with no working
   LVPWR up to 1.8 V, or on stress above 1.98 V.
 
@@ -279,8 +285,10 @@ power pins. The datasheet appends the bench report.
 
 ## Views of the thick library (`lib/`)
 
-`make` regenerates every view under `build/thickhop/`; `make release` copies LEF, Liberty
+`make` regenerates every view under `build/thickhop/`; `make update-lib` copies LEF, Liberty
 and Verilog into `lib/` (committed); `make test` fails when the committed copy differs.
+`make release` does the same and is refused while `UNMET.md` holds a row (no release, no
+tag, while a figure is not met).
 
 - **Liberty** `lib/thickhop__<corner>.lib`, corners `tt_025C_3v30`, `ss_100C_3v00`,
   `ff_n40C_3v60`, `tt_125C_3v30` (`templates/corners.tcl`). `scripts/char.tcl` simulates the
@@ -294,11 +302,12 @@ and Verilog into `lib/` (committed); `make test` fails when the committed copy d
   within 3.5 %, energies within 1 %; the former fixed 40 ns windows at 50 ps steps were
   off by up to 17 % on fast transitions and took 2x the time. NLDM tables 7 slews
   (0.06-4 ns, 20-80 %) x 7 loads (0.5-80 fF): 50 % delay, 20-80 % transition and internal
-  energy (supply energy less the load's C V^2 on a rising output) for every arc; arcs and
+  energy (energy drawn from VPWR and VPB, the supplies leakage counts, less the load's
+  C V^2 on a rising output) for every arc; arcs and
   unateness come from the Verilog model's truth table (a non-unate pair gets one arc per
   sense with its `when`); input capacitance from the charge into the pin; leakage per
-  input state (`when`) by DC operating point, `cell_leakage_power` their mean; `pg_pin`
-  groups. `dfrtp_1`: `ff` group, CLK->Q (`rising_edge`), RESET_B->Q (`clear`), and
+  input state (`when`) by DC operating point, `cell_leakage_power` their mean (see
+  "Leakage" below for what is counted); `pg_pin` groups. `dfrtp_1`: `ff` group, CLK->Q (`rising_edge`), RESET_B->Q (`clear`), and
   setup/hold (D) and recovery/removal (RESET_B) by bisection (11 steps, 0.25 ns slews, 5 fF);
   its leakage states hold Q at 0 and 1 and are read 2 ms after the last edge (nodes between
   two off devices settle through leakage alone; gear integration). OpenSTA reads every file
@@ -316,7 +325,7 @@ and Verilog into `lib/` (committed); `make test` fails when the committed copy d
   edge paths, `$setuphold` and `$recrem`); tap/fill/decap are modules with power ports only.
 - **Datasheets** `build/thickhop/datasheets/<cell>.md` (+ KLayout PNG): function, pins and
   capacitance, size, sizing choice, delays at slew 0.25 ns / 5 fF at all corners,
-  leakage per input state at 25 and 125 C, corners.
+  leakage per input state at 25 and 125 C (what is counted, and gmin), corners.
 - **Leakage report** `build/thickhop/reports/leakage.txt` (copy in `reports/leakage.txt`):
   per cell, leakage summed over all input states at 25 C and 125 C (tt) for the source cell
   (1.8 V) and the thick cell (3.3 V), with the ratio; `scripts/leak.tcl` on each extraction.
@@ -380,6 +389,89 @@ density in the row). The hvl anchors are read from `../shared/anchors` beside th
   `lef write` leaves them out, and TritonRoute once put a pin-access mcon 0.015 um from a
   cell's own mcon.
 
+## Leakage: what is counted, gmin, and the kit's cells as the yardstick
+
+**Supplies.** Every leakage figure (Liberty `leakage_power` and `cell_leakage_power`, the
+sizing bench, `reports/leakage.txt`, datasheets, the `lsup_1` benches, kitcompare) is the
+power drawn from **VPWR and VPB together** (the n-well tie; current x supply), at the DC
+operating point of each input state; a level shifter's LVPWR power is added at its own
+voltage. VGND and VNB return current and are not counted again. Internal energy in the
+Liberty counts the same supplies (VPWR + VPB, plus LVPWR), less C V^2 of the load on a
+rising output. The Liberty header says so.
+
+**gmin.** ngspice puts `gmin` across every junction; its default, 1e-12 S, draws 3.3 pA per
+node at 3.3 V. With it, `thickhop__inv_1` read 16.8 pW at tt 25 C (mean of its two states)
+instead of 5.92 pW, and `lsup_1` 264 pW instead of 108 pW. Every deck the benches write
+sets `gmin=1e-20` (`thickhop/bench.tcl`, `bench::gmin`; `TH_GMIN` overrides it for the
+test). The smallest state we report, 12.8 fW (source `nand2_1`, A = B = 0, 25 C, 7 fA at
+1.8 V), is 4 x 10^5 times the current gmin draws at a node at the supply (1.8e-20 A).
+Below 1 fW a supply current is the solver's rounding (seen: +-5e-5 pW on cells with no
+leakage path, `conb_1` and `decap_4`) and is reported as 0 (`bench::leak_floor`).
+`scripts/gmincheck.tcl` (in `make test`) re-measures 52 states of six cells (thick `inv_1`,
+`nand2_1`, `dfrtp_1` from its 3 ms transients, `lsup_1` with LVPWR, source `inv_1` and
+`nand2_1`) with gmin 1e-23 S and fails if any moves by more than 1 % (worst: 0.061 %, the
+12.8 fW state). It also audits every ngspice deck written under `build/` (about 200: Liberty,
+sizing, leakage, function, decap, level-shifter and kitcompare benches) for `gmin=1e-20`.
+Planted: the benches at the default gmin (the same test sees states move by up to 99.6 %),
+and a deck stripped of its gmin option (the audit). The 1 % gate is tested at 0.95 % and
+1.05 % both ways.
+
+**The kit's cells, re-simulated by our benches (`make kitcompare`, in `make test`).** The
+kit's hvl Liberty does not match today's models (hvl `inv_1` lists 115.6 pW at tt 25 C; its
+own layout simulated today leaks 5.92 pW), so our cells are compared with the kit's cells
+run through our own benches, never with its Liberty. `scripts/kitpex.tcl` extracts each hvl
+anchor cell that shares a function with ours (inv_1/2/4, buf_2/4, nand2_1, nor2_1, xor2_1,
+mux2_1, dfrtp_1, conb_1, decap_4, and lsbuflv2hv_1 against `lsup_1`) from its GDS, read in
+place, into `build/kitcompare/` with the same Magic extraction as ours (parasitic
+capacitance). Both sides then go through `scripts/char.tcl` at tt_025C_3v30 on the axes
+0.25 ns x {5, 20} fF (delay, energy, input capacitance) and `scripts/leak.tcl` (all input
+states, tt 25 C and 125 C). `scripts/kitcompare.tcl` writes `build/reports/kitcompare.txt`
+(copy in `reports/kitcompare.txt`): one row per cell, ours, kit and ours / kit for area
+(sites; the double-height lsbuflv2hv_1 counts as its area, 44 sites), leakage at 25 and
+125 C, worst delay rise and fall at 5 and 20 fF, energy and the largest input capacitance,
+and a last line counting the cells that meet each target. kitcompare needs the hvl anchors
+beside the clone (`../shared/anchors`); without them it fails, it is never skipped.
+The hvl conb_1 ties through poly resistors, so the model library carries the kit's
+`sky130_fd_pr__res_generic_po` (and its parameters) as well.
+
+Measured (tt, 3.3 V; ratio ours / kit; leakage is the mean over input states):
+
+| cell | sites | leak 25 C pW | ratio | leak 125 C pW | ratio | worst delay 20 fF ns | ratio |
+|---|---|---|---|---|---|---|---|
+| inv_1 | 3 / 3 | 5.92 / 5.92 | 1.00 | 528 / 655 | 0.81 | 0.477 / 0.264 | 1.81 |
+| inv_2 | 6 / 5 | 11.8 / 11.8 | 1.00 | 1057 / 1297 | 0.82 | 0.298 / 0.184 | 1.62 |
+| inv_4 | 12 / 8 | 23.7 / 23.7 | 1.00 | 2114 / 2594 | 0.82 | 0.214 / 0.138 | 1.55 |
+| buf_2 | 9 / 7 | 17.8 / 17.8 | 1.00 | 1576 / 1827 | 0.86 | 0.462 / 0.386 | 1.20 |
+| buf_4 | 18 / 10 | 35.5 / 29.6 | 1.20 | 3151 / 3249 | 0.97 | 0.375 / 0.340 | 1.10 |
+| nand2_1 | 6 / 5 | 5.70 / 5.75 | 0.99 | 536 / 661 | 0.81 | 0.507 / 0.316 | 1.60 |
+| nor2_1 | 6 / 5 | 6.06 / 5.92 | 1.02 | 686 / 649 | 1.06 | 0.498 / 0.422 | 1.18 |
+| xor2_1 | 15 / 11 | 17.2 / 17.2 | 1.00 | 1525 / 1877 | 0.81 | 1.364 / 0.502 | 2.72 |
+| mux2_1 | 18 / 11 | 20.5 / 20.5 | 1.00 | 1854 / 1962 | 0.94 | 1.034 / 0.761 | 1.36 |
+| dfrtp_1 | 48 / 32 | 40.8 / 45.8 | 0.89 | 3806 / 4416 | 0.86 | 1.356 / 0.807 | 1.68 |
+| conb_1 | 6 / 5 | 0 / 0 | - | 0 / 0 | - | - | - |
+| decap_4 | 4 / 4 | 0 / 0 | - | 0 / 0 | - | - | - |
+| lsup_1 | 52 / 44 | 73.5 / 74.8 | 0.98 | 7851 / 9429 | 0.83 | 6.665 / 1.613 | 4.13 |
+
+**Targets** (issue 13), ratio ours / kit: leakage at tt 125 C <= 0.2 (5x less), at tt 25 C
+<= 0.5 (2x less), worst delay at 20 fF <= 1.5, area <= 1. Met today: leakage 125 C 0 of 11,
+leakage 25 C 0 of 11 (conb_1 and decap_4 have no leakage path in either library and are
+not counted), delay 4 of 11 (buf_2, buf_4, nor2_1, mux2_1), area 2 of 13 (inv_1, decap_4).
+With the same L = 0.5 um and similar widths, our cells leak what the kit's leak: the
+claimed advantage does not exist yet (the next issues: gate length and stacking, dense
+cells). Every miss is a row of **`UNMET.md`** (figure, target, measured, issue);
+`make unmet` rewrites those rows from the last measurement and `make test` fails when they
+differ from it (a miss without its row, a row whose target is met, a ratio more than 5 %
+off). `.ci/run` prints `UNMET.md` after the test.
+
+**An independent re-simulation** (`tests/kitcross.py`: Python, its own testbenches around the
+same extractions, `.meas` in batch mode, one `.op` deck per state) re-measures all 40
+figures of `inv_1` and `nand2_1`, ours and the kit's, and fails on a difference above 2 %
+(leakage), 3 % (delay), 8 % (energy, input capacitance; its windows differ), 0.1 % (sites),
+each plus 0.5 % for the report's three digits. Measured: every figure within 1.1 %. It found
+the first report's kit `nand2_1` leakage at 25 C 13 % low (a sum of states divided as
+integers). Planted: inv_1's rise and fall delays at 20 fF swapped, and nand2_1's kit leakage
+at 125 C doubled; UNMET.md with a missed target's row removed, and with a ratio 10 % off.
+
 ## What `make test` checks
 
 Per cell and template: Magic `drc(full)` and the kit's KLayout deck (`sky130A_mr.drc`,
@@ -414,3 +506,8 @@ track, pin order swapped, `lsup_1` with its output stage on LVPWR (the benches' 
 check), a mapped CDL that lost a device, a rail cut at a cell edge, and
 bad inputs (malformed source, unknown device kind, a device the row cannot hold, an n-well island the row cannot hold), which
 stop with an error naming the cell and leave no view behind.
+Leakage and the kit as yardstick (view checks, above under "Leakage"): the gmin test and
+deck audit (`scripts/gmincheck.tcl`), kitcompare with its UNMET.md check and the independent
+re-simulation (`tests/kitcross.py`); their planted faults run in the damage stage (benches at
+the default gmin, a deck without gmin, a kitcompare report with swapped delays or a doubled
+leakage, UNMET.md with a row removed or a ratio 10 % off).
