@@ -225,9 +225,13 @@ update-lib: $(VIEWS)
 	cp $(LIBS) lib/
 	cp $(T)/thickhop.v lib/thickhop.v
 # a release (lib/ current, then a tag) is cut only when UNMET.md holds no row
-UNMET_ROWS = $(shell awk '/^\|/ && !/^\|[- |]*$$/ && !/^\| figure /' UNMET.md | wc -l)
+UNMET ?= UNMET.md
+UNMET_ROWS = $(shell awk '/^\|/ && !/^\|[- |]*$$/ && !/^\| figure /' $(UNMET) | wc -l)
+.PHONY: unmet-count
+unmet-count:
+	@echo $(UNMET_ROWS)
 release:
-	@if [ "$(UNMET_ROWS)" != 0 ]; then echo "release refused: UNMET.md holds $(UNMET_ROWS) figure(s) not yet met" >&2; exit 1; fi
+	@if [ "$(UNMET_ROWS)" != 0 ]; then echo "release refused: $(UNMET) holds $(UNMET_ROWS) figure(s) not yet met" >&2; exit 1; fi
 	@$(MAKE) --no-print-directory update-lib
 	@echo "release: lib/ current, UNMET.md empty; tag it (git tag vX.Y)"
 

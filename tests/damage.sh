@@ -202,6 +202,17 @@ for c in swapped:"inv_1 delay rise/fall at 20 fF swapped" doubled:"nand2_1 kit l
     else row "kitcompare report: $what" "kitcross: $(grep -c '%.*FAIL$' $d/$f.log) figure(s) disagree" caught; fi
 done
 
+# 13. a release while UNMET.md holds a row: refused (the row count is checked on copies
+#     with no row and with one)
+d=$D/release; mkdir -p $d
+awk '!/^\|/ || /^\|[- |]*$/ || /^\| figure /' $TOP_DIR/UNMET.md >$d/none.md
+{ cat $d/none.md; echo "| x figure | <= 1 | 2 | 13 |"; } >$d/one.md
+n0=$(make -s -C $TOP_DIR --no-print-directory unmet-count UNMET=$d/none.md); n1=$(make -s -C $TOP_DIR --no-print-directory unmet-count UNMET=$d/one.md)
+if [ "$n0" != 0 ] || [ "$n1" != 1 ]; then row "release with a row in UNMET.md" "row count $n0 / $n1, not 0 / 1" FAIL
+elif make -s -C $TOP_DIR --no-print-directory release UNMET=$d/one.md >$d/release.log 2>&1; then row "release with a row in UNMET.md" "release ran" FAIL
+elif grep -q 'release refused' $d/release.log; then row "release with a row in UNMET.md" "refused (rows counted 0 / 1)" caught
+else row "release with a row in UNMET.md" "failed, not refused: $(head -c 40 $d/release.log)" FAIL; fi
+
 # 11. UNMET.md out of date against kitcompare: a missed target's row removed, and a
 #     row's ratio 10 % off
 d=$D/unmet; mkdir -p $d; rows=$TOP_DIR/build/kitcompare/unmet_rows.md
