@@ -16,12 +16,15 @@ test, and `make release` is refused while it holds a row.
 Both run in parallel on all cores (`-j$(nproc)` is set in the Makefile); `make test` runs
 its stages in order (layouts, cell checks, views, view checks, blocks, planted faults) and prints
 the time of each (`scripts/stages.sh`). Measured from a clean clone beside the project on
-2026-12-16, on 2 cores (`taskset -c 0,1 bash .ci/run`): **35.2 min** (2113 s; 93 passed,
-0 failed; 62.5 CPU-minutes). Stages: layouts 133 s, cell checks 366 s, views 1305 s, view
-checks 15 s, blocks 114 s, planted faults 180 s. On all 8 cores: 16.5 min (991 s; layouts 84 s, cell
-checks 183 s, views 425 s, view checks 5 s, blocks 113 s, planted faults 181 s). (The
-2-core run took 64.5 min before the model-library cut and the adaptive characterisation
-below.) Characterisation of fa_1, incdec_1 and dfrtp_1 is still the largest
+2026-12-16, on 2 cores (`taskset -c 0,1 bash .ci/run`, empty HOME): **19.1 min** (1145 s;
+101 passed, 0 failed). Stages: layouts 61 s, cell checks 147 s, views 710 s, view checks
+60 s (kitcompare, gmin test and kitcross included), blocks 50 s, planted faults 117 s. On all
+8 cores: 9.7 min (583 s; layouts 37 s, cell checks 98 s, views 268 s, view checks 27 s,
+blocks 66 s, planted faults 87 s). (The same 2-core run took 35.2 min in the session before,
+64.5 min before the model-library cut and the adaptive characterisation below. The views
+stage took 710 s here against 1305 s then; fa_1's ss characterisation took 108 s here with
+gmin 1e-12 and with 1e-20 alike, so the difference is the machine's load, not this change.)
+Characterisation of fa_1, incdec_1 and dfrtp_1 is still the largest
 part of the views stage. Every ngspice deck sets
 `.option num_threads=1`: ngspice 45 defaults to two OpenMP threads, and two benches that
 each spin two threads on two cores ran 15 times slower (94 s instead of 5.5 s, measured). Nothing beyond the
