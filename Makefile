@@ -167,8 +167,8 @@ KC_AXES  := {0.25} {0.005 0.02}
 KIT_HVL_LEF = $(KIT_HVL)/../lef
 KC_CHAR  := scripts/char.tcl scripts/char_seq.tcl $(BENCH) $(MODELS)
 define KC_RULE
-$(KC)/kit/$(1).pex.spice: $(KIT_HVL)/sky130_fd_sc_hvl__$(2).gds scripts/kitpex.tcl
-	@mkdir -p $$(@D)/$(1); TH_GDS=$$< TH_TOP=sky130_fd_sc_hvl__$(2) TH_WORK=$(CURDIR)/$$(@D)/$(1) scripts/magic.sh scripts/kitpex.tcl >$$(@D)/$(1).log 2>&1; \
+$(KC)/kit/$(1).pex.spice: $(KIT_HVL)/sky130_fd_sc_hvl__$(2).gds scripts/pex.tcl
+	@mkdir -p $$(@D)/$(1); TH_GDS=$$< TH_TOP=sky130_fd_sc_hvl__$(2) TH_WORK=$(CURDIR)/$$(@D)/$(1) scripts/magic.sh scripts/pex.tcl >$$(@D)/$(1).log 2>&1; \
 	 cp $$(@D)/$(1)/sky130_fd_sc_hvl__$(2).pex.spice $$@ || { tail -3 $$(@D)/$(1).log >&2; exit 1; }
 $(KC)/kit/$(1).lib: $(KC)/kit/$(1).pex.spice $(KC_CHAR)
 	@echo "kitcmp kit $(2)"; w=$$$$(awk '/^  SIZE/ {printf "%d", $$$$2 * 1000; exit}' $(KIT_HVL_LEF)/sky130_fd_sc_hvl__$(2).lef); \

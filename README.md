@@ -422,7 +422,7 @@ and a deck stripped of its gmin option (the audit). The 1 % gate is tested at 0.
 **The kit's cells, re-simulated by our benches (`make kitcompare`, in `make test`).** The
 kit's hvl Liberty does not match today's models (hvl `inv_1` lists 115.6 pW at tt 25 C; its
 own layout simulated today leaks 5.92 pW), so our cells are compared with the kit's cells
-run through our own benches, never with its Liberty. `scripts/kitpex.tcl` extracts each hvl
+run through our own benches, never with its Liberty. `scripts/pex.tcl` (given `TH_GDS`) extracts each hvl
 anchor cell that shares a function with ours (inv_1/2/4, buf_2/4, nand2_1, nor2_1, xor2_1,
 mux2_1, dfrtp_1, conb_1, decap_4, and lsbuflv2hv_1 against `lsup_1`) from its GDS, read in
 place, into `build/kitcompare/` with the same Magic extraction as ours (parasitic
