@@ -82,6 +82,25 @@ proc highrange {} {
     set v [lmap {k c} [dict get [source [file join $root templates corners.tcl]] thick_lib] {lindex $c 2}]
     return [list [tcl::mathfunc::min {*}$v] [tcl::mathfunc::max {*}$v]]
 }
+# Deck lines: the charge (as a current from VPWR, coulomb) the supplies deliver over the
+# first edge's window (0.5 ns .. t2) into m_q1 and the second's (t2 .. ts) into m_q2:
+# VPWR and VPB (the n-well tie), the supplies leakage counts, and a level shifter's low
+# supply at its own voltage.  The energy is -m_q x vdd.
+proc supply_charge {ind} {
+    global sup vin vdd
+    set s "${ind}meas tran m_q1 integ i(VVPWR) from=0.5n to=\$&t2\n${ind}meas tran m_q2 integ i(VVPWR) from=\$&t2 to=\$&ts\n"
+    append s "${ind}meas tran m_b1 integ i(VVPB) from=0.5n to=\$&t2\n${ind}meas tran m_b2 integ i(VVPB) from=\$&t2 to=\$&ts\n"
+    append s "${ind}let m_q1 = m_q1 + m_b1\n${ind}let m_q2 = m_q2 + m_b2"
+    foreach p $sup {
+        append s "\n${ind}meas tran m_s1 integ i(V$p) from=0.5n to=\$&t2\n${ind}meas tran m_s2 integ i(V$p) from=\$&t2 to=\$&ts"
+        append s "\n${ind}let m_q1 = m_q1 + m_s1 * $vin / $vdd\n${ind}let m_q2 = m_q2 + m_s2 * $vin / $vdd"
+    }
+    return $s
+}
+# a 1-D table over input transition (input-pin energy)
+proc tbl1 {name vals {indent "        "}} {
+    return "$indent$name (thickhop_ipower_7) {\n$indent  values (\"[fmt $vals]\");\n$indent}\n"
+}
 proc fmt {vals} { return [join [lmap v $vals {format %.5g $v}] ", "] }
 
 set f [open $deck w]
@@ -104,13 +123,19 @@ puts -nonewline $f [vec loads [lmap l $LOADS {expr {$l * 1e-12}}]]
 # cell is reported unsettled); smallest maximum time step TMIN
 set PW0 5e-9
 set PWMAX 400e-9
-set TMIN 20e-12
+set TMIN 5e-12
+# the load every output carries while it is not the output of the table
+set CHOLD 5e-15
+# settling time after an input edge that switches no output (plus twice the ramp)
+set QPW 10e-9
 if {!$seq} {
     set arcs [expr {[llength $ins] ? [bench::arcs $cell $work] : {}}]
     set ai 0
     foreach a $arcs {
         lassign $a in o sense side
         foreach {p v} $side { puts $f "alter @V$p\[pulse\] = [dc_pulse [expr {$v * $vin}]]" }
+        # every other output holds its 5 fF whatever the previous arc left on it
+        foreach o2 $outs { puts $f "alter C$o2 $CHOLD" }
         set oe1 [expr {$sense eq "positive_unate" ? "rise" : "fall"}]
         set oe2 [expr {$sense eq "positive_unate" ? "fall" : "rise"}]
         # Window and step adapt to the point: each edge is followed by a settling
@@ -132,17 +157,7 @@ if {!$seq} {
         puts $f "  meas tran m_d2 trig v($in) val=$vhi fall=1 targ v($o) val=$vh $oe2=1"
         puts $f "  meas tran m_tr1 trig v($o) val=[expr {$oe1 eq "rise" ? $v20 : $v80}] $oe1=1 targ v($o) val=[expr {$oe1 eq "rise" ? $v80 : $v20}] $oe1=1"
         puts $f "  meas tran m_tr2 trig v($o) val=[expr {$oe2 eq "rise" ? $v20 : $v80}] $oe2=1 targ v($o) val=[expr {$oe2 eq "rise" ? $v80 : $v20}] $oe2=1"
-        # supply charge: VPWR and VPB (the n-well tie), the supplies leakage counts
-        puts $f "  meas tran m_q1 integ i(VVPWR) from=0.5n to=\$&t2"
-        puts $f "  meas tran m_q2 integ i(VVPWR) from=\$&t2 to=\$&ts"
-        puts $f "  meas tran m_b1 integ i(VVPB) from=0.5n to=\$&t2"
-        puts $f "  meas tran m_b2 integ i(VVPB) from=\$&t2 to=\$&ts"
-        puts $f "  let m_q1 = m_q1 + m_b1\n  let m_q2 = m_q2 + m_b2"
-        # a level shifter's low supply also delivers internal energy
-        foreach p $sup {
-            puts $f "  meas tran m_s1 integ i(V$p) from=0.5n to=\$&t2\n  meas tran m_s2 integ i(V$p) from=\$&t2 to=\$&ts"
-            puts $f "  let m_q1 = m_q1 + m_s1 * $vin / $vdd\n  let m_q2 = m_q2 + m_s2 * $vin / $vdd"
-        }
+        puts $f [supply_charge "  "]
         puts $f "  meas tran m_c1 integ i(V$in) from=0.5n to=\$&t2"
         puts $f "  meas tran m_c2 integ i(V$in) from=\$&t2 to=\$&ts"
         puts $f "  echo \"R $ai \$&si \$&li \$&m_d1 \$&m_d2 \$&m_tr1 \$&m_tr2 \$&m_q1 \$&m_q2 \$&m_c1 \$&m_c2\""
@@ -152,6 +167,25 @@ if {!$seq} {
         puts $f "alter @V$in\[pulse\] = [dc_pulse 0]"
         incr ai
         if {$arconly} break
+    }
+    # input-pin energy: an edge of an input in a side state where it switches no output
+    # (one 1-D table over input transition per state); every output holds 5 fF
+    set quiet {}
+    set qi 0
+    foreach in [expr {$arconly ? {} : $ins}] {
+        foreach side [bench::quiet_states $cell $in $work] {
+            lappend quiet [list $in $side]
+            foreach {p v} $side { puts $f "alter @V$p\[pulse\] = [dc_pulse [expr {$v * $vin}]]" }
+            foreach o2 $outs { puts $f "alter C$o2 $CHOLD" }
+            puts $f "let si = 0\nwhile si < [llength $SLEWS]\n let tr = slews\[si\] / 0.6\n let pw = $QPW + 2 * tr"
+            puts $f " let t2 = 1n + tr + pw\n let ts = t2 + tr + pw\n let tm = tr / 8\n if tm < $TMIN\n  let tm = $TMIN\n end"
+            puts $f " alter @V$in\[pulse\] = \[ 0 $vin 1n \$&tr \$&tr \$&pw 400n \]"
+            puts $f " tran 5p \$&ts 0 \$&tm"
+            puts $f [supply_charge " "]
+            puts $f " echo \"Q $qi \$&si \$&m_q1 \$&m_q2\"\n let si = si + 1\nend"
+            puts $f "alter @V$in\[pulse\] = [dc_pulse 0]"
+            incr qi
+        }
     }
     # leakage per input state
     set n [llength $ins]
@@ -204,14 +238,24 @@ if {!$seq} {
     if {[array size res] != [llength $arcs] * $ns * $nl} {
         error "char: $cell $corner: [array size res] of [expr {[llength $arcs] * $ns * $nl}] table points measured (see $log)"
     }
-    # input capacitance: charge into the pin over each edge / vdd, mid table point
-    set cin {}
+    # input capacitance: the charge into the pin over its rising (falling) edge / its
+    # swing at the table point (CPS, CPL), the largest over the pin's arcs
+    set crise {}; set cfall {}
     set ai 0
     foreach a $arcs {
         lassign $res($ai,$CPS,$CPL) - - - - - - c1 c2
-        dict lappend cin [lindex $a 0] [expr {abs($c1) / $vin * 1e12}] [expr {abs($c2) / $vin * 1e12}]
+        set p [lindex $a 0]
+        if {![dict exists $crise $p]} { dict set crise $p 0.0; dict set cfall $p 0.0 }
+        dict set crise $p [expr {max([dict get $crise $p], abs($c1) / $vin * 1e12)}]
+        dict set cfall $p [expr {max([dict get $cfall $p], abs($c2) / $vin * 1e12)}]
         incr ai
     }
+    # input-pin energies of edges that switch no output (pJ), per quiet state
+    set qres {}
+    foreach {- qi si q1 q2} [regexp -all -line -inline {^Q (\d+) (\d+) (\S+) (\S+)$} $lg] {
+        dict set qres $qi,$si [list [expr {-$q1 * $vdd * 1e12}] [expr {-$q2 * $vdd * 1e12}]]
+    }
+    if {[dict size $qres] != [llength $quiet] * $ns} { error "char: $cell $corner: [dict size $qres] of [expr {[llength $quiet] * $ns}] input-pin energy points measured (see $log)" }
     # leakage per state
     set n [llength $ins]
     set leak {}
@@ -231,19 +275,29 @@ if {!$seq} {
     }
     append L [pg_pins]
     foreach p $ins {
-        set cs [dict get $cin $p]
-        set cr [lindex $cs 0]; set cf [lindex $cs 1]
-        set cm [expr {[tcl::mathop::+ {*}$cs] / [llength $cs]}]
+        set cr [dict get $crise $p]; set cf [dict get $cfall $p]
         append L "    pin ($p) {\n      direction : input;\n      related_power_pin : [expr {[llength $sup] ? [lindex $sup 0] : "VPWR"}];\n      related_ground_pin : VGND;\n"
         if {[llength $sup]} { append L "      level_shifter_data_pin : true;\n" }
-        append L "      capacitance : [format %.5f $cm];\n      rise_capacitance : [format %.5f $cr];\n      fall_capacitance : [format %.5f $cf];\n    }\n"
+        append L "      capacitance : [format %.5f [expr {($cr + $cf) / 2}]];\n      rise_capacitance : [format %.5f $cr];\n      fall_capacitance : [format %.5f $cf];\n"
+        set qi 0
+        foreach q $quiet {
+            lassign $q qin side
+            if {$qin eq $p} {
+                set when [join [lmap {pp v} $side {expr {$v ? $pp : "!$pp"}}] &]
+                set rp {}; set fp {}
+                for {set si 0} {$si < $ns} {incr si} { lassign [dict get $qres $qi,$si] e1 e2; lappend rp $e1; lappend fp $e2 }
+                append L "      internal_power () {\n        when : \"$when\";\n" [tbl1 rise_power $rp] [tbl1 fall_power $fp] "      }\n"
+            }
+            incr qi
+        }
+        append L "    }\n"
     }
     foreach o $outs {
         append L "    pin ($o) {\n      direction : output;\n      related_power_pin : VPWR;\n      related_ground_pin : VGND;\n"
         append L "      function : \"[bench::function $cell $o $work]\";\n      max_capacitance : [lindex $LOADS end];\n"
         set ai 0
         foreach a $arcs {
-            lassign $a in oo sense side nsense
+            lassign $a in oo sense side nsense moves
             if {$oo ne $o} { incr ai; continue }
             set when [join [lmap {p v} $side {expr {$v ? $p : "!$p"}}] &]
             set d1 {}; set d2 {}; set t1 {}; set t2 {}; set e1 {}; set e2 {}
@@ -254,9 +308,14 @@ if {!$seq} {
                     lappend d1 [expr {$a1 * 1e9}]; lappend d2 [expr {$a2 * 1e9}]
                     lappend t1 [expr {$b1 * 1e9}]; lappend t2 [expr {$b2 * 1e9}]
                     # internal energy (pJ): supply energy less what charges the load
+                    # (every output that rises with the edge: its own load, 5 fF on the others)
                     set eq1 [expr {-$q1 * $vdd}]; set eq2 [expr {-$q2 * $vdd}]
-                    set out1 [expr {$sense eq "positive_unate" ? "rise" : "fall"}]
-                    if {$out1 eq "rise"} { set eq1 [expr {$eq1 - $cl * $vdd * $vdd}] } else { set eq2 [expr {$eq2 - $cl * $vdd * $vdd}] }
+                    dict for {o2 mv} $moves {
+                        set c2 [expr {$o2 eq $o ? $cl : $CHOLD}]
+                        lassign $mv lo hi
+                        if {!$lo && $hi} { set eq1 [expr {$eq1 - $c2 * $vdd * $vdd}] }
+                        if {$lo && !$hi} { set eq2 [expr {$eq2 - $c2 * $vdd * $vdd}] }
+                    }
                     lappend e1 [expr {$eq1 * 1e12}]; lappend e2 [expr {$eq2 * 1e12}]
                 }
             }

@@ -8,7 +8,7 @@ set TS 0.25e-9    ;# slew of the pins a constraint is not measured against (20-8
 set CLD 0.005e-12 ;# load during constraint and leakage benches
 # maximum time step of the table benches: 1/8 of the previous point's output
 # transition (loads grow along a row), never below TSEQ
-set TSEQ 50e-12
+set TSEQ 10e-12
 proc seq_step {trs} {
     global TSEQ
     set s "  let tm = [lindex $trs 0] / 8\n"
@@ -16,31 +16,73 @@ proc seq_step {trs} {
     return "$s  if tm < $TSEQ\n   let tm = $TSEQ\n  end"
 }
 
+# deck lines: charge the supplies deliver (VPWR + VPB, as a current from VPWR) from
+# T0 to T1 into the vector NAME
+proc seq_charge {ind name t0 t1} {
+    return "${ind}meas tran m_sa integ i(VVPWR) from=$t0 to=$t1\n${ind}meas tran m_sb integ i(VVPB) from=$t0 to=$t1\n${ind}let $name = m_sa + m_sb"
+}
+
 # ---- CLK -> Q: capture 1 at the edge at 20 ns, 0 at the edge at 80 ns
-# reset first (0-5 ns): a DC start leaves the flop in either state
+# reset first (0-5 ns): a DC start leaves the flop in either state.  Energy of each
+# Q event from 0.5 ns before its CLK edge to 40 ns / 100 ns, before anything else
+# moves (the CLK fall at 40 ns and the D fall at 52 ns belong to the pins' own energy)
 puts $f "alter @V$pR\[pwl\] = \[ 0 0 5n 0 5.2n $vdd 400n $vdd \]"
 puts $f "alter @V$pD\[pwl\] = \[ 0 0 2n 0 2.1n $vdd 52n $vdd 52.1n 0 200n 0 \]"
 puts $f "let si = 0\nwhile si < [llength $SLEWS]\n let tr = slews\[si\] / 0.6\n let tm = $TSEQ"
 puts $f " let a1 = 20n + tr\n let a2 = 40n + tr\n let a3 = 80n + tr\n let a4 = 100n + tr"
 puts $f " alter @V$pCK\[pwl\] = \[ 0 0 20n 0 \$&a1 $vdd 40n $vdd \$&a2 0 80n 0 \$&a3 $vdd 100n $vdd \$&a4 0 200n 0 \]"
 puts $f " let li = 0\n while li < [llength $LOADS]\n  let cl = loads\[li\]\n  alter C$pQ \$&cl"
-puts $f "  tran 5p 140n 0 \$&tm"
+puts $f "  tran 5p 100n 0 \$&tm"
 puts $f "  meas tran m_d1 trig v($pCK) val=$vh rise=1 targ v($pQ) val=$vh rise=1"
 puts $f "  meas tran m_d2 trig v($pCK) val=$vh rise=2 targ v($pQ) val=$vh fall=1"
 puts $f "  meas tran m_tr1 trig v($pQ) val=$v20 rise=1 targ v($pQ) val=$v80 rise=1"
 puts $f "  meas tran m_tr2 trig v($pQ) val=$v80 fall=1 targ v($pQ) val=$v20 fall=1"
-# supply charge: VPWR and VPB (the n-well tie), the supplies leakage counts
-puts $f "  meas tran m_q1 integ i(VVPWR) from=15n to=75n"
-puts $f "  meas tran m_q2 integ i(VVPWR) from=75n to=135n"
-puts $f "  meas tran m_b1 integ i(VVPB) from=15n to=75n"
-puts $f "  meas tran m_b2 integ i(VVPB) from=75n to=135n"
-puts $f "  let m_q1 = m_q1 + m_b1\n  let m_q2 = m_q2 + m_b2"
-puts $f "  meas tran m_c1 integ i(V$pCK) from=15n to=35n"
-puts $f "  meas tran m_c2 integ i(V$pCK) from=35n to=55n"
-puts $f "  meas tran m_c3 integ i(V$pD) from=1n to=15n"
-puts $f "  echo \"R 0 \$&si \$&li \$&m_d1 \$&m_d2 \$&m_tr1 \$&m_tr2 \$&m_q1 \$&m_q2 \$&m_c1 \$&m_c2 \$&m_c3\""
+puts $f [seq_charge "  " m_q1 19.5n 40n]
+puts $f [seq_charge "  " m_q2 79.5n 100n]
+puts $f "  echo \"R 0 \$&si \$&li \$&m_d1 \$&m_d2 \$&m_tr1 \$&m_tr2 \$&m_q1 \$&m_q2\""
 puts $f [seq_step {m_tr1 m_tr2}]
 puts $f "  let li = li + 1\n end\n let si = si + 1\nend"
+
+if {$arconly} return
+# ---- the pins' own energy: edges of D, CLK and RESET_B that leave Q unchanged, one
+# every 15 ns, every ramp at the row's slew, Q loaded with CLD.  PEVENTS: time (ns),
+# pin, new value, and the state the edge happens in ("" for an edge that only sets up
+# the next one: the clock edge that captures D = 1 and the repeated ones).  Energy and
+# the pin's charge from 0.5 ns before the edge to 14.5 ns after it.
+set PEVENTS {
+    5   R 1 {!CLK&!Q}   20  C 1 {!D&!Q}    35  D 1 {CLK&!Q}    50  D 0 {CLK&!Q}
+    65  R 0 {CLK&!Q}    80  R 1 {CLK&!Q}   95  C 0 {!D&!Q}     110 D 1 {!CLK&!Q}
+    125 D 0 {!CLK&!Q}   140 R 0 {!CLK&!Q}  155 R 1 {}          170 D 1 {}
+    185 C 1 {}          200 C 0 {D&Q}      215 C 1 {D&Q}       230 D 0 {CLK&Q}
+    245 D 1 {CLK&Q}     260 C 0 {}         275 D 0 {!CLK&Q}    290 D 1 {!CLK&Q}
+}
+set PEND 305
+array set pname [list D $pD C $pCK R $pR]
+# one PWL per pin: 0 until its first edge, then ramps of tr at each of its events
+puts $f "alter C$pQ $CLD"
+puts $f "let si = 0\nwhile si < [llength $SLEWS]\n let tr = slews\[si\] / 0.6\n let tm = tr / 8\n if tm < $TMIN\n  let tm = $TMIN\n end"
+set k 0
+foreach {t p v st} $PEVENTS { puts $f " let pe$k = ${t}n + tr"; incr k }
+foreach p {D C R} {
+    set pwl "0 0"; set cur 0; set k 0
+    foreach {t pp v st} $PEVENTS {
+        if {$pp eq $p} { append pwl " ${t}n [expr {$cur * $vdd}] \$&pe$k [expr {$v * $vdd}]"; set cur $v }
+        incr k
+    }
+    puts $f " alter @V$pname($p)\[pwl\] = \[ $pwl [expr {$PEND + 100}]n [expr {$cur * $vdd}] \]"
+}
+puts $f " tran 5p ${PEND}n 0 \$&tm"
+set k 0
+foreach {t p v st} $PEVENTS {
+    if {$st ne ""} {
+        puts $f [seq_charge " " m_pq [expr {$t - 0.5}]n [expr {$t + 14.5}]n]
+        puts $f " meas tran m_pc integ i(V$pname($p)) from=[expr {$t - 0.5}]n to=[expr {$t + 14.5}]n"
+        puts $f " echo \"P \$&si $k \$&m_pq \$&m_pc\""
+    }
+    incr k
+}
+puts $f " meas tran m_qv find v($pQ) at=${PEND}n\n echo \"PQ \$&si \$&m_qv\""
+puts $f " let si = si + 1\nend"
 
 if {$arconly} return
 # ---- RESET_B -> Q (clear): capture 1 at 20 ns, reset falls at 50 ns
@@ -53,10 +95,8 @@ puts $f " let li = 0\n while li < [llength $LOADS]\n  let cl = loads\[li\]\n  al
 puts $f "  tran 5p 78n 0 \$&tm"
 puts $f "  meas tran m_d1 trig v($pR) val=$vh fall=1 targ v($pQ) val=$vh fall=1"
 puts $f "  meas tran m_tr1 trig v($pQ) val=$v80 fall=1 targ v($pQ) val=$v20 fall=1"
-puts $f "  meas tran m_q1 integ i(VVPWR) from=45n to=78n"
-puts $f "  meas tran m_b1 integ i(VVPB) from=45n to=78n\n  let m_q1 = m_q1 + m_b1"
-puts $f "  meas tran m_c1 integ i(V$pR) from=45n to=78n"
-puts $f "  echo \"S \$&si \$&li \$&m_d1 \$&m_tr1 \$&m_q1 \$&m_c1\""
+puts $f [seq_charge "  " m_q1 45n 78n]
+puts $f "  echo \"S \$&si \$&li \$&m_d1 \$&m_tr1 \$&m_q1\""
 puts $f [seq_step {m_tr1}]
 puts $f "  let li = li + 1\n end\n let si = si + 1\nend"
 
@@ -101,13 +141,20 @@ set states [bench::seq_states]
 puts -nonewline $f [bench::seq_leak $pD $pCK $pR $pQ $vdd ""]
 
 proc seq_liberty {lg} {
-    global cell top T vdd vh SLEWS LOADS states pD pCK pR pQ work CPS CPL
+    global cell top T vdd vh SLEWS LOADS states pD pCK pR pQ work CPS CPL PEVENTS
     set ns [llength $SLEWS]; set nl [llength $LOADS]
     foreach {- si li rest} [regexp -all -line -inline {^R 0 (\d+) (\d+) (.*)$} $lg] { set R($si,$li) [regexp -all -inline {\S+} $rest] }
     foreach {- si li rest} [regexp -all -line -inline {^S (\d+) (\d+) (.*)$} $lg] { set S($si,$li) [regexp -all -inline {\S+} $rest] }
+    foreach {- si k rest} [regexp -all -line -inline {^P (\d+) (\d+) (.*)$} $lg] { set P($si,$k) [regexp -all -inline {\S+} $rest] }
     if {[array size R] != $ns * $nl || [array size S] != $ns * $nl} { error "char: $cell: CLK->Q [array size R] / RESET_B->Q [array size S] of [expr {$ns * $nl}] points measured" }
-    foreach k [array names R] { if {[llength $R($k)] != 9} { error "char: $cell: CLK->Q point $k failed: $R($k)" } }
-    foreach k [array names S] { if {[llength $S($k)] != 4} { error "char: $cell: RESET_B->Q point $k failed: $S($k)" } }
+    foreach k [array names R] { if {[llength $R($k)] != 6} { error "char: $cell: CLK->Q point $k failed: $R($k)" } }
+    foreach k [array names S] { if {[llength $S($k)] != 3} { error "char: $cell: RESET_B->Q point $k failed: $S($k)" } }
+    set nev [llength [lmap {t p v st} $PEVENTS {if {$st eq ""} continue; set t}]]
+    if {[array size P] != $ns * $nev} { error "char: $cell: pin energy [array size P] of [expr {$ns * $nev}] points measured" }
+    foreach k [array names P] { if {[llength $P($k)] != 2} { error "char: $cell: pin energy point $k failed: $P($k)" } }
+    foreach {- si qv} [regexp -all -line -inline {^PQ (\d+) (\S+)$} $lg] {
+        if {$qv < $vh} { error "char: $cell: the pin-energy bench did not capture Q = 1 (slew index $si)" }
+    }
     foreach n {setup_rise setup_fall hold_rise hold_fall recovery removal} {
         set K($n) [expr {[num $lg "K $n"] * 1e9}]
         if {$K($n) > 5.9} { error "char: $cell: $n did not converge (no passing time up to 6 ns)" }
@@ -121,7 +168,7 @@ proc seq_liberty {lg} {
         lappend leak [bench::leak_pw $il $vdd]
         incr li
     }
-    set d1 {}; set d2 {}; set t1 {}; set t2 {}; set e1 {}; set e2 {}; set cd {}; set ct {}
+    set d1 {}; set d2 {}; set t1 {}; set t2 {}; set e1 {}; set e2 {}; set cd {}; set ct {}; set ce {}
     for {set s 0} {$s < $ns} {incr s} {
         for {set l 0} {$l < $nl} {incr l} {
             lassign $R($s,$l) a1 a2 b1 b2 q1 q2
@@ -129,16 +176,26 @@ proc seq_liberty {lg} {
             lappend d1 [expr {$a1 * 1e9}]; lappend d2 [expr {$a2 * 1e9}]
             lappend t1 [expr {$b1 * 1e9}]; lappend t2 [expr {$b2 * 1e9}]
             lappend e1 [expr {(-$q1 * $vdd - $cl * $vdd * $vdd) * 1e12}]; lappend e2 [expr {-$q2 * $vdd * 1e12}]
-            lassign $S($s,$l) a1 b1
-            lappend cd [expr {$a1 * 1e9}]; lappend ct [expr {$b1 * 1e9}]
+            lassign $S($s,$l) a1 b1 q1
+            lappend cd [expr {$a1 * 1e9}]; lappend ct [expr {$b1 * 1e9}]; lappend ce [expr {-$q1 * $vdd * 1e12}]
         }
     }
-    lassign $R($CPS,$CPL) - - - - - - c1 c2
-    set cck [expr {(abs($c1) + abs($c2)) / 2 / $vdd * 1e12}]
-    lassign $R($CPS,$CPL) - - - - - - - - c3
-    set cdd [expr {abs($c3) / $vdd * 1e12}]
-    lassign $S($CPS,$CPL) - - - c1
-    set crb [expr {abs($c1) / $vdd * 1e12}]
+    # the pins' own energy (pJ) per pin, state and edge over the slews, and their
+    # capacitance (pF) from the charge at slew index CPS in the states CONVENTIONS names
+    array set pn [list D $pD C $pCK R $pR]
+    set capstate [dict create D {!CLK&!Q} C {!D&!Q} R {!CLK&!Q}]
+    set pst {}; set pc {}
+    set k 0
+    foreach {t p v st} $PEVENTS {
+        if {$st ne ""} {
+            set edge [expr {$v ? "rise" : "fall"}]
+            if {![info exists PE($p,$st,$edge)]} { set PE($p,$st,$edge) {} }
+            for {set s 0} {$s < $ns} {incr s} { lappend PE($p,$st,$edge) [expr {-[lindex $P($s,$k) 0] * $vdd * 1e12}] }
+            if {[lsearch -exact [dict keys $pst] $p] < 0 || [lsearch -exact [dict get $pst $p] $st] < 0} { dict lappend pst $p $st }
+            if {$st eq [dict get $capstate $p]} { dict set pc $p $edge [expr {abs([lindex $P($CPS,$k) 1]) / $vdd * 1e12}] }
+        }
+        incr k
+    }
     set L "  cell ($top) {\n"
     append L "    area : [format %.4f [expr {[cell_w $cell] * [dict get $T row_h] / 1e6}]];\n"
     append L "    cell_leakage_power : [format %.5g [expr {[tcl::mathop::+ {*}$leak] / [llength $leak]}]];\n"
@@ -150,26 +207,41 @@ proc seq_liberty {lg} {
     append L [pg_pins]
     append L "    ff (IQ, IQN) {\n      next_state : \"$pD\";\n      clocked_on : \"$pCK\";\n      clear : \"!$pR\";\n    }\n"
     set sc "(scalar)"
-    append L "    pin ($pD) {\n      direction : input;\n      related_power_pin : VPWR;\n      related_ground_pin : VGND;\n      capacitance : [format %.5f $cdd];\n"
-    foreach {tt a b} {setup_rising setup_rise setup_fall hold_rising hold_rise hold_fall} {
-        append L "      timing () {\n        related_pin : \"$pCK\";\n        timing_type : $tt;\n"
-        append L "        rise_constraint $sc {\n          values (\"[format %.5g $K($a)]\");\n        }\n"
-        append L "        fall_constraint $sc {\n          values (\"[format %.5g $K($b)]\");\n        }\n      }\n"
+    foreach x {D C R} {
+        set p $pn($x)
+        set cr [dict get $pc $x rise]; set cf [dict get $pc $x fall]
+        append L "    pin ($p) {\n      direction : input;\n"
+        if {$p eq $pCK} { append L "      clock : true;\n" }
+        append L "      related_power_pin : VPWR;\n      related_ground_pin : VGND;\n"
+        append L "      capacitance : [format %.5f [expr {($cr + $cf) / 2}]];\n      rise_capacitance : [format %.5f $cr];\n      fall_capacitance : [format %.5f $cf];\n"
+        if {$p eq $pD} {
+            foreach {tt a b} {setup_rising setup_rise setup_fall hold_rising hold_rise hold_fall} {
+                append L "      timing () {\n        related_pin : \"$pCK\";\n        timing_type : $tt;\n"
+                append L "        rise_constraint $sc {\n          values (\"[format %.5g $K($a)]\");\n        }\n"
+                append L "        fall_constraint $sc {\n          values (\"[format %.5g $K($b)]\");\n        }\n      }\n"
+            }
+        }
+        if {$p eq $pR} {
+            foreach {tt a} {recovery_rising recovery removal_rising removal} {
+                append L "      timing () {\n        related_pin : \"$pCK\";\n        timing_type : $tt;\n"
+                append L "        rise_constraint $sc {\n          values (\"[format %.5g $K($a)]\");\n        }\n      }\n"
+            }
+        }
+        # the pin's own energy, one group per state (the pin's name spelt out in `when`)
+        foreach st [dict get $pst $x] {
+            append L "      internal_power () {\n        when : \"$st\";\n"
+            foreach edge {rise fall} { if {[info exists PE($x,$st,$edge)]} { append L [tbl1 ${edge}_power $PE($x,$st,$edge)] } }
+            append L "      }\n"
+        }
+        append L "    }\n"
     }
-    append L "    }\n"
-    append L "    pin ($pCK) {\n      direction : input;\n      clock : true;\n      related_power_pin : VPWR;\n      related_ground_pin : VGND;\n      capacitance : [format %.5f $cck];\n    }\n"
-    append L "    pin ($pR) {\n      direction : input;\n      related_power_pin : VPWR;\n      related_ground_pin : VGND;\n      capacitance : [format %.5f $crb];\n"
-    foreach {tt a} {recovery_rising recovery removal_rising removal} {
-        append L "      timing () {\n        related_pin : \"$pCK\";\n        timing_type : $tt;\n"
-        append L "        rise_constraint $sc {\n          values (\"[format %.5g $K($a)]\");\n        }\n      }\n"
-    }
-    append L "    }\n"
     append L "    pin ($pQ) {\n      direction : output;\n      function : \"IQ\";\n      related_power_pin : VPWR;\n      related_ground_pin : VGND;\n      max_capacitance : [lindex $LOADS end];\n"
     append L "      timing () {\n        related_pin : \"$pCK\";\n        timing_type : rising_edge;\n        timing_sense : non_unate;\n"
     append L [tbl cell_rise $d1] [tbl rise_transition $t1] [tbl cell_fall $d2] [tbl fall_transition $t2] "      }\n"
     append L "      timing () {\n        related_pin : \"$pR\";\n        timing_type : clear;\n        timing_sense : positive_unate;\n"
     append L [tbl cell_fall $cd] [tbl fall_transition $ct] "      }\n"
     append L "      internal_power () {\n        related_pin : \"$pCK\";\n" [tbl rise_power $e1 thickhop_power_7x7] [tbl fall_power $e2 thickhop_power_7x7] "      }\n"
+    append L "      internal_power () {\n        related_pin : \"$pR\";\n" [tbl fall_power $ce thickhop_power_7x7] "      }\n"
     append L "    }\n  }\n"
     return $L
 }

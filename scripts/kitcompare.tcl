@@ -80,6 +80,8 @@ proc lib_figures {file} {
         }
         foreach ip [kids $p internal_power] {
             set rp [attr [lindex [kids $ip rise_power] 0] values]; set fp [attr [lindex [kids $ip fall_power] 0] values]
+            # an arc that moves its output one way only (a flop's clear) has no per-transition mean
+            if {![llength $rp] || ![llength $fp]} continue
             if {[llength $rp] != 2 || [llength $fp] != 2} { error "kitcompare: $file: internal power of [attr $ip related_pin] incomplete" }
             # energy per output transition, mean of the rising and the falling one (fJ)
             foreach ld {5 20} a $rp b $fp { dict set r e$ld [maxof [dict get $r e$ld] [expr {($a + $b) / 2 * 1e3}]] }

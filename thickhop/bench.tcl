@@ -81,9 +81,13 @@ proc bench::truth {cell work} {
     return $tab
 }
 
-# Timing arcs of a combinational cell: {in out sense side} with side a dict
-# pin -> value of the other inputs.  A pair that is positive for some side
-# vectors and negative for others gives one arc of each sense.
+# Timing arcs of a combinational cell: {in out sense side nstates moves} with side a
+# dict pin -> value of the other inputs.  A unate pair (the output moves one way for
+# every side state) gives one arc, at the first side state that sensitises it, and
+# nstates 1.  A non-unate pair gives one arc per sensitising side state, each with the
+# sense that state gives (nstates > 1: the Liberty names the state in `when`).
+# moves: dict output -> {value with the input low, value with it high} of every output
+# (the arc's own and the others), so that a bench knows which outputs switch with it.
 proc bench::arcs {cell work} {
     lassign [model_io $cell] ins outs
     set tab [truth $cell $work]
@@ -99,16 +103,42 @@ proc bench::arcs {cell work} {
                 if {$v & $bit} continue
                 set lo [lindex $tab $v $k]; set hi [lindex $tab [expr {$v | $bit}] $k]
                 if {$lo eq $hi} continue
-                set sense [expr {$hi ? "positive_unate" : "negative_unate"}]
-                if {[dict exists $found $sense]} continue
                 set side {}
                 foreach p $ins b [bits $v $n] { if {$p ne $in} { dict set side $p $b } }
-                dict set found $sense $side
+                set moves {}
+                foreach o2 $outs k2 [lsearch -all $outs *] {
+                    dict set moves $o2 [list [lindex $tab $v $k2] [lindex $tab [expr {$v | $bit}] $k2]]
+                }
+                lappend found [list [expr {$hi ? "positive_unate" : "negative_unate"}] $side $moves]
             }
-            dict for {sense side} $found { lappend arcs [list $in $o $sense $side [dict size $found]] }
+            set senses [lsort -unique [lmap x $found {lindex $x 0}]]
+            if {[llength $senses] == 1} { set found [lrange $found 0 0] }
+            foreach x $found {
+                lassign $x sense side moves
+                lappend arcs [list $in $o $sense $side [llength $found] $moves]
+            }
         }
     }
     return $arcs
+}
+
+# Side states in which an edge of input IN switches no output: a list of side dicts
+# (pin -> value of the other inputs).  Such an edge still draws energy (the input
+# pin's own internal_power).
+proc bench::quiet_states {cell in work} {
+    lassign [model_io $cell] ins outs
+    set tab [truth $cell $work]
+    set n [llength $ins]
+    set bit [expr {1 << ($n - 1 - [lsearch $ins $in])}]
+    set out {}
+    for {set v 0} {$v < (1 << $n)} {incr v} {
+        if {$v & $bit} continue
+        if {[lindex $tab $v] ne [lindex $tab [expr {$v | $bit}]]} continue
+        set side {}
+        foreach p $ins b [bits $v $n] { if {$p ne $in} { dict set side $p $b } }
+        lappend out $side
+    }
+    return $out
 }
 
 # Liberty function of an output: sum of products of the truth table.

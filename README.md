@@ -300,21 +300,44 @@ tag, while a figure is not met).
   runs a pulse whose settling window after each edge starts at 5 ns and doubles until the
   output is within 1 % of its rail half-way through the window (a point that needs more
   than 400 ns stops the build with the cell, arc and point); the maximum time step is 1/8
-  of the previous point's output transition, at least 20 ps. Against a 2 ps-step, 40 ns
+  of the previous point's output transition, at least 5 ps (20 ps before issue 14). Against a 2 ps-step, 40 ns
   window reference (fa_1 A->COUT, 49 points) delays agree within 0.3 %, transitions
   within 3.5 %, energies within 1 %; the former fixed 40 ns windows at 50 ps steps were
   off by up to 17 % on fast transitions and took 2x the time. NLDM tables 7 slews
   (0.06-4 ns, 20-80 %) x 7 loads (0.5-80 fF): 50 % delay, 20-80 % transition and internal
-  energy (energy drawn from VPWR and VPB, the supplies leakage counts, less the load's
-  C V^2 on a rising output) for every arc; arcs and
-  unateness come from the Verilog model's truth table (a non-unate pair gets one arc per
-  sense with its `when`); input capacitance from the charge into the pin; leakage per
-  input state (`when`) by DC operating point, `cell_leakage_power` their mean (see
-  "Leakage" below for what is counted); `pg_pin` groups. `dfrtp_1`: `ff` group, CLK->Q (`rising_edge`), RESET_B->Q (`clear`), and
-  setup/hold (D) and recovery/removal (RESET_B) by bisection (11 steps, 0.25 ns slews, 5 fF);
-  its leakage states hold Q at 0 and 1 and are read 2 ms after the last edge (nodes between
-  two off devices settle through leakage alone; gear integration). OpenSTA reads every file
-  with no error or warning.
+  energy for every arc; arcs and unateness come from the Verilog model's truth table (a
+  non-unate pair gets one timing group per side state that sensitises it, each with its
+  `when` and `sdf_cond`: `fa_1`'s SUM has 12). What each entry means, exactly, is
+  `tests/audit/CONVENTIONS.md`; in short:
+  - *Energy* is drawn from VPWR and VPB, the supplies leakage counts (plus LVPWR at its
+    voltage), from before the input edge until every node has settled. An output's
+    `rise_power`/`fall_power` is the energy of the edge that makes it rise/fall, less
+    C V^2 of **every** output that rises in that event: its own table load, and 5 fF on
+    each other output, which holds that load throughout (the first release counted
+    `fa_1` COUT's 80 fF, left on it by the previous arc, in SUM's `fall_power`).
+  - *Input pins* carry `internal_power` groups (1-D over input transition, template
+    `thickhop_ipower_7`) for edges that switch no output, one per such state with its
+    `when` (`mux2_1` S with A0 = A1, `nand2_1` A with B = 0, ...).
+  - *Capacitance*: the charge an input edge draws over its whole event / its swing, at
+    0.5 ns and 10 fF; `rise_capacitance` (`fall_capacitance`) is the largest over the
+    pin's timing groups, `capacitance` their mean (it used to be a mean over arcs that
+    could fall outside the two).
+  - Leakage per input state (`when`) by DC operating point, `cell_leakage_power` their
+    mean (see "Leakage" below for what is counted); `pg_pin` groups.
+  - `dfrtp_1`: `ff` group, CLK->Q (`rising_edge`), RESET_B->Q (`clear`), and setup/hold
+    (D) and recovery/removal (RESET_B) by bisection (11 steps, 0.25 ns slews, 5 fF, Q
+    right 18 ns after the edge). CLK->Q energy is the CLK rise that switches Q, alone
+    (0.5 ns before the edge to 40 ns; it once held the CLK fall and a D edge as well),
+    and RESET_B->Q has its `fall_power`. The pins' own energy, in a bench of 16 edges
+    15 ns apart at each slew: **CLK** `when` `D&Q` and `!D&!Q` (clock edges that leave Q
+    unchanged: the main dynamic power of an always-on counter), **D** in its four
+    (CLK, Q) states, **RESET_B** release and assert with Q = 0. The CLK->Q table's
+    maximum time step is 1/8 of the previous point's output transition, at least
+    10 ps (the first point of each row at 10 ps: at 50 ps the fastest transitions read
+    12-16 % high against a 2 ps step; at 10 ps within 1 %). Its leakage states hold Q at
+    0 and 1 and are read 2 ms after the last edge (nodes between two off devices settle
+    through leakage alone; gear integration).
+  - OpenSTA reads every file with no error or warning.
 - **LEF** `lib/thickhop.lef`: the SITE `thickhop_site` (0.48 x 4.07 um, from the template) and
   one macro per cell written by Magic's `lef write` (`scripts/lef.tcl`: CLASS CORE, CORE
   WELLTAP for `tap`, CORE SPACER for fills and decap; SYMMETRY X Y; pins are each port's
