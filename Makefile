@@ -28,7 +28,7 @@ RESULTS := $(CELLS:%=$(B)/thickhop_src/chk/thickhop_src__%.result) \
            $(LS_CELLS:%=$(T)/chk/thickhop__%.result) $(LS_CELLS:%=$(T)/chk/%.bench.result) \
            $(B)/thickhop_src/chk/array.result $(T)/chk/array.result \
            $(T)/chk/lef.result $(T)/chk/liberty.result $(T)/chk/verilog.result $(T)/chk/kitxor.result \
-           $(T)/chk/kitcompare.result $(T)/chk/gmin.result \
+           $(T)/chk/kitcompare.result $(T)/chk/gmin.result $(T)/chk/audit.result \
            $(THB_BLOCKS:%=$(B)/blocks/chk/%.result)
 LIBS    := $(CORNERS:%=$(T)/lib/thickhop__%.lib)
 VIEWS   := $(T)/thickhop.lef $(LIBS) $(T)/thickhop.v
@@ -213,6 +213,13 @@ $(T)/chk/gmin.result: $(GMIN_CELLS) scripts/gmincheck.tcl scripts/leak.tcl $(BEN
 	 printf '%-24s %-6s %s; %s; selftest %s %s\n' "gmin" both "$$(tail -1 $(@D)/gmin/measure.txt | cut -c1-90)" "$$(tail -1 $(@D)/gmin/audit.txt | cut -c1-90)" "$${st#selftest }" \
 	   $$([ $$m = 0 ] && [ $$a = 0 ] && [ "$$st" = "selftest ok" ] && echo pass || echo FAIL) >$@; cat $@
 
+# ---- the independent audit (issue 14): its own extraction, decks and measurement code
+# re-measure every Liberty entry type of every thick cell (tt, ss; leakage also at
+# 125 C), the datasheets, and the leakage, sizing and lsup_1 reports (tests/audit/)
+$(T)/chk/audit.result: $(LIBS) $(DATASHEETS) $(T)/reports/leakage.txt $(T)/reports/sizing.txt $(LS_CELLS:%=$(T)/reports/%.txt) \
+                       $(SRC_MAG) $(wildcard tests/audit/*)
+	@mkdir -p $(@D); r=$$(tests/audit/run.sh); printf '%-24s %-6s %s\n' "audit(independent)" thick "$$r" >$@; cat $@
+
 # ---- reports
 $(T)/reports/sizing.txt: $(THK_CELLS:%=$(T)/size/%.scale)
 	@mkdir -p $(@D); cat $(THK_CELLS:%=$(T)/size/%.scale.txt) >$@
@@ -238,7 +245,7 @@ release:
 # make test runs these stages in order (scripts/stages.sh times each)
 .PHONY: layouts cellchecks views viewchecks report blocks
 layouts: $(SRC_MAG) $(THK_MAG) $(LS_MAG)
-VIEWCHECKS := %/lef.result %/liberty.result %/verilog.result %/kitxor.result %/kitcompare.result %/gmin.result
+VIEWCHECKS := %/lef.result %/liberty.result %/verilog.result %/kitxor.result %/kitcompare.result %/gmin.result %/audit.result
 cellchecks: $(filter-out $(VIEWCHECKS) $(B)/blocks/%,$(RESULTS))
 views: all
 viewchecks: $(filter $(VIEWCHECKS),$(RESULTS))

@@ -83,16 +83,16 @@ proc highrange {} {
     return [list [tcl::mathfunc::min {*}$v] [tcl::mathfunc::max {*}$v]]
 }
 # Deck lines: the charge (as a current from VPWR, coulomb) the supplies deliver over the
-# first edge's window (0.5 ns .. t2) into m_q1 and the second's (t2 .. ts) into m_q2:
+# first edge's window (T0 .. t2) into m_q1 and the second's (t2 .. ts) into m_q2:
 # VPWR and VPB (the n-well tie), the supplies leakage counts, and a level shifter's low
 # supply at its own voltage.  The energy is -m_q x vdd.
-proc supply_charge {ind} {
+proc supply_charge {ind {t0 0.5n}} {
     global sup vin vdd
-    set s "${ind}meas tran m_q1 integ i(VVPWR) from=0.5n to=\$&t2\n${ind}meas tran m_q2 integ i(VVPWR) from=\$&t2 to=\$&ts\n"
-    append s "${ind}meas tran m_b1 integ i(VVPB) from=0.5n to=\$&t2\n${ind}meas tran m_b2 integ i(VVPB) from=\$&t2 to=\$&ts\n"
+    set s "${ind}meas tran m_q1 integ i(VVPWR) from=$t0 to=\$&t2\n${ind}meas tran m_q2 integ i(VVPWR) from=\$&t2 to=\$&ts\n"
+    append s "${ind}meas tran m_b1 integ i(VVPB) from=$t0 to=\$&t2\n${ind}meas tran m_b2 integ i(VVPB) from=\$&t2 to=\$&ts\n"
     append s "${ind}let m_q1 = m_q1 + m_b1\n${ind}let m_q2 = m_q2 + m_b2"
     foreach p $sup {
-        append s "\n${ind}meas tran m_s1 integ i(V$p) from=0.5n to=\$&t2\n${ind}meas tran m_s2 integ i(V$p) from=\$&t2 to=\$&ts"
+        append s "\n${ind}meas tran m_s1 integ i(V$p) from=$t0 to=\$&t2\n${ind}meas tran m_s2 integ i(V$p) from=\$&t2 to=\$&ts"
         append s "\n${ind}let m_q1 = m_q1 + m_s1 * $vin / $vdd\n${ind}let m_q2 = m_q2 + m_s2 * $vin / $vdd"
     }
     return $s
@@ -114,7 +114,7 @@ puts $f "X1 $ports $top"
 puts $f ".control"
 # loop variables live in the const plot: a vector first made after a tran would
 # belong to that tran's plot and vanish at the next one
-puts $f [join [lmap v {si li tr t2 cl k_lo k_hi k_x it te te2 a1 a2 a3 a4 pw ts tc1 tc2 tm ok} {format "let %s = 0" $v}] \n]
+puts $f [join [lmap v {si li tr t1 t2 cl k_lo k_hi k_x it te te2 a1 a2 a3 a4 pw ts tc1 tc2 tm ok} {format "let %s = 0" $v}] \n]
 puts $f "let pwv = vector([expr {[llength $LOADS] + 1}])"
 puts -nonewline $f [vec slews [lmap s $SLEWS {expr {$s * 1e-9}}]]
 puts -nonewline $f [vec loads [lmap l $LOADS {expr {$l * 1e-12}}]]
@@ -126,8 +126,8 @@ set PWMAX 400e-9
 set TMIN 5e-12
 # the load every output carries while it is not the output of the table
 set CHOLD 5e-15
-# settling time after an input edge that switches no output (plus twice the ramp)
-set QPW 10e-9
+# input edges that switch no output come QPW apart (start to start)
+set QPW 15e-9
 if {!$seq} {
     set arcs [expr {[llength $ins] ? [bench::arcs $cell $work] : {}}]
     set ai 0
@@ -177,11 +177,16 @@ if {!$seq} {
             lappend quiet [list $in $side]
             foreach {p v} $side { puts $f "alter @V$p\[pulse\] = [dc_pulse [expr {$v * $vin}]]" }
             foreach o2 $outs { puts $f "alter C$o2 $CHOLD" }
-            puts $f "let si = 0\nwhile si < [llength $SLEWS]\n let tr = slews\[si\] / 0.6\n let pw = $QPW + 2 * tr"
-            puts $f " let t2 = 1n + tr + pw\n let ts = t2 + tr + pw\n let tm = tr / 8\n if tm < $TMIN\n  let tm = $TMIN\n end"
-            puts $f " alter @V$in\[pulse\] = \[ 0 $vin 1n \$&tr \$&tr \$&pw 400n \]"
+            # the input falls at 1 ns (it starts high), rises 15 ns later and falls again
+            # 15 ns after that: each measured edge follows the opposite one by QPW
+            puts $f "let si = 0\nwhile si < [llength $SLEWS]\n let tr = slews\[si\] / 0.6\n let pw = $QPW - tr"
+            puts $f " let t1 = [expr {1e-9 + $QPW - 0.5e-9}]\n let t2 = [expr {1e-9 + 2 * $QPW - 0.5e-9}]\n let ts = [expr {1e-9 + 3 * $QPW - 0.5e-9}]"
+            # a fixed fine step: internal nodes switch much faster than a slow input
+            # (tr / 8 at 0.5 ns read mux2_1 S 10.9 fJ for 8.7 fJ)
+            puts $f " let tm = $TMIN"
+            puts $f " alter @V$in\[pulse\] = \[ $vin 0 1n \$&tr \$&tr \$&pw [expr {2 * $QPW}] \]"
             puts $f " tran 5p \$&ts 0 \$&tm"
-            puts $f [supply_charge " "]
+            puts $f [supply_charge " " "\$&t1"]
             puts $f " echo \"Q $qi \$&si \$&m_q1 \$&m_q2\"\n let si = si + 1\nend"
             puts $f "alter @V$in\[pulse\] = [dc_pulse 0]"
             incr qi

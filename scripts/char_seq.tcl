@@ -47,20 +47,29 @@ if {$arconly} return
 # ---- the pins' own energy: edges of D, CLK and RESET_B that leave Q unchanged, one
 # every 15 ns, every ramp at the row's slew, Q loaded with CLD.  PEVENTS: time (ns),
 # pin, new value, and the state the edge happens in ("" for an edge that only sets up
-# the next one: the clock edge that captures D = 1 and the repeated ones).  Energy and
-# the pin's charge from 0.5 ns before the edge to 14.5 ns after it.
+# the next one).  Every measured edge comes 15 ns after the same pin's opposite edge in
+# the same state: that edge decides what an internal node that floats afterwards holds
+# (tests/audit/CONVENTIONS.md).  Energy and the pin's charge from 0.5 ns before the
+# edge to 14.5 ns after it.
 set PEVENTS {
-    5   R 1 {!CLK&!Q}   20  C 1 {!D&!Q}    35  D 1 {CLK&!Q}    50  D 0 {CLK&!Q}
-    65  R 0 {CLK&!Q}    80  R 1 {CLK&!Q}   95  C 0 {!D&!Q}     110 D 1 {!CLK&!Q}
-    125 D 0 {!CLK&!Q}   140 R 0 {!CLK&!Q}  155 R 1 {}          170 D 1 {}
-    185 C 1 {}          200 C 0 {D&Q}      215 C 1 {D&Q}       230 D 0 {CLK&Q}
-    245 D 1 {CLK&Q}     260 C 0 {}         275 D 0 {!CLK&Q}    290 D 1 {!CLK&Q}
+    5   R 1 {}          20  R 0 {!CLK&!Q}   35  R 1 {!CLK&!Q}
+    50  D 1 {}          65  D 0 {!CLK&!Q}   80  D 1 {!CLK&!Q}   95  D 0 {}
+    110 C 1 {}          125 C 0 {!D&!Q}     140 C 1 {!D&!Q}
+    155 D 1 {}          170 D 0 {CLK&!Q}    185 D 1 {CLK&!Q}    200 D 0 {}
+    215 R 0 {}          230 R 1 {CLK&!Q}    245 R 0 {CLK&!Q}    260 R 1 {}
+    275 C 0 {}          290 D 1 {}          305 C 1 {}
+    320 C 0 {}          335 C 1 {D&Q}       350 C 0 {D&Q}
+    365 D 0 {}          380 D 1 {!CLK&Q}    395 D 0 {!CLK&Q}    410 D 1 {}
+    425 C 1 {}          440 D 0 {}          455 D 1 {CLK&Q}     470 D 0 {CLK&Q}
 }
-set PEND 305
+set PEND 485
+set TPIN 20e-12
 array set pname [list D $pD C $pCK R $pR]
 # one PWL per pin: 0 until its first edge, then ramps of tr at each of its events
 puts $f "alter C$pQ $CLD"
-puts $f "let si = 0\nwhile si < [llength $SLEWS]\n let tr = slews\[si\] / 0.6\n let tm = tr / 8\n if tm < $TMIN\n  let tm = $TMIN\n end"
+# a fixed step for every slew: internal nodes switch fast whatever the input's ramp
+# (tr / 8 read some events 9 % off at 0.5 ns; 20 ps is within 0.2 % of 2 ps)
+puts $f "let si = 0\nwhile si < [llength $SLEWS]\n let tr = slews\[si\] / 0.6\n let tm = $TPIN"
 set k 0
 foreach {t p v st} $PEVENTS { puts $f " let pe$k = ${t}n + tr"; incr k }
 foreach p {D C R} {
@@ -85,9 +94,10 @@ puts $f " meas tran m_qv find v($pQ) at=${PEND}n\n echo \"PQ \$&si \$&m_qv\""
 puts $f " let si = si + 1\nend"
 
 if {$arconly} return
-# ---- RESET_B -> Q (clear): capture 1 at 20 ns, reset falls at 50 ns
+# ---- RESET_B -> Q (clear): capture 1 at 20 ns, D back to 0 at 35 ns, reset falls at
+# 50 ns (the state tests/audit/CONVENTIONS.md names: CLK = 0, D = 0, Q = 1)
 set trs [expr {$TS / 0.6}]
-puts $f "alter @V$pD\[pwl\] = [dc_pwl $vdd]"
+puts $f "alter @V$pD\[pwl\] = \[ 0 $vdd 35n $vdd 35.1n 0 200n 0 \]"
 puts $f "alter @V$pCK\[pwl\] = \[ 0 0 20n 0 [expr {20e-9 + $trs}] $vdd 30n $vdd [expr {30e-9 + $trs}] 0 200n 0 \]"
 puts $f "let si = 0\nwhile si < [llength $SLEWS]\n let tr = slews\[si\] / 0.6\n let tm = $TSEQ\n let a1 = 50n + tr"
 puts $f " alter @V$pR\[pwl\] = \[ 0 $vdd 50n $vdd \$&a1 0 200n 0 \]"

@@ -5,8 +5,8 @@
 #            its .subckt line, " **FLOATING" marks are stripped
 # Benches (one ngspice session per process corner, models loaded once, sweeps in
 # .control loops; one more session for the mismatch Monte Carlo):
-#   1 lowest working LVPWR at VPWR = 3.3 V: tt ss ff sf fs x -40 25 125 C, bisection
-#     on a 25 mV grid (0.40 .. 1.80 V)
+#   1 lowest working LVPWR at VPWR = 3.3 V: tt ss ff sf fs x -40 25 125 C, scanned
+#     down a 25 mV grid from 1.80 V to the first failure (grid 0.40 .. 1.80 V)
 #   2 tt 25 C: swing, delays, energy per transition against LVPWR
 #   3 tt 25/125 C: leakage; state held with LVPWR = 0; VPWR power-up with LVPWR = 0
 #   4 mismatch Monte Carlo (the kit's <corner>_mm section, MC_MM_SWITCH = 1) at the
@@ -206,18 +206,19 @@ proc pulse {tag {energy 0}} {
     }
     return "$s$e\"\n"
 }
-# bisection for the lowest working LVPWR on the grid: prints "M temp lvmin|-1|0"
-proc bisect {temp} {
+# the lowest working LVPWR on the grid: a scan down from the top, 25 mV a step, that
+# stops at the first point that fails, so that every grid point from the one printed
+# up to the top works (a bisection once reported 0.925 V at ff -40 C, where 0.950 V
+# fails and 0.925 V only passes because the latch never flips: tests/audit found it).
+# Prints "M temp lvmin|-1|0" (-1: the top fails; 0: every point down to GRID0 works).
+proc lowest_scan {temp} {
     global GRID0 GRIDSTEP GRIDN
     set tag b$temp
     set s "option temp=$temp\n"
-    append s "set lv = [expr {$GRID0 + $GRIDN*$GRIDSTEP}]\n[pulse $tag]set okhi = \"\$&ok\"\n"
-    append s "set lv = $GRID0\n[pulse $tag]set oklo = \"\$&ok\"\n"
-    append s "set ilo = 0\nset ihi = $GRIDN\n"
-    append s "if \$okhi and not \$oklo\nwhile \$ihi - \$ilo gt 1\nlet im = floor((\$ilo + \$ihi)/2)\nset im = \"\$&im\"\nlet tmp = $GRID0 + $GRIDSTEP*\$im\nset lv = \"\$&tmp\"\n"
+    append s "let im = $GRIDN\nlet lvmin = -1\nlet go = 1\nwhile go > 0\n"
+    append s "let tmp = $GRID0 + $GRIDSTEP*im\nset lv = \"\$&tmp\"\n"
     append s [pulse $tag]
-    append s "if ok\nset ihi = \$im\nelse\nset ilo = \$im\nend\nend\nend\n"
-    append s "let lvmin = $GRID0 + $GRIDSTEP*\$ihi\nif not \$okhi\nlet lvmin = -1\nend\nif \$oklo\nlet lvmin = 0\nend\n"
+    append s "if ok\nlet lvmin = tmp\nif im < 0.5\nlet lvmin = 0\nlet go = 0\nend\nlet im = im - 1\nelse\nlet go = 0\nend\nend\n"
     append s "set lmin_[string map {- m} $temp] = \"\$&lvmin\"\necho \"M $temp \$&lvmin\"\n"
     return $s
 }
@@ -366,7 +367,7 @@ set holdlog ""
 foreach c $CORNERS {
     set body [head $c 25]
     append body ".control\n"
-    foreach T $TEMPS { append body [bisect $T] }
+    foreach T $TEMPS { append body [lowest_scan $T] }
     if {$c eq "tt"} { append body [bench2] [bench3 25] [bench3 125] }
     append body [holdall $c]
     append body "echo END\n.endc\n.end\n"
@@ -386,7 +387,7 @@ foreach c $CORNERS {
 proc lvtxt {v} {
     if {$v < 0} { return "none<=1.80" } elseif {$v == 0} { return "<=0.40" } else { return [format %.3f $v] }
 }
-rep "1. Lowest working LVPWR (V) at VPWR = $VPWR V, bisection on a 25 mV grid 0.40..1.80 V"
+rep "1. Lowest working LVPWR (V) at VPWR = $VPWR V: every 25 mV grid point from it up to 1.80 V works"
 rep [format "   %-6s %10s %10s %10s" corner {*}[lmap T $TEMPS {format "%s C" $T}]]
 set wv -2; set wc ""; set wT ""; set wd 0
 foreach c $CORNERS {

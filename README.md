@@ -246,22 +246,25 @@ draws around it stays inside the tap cell.
 - *Working.* After each input edge, X must be within 5 % of the rail 30 ns later. Both 50 %
   delays (A at LVPWR/2 to X at VPWR/2) must be **below 20 ns**, a bound that still lets the
   always-on counter run at 25 MHz.
-- *Lowest working LVPWR* (bisection on a 25 mV grid):
+- *Lowest working LVPWR*: scanned down a 25 mV grid from 1.80 V to the first point that
+  fails, so every grid point above the figure works. (A bisection reported 0.925 V at ff
+  -40 C, where 0.950 V fails and 0.925 V passed only because the input pull-down held
+  OUTB low while the latch never flipped; the independent audit found it.)
 
   | corner | -40 C | 25 C | 125 C |
   |---|---|---|---|
   | tt | 1.075 | 1.000 | 0.875 |
   | ss | 1.200 | 1.100 | 0.975 |
-  | ff | 0.925 | 0.900 | 0.825 |
+  | ff | 0.975 | 0.900 | 0.825 |
   | sf | 1.225 | 1.100 | 0.925 |
   | fs | 1.125 | 1.075 | 1.000 |
 
   The worst case is 1.225 V at sf -40 C. **Stated lowest input supply: 1.325 V.** Monte
   Carlo (kit `sf_mm`, MC_MM_SWITCH = 1, 200 samples at -40 C) fails 41/200 at 1.225 V
   and 0/200 at 1.325 V.
-- *tt 25 C against LVPWR.* At 1.8 V, X swings -0.04 to 3.33 V. The delay is 0.30 ns rising
-  and 6.4 ns falling. Energy per transition is 0.23 pJ (rise) and 0.46 pJ (fall) from VPWR,
-  plus 15-77 fJ from LVPWR and the input. At 1.0 V the delays are 2.0 and 18.5 ns.
+- *tt 25 C against LVPWR.* At 1.8 V, X swings -0.04 to 3.33 V. The delay is 0.29 ns rising
+  and 6.0 ns falling. Energy per transition is 0.22 pJ (rise) and 0.44 pJ (fall) from VPWR,
+  plus 16-80 fJ from LVPWR and the input. At 1.0 V the delays are 2.0 and 17.1 ns.
 - *Leakage at tt, LVPWR at 1.8 V* (VPWR + VPB + LVPWR, gmin 1e-20 S). A = 0: 108 pW at
   25 C, 12.1 nW at 125 C. A = 1: 39 pW at 25 C, 3.6 nW at 125 C. In state 0, OUTB sits a
   diode drop below VPWR, so the output PMOS is not fully off. (With ngspice's default gmin
@@ -367,6 +370,60 @@ the table's bilinear interpolation (`scripts/arccheck.tcl`, rise and fall); Icar
 its specify paths equal the model's arcs (`tests/verilog_check.sh`). Planted view faults: a
 LEF pin moved 0.5 um off its shape (`tests/damage_lef.sh`), a Liberty delay table halved
 (arc check), plus the Verilog checker's own damaged copies.
+
+**The independent audit (`tests/audit/`, issue 14; in `make test`, view checks).** A
+second bench, written apart from the characteriser and sharing only the layout, the kit's
+models and the definitions in `tests/audit/CONVENTIONS.md`, re-measures what the library
+states. `tests/audit/run.sh` runs it; the tables go to `build/audit/libaudit.txt` and
+`build/audit/figaudit.txt` (copies of the last landed run in `reports/audit_lib.txt` and
+`reports/audit_figs.txt`).
+
+- *Its own netlists*: `tests/audit/extract.tcl` flattens each cell's paint and extracts it
+  flat with every coupling capacitance (Magic; `scripts/pex.tcl` extracts hierarchically).
+  Extracting without flattening (`ext2spice hierarchy off`) gave shared source/drain
+  nodes 1.5-3x their junction area: it doubled some leakage states and moved lsup_1's
+  fall delay at ff -40 C by 57 %.
+- *Its own decks and measurements* (Python: `libaudit.py` for the Liberty and the
+  datasheets, `figaudit.py` for the reports, `common.py` for the plumbing): nothing of
+  `scripts/` or `thickhop/` is read or run; the Liberty gives only its structure (groups,
+  `when`, indices) and the numbers being judged.
+- *What is sampled*: every table of every thick cell at tt_025C_3v30 and ss_100C_3v00 at
+  the datasheet point (0.25 ns, 5 fF), one more grid point and one point between grid
+  points (seeded per cell, group and table; between points are judged against the table's
+  bilinear interpolation, as STA reads it); pin capacitances, leakage per `when` and
+  `cell_leakage_power` (also at tt_125C_3v30), setup/hold/recovery/removal, the
+  `timing_sense` seen in the runs, the input-pin and clock-pin energy groups; the Liberty's
+  shape against CONVENTIONS (a timing group per sensitising state of a non-unate pair, an
+  input-pin group per quiet state, `capacitance` the mean of rise and fall,
+  `cell_leakage_power` the mean of the states); every datasheet figure at all four
+  corners; every figure of `leakage.txt` (source and thick), of `sizing.txt` (every
+  candidate's worst delay over every sensitising side state, and its leakage sums, on
+  netlists built from the CDL) and of `lsup_1.txt` (lowest working LVPWR per corner and
+  temperature, delays, energies, leakage currents). An entry type the Liberty holds and
+  the audit did not sample fails the audit, as does a table type it does not know.
+- *Gates*: delay and transition 15 % (delays near zero at 1.5-4 ns slews: against at least
+  0.1 ns, i.e. 15 ps), capacitance 15 %, energy 25 % (against at least 2 fJ, and for an
+  output's table at least 5 % of its load's C V^2: a tool adds C V^2 / 2 per transition on
+  top, and between grid points a curve that swings from -7 to +15 fJ between two loads is
+  interpolated 1 fJ off), leakage 25 % (floor 1 fW, the reported resolution),
+  constraints max(15 %, 50 ps), timing_sense exact; the lowest working LVPWR equal on the
+  25 mV grid. `libaudit.py selftest` and `figaudit.py selftest` put every gate just past
+  its limit on both sides (15.5 % fails, 14.5 % passes; 51 ps fails where 50 ps governs,
+  and so on, the floors included).
+- *Planted faults* (damage stage, judged against the last measurements): a Liberty table
+  x2, rise and fall tables swapped, a timing_sense flipped, setup and hold exchanged,
+  `cell_leakage_power` set to the largest state, an energy table swapped; a leakage sum
+  x2, a sizing delay halved, lsup_1's delays swapped, an lsup_1 energy x2, a lowest LVPWR
+  25 mV low.
+- *What it found* (all fixed): fa_1 SUM `fall_power` held COUT's 80 fF (0.89 pJ for
+  0.11 pJ), ha_1 SUM's delay likewise (1.86 ns for 0.72 ns), incdec_1 CO energies 3-12x
+  high; dfrtp_1 CLK->Q energy held a CLK fall and a D edge (0.42 pJ for 0.18 pJ) and the
+  clock edges that leave Q unchanged had no group; `capacitance` outside its rise/fall
+  values; half the side states of non-unate arcs without a group; input-pin energies
+  that depended on the bench's history (hence the pairing rule in CONVENTIONS) and on a
+  step 1/8 of the input ramp (mux2_1 S 10.9 fJ for 8.7 fJ); dfrtp_1's fastest
+  transitions 12-16 % high at 50 ps steps; lsup_1's lowest working LVPWR at ff -40 C
+  (0.925 V by bisection, 0.975 V with every grid point above it working).
 
 **No cell equal to a kit cell (in `make test`; `make kitxor` by hand).** `scripts/kitxor.py`
 (KLayout batch) flattens every cell of both libraries and every cell of the kit's

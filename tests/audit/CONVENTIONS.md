@@ -39,13 +39,21 @@ stimulus moves).
 - Input pin, no `related_pin`, with `when`: the energy of an edge of this input that
   switches **no** output (`rise_power`: the input rises), in the state that `when` names;
   one group per such state. 7 values over input transition (`thickhop_ipower_7`).
+  **History:** every such edge comes 15 ns (start to start) after the same pin's opposite
+  edge in the same state, and its window runs from 0.5 ns before it to 14.5 ns after.
+  An internal node that floats (between two off devices) keeps what the last edge left
+  on it, and the energy of the next edge depends on that: without a stated history two
+  benches read `nor2_1` B (A = 1) at 6.5 and 12.8 fJ, `dfrtp_1` RESET_B release at -32
+  and -24 fJ.
 - `dfrtp_1` (RESET_B = 1 unless named):
   - Q, related CLK: `rise_power` = CLK rise with D = 1 and Q was 0 (Q rises) less the load's
     C V^2; `fall_power` = CLK rise with D = 0 and Q was 1. The CLK fall that follows is not
     in it.
-  - Q, related RESET_B: `fall_power` = RESET_B falls with Q = 1, CLK = 0, D = 0 (clear).
+  - Q, related RESET_B: `fall_power` = RESET_B falls with Q = 1, CLK = 0, D = 0 (clear;
+    D falls to 0 after Q captured 1, before the window).
   - CLK, `when : "D&Q"` and `when : "!D&!Q"`: `rise_power` = a CLK rise that leaves Q
-    unchanged, `fall_power` = a CLK fall (Q unchanged), Q load 5 fF.
+    unchanged, `fall_power` = a CLK fall (Q unchanged), Q load 5 fF; the 15 ns pairing
+    above holds for these and for D and RESET_B.
   - D, `when` each of `!CLK&!Q`, `!CLK&Q`, `CLK&!Q`, `CLK&Q`: D rising and falling.
   - RESET_B, `when` `!CLK&!Q` and `CLK&!Q` (D = 0): `rise_power` = release, `fall_power` =
     assert with Q already 0.
@@ -70,6 +78,8 @@ stimulus moves).
 
 ## Constraints (`dfrtp_1`, ns; CLK, D and RESET_B slews 0.25 ns, Q load 5 fF)
 Times between 50 % crossings; the flop passes when Q is right 18 ns after the clock edge.
+The state before the tested edge (Q0 below) is set by a clock edge, not by a reset: Q = 0
+left by a reset makes setup_rising's rise_constraint 24-47 ps smaller (tests/audit).
 - `setup_rising` on D: the least time from D's change to the CLK edge for which the edge
   still captures the new D (`rise_constraint`: D rises, Q was 0; `fall_constraint`: D
   falls, Q was 1).
