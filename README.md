@@ -16,14 +16,14 @@ test, and `make release` is refused while it holds a row.
 Both run in parallel on all cores (`-j$(nproc)` is set in the Makefile); `make test` runs
 its stages in order (layouts, cell checks, views, view checks, blocks, planted faults) and prints
 the time of each (`scripts/stages.sh`). Measured from a clean clone beside the project on
-2026-12-16, on 2 cores (`taskset -c 0,1 bash .ci/run`, empty HOME): **19.1 min** (1145 s;
-101 passed, 0 failed). Stages: layouts 61 s, cell checks 147 s, views 710 s, view checks
-60 s (kitcompare, gmin test and kitcross included), blocks 50 s, planted faults 117 s. On all
-8 cores: 9.7 min (583 s; layouts 37 s, cell checks 98 s, views 268 s, view checks 27 s,
-blocks 66 s, planted faults 87 s). (The same 2-core run took 35.2 min in the session before,
-64.5 min before the model-library cut and the adaptive characterisation below. The views
-stage took 710 s here against 1305 s then; fa_1's ss characterisation took 108 s here with
-gmin 1e-12 and with 1e-20 alike, so the difference is the machine's load, not this change.)
+2026-12-16, on 2 cores (`taskset -c 0,1 bash .ci/run`, empty HOME): **38.6 min** (2315 s;
+114 passed, 0 failed). Stages: layouts 67 s, cell checks 207 s, views 1624 s, view checks
+208 s (the independent audit's 161 s, kitcompare, gmin test and kitcross included), blocks
+60 s, planted faults 149 s. (The session before issue 14 measured 19.1 min, views 710 s:
+the Liberty now holds one timing group per side state of every non-unate pair, `fa_1`'s
+SUM 12 instead of 6, input-pin and clock-pin energy benches, and finer steps at the
+fastest points. Characterisation takes about 2800 s of CPU, `fa_1` 4 x 280 s,
+`incdec_1` 4 x 205 s and `dfrtp_1` 4 x 130 s of it.)
 Characterisation of fa_1, incdec_1 and dfrtp_1 is still the largest
 part of the views stage. Every ngspice deck sets
 `.option num_threads=1`: ngspice 45 defaults to two OpenMP threads, and two benches that
@@ -415,6 +415,24 @@ states. `tests/audit/run.sh` runs it; the tables go to `build/audit/libaudit.txt
   `cell_leakage_power` set to the largest state, an energy table swapped; a leakage sum
   x2, a sizing delay halved, lsup_1's delays swapped, an lsup_1 energy x2, a lowest LVPWR
   25 mV low.
+- *Measured* (clean clone, 2 cores, 161 s with extraction and self-tests; worst error
+  per entry type, all within their gates; 7103 Liberty and datasheet samples, 442 report
+  figures):
+
+  | entry type | samples | worst | where |
+  |---|---|---|---|
+  | cell_rise / cell_fall | 910 / 922 | -7.5 % / -13.2 % | fa_1 SUM<-CIN at 3.3 / 2.8 ns slew, 1-4 fF (between points, 15 ps floor) |
+  | rise_transition / fall_transition | 910 / 922 | -2.7 % / -3.1 % | inv_1 ss; inv_4 tt at the fastest point |
+  | rise_power / fall_power | 910 / 922 | -8.0 % / +21.1 % | xor2_1 ss (the latter 0.4 fJ off a 2 fJ floor) |
+  | input-pin rise_power / fall_power | 76 / 76 | +10.3 % / +3.5 % | mux2_1 S, nor2_1 B |
+  | clock pin rise_power / fall_power | 8 / 8 | +0.4 % / +0.2 % | dfrtp_1 CLK |
+  | capacitance / rise_ / fall_ | 56 each | +0.7 % / -0.3 % / +1.6 % | lsup_1 A, mux2_1 A0 |
+  | leakage_power / cell_leakage_power | 204 / 63 | -14.4 % / 0.0 % | nor2_1 A&B (2.6 fW) |
+  | setup / hold / recovery / removal | 8 / 8 / 4 / 4 | 12 / 9 / 4 / 3 ps | dfrtp_1 |
+  | timing_sense | 232 | exact | |
+  | datasheets: delays, constraints, capacitance, leakage | 460 / 24 / 28 / 178 | -3.1 % / 12 ps / -0.4 % / -14.4 % | all four corners |
+  | leakage.txt / sizing.txt / lsup_1.txt | 82 / 234 / 143 | -0.1 % / -2.7 % / -2.1 % | lowest LVPWR: 15 of 15 equal |
+
 - *What it found* (all fixed): fa_1 SUM `fall_power` held COUT's 80 fF (0.89 pJ for
   0.11 pJ), ha_1 SUM's delay likewise (1.86 ns for 0.72 ns), incdec_1 CO energies 3-12x
   high; dfrtp_1 CLK->Q energy held a CLK fall and a D edge (0.42 pJ for 0.18 pJ) and the
