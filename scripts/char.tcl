@@ -82,20 +82,18 @@ proc highrange {} {
     set v [lmap {k c} [dict get [source [file join $root templates corners.tcl]] thick_lib] {lindex $c 2}]
     return [list [tcl::mathfunc::min {*}$v] [tcl::mathfunc::max {*}$v]]
 }
-# Deck lines: the charge (as a current from VPWR, coulomb) the supplies deliver over the
-# first edge's window (T0 .. t2) into m_q1 and the second's (t2 .. ts) into m_q2:
-# VPWR and VPB (the n-well tie), the supplies leakage counts, and a level shifter's low
-# supply at its own voltage.  The energy is -m_q x vdd.
-proc supply_charge {ind {t0 0.5n}} {
+# Deck lines: the charge (as a current from VPWR, coulomb) the supplies deliver from T0
+# to T1 into the vector NAME: VPWR and VPB (the n-well tie), the supplies leakage
+# counts, and a level shifter's low supply at its own voltage.  The energy is -NAME x vdd.
+proc charge {ind name t0 t1} {
     global sup vin vdd
-    set s "${ind}meas tran m_q1 integ i(VVPWR) from=$t0 to=\$&t2\n${ind}meas tran m_q2 integ i(VVPWR) from=\$&t2 to=\$&ts\n"
-    append s "${ind}meas tran m_b1 integ i(VVPB) from=$t0 to=\$&t2\n${ind}meas tran m_b2 integ i(VVPB) from=\$&t2 to=\$&ts\n"
-    append s "${ind}let m_q1 = m_q1 + m_b1\n${ind}let m_q2 = m_q2 + m_b2"
-    foreach p $sup {
-        append s "\n${ind}meas tran m_s1 integ i(V$p) from=$t0 to=\$&t2\n${ind}meas tran m_s2 integ i(V$p) from=\$&t2 to=\$&ts"
-        append s "\n${ind}let m_q1 = m_q1 + m_s1 * $vin / $vdd\n${ind}let m_q2 = m_q2 + m_s2 * $vin / $vdd"
-    }
+    set s "${ind}meas tran m_sa integ i(VVPWR) from=$t0 to=$t1\n${ind}meas tran m_sb integ i(VVPB) from=$t0 to=$t1\n${ind}let $name = m_sa + m_sb"
+    foreach p $sup { append s "\n${ind}meas tran m_sc integ i(V$p) from=$t0 to=$t1\n${ind}let $name = $name + m_sc * $vin / $vdd" }
     return $s
+}
+# ... over the first edge's window (T0 .. t2) into m_q1 and the second's (t2 .. ts) into m_q2
+proc supply_charge {ind {t0 0.5n}} {
+    return "[charge $ind m_q1 $t0 {$&t2}]\n[charge $ind m_q2 {$&t2} {$&ts}]"
 }
 # a 1-D table over input transition (input-pin energy)
 proc tbl1 {name vals {indent "        "}} {

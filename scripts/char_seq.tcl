@@ -16,12 +16,6 @@ proc seq_step {trs} {
     return "$s  if tm < $TSEQ\n   let tm = $TSEQ\n  end"
 }
 
-# deck lines: charge the supplies deliver (VPWR + VPB, as a current from VPWR) from
-# T0 to T1 into the vector NAME
-proc seq_charge {ind name t0 t1} {
-    return "${ind}meas tran m_sa integ i(VVPWR) from=$t0 to=$t1\n${ind}meas tran m_sb integ i(VVPB) from=$t0 to=$t1\n${ind}let $name = m_sa + m_sb"
-}
-
 # ---- CLK -> Q: capture 1 at the edge at 20 ns, 0 at the edge at 80 ns
 # reset first (0-5 ns): a DC start leaves the flop in either state.  Energy of each
 # Q event from 0.5 ns before its CLK edge to 40 ns / 100 ns, before anything else
@@ -37,8 +31,8 @@ puts $f "  meas tran m_d1 trig v($pCK) val=$vh rise=1 targ v($pQ) val=$vh rise=1
 puts $f "  meas tran m_d2 trig v($pCK) val=$vh rise=2 targ v($pQ) val=$vh fall=1"
 puts $f "  meas tran m_tr1 trig v($pQ) val=$v20 rise=1 targ v($pQ) val=$v80 rise=1"
 puts $f "  meas tran m_tr2 trig v($pQ) val=$v80 fall=1 targ v($pQ) val=$v20 fall=1"
-puts $f [seq_charge "  " m_q1 19.5n 40n]
-puts $f [seq_charge "  " m_q2 79.5n 100n]
+puts $f [charge "  " m_q1 19.5n 40n]
+puts $f [charge "  " m_q2 79.5n 100n]
 puts $f "  echo \"R 0 \$&si \$&li \$&m_d1 \$&m_d2 \$&m_tr1 \$&m_tr2 \$&m_q1 \$&m_q2\""
 puts $f [seq_step {m_tr1 m_tr2}]
 puts $f "  let li = li + 1\n end\n let si = si + 1\nend"
@@ -84,7 +78,7 @@ puts $f " tran 5p ${PEND}n 0 \$&tm"
 set k 0
 foreach {t p v st} $PEVENTS {
     if {$st ne ""} {
-        puts $f [seq_charge " " m_pq [expr {$t - 0.5}]n [expr {$t + 14.5}]n]
+        puts $f [charge " " m_pq [expr {$t - 0.5}]n [expr {$t + 14.5}]n]
         puts $f " meas tran m_pc integ i(V$pname($p)) from=[expr {$t - 0.5}]n to=[expr {$t + 14.5}]n"
         puts $f " echo \"P \$&si $k \$&m_pq \$&m_pc\""
     }
@@ -93,7 +87,6 @@ foreach {t p v st} $PEVENTS {
 puts $f " meas tran m_qv find v($pQ) at=${PEND}n\n echo \"PQ \$&si \$&m_qv\""
 puts $f " let si = si + 1\nend"
 
-if {$arconly} return
 # ---- RESET_B -> Q (clear): capture 1 at 20 ns, D back to 0 at 35 ns, reset falls at
 # 50 ns (the state tests/audit/CONVENTIONS.md names: CLK = 0, D = 0, Q = 1)
 set trs [expr {$TS / 0.6}]
@@ -105,7 +98,7 @@ puts $f " let li = 0\n while li < [llength $LOADS]\n  let cl = loads\[li\]\n  al
 puts $f "  tran 5p 78n 0 \$&tm"
 puts $f "  meas tran m_d1 trig v($pR) val=$vh fall=1 targ v($pQ) val=$vh fall=1"
 puts $f "  meas tran m_tr1 trig v($pQ) val=$v80 fall=1 targ v($pQ) val=$v20 fall=1"
-puts $f [seq_charge "  " m_q1 45n 78n]
+puts $f [charge "  " m_q1 45n 78n]
 puts $f "  echo \"S \$&si \$&li \$&m_d1 \$&m_tr1 \$&m_q1\""
 puts $f [seq_step {m_tr1}]
 puts $f "  let li = li + 1\n end\n let si = si + 1\nend"
@@ -151,7 +144,7 @@ set states [bench::seq_states]
 puts -nonewline $f [bench::seq_leak $pD $pCK $pR $pQ $vdd ""]
 
 proc seq_liberty {lg} {
-    global cell top T vdd vh SLEWS LOADS states pD pCK pR pQ work CPS CPL PEVENTS
+    global cell top T vdd vh SLEWS LOADS states pD pCK pR pQ CPS PEVENTS
     set ns [llength $SLEWS]; set nl [llength $LOADS]
     foreach {- si li rest} [regexp -all -line -inline {^R 0 (\d+) (\d+) (.*)$} $lg] { set R($si,$li) [regexp -all -inline {\S+} $rest] }
     foreach {- si li rest} [regexp -all -line -inline {^S (\d+) (\d+) (.*)$} $lg] { set S($si,$li) [regexp -all -inline {\S+} $rest] }

@@ -875,13 +875,21 @@ class Book:
 
 
 # =====================================================================  compare
-def cmp_leakage(book, meas, path):
-    rep = "leakage.txt"
+def report_text(book, rep, path):
+    """the text of a report, or None (and a coverage failure) when it is missing"""
     if not os.path.exists(path):
         book.cover(rep, "file", "missing: %s" % path)
-        return
+        return None
     with open(path) as f:
-        lines = f.read().splitlines()
+        return f.read()
+
+
+def cmp_leakage(book, meas, path):
+    rep = "leakage.txt"
+    text = report_text(book, rep, path)
+    if text is None:
+        return
+    lines = text.splitlines()
     seen = set()
     for line in lines:
         w = line.split()
@@ -923,11 +931,10 @@ def cmp_leakage(book, meas, path):
 
 def cmp_sizing(book, meas, path):
     rep = "sizing.txt"
-    if not os.path.exists(path):
-        book.cover(rep, "file", "missing: %s" % path)
+    text = report_text(book, rep, path)
+    if text is None:
         return
-    with open(path) as f:
-        lines = f.read().splitlines()
+    lines = text.splitlines()
     cell, hdr, rows, noarc = None, {}, {}, set()
     for line in lines:
         m = re.match(r"^(\w+)\s+no combinational timing arc", line)
@@ -1003,11 +1010,9 @@ def lsup_point(meas, corner, T, lv):
 
 def cmp_lsup(book, meas, path):
     rep = "lsup_1.txt"
-    if not os.path.exists(path):
-        book.cover(rep, "file", "missing: %s" % path)
+    text = report_text(book, rep, path)
+    if text is None:
         return
-    with open(path) as f:
-        text = f.read()
     lines = text.splitlines()
     ms = meas["meta"]["lsup"]
     # stimulus as the header states it

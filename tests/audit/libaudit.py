@@ -1894,6 +1894,17 @@ def pin_groups(cg):
             yield pg, g
 
 
+def swap_tables(lib, b, gtype, a, c):
+    """in cell b[1], the GTYPE group of pin b[2] related to b[3] with `when` b[4]: the
+    tables A and C change places"""
+    for pg, g in pin_groups(cells_of(lib)[b[1]]):
+        if g.type == gtype and pg.name() == b[2] and g.attr("related_pin") == b[3] and g.attr("when") == b[4]:
+            for it in g.items:
+                if it[0] == "group" and it[1].type in (a, c):
+                    it[1].type = c if it[1].type == a else a
+            return
+
+
 def plant_faults(lib, index, corner):
     """[(name, expected row, target text, fn(lib) -> None)]: each fault picked where it
     means something (tables that differ, a state well above the mean ...)"""
@@ -1944,13 +1955,7 @@ def plant_faults(lib, index, corner):
                         best = (ratio, cell, pg.name(), g.attr("related_pin"), g.attr("when"))
     if best:
         def swap_rf(lib, b=best):
-            for pg2, g2 in pin_groups(cells_of(lib)[b[1]]):
-                if g2.type == "timing" and pg2.name() == b[2] and g2.attr("related_pin") == b[3] \
-                        and g2.attr("when") == b[4]:
-                    for it in g2.items:
-                        if it[0] == "group" and it[1].type in ("cell_rise", "cell_fall"):
-                            it[1].type = "cell_fall" if it[1].type == "cell_rise" else "cell_rise"
-                    return
+            swap_tables(lib, b, "timing", "cell_rise", "cell_fall")
         faults.append(("rise_fall_swapped", "cell_rise", "%s %s<-%s cell_rise <-> cell_fall (%.1fx apart)" % (
             best[1], best[2], best[3], best[0]), swap_rf))
 
@@ -2007,13 +2012,7 @@ def plant_faults(lib, index, corner):
                     best = (diff, cell, pg.name(), g.attr("related_pin"), g.attr("when"), r, f)
     if best:
         def swap_e(lib, b=best):
-            for pg2, g2 in pin_groups(cells_of(lib)[b[1]]):
-                if g2.type == "internal_power" and pg2.name() == b[2] and g2.attr("related_pin") == b[3] \
-                        and g2.attr("when") == b[4]:
-                    for it in g2.items:
-                        if it[0] == "group" and it[1].type in ("rise_power", "fall_power"):
-                            it[1].type = "fall_power" if it[1].type == "rise_power" else "rise_power"
-                    return
+            swap_tables(lib, b, "internal_power", "rise_power", "fall_power")
         faults.append(("energy_swapped", "rise_power", "%s %s<-%s%s rise_power <-> fall_power (%.4g / %.4g pJ at the datasheet point)" % (
             best[1], best[2], best[3], " [%s]" % best[4] if best[4] else "", best[5], best[6]), swap_e))
     return faults
