@@ -16,10 +16,11 @@ test, and `make release` is refused while it holds a row.
 Both run in parallel on all cores (`-j$(nproc)` is set in the Makefile); `make test` runs
 its stages in order (layouts, cell checks, views, view checks, blocks, planted faults) and prints
 the time of each (`scripts/stages.sh`). Measured from a clean clone beside the project on
-2026-12-16, on 2 cores (`taskset -c 0,1 bash .ci/run`, empty HOME): **38.6 min** (2315 s;
-114 passed, 0 failed). Stages: layouts 67 s, cell checks 207 s, views 1624 s, view checks
-208 s (the independent audit's 161 s, kitcompare, gmin test and kitcross included), blocks
-60 s, planted faults 149 s. (The session before issue 14 measured 19.1 min, views 710 s:
+2026-12-16, on 2 cores (`taskset -c 0,1 bash .ci/run`, empty HOME): **32.7 min** (1961 s;
+114 passed, 0 failed; an earlier run of the same work on a busier machine took 38.6 min).
+Stages: layouts 75 s, cell checks 190 s, views 1363 s, view checks 159 s (the independent
+audit's 124 s, kitcompare, gmin test and kitcross included), blocks 45 s, planted faults
+128 s. (The session before issue 14 measured 19.1 min, views 710 s:
 the Liberty now holds one timing group per side state of every non-unate pair, `fa_1`'s
 SUM 12 instead of 6, input-pin and clock-pin energy benches, and finer steps at the
 fastest points. Characterisation takes about 2800 s of CPU, `fa_1` 4 x 280 s,
@@ -415,7 +416,7 @@ states. `tests/audit/run.sh` runs it; the tables go to `build/audit/libaudit.txt
   `cell_leakage_power` set to the largest state, an energy table swapped; a leakage sum
   x2, a sizing delay halved, lsup_1's delays swapped, an lsup_1 energy x2, a lowest LVPWR
   25 mV low.
-- *Measured* (clean clone, 2 cores, 161 s with extraction and self-tests; worst error
+- *Measured* (clean clone, 2 cores, 124-161 s with extraction and self-tests; worst error
   per entry type, all within their gates; 7103 Liberty and datasheet samples, 442 report
   figures):
 
