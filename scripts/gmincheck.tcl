@@ -4,7 +4,9 @@
 #       or TH_GMIN) and with G / 1000; fails if any state moves by more than 1 %.
 #   tclsh gmincheck.tcl audit DIR...      every ngspice deck under DIR (a file with a
 #       `.lib "..."` line) sets `gmin=G` in its .option line; fails otherwise.
-#   tclsh gmincheck.tcl selftest          the 1 % gate just inside and just past its limit
+#   tclsh gmincheck.tcl selftest ?cases?  the 1 % gate and the deck audit just inside and
+#       just past their limits; with "cases", one line per case first:
+#       gate <gate-id> <case-id> must=<fail|pass> got=<fail|pass> <detail>
 # Last line: a summary; exit 1 on a failure.
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root thickhop bench.tcl]
@@ -18,6 +20,20 @@ set CELLS {thick inv_1 thick nand2_1 thick dfrtp_1 thick lsup_1 src inv_1 src na
 proc moved {a b} {
     if {$a == 0 && $b == 0} { return 0.0 }
     return [expr {abs($b - $a) / max(abs($a), abs($b))}]
+}
+proc steady {a b} {
+    global LIMIT
+    return [expr {[moved $a $b] <= $LIMIT}]
+}
+# the gmin an ngspice deck's text sets ("" when none), and whether it is the benches'
+proc deck_gmin {t} {
+    set g ""
+    regexp -nocase -line {^\.option.*\mgmin=(\S+)} $t -> g
+    return $g
+}
+proc gmin_ok {g} {
+    global G
+    return [expr {$g ne "" && [string is double -strict $g] && $g == $G}]
 }
 
 proc states {tname cell g work} {
@@ -47,7 +63,7 @@ proc cmd_measure {work} {
             incr n
             set worst [expr {max($worst, $m)}]
             if {$smallest eq "" || abs($v) < $smallest} { set smallest [expr {abs($v)}] }
-            set ok [expr {$m <= $LIMIT}]
+            set ok [steady $v $w]
             if {!$ok} { incr bad }
             puts [format "%-6s %-8s %-14s %12.5g %12.5g %7.3f%% %s" $t $c $k $v $w [expr {$m * 100}] [expr {$ok ? "" : "FAIL"}]]
         }
@@ -68,9 +84,8 @@ proc cmd_audit {dirs} {
             set f [open $x]; set t [read $f]; close $f
             if {![regexp -line {^\.lib\s+"} $t]} continue
             incr n
-            set g ""
-            regexp -nocase -line {^\.option.*\mgmin=(\S+)} $t -> g
-            if {$g eq "" || ![string is double -strict $g] || $g != $G} { lappend bad "[file tail $x] (gmin=[expr {$g eq "" ? "default" : $g}])" }
+            set g [deck_gmin $t]
+            if {![gmin_ok $g]} { lappend bad "[file tail $x] (gmin=[expr {$g eq "" ? "default" : $g}])" }
         }
     }
     if {!$n} { puts "audit: no ngspice deck found under [join $dirs { }] FAIL"; exit 1 }
@@ -78,13 +93,38 @@ proc cmd_audit {dirs} {
     exit [expr {[llength $bad] ? 1 : 0}]
 }
 
-proc cmd_selftest {} {
-    global LIMIT
+proc cmd_selftest {{cases 0}} {
+    global LIMIT G
     set bad {}
-    foreach {b want} [list [expr {1 + 0.95 * $LIMIT}] 1 [expr {1 - 0.95 * $LIMIT}] 1 \
-                           [expr {1 / (1 - 1.05 * $LIMIT)}] 0 [expr {1 - 1.05 * $LIMIT}] 0] {
-        set ok [expr {[moved 1.0 $b] <= $LIMIT}]
-        if {$ok != $want} { lappend bad "a state moving to $b of itself [expr {$ok ? "passed" : "failed"}]" }
+    set lines {}
+    # gmin.move: a state moving by 0.95 % (up and down) is steady, by 1.05 % it is not;
+    # "up x %" is x % of the larger figure, as moved measures it; at 1 pW and at 12.8 fW
+    # (the smallest state reported)
+    foreach a {1.0 0.0128} {
+        foreach {id b must} [list up0.95pct [expr {$a / (1 - 0.95 * $LIMIT)}] 1 down0.95pct [expr {$a * (1 - 0.95 * $LIMIT)}] 1 \
+                                   up1.05pct [expr {$a / (1 - 1.05 * $LIMIT)}] 0 down1.05pct [expr {$a * (1 - 1.05 * $LIMIT)}] 0 \
+                                   sign [expr {-$a}] 0 tozero 0.0 0 fromzero0 $a 0] {
+            set x $a
+            if {$id eq "fromzero0"} { set x 0.0; set id fromzero }
+            set got [steady $x $b]
+            lappend lines [list gmin.move $a.$id $must $got [format "%.6g pW at gmin, %.6g pW at gmin/1000: moved %.4f %%" $x $b [expr {[moved $x $b] * 100}]]]
+        }
+    }
+    lappend lines [list gmin.move bothzero 1 [steady 0.0 0.0] "0 and 0 (no leakage path): moved 0 %"]
+    # gmin.audit: the deck's .option gmin equals the benches' exactly
+    foreach {id t must} [list set ".option noinit num_threads=1 gmin=$G" 1 \
+                              set.otherspelling ".option gmin=[format %.1e $G] method=gear" 1 \
+                              high1000x ".option gmin=[format %.3g [expr {$G * 1000}]]" 0 low1000x ".option gmin=[format %.3g [expr {$G / 1000}]]" 0 \
+                              high1.1x ".option gmin=[format %.3g [expr {$G * 1.1}]]" 0 low0.9x ".option gmin=[format %.3g [expr {$G * 0.9}]]" 0 \
+                              default ".option noinit num_threads=1" 0 commented "* .option gmin=$G" 0 \
+                              notanumber ".option gmin=small" 0] {
+        set g [deck_gmin "* deck\n.lib \"x\" tt\n$t\n.end"]
+        lappend lines [list gmin.audit $id $must [gmin_ok $g] "deck line '$t': gmin [expr {$g eq "" ? "default" : $g}]"]
+    }
+    foreach l $lines {
+        lassign $l gate id must got detail
+        if {$must != $got} { lappend bad "$gate $id: [expr {$got ? "passed" : "failed"}] ($detail)" }
+        if {$cases} { puts [format "gate %s %s must=%s got=%s %s" $gate $id [expr {$must ? "pass" : "fail"}] [expr {$got ? "pass" : "fail"}] $detail] }
     }
     if {[llength $bad]} { puts "selftest FAIL: [join $bad {; }]"; exit 1 }
     puts "selftest ok"
@@ -94,6 +134,6 @@ set argv [lassign $argv mode]
 switch -- $mode {
     measure  { cmd_measure [lindex $argv 0] }
     audit    { cmd_audit $argv }
-    selftest { cmd_selftest }
-    default  { puts "usage: gmincheck.tcl measure WORK | audit DIR... | selftest"; exit 2 }
+    selftest { cmd_selftest [expr {[lindex $argv 0] eq "cases"}] }
+    default  { puts "usage: gmincheck.tcl measure WORK | audit DIR... | selftest ?cases?"; exit 2 }
 }

@@ -10,7 +10,8 @@
 #       miss a target, as UNMET.md table rows, in ROWS.md
 #   tclsh kitcompare.tcl check ROWS.md UNMET.md     -> "current" or what differs (exit 1)
 #   tclsh kitcompare.tcl update ROWS.md UNMET.md    -> UNMET.md's kitcompare rows replaced
-#   tclsh kitcompare.tcl selftest                   -> the target and check gates at their limits
+#   tclsh kitcompare.tcl selftest ?cases?           -> the target and check gates at their limits
+#       ("cases": one line per case first, "gate <gate-id> <case-id> must=.. got=.. <detail>")
 #
 # Targets (issue 13), ratio = ours / kit:
 #   leakage at tt 125 C <= 0.2 (5x less), at tt 25 C <= 0.5 (2x less), worst 50 % delay
@@ -160,9 +161,12 @@ proc differ {want have} {
         lassign $w wt wm; lassign [dict get $have $k] ht hm
         if {$wt ne $ht} { lappend d "$k: target '$ht', should be '$wt'"; continue }
         set a [lindex $wm 0]; set b [lindex $hm 0]
-        if {$a eq "inf" || $b eq "inf"} {
-            if {$a ne $b} { lappend d "$k: measured $a, UNMET.md says $b" }
-        } elseif {![string is double -strict $b] || abs($a - $b) > $RTOL * max(abs($a), abs($b))} {
+        # a ratio that is not a finite number (inf: a kit figure of 0) equals only itself,
+        # however it is spelled (Tcl reads "Inf" as a number)
+        set fin [expr {[string is double -strict $a] && [string is double -strict $b] && ![string match -nocase *inf* $a$b] && ![string match -nocase *nan* $a$b]}]
+        if {!$fin} {
+            if {[string tolower $a] ne [string tolower $b]} { lappend d "$k: measured $a, UNMET.md says $b" }
+        } elseif {abs($a - $b) > $RTOL * max(abs($a), abs($b))} {
             lappend d "$k: measured $a, UNMET.md says $b"
         }
     }
@@ -284,25 +288,54 @@ proc cmd_update {rowsfile unmet} {
 }
 
 # each gate just inside and just past its limit, on each side
-proc cmd_selftest {} {
+proc cmd_selftest {{cases 0}} {
     global TARGETS RTOL
-    set bad {}
+    set lines {}
+    # kitcompare.target: ratio ours / kit against each target (<= limit): 0.5 % and
+    # 0.1 % past fail, at the limit and 0.5 % inside pass; a kit figure of 0 (ratio Inf)
+    # fails, both 0 (no leakage path in either) passes
     foreach {key t} $TARGETS {
         lassign $t op lim
-        foreach {r want} [list [expr {$lim * 0.99}] 1 $lim 1 [expr {$lim * 1.001}] 0 [expr {$lim * 1.01}] 0 Inf 0] {
-            if {[meets $r $t] != $want} { lappend bad "$key: ratio $r against $lim gave [meets $r $t]" }
+        foreach {id r must} [list inside0.5pct [expr {$lim * 0.995}] 1 at [expr {double($lim)}] 1 \
+                                  past0.1pct [expr {$lim * 1.001}] 0 past0.5pct [expr {$lim * 1.005}] 0 \
+                                  kitzero [ratio 1 0] 0 bothzero [ratio 0 0] 1] {
+            lappend lines [list kitcompare.target $key.$id $must [meets $r $t] "ratio [expr {[string is double -strict $r] ? [format %.6g $r] : [fmtr $r]}] against <= $lim"]
         }
     }
-    if {[ratio 0 0] ne "" || ![meets [ratio 0 0] {le 0.2}] || [ratio 1 0] ne "Inf" || [meets [ratio 1 0] {le 0.2}]} { lappend bad "ratio with a kit figure of 0" }
-    # UNMET.md rows: a ratio RTOL*0.9 off passes, RTOL*1.1 off fails, both sides
-    set w [dict create "x (kitcompare)" [list "<= 0.2" "0.800 (8 / 10 pW)" 18]]
-    foreach {s want} [list [expr {1 + 0.9 * $RTOL}] 0 [expr {1 - 0.9 * $RTOL}] 0 [expr {1 + 1.1 * $RTOL}] 1 [expr {1 / (1 + 1.1 * $RTOL)}] 1] {
-        set h [dict create "x (kitcompare)" [list "<= 0.2" "[format %.4f [expr {0.8 * $s}]] (8 / 10 pW)" 18]]
-        if {([llength [differ $w $h]] > 0) != $want} { lappend bad "UNMET ratio scaled by $s: [expr {$want ? "passed" : "failed"}]" }
+    # kitcompare.ratio: an UNMET.md row whose ratio is off the measured one by 4.75 %
+    # (0.95 x RTOL) is current, by 5.25 % (1.05 x RTOL) it is not, UNMET.md high and
+    # low ("x %" of the larger, as differ measures it); an inf ratio equals only inf
+    set k "x (kitcompare)"
+    foreach {a unit} {0.800 pW 4.13 ns} {
+        set w [dict create $k [list "<= 0.2" "$a (8 / 10 $unit)" 18]]
+        foreach {id b must} [list high4.75pct [expr {$a / (1 - 0.95 * $RTOL)}] 1 low4.75pct [expr {$a * (1 - 0.95 * $RTOL)}] 1 \
+                                  high5.25pct [expr {$a / (1 - 1.05 * $RTOL)}] 0 low5.25pct [expr {$a * (1 - 1.05 * $RTOL)}] 0 \
+                                  equal $a 1 inf inf 0 Inf Inf 0 nan nan 0 word x 0] {
+            if {[string is double -strict $b] && ![string match -nocase *inf* $b] && ![string match -nocase *nan* $b]} { set b [format %.6g $b] }
+            set h [dict create $k [list "<= 0.2" "$b (8 / 10 $unit)" 18]]
+            set d [differ $w $h]
+            lappend lines [list kitcompare.ratio $a.$id $must [expr {![llength $d]}] "measured $a, UNMET.md [lindex [dict get $h $k] 1 0][expr {[llength $d] ? ": [lindex $d 0]" : ""}]"]
+        }
     }
-    if {![llength [differ $w {}]]} { lappend bad "a missing row passed" }
-    if {![llength [differ {} $w]]} { lappend bad "a stale row passed" }
-    if {![llength [differ $w [dict create "x (kitcompare)" [list "<= 0.5" "0.800 (8 / 10 pW)" 18]]]]} { lappend bad "a changed target passed" }
+    set w [dict create $k [list "<= 0.2" "inf (8 / 0 pW)" 18]]
+    foreach {id b must} {inf.equal inf 1 inf.Inf Inf 1 inf.number 0.8 0} {
+        set d [differ $w [dict create $k [list "<= 0.2" "$b (8 / 0 pW)" 18]]]
+        lappend lines [list kitcompare.ratio $id $must [expr {![llength $d]}] "measured inf, UNMET.md $b"]
+    }
+    # kitcompare.rows: a missed target without its row, a row whose target is met, a
+    # row with another target
+    set w [dict create $k [list "<= 0.2" "0.800 (8 / 10 pW)" 18]]
+    foreach {id want have must} [list same $w $w 1 missing $w {} 0 stale {} $w 0 \
+                                      target $w [dict create $k [list "<= 0.5" "0.800 (8 / 10 pW)" 18]] 0] {
+        set d [differ $want $have]
+        lappend lines [list kitcompare.rows $id $must [expr {![llength $d]}] [expr {[llength $d] ? [lindex $d 0] : "current"}]]
+    }
+    set bad {}
+    foreach l $lines {
+        lassign $l gate id must got detail
+        if {$must != $got} { lappend bad "$gate $id: [expr {$got ? "passed" : "failed"}] ($detail)" }
+        if {$cases} { puts [format "gate %s %s must=%s got=%s %s" $gate $id [expr {$must ? "pass" : "fail"}] [expr {$got ? "pass" : "fail"}] $detail] }
+    }
     if {[llength $bad]} { puts "selftest FAIL: [join $bad {; }]"; exit 1 }
     puts "selftest ok"
 }
@@ -312,6 +345,6 @@ switch -- $mode {
     report   { cmd_report {*}[lrange $argv 0 3] [lrange $argv 4 end] }
     check    { cmd_check {*}$argv }
     update   { cmd_update {*}$argv }
-    selftest { cmd_selftest }
+    selftest { cmd_selftest [expr {[lindex $argv 0] eq "cases"}] }
     default  { puts "usage: kitcompare.tcl report|check|update|selftest ..."; exit 2 }
 }

@@ -19,16 +19,14 @@
 #   both 50 % delays (A at LVPWR/2 -> X at VPWR/2) below DMAX = 20 ns.
 # Exit 1 (last line "FAIL: ...") when the swing check fails (bench 2: X misses 5 % of
 # a rail at any LVPWR from the lowest working one to 1.95 V, or nothing works at all),
-# when a corner has no working LVPWR up to 1.80 V, or when thin-oxide stress > 1.98 V.
+# when a corner has no working LVPWR up to 1.80 V, when X does not hold within 5 % of
+# its rail over a 100 ms hold with LVPWR off, or when thin-oxide stress > 1.98 V.
+# Every judgement is one procedure of the "gates" section below; tests/gates/bench.sh
+# sources this file with ::lsup_gates_only set (it stops after that section) and runs
+# each of them just past and just inside its limits.
 set t00 [clock milliseconds]
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root thickhop bench.tcl]
-if {[llength $argv] != 3} { puts "usage: tclsh lsup_bench.tcl NETLIST WORKDIR REPORT.txt"; exit 2 }
-lassign $argv netlist work report
-set netlist [file normalize $netlist]; set work [file normalize $work]; set report [file normalize $report]
-file mkdir $work
-# ngspice writes bsim4v5.out into its working directory: keep it in WORKDIR
-cd $work
 
 # ---------------------------------------------------------------- parameters
 set VPWR 3.3
@@ -44,6 +42,123 @@ set MC_N [expr {[info exists ::env(LSUP_MC_N)] ? $::env(LSUP_MC_N) : 200}]
 set MC_OFFS {0 0.1 0.2}                           ;# MC supplies: worst lowest LVPWR + these
 set MC_EXTRA 0                                    ;# and this one when > 0 (e.g. 1.62)
 set VH [expr {$VPWR / 2.0}]
+
+# ---------------------------------------------------------------- gates
+# Working (ngspice, after each pulse: vectors tdr tdf xh xl -> ok): both 50 % delays
+# positive (a failed measurement leaves -1) and below DMAX ...
+proc delay_expr {tdr tdf} {
+    global DMAX
+    return "($tdr gt 0) and ($tdr lt $DMAX) and ($tdf gt 0) and ($tdf lt $DMAX)"
+}
+# ... and X within 5 % of the rail 30 ns after each edge
+proc swing_expr {xh xl} {
+    global VPWR
+    return "($xh ge [expr {0.95*$VPWR}]) and ($xl le [expr {0.05*$VPWR}])"
+}
+proc ok_expr {} { return "[delay_expr tdr tdf] and [swing_expr xh xl]" }
+# the same swing gate in Tcl, on the values the bench printed (bench 2's swing check)
+proc swing_ok {xh xl} {
+    global VPWR
+    return [expr {$xh >= 0.95*$VPWR && $xl <= 0.05*$VPWR}]
+}
+# hold with LVPWR off: the verdict on X (at 100 ms, min and max from 1.1 us to 100 ms)
+# after holding state st; it holds when X stayed within 5 % of its rail throughout
+proc hold_verdict {st x100m xmin xmax} {
+    global VPWR
+    if {$x100m >= 0.95*$VPWR} { set lvl 1 } elseif {$x100m <= 0.05*$VPWR} { set lvl 0 } else { set lvl ? }
+    set stable [expr {$xmin >= 0.95*$VPWR || $xmax <= 0.05*$VPWR}]
+    if {$lvl eq "?"} { return UNDEFINED } elseif {$lvl != $st} { return "LOST (-> $lvl)" } elseif {$stable} { return "holds $st" }
+    return "holds $st (dips)"
+}
+proc hold_ok {st x100m xmin xmax} { return [expr {[hold_verdict $st $x100m $xmin $xmax] eq "holds $st"}] }
+# lowest working LVPWR of a corner as the scan printed it (-1: 1.80 V fails, 0: every
+# point down to the grid's bottom works): a corner with no working LVPWR fails
+proc lowest_ok {v} { return [expr {$v >= 0}] }
+# thin-oxide stress: ngspice expression of the worst |V| between two nodes over a
+# transient, and the bound on the worst of them
+proc vnode {n} { expr {$n eq "0" ? "0" : "v($n)"} }
+proc stress_expr {a b} { return "vecmax(abs([vnode $a]-[vnode $b]))" }
+proc stress_ok {v} {
+    global STRESS_MAX
+    return [expr {$v <= $STRESS_MAX}]
+}
+# stress pairs {label n1 n2} of thin devices {path d g s b}: every two terminals on
+# different nets (once per device and node pair)
+proc stress_pairs {thin} {
+    set pairs {}
+    foreach d $thin {
+        lassign $d path dn gn sn bn
+        set tn [list d $dn g $gn s $sn b $bn]
+        for {set i 0} {$i < 8} {incr i 2} {
+            for {set j [expr {$i + 2}]} {$j < 8} {incr j 2} {
+                set ni [lindex $tn $i+1]; set nj [lindex $tn $j+1]
+                if {$ni eq $nj} continue
+                lappend pairs [list "$path:[lindex $tn $i][lindex $tn $j]" $ni $nj]
+            }
+        }
+    }
+    set seen {}; set p2 {}
+    foreach p $pairs { lassign $p l a b; set k "[lindex [split $l :] 0] [lsort [list $a $b]]"; if {$k ni $seen} { lappend seen $k; lappend p2 $p } }
+    return $p2
+}
+# control lines after a transient: stress of every pair, one echo line "S tag ..."
+proc stress_lines {tag} {
+    global pairs
+    set s ""; set e "echo \"S $tag"
+    set k 0
+    foreach p $pairs {
+        lassign $p l a b
+        append s "let st_$k = [stress_expr $a $b]\n"
+        append e " \$&st_$k"
+        incr k
+    }
+    return "$s$e\"\n"
+}
+# stress bookkeeping: the worst pair and the worst per pair and per bench group
+proc take_stress {log where} {
+    global pairs worst worstat pairmax
+    foreach l [split $log \n] {
+        if {![regexp {^S (\S+) (.*)$} $l -> tag vals]} continue
+        foreach p $pairs v $vals {
+            set lab [lindex $p 0]
+            if {![string is double -strict $v]} continue
+            if {![info exists pairmax($lab)] || $v > $pairmax($lab)} { set pairmax($lab) $v }
+            if {$v > $worst} { set worst $v; set worstat "$lab ([lindex $p 1] - [lindex $p 2]) in $where $tag" }
+            # groups: bench 1 per session, bench 2 per LVPWR, hold, power-up, MC per LVPWR
+            if {[string match b2@* $tag] || [string match mc@* $tag]} { set grp "$where $tag"
+            } elseif {[string match b* $tag]} { set grp "$where bench 1 (LVPWR 0.40..1.80)"
+            } elseif {[string match h* $tag]} { set grp "$where hold (LVPWR off)"
+            } elseif {[string match u* $tag]} { set grp "$where power-up"
+            } else { set grp "$where $tag" }
+            if {![info exists ::grpmax($grp)] || $v > [lindex $::grpmax($grp) 0]} { set ::grpmax($grp) [list $v $lab] }
+        }
+    }
+}
+# the lowest working LVPWR on the grid: a scan down from the top, 25 mV a step, that
+# stops at the first point that fails, so that every grid point from the one printed
+# up to the top works (a bisection once reported 0.925 V at ff -40 C, where 0.950 V
+# fails and 0.925 V only passes because the latch never flips: tests/audit found it).
+# Prints "M temp lvmin|-1|0" (-1: the top fails; 0: every point down to GRID0 works).
+# PROBE: the proc that writes one point's lines, setting vector ok at LVPWR $lv
+proc lowest_scan {temp {probe pulse}} {
+    global GRID0 GRIDSTEP GRIDN
+    set tag b$temp
+    set s "option temp=$temp\n"
+    append s "let im = $GRIDN\nlet lvmin = -1\nlet go = 1\nwhile go > 0\n"
+    append s "let tmp = $GRID0 + $GRIDSTEP*im\nset lv = \"\$&tmp\"\n"
+    append s [$probe $tag]
+    append s "if ok\nlet lvmin = tmp\nif im < 0.5\nlet lvmin = 0\nlet go = 0\nend\nlet im = im - 1\nelse\nlet go = 0\nend\nend\n"
+    append s "set lmin_[string map {- m} $temp] = \"\$&lvmin\"\necho \"M $temp \$&lvmin\"\n"
+    return $s
+}
+if {[info exists ::lsup_gates_only]} return
+
+if {[llength $argv] != 3} { puts "usage: tclsh lsup_bench.tcl NETLIST WORKDIR REPORT.txt"; exit 2 }
+lassign $argv netlist work report
+set netlist [file normalize $netlist]; set work [file normalize $work]; set report [file normalize $report]
+file mkdir $work
+# ngspice writes bsim4v5.out into its working directory: keep it in WORKDIR
+cd $work
 
 # ---------------------------------------------------------------- netlist
 # statements (continuation lines joined, comments dropped), **FLOATING stripped
@@ -124,35 +239,7 @@ foreach s [lindex [dict get $subs $top] 2] {
 }
 if {![llength $thin]} { puts "FAIL: no thin-oxide (_01v8) device found in $TOP"; exit 2 }
 # stress pairs: {label n1 n2}
-set pairs {}
-foreach d $thin {
-    lassign $d path dn gn sn bn
-    set tn [list d $dn g $gn s $sn b $bn]
-    for {set i 0} {$i < 8} {incr i 2} {
-        for {set j [expr {$i + 2}]} {$j < 8} {incr j 2} {
-            set ni [lindex $tn $i+1]; set nj [lindex $tn $j+1]
-            if {$ni eq $nj} continue
-            lappend pairs [list "$path:[lindex $tn $i][lindex $tn $j]" $ni $nj]
-        }
-    }
-}
-set seen {}; set p2 {}
-foreach p $pairs { lassign $p l a b; set k "[lindex [split $l :] 0] [lsort [list $a $b]]"; if {$k ni $seen} { lappend seen $k; lappend p2 $p } }
-set pairs $p2
-proc vnode {n} { expr {$n eq "0" ? "0" : "v($n)"} }
-# control lines after a transient: stress of every pair, one echo line "S tag ..."
-proc stress_lines {tag} {
-    global pairs
-    set s ""; set e "echo \"S $tag"
-    set k 0
-    foreach p $pairs {
-        lassign $p l a b
-        append s "let st_$k = vecmax(abs([vnode $a]-[vnode $b]))\n"
-        append e " \$&st_$k"
-        incr k
-    }
-    return "$s$e\"\n"
-}
+set pairs [stress_pairs $thin]
 # the cleaned netlist for ngspice
 set clean [file join $work [file rootname [file tail $netlist]].clean.spice]
 set f [open $clean w]; puts $f [regsub -all {\s+\*\*FLOATING} $ntext ""]; close $f
@@ -194,7 +281,7 @@ proc pulse {tag {energy 0}} {
     append s "meas tran tdf trig v(a) val=\$&ah fall=1 targ v(x) val=$VH fall=1\n"
     append s "meas tran xh find v(x) at=31n\nmeas tran xl find v(x) at=61n\n"
     append s "let xmin = vecmin(v(x))\nlet xmax = vecmax(v(x))\n"
-    append s "let ok = (tdr gt 0) and (tdr lt $DMAX) and (tdf gt 0) and (tdf lt $DMAX) and (xh ge [expr {0.95*$VPWR}]) and (xl le [expr {0.05*$VPWR}])\n"
+    append s "let ok = [ok_expr]\n"
     set e "echo \"P $tag \$lv \$&ok \$&tdr \$&tdf \$&xh \$&xl \$&xmin \$&xmax"
     if {$energy} {
         append s "let ipw = -(i(vvpwr)+i(vvpb))\nlet ilv = -i(vlv)\nlet pa = i(vsa)*v(a)\n"
@@ -205,22 +292,6 @@ proc pulse {tag {energy 0}} {
         }
     }
     return "$s$e\"\n"
-}
-# the lowest working LVPWR on the grid: a scan down from the top, 25 mV a step, that
-# stops at the first point that fails, so that every grid point from the one printed
-# up to the top works (a bisection once reported 0.925 V at ff -40 C, where 0.950 V
-# fails and 0.925 V only passes because the latch never flips: tests/audit found it).
-# Prints "M temp lvmin|-1|0" (-1: the top fails; 0: every point down to GRID0 works).
-proc lowest_scan {temp} {
-    global GRID0 GRIDSTEP GRIDN
-    set tag b$temp
-    set s "option temp=$temp\n"
-    append s "let im = $GRIDN\nlet lvmin = -1\nlet go = 1\nwhile go > 0\n"
-    append s "let tmp = $GRID0 + $GRIDSTEP*im\nset lv = \"\$&tmp\"\n"
-    append s [pulse $tag]
-    append s "if ok\nlet lvmin = tmp\nif im < 0.5\nlet lvmin = 0\nlet go = 0\nend\nlet im = im - 1\nelse\nlet go = 0\nend\nend\n"
-    append s "set lmin_[string map {- m} $temp] = \"\$&lvmin\"\necho \"M $temp \$&lvmin\"\n"
-    return $s
 }
 
 # ---------------------------------------------------------------- running
@@ -243,29 +314,10 @@ proc write_deck {name body} {
     set f [open $deck w]; puts $f $body; close $f
     return $deck
 }
-# stress bookkeeping
+# stress bookkeeping (take_stress)
 set worst 0.0; set worstat ""
 array set pairmax {}
 array set grpmax {}
-proc take_stress {log where} {
-    global pairs worst worstat pairmax
-    foreach l [split $log \n] {
-        if {![regexp {^S (\S+) (.*)$} $l -> tag vals]} continue
-        foreach p $pairs v $vals {
-            set lab [lindex $p 0]
-            if {![string is double -strict $v]} continue
-            if {![info exists pairmax($lab)] || $v > $pairmax($lab)} { set pairmax($lab) $v }
-            if {$v > $worst} { set worst $v; set worstat "$lab ([lindex $p 1] - [lindex $p 2]) in $where $tag" }
-            # groups: bench 1 per session, bench 2 per LVPWR, hold, power-up, MC per LVPWR
-            if {[string match b2@* $tag] || [string match mc@* $tag]} { set grp "$where $tag"
-            } elseif {[string match b* $tag]} { set grp "$where bench 1 (LVPWR 0.40..1.80)"
-            } elseif {[string match h* $tag]} { set grp "$where hold (LVPWR off)"
-            } elseif {[string match u* $tag]} { set grp "$where power-up"
-            } else { set grp "$where $tag" }
-            if {![info exists ::grpmax($grp)] || $v > [lindex $::grpmax($grp) 0]} { set ::grpmax($grp) [list $v $lab] }
-        }
-    }
-}
 proc plines {log} {
     set r {}
     foreach l [split $log \n] { if {[regexp {^P (.*)$} $l -> x]} { lappend r $x } }
@@ -394,7 +446,7 @@ foreach c $CORNERS {
     rep [format "   %-6s %10s %10s %10s" $c {*}[lmap T $TEMPS {lvtxt $lmin($c,$T)}]]
     foreach T $TEMPS {
         set v $lmin($c,$T)
-        if {$v < 0} { lappend nowork "$c/$T" ; set v 99 }
+        if {![lowest_ok $v]} { lappend nowork "$c/$T" ; set v 99 }
         set k $c,$T,[format %.3f $v]
         set d [expr {[info exists atmin($k)] ? max([lindex $atmin($k) 3], [lindex $atmin($k) 4]) : 0}]
         if {$v > $wv || ($v == $wv && $d > $wd)} { set wv $v; set wc $c; set wT $T; set wd $d }
@@ -426,7 +478,7 @@ foreach p [plines $ttlog] {
     if {$tag ne "b2"} continue
     incr nb2
     rep [format "   %6.3f %4s %8.4f %8.4f %7s %7s %s %s %s %s %s %s" $lv [expr {$ok ? "yes" : "NO"}] $xmin $xmax [ns $tdr] [ns $tdf] [fj $evr] [fj $elr] [fj $ear] [fj $evf] [fj $elf] [fj $eaf]]
-    if {$xh < 0.95*$VPWR || $xl > 0.05*$VPWR} { lappend swing_bad [format "LVPWR %.3f: X %.3f V after rise, %.3f V after fall" $lv $xh $xl] }
+    if {![swing_ok $xh $xl]} { lappend swing_bad [format "LVPWR %.3f: X %.3f V after rise, %.3f V after fall" $lv $xh $xl] }
 }
 if {$nb2 == 0} { lappend swing_bad "no bench 2 point ran" }
 if {[llength $swing_bad]} {
@@ -468,14 +520,12 @@ set holdbad {}
 foreach c $CORNERS {
     foreach T $TEMPS {
         foreach st {0 1} {
-            if {![info exists hold($c,$T,$st)]} continue
+            if {![info exists hold($c,$T,$st)]} { lappend holdbad "$c $T C prev $st: not measured"; continue }
             set h $hold($c,$T,$st)
             lassign $h - - - x1 x1m x10m x100m xmin xmax ipw
             set vin [lrange $h 12 end]
-            if {$x100m >= 0.95*$VPWR} { set lvl 1 } elseif {$x100m <= 0.05*$VPWR} { set lvl 0 } else { set lvl ? }
-            set stable [expr {$xmin >= 0.95*$VPWR || $xmax <= 0.05*$VPWR}]
-            if {$lvl eq "?"} { set v UNDEFINED } elseif {$lvl != $st} { set v "LOST (-> $lvl)" } elseif {$stable} { set v "holds $st" } else { set v "holds $st (dips)" }
-            if {![string match "holds*" $v]} { lappend holdbad "$c $T C prev $st: $v" }
+            set v [hold_verdict $st $x100m $xmin $xmax]
+            if {![hold_ok $st $x100m $xmin $xmax]} { lappend holdbad "$c $T C prev $st: $v" }
             rep [format "   %-3s %5s %4s %8.4f %8.4f %8.4f %8.4f %8.4f %8.4f %11s  %-16s%s" $c $T $st $x1 $x1m $x10m $x100m $xmin $xmax [string trim [pA $ipw]] $v [expr {[llength $vin] ? "  [join [lmap x $vin {format %.3f $x}] /]" : ""}]]
         }
     }
@@ -500,6 +550,7 @@ foreach c $CORNERS {
 rep "   (end of run: 1 ms after a 1 us ramp, 5 ms after a 1 ms ramp)"
 rep "   power-up state of X: [join [dict keys $upx] { / }]"
 rep ""
+if {[llength $holdbad]} { lappend fails "X does not hold within 5 % of its rail with LVPWR off: [join $holdbad {; }]" }
 puts "bench 3: leakage at 25/125 C; hold with LVPWR off: [expr {[llength $holdbad] ? "NOT reliable: [join $holdbad {; }]" : "state held at every corner"}]; power-up X = [join [dict keys $upx] /]"
 
 # ---------------------------------------------------------------- bench 4: mismatch MC
@@ -554,10 +605,10 @@ foreach p $pairs {
 rep "   worst per bench (V, device:terminals):"
 foreach g [lsort -dictionary [array names grpmax]] {
     lassign $grpmax($g) v lab
-    rep [format "     %-44s %7.4f  %s%s" $g $v $lab [expr {$v > $STRESS_MAX ? "  > $STRESS_MAX" : ""}]]
+    rep [format "     %-44s %7.4f  %s%s" $g $v $lab [expr {[stress_ok $v] ? "" : "  > $STRESS_MAX"}]]
 }
 rep [format "   worst: %.4f V, %s  (limit %.2f V)" $worst $worstat $STRESS_MAX]
-if {$worst > $STRESS_MAX} { lappend fails [format "thin-oxide stress %.4f V > %.2f V: %s" $worst $STRESS_MAX $worstat] }
+if {![stress_ok $worst]} { lappend fails [format "thin-oxide stress %.4f V > %.2f V: %s" $worst $STRESS_MAX $worstat] }
 rep ""
 puts [format "bench 5: thin-oxide stress worst %.4f V (%s)" $worst $worstat]
 

@@ -13,11 +13,6 @@
 # load of 5 fF per unit of drive (cell name suffix _N), every arc's delay <= BOUND_NS
 # per logic stage on its path (STAGES below, counted from the source netlist).
 set root [file dirname [file dirname [file normalize [info script]]]]
-source [file join $root thickhop bench.tcl]
-source [file join $root thickhop engine.tcl]
-source [file join $root thickhop retarget.tcl]
-lassign $argv cell work out
-file mkdir $work
 set SCALES {0 0.75 1 1.5 2 3}
 set BOUND_NS 0.30
 set SLEW 0.5e-9
@@ -25,6 +20,50 @@ set CL_UNIT 5e-15
 # logic stages from input to output (inverting stages on the longest path)
 set STAGES {inv_1 1 inv_2 1 inv_4 1 buf_2 2 buf_4 2 nand2_1 1 nor2_1 1 xor2_1 2
             mux2_1 3 ha_1 2 fa_1 3 incdec_1 3 pri_1 2 conb_1 1 dfrtp_1 3}
+
+# ---- the choice (tests/gates/bench.sh sources this file with ::size_gates_only set,
+# which stops after these procedures, and runs them at their limits)
+# logic stages of a cell and its delay bound (ns): BOUND_NS per stage
+proc stages_of {cell} {
+    global STAGES
+    return [expr {[dict exists $STAGES $cell] ? [dict get $STAGES $cell] : 1}]
+}
+# (on a 1 ps grid: 0.30 x 3 is 0.8999999999999999 in floating point, and a delay of
+# exactly 0.900 ns meets a bound of 0.90 ns)
+proc bound_of {cell} {
+    global BOUND_NS
+    return [expr {round($BOUND_NS * 1000) * [stages_of $cell] / 1000.0}]
+}
+# worst 50 % delay (ns) of a candidate from its arcs' {rise fall} delays (s); an arc
+# not measured (not a number) or not positive gives 1e9 ns (it never meets a bound)
+proc worst_delay {ds} {
+    set worst 0.0
+    foreach {a b} $ds {
+        if {![string is double -strict $a] || ![string is double -strict $b] || $a <= 0 || $b <= 0} { return 1e9 }
+        set worst [expr {max($worst, $a * 1e9, $b * 1e9)}]
+    }
+    return $worst
+}
+# a candidate meets the bound: worst delay at most the bound, no device wider than the row
+proc meets {worst bound fit} { return [expr {$worst <= $bound && $fit}] }
+# rows {{s L} leak125 worst fit leak25}: the one with the least leakage at 125 C among
+# those meeting the bound (the first of equals); none stops with an error naming the cell
+proc choose {cell rows bound} {
+    global SCALES
+    foreach r [lsort -real -index 1 $rows] {
+        if {[meets [lindex $r 2] $bound [lindex $r 3]]} { return $r }
+    }
+    set fast ""
+    foreach r $rows { if {[lindex $r 3] && ($fast eq "" || [lindex $r 2] < $fast)} { set fast [lindex $r 2] } }
+    error "size: cell '$cell': no candidate (scale up to [lindex $SCALES end], any L) meets the delay bound [format %.2f $bound] ns ([expr {$fast eq "" ? "none fits the row" : "the fastest that fits the row: [format %.3f $fast] ns"}])"
+}
+if {[info exists ::size_gates_only]} return
+
+source [file join $root thickhop bench.tcl]
+source [file join $root thickhop engine.tcl]
+source [file join $root thickhop retarget.tcl]
+lassign $argv cell work out
+file mkdir $work
 
 set T [thickhop::load_template thick]
 set CANDS {}
@@ -71,8 +110,8 @@ if {!$has_model || $seq || ![llength [bench::arcs $cell $work]]} {
 }
 if {![regexp {_(\d+)$} $cell -> drive]} { error "size: cell '$cell': no drive suffix _N in its name" }
 set CL [expr {$CL_UNIT * $drive}]
-set nst [expr {[dict exists $STAGES $cell] ? [dict get $STAGES $cell] : 1}]
-set bound [expr {$BOUND_NS * $nst}]
+set nst [stages_of $cell]
+set bound [bound_of $cell]
 
 set deck [file join $work $cell.size.spice]
 set f [open $deck w]
@@ -133,7 +172,6 @@ set lg [bench::spice $deck [file join $work $cell.size.log]]
 
 # ---- choose
 set rows {}
-set choice ""
 for {set i 0} {$i < $nc} {incr i} {
     foreach tc {25 125} {
         set lk($tc) 0.0
@@ -142,25 +180,20 @@ for {set i 0} {$i < $nc} {incr i} {
         foreach {- x} $got { set lk($tc) [expr {$lk($tc) + $x * $vdd * 1e12}] }
     }
     set leak $lk(125)
-    set worst 0.0
-    foreach {- ai a b} [regexp -all -line -inline "^D (\\d+) $i (\\S+) (\\S+)" $lg] {
-        if {![string is double -strict $a] || ![string is double -strict $b]} { set worst 1e9; break }
-        set worst [expr {max($worst, $a * 1e9, $b * 1e9)}]
-    }
+    set ds {}
+    foreach {- ai a b} [regexp -all -line -inline "^D (\\d+) $i (\\S+) (\\S+)" $lg] { lappend ds $a $b }
+    set worst [worst_delay $ds]
     if {[llength $arcs] && [llength [regexp -all -line -inline "^D \\d+ $i " $lg]] != [llength $arcs]} { error "size: $cell: delays of candidate $i not measured" }
-    set ok [expr {$worst <= $bound && [lindex $fits $i]}]
-    lappend rows [list [lindex $CANDS $i] $leak $worst $ok $lk(25)]
+    lappend rows [list [lindex $CANDS $i] $leak $worst [lindex $fits $i] $lk(25)]
 }
 # least leakage among those meeting the bound
-foreach r [lsort -real -index 1 $rows] { if {[lindex $r 3]} { set choice $r; break } }
-if {$choice eq ""} {
-    error "size: cell '$cell': no candidate (scale up to [lindex $SCALES end], any L) meets the delay bound [format %.2f $bound] ns (worst [format %.3f [lindex [lindex $rows end] 2]] ns)"
-}
+set choice [choose $cell $rows $bound]
 set f [open $out.txt.tmp w]
 puts $f [format "%-10s bound %.2f ns (%d stage(s), load %.0f fF, slew 0.5 ns, tt 25 C %.1f V)" $cell $bound $nst [expr {$CL * 1e15}] $vdd]
 puts $f [format "  %-5s %5s %16s %17s %10s %s" scale L(nm) "leak_25C_sum(pW)" "leak_125C_sum(pW)" "delay(ns)" ""]
 foreach r $rows {
-    lassign $r s l d ok l25
+    lassign $r s l d fit l25
+    set ok [meets $d $bound $fit]
     puts $f [format "  %-5s %5s %16.2f %17.1f %10s %s%s" {*}$s $l25 $l [expr {[llength $arcs] ? [format %.3f $d] : "-"}] [expr {$ok ? "meets" : ($d <= $bound ? "too wide for the row" : "misses")}] [expr {$r eq $choice ? "  <- chosen" : ""}]]
 }
 close $f

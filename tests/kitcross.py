@@ -8,8 +8,9 @@ nand2_1, ours and the kit's.  Every figure of theirs in the report (leakage at 2
 within the tolerance below, tight enough to catch a factor of 2, swapped rise and fall,
 and a best arc reported for the worst.
 
-usage: kitcross.py REPORT.txt [--selftest]  (run from the project root, after make kitcompare)
-Last line: a summary; exit 1 on any disagreement.
+usage: kitcross.py REPORT.txt [--selftest [--cases]]  (run from the project root, after make kitcompare)
+Last line: a summary; exit 1 on any disagreement.  --selftest --cases prints one line per
+gate case first: "gate kitcross.<kind> <case-id> must=<fail|pass> got=<fail|pass> <detail>".
 """
 import os
 import re
@@ -189,20 +190,35 @@ def limit(key):
     return TOL[kind(key)] + 0.005
 
 
-def selftest():
+def selftest(cases=False):
+    """every figure's gate just past and just inside its limit (tolerance + 0.5 %), the
+    re-simulated figure high and low ("x %" of the larger, as agree measures it), at a
+    magnitude of the report's; a factor of 2 either way fails"""
     bad = []
-    for key in ("leak25", "d20r", "e20", "cin", "sites"):
+    typical = {"leak25": 5.92, "leak125": 528.0, "d5r": 0.215, "d5f": 0.161, "d20r": 0.477, "d20f": 0.35,
+               "e5": 21.3, "e20": 22.9, "cin": 2.05, "sites": 3.0}
+    for key in ("leak25", "leak125", "d5r", "d5f", "d20r", "d20f", "e5", "e20", "cin", "sites"):
         t = limit(key)
-        for s, want in ((1 + 0.9 * t, True), (1 - 0.9 * t, True), (1 / (1 - 1.1 * t), False), (1 - 1.1 * t, False), (2.0, False), (0.5, False)):
-            if agree(1.0, s, t) != want:
-                bad.append("%s scaled by %g" % (key, s))
+        a = typical[key]
+        for cid, b, want in (("high%.4gpct" % (95 * t), a / (1 - 0.95 * t), True),
+                             ("low%.4gpct" % (95 * t), a * (1 - 0.95 * t), True),
+                             ("high%.4gpct" % (105 * t), a / (1 - 1.05 * t), False),
+                             ("low%.4gpct" % (105 * t), a * (1 - 1.05 * t), False),
+                             ("x2", 2 * a, False), ("x0.5", 0.5 * a, False), ("equal", a, True)):
+            got = agree(a, b, t)
+            if got != want:
+                bad.append("%s %s" % (key, cid))
+            if cases:
+                print("gate kitcross.%s %s.%s must=%s got=%s report %.6g, kitcross %.6g: %.3f %% of the larger, limit %.2f %%" % (
+                    kind(key), key, cid, "pass" if want else "fail", "pass" if got else "fail", a, b,
+                    100 * abs(a - b) / max(abs(a), abs(b)), 100 * t))
     print("selftest " + ("ok" if not bad else "FAIL: " + ", ".join(bad)))
     return not bad
 
 
 def main():
     if "--selftest" in sys.argv:
-        sys.exit(0 if selftest() else 1)
+        sys.exit(0 if selftest("--cases" in sys.argv) else 1)
     rep = report_figures(sys.argv[1])
     work = tempfile.mkdtemp(prefix="kitcross.", dir=os.path.join(ROOT, "build"))
     bad = 0

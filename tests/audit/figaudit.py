@@ -643,6 +643,12 @@ def ls_pulse_measure(path, lv):
     return [lv, ok, tdr, tdf, xh, xl, min(x), max(x)] + e
 
 
+def same_lowest(mine, lv):
+    """the gate on a lowest working LVPWR: the report's LV (V) and the audit's MINE name
+    the same point of the 25 mV grid (MINE None: the audit found none up to 1.80 V)"""
+    return mine is not None and abs(mine - lv) <= 5e-4
+
+
 def lowest_working(points):
     """the lowest grid LVPWR from which every grid point up to 1.80 V works (None: 1.80 V
     fails)"""
@@ -1050,7 +1056,7 @@ def cmp_lsup(book, meas, path):
                 except ValueError:
                     book.cover(rep, "section 1 %s %d C" % (c, T), "lowest LVPWR '%s' not a number" % lvtok)
                     continue
-                same = mine_low is not None and abs(mine_low - lv) <= 5e-4
+                same = same_lowest(mine_low, lv)
                 if same:
                     book.check(rep, "lowest LVPWR", "section 1 %s %d C" % (c, T), True, "")
                 else:
@@ -1264,21 +1270,53 @@ def plant(meas_path):
 
 # =====================================================================  selftest
 def selftest():
+    """every gate just past and just inside its limit, on both sides, through Book.add
+    (what compare judges with); one line per case ("gate audit.fig.<kind> <case>
+    must=.. got=.. <detail>"), then the summary line"""
     bad = []
+    lines = []
+
+    def case(gid, cid, want, got, detail):
+        lines.append((gid, cid, want, got, detail))
+
+    def judged(kind, tok, meas):
+        return Book().add("selftest", kind, "case", tok, meas)
+
     for kind, lim in TOL.items():
         for meas in (1.2345, 0.0731, -2.43, 5.7e3):
             for side in (1, -1):
                 for d, want in ((lim + 0.005, False), (lim - 0.005, True)):
                     rep = meas + side * d * abs(meas)
                     tok = "%.6g" % rep
-                    err, ok = gate(kind, tok, meas)
-                    if ok != want:
-                        bad.append("%s: report %s against %g (%+.1f %%): %s, want %s" % (
-                            kind, tok, meas, 100 * side * d, ok, want))
-    # a bare 0 is exact, a printed 0.00 allows half a digit
-    for tok, meas, want in (("0", 0.0, True), ("0", 1e-3, False), ("0.00", 0.004, True), ("0.00", 0.008, False)):
-        if gate("leakage", tok, meas)[1] != want:
-            bad.append("zero: report %s against %g" % (tok, meas))
+                    case("audit.fig." + kind, "at%g.%s%.1fpct" % (meas, "high" if side > 0 else "low", 100 * d), want,
+                         judged(kind, tok, meas), "report %s, audit %g: %+.1f %%, limit %g %%" % (tok, meas, 100 * side * d, 100 * lim))
+        # a token printed with few digits: the tolerance plus half its last digit ("0.30":
+        # 5 mV); the audit's figure just past and just inside that, above and below it
+        lo, hi = (0.30 - 0.005) / (1 + lim), (0.30 + 0.005) / (1 - lim)
+        for cid, m, want in (("rounded0.30.reportlow.past", hi * 1.005, False), ("rounded0.30.reportlow.inside", hi * 0.995, True),
+                             ("rounded0.30.reporthigh.past", lo * 0.995, False), ("rounded0.30.reporthigh.inside", lo * 1.005, True)):
+            case("audit.fig." + kind, cid, want, judged(kind, "0.30", m), "report 0.30, audit %.6g (limits %.6g .. %.6g)" % (m, lo, hi))
+    # zeros: a bare 0 is exact; a printed 0.00 allows half a digit plus the tolerance
+    zl = 0.005 / (1 - TOL["leakage"])
+    for tok, meas, want, cid in (("0", 0.0, True, "zero.exact"), ("0", 1e-3, False, "zero.bare.high1e-3"),
+                                 ("0", -1e-9, False, "zero.bare.low1e-9"),
+                                 ("0.00", zl * 0.995, True, "zero.0.00.high.inside"), ("0.00", zl * 1.005, False, "zero.0.00.high.past"),
+                                 ("0.00", -zl * 0.995, True, "zero.0.00.low.inside"), ("0.00", -zl * 1.005, False, "zero.0.00.low.past")):
+        case("audit.fig.leakage", cid, want, judged("leakage", tok, meas), "report %s, audit %.6g" % (tok, meas))
+    # a report figure that is not a number, or that the audit could not measure
+    for kind in TOL:
+        case("audit.fig." + kind, "notanumber", False, judged(kind, "--", 1.0), "report '--', audit 1")
+        case("audit.fig." + kind, "unmeasured", False, judged(kind, "1.0", None), "report 1.0, audit could not measure")
+    # lowest working LVPWR: the same 25 mV grid point (0.5 mV for rounding)
+    for cid, rep, mine, want in (("equal", 1.225, 1.225, True), ("gridstep.low", 1.200, 1.225, False),
+                                 ("gridstep.high", 1.250, 1.225, False), ("high0.6mV", 1.2256, 1.225, False),
+                                 ("low0.6mV", 1.2244, 1.225, False), ("high0.4mV", 1.2254, 1.225, True),
+                                 ("low0.4mV", 1.2246, 1.225, True), ("auditnone", 1.800, None, False)):
+        case("audit.fig.lowest", cid, want, same_lowest(mine, rep), "report %.4f V, audit %s" % (rep, "none up to 1.80 V" if mine is None else "%.4f V" % mine))
+    for gid, cid, want, got, detail in lines:
+        print("gate %s %s must=%s got=%s %s" % (gid, cid, "pass" if want else "fail", "pass" if got else "fail", detail))
+        if got != want:
+            bad.append("%s %s: %s" % (gid, cid, detail))
     # crossings and integrals of the measuring code on a known ramp
     t = [0, 1, 2, 3]
     v = [0, 0, 2, 2]

@@ -1516,6 +1516,12 @@ def sense_of(values):
     return "none"
 
 
+def sense_gate(stated, observed):
+    """(measured sense, ok) of a stated timing_sense against the edges observed: exact"""
+    sim = sense_of(observed)
+    return sim, sim == stated
+
+
 def fmt_point(p):
     return "(%s)" % ", ".join("%g" % x for x in p) if p else ""
 
@@ -1542,8 +1548,8 @@ def judge_lib(v, lib, corner, index, scope):
                     if need:
                         v.add(row, kind, where, e.value, None, False, text="not measured")
                     continue
-                sim = sense_of(r["value"] for r in recs)
-                v.add(row, kind, where, e.value, sim, sim == e.value,
+                sim, sok = sense_gate(e.value, [r["value"] for r in recs])
+                v.add(row, kind, where, e.value, sim, sok,
                       text="" if sim == e.value else "Liberty %s, measured %s" % (e.value, sim))
                 continue
             grid = between = 0
@@ -1762,10 +1768,10 @@ def judge_datasheets(v, dsdir, index, cells):
                     words = r[1].split()
                     if len(words) > 1 and ttype not in CONSTRAINT_TYPES:
                         recs = measured(index, MAIN[0], cell, pin, rel, when, "timing_sense")
-                        sim = sense_of(x["value"] for x in recs)
+                        sim, sok = sense_gate(words[1], [x["value"] for x in recs])
                         v.present("datasheet timing_sense", "sense")
                         v.add("datasheet timing_sense", "sense", "%s.md %s" % (cell, gid_of(pin, rel, when)),
-                              words[1], sim, sim == words[1],
+                              words[1], sim, sok,
                               text="" if sim == words[1] else "datasheet %s, measured %s" % (words[1], sim))
             elif title.startswith("Leakage") and rows:
                 head = rows[0]
@@ -2068,32 +2074,36 @@ def plant(args):
 # selftest: every gate at its limit
 # ---------------------------------------------------------------------------------
 def selftest(args):
-    cases = []          # (label, kind, lib, sim, expect_ok)
+    """every gate just past and just inside its limit, on both sides and for every kind;
+    one line per case ("gate audit.lib.<kind> <case> must=.. got=.. <detail>"), then
+    the summary line"""
+    cases = []          # (case id, kind, lib, sim, expect_ok[, floor])
     for kind in ("delay", "transition", "capacitance"):
         sim = 0.4 if kind != "capacitance" else 0.003
         for pct, ok in ((15.5, False), (-15.5, False), (14.5, True), (-14.5, True)):
-            cases.append(("%s %+.1f %%" % (kind, pct), kind, sim * (1 + pct / 100), sim, ok))
+            cases.append(("%s%.1fpct" % ("high" if pct > 0 else "low", abs(pct)), kind, sim * (1 + pct / 100), sim, ok))
     for sim in (0.02, -0.03):     # near-zero delays: 15 ps (15 % of the 0.1 ns floor)
         for off, ok in ((0.0155, False), (-0.0155, False), (0.0145, True), (-0.0145, True)):
-            cases.append(("delay %g ns %+.1f ps" % (sim, off * 1e3), "delay", sim + off, sim, ok))
-    cases.append(("delay 0.3 ns x 2", "delay", 0.6, 0.3, False))
-    cases.append(("transition 0.05 ns +16 %", "transition", 0.058, 0.05, False))
+            cases.append(("floor.at%gns.%s%.1fps" % (sim, "high" if off > 0 else "low", abs(off) * 1e3), "delay", sim + off, sim, ok))
+    cases.append(("x2", "delay", 0.6, 0.3, False))
+    cases.append(("x0.5", "delay", 0.15, 0.3, False))
+    cases.append(("high16pct.at0.05ns", "transition", 0.058, 0.05, False))
     for kind, floor, sim in (("energy", ENERGY_FLOOR, 0.05), ("leakage", LEAK_FLOOR, 12.0)):
         for pct, ok in ((25.5, False), (-25.5, False), (24.5, True), (-24.5, True)):
-            cases.append(("%s %+.1f %%" % (kind, pct), kind, sim * (1 + pct / 100), sim, ok))
+            cases.append(("%s%.1fpct" % ("high" if pct > 0 else "low", abs(pct)), kind, sim * (1 + pct / 100), sim, ok))
         small = floor / 3          # below the floor: the floor is the denominator
         for pct, ok in ((25.5, False), (-25.5, False), (24.5, True), (-24.5, True)):
-            cases.append(("%s below floor %+.1f %% of floor" % (kind, pct), kind,
+            cases.append(("belowfloor.%s%.1fpct" % ("high" if pct > 0 else "low", abs(pct)), kind,
                           small + floor * pct / 100, small, ok))
-        cases.append(("%s sign flipped" % kind, kind, -sim, sim, False))
+        cases.append(("signflipped", kind, -sim, sim, False))
     # constraints: 50 ps governs below 333 ps, 15 % above
     for sim in (0.1, -0.2):
         for off, ok in ((0.051, False), (-0.051, False), (0.049, True), (-0.049, True)):
-            cases.append(("constraint %g ns %+d ps" % (sim, off * 1e3), "constraint", sim + off, sim, ok))
+            cases.append(("at%gns.%s%dps" % (sim, "high" if off > 0 else "low", round(abs(off) * 1e3)), "constraint", sim + off, sim, ok))
     for sim in (1.0, -0.8):
         lim = 0.15 * abs(sim)
         for f, ok in ((1.033, False), (-1.033, False), (0.967, True), (-0.967, True)):
-            cases.append(("constraint %g ns %+.1f %%" % (sim, 15 * f), "constraint", sim + lim * f, sim, ok))
+            cases.append(("at%gns.%s%.1fpct" % (sim, "high" if f > 0 else "low", 15 * abs(f)), "constraint", sim + lim * f, sim, ok))
     # an output's energy table: the floor is SWITCH_FRAC of C V^2 at the point's load
     # (80 fF at 3.3 V: 43.6 fJ) when that is above ENERGY_FLOOR, ENERGY_FLOOR below
     class _E:
@@ -2103,16 +2113,31 @@ def selftest(args):
         fl = energy_floor(_E, (0.25, load), vdd)
         want_fl = max(ENERGY_FLOOR, SWITCH_FRAC * load * vdd * vdd)
         if abs(fl - want_fl) > 1e-15:
-            cases.append(("energy floor at %g pF" % load, "energy", 1.0, 0.0, True))  # fails below
+            cases.append(("outputfloor.at%gpF" % load, "energy", 1.0, 0.0, True))  # fails below
         small = fl / 3
         for pct, ok in ((25.5, False), (-25.5, False), (24.5, True), (-24.5, True)):
-            cases.append(("output energy at %g pF below its floor %+.1f %%" % (load, pct), "energy",
+            cases.append(("outputfloor.at%gpF.%s%.1fpct" % (load, "high" if pct > 0 else "low", abs(pct)), "energy",
                           small + fl * pct / 100, small, ok, fl))
-    bad_cases = []
-    for label, kind, lib, sim, want, *fl in cases:
+    lines = []
+    for cid, kind, lib, sim, want, *fl in cases:
         err, lim, ok = gate(kind, lib, sim, *fl)
+        lines.append(("audit.lib." + kind, cid, want, ok, "Liberty %.6g, measured %.6g: error %s, limit %s" % (
+            lib, sim, show_err(kind, lib, sim, *fl), "%.6g ns" % lim if kind == "constraint" else "%g %%" % (100 * lim))))
+    # timing_sense: exact
+    for cid, stated, seen, want in (("positive.seenpositive", "positive_unate", ["positive", "positive"], True),
+                                    ("positive.seennegative", "positive_unate", ["negative"], False),
+                                    ("positive.seenboth", "positive_unate", ["positive", "negative"], False),
+                                    ("negative.seennegative", "negative_unate", ["negative"], True),
+                                    ("negative.seennone", "negative_unate", ["none"], False),
+                                    ("nonunate.seenboth", "non_unate", ["negative", "positive"], True),
+                                    ("nonunate.seenpositive", "non_unate", ["positive"], False)):
+        sim, ok = sense_gate(stated, seen)
+        lines.append(("audit.lib.sense", cid, want, ok, "Liberty %s, edges seen %s: %s" % (stated, "/".join(seen), sim)))
+    bad_cases = []
+    for gid, cid, want, ok, detail in lines:
+        print("gate %s %s must=%s got=%s %s" % (gid, cid, "pass" if want else "fail", "pass" if ok else "fail", detail))
         if ok != want:
-            bad_cases.append("%s: lib %g sim %g -> %s (want %s)" % (label, lib, sim, ok, want))
+            bad_cases.append("%s %s: %s" % (gid, cid, detail))
     # the interpolation the between-grid points are judged with
     g = Group("t", ["x"])
     g.set_cplx("index_1", ['"0.1, 0.3"'])
@@ -2139,7 +2164,7 @@ def selftest(args):
         for b in bad_cases:
             print("selftest FAIL: " + b)
         return 1
-    print("selftest ok (%d gate cases, interpolation, sense, parser)" % len(cases))
+    print("selftest ok (%d gate cases, interpolation, sense, parser)" % len(lines))
     return 0
 
 
