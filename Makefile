@@ -253,8 +253,18 @@ viewchecks: $(filter $(VIEWCHECKS),$(RESULTS))
 damage: all
 	@tests/damage.sh
 
+# every gate at its limit (tests/gates/run.sh; after the planted faults, whose rows it reads):
+# each case just past a limit must fail, each just inside must pass, and the README's gate
+# table must name exactly the cases run
+.PHONY: gates
+gates: $(B)/chk/gates.result
+$(B)/chk/gates.result: all $(RESULTS) $(wildcard tests/gates/*) $(B)/damage/summary.txt README.md
+	@mkdir -p $(@D); r=$$(tests/gates/run.sh | tail -1); printf '%-24s %-6s %s\n' "gates(at limits)" both "$$r" >$@; cat $@
+$(B)/damage/summary.txt:
+	@tests/damage.sh >/dev/null
+
 report: $(RESULTS)
-	@scripts/report.sh $(RESULTS)
+	@scripts/report.sh $(RESULTS) $(B)/chk/gates.result
 
 test:
 	@scripts/stages.sh

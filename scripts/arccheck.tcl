@@ -60,7 +60,7 @@ foreach cell $argv {
     set er [expr {abs($sr - $cr) / abs($sr)}]; set ef [expr {abs($sf - $cf) / abs($sf)}]
     set ok [expr {$er <= $TOL && $ef <= $TOL ? "pass" : "FAIL"}]
     if {$ok ne "pass"} { incr bad }
-    puts [format "arc %-9s %-3s->  at %.2f ns/%.3f pF: rise sim %.4f table %.4f (%.1f%%), fall sim %.4f table %.4f (%.1f%%) %s" \
+    puts [format "arc %-9s %-3s->  at %.2f ns/%.3f pF: rise sim %.6g table %.6g (%.2f%%), fall sim %.6g table %.6g (%.2f%%) %s" \
         $cell $rp $SLEW $LOAD $sr $cr [expr {100 * $er}] $sf $cf [expr {100 * $ef}] $ok]
 }
 exit [expr {$bad > 0}]

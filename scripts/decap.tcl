@@ -27,4 +27,4 @@ set f [open [file join $work $cell.decap.log]]; set l [read $f]; close $f
 if {![regexp {ILEAK\s+(\S+)} $l -> i] || ![regexp {CAP\s+(\S+)} $l -> c]} { puts "decap: no result FAIL"; exit 1 }
 set cf [expr {$c * 1e15}]; set ip [expr {abs($i) * 1e12}]
 set ok [expr {$cf >= 0.5 && $ip <= 1000 ? "ok" : "FAIL"}]
-puts [format "C=%.2ffF I=%.3gpA %s" $cf $ip $ok]
+puts [format "C=%.4gfF I=%.4gpA %s" $cf $ip $ok]

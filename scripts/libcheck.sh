@@ -12,10 +12,7 @@ for c in "$@"; do
     new=$T/lib/thickhop__$c.lib; old=$TOP_DIR/lib/thickhop__$c.lib
     # numbers within 0.1 % (scripts/libcmp.tcl): ngspice reruns differ in the fifth digit
     tclsh $TOP_DIR/scripts/libcmp.tcl $new $old >$W/$c.cmp 2>&1 && same=yes || { same="no ($(head -c 60 $W/$c.cmp))"; ok=FAIL; }
-    printf 'read_liberty %s\nexit\n' $new >$W/$c.sta.tcl
-    sta -no_init -no_splash -exit $W/$c.sta.tcl >$W/$c.sta.log 2>&1; rc=$?
-    n=$(grep -ciE 'error|warning' $W/$c.sta.log)
-    [ $rc = 0 ] && [ $n = 0 ] && sta_ok=ok || { sta_ok="FAIL($n)"; ok=FAIL; }
+    sta_ok=$($TOP_DIR/scripts/staread.sh $new $W/$c.sta.log); [ "$sta_ok" = ok ] || ok=FAIL
     cells=$(grep -c '^  cell (' $new)
     printf '%-24s %-6s %s cells, OpenSTA read %s, lib/ current=%s\n' "liberty $c" thick $cells $sta_ok $same
 done

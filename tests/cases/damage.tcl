@@ -1,5 +1,5 @@
 # Planted layout faults on a copy of a built cell, in Magic.
-# env: TH_DIR (copy of the library), TH_TOP, TH_FAULT (spacing | contact | rail)
+# env: TH_DIR (copy of the library), TH_TOP, TH_FAULT (spacing | contact | rail | bar)
 addpath $env(TH_DIR)
 load $env(TH_TOP)
 cellname writeable $env(TH_TOP) true
@@ -18,6 +18,12 @@ switch $env(TH_FAULT) {
         erase metal1
         erase locali
         erase mcon
+    }
+    bar {
+        # a met1 bar at TH_BAR = "x0 y0 x1 y1" (nm, cell origin): the gate cases of
+        # tests/gates/cell.sh put it one grid step inside and outside a rule
+        box values {*}[lmap v $env(TH_BAR) {expr {$v / 5}}]
+        paint metal1
     }
     contact {
         # remove the gate contact of the first column: the only contact of input A
