@@ -31,11 +31,12 @@ done
 # a case whose outcome is not what it must be
 wrong=$(awk '$1 == "gate" { m = $4; sub("must=", "", m); o = $5; sub("got=", "", o); if (m != o) print }' $out.tmp)
 # the README's table: gate id in column 1, cases that must fail in 5, that must pass in 6
-readme=$(awk -F'|' '/^## Gates at their limits/ {s = 1; next} s && /^## / {s = 0}
+table() { awk -F'|' '/^## Gates at their limits/ {s = 1; next} s && /^## / {s = 0}
     s && $2 ~ /^ *`[a-z0-9_.]+`/ {
         id = $2; gsub(/[ `]/, "", id)
         n = split($6, f, ","); for (i = 1; i <= n; i++) { c = f[i]; gsub(/[ `]/, "", c); if (c != "") print id, c, "fail" }
-        n = split($7, p, ","); for (i = 1; i <= n; i++) { c = p[i]; gsub(/[ `]/, "", c); if (c != "") print id, c, "pass" } }' $TOP_DIR/README.md | sort)
+        n = split($7, p, ","); for (i = 1; i <= n; i++) { c = p[i]; gsub(/[ `]/, "", c); if (c != "") print id, c, "pass" } }' "$1" | sort; }
+readme=$(table $TOP_DIR/README.md)
 ran=$(awk '$1 == "gate" { m = $4; sub("must=", "", m); print $2, $3, m }' $out.tmp | sort)
 only_readme=$(comm -23 <(echo "$readme") <(echo "$ran") | sed '/^$/d')
 only_ran=$(comm -13 <(echo "$readme") <(echo "$ran") | sed '/^$/d')
@@ -54,6 +55,17 @@ onesided=$(echo "$readme" | awk 'NF {s[$1] = s[$1] " " $3} END {for (g in s) if 
 rm -f $out.tmp
 ncase=$(grep -c '^gate ' <(echo "$ran" | sed 's/^/gate /')); ngate=$(echo "$ran" | awk 'NF {print $1}' | sort -u | wc -l)
 nw=$(echo "$wrong" | sed '/^$/d' | wc -l); nr=$(echo "$only_readme" | sed '/^$/d' | wc -l); nn=$(echo "$only_ran" | sed '/^$/d' | wc -l); no=$(echo "$onesided" | sed '/^$/d' | wc -l)
-ok=pass; [ $bad = 0 ] && [ $nw = 0 ] && [ $nr = 0 ] && [ $nn = 0 ] && [ $no = 0 ] || ok=FAIL
+# the runner's own damaged copies: a README table without one case, with one case in the
+# other column, and a case whose outcome is wrong must each be seen
+st=""; first=$(echo "$readme" | head -1)
+if [ -n "$first" ]; then
+    drop=$(grep -vF -- "\`$(echo $first | cut -d' ' -f2)\`" $TOP_DIR/README.md | table /dev/stdin)
+    [ -n "$(comm -13 <(echo "$drop") <(echo "$ran") | sed '/^$/d')" ] || st="$st a dropped case passed;"
+    flip=$(echo "$readme" | awk 'NR == 1 {$3 = ($3 == "fail" ? "pass" : "fail")} {print}' | sort)
+    [ -n "$(comm -3 <(echo "$flip") <(echo "$ran") | sed '/^$/d')" ] || st="$st a case in the other column passed;"
+fi
+echo 'gate x y must=fail got=pass' | awk '$1 == "gate" { m = $4; sub("must=", "", m); o = $5; sub("got=", "", o); if (m != o) f = 1 } END { exit !f }' || st="$st a wrong outcome passed;"
+[ -z "$st" ] || echo "RUNNER SELF-TEST FAILED:$st" >>$out
+ok=pass; [ -z "$st" ] && [ $bad = 0 ] && [ $nw = 0 ] && [ $nr = 0 ] && [ $nn = 0 ] && [ $no = 0 ] || ok=FAIL
 echo "$ngate gates, $ncase cases; wrong outcome $nw; README-only $nr; unlisted $nn; one-sided $no; groups not run $bad $ok"
 [ $ok = pass ]

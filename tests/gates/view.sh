@@ -8,7 +8,8 @@
 #   libcmp.number scripts/libcmp.tcl: one Liberty number x 1.00105 / 0.99895 fails,
 #                 x 1.00095 / 0.99905 passes (0.1 %); one word changed fails
 #   lef.pin       scripts/lefcheck.tcl: a PORT RECT of nand2_1's Y grown by 1 dbu
-#                 (0.001 um) on any side fails; as written, and shrunk by 1 dbu, passes
+#                 (0.001 um) on any side fails; as written, and shrunk by 1 dbu, passes;
+#                 a layout port without its PIN fails
 #   sta.read      scripts/staread.sh: a Liberty with one timing group related to a pin that
 #                 does not exist (OpenSTA warns) fails
 #   kitxor.equal  scripts/kitxor.py: a cell equal to a reference cell fails; the same
@@ -116,6 +117,12 @@ PY
 done
 wait
 for n in exact shrink1dbu grow1dbu-left grow1dbu-right grow1dbu-bottom grow1dbu-top; do cat $W/lef/$n/out; done
+# ... and a port of the layout (A) that the LEF does not have
+d=$W/lef/pin-missing; mkdir -p $d
+awk '/^  PIN A$/ {skip = 1} !skip {print} skip && /^  END A$/ {skip = 0}' $W/lef/base.lef >$d/x.lef
+TH_LEF=$d/x.lef TH_DIR=$T TH_WORK=$d magic_run $TOP_DIR/scripts/lefcheck.tcl >$d/magic.log 2>&1; rc=$?
+got=$([ $rc = 0 ] && grep -q '^thickhop__nand2_1 ok$' $d/lefcheck.txt && echo pass || echo fail); cmp -s $d/x.lef $W/lef/base.lef && got=not-planted
+line lef.pin pin-missing fail $got "PIN A removed: $(cut -c1-70 $d/lefcheck.txt 2>/dev/null)"
 
 # ---- OpenSTA reads the Liberty with no error or warning
 mkdir -p $W/sta

@@ -650,7 +650,7 @@ passed by the built library (case `built`).
 | `arc.delay` | one arc per cell re-simulated at 0.35 ns / 7 fF against the table's bilinear interpolation, rise and fall | 10 % of the simulated delay | two-sided | `rise1.105`, `rise0.895`, `fall1.105`, `fall0.895` | `rise1.095`, `rise0.905`, `fall1.095`, `fall0.905` |
 | `libcmp.number` | regenerated Liberty against `lib/`, token by token | words equal, numbers within 0.1 % | two-sided | `x1.00105`, `x0.99895`, `word` | `x1.00095`, `x0.99905`, `same` |
 | `sta.read` | OpenSTA `read_liberty` of every corner | no error, no warning | one-sided | `warning` | `clean` |
-| `lef.pin` | every LEF PORT RECT covered by its net's layout on its layer (nm) | 1 dbu (0.001 um) | each side | `grow1dbu-left`, `grow1dbu-right`, `grow1dbu-bottom`, `grow1dbu-top` | `exact`, `shrink1dbu` |
+| `lef.pin` | every LEF PORT RECT covered by its net's layout on its layer (nm) | 1 dbu (0.001 um) | each side | `grow1dbu-left`, `grow1dbu-right`, `grow1dbu-bottom`, `grow1dbu-top`, `pin-missing` | `exact`, `shrink1dbu` |
 | `views.current` | `lib/thickhop.lef` and `lib/thickhop.v` against the regenerated views | byte for byte | exact | `lef.one-char`, `verilog.one-char` | `lef.same`, `verilog.same` |
 | `kitxor.equal` | diffusion, poly and met1 XOR of every cell against every hd and hvl cell, 8 orientations | not equal | exact | `copy` | `one-step-off` |
 | `verilog.model` | `lib/thickhop.v`: compiles, matches every model over every vector, specify paths equal the arcs | exact | exact | `planted` | `built` |
