@@ -141,13 +141,13 @@ proc fmtv {v {f %.3g}} {
 }
 
 # ---------------------------------------------------------------- UNMET.md rows
-# a kitcompare row: | <cell> <what> (kitcompare) | <= lim | ratio (ours / kit unit) | issue |
+# a kitcompare row: | <cell> <what> (kitcompare) | <= lim | ratio (ours / kit unit) | where | issue |
 proc rows_of {file} {
     set rows {}
     if {![file exists $file]} { return $rows }
     set f [open $file]; set t [read $f]; close $f
     foreach l [split $t \n] {
-        if {![regexp {^\|\s*([^|]*\(kitcompare\))\s*\|([^|]*)\|([^|]*)\|([^|]*)\|\s*$} $l -> fig tgt meas iss]} continue
+        if {![regexp {^\|\s*([^|]*\(kitcompare\))\s*\|([^|]*)\|([^|]*)\|[^|]*\|([^|]*)\|\s*$} $l -> fig tgt meas iss]} continue
         dict set rows [string trim $fig] [list [string trim $tgt] [string trim $meas] [string trim $iss] $l]
     }
     return $rows
@@ -255,7 +255,7 @@ proc cmd_report {kc lefdir out rowsfile pairs} {
     set fo [open $out.tmp w]; puts $fo [join $L \n]; close $fo
     file rename -force $out.tmp $out
     set fo [open $rowsfile.tmp w]
-    dict for {k r} $rows { lassign $r tg ms is; puts $fo "| $k | $tg | $ms | $is |" }
+    dict for {k r} $rows { lassign $r tg ms is; puts $fo "| $k | $tg | $ms | `make kitcompare`: build/reports/kitcompare.txt | $is |" }
     close $fo
     file rename -force $rowsfile.tmp $rowsfile
     puts [join $L \n]
