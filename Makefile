@@ -2,6 +2,11 @@
 # `make test` proves them.  `make update-lib` copies the regenerated views into lib/;
 # `make release` does so only while UNMET.md holds no row.
 SHELL   := /bin/bash
+# without the sky130A kit: one line "nokit: ..." and exit 1, before anything is built
+include .ci/kitguard.mk
+# knobs of single steps (planted faults, block-flow experiments) never reach the recipes
+# from the caller's environment: make and make test check what the sources say
+unexport TH_FORCE TH_GMIN SKIP_PNR NETLIST_OVERRIDE MODEL_ARGS LVS_SCHEM_OVERRIDE LVS_VERILOG UTIL
 CELLS   := tap inv_1 inv_2 inv_4 buf_2 buf_4 nand2_1 nor2_1 xor2_1 mux2_1 ha_1 fa_1 incdec_1 pri_1 dfrtp_1 conb_1 decap_4 fill_1 fill_2 fill_4
 # cells drawn and checked at the thick template only (none at present)
 THICK_ONLY :=
@@ -242,11 +247,41 @@ release:
 	@$(MAKE) --no-print-directory update-lib
 	@echo "release: lib/ current, UNMET.md empty; tag it (git tag vX.Y)"
 
+# ---- hygiene (issue 15), needs no build: every entry point refuses to run without the
+# kit in one line "nokit: ..." (tests/nokit.sh), every file under tests/cases/ and
+# tests/fixtures/ and every such path named by a script is tracked (tests/tracked.sh:
+# always re-run, git's state has no date), `make quick` passes with HOME empty
+# (tests/home.sh, in a temporary copy).  Stage `hygiene` of make test, the first.
+HYGIENE := $(B)/chk/nokit.result $(B)/chk/tracked.result $(B)/chk/home.result
+RESULTS += $(HYGIENE)
+.PHONY: FORCE
+$(B)/chk/nokit.result: tests/nokit.sh tests/tracked.sh $(wildcard .ci/*) Makefile flow/blocks.mk scripts/lib.sh tests/audit/run.sh
+	@mkdir -p $(@D); tests/nokit.sh >$(@D)/nokit.txt 2>&1; rc=$$?; \
+	 printf '%-24s %-6s %s, limit 3 s %s\n' "nokit(entry points)" - "$$(tail -1 $(@D)/nokit.txt | sed 's/^nokit: //')" $$([ $$rc = 0 ] && echo pass || echo FAIL) >$@; cat $@
+# (rewritten only when its line changes, so that what depends on it is not remade for nothing)
+$(B)/chk/tracked.result: tests/tracked.sh FORCE
+	@mkdir -p $(@D); tests/tracked.sh >$(@D)/tracked.txt 2>&1; rc=$$?; \
+	 printf '%-24s %-6s %s; gate %s %s\n' "tracked(tests/cases)" - "$$(grep -m1 ' tree must=' $(@D)/tracked.txt | sed 's/.* got=[a-z]* //')" \
+	   "$$(tail -1 $(@D)/tracked.txt | sed 's/^tracked: //')" $$([ $$rc = 0 ] && echo pass || echo FAIL) >$@.tmp; \
+	 cmp -s $@.tmp $@ && rm $@.tmp || mv $@.tmp $@; cat $@
+$(B)/chk/home.result: tests/home.sh tests/tracked.sh $(wildcard Makefile flow/blocks.mk .ci/* scripts/* thickhop/* templates/* cells/* tests/*.sh)
+	@mkdir -p $(@D); tests/home.sh >$(@D)/home.txt 2>&1; rc=$$?; \
+	 printf '%-24s %-6s %s\n' "home(empty HOME)" - "$$(tail -1 $(@D)/home.txt | sed 's/^home: //')" >$@; \
+	 [ $$rc = 0 ] || grep -q 'FAIL$$' $@ || echo "home: exit $$rc FAIL" >>$@; cat $@
+# `make quick`: the suite's quick part (under a minute on 2 cores): inv_1 and nand2_1 built and
+# checked at both templates, and the hygiene checks that need no build (not home: it runs this)
+QUICK := $(foreach c,inv_1 nand2_1,$(B)/thickhop_src/chk/thickhop_src__$(c).result $(T)/chk/thickhop__$(c).result) \
+         $(B)/chk/nokit.result $(B)/chk/tracked.result
+.PHONY: quick hygiene
+quick: $(QUICK)
+	@cat $^; f=$$(cat $^ | grep -vc ' pass$$'); echo "quick: $$(( $(words $^) - f )) passed, $$f failed"; [ $$f = 0 ]
+hygiene: $(HYGIENE)
+
 # make test runs these stages in order (scripts/stages.sh times each)
 .PHONY: layouts cellchecks views viewchecks report blocks
 layouts: $(SRC_MAG) $(THK_MAG) $(LS_MAG)
 VIEWCHECKS := %/lef.result %/liberty.result %/verilog.result %/kitxor.result %/kitcompare.result %/gmin.result %/audit.result
-cellchecks: $(filter-out $(VIEWCHECKS) $(B)/blocks/%,$(RESULTS))
+cellchecks: $(filter-out $(VIEWCHECKS) $(B)/blocks/% $(HYGIENE),$(RESULTS))
 views: all
 viewchecks: $(filter $(VIEWCHECKS),$(RESULTS))
 

@@ -7,6 +7,12 @@
 # Needs the cell layouts of `make` (build/thickhop/thickhop__<cell>.mag/.gds/.cdl).
 # A FAIL result is kept (with its summary) but back-dated, so the next make runs it again.
 
+# stand-alone (make -f flow/blocks.mk): the kit guard first (one line "nokit: ..." and exit 1
+# without the sky130A kit); included, the Makefile has run it
+_thb_alone := $(filter 1,$(words $(MAKEFILE_LIST)))
+ifeq ($(_thb_alone),1)
+include .ci/kitguard.mk
+endif
 # keep the including Makefile's default goal (this file may be included before its first rule)
 _thb_saved_goal := $(.DEFAULT_GOAL)
 
@@ -35,8 +41,8 @@ blocks-damage: $(THB_BLOCKS:%=build/blocks/chk/%.result)
 	bash tests/blocks_damage.sh
 
 # stand-alone (make -f flow/blocks.mk): default goal `blocks`; included: unchanged
-ifeq ($(words $(MAKEFILE_LIST)),1)
-.DEFAULT_GOAL := blocks
+ifeq ($(_thb_alone),1)
+.DEFAULT_GOAL := $(or $(_thb_saved_goal),blocks)
 else
 .DEFAULT_GOAL := $(_thb_saved_goal)
 endif

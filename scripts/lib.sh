@@ -1,6 +1,8 @@
-# Shared shell helpers for thick-hop checks.
+# Shared shell helpers for thick-hop checks.  Sourcing it stops the script (one line
+# "nokit: ...", exit 1) when the sky130A kit is missing (.ci/kitcheck.sh).
+TOP_DIR=$(cd "$(dirname "${BASH_SOURCE[0]}")/.." && pwd)
+"$TOP_DIR/.ci/kitcheck.sh" || exit 1
 PDKT="$PDK_ROOT/sky130A/libs.tech"
-TOP_DIR=$(cd "$(dirname "$0")/.." && pwd)
 magic_run() { "$TOP_DIR/scripts/magic.sh" "$@"; }
 # template name -> library and cell prefix
 lib_of()    { [ "$1" = src ] && echo thickhop_src || echo thickhop; }

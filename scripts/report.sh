@@ -1,6 +1,8 @@
 #!/bin/bash
 # Print the sign-off table from the result files and keep it as a text report.
-# Fails if any result is missing or not a pass.
+# Fails if any result is missing or empty, if a result's last line does not end in its
+# verdict " pass" (a line without a verdict is a failure, not a silent skip), and unless
+# the planted faults were run with at least one caught and none missed.
 set -u
 TOP_DIR=$(cd "$(dirname "$0")/.." && pwd)
 out=$TOP_DIR/build/reports/foundation.txt
@@ -8,7 +10,11 @@ mkdir -p $(dirname $out)
 {
   echo "thick-hop foundation sign-off ($(date -u +%Y-%m-%dT%H:%MZ))"
   printf '%-24s %-6s %s\n' cell templ "checks"
-  for r in "$@"; do [ -f "$r" ] && cat "$r" || echo "MISSING $r FAIL"; done
+  for r in "$@"; do
+      if [ ! -s "$r" ]; then echo "MISSING $r FAIL"; continue; fi
+      cat "$r"
+      case "$(tail -1 "$r")" in *" pass"|*" FAIL") ;; *) echo "NO VERDICT in $r FAIL" ;; esac
+  done
   [ -f $TOP_DIR/build/damage/summary.txt ] && cat $TOP_DIR/build/damage/summary.txt
   echo "cell widths in sites (source 0.46 um / thick 0.48 um):"
   for m in $TOP_DIR/build/thickhop/thickhop__*.mag; do
@@ -26,7 +32,7 @@ mkdir -p $(dirname $out)
   [ -f $TOP_DIR/build/reports/stages.txt ] && { echo "stage times ($(nproc) cores):"; cat $TOP_DIR/build/reports/stages.txt; }
 } | tee $out
 fails=$(grep -c 'FAIL$' $out)
-grep -qE '^planted faults: [0-9]+ caught, 0 missed' $out || fails=$((fails+1))
+grep -qE '^planted faults: [1-9][0-9]* caught, 0 missed$' $out || { echo "planted faults: not run, none caught, or some missed FAIL" | tee -a $out; fails=$((fails+1)); }
 np=$(grep -cE ' (pass|caught)$' $out)
 echo "$np passed, $fails failed" | tee -a $out
 echo "report: $out"

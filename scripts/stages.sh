@@ -6,7 +6,7 @@ cd "$(dirname "$0")/.."
 mkdir -p build/reports
 out=build/reports/stages.txt; : >$out.tmp
 rc=0
-for s in layouts cellchecks views viewchecks blocks damage gates; do
+for s in hygiene layouts cellchecks views viewchecks blocks damage gates; do
     echo "== stage $s"
     t0=$(date +%s)
     make --no-print-directory $s || { rc=1; echo "stage $s failed"; }

@@ -6,6 +6,7 @@
 # Prints "caught" or "MISSED" per fault; exits 1 if any is missed.
 set -u
 cd "$(dirname "$0")/.."
+.ci/kitcheck.sh || exit 2   # no kit: one line "nokit: ...", and this campaign did not run
 ROOT=$(pwd)
 W=$ROOT/build/blocks/damage
 rm -rf $W; mkdir -p $W

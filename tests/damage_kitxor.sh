@@ -7,6 +7,7 @@
 # Everything lives under build/damage_kitxor/ (git-ignored).
 set -u
 TOP_DIR=$(cd "$(dirname "$0")/.." && pwd)
+"$TOP_DIR/.ci/kitcheck.sh" || exit 1   # no kit: one line "nokit: ..."
 D=$TOP_DIR/build/damage_kitxor; rm -rf "$D"; mkdir -p "$D"
 HD=$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/gds/sky130_fd_sc_hd.gds
 HVL=${KITXOR_HVL:-$(cd "$TOP_DIR/.." && pwd)/shared/anchors/sky130_fd_sc_hvl/gds}

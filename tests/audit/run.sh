@@ -8,11 +8,11 @@
 #                               judged against the last measurements; exit 1 if one passes
 set -u
 cd "$(dirname "$0")/../.."
+# no kit: one line "nokit: <what is missing>" and exit 1 (.ci/kitcheck.sh reads only the
+# environment and the file system: nothing of scripts/ or thickhop/ is run)
+.ci/kitcheck.sh || exit 1
 A=build/audit; mkdir -p $A
 py() { python3 "$@"; }
-if py -c 'import sys; sys.path.insert(0, "tests/audit"); import common; sys.exit(0 if common.nokit() else 1)'; then
-    echo nokit; exit 1
-fi
 if [ "${1:-}" = plant ]; then
     py tests/audit/libaudit.py plant >$A/plant_lib.txt 2>&1; a=$?
     py tests/audit/figaudit.py plant >$A/plant_fig.txt 2>&1; b=$?
