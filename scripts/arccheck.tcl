@@ -49,7 +49,7 @@ foreach cell $argv {
     if {$g eq ""} { puts "arc $cell: not in $lib FAIL"; incr bad; continue }
     # first timing group with delay tables
     set ti [string first "cell_rise (" $g]
-    if {$ti < 0} { continue }
+    if {$ti < 0} { puts "arc $cell: no delay table (no combinational arc) none"; continue }
     set g [string range $g [string last "timing () \{" $g $ti] end]
     regexp {related_pin : "([^"]*)"} $g -> rp
     set cr [interp [table $g cell_rise] $i1 $i2 $SLEW $LOAD]

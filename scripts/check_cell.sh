@@ -23,8 +23,11 @@ if [ "$nsrc" = 0 ] && [ "$lvs" = FAIL ] && grep -q 'has no elements' $work/$top.
     lvs=ports
 fi
 pins=$(tclsh "$TOP_DIR/scripts/pincheck.tcl" $t $dir/$top.mag $TOP_DIR/cells/$c.cdl 2>&1 | tail -1)
-# function after extraction (cells with a Verilog model): tt and ss
+# function after extraction (cells with a Verilog model): tt and ss.  A cell with signal
+# pins and devices must have a model: without one its function would go unchecked.
 func=n/a
+nsig=$(awk 'tolower($1) == ".subckt" { n = 0; for (i = 3; i <= NF; i++) if ($i !~ /^(VGND|VNB|VPB|VPWR|LVPWR)$/) n++; print n; exit }' $TOP_DIR/cells/$c.cdl)
+if [ ! -f $TOP_DIR/cells/$c.v ] && [ "${nsig:-0}" != 0 ] && [ "$nsrc" != 0 ]; then func="FAIL(no model cells/$c.v)"; fi
 if [ -f $TOP_DIR/cells/$c.v ]; then
     TH_DIR=$dir TH_TOP=$top TH_WORK=$work/pex_$top magic_run "$TOP_DIR/scripts/pex.tcl" >$work/$top.pex.log 2>&1
     func=""

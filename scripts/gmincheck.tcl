@@ -80,10 +80,13 @@ proc cmd_audit {dirs} {
         set todo [lassign $todo d]
         foreach x [glob -nocomplain -directory $d *] {
             if {[file isdirectory $x]} { lappend todo $x; continue }
-            if {![string match *.spice $x] || [file size $x] > 2000000} continue
+            if {![string match *.spice $x]} continue
             set f [open $x]; set t [read $f]; close $f
-            if {![regexp -line {^\.lib\s+"} $t]} continue
+            # a deck is a file that runs an analysis; netlists it includes are not decks.
+            # Every deck loads the kit's models by .lib (one without is reported, not skipped)
+            if {![regexp -line -nocase {^\s*(\.(tran|op|dc|ac|control)\M|op$|tran\s)} $t]} continue
             incr n
+            if {![regexp -line {^\.lib\s+"} $t]} { lappend bad "[file tail $x] (no .lib of the kit's models)"; continue }
             set g [deck_gmin $t]
             if {![gmin_ok $g]} { lappend bad "[file tail $x] (gmin=[expr {$g eq "" ? "default" : $g}])" }
         }

@@ -150,6 +150,8 @@ $TOP_DIR/tests/verilog_check.sh >$D/verilog.log 2>&1
 sed -n '/^== planted faults/,$p' $D/verilog.log | while read -r f chk res rest; do
     case "$res" in caught|FAIL) row "Verilog view: $f" "$chk check" $res ;; esac
 done
+# every planted Verilog fault reported (an early stop must not pass as fewer faults)
+nv=$(grep -c '^Verilog view: ' $sum); [ "$nv" = 8 ] || row "Verilog view faults planted" "$nv of 8 rows" FAIL
 
 # the blocks (issue 6): damaged netlists, models, schematics and a cut routed wire
 (cd $TOP_DIR && bash tests/blocks_damage.sh) >$D/blocks.log 2>&1; brc=$?
@@ -158,8 +160,10 @@ grep -E ' (caught|MISSED)$' $D/blocks.log | while read -r line; do
     row "block: $name" "tests/blocks_damage.sh" $([ "$res" = caught ] && echo caught || echo FAIL)
 done
 [ $brc = 0 ] || [ $brc = 1 ] || row "block damage campaign" "did not run (rc=$brc, see $D/blocks.log)" FAIL
+nb=$(grep -c '^block: ' $sum); [ "$nb" = 9 ] || row "block faults planted" "$nb of 9 rows (see $D/blocks.log)" FAIL
 # a kit cell planted among ours (built from our own inv_1, no kit cell copied): kitxor
-$TOP_DIR/tests/damage_kitxor.sh >>$sum
+n0=$(wc -l <$sum); $TOP_DIR/tests/damage_kitxor.sh >>$sum; krc=$?
+[ $krc = 0 ] && [ $(wc -l <$sum) = $((n0 + 1)) ] || row "kit cell planted as ours" "damage_kitxor.sh exit $krc, $(( $(wc -l <$sum) - n0 )) row(s)" FAIL
 
 # 10. leakage benches at ngspice's default gmin (1e-12 S): the gmin test must see the
 #     states move when gmin drops 1000x; a deck stripped of its gmin option: the audit

@@ -171,7 +171,12 @@ foreach line [split $sim \n] {
     if {[regexp {^(\S+) MISMATCH} $line]} { puts "  $line" }
 }
 foreach cell $cells {
-    if {![dict exists $info $cell]} { puts "$cell PASS module present, no logic"; continue }
+    if {![dict exists $info $cell]} {
+        # no model: only a cell without signal pins (tap, fills, decap) may have none
+        set sig [lmap p [cdlPins $cell] {if {$p in $powerPins} continue; set p}]
+        if {[llength $sig]} { puts "$cell FAIL no model cells/$cell.v for signal pins [join $sig ,]"; incr fails; continue }
+        puts "$cell PASS module present, no signal pin"; continue
+    }
     if {![dict exists $res $cell]} { puts "$cell FAIL no result"; incr fails; continue }
     lassign [dict get $res $cell] nv nb
     set unit [expr {$cell eq "dfrtp_1" ? "steps" : "vectors"}]

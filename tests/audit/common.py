@@ -35,10 +35,12 @@ def corners():
 
 
 def nokit():
-    """True when the kit is missing (no $PDK_ROOT, or an unknown $PDK)"""
-    root = os.environ.get("PDK_ROOT", "")
-    pdk = os.environ.get("PDK", "sky130A")
-    return not root or pdk != "sky130A" or not os.path.isdir(os.path.join(root, pdk))
+    """'' when the sky130A kit is there; else the project's one line "nokit: <what is
+    missing>", from the project's kit check (.ci/kitcheck.sh, which reads only the
+    environment and the file system)"""
+    root = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+    r = subprocess.run(["bash", os.path.join(root, ".ci", "kitcheck.sh")], capture_output=True, text=True)
+    return "" if r.returncode == 0 else (r.stderr.strip().splitlines() or ["nokit: the kit check failed"])[0]
 
 
 def netlist(lib, top, pex=None):

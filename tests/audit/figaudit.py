@@ -1348,7 +1348,7 @@ def main():
     sub.add_parser("selftest")
     a = ap.parse_args()
     if C.nokit():
-        print("nokit")
+        print(C.nokit())
         return 1
     if a.cmd == "measure":
         return measure(max(1, a.jobs))

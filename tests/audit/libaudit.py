@@ -47,7 +47,7 @@ Subcommands (python3 tests/audit/libaudit.py ...):
 
 Tolerances: delay max(15 %, 15 ps) (a 0.1 ns floor), transition and capacitance 15 %;
 energy 25 % with a 2 fJ floor, leakage 25 % with a 1 fW floor; constraints max(15 %,
-50 ps); timing_sense exact.  No PDK (common.nokit()): every subcommand prints nokit, exit 1.
+50 ps); timing_sense exact.  No PDK (common.nokit()): every subcommand prints the one line nokit: <what is missing>, exit 1.
 """
 import argparse
 import concurrent.futures
@@ -2173,7 +2173,7 @@ def selftest(args):
 # ---------------------------------------------------------------------------------
 def main(argv=None):
     if common.nokit():
-        print("nokit")
+        print(common.nokit())
         return 1
     ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     sub = ap.add_subparsers(dest="cmd", required=True)

@@ -8,37 +8,60 @@ template; the retargeter moves it from the 1.8 V source template to the thick-ox
 ## Two commands
 
     make        # build every cell at both templates into build/ (git-ignored)
-    make test   # sign-off: DRC (Magic and KLayout), LVS, pins, abutment arrays, planted faults
+    make test   # sign-off: DRC (Magic and KLayout), LVS, pins, abutment arrays, views, blocks,
+                # planted faults, and every gate at its limit
 
-Figures not yet met are listed in `UNMET.md` (one row each); `.ci/run` prints it after the
-test, and `make release` is refused while it holds a row.
+On a fresh machine of this kind, `bash .ci/run` does the set-up and then runs `make test`:
+it checks the kit first, installs what `.ci/packages` names and the machine lacks (below),
+runs `make test`, and prints `UNMET.md`. Figures not yet met are listed in `UNMET.md` (one
+row each: figure, target, measured, where it is measured, issue); `make release` is refused
+while it holds a row.
 
 Both run in parallel on all cores (`-j$(nproc)` is set in the Makefile); `make test` runs
-its stages in order (layouts, cell checks, views, view checks, blocks, planted faults) and prints
-the time of each (`scripts/stages.sh`). Measured from a clean clone beside the project on
-2026-12-16, on 2 cores (`taskset -c 0,1 bash .ci/run`, empty HOME): **32.7 min** (1961 s;
-114 passed, 0 failed; an earlier run of the same work on a busier machine took 38.6 min).
-Stages: layouts 75 s, cell checks 190 s, views 1363 s, view checks 159 s (the independent
-audit's 124 s, kitcompare, gmin test and kitcross included), blocks 45 s, planted faults
-128 s. (The session before issue 14 measured 19.1 min, views 710 s:
-the Liberty now holds one timing group per side state of every non-unate pair, `fa_1`'s
-SUM 12 instead of 6, input-pin and clock-pin energy benches, and finer steps at the
-fastest points. Characterisation takes about 2800 s of CPU, `fa_1` 4 x 280 s,
-`incdec_1` 4 x 205 s and `dfrtp_1` 4 x 130 s of it.)
-Characterisation of fa_1, incdec_1 and dfrtp_1 is still the largest
-part of the views stage. Every ngspice deck sets
+its stages in order (hygiene, layouts, cell checks, views, view checks, blocks, planted
+faults, gates) and prints the time of each (`scripts/stages.sh`). Measured from a clean clone
+beside the project on 2026-12-16, on 2 cores (`taskset -c 0,1 bash .ci/run`, empty HOME):
+**32.7 min** before issue 15 (1961 s; 114 passed, 0 failed). Stages: layouts 75 s, cell
+checks 190 s, views 1363 s, view checks 159 s (the independent audit's 124 s, kitcompare,
+gmin test and kitcross included), blocks 45 s, planted faults 128 s. Characterisation takes
+about 2800 s of CPU, `fa_1` 4 x 280 s, `incdec_1` 4 x 205 s and `dfrtp_1` 4 x 130 s of it,
+the largest part of the views stage. Every ngspice deck sets
 `.option num_threads=1`: ngspice 45 defaults to two OpenMP threads, and two benches that
-each spin two threads on two cores ran 15 times slower (94 s instead of 5.5 s, measured). Nothing beyond the
-tools this machine ships is needed. Every bench loads the kit's own model library through
+each spin two threads on two cores ran 15 times slower (94 s instead of 5.5 s, measured).
+Every bench loads the kit's own model library through
 `thickhop/models.tcl`: `build/models/sky130.lib.spice` is the kit's `combined/sky130.lib.spice`
 (every corner section, its parameter and global includes, verbatim) with the FET models cut
 down to the five devices we use, written once per build. It loads in 0.9 s instead of 8.5 s,
 and the results are bit-identical (fa_1's 49-point arc table and the leakage of nand2_1 and
-lsup_1 compared); nothing of the kit is committed. Nothing beyond the
-tools this machine ships is needed (magic, netgen, klayout, tclsh, the sky130A kit at
-`$PDK_ROOT`). `.ci/run` calls `make test`. The sign-off table is printed and kept in
+lsup_1 compared); nothing of the kit is committed. The sign-off table is printed and kept in
 `build/reports/foundation.txt` (a copy of the last landed run is in `reports/`), with a
 KLayout picture of each abutment array in `build/reports/array_<template>.png`.
+
+**Kit, set-up and hygiene.** Every entry point needs the sky130A kit at `$PDK_ROOT`. If
+`PDK_ROOT` is unset or empty, `$PDK_ROOT/sky130A` or one of the kit files the project reads
+is missing, or `PDK` is set to anything but `sky130A` (unset counts as `sky130A`), then
+`make`, `make test`, `make -f flow/blocks.mk`, `.ci/run`, every check script (through
+`scripts/lib.sh`) and `tests/audit/run.sh` print one line, `nokit: <what is missing>`, and
+exit 1 within about 0.1 s, before anything is built or installed. The check is
+`.ci/kitcheck.sh`; the Makefiles include `.ci/kitguard.mk`, which puts make in question mode
+so that GNU make adds no `***` line of its own. `tests/nokit.sh` runs each entry point in a
+temporary copy with the kit missing in four ways, each of which must be refused, and with
+the kit, which must get past the guard; it also plants four damaged guards, which it must
+catch. `.ci/run` then runs `.ci/setup`, which installs what `.ci/packages` names once and
+the machine lacks (`apt-get update` once, then `apt-get install -y`; pip for python3) and
+says so in one line when nothing is missing. Today the list is make, tcl, python3, bc and
+git: the EDA tools come with the machine, every Python file imports only the standard
+library, and KLayout brings its own Python. `make quick` builds and checks inv_1 and nand2_1
+at both templates and runs the hygiene checks, in under a minute; `tests/home.sh` runs it in
+a copy of the tracked files with HOME an empty folder. `.gitignore` hides `*.spef`, `*.def`
+and `*.log`. `tests/tracked.sh` fails when a file under `tests/cases/` or `tests/fixtures/`
+is not tracked (ignored files count too; add such a fixture with `git add -f`), or when a
+tracked script names a path there that is not tracked. These three checks form the first
+stage of `make test`, `hygiene`, about 30 s on 2 cores, and need no build. Nothing in the
+suite is skipped: a cell with signal pins and devices but no Verilog model fails its
+function check, every cell with a delay table has its arc re-simulated, every planted
+fault group must report all its rows, and the gmin audit reports a deck without the kit's
+model library instead of passing over it.
 
 ## Layout
 
@@ -684,3 +707,11 @@ passed by the built library (case `built`).
 | `audit.fig.energy` | report energies (lsup_1.txt) against the audit | 25 % + half the printed last digit | two-sided | `at1.2345.high25.5pct`, `at1.2345.low25.5pct`, `at0.0731.high25.5pct`, `at0.0731.low25.5pct`, `at-2.43.high25.5pct`, `at-2.43.low25.5pct`, `at5700.high25.5pct`, `at5700.low25.5pct`, `rounded0.30.reportlow.past`, `rounded0.30.reporthigh.past`, `notanumber`, `unmeasured` | `at1.2345.high24.5pct`, `at1.2345.low24.5pct`, `at0.0731.high24.5pct`, `at0.0731.low24.5pct`, `at-2.43.high24.5pct`, `at-2.43.low24.5pct`, `at5700.high24.5pct`, `at5700.low24.5pct`, `rounded0.30.reportlow.inside`, `rounded0.30.reporthigh.inside` |
 | `audit.fig.leakage` | report leakage (leakage.txt, sizing.txt, lsup_1.txt) against the audit | 25 % + half the printed last digit; a bare 0 exact | two-sided | `at1.2345.high25.5pct`, `at1.2345.low25.5pct`, `at0.0731.high25.5pct`, `at0.0731.low25.5pct`, `at-2.43.high25.5pct`, `at-2.43.low25.5pct`, `at5700.high25.5pct`, `at5700.low25.5pct`, `rounded0.30.reportlow.past`, `rounded0.30.reporthigh.past`, `zero.bare.high1e-3`, `zero.bare.low1e-9`, `zero.0.00.high.past`, `zero.0.00.low.past`, `notanumber`, `unmeasured` | `at1.2345.high24.5pct`, `at1.2345.low24.5pct`, `at0.0731.high24.5pct`, `at0.0731.low24.5pct`, `at-2.43.high24.5pct`, `at-2.43.low24.5pct`, `at5700.high24.5pct`, `at5700.low24.5pct`, `rounded0.30.reportlow.inside`, `rounded0.30.reporthigh.inside`, `zero.exact`, `zero.0.00.high.inside`, `zero.0.00.low.inside` |
 | `audit.fig.lowest` | lsup_1.txt lowest working LVPWR against the audit's scan | the same 25 mV grid point (0.5 mV) | two-sided | `gridstep.low`, `gridstep.high`, `high0.6mV`, `low0.6mV`, `auditnone` | `equal`, `high0.4mV`, `low0.4mV` |
+| `nokit.make` | `make` without the kit (exit status, whole output, files created, time); with the kit, its first line | refused: exit != 0, exactly one line `nokit: ...` naming what is missing, nothing created, <= 3 s; with the kit: not refused | exact (time one-sided) | `no-pdk-root`, `empty-pdk-root`, `partial-kit`, `pdk-sky130B` | `kit` |
+| `nokit.make_test` | `make test`, the same | the same | exact (time one-sided) | `no-pdk-root`, `empty-pdk-root`, `partial-kit`, `pdk-sky130B` | `kit` |
+| `nokit.ci` | `bash .ci/run` before installing anything, the same | the same | exact (time one-sided) | `no-pdk-root`, `empty-pdk-root`, `partial-kit`, `pdk-sky130B` | `kit` |
+| `nokit.blocks_mk` | `make -f flow/blocks.mk`, the same | the same | exact (time one-sided) | `no-pdk-root`, `empty-pdk-root`, `partial-kit`, `pdk-sky130B` | `kit` |
+| `nokit.lib_sh` | a script sourcing `scripts/lib.sh` (every check script), the same | the same | exact (time one-sided) | `no-pdk-root`, `empty-pdk-root`, `partial-kit`, `pdk-sky130B` | `kit` |
+| `nokit.audit` | `tests/audit/run.sh`, the same | the same | exact (time one-sided) | `no-pdk-root`, `empty-pdk-root`, `partial-kit`, `pdk-sky130B` | `kit` |
+| `nokit.selftest` | `tests/nokit.sh` on copies with one guard removed or weakened | each damage shows as a wrong case | exact | `makefile-unguarded`, `ci-unguarded`, `lib-unguarded`, `kitcheck-any-pdk` | `intact` |
+| `hygiene.tracked` | files under `tests/cases/` and `tests/fixtures/`, and the paths there named by tracked files, against git's index | all tracked | exact | `untracked-case`, `ignored-fixture`, `missing-ref` | `tree`, `clean-copy` |
