@@ -34,7 +34,7 @@ RESULTS := $(CELLS:%=$(B)/thickhop_src/chk/thickhop_src__%.result) \
            $(B)/thickhop_src/chk/array.result $(T)/chk/array.result \
            $(T)/chk/lef.result $(T)/chk/liberty.result $(T)/chk/verilog.result $(T)/chk/kitxor.result \
            $(T)/chk/kitcompare.result $(T)/chk/gmin.result $(T)/chk/audit.result \
-           $(THB_BLOCKS:%=$(B)/blocks/chk/%.result)
+           $(THB_BLOCKS:%=$(B)/blocks/chk/%.result) $(THB_CHECKS)
 LIBS    := $(CORNERS:%=$(T)/lib/thickhop__%.lib)
 VIEWS   := $(T)/thickhop.lef $(LIBS) $(T)/thickhop.v
 DATASHEETS := $(VIEW_CELLS:%=$(T)/datasheets/%.md)

@@ -16,7 +16,8 @@ case "${PDK:-sky130A}" in
     *) nokit "PDK=$PDK, but this project is built for sky130A only (set PDK=sky130A, or unset PDK)" ;;
 esac
 [ -d "$PDK_ROOT/sky130A" ] || nokit "$PDK_ROOT/sky130A is missing (PDK_ROOT=$PDK_ROOT holds no sky130A kit)"
-# every file of the kit that the project reads (Magic, netgen, KLayout, ngspice, hd cells)
+# every file of the kit that the project reads (Magic, netgen, KLayout, ngspice, hd cells,
+# the OpenRCX rules of the blocks' RC corners)
 for f in libs.tech/magic/sky130A.magicrc \
          libs.tech/netgen/sky130A_setup.tcl \
          libs.tech/klayout/drc/sky130A_mr.drc \
@@ -25,7 +26,10 @@ for f in libs.tech/magic/sky130A.magicrc \
          libs.tech/combined/continuous/models_fet.spice \
          libs.tech/combined/continuous/models_resistors.spice \
          libs.ref/sky130_fd_sc_hd/gds/sky130_fd_sc_hd.gds \
-         libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef; do
+         libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef \
+         libs.tech/openlane/rules.openrcx.sky130A.nom.calibre \
+         libs.tech/openlane/rules.openrcx.sky130A.max.calibre \
+         libs.tech/openlane/rules.openrcx.sky130A.min.calibre; do
     [ -f "$PDK_ROOT/sky130A/$f" ] || nokit "$PDK_ROOT/sky130A/$f is missing (the sky130A kit at PDK_ROOT=$PDK_ROOT is incomplete)"
 done
 exit 0

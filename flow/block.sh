@@ -1,22 +1,24 @@
 #!/bin/bash
 # The block flow of issue 6 for one block: flow/block.sh BLOCK   (from the repository root;
 # make -f flow/blocks.mk build/blocks/chk/BLOCK.result).  Inputs: blocks/BLOCK.v (RTL),
-# blocks/BLOCK.sdc, blocks/BLOCK_model.py (writes the vectors), blocks/BLOCK_tb.v, and
-# optionally blocks/BLOCK.require (cells the routed block must contain).
-# Steps: synth (Yosys) -> gate sim -> P&R (OpenROAD) -> STA tt/ss -> merge (Magic, flat
+# blocks/BLOCK.sdc, blocks/spec.tcl, blocks/BLOCK_model.py (writes the vectors), blocks/BLOCK_tb.v, and
+# blocks/BLOCK.require (cells the routed block must contain; mandatory).
+# Steps: synth (Yosys) -> gate sim -> P&R (OpenROAD) -> STA at the spec's corners with
+# OpenRCX parasitics (blocks/spec.tcl) -> timing verdict -> merge (Magic, flat
 # GDS) -> Magic drc(full) + extraction -> KLayout deck -> LVS (netgen) -> routed sim.
 # Writes build/blocks/BLOCK/ (all outputs, summary.txt) and build/blocks/chk/BLOCK.result;
 # exits 1 if any check fails.
 # env knobs: UTIL (placement utilisation target, %), SKIP_PNR=1 (reuse the routed DEF),
-# NETLIST_OVERRIDE / MODEL_ARGS / LVS_SCHEM_OVERRIDE (used by tests/blocks_damage.sh).
+# NETLIST_OVERRIDE / MODEL_ARGS / LVS_SCHEM_OVERRIDE / LVS_VERILOG (for trying a fault by
+# hand; a result made with any knob but UTIL fails: it is not a sign-off).
 set -u
 B=$1
 cd "$(dirname "$0")/.."
+.ci/kitcheck.sh || exit 1
 ROOT=$(pwd)
 D=$ROOT/build/blocks/$B
 mkdir -p $D $ROOT/build/blocks/chk
 LIB_TT=$ROOT/lib/thickhop__tt_025C_3v30.lib
-LIB_SS=$ROOT/lib/thickhop__ss_100C_3v00.lib
 TLEF=$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef
 MAGIC="magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc"
 [ -f $ROOT/build/blocks/platform/stamp ] || bash $ROOT/flow/platform.sh || exit 1
@@ -77,18 +79,17 @@ if awk '/^COMPONENTS/,/^END COMPONENTS/' $D/$B.def | grep -E '^\s+- ' | awk '{pr
 fi
 
 # ---------------------------------------------------------------- STA
-for c in tt_025C_3v30 ss_100C_3v00; do
-    lib=$ROOT/lib/thickhop__$c.lib
-    ( cd $D && step sta_${c%%_*} env BLOCK=$B OUT=$D LIB=$lib CORNER=$c SDC=$ROOT/blocks/$B.sdc \
+# every corner of blocks/spec.tcl, each with its Liberty and the kit's OpenRCX rules of its
+# RC corner (flow/sta.tcl); the verdict is flow/spec_util.tcl's block_verdict (setup and
+# hold slack >= 0, no max-slew/capacitance/fanout violator, every loaded net extracted)
+CORNERS=$(tclsh $ROOT/flow/spec_util.tcl corners) || fail "blocks/spec.tcl unreadable"
+for c in $CORNERS; do
+    ( cd $D && step sta_$c env BLOCK=$B OUT=$D CORNER=$c SDC=$ROOT/blocks/$B.sdc \
         openroad -exit $ROOT/flow/sta.tcl ) || fail "STA $c"
 done
-stav() { awk -v k=$2 '{for(i=1;i<NF;i++) if($i==k) print $(i+1)}' $D/sta_$1.txt 2>/dev/null; }
-slack_tt=$(stav tt_025C_3v30 wns_ns); fmax_tt=$(stav tt_025C_3v30 fmax_mhz)
-slack_ss=$(stav ss_100C_3v00 wns_ns); fmax_ss=$(stav ss_100C_3v00 fmax_mhz)
-hold_tt=$(stav tt_025C_3v30 whs_ns); hold_ss=$(stav ss_100C_3v00 whs_ns)
-for v in "$slack_tt" "$slack_ss" "$hold_tt" "$hold_ss"; do
-    [ -n "$v" ] && awk -v s=$v 'BEGIN{exit !(s >= 0)}' || fail "timing: negative or missing slack ($v)"
-done
+step timing tclsh $ROOT/flow/spec_util.tcl verdict $B $D || fail "timing: $(grep -h 'FAIL$' $D/timing.log | tr '\n' ';')"
+stav() { awk -v k=$2 '$1==k{print $2}' $D/sta_$1.txt 2>/dev/null; }
+timing=$(tail -1 $D/timing.log | awk '{print $NF}')
 
 # ---------------------------------------------------------------- merge, Magic DRC, extraction
 step merge env BLOCK=$B OUT=$D CELLS=$ROOT/build/blocks/cells TLEF=$TLEF $MAGIC $ROOT/flow/merge.tcl </dev/null || fail "merge"
@@ -130,11 +131,18 @@ sim=ok
 grep -q '^SIM PASS' $D/sim_syn.out 2>/dev/null && grep -q '^SIM PASS' $D/sim_route.out 2>/dev/null || sim=FAIL
 
 # ---------------------------------------------------------------- required cells
-if [ -f $ROOT/blocks/$B.require ]; then
+# blocks/<block>.require is mandatory: without it a block's content would go unchecked
+if [ -s $ROOT/blocks/$B.require ]; then
     for c in $(grep -v '^#' $ROOT/blocks/$B.require); do
         grep -qE "^\s+- \S+ thickhop__$c " $D/$B.def || fail "cell thickhop__$c missing from the routed block"
     done
+else
+    fail "blocks/$B.require is missing or empty"
 fi
+# a result made with one of the test knobs is not a sign-off (make test unexports them)
+knobs=""
+for k in SKIP_PNR NETLIST_OVERRIDE MODEL_ARGS LVS_SCHEM_OVERRIDE LVS_VERILOG; do [ -n "${!k:-}" ] && knobs="$knobs $k=${!k}"; done
+[ -z "$knobs" ] || fail "run with knobs:$knobs (not a sign-off)"
 
 # ---------------------------------------------------------------- summary
 rv() { awk -v k=$1 '$1==k{print $2}' $D/$B.pnr.rpt 2>/dev/null; }
@@ -149,8 +157,11 @@ verdict=pass; [ $ok = 1 ] || verdict=FAIL
     printf '%-28s %s\n' "logic cell area" "$area um2"
     printf '%-28s %s\n' "die / core" "$die um / $core um2"
     printf '%-28s %s\n' "utilisation" "$util % (logic cells / core)"
-    printf '%-28s %s\n' "tt 25C 3.3V slack / Fmax" "setup $slack_tt ns, hold $hold_tt ns / $fmax_tt MHz ($(stav tt_025C_3v30 fmax_r2r_mhz) MHz reg-to-reg)"
-    printf '%-28s %s\n' "ss 100C 3.0V slack / Fmax" "setup $slack_ss ns, hold $hold_ss ns / $fmax_ss MHz ($(stav ss_100C_3v00 fmax_r2r_mhz) MHz reg-to-reg)"
+    for c in $CORNERS; do
+        printf '%-28s %s\n' "$c slack / Fmax" "setup $(stav $c wns_ns) ns, hold $(stav $c whs_ns) ns / $(stav $c fmax_mhz) MHz ($(stav $c fmax_r2r_mhz) MHz reg-to-reg), RC $(awk '$1=="rc.corner"{print $2}' $D/sta_$c.setup 2>/dev/null)"
+        printf '%-28s %s\n' "" "max slew / cap / fanout: worst $(stav $c worst_max_slew) ns / $(stav $c worst_max_capacitance) pF / $(stav $c worst_max_fanout), violators $(stav $c viol_max_slew)/$(stav $c viol_max_capacitance)/$(stav $c viol_max_fanout)"
+    done
+    printf '%-28s %s\n' "timing verdict" "$timing (flow/spec_util.tcl block_verdict)"
     printf '%-28s %s\n' "route DRC (TritonRoute)" "$route_drc"
     printf '%-28s %s\n' "taps" "widest gap between taps $(rv tap_gap_um) um (<= 29), row end to tap $(rv tap_end_gap_um) um"
     printf '%-28s %s\n' "Magic drc(full)" "$magic_drc"
@@ -165,7 +176,10 @@ verdict=pass; [ $ok = 1 ] || verdict=FAIL
     [ -s $D/failures.txt ] && { echo "failures:"; sed 's/^/    /' $D/failures.txt; }
     echo "verdict $verdict"
 } >$D/summary.txt
-line="$B cells=$ncell util=${util}% slack_tt=$slack_tt fmax_tt=$fmax_tt slack_ss=$slack_ss fmax_ss=$fmax_ss magic=$magic_drc klayout=$klayout_drc lvs=$lvs sim=$sim route_drc=$route_drc $verdict"
+r3() { [ -n "$1" ] && printf '%.3f' "$1" 2>/dev/null || echo NA; }
+setup=; hold=
+for c in $CORNERS; do setup="$setup,${c%%_*}:$(r3 $(stav $c wns_ns))"; hold="$hold,${c%%_*}:$(r3 $(stav $c whs_ns))"; done
+line="$B cells=$ncell util=${util}% setup_ns=${setup#,} hold_ns=${hold#,} fmax_tt=$(stav tt_025C_3v30 fmax_mhz) fmax_ss=$(stav ss_100C_3v00 fmax_mhz) timing=${timing:-NA} magic=$magic_drc klayout=$klayout_drc lvs=$lvs sim=$sim route_drc=$route_drc $verdict"
 echo "$line" >$ROOT/build/blocks/chk/$B.result
 echo "$line"
 [ $ok = 1 ]

@@ -7,6 +7,7 @@
 # Nothing of the kit or of $FLOW_HOME is copied; the kit tech LEF is read in place.
 set -eu
 cd "$(dirname "$0")/.."
+.ci/kitcheck.sh || exit 1
 src=build/thickhop
 cells="inv_1 inv_2 inv_4 buf_2 buf_4 nand2_1 nor2_1 xor2_1 mux2_1 ha_1 fa_1 incdec_1 pri_1
        dfrtp_1 conb_1 lsup_1 tap decap_4 fill_1 fill_2 fill_4"

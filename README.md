@@ -504,12 +504,47 @@ density in the row). The hvl anchors are read from `../shared/anchors` beside th
   (layers and vias only) and `lib/thickhop.lef` (SITE `thickhop_site`, met1 tracks at
   0.37 um on the cells' pin tracks); taps every 58 sites; met1 rails and met4 straps; LVPWR
   on a met2 stripe of its own over the `lsup_1` column (one shifter per row, stacked);
-  no CTS (one small clock, ideal in STA); TritonRoute. OpenSTA at tt and ss. Magic merges
+  no CTS (one small clock, routed as a signal, propagated over its extracted wire in STA);
+  TritonRoute. OpenSTA at tt, ss and ff with the routed wires extracted by OpenRCX with the
+  kit's rules (tt nominal, ss max, ff min RC), against the timing spec (below). Magic merges
   the DEF with our cell layouts (flat GDS), `drc(full)` and the KLayout deck, extraction,
   netgen LVS against the synthesized netlist expanded with the cells' CDL.
 - `tests/blocks_damage.sh` (run in the damage stage): swapped outputs, a changed model
   formula, swapped incdec_1 inputs in the routed netlist, swapped mux inputs, a cut CLK
   wire in the DEF, and `lsup_1`'s LVPWR tied to VPWR, each caught by simulation or LVS.
+- **The blocks' timing spec.** `blocks/spec.tcl` is data only: one Tcl dict holding, per
+  block, the clock (name, port, 40 ns, propagated), the input and output delays port by port
+  (1 ns), input transition (0.5 ns), output load (5 fF), clock uncertainty (0.25 ns setup and
+  hold), derates (0.95 / 1.05; both from OpenLane's defaults: the kit ships none) and the
+  design-rule limits: 4.0 ns max transition and 0.08 pF max capacitance, the Liberty's own
+  table ends (the blocks take no tighter ones; the kit's OpenLane configuration asks
+  0.75 ns, which lockcode's `lsup_1` nets at 1.35 / 2.06 / 3.30 ns at ff / tt / ss would
+  break), and a max fanout of 10 from the kit's OpenLane configuration. It also holds the
+  corners: each Liberty corner names its RC corner and the kit's OpenRCX rules file
+  (`libs.tech/openlane/rules.openrcx.sky130A.<rc>.calibre`, the family the kit's own
+  configuration picks): tt with nominal, ss with max, ff_n40C_3v60 with min. The
+  hand-written SDCs state every one of these numbers. `flow/sta.tcl` extracts the routed
+  wires with OpenRCX at each corner (`extract_parasitics -ext_model_file`, written and
+  read back as SPEF; no `set_wire_rc` estimate) and writes `sta_<corner>.txt` and a set-up
+  record `sta_<corner>.setup`: what OpenSTA holds, read back through `write_sdc`, the
+  Liberty it read and the rules file with its md5. `flow/spec_util.tcl verdict` is the one
+  timing verdict of `flow/block.sh`: setup and hold slack >= 0 at every corner, no pin that
+  OpenSTA marks VIOLATED for max slew, capacitance or fanout (counted from the full
+  per-pin listing: `report_check_types -violators` leaves out what lies within 1e-15 SI of
+  its limit, a capacitance 0.1 fF over it), and no loaded net without extracted RC.
+  `tests/spec_check.tcl` (result `build/blocks/chk/spec.result`, after both blocks)
+  compares everything with the spec by value: every SDC, read in a safe interpreter that
+  refuses any command it does not know; each corner's set-up record and the rules file
+  OpenRCX says it read; the spec's own RC pairing; and every Liberty's
+  `default_max_transition`, output-pin `max_capacitance` and last table index.
+  `tests/gates/block.sh` moves the period and the hold uncertainty so that the worst slack
+  is -1 / +1 ps, moves each design-rule limit one step past and one step inside the worst
+  pin, and runs the spec test on damaged copies (an SDC, a set-up record, the spec, a
+  Liberty). Measured (extracted RC, this SDC): lockcode setup / hold slack 26.34 / 0.344 ns
+  at tt, 19.29 / 0.164 ns at ss, 30.65 / 0.450 ns at ff (Fmax 73.2 / 48.3 / 106.9 MHz);
+  everycell 29.97 / 0.344, 24.82 / 0.164, 33.11 / 0.450 ns (99.7 / 65.9 / 145.2 MHz).
+  Against the former estimate the extracted RC costs 0.05-0.28 ns of setup slack; the
+  uncertainty and derates 0.5-1.2 ns of setup and exactly 0.25 ns of hold.
 - The library LEF lists each cell's mcon cuts as OBS (`scripts/lef_cuts.py`): Magic's
   `lef write` leaves them out, and TritonRoute once put a pin-access mcon 0.015 um from a
   cell's own mcon.
@@ -680,6 +715,15 @@ passed by the built library (case `built`).
 | `audit.planted` | the independent audit on a Liberty or report with a planted error | caught | exact | `planted` | `built` |
 | `block.flow` | a block's gate simulation, LVS and model with a planted error | caught | exact | `planted` | `built` |
 | `release.unmet` | `make release` against the rows of `UNMET.md` | 0 rows | one-sided | `one-row` | `no-row` |
+| `block.setup_slack` | worst setup (and recovery) slack of the routed lockcode over every spec corner (OpenSTA, OpenRCX parasitics), period moved | >= 0 ns | one-sided | `slack-1ps` | `slack+1ps` |
+| `block.hold_slack` | worst hold (and removal) slack over every spec corner, hold uncertainty moved | >= 0 ns | one-sided | `slack-1ps` | `slack+1ps` |
+| `block.max_slew` | pins whose slew is over the max transition (every pin, every corner), the SDC limit moved to the worst pin's slew -/+ 1 ps | 0 pins | one-sided | `slew-over-limit` | `slew-at-limit` |
+| `block.max_capacitance` | pins whose load is over the max capacitance, the limit moved to the worst pin's -/+ 0.1 fF | 0 pins | one-sided | `cap-over-limit` | `cap-at-limit` |
+| `block.max_fanout` | pins whose fanout is over the max fanout, the limit at the worst fanout - 1 / equal to it | 0 pins | one-sided | `fanout-over-limit` | `fanout-at-limit` |
+| `spec.sdc` | every block SDC, read by value, against `blocks/spec.tcl` (clock, delays, transition, load, uncertainty, derates, limits; nothing else) | equal (1e-9 relative) | two-sided | `period+1ps`, `period-1ps`, `input-delay+1ps`, `extra-constraint` | `unchanged`, `same-values-rewritten` |
+| `spec.derate` | early / late derate in the SDC and in each corner run's set-up record (OpenSTA's `write_sdc`) | equal | two-sided | `sdc-late+0.001`, `setup-early-0.001` | `unchanged` |
+| `spec.rc_pair` | each corner's RC (tt nominal, ss max, ff min) and the kit's rules file: in the spec, in each run's set-up record (path and md5) and in OpenRCX's log | equal | exact | `record-swap-tt-ss`, `spec-swap-tt-ss` | `unchanged` |
+| `spec.lib_limits` | `lib/thickhop__*.lib`: `default_max_transition`, every output pin's `max_capacitance`, the last table indices | equal to the spec (4.0 ns, 0.08 pF) | two-sided | `default-max-transition+1ps`, `pin-max-capacitance+0.1fF` | `unchanged` |
 | `lsup.swing` | lsup_1 X 30 ns after each A edge, against VPWR (ngspice `ok` of every pulse, and bench 2's swing check in Tcl) | X >= 0.95 VPWR after a rise, X <= 0.05 VPWR after a fall | two-sided (one bound per rail) | `spice.high0.945`, `tcl.high0.945`, `spice.low0.055`, `tcl.low0.055` | `spice.high0.955`, `tcl.high0.955`, `spice.low0.045`, `tcl.low0.045` |
 | `lsup.delay` | lsup_1 50 % delays A (LVPWR/2) -> X (VPWR/2), rise and fall (ngspice `ok`) | 0 < delay < 20 ns | two-sided | `spice.rise20.1ns`, `spice.fall20.1ns`, `spice.rise0ns`, `spice.fall0ns`, `spice.rise-0.1ns`, `spice.fall-0.1ns`, `spice.rise-unmeasured`, `spice.fall-unmeasured` | `spice.rise19.9ns`, `spice.fall19.9ns`, `spice.both1ns` |
 | `lsup.stress` | lsup_1 worst abs(V) over time between two terminals of a thin-oxide device, per terminal pair (dg ds db gs gb sb, and a terminal on node 0) | <= 1.98 V | two-sided (either polarity) | `dg.pos1.99V`, `dg.neg1.99V`, `dg.pos1.981V`, `ds.pos1.99V`, `ds.neg1.99V`, `ds.pos1.981V`, `db.pos1.99V`, `db.neg1.99V`, `db.pos1.981V`, `gs.pos1.99V`, `gs.neg1.99V`, `gs.pos1.981V`, `gb.pos1.99V`, `gb.neg1.99V`, `gb.pos1.981V`, `sb.pos1.99V`, `sb.neg1.99V`, `sb.pos1.981V`, `gs.gnd.pos1.99V` | `dg.pos1.97V`, `dg.neg1.97V`, `dg.pos1.979V`, `ds.pos1.97V`, `ds.neg1.97V`, `ds.pos1.979V`, `db.pos1.97V`, `db.neg1.97V`, `db.pos1.979V`, `gs.pos1.97V`, `gs.neg1.97V`, `gs.pos1.979V`, `gb.pos1.97V`, `gb.neg1.97V`, `gb.pos1.979V`, `sb.pos1.97V`, `sb.neg1.97V`, `sb.pos1.979V`, `gs.gnd.pos1.97V` |

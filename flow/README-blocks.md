@@ -72,15 +72,20 @@ and `$fatal` on any mismatch. They run on the synthesized netlist and on the rou
   logic cell. Then `filler_placement` adds fill_4/2/1. `optimize_mirroring` is not used:
   each mirrored orientation costs another pin-access pattern (incdec_1: about 19 s
   each). **CTS is skipped.** There is one clock with 6 (lockcode) or 4 (everycell)
-  flops, routed as a signal. STA uses an ideal clock.
+  flops, routed as a signal. STA propagates the clock over its extracted wire.
 - **Route:** FastRoute, then TritonRoute (`detailed_route`). The violation count must be 0.
-- **STA** (`flow/sta.tcl`, OpenROAD's OpenSTA) runs on the routed database at tt
-  (`thickhop__tt_025C_3v30.lib`) and at ss (`thickhop__ss_100C_3v00.lib`).
-  - Wire RC is estimated from placement using the tech LEF's met2 RC; it is not extracted.
-  - `blocks/<block>.sdc` sets a 40 ns clock (25 MHz, the level shifter's design point),
-    with inputs and outputs 1 ns from the edge.
+- **STA** (`flow/sta.tcl`, OpenROAD's OpenSTA) runs on the routed database at every corner
+  of the timing spec `blocks/spec.tcl`: tt_025C_3v30, ss_100C_3v00 and ff_n40C_3v60, each
+  with its Liberty and the routed wires extracted by OpenRCX with the kit's rules of its RC
+  corner (`libs.tech/openlane/rules.openrcx.sky130A.{nom,max,min}.calibre`).
+  - `blocks/<block>.sdc` states what the spec holds: a 40 ns clock (25 MHz, the level
+    shifter's design point), propagated; inputs and outputs 1 ns from the edge; 0.25 ns
+    clock uncertainty; derates 0.95 / 1.05; max transition, capacitance and fanout.
+  - Each run writes `sta_<corner>.txt` and a set-up record `sta_<corner>.setup`;
+    `flow/spec_util.tcl verdict` judges them (slack >= 0, no design-rule violator, every
+    loaded net extracted) and `tests/spec_check.tcl` compares them with the spec.
   - Fmax = 1 / (period - worst setup slack) over all paths. The input paths include
-    the level shifter (7.8 ns at tt on DN). The reg-to-reg Fmax is reported separately.
+    the level shifter (12.6 ns at ss on DN). The reg-to-reg Fmax is reported separately.
 - **Merge:** Magic loads our cell .mag files, the kit tech LEF (for via definitions) and
   the DEF, saves `<block>_hier.mag`, and writes a **flat** `<block>.mag` and
   `<block>.gds` (`flow/merge.tcl`) for extraction, LVS and DRC, and a hierarchical
@@ -100,7 +105,7 @@ and `$fatal` on any mismatch. They run on the synthesized netlist and on the rou
   - v2spice renames a net that differs from a port only in case (SPICE is
     case-insensitive). everycell's wire `i1` had merged with port `I1`.
 
-## Measured (2026-12-16, `taskset -c 0,1 make -j2 -f flow/blocks.mk blocks`, clean build/blocks)
+## Measured (2026-12-16, `taskset -c 0,1 make -j2 -f flow/blocks.mk blocks`, clean build/blocks; timing re-measured with the spec of issue 15)
 
 | | lockcode | everycell |
 |---|---|---|
@@ -108,9 +113,10 @@ and `$fatal` on any mismatch. They run on the synthesized netlist and on the rou
 | logic cell area | 1363.6 um2 | 916.2 um2 |
 | die / core | 66.24 x 73.26 um / 3688 um2 | 66.24 x 56.98 um / 2766 um2 |
 | utilisation (logic / core) | 37.0 % | 33.1 % |
-| tt setup slack / Fmax (reg-to-reg) | 26.93 ns / 76.5 MHz (204.8) | 30.19 ns / 102.0 MHz (221.0) |
-| ss setup slack / Fmax (reg-to-reg) | 20.13 ns / 50.3 MHz (135.5) | 25.05 ns / 66.9 MHz (149.3) |
-| hold slack tt / ss | 0.595 / 0.414 ns | 0.595 / 0.414 ns |
+| tt setup slack / Fmax (reg-to-reg), extracted RC nom | 26.34 ns / 73.2 MHz (178.2) | 29.97 ns / 99.7 MHz (249.1) |
+| ss setup slack / Fmax (reg-to-reg), RC max | 19.29 ns / 48.3 MHz (119.4) | 24.82 ns / 65.9 MHz (167.2) |
+| ff setup slack / Fmax (reg-to-reg), RC min | 30.65 ns / 106.9 MHz (254.7) | 33.11 ns / 145.2 MHz (351.9) |
+| hold slack tt / ss / ff (0.25 ns uncertainty) | 0.344 / 0.164 / 0.450 ns | 0.344 / 0.164 / 0.450 ns |
 | route DRC / Magic drc(full) / KLayout | 0 / 0 / 0 | 0 / 0 / 0 |
 | LVS | match | match |
 | sim synthesized / routed | 949 vectors pass / pass | 10001 vectors pass / pass |
