@@ -125,7 +125,7 @@ foreach c $scases {
     if {![regexp -line "^S [string map {. \\.} $id] .*\$" $log sl]} { puts "bench_lsup: case $id not in the log"; exit 2 }
     take_stress $sl gates
     set got [stress_ok $worst]
-    set must [expr {abs($val) <= $STRESS_MAX}]
+    set must [expr {abs($val) <= 1.98}]   ;# the spec's bound, written here, not read from the bench
     # the worst must be the pair under test, at |VAL|
     set right [expr {[string match "$lab *" $worstat] && abs($worst - abs($val)) < 1e-4}]
     line lsup.stress $id $must [expr {$right ? $got : !$must}] "V = $val V between [string range $lab end-1 end]: worst [format %.4f $worst] V at [lindex $worstat 0][expr {$right ? "" : " (WRONG PAIR OR VALUE)"}]"

@@ -677,7 +677,7 @@ leakage, UNMET.md with a row removed or a ratio 10 % off).
 Every gate of `make test` has cases just past its limit, on each side and of each kind,
 which must fail, and cases just inside, which must pass (`tests/gates/`, stage `gates`,
 after the planted faults). Each case script (`cell.sh`, `view.sh`, `bench.sh`,
-`block.sh`, `setup.sh`, `planted.sh`) runs the check's own code on a case input
+`limits.sh`, `block.sh`, `setup.sh`, `planted.sh`) runs the check's own code on a case input
 (the project's inputs in `tests/cases/gates/`, the rest derived from the built
 library in `build/gates/`) and prints what the gate did with it; `tests/gates/run.sh`
 collects them into `build/reports/gates.txt` and fails when a case's outcome is not what
@@ -685,7 +685,9 @@ it must be, or when this table and the cases run differ (every case named here m
 run with the outcome its column gives, every case run must be named here, and every gate
 has cases on both sides). Numeric limits are written into the cases as numbers (1.105,
 0.135 um, 1.99 V), never read from the check's own constant, so a loosened check fails its
-case. Gates that allow no difference at all (a connection, a function, a block's netlist)
+case; where a self-test places its cases around the check's constant (gmin, kitcompare,
+kitcross, the audit), the case `limit` (`tests/gates/limits.sh`) compares that constant
+with the number this table gives. Gates that allow no difference at all (a connection, a function, a block's netlist)
 are crossed by the smallest planted fault (`tests/damage.sh`, case `planted`) and
 passed by the built library (case `built`).
 
@@ -730,26 +732,26 @@ passed by the built library (case `built`).
 | `lsup.hold` | lsup_1 X over a 100 ms hold with LVPWR off (at 100 ms, min and max from 1.1 us) | within 5 % of the rail it held (>= 0.95 VPWR or <= 0.05 VPWR throughout) | one-sided per held state | `hold1.min0.945`, `hold1.end0.945`, `hold1.lost`, `hold0.max0.055`, `hold0.end0.055`, `hold0.lost` | `hold1.min0.955`, `hold0.max0.045` |
 | `lsup.lowest` | lsup_1 lowest working LVPWR per corner, the 25 mV downward scan from 1.80 V (ngspice) and its verdict | a working grid point at or below 1.80 V | one-sided | `top1.800fails`, `top1.800fails.below` | `top1.800works`, `all`, `mid1.225` |
 | `size.bound` | sizing candidates' worst 50 % delay over every arc, rise and fall (choice among candidates) | <= 0.30 ns x logic stages (0.30 / 0.60 / 0.90 ns), every arc delay > 0, fits the row | one-sided (plus delay > 0) | `inv_1.past0.5pct`, `inv_1.arc.riseonly.past0.5pct`, `inv_1.arc.fallonly.past0.5pct`, `xor2_1.past0.5pct`, `xor2_1.arc.riseonly.past0.5pct`, `xor2_1.arc.fallonly.past0.5pct`, `mux2_1.past0.5pct`, `mux2_1.arc.riseonly.past0.5pct`, `mux2_1.arc.fallonly.past0.5pct`, `inv_1.arc.zero`, `inv_1.arc.negative`, `inv_1.arc.unmeasured`, `inv_1.toowide`, `mux2_1.none.past0.5pct`, `inv_1.none.past0.5pct` | `inv_1.atbound`, `inv_1.inside0.5pct`, `inv_1.arc.both.inside0.5pct`, `xor2_1.atbound`, `xor2_1.inside0.5pct`, `xor2_1.arc.both.inside0.5pct`, `mux2_1.atbound`, `mux2_1.inside0.5pct`, `mux2_1.arc.both.inside0.5pct` |
-| `gmin.move` | leakage per state at gmin against gmin / 1000 | moves <= 1 % (of the larger) | two-sided | `1.0.up1.05pct`, `1.0.down1.05pct`, `1.0.sign`, `1.0.tozero`, `1.0.fromzero`, `0.0128.up1.05pct`, `0.0128.down1.05pct`, `0.0128.sign`, `0.0128.tozero`, `0.0128.fromzero` | `1.0.up0.95pct`, `1.0.down0.95pct`, `0.0128.up0.95pct`, `0.0128.down0.95pct`, `bothzero` |
-| `gmin.audit` | `.option gmin=` of every ngspice deck under build/ | equals the benches' gmin (1e-20 S) | exact (two-sided) | `high1000x`, `low1000x`, `high1.1x`, `low0.9x`, `default`, `commented`, `notanumber` | `set`, `set.otherspelling` |
-| `kitcompare.target` | ratio ours / kit per target (leak125, leak25, delay20, sites) | <= 0.2, 0.5, 1.5, 1.0 | one-sided | `leak125.past0.1pct`, `leak125.past0.5pct`, `leak125.kitzero`, `leak25.past0.1pct`, `leak25.past0.5pct`, `leak25.kitzero`, `delay20.past0.1pct`, `delay20.past0.5pct`, `delay20.kitzero`, `sites.past0.1pct`, `sites.past0.5pct`, `sites.kitzero` | `leak125.inside0.5pct`, `leak125.at`, `leak125.bothzero`, `leak25.inside0.5pct`, `leak25.at`, `leak25.bothzero`, `delay20.inside0.5pct`, `delay20.at`, `delay20.bothzero`, `sites.inside0.5pct`, `sites.at`, `sites.bothzero` |
-| `kitcompare.ratio` | UNMET.md row's ratio against today's measured ratio | within 5 % (of the larger); inf equals only inf | two-sided | `0.800.high5.25pct`, `0.800.low5.25pct`, `0.800.inf`, `0.800.Inf`, `0.800.nan`, `0.800.word`, `4.13.high5.25pct`, `4.13.low5.25pct`, `4.13.inf`, `4.13.Inf`, `4.13.nan`, `4.13.word`, `inf.number` | `0.800.high4.75pct`, `0.800.low4.75pct`, `0.800.equal`, `4.13.high4.75pct`, `4.13.low4.75pct`, `4.13.equal`, `inf.equal`, `inf.Inf` |
+| `gmin.move` | leakage per state at gmin against gmin / 1000 | moves <= 1 % (of the larger) | two-sided | `1.0.up1.05pct`, `1.0.down1.05pct`, `1.0.sign`, `1.0.tozero`, `1.0.fromzero`, `0.0128.up1.05pct`, `0.0128.down1.05pct`, `0.0128.sign`, `0.0128.tozero`, `0.0128.fromzero` | `1.0.up0.95pct`, `1.0.down0.95pct`, `0.0128.up0.95pct`, `0.0128.down0.95pct`, `bothzero`, `limit` |
+| `gmin.audit` | `.option gmin=` of every ngspice deck under build/ | equals the benches' gmin (1e-20 S) | exact (two-sided) | `high1000x`, `low1000x`, `high1.1x`, `low0.9x`, `default`, `commented`, `notanumber` | `set`, `set.otherspelling`, `limit` |
+| `kitcompare.target` | ratio ours / kit per target (leak125, leak25, delay20, sites) | <= 0.2, 0.5, 1.5, 1.0 | one-sided | `leak125.past0.1pct`, `leak125.past0.5pct`, `leak125.kitzero`, `leak25.past0.1pct`, `leak25.past0.5pct`, `leak25.kitzero`, `delay20.past0.1pct`, `delay20.past0.5pct`, `delay20.kitzero`, `sites.past0.1pct`, `sites.past0.5pct`, `sites.kitzero` | `leak125.inside0.5pct`, `leak125.at`, `leak125.bothzero`, `leak25.inside0.5pct`, `leak25.at`, `leak25.bothzero`, `delay20.inside0.5pct`, `delay20.at`, `delay20.bothzero`, `sites.inside0.5pct`, `sites.at`, `sites.bothzero`, `limit` |
+| `kitcompare.ratio` | UNMET.md row's ratio against today's measured ratio | within 5 % (of the larger); inf equals only inf | two-sided | `0.800.high5.25pct`, `0.800.low5.25pct`, `0.800.inf`, `0.800.Inf`, `0.800.nan`, `0.800.word`, `4.13.high5.25pct`, `4.13.low5.25pct`, `4.13.inf`, `4.13.Inf`, `4.13.nan`, `4.13.word`, `inf.number` | `0.800.high4.75pct`, `0.800.low4.75pct`, `0.800.equal`, `4.13.high4.75pct`, `4.13.low4.75pct`, `4.13.equal`, `inf.equal`, `inf.Inf`, `limit` |
 | `kitcompare.rows` | UNMET.md kitcompare rows against the targets missed today | same rows, same targets | exact | `missing`, `stale`, `target` | `same` |
-| `kitcross.leak` | kitcompare report leakage against the independent re-simulation | 2 % + 0.5 % (3-digit rounding) | two-sided | `leak25.high2.625pct`, `leak25.low2.625pct`, `leak25.x2`, `leak25.x0.5`, `leak125.high2.625pct`, `leak125.low2.625pct`, `leak125.x2`, `leak125.x0.5` | `leak25.high2.375pct`, `leak25.low2.375pct`, `leak25.equal`, `leak125.high2.375pct`, `leak125.low2.375pct`, `leak125.equal` |
-| `kitcross.delay` | kitcompare report delays against the independent re-simulation | 3 % + 0.5 % | two-sided | `d5r.high3.675pct`, `d5r.low3.675pct`, `d5r.x2`, `d5r.x0.5`, `d5f.high3.675pct`, `d5f.low3.675pct`, `d5f.x2`, `d5f.x0.5`, `d20r.high3.675pct`, `d20r.low3.675pct`, `d20r.x2`, `d20r.x0.5`, `d20f.high3.675pct`, `d20f.low3.675pct`, `d20f.x2`, `d20f.x0.5` | `d5r.high3.325pct`, `d5r.low3.325pct`, `d5r.equal`, `d5f.high3.325pct`, `d5f.low3.325pct`, `d5f.equal`, `d20r.high3.325pct`, `d20r.low3.325pct`, `d20r.equal`, `d20f.high3.325pct`, `d20f.low3.325pct`, `d20f.equal` |
-| `kitcross.energy` | kitcompare report energies against the independent re-simulation | 8 % + 0.5 % | two-sided | `e5.high8.925pct`, `e5.low8.925pct`, `e5.x2`, `e5.x0.5`, `e20.high8.925pct`, `e20.low8.925pct`, `e20.x2`, `e20.x0.5` | `e5.high8.075pct`, `e5.low8.075pct`, `e5.equal`, `e20.high8.075pct`, `e20.low8.075pct`, `e20.equal` |
-| `kitcross.cin` | kitcompare report input capacitance against the independent re-simulation | 8 % + 0.5 % | two-sided | `cin.high8.925pct`, `cin.low8.925pct`, `cin.x2`, `cin.x0.5` | `cin.high8.075pct`, `cin.low8.075pct`, `cin.equal` |
-| `kitcross.sites` | kitcompare report sites against the LEFs | 0.1 % + 0.5 % | two-sided | `sites.high0.63pct`, `sites.low0.63pct`, `sites.x2`, `sites.x0.5` | `sites.high0.57pct`, `sites.low0.57pct`, `sites.equal` |
-| `audit.lib.delay` | Liberty / datasheet delay against the audit's measurement | 15 % of max(abs(sim), 0.1 ns) | two-sided | `high15.5pct`, `low15.5pct`, `floor.at0.02ns.high15.5ps`, `floor.at0.02ns.low15.5ps`, `floor.at-0.03ns.high15.5ps`, `floor.at-0.03ns.low15.5ps`, `x2`, `x0.5` | `high14.5pct`, `low14.5pct`, `floor.at0.02ns.high14.5ps`, `floor.at0.02ns.low14.5ps`, `floor.at-0.03ns.high14.5ps`, `floor.at-0.03ns.low14.5ps` |
-| `audit.lib.transition` | Liberty transition against the audit's measurement | 15 % | two-sided | `high15.5pct`, `low15.5pct`, `high16pct.at0.05ns` | `high14.5pct`, `low14.5pct` |
-| `audit.lib.capacitance` | Liberty pin capacitance against the audit's measurement | 15 % | two-sided | `high15.5pct`, `low15.5pct` | `high14.5pct`, `low14.5pct` |
-| `audit.lib.energy` | Liberty / pin energy against the audit's measurement | 25 % of max(abs(sim), 2 fJ, 5 % of the load's C V^2 for an output table) | two-sided | `high25.5pct`, `low25.5pct`, `belowfloor.high25.5pct`, `belowfloor.low25.5pct`, `signflipped`, `outputfloor.at0.08pF.high25.5pct`, `outputfloor.at0.08pF.low25.5pct`, `outputfloor.at0.0005pF.high25.5pct`, `outputfloor.at0.0005pF.low25.5pct` | `high24.5pct`, `low24.5pct`, `belowfloor.high24.5pct`, `belowfloor.low24.5pct`, `outputfloor.at0.08pF.high24.5pct`, `outputfloor.at0.08pF.low24.5pct`, `outputfloor.at0.0005pF.high24.5pct`, `outputfloor.at0.0005pF.low24.5pct` |
-| `audit.lib.leakage` | Liberty leakage per state against the audit's measurement | 25 % of max(abs(sim), 1 fW) | two-sided | `high25.5pct`, `low25.5pct`, `belowfloor.high25.5pct`, `belowfloor.low25.5pct`, `signflipped` | `high24.5pct`, `low24.5pct`, `belowfloor.high24.5pct`, `belowfloor.low24.5pct` |
-| `audit.lib.constraint` | setup / hold / recovery / removal against the audit's bisection | max(15 % of abs(sim), 50 ps) | two-sided | `at0.1ns.high51ps`, `at0.1ns.low51ps`, `at-0.2ns.high51ps`, `at-0.2ns.low51ps`, `at1ns.high15.5pct`, `at1ns.low15.5pct`, `at-0.8ns.high15.5pct`, `at-0.8ns.low15.5pct` | `at0.1ns.high49ps`, `at0.1ns.low49ps`, `at-0.2ns.high49ps`, `at-0.2ns.low49ps`, `at1ns.high14.5pct`, `at1ns.low14.5pct`, `at-0.8ns.high14.5pct`, `at-0.8ns.low14.5pct` |
+| `kitcross.leak` | kitcompare report leakage against the independent re-simulation | 2 % + 0.5 % (3-digit rounding) | two-sided | `leak25.high2.625pct`, `leak25.low2.625pct`, `leak25.x2`, `leak25.x0.5`, `leak125.high2.625pct`, `leak125.low2.625pct`, `leak125.x2`, `leak125.x0.5` | `leak25.high2.375pct`, `leak25.low2.375pct`, `leak25.equal`, `leak125.high2.375pct`, `leak125.low2.375pct`, `leak125.equal`, `limit` |
+| `kitcross.delay` | kitcompare report delays against the independent re-simulation | 3 % + 0.5 % | two-sided | `d5r.high3.675pct`, `d5r.low3.675pct`, `d5r.x2`, `d5r.x0.5`, `d5f.high3.675pct`, `d5f.low3.675pct`, `d5f.x2`, `d5f.x0.5`, `d20r.high3.675pct`, `d20r.low3.675pct`, `d20r.x2`, `d20r.x0.5`, `d20f.high3.675pct`, `d20f.low3.675pct`, `d20f.x2`, `d20f.x0.5` | `d5r.high3.325pct`, `d5r.low3.325pct`, `d5r.equal`, `d5f.high3.325pct`, `d5f.low3.325pct`, `d5f.equal`, `d20r.high3.325pct`, `d20r.low3.325pct`, `d20r.equal`, `d20f.high3.325pct`, `d20f.low3.325pct`, `d20f.equal`, `limit` |
+| `kitcross.energy` | kitcompare report energies against the independent re-simulation | 8 % + 0.5 % | two-sided | `e5.high8.925pct`, `e5.low8.925pct`, `e5.x2`, `e5.x0.5`, `e20.high8.925pct`, `e20.low8.925pct`, `e20.x2`, `e20.x0.5` | `e5.high8.075pct`, `e5.low8.075pct`, `e5.equal`, `e20.high8.075pct`, `e20.low8.075pct`, `e20.equal`, `limit` |
+| `kitcross.cin` | kitcompare report input capacitance against the independent re-simulation | 8 % + 0.5 % | two-sided | `cin.high8.925pct`, `cin.low8.925pct`, `cin.x2`, `cin.x0.5` | `cin.high8.075pct`, `cin.low8.075pct`, `cin.equal`, `limit` |
+| `kitcross.sites` | kitcompare report sites against the LEFs | 0.1 % + 0.5 % | two-sided | `sites.high0.63pct`, `sites.low0.63pct`, `sites.x2`, `sites.x0.5` | `sites.high0.57pct`, `sites.low0.57pct`, `sites.equal`, `limit` |
+| `audit.lib.delay` | Liberty / datasheet delay against the audit's measurement | 15 % of max(abs(sim), 0.1 ns) | two-sided | `high15.5pct`, `low15.5pct`, `floor.at0.02ns.high15.5ps`, `floor.at0.02ns.low15.5ps`, `floor.at-0.03ns.high15.5ps`, `floor.at-0.03ns.low15.5ps`, `x2`, `x0.5` | `high14.5pct`, `low14.5pct`, `floor.at0.02ns.high14.5ps`, `floor.at0.02ns.low14.5ps`, `floor.at-0.03ns.high14.5ps`, `floor.at-0.03ns.low14.5ps`, `limit` |
+| `audit.lib.transition` | Liberty transition against the audit's measurement | 15 % | two-sided | `high15.5pct`, `low15.5pct`, `high16pct.at0.05ns` | `high14.5pct`, `low14.5pct`, `limit` |
+| `audit.lib.capacitance` | Liberty pin capacitance against the audit's measurement | 15 % | two-sided | `high15.5pct`, `low15.5pct` | `high14.5pct`, `low14.5pct`, `limit` |
+| `audit.lib.energy` | Liberty / pin energy against the audit's measurement | 25 % of max(abs(sim), 2 fJ, 5 % of the load's C V^2 for an output table) | two-sided | `high25.5pct`, `low25.5pct`, `belowfloor.high25.5pct`, `belowfloor.low25.5pct`, `signflipped`, `outputfloor.at0.08pF.high25.5pct`, `outputfloor.at0.08pF.low25.5pct`, `outputfloor.at0.0005pF.high25.5pct`, `outputfloor.at0.0005pF.low25.5pct` | `high24.5pct`, `low24.5pct`, `belowfloor.high24.5pct`, `belowfloor.low24.5pct`, `outputfloor.at0.08pF.high24.5pct`, `outputfloor.at0.08pF.low24.5pct`, `outputfloor.at0.0005pF.high24.5pct`, `outputfloor.at0.0005pF.low24.5pct`, `limit` |
+| `audit.lib.leakage` | Liberty leakage per state against the audit's measurement | 25 % of max(abs(sim), 1 fW) | two-sided | `high25.5pct`, `low25.5pct`, `belowfloor.high25.5pct`, `belowfloor.low25.5pct`, `signflipped` | `high24.5pct`, `low24.5pct`, `belowfloor.high24.5pct`, `belowfloor.low24.5pct`, `limit` |
+| `audit.lib.constraint` | setup / hold / recovery / removal against the audit's bisection | max(15 % of abs(sim), 50 ps) | two-sided | `at0.1ns.high51ps`, `at0.1ns.low51ps`, `at-0.2ns.high51ps`, `at-0.2ns.low51ps`, `at1ns.high15.5pct`, `at1ns.low15.5pct`, `at-0.8ns.high15.5pct`, `at-0.8ns.low15.5pct` | `at0.1ns.high49ps`, `at0.1ns.low49ps`, `at-0.2ns.high49ps`, `at-0.2ns.low49ps`, `at1ns.high14.5pct`, `at1ns.low14.5pct`, `at-0.8ns.high14.5pct`, `at-0.8ns.low14.5pct`, `limit` |
 | `audit.lib.sense` | Liberty / datasheet timing_sense against the edges the audit saw | exact | exact | `positive.seennegative`, `positive.seenboth`, `negative.seennone`, `nonunate.seenpositive` | `positive.seenpositive`, `negative.seennegative`, `nonunate.seenboth` |
-| `audit.fig.delay` | report delays (sizing.txt, lsup_1.txt) against the audit | 15 % + half the printed last digit | two-sided | `at1.2345.high15.5pct`, `at1.2345.low15.5pct`, `at0.0731.high15.5pct`, `at0.0731.low15.5pct`, `at-2.43.high15.5pct`, `at-2.43.low15.5pct`, `at5700.high15.5pct`, `at5700.low15.5pct`, `rounded0.30.reportlow.past`, `rounded0.30.reporthigh.past`, `notanumber`, `unmeasured` | `at1.2345.high14.5pct`, `at1.2345.low14.5pct`, `at0.0731.high14.5pct`, `at0.0731.low14.5pct`, `at-2.43.high14.5pct`, `at-2.43.low14.5pct`, `at5700.high14.5pct`, `at5700.low14.5pct`, `rounded0.30.reportlow.inside`, `rounded0.30.reporthigh.inside` |
-| `audit.fig.energy` | report energies (lsup_1.txt) against the audit | 25 % + half the printed last digit | two-sided | `at1.2345.high25.5pct`, `at1.2345.low25.5pct`, `at0.0731.high25.5pct`, `at0.0731.low25.5pct`, `at-2.43.high25.5pct`, `at-2.43.low25.5pct`, `at5700.high25.5pct`, `at5700.low25.5pct`, `rounded0.30.reportlow.past`, `rounded0.30.reporthigh.past`, `notanumber`, `unmeasured` | `at1.2345.high24.5pct`, `at1.2345.low24.5pct`, `at0.0731.high24.5pct`, `at0.0731.low24.5pct`, `at-2.43.high24.5pct`, `at-2.43.low24.5pct`, `at5700.high24.5pct`, `at5700.low24.5pct`, `rounded0.30.reportlow.inside`, `rounded0.30.reporthigh.inside` |
-| `audit.fig.leakage` | report leakage (leakage.txt, sizing.txt, lsup_1.txt) against the audit | 25 % + half the printed last digit; a bare 0 exact | two-sided | `at1.2345.high25.5pct`, `at1.2345.low25.5pct`, `at0.0731.high25.5pct`, `at0.0731.low25.5pct`, `at-2.43.high25.5pct`, `at-2.43.low25.5pct`, `at5700.high25.5pct`, `at5700.low25.5pct`, `rounded0.30.reportlow.past`, `rounded0.30.reporthigh.past`, `zero.bare.high1e-3`, `zero.bare.low1e-9`, `zero.0.00.high.past`, `zero.0.00.low.past`, `notanumber`, `unmeasured` | `at1.2345.high24.5pct`, `at1.2345.low24.5pct`, `at0.0731.high24.5pct`, `at0.0731.low24.5pct`, `at-2.43.high24.5pct`, `at-2.43.low24.5pct`, `at5700.high24.5pct`, `at5700.low24.5pct`, `rounded0.30.reportlow.inside`, `rounded0.30.reporthigh.inside`, `zero.exact`, `zero.0.00.high.inside`, `zero.0.00.low.inside` |
+| `audit.fig.delay` | report delays (sizing.txt, lsup_1.txt) against the audit | 15 % + half the printed last digit | two-sided | `at1.2345.high15.5pct`, `at1.2345.low15.5pct`, `at0.0731.high15.5pct`, `at0.0731.low15.5pct`, `at-2.43.high15.5pct`, `at-2.43.low15.5pct`, `at5700.high15.5pct`, `at5700.low15.5pct`, `rounded0.30.reportlow.past`, `rounded0.30.reporthigh.past`, `notanumber`, `unmeasured` | `at1.2345.high14.5pct`, `at1.2345.low14.5pct`, `at0.0731.high14.5pct`, `at0.0731.low14.5pct`, `at-2.43.high14.5pct`, `at-2.43.low14.5pct`, `at5700.high14.5pct`, `at5700.low14.5pct`, `rounded0.30.reportlow.inside`, `rounded0.30.reporthigh.inside`, `limit` |
+| `audit.fig.energy` | report energies (lsup_1.txt) against the audit | 25 % + half the printed last digit | two-sided | `at1.2345.high25.5pct`, `at1.2345.low25.5pct`, `at0.0731.high25.5pct`, `at0.0731.low25.5pct`, `at-2.43.high25.5pct`, `at-2.43.low25.5pct`, `at5700.high25.5pct`, `at5700.low25.5pct`, `rounded0.30.reportlow.past`, `rounded0.30.reporthigh.past`, `notanumber`, `unmeasured` | `at1.2345.high24.5pct`, `at1.2345.low24.5pct`, `at0.0731.high24.5pct`, `at0.0731.low24.5pct`, `at-2.43.high24.5pct`, `at-2.43.low24.5pct`, `at5700.high24.5pct`, `at5700.low24.5pct`, `rounded0.30.reportlow.inside`, `rounded0.30.reporthigh.inside`, `limit` |
+| `audit.fig.leakage` | report leakage (leakage.txt, sizing.txt, lsup_1.txt) against the audit | 25 % + half the printed last digit; a bare 0 exact | two-sided | `at1.2345.high25.5pct`, `at1.2345.low25.5pct`, `at0.0731.high25.5pct`, `at0.0731.low25.5pct`, `at-2.43.high25.5pct`, `at-2.43.low25.5pct`, `at5700.high25.5pct`, `at5700.low25.5pct`, `rounded0.30.reportlow.past`, `rounded0.30.reporthigh.past`, `zero.bare.high1e-3`, `zero.bare.low1e-9`, `zero.0.00.high.past`, `zero.0.00.low.past`, `notanumber`, `unmeasured` | `at1.2345.high24.5pct`, `at1.2345.low24.5pct`, `at0.0731.high24.5pct`, `at0.0731.low24.5pct`, `at-2.43.high24.5pct`, `at-2.43.low24.5pct`, `at5700.high24.5pct`, `at5700.low24.5pct`, `rounded0.30.reportlow.inside`, `rounded0.30.reporthigh.inside`, `zero.exact`, `zero.0.00.high.inside`, `zero.0.00.low.inside`, `limit` |
 | `audit.fig.lowest` | lsup_1.txt lowest working LVPWR against the audit's scan | the same 25 mV grid point (0.5 mV) | two-sided | `gridstep.low`, `gridstep.high`, `high0.6mV`, `low0.6mV`, `auditnone` | `equal`, `high0.4mV`, `low0.4mV` |
 | `nokit.make` | `make` without the kit (exit status, whole output, files created, time); with the kit, its first line | refused: exit != 0, exactly one line `nokit: ...` naming what is missing, nothing created, <= 3 s; with the kit: not refused | exact (time one-sided) | `no-pdk-root`, `empty-pdk-root`, `partial-kit`, `pdk-sky130B` | `kit` |
 | `nokit.make_test` | `make test`, the same | the same | exact (time one-sided) | `no-pdk-root`, `empty-pdk-root`, `partial-kit`, `pdk-sky130B` | `kit` |
