@@ -44,7 +44,12 @@ MAKEFLAGS += -j$(shell nproc)
 MODELS  := $(wildcard cells/*.v)
 
 .PHONY: all test clean damage release
-all: $(SRC_MAG) $(THK_MAG) $(LS_MAG) $(LS_CELLS:%=$(T)/reports/%.txt) $(VIEWS) $(T)/reports/sizing.txt $(T)/reports/leakage.txt datasheets
+# the longest characterisations (fa_1, incdec_1, dfrtp_1, mux2_1 at every corner) and the
+# level-shifter benches start first, so that on 2 cores the views stage does not end on one
+# core waiting for them (the order of jobs changes no result)
+CHAR_FIRST := $(foreach x,fa_1 incdec_1 dfrtp_1 mux2_1,$(foreach c,$(CORNERS),$(T)/char/$(c)/$(x).lib)) \
+              $(LS_CELLS:%=$(T)/reports/%.txt)
+all: $(CHAR_FIRST) $(SRC_MAG) $(THK_MAG) $(LS_MAG) $(LS_CELLS:%=$(T)/reports/%.txt) $(VIEWS) $(T)/reports/sizing.txt $(T)/reports/leakage.txt datasheets
 .PHONY: datasheets
 datasheets: $(DATASHEETS)
 

@@ -304,7 +304,10 @@ draws around it stays inside the tap cell.
   **1.978 V** (limit 1.98 V; MPI drain-source at LVPWR = 1.95 V, tt 25 C, bench 2; MNI's
   worst is 1.967 V). The margin is 2 mV.
 - *Fail conditions.* The script exits 1 on a swing failure, on a corner with no working
-  LVPWR up to 1.8 V, or on stress above 1.98 V.
+  LVPWR up to 1.8 V, on stress above 1.98 V, or on a hold with LVPWR off that dips out of
+  the 5 % band, ends undefined, loses its value or was not measured (before issue 15 the
+  hold verdict was printed only). Each judgement is one procedure of the bench's "gates"
+  section, tested just past and just inside its limit (`tests/gates/bench_lsup.tcl`).
 
 **Views.** The Liberty cell has `is_level_shifter`, `level_shifter_type : LH`,
 `input_voltage_range (1.60, 1.95)` and `output_voltage_range (3.00, 3.60)`. A has
@@ -385,8 +388,11 @@ tag, while a figure is not met).
 
 View checks in `make test`: committed LEF and Verilog equal the regenerated ones byte for
 byte, and the committed Liberty equals the regenerated one token for token with every
-number within 0.1 % (`scripts/libcmp.tcl`: two ngspice runs of the same deck on this machine
-differed in the fifth significant digit, 816.84 against 816.85 pW); every
+number within 0.1 % of the larger, plus 1e-6 of the Liberty's unit for numbers at zero
+(`scripts/libcmp.tcl`: two ngspice runs of the same deck on this machine differed in the
+fifth significant digit, 816.84 against 816.85 pW; a full rebuild against `lib/` differed
+by at most 2.1e-4 of a number. Until issue 15 the floor was 1e-3 absolute, a third of a
+2-5 fF pin capacitance); every
 LEF PORT RECT lies on the layout shape of its net on its layer (`scripts/lefcheck.tcl`); one
 arc per cell re-simulated at slew 0.35 ns / 7 fF (between table points) is within 10 % of
 the table's bilinear interpolation (`scripts/arccheck.tcl`, rise and fall); Icarus compiles
