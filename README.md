@@ -20,12 +20,15 @@ while it holds a row.
 Both run in parallel on all cores (`-j$(nproc)` is set in the Makefile); `make test` runs
 its stages in order (hygiene, layouts, cell checks, views, view checks, blocks, planted
 faults, gates) and prints the time of each (`scripts/stages.sh`). Measured from a clean clone
-beside the project on 2026-12-16, on 2 cores (`taskset -c 0,1 bash .ci/run`, empty HOME):
-**32.7 min** before issue 15 (1961 s; 114 passed, 0 failed). Stages: layouts 75 s, cell
-checks 190 s, views 1363 s, view checks 159 s (the independent audit's 124 s, kitcompare,
-gmin test and kitcross included), blocks 45 s, planted faults 128 s. Characterisation takes
-about 2800 s of CPU, `fa_1` 4 x 280 s, `incdec_1` 4 x 205 s and `dfrtp_1` 4 x 130 s of it,
-the largest part of the views stage. Every ngspice deck sets
+beside the project on 2026-12-16, on 2 cores (`taskset -c 0,1 bash .ci/run`, empty HOME),
+issue 15: **48.5 min** (2908 s; 119 passed, 0 failed). Stages: hygiene 21 s, layouts 72 s,
+cell checks 197 s, views 2017 s, view checks 334 s (the independent audit, kitcompare, gmin
+test and kitcross included), blocks 73 s, planted faults 142 s, gates 50 s. An earlier run
+of the same work on this machine, busier, took 59.2 min (views 2580 s); the session
+before issue 15 measured 32.7 min on another machine (views 1363 s). Characterisation is
+the views stage: about 4000-5000 s of CPU here, `fa_1` 4 x 380-590 s, `incdec_1`
+4 x 250-415 s and `dfrtp_1` 4 x 115-190 s of it (280, 205 and 130 s on the earlier
+machine); issue 17 is to cut it. Every ngspice deck sets
 `.option num_threads=1`: ngspice 45 defaults to two OpenMP threads, and two benches that
 each spin two threads on two cores ran 15 times slower (94 s instead of 5.5 s, measured).
 Every bench loads the kit's own model library through
