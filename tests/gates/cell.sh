@@ -17,8 +17,7 @@
 #   decap.cap, decap.leak   0.495 fF fails and 0.505 fF passes (>= 0.5 fF); 1.01 nA
 #                           fails and 0.99 nA passes (<= 1 nA)
 set -u
-. "$(dirname "$0")/../../scripts/lib.sh"
-TOP_DIR=$(cd "$(dirname "$0")/../.." && pwd)
+. "$(dirname "$0")/../../scripts/lib.sh"   # TOP_DIR, magic_run, lvs_run, ...
 W=$TOP_DIR/build/gates/cell; rm -rf $W; mkdir -p $W
 line() { printf 'gate %s %s must=%s got=%s %s\n' "$1" "$2" "$3" "$4" "$5"; }
 field() { sed -n "s/.* $1=\([^ ]*\).*/\1/p" "$2"; }

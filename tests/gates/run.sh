@@ -12,8 +12,7 @@
 #     and every case run must be in the table; every gate has a case on each side.
 # usage: tests/gates/run.sh [GROUP...]   (default: every tests/gates/*.sh but run.sh)
 set -u
-. "$(dirname "$0")/../../scripts/lib.sh"
-TOP_DIR=$(cd "$(dirname "$0")/../.." && pwd)
+. "$(dirname "$0")/../../scripts/lib.sh"   # TOP_DIR, magic_run, lvs_run, ...
 G=$TOP_DIR/build/gates; mkdir -p $G $TOP_DIR/build/reports
 out=$TOP_DIR/build/reports/gates.txt
 groups=("$@")

@@ -15,8 +15,7 @@
 #   kitxor.equal  scripts/kitxor.py: a cell equal to a reference cell fails; the same
 #                 cell with one met1 shape 5 nm (one grid step) wider passes
 set -u
-. "$(dirname "$0")/../../scripts/lib.sh"
-TOP_DIR=$(cd "$(dirname "$0")/../.." && pwd)
+. "$(dirname "$0")/../../scripts/lib.sh"   # TOP_DIR, magic_run, lvs_run, ...
 W=$TOP_DIR/build/gates/view; rm -rf $W; mkdir -p $W
 T=$TOP_DIR/build/thickhop
 line() { printf 'gate %s %s must=%s got=%s %s\n' "$1" "$2" "$3" "$4" "$5"; }
