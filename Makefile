@@ -44,14 +44,7 @@ MAKEFLAGS += -j$(shell nproc)
 MODELS  := $(wildcard cells/*.v)
 
 .PHONY: all test clean damage release
-# the longest characterisations (fa_1, incdec_1, dfrtp_1, mux2_1 at every corner) and the
-# level-shifter benches start first, so that on 2 cores the views stage does not end on one
-# core waiting for them (the order of jobs changes no result).  It takes effect because the
-# extractions they read are made in the layouts stage: while a prerequisite is still being
-# built, make goes on to later targets and the order is lost
-CHAR_FIRST := $(foreach x,fa_1 incdec_1 dfrtp_1 mux2_1,$(foreach c,$(CORNERS),$(T)/char/$(c)/$(x).lib)) \
-              $(LS_CELLS:%=$(T)/reports/%.txt)
-all: $(CHAR_FIRST) $(SRC_MAG) $(THK_MAG) $(LS_MAG) $(LS_CELLS:%=$(T)/reports/%.txt) $(VIEWS) $(T)/reports/sizing.txt $(T)/reports/leakage.txt datasheets
+all: $(SRC_MAG) $(THK_MAG) $(LS_MAG) $(LS_CELLS:%=$(T)/reports/%.txt) $(VIEWS) $(T)/reports/sizing.txt $(T)/reports/leakage.txt datasheets
 .PHONY: datasheets
 datasheets: $(DATASHEETS)
 
@@ -286,9 +279,7 @@ hygiene: $(HYGIENE)
 
 # make test runs these stages in order (scripts/stages.sh times each)
 .PHONY: layouts cellchecks views viewchecks report blocks
-# the thick cells' extractions are made with the layouts, so that the views stage can start
-# its characterisations at once, longest first (CHAR_FIRST)
-layouts: $(SRC_MAG) $(THK_MAG) $(LS_MAG) $(VIEW_CELLS:%=$(T)/pex/thickhop__%.pex.spice)
+layouts: $(SRC_MAG) $(THK_MAG) $(LS_MAG)
 VIEWCHECKS := %/lef.result %/liberty.result %/verilog.result %/kitxor.result %/kitcompare.result %/gmin.result %/audit.result
 cellchecks: $(filter-out $(VIEWCHECKS) $(B)/blocks/% $(HYGIENE),$(RESULTS))
 views: all

@@ -24,7 +24,8 @@ beside the project on 2026-12-16, on 2 cores (`taskset -c 0,1 bash .ci/run`, emp
 issue 15: **48.5 min** (2908 s; 119 passed, 0 failed). Stages: hygiene 21 s, layouts 72 s,
 cell checks 197 s, views 2017 s, view checks 334 s (the independent audit, kitcompare, gmin
 test and kitcross included), blocks 73 s, planted faults 142 s, gates 50 s. An earlier run
-of the same work on this machine, busier, took 59.2 min (views 2580 s); the session
+of the same work on this machine, busier, took 59.2 min (views 2580 s; the stage ends with
+`fa_1` and `incdec_1` of the last corner, one core idle for part of it); the session
 before issue 15 measured 32.7 min on another machine (views 1363 s). Characterisation is
 the views stage: about 4000-5000 s of CPU here, `fa_1` 4 x 380-590 s, `incdec_1`
 4 x 250-415 s and `dfrtp_1` 4 x 115-190 s of it (280, 205 and 130 s on the earlier
