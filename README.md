@@ -21,11 +21,13 @@ Both run in parallel on all cores (`-j$(nproc)` is set in the Makefile); `make t
 its stages in order (hygiene, layouts, cell checks, views, view checks, blocks, planted
 faults, gates) and prints the time of each (`scripts/stages.sh`). Measured from a clean clone
 beside the project on 2026-12-16, on 2 cores (`taskset -c 0,1 bash .ci/run`, empty HOME),
-issue 15: **48.5 min** (2908 s; 119 passed, 0 failed). Stages: hygiene 21 s, layouts 72 s,
-cell checks 197 s, views 2017 s, view checks 334 s (the independent audit, kitcompare, gmin
-test and kitcross included), blocks 73 s, planted faults 142 s, gates 50 s. An earlier run
-of the same work on this machine, busier, took 59.2 min (views 2580 s; the stage ends with
-`fa_1` and `incdec_1` of the last corner, one core idle for part of it); the session
+issue 15, the landed commit: **53.3 min** (3196 s; 119 passed, 0 failed). Stages: hygiene
+29 s, layouts 96 s, cell checks 229 s, views 2407 s, view checks 196 s (the independent
+audit, kitcompare, gmin test and kitcross included), blocks 56 s, planted faults 135 s,
+gates 46 s. Two earlier runs of the same work on this machine took 48.5 min (views
+2017 s) and 59.2 min (views 2580 s): the machine's speed varies by a third from run to
+run, and the views stage ends with `fa_1` and `incdec_1` of the last corner, one core idle
+for part of it; the session
 before issue 15 measured 32.7 min on another machine (views 1363 s). Characterisation is
 the views stage: about 4000-5000 s of CPU here, `fa_1` 4 x 380-590 s, `incdec_1`
 4 x 250-415 s and `dfrtp_1` 4 x 115-190 s of it (280, 205 and 130 s on the earlier
