@@ -25,3 +25,11 @@ lvs_run() { # layout.spice top schematic.cdl top out
 }
 # the template's tap pitch (nm): the widest stretch of a row between two taps
 tap_pitch() { tclsh <(echo "puts [dict get [source $TOP_DIR/templates/$1.tcl] tap_span]"); }
+# a copy of a template's built library for a damaged or limit case: copylib TEMPLATE DIR -> DIR
+copylib() {
+    mkdir -p "$2"
+    cp -r "$TOP_DIR/build/$(lib_of $1)"/*.mag "$TOP_DIR/build/$(lib_of $1)"/gen_* "$2/"
+    echo "$2"
+}
+# the value of KEY=VALUE in a one-line result file: field KEY FILE
+field() { sed -n "s/.* $1=\([^ ]*\).*/\1/p" "$2"; }

@@ -7,16 +7,9 @@ D=$TOP_DIR/build/damage; rm -rf $D; mkdir -p $D
 sum=$D/summary.txt; : >$sum
 row() { printf '%-44s %-40s %s\n' "$1" "$2" "$3" >>$sum; }
 
-copylib() { # template name -> dir with a copy of the built library
-    local d=$D/$2; mkdir -p $d
-    cp -r $TOP_DIR/build/$(lib_of $1)/*.mag $TOP_DIR/build/$(lib_of $1)/gen_* $d/
-    echo $d
-}
-field() { sed -n "s/.* $1=\([^ ]*\).*/\1/p" "$2"; }
-
 # 1. spacing below rule, both templates: Magic and KLayout must both report it
 for t in src thick; do
-    d=$(copylib $t spacing_$t); top=$(prefix_of $t)nand2_1
+    d=$(copylib $t $D/spacing_$t); top=$(prefix_of $t)nand2_1
     TH_DIR=$d TH_TOP=$top TH_FAULT=spacing magic_run $TOP_DIR/tests/cases/damage.tcl >$d/damage.log 2>&1
     $TOP_DIR/scripts/check_cell.sh $t nand2_1 $d >/dev/null
     m=$(field magic $d/chk/$top.result); k=$(field klayout $d/chk/$top.result)
@@ -27,7 +20,7 @@ done
 
 # 2. the only contact of a node removed: LVS must fail
 for t in src thick; do
-    d=$(copylib $t contact_$t); top=$(prefix_of $t)nand2_1
+    d=$(copylib $t $D/contact_$t); top=$(prefix_of $t)nand2_1
     TH_DIR=$d TH_TOP=$top TH_FAULT=contact magic_run $TOP_DIR/tests/cases/damage.tcl >$d/damage.log 2>&1
     $TOP_DIR/scripts/check_cell.sh $t nand2_1 $d >/dev/null
     l=$(field lvs $d/chk/$top.result)
@@ -43,7 +36,7 @@ elif grep -q "cell 'nand2_1': device MN0: .* L = 0.150 um is below" $d/log && [ 
     row "thick gate L=0.15 um (retarget)" "refused: $(grep -o 'device MN0.*minimum' $d/log | head -1 | cut -c1-30)..." caught
 else row "thick gate L=0.15 um (retarget)" "wrong error or views left" FAIL; fi
 # ... and, drawn anyway, caught by DRC or LVS
-d=$(copylib thick short_l); top=thickhop__nand2_1
+d=$(copylib thick $D/short_l); top=thickhop__nand2_1
 TH_CELL=$TOP_DIR/tests/cases/bad_thick_l.tcl TH_TEMPLATE=thick TH_OUT=$d TH_FORCE=1 magic_run $TOP_DIR/scripts/build.tcl >$d/build.log 2>&1
 $TOP_DIR/scripts/check_cell.sh thick nand2_1 $d >/dev/null
 m=$(field magic $d/chk/$top.result); k=$(field klayout $d/chk/$top.result); l=$(field lvs $d/chk/$top.result)
@@ -52,7 +45,7 @@ if [ -f $d/$top.mag ] && { [ "$m" != 0 ] || [ "$l" = FAIL ]; }; then
 else row "thick gate L=0.15 um (forced layout)" "Magic drc=$m KLayout=$k LVS=$l" FAIL; fi
 
 # 4. a signal pin moved off the track grid, and two pins swapped in order: the pin check
-d=$(copylib thick pins); top=thickhop__nand2_1
+d=$(copylib thick $D/pins); top=thickhop__nand2_1
 awk '/^rlabel locali .* Y$/ {$3+=24; $5+=24} {print}' $d/$top.mag >$d/x && mv $d/x $d/$top.mag
 r=$(tclsh $TOP_DIR/scripts/pincheck.tcl thick $d/$top.mag $TOP_DIR/cells/nand2_1.cdl | tail -1)
 [ "$r" != ok ] && row "pin Y moved 0.12 um off its track (thick)" "pin check: ${r:0:34}" caught || row "pin Y moved 0.12 um off its track (thick)" "pin check: $r" FAIL
@@ -61,7 +54,7 @@ r=$(tclsh $TOP_DIR/scripts/pincheck.tcl thick $TOP_DIR/build/thickhop/$top.mag $
 [ "$r" != ok ] && row "pin order A,B swapped (thick)" "pin check: ${r:0:34}" caught || row "pin order A,B swapped (thick)" "pin check: $r" FAIL
 
 # 5. a mapped CDL that lost a device: device count (and LVS)
-d=$(copylib thick count)
+d=$(copylib thick $D/count)
 grep -v '^XMN1' $TOP_DIR/build/thickhop/$top.cdl >$d/short.cdl
 $TOP_DIR/scripts/check_cell.sh thick nand2_1 $d $d/short.cdl >/dev/null
 n=$(field devices $d/chk/$top.result)
@@ -69,7 +62,7 @@ n=$(field devices $d/chk/$top.result)
                || row "mapped CDL lost a device" "device count $n" FAIL
 
 # 6. a VPWR rail cut at one cell's edge: the array's rail check
-d=$(copylib thick rail)
+d=$(copylib thick $D/rail)
 TH_DIR=$d TH_TOP=$top TH_FAULT=rail magic_run $TOP_DIR/tests/cases/damage.tcl >$d/damage.log 2>&1
 TH_LIBDIR=$d $TOP_DIR/scripts/array.sh thick inv_1 nand2_1 nor2_1 >/dev/null
 r=$(cat $d/chk/array.result)
@@ -82,7 +75,7 @@ case "$r" in *"VPWR=2"*FAIL) row "VPWR rail cut at nand2_1's edge (thick)" "rail
 swap_gates() { sed -E "s/^(    \{)$1( +\{)/\1@@\2/; s/^(    \{)$2( +\{)/\1$1\2/; s/^(    \{)@@( +\{)/\1$2\2/" ; }
 for f in mux2_1:mux2_1_swap_s_a0:"S and A0 swapped" incdec_1:incdec_1_swap_dn_a:"DN and A swapped" fa_1:fa_1_cut_carry:"carry node COB cut"; do
     c=${f%%:*}; rest=${f#*:}; case=${rest%%:*}; what=${rest#*:}
-    d=$(copylib thick $case); top=thickhop__$c
+    d=$(copylib thick $D/$case); top=thickhop__$c
     case $case in
         mux2_1_swap_s_a0)   swap_gates S A0 <$TOP_DIR/cells/$c.tcl >$d/$case.tcl ;;
         incdec_1_swap_dn_a) swap_gates A DN <$TOP_DIR/cells/$c.tcl >$d/$case.tcl ;;
@@ -99,7 +92,7 @@ done
 
 # 7b. lsup_1 whose output stage is supplied from LVPWR: X stops short of full swing, and
 #     the level-shifter benches (swing check) must fail on its extraction
-d=$(copylib thick lsup_swing); top=thickhop__lsup_1
+d=$(copylib thick $D/lsup_swing); top=thickhop__lsup_1
 # the damaged source is derived from the cell's own, so it follows every resize
 sed 's/{p MPO X VPWR /{p MPO X LVPWR /' $TOP_DIR/cells/lsup_1.tcl >$d/lsup_1_out_lvpwr.tcl
 if cmp -s $TOP_DIR/cells/lsup_1.tcl $d/lsup_1_out_lvpwr.tcl; then row "lsup_1 output stage on LVPWR" "the fault could not be planted (MPO not found)" FAIL; fi

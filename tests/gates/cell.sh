@@ -20,12 +20,6 @@ set -u
 . "$(dirname "$0")/../../scripts/lib.sh"   # TOP_DIR, magic_run, lvs_run, ...
 W=$TOP_DIR/build/gates/cell; rm -rf $W; mkdir -p $W
 line() { printf 'gate %s %s must=%s got=%s %s\n' "$1" "$2" "$3" "$4" "$5"; }
-field() { sed -n "s/.* $1=\([^ ]*\).*/\1/p" "$2"; }
-copylib() { # template name -> dir with a copy of the built library
-    local d=$W/$2; mkdir -p $d
-    cp -r $TOP_DIR/build/$(lib_of $1)/*.mag $TOP_DIR/build/$(lib_of $1)/gen_* $d/
-    echo $d
-}
 tdict() { tclsh <(echo "puts [dict get [source $TOP_DIR/templates/$1.tcl] $2]"); }
 for f in $TOP_DIR/build/thickhop/thickhop__nand2_1.mag $TOP_DIR/build/thickhop_src/thickhop_src__fill_4.mag \
          $TOP_DIR/build/thickhop/chk/thickhop__nand2_1.spice $TOP_DIR/build/thickhop/thickhop__nand2_1.cdl; do
@@ -34,7 +28,7 @@ done
 
 # ---- DRC: met1 bars one grid step inside and outside the rules, both checkers
 drc_case() { # template case x0 y0 x1 y1 must
-    local t=$1 c=$2 must=$7; local d; d=$(copylib $t drc_${c}_$t); local top=$(prefix_of $t)fill_4
+    local t=$1 c=$2 must=$7; local d; d=$(copylib $t $W/drc_${c}_$t); local top=$(prefix_of $t)fill_4
     TH_DIR=$d TH_TOP=$top TH_FAULT=bar TH_BAR="$3 $4 $5 $6" magic_run $TOP_DIR/tests/cases/damage.tcl >$d/damage.log 2>&1
     $TOP_DIR/scripts/check_cell.sh $t fill_4 $d >/dev/null 2>&1
     local m k; m=$(field magic $d/chk/$top.result); k=$(field klayout $d/chk/$top.result)
@@ -78,7 +72,7 @@ line lvs.match unchanged pass $(grep -q 'Circuits match uniquely' $W/lvs_same.ou
 
 # ---- device count: the mapped CDL one device short / one over (check_cell.sh itself)
 devcase() { # case must cdl-filter
-    local d; d=$(copylib thick dev_$1)
+    local d; d=$(copylib thick $W/dev_$1)
     eval "$3" <$cdl >$d/x.cdl
     $TOP_DIR/scripts/check_cell.sh thick nand2_1 $d $d/x.cdl >/dev/null 2>&1
     local n; n=$(field devices $d/chk/thickhop__nand2_1.result)
