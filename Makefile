@@ -33,7 +33,7 @@ RESULTS := $(CELLS:%=$(B)/thickhop_src/chk/thickhop_src__%.result) \
            $(LS_CELLS:%=$(T)/chk/thickhop__%.result) $(LS_CELLS:%=$(T)/chk/%.bench.result) \
            $(B)/thickhop_src/chk/array.result $(T)/chk/array.result \
            $(T)/chk/lef.result $(T)/chk/liberty.result $(T)/chk/verilog.result $(T)/chk/kitxor.result \
-           $(T)/chk/kitcompare.result $(T)/chk/gmin.result $(T)/chk/audit.result \
+           $(T)/chk/kitcompare.result $(T)/chk/readme.result $(T)/chk/gmin.result $(T)/chk/audit.result \
            $(THB_BLOCKS:%=$(B)/blocks/chk/%.result) $(THB_CHECKS)
 LIBS    := $(CORNERS:%=$(T)/lib/thickhop__%.lib)
 VIEWS   := $(T)/thickhop.lef $(LIBS) $(T)/thickhop.v
@@ -165,9 +165,14 @@ $(T)/chk/kitxor.result: $(SRC_MAG) $(THK_MAG) $(LS_MAG) scripts/kitxor.py
 # area.  Writes build/reports/kitcompare.txt and the rows of the targets missed; the check
 # fails when UNMET.md's kitcompare rows differ from them (`make unmet` rewrites them).
 KC       := $(B)/kitcompare
-KC_PAIRS := inv_1:inv_1 inv_2:inv_2 inv_4:inv_4 buf_2:buf_2 buf_4:buf_4 nand2_1:nand2_1 nor2_1:nor2_1 \
-            xor2_1:xor2_1 mux2_1:mux2_1 dfrtp_1:dfrtp_1 conb_1:conb_1 decap_4:decap_4 lsup_1:lsbuflv2hv_1
+# every cell of the thick library, with the kit's twin or - where the kit has none (ours is
+# still measured: the README's cell table lists every cell)
+KC_PAIRS := tap:- inv_1:inv_1 inv_2:inv_2 inv_4:inv_4 buf_2:buf_2 buf_4:buf_4 nand2_1:nand2_1 nor2_1:nor2_1 \
+            xor2_1:xor2_1 mux2_1:mux2_1 ha_1:- fa_1:- incdec_1:- pri_1:- dfrtp_1:dfrtp_1 conb_1:conb_1 \
+            decap_4:decap_4 fill_1:fill_1 fill_2:fill_2 fill_4:fill_4 lsup_1:lsbuflv2hv_1
+KC_TWINS := $(filter-out %:-,$(KC_PAIRS))
 KC_OURS  := $(foreach p,$(KC_PAIRS),$(word 1,$(subst :, ,$(p))))
+KC_KIT   := $(foreach p,$(KC_TWINS),$(word 1,$(subst :, ,$(p))))
 KC_AXES  := {0.25} {0.005 0.02}
 KIT_HVL_LEF = $(KIT_HVL)/../lef
 KC_CHAR  := scripts/char.tcl scripts/char_seq.tcl $(BENCH) $(MODELS)
@@ -181,7 +186,7 @@ $(KC)/kit/$(1).lib: $(KC)/kit/$(1).pex.spice $(KC_CHAR)
 $(KC)/kit/$(1).leak: $(KC)/kit/$(1).pex.spice scripts/leak.tcl $(BENCH) $(MODELS)
 	@TH_TOP=sky130_fd_sc_hvl__$(2) tclsh scripts/leak.tcl thick $(1) $$< $$(@D)/work/$(1) >$$@.tmp && mv $$@.tmp $$@
 endef
-$(foreach p,$(KC_PAIRS),$(eval $(call KC_RULE,$(word 1,$(subst :, ,$(p))),$(word 2,$(subst :, ,$(p))))))
+$(foreach p,$(KC_TWINS),$(eval $(call KC_RULE,$(word 1,$(subst :, ,$(p))),$(word 2,$(subst :, ,$(p))))))
 $(KC)/ours/%.lib: $(T)/pex/thickhop__%.pex.spice $(KC_CHAR)
 	@mkdir -p $(@D); echo "kitcmp ours $*"; TH_AXES="$(KC_AXES)" tclsh scripts/char.tcl $* tt_025C_3v30 $< $(@D)/work/$* $@ >$(@D)/$*.char.log 2>&1 || { tail -3 $(@D)/$*.char.log >&2; exit 1; }
 # our leakage is the leakage report's own measurement (the same bench)
@@ -189,13 +194,11 @@ $(KC)/ours/%.leak: $(T)/leak/%.txt
 	@mkdir -p $(@D); cp $< $@
 $(KC)/gmin: $(BENCH)
 	@mkdir -p $(@D); tclsh <(echo 'source thickhop/bench.tcl; puts $$bench::gmin') >$@
-$(B)/reports/kitcompare.txt: $(foreach s,ours kit,$(foreach c,$(KC_OURS),$(KC)/$(s)/$(c).lib $(KC)/$(s)/$(c).leak)) $(KC)/gmin scripts/kitcompare.tcl
+$(B)/reports/kitcompare.txt: $(foreach c,$(KC_OURS),$(KC)/ours/$(c).lib $(KC)/ours/$(c).leak) \
+                             $(foreach c,$(KC_KIT),$(KC)/kit/$(c).lib $(KC)/kit/$(c).leak) $(KC)/gmin scripts/kitcompare.tcl
 	@mkdir -p $(@D); tclsh scripts/kitcompare.tcl report $(KC) $(KIT_HVL_LEF) $@ $(KC)/unmet_rows.md $(KC_PAIRS) >/dev/null
-.PHONY: kitcompare unmet
+.PHONY: kitcompare
 kitcompare: $(T)/chk/kitcompare.result
-# UNMET.md's kitcompare rows rewritten from the last measurement (commit the result)
-unmet: $(B)/reports/kitcompare.txt
-	@tclsh scripts/kitcompare.tcl update $(KC)/unmet_rows.md UNMET.md; echo "UNMET.md: kitcompare rows rewritten"
 # ... and tests/kitcross.py re-simulates the figures of inv_1 and nand2_1 (ours and kit)
 # with its own code, testbenches and measurements
 $(T)/chk/kitcompare.result: $(B)/reports/kitcompare.txt UNMET.md scripts/kitcompare.tcl tests/kitcross.py
@@ -205,6 +208,17 @@ $(T)/chk/kitcompare.result: $(B)/reports/kitcompare.txt UNMET.md scripts/kitcomp
 	 printf '%-24s %-6s %s cells vs hvl; met: %s; selftest %s/%s; kitcross: %s; UNMET.md %s %s\n' "kitcompare" thick $(words $(KC_PAIRS)) "$$met" "$${st#selftest }" "$${xs#selftest }" \
 	   "$$(tail -1 $(KC)/kitcross.txt | sed 's/^kitcross: //; s/ re-simulated//; s/ pass$$//' | cut -c1-80)" "$${u:0:120}" \
 	   $$([ $$rc = 0 ] && [ "$$st" = "selftest ok" ] && [ "$$xs" = "selftest ok" ] && [ $$xr = 0 ] && echo pass || echo FAIL) >$@; cat $@
+
+# ---- the README's cell table (issue 30): kitcompare writes it (build/kitcompare/cells.md),
+# `make readme` puts it into README.md (commit the result), make test fails when the README's
+# table differs from it (scripts/readme.tcl: every word, every number within 1 %)
+.PHONY: readme
+readme: $(B)/reports/kitcompare.txt
+	@tclsh scripts/readme.tcl update $(KC)/cells.md README.md; echo "README.md: cell table rewritten from $(KC)/cells.md"
+$(T)/chk/readme.result: $(B)/reports/kitcompare.txt README.md scripts/readme.tcl
+	@mkdir -p $(@D); st=$$(tclsh scripts/readme.tcl selftest); r=$$(tclsh scripts/readme.tcl check $(KC)/cells.md README.md); rc=$$?; \
+	 printf '%-24s %-6s README %s lines, cell table %s; selftest %s %s\n' "readme" - $$(wc -l <README.md) "$${r:0:150}" "$${st#selftest }" \
+	   $$([ $$rc = 0 ] && [ "$$st" = "selftest ok" ] && [ $$(wc -l <README.md) -le 150 ] && echo pass || echo FAIL) >$@; cat $@
 
 # ---- gmin (issue 13): leakage states of a few cells re-measured with gmin 1000x lower
 # (under build/gmin-work, outside the audited folders)
@@ -252,12 +266,18 @@ release:
 # tests/fixtures/ and every such path named by a script is tracked (tests/tracked.sh:
 # always re-run, git's state has no date), `make quick` passes with HOME empty
 # (tests/home.sh, in a temporary copy).  Stage `hygiene` of make test, the first.
-HYGIENE := $(B)/chk/nokit.result $(B)/chk/tracked.result $(B)/chk/home.result
+HYGIENE := $(B)/chk/nokit.result $(B)/chk/tracked.result $(B)/chk/kitnames.result $(B)/chk/home.result
 RESULTS += $(HYGIENE)
 .PHONY: FORCE
 $(B)/chk/nokit.result: tests/nokit.sh tests/tracked.sh $(wildcard .ci/*) Makefile flow/blocks.mk scripts/lib.sh tests/audit/run.sh
 	@mkdir -p $(@D); tests/nokit.sh >$(@D)/nokit.txt 2>&1; rc=$$?; \
 	 printf '%-24s %-6s %s, limit 3 s %s\n' "nokit(entry points)" - "$$(tail -1 $(@D)/nokit.txt | sed 's/^nokit: //')" $$([ $$rc = 0 ] && echo pass || echo FAIL) >$@; cat $@
+# no tracked file names a kit that is not under $PDK_ROOT (tests/kitnames.sh; always re-run,
+# rewritten only when its line changes, as tracked.result below)
+$(B)/chk/kitnames.result: tests/kitnames.sh FORCE
+	@mkdir -p $(@D); tests/kitnames.sh >$(@D)/kitnames.txt 2>&1; rc=$$?; \
+	 printf '%-24s %-6s %s %s\n' "kitnames(tracked files)" - "$$(tail -1 $(@D)/kitnames.txt | sed 's/^kitnames: //')" $$([ $$rc = 0 ] && echo pass || echo FAIL) >$@.tmp; \
+	 cmp -s $@.tmp $@ && rm $@.tmp || mv $@.tmp $@; cat $@
 # (rewritten only when its line changes, so that what depends on it is not remade for nothing)
 $(B)/chk/tracked.result: tests/tracked.sh FORCE
 	@mkdir -p $(@D); tests/tracked.sh >$(@D)/tracked.txt 2>&1; rc=$$?; \
@@ -280,7 +300,7 @@ hygiene: $(HYGIENE)
 # make test runs these stages in order (scripts/stages.sh times each)
 .PHONY: layouts cellchecks views viewchecks report blocks
 layouts: $(SRC_MAG) $(THK_MAG) $(LS_MAG)
-VIEWCHECKS := %/lef.result %/liberty.result %/verilog.result %/kitxor.result %/kitcompare.result %/gmin.result %/audit.result
+VIEWCHECKS := %/lef.result %/liberty.result %/verilog.result %/kitxor.result %/kitcompare.result %/readme.result %/gmin.result %/audit.result
 cellchecks: $(filter-out $(VIEWCHECKS) $(B)/blocks/% $(HYGIENE),$(RESULTS))
 views: all
 viewchecks: $(filter $(VIEWCHECKS),$(RESULTS))
@@ -289,17 +309,33 @@ damage: all
 	@tests/damage.sh
 
 # every gate at its limit (tests/gates/run.sh; after the planted faults, whose rows it reads):
-# each case just past a limit must fail, each just inside must pass, and the README's gate
-# table must name exactly the cases run
+# each case just past a limit must fail, each just inside must pass, and the gate table of
+# docs/gates.md must name exactly the cases run
 .PHONY: gates
 gates: $(B)/chk/gates.result
-$(B)/chk/gates.result: all $(RESULTS) $(wildcard tests/gates/*) $(B)/damage/summary.txt README.md
+$(B)/chk/gates.result: all $(RESULTS) $(wildcard tests/gates/*) $(B)/damage/summary.txt docs/gates.md
 	@mkdir -p $(@D); r=$$(tests/gates/run.sh | tail -1); printf '%-24s %-6s %s\n' "gates(at limits)" both "$$r" >$@; cat $@
 $(B)/damage/summary.txt:
 	@tests/damage.sh >/dev/null
 
-report: $(RESULTS)
-	@scripts/report.sh $(RESULTS) $(B)/chk/gates.result
+# ---- what is not done (issue 30): one row for every item of brief.tcl whose proving result
+# is missing or failed in the last make test (scripts/unmet.tcl), then kitcompare's figure
+# rows.  It reads build/ and builds nothing.  unmet-derive writes the list of the last run
+# (build/reports/unmet.md; the brief's status item by item in build/reports/brief.txt);
+# `make unmet` writes it to UNMET.md (commit the result); the report step derives it and
+# fails when UNMET.md's brief rows differ from it (kitcompare's rows: kitcompare.result).
+.PHONY: unmet unmet-derive
+unmet-derive:
+	@mkdir -p $(B)/reports; tclsh scripts/unmet.tcl derive . $(B)/reports/unmet_brief.md $(B)/reports/brief.txt && \
+	 tclsh scripts/unmet.tcl write $(B)/reports/unmet_brief.md $(KC)/unmet_rows.md $(B)/reports/unmet.md
+unmet: unmet-derive
+	@cp $(B)/reports/unmet.md UNMET.md; echo "UNMET.md: $$($(MAKE) -s --no-print-directory unmet-count) rows, from the last make test"
+$(B)/chk/unmet.result: $(B)/chk/gates.result brief.tcl scripts/unmet.tcl FORCE
+	@b=$$($(MAKE) -s --no-print-directory unmet-derive); c=$$(tclsh scripts/unmet.tcl check $(B)/reports/unmet_brief.md UNMET.md); rc=$$?; \
+	 printf '%-24s %-6s %s; UNMET.md %s %s\n' "unmet(brief.tcl)" - "$${b#brief: }" "$${c:0:160}" $$([ $$rc = 0 ] && echo pass || echo FAIL) >$@; cat $@
+
+report: $(RESULTS) $(B)/chk/unmet.result
+	@scripts/report.sh $(RESULTS) $(B)/chk/gates.result $(B)/chk/unmet.result
 
 test:
 	@scripts/stages.sh

@@ -11,6 +11,8 @@ mdrc=$(awk '/^magic_drc/ {print $2}' $work/array.drc 2>/dev/null); mdrc=${mdrc:-
 kdrc=$(klayout_drc $work/array.gds array $work/array.lyrdb)
 k3=$(klayout_drc $work/array3.gds array3_flat $work/array3.lyrdb)
 k3h=$(klayout_drc $work/array3_hier.gds array3 $work/array3_hier.lyrdb)
+# the cells the array holds, read back from its GDS (the evidence per cell, brief.tcl)
+grep -ao "${p}[A-Za-z0-9_]*" $work/array.gds 2>/dev/null | sort -u >$work/array.list
 rails=$(tclsh "$TOP_DIR/scripts/rails.tcl" $work/array_rails.spice $work/array_rails.ext 2>&1 | tail -1)
 ok=pass
 [ "$mdrc" = 0 ] && [ "$kdrc" = 0 ] && [ "$k3" = 0 ] && [ "$k3h" = 0 ] && [ "${rails##* }" = ok ] || ok=FAIL

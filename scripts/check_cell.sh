@@ -8,7 +8,7 @@ set -u
 t=$1; c=$2
 lib=$(lib_of $t); p=$(prefix_of $t); top=$p$c
 dir=${3:-$TOP_DIR/build/$lib}; work=$dir/chk; mkdir -p $work
-rm -f $work/$top.result
+rm -f $work/$top.result $work/$top.pins
 TH_DIR=$dir TH_TOP=$top TH_TAP=${p}tap TH_WORK=$work magic_run "$TOP_DIR/scripts/check_cell.tcl" >$work/$top.magic.log 2>&1
 mdrc=$(awk '/^magic_drc/ {print $2}' $work/$top.drc 2>/dev/null); mdrc=${mdrc:-ERR}
 kdrc=$(klayout_drc $work/${top}_wrap.gds ${top}_wrap $work/$top.lyrdb)
@@ -22,7 +22,9 @@ if [ "$nsrc" = 0 ] && [ "$lvs" = FAIL ] && grep -q 'has no elements' $work/$top.
    && grep -q 'Cell pin lists are equivalent' $work/$top.lvs && ! grep -qi '^X' $work/$top.spice; then
     lvs=ports
 fi
-pins=$(tclsh "$TOP_DIR/scripts/pincheck.tcl" $t $dir/$top.mag $TOP_DIR/cells/$c.cdl 2>&1 | tail -1)
+# the pin check's own output is kept as the evidence that it ran (brief.tcl)
+tclsh "$TOP_DIR/scripts/pincheck.tcl" $t $dir/$top.mag $TOP_DIR/cells/$c.cdl >$work/$top.pins 2>&1
+pins=$(tail -1 $work/$top.pins)
 # function after extraction (cells with a Verilog model): tt and ss.  A cell with signal
 # pins and devices must have a model: without one its function would go unchecked.
 func=n/a

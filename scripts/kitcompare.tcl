@@ -5,11 +5,13 @@
 # written outside build/.
 #
 # usage:
-#   tclsh kitcompare.tcl report KCDIR LEFDIR OUT.txt ROWS.md PAIR...   (PAIR = ours:kit)
-#       KCDIR/{ours,kit}/<ours>.lib and .leak -> the report OUT.txt and the rows that
-#       miss a target, as UNMET.md table rows, in ROWS.md
+#   tclsh kitcompare.tcl report KCDIR LEFDIR OUT.txt ROWS.md PAIR...   (PAIR = ours:kit,
+#       or ours:- for a cell of ours the kit has no twin of)
+#       KCDIR/{ours,kit}/<ours>.lib and .leak -> the report OUT.txt, the rows that miss a
+#       target, as UNMET.md table rows, in ROWS.md, and the README's cell table (every
+#       cell: sites, leakage at 25 and 125 C, worst delay at 20 fF, ours / kit) in
+#       KCDIR/cells.md (scripts/readme.tcl puts it into README.md and checks it there)
 #   tclsh kitcompare.tcl check ROWS.md UNMET.md     -> "current" or what differs (exit 1)
-#   tclsh kitcompare.tcl update ROWS.md UNMET.md    -> UNMET.md's kitcompare rows replaced
 #   tclsh kitcompare.tcl selftest ?cases?           -> the target and check gates at their limits
 #       ("cases": one line per case first, "gate <gate-id> <case-id> must=.. got=.. <detail>")
 #
@@ -19,9 +21,9 @@
 #   and conb_1 have no delay.
 set root [file dirname [file dirname [file normalize [info script]]]]
 set TARGETS {
-    leak125 {le 0.2  "leakage at tt 125 C, ours / kit" 18}
-    leak25  {le 0.5  "leakage at tt 25 C, ours / kit"  18}
-    delay20 {le 1.5  "worst delay at 20 fF, ours / kit" 18}
+    leak125 {le 0.2  "leakage at tt 125 C, ours / kit" 31}
+    leak25  {le 0.5  "leakage at tt 25 C, ours / kit"  31}
+    delay20 {le 1.5  "worst delay at 20 fF, ours / kit" 31}
     sites   {le 1.0  "area in sites, ours / kit"        19}
 }
 # area targets of the multi-stage cells belong to the second density issue
@@ -174,13 +176,22 @@ proc differ {want have} {
     return $d
 }
 
+# a ratio cell of the tables: "-" where one side has no figure
+proc fmtq {x y} { return [expr {$x eq "" || $y eq "" ? "-" : [fmtr [ratio $x $y]]}] }
+# the worst 50 % delay at 20 fF (rise or fall), "" without a delay
+proc d20 {fig} {
+    if {[dict get $fig d20r] eq "" && [dict get $fig d20f] eq ""} { return "" }
+    return [expr {max([maxof [dict get $fig d20r] 0], [maxof [dict get $fig d20f] 0])}]
+}
 proc cmd_report {kc lefdir out rowsfile pairs} {
     global TARGETS DENSE2
     set gmin ""
     set data {}
+    set none [dict create cin {} d5r {} d5f {} d20r {} d20f {} e5 {} e20 {} leak25 {} leak125 {} sites {}]
     foreach p $pairs {
         lassign [split $p :] o k
         foreach side {ours kit} {
+            if {$side eq "kit" && $k eq "-"} { dict set data $o kit $none; continue }
             set fig [dict merge [lib_figures [file join $kc $side $o.lib]] [leak_figures [file join $kc $side $o.leak]]]
             dict set fig sites [expr {$side eq "ours" ? [our_sites $o] : [kit_sites $lefdir $k]}]
             dict set data $o $side $fig
@@ -201,9 +212,9 @@ proc cmd_report {kc lefdir out rowsfile pairs} {
     dict for {o d} $data {
         set a [dict get $d ours]; set b [dict get $d kit]
         lappend L [format "%-9s %-13s %6s %6s %6s | %9s %9s %6s | %9s %9s %6s" $o [dict get $d kit_name] \
-            [fmtv [dict get $a sites] %.1f] [fmtv [dict get $b sites] %.1f] [fmtr [ratio [dict get $a sites] [dict get $b sites]]] \
-            [fmtv [dict get $a leak25]] [fmtv [dict get $b leak25]] [fmtr [ratio [dict get $a leak25] [dict get $b leak25]]] \
-            [fmtv [dict get $a leak125]] [fmtv [dict get $b leak125]] [fmtr [ratio [dict get $a leak125] [dict get $b leak125]]]]
+            [fmtv [dict get $a sites] %.1f] [fmtv [dict get $b sites] %.1f] [fmtq [dict get $a sites] [dict get $b sites]] \
+            [fmtv [dict get $a leak25]] [fmtv [dict get $b leak25]] [fmtq [dict get $a leak25] [dict get $b leak25]] \
+            [fmtv [dict get $a leak125]] [fmtv [dict get $b leak125]] [fmtq [dict get $a leak125] [dict get $b leak125]]]
     }
     lappend L ""
     lappend L "tt 25 C 3.3 V, slew 0.25 ns: worst delay (ns, rise / fall), energy (fJ), Cin (fF); ours, kit, ratio"
@@ -224,12 +235,14 @@ proc cmd_report {kc lefdir out rowsfile pairs} {
     set count {}
     dict for {o d} $data {
         set a [dict get $d ours]; set b [dict get $d kit]
+        # no kit twin: nothing to compare against
+        if {[dict get $d kit_name] eq "-"} continue
         foreach {key t} $TARGETS {
             lassign $t op lim what iss
             if {$key eq "delay20"} {
-                if {[dict get $a d20r] eq "" && [dict get $a d20f] eq ""} continue
-                set x [expr {max([maxof [dict get $a d20r] 0], [maxof [dict get $a d20f] 0])}]
-                set y [expr {max([maxof [dict get $b d20r] 0], [maxof [dict get $b d20f] 0])}]
+                set x [d20 $a]; set y [d20 $b]
+                if {$x eq ""} continue
+                set y [maxof $y 0]
                 set unit ns; set fm %.3f
             } else {
                 set x [dict get $a $key]; set y [dict get $b $key]
@@ -254,6 +267,22 @@ proc cmd_report {kc lefdir out rowsfile pairs} {
     lappend L "cells meeting each target: [join $tl {, }] (0/0, no leakage path in either cell, not counted)"
     set fo [open $out.tmp w]; puts $fo [join $L \n]; close $fo
     file rename -force $out.tmp $out
+    # the README's cell table: every cell, ours / kit (ratio)
+    set T {}
+    lappend T "| cell | kit cell | sites, ours / kit | leakage 25 C, pW | leakage 125 C, pW | worst delay at 20 fF, ns |"
+    lappend T "|---|---|---|---|---|---|"
+    dict for {o d} $data {
+        set a [dict get $d ours]; set b [dict get $d kit]
+        set row "| `$o` | [expr {[dict get $d kit_name] eq "-" ? "-" : "`[dict get $d kit_name]`"}]"
+        foreach {x y fm} [list [dict get $a sites] [dict get $b sites] %.0f [dict get $a leak25] [dict get $b leak25] %.3g \
+                               [dict get $a leak125] [dict get $b leak125] %.3g [d20 $a] [d20 $b] %.3f] {
+            if {$x eq ""} { append row " | -"; continue }
+            append row " | [fmtv $x $fm] / [fmtv $y $fm] ([fmtq $x $y])"
+        }
+        lappend T "$row |"
+    }
+    set fo [open [file join $kc cells.md].tmp w]; puts $fo [join $T \n]; close $fo
+    file rename -force [file join $kc cells.md].tmp [file join $kc cells.md]
     set fo [open $rowsfile.tmp w]
     dict for {k r} $rows { lassign $r tg ms is; puts $fo "| $k | $tg | $ms | `make kitcompare`: build/reports/kitcompare.txt | $is |" }
     close $fo
@@ -266,27 +295,6 @@ proc cmd_check {rowsfile unmet} {
     if {[llength $d]} { puts "UNMET.md not current: [join $d {; }]"; exit 1 }
     puts "current"
 }
-proc cmd_update {rowsfile unmet} {
-    set f [open $unmet]; set t [read $f]; close $f
-    set new {}
-    set f [open $rowsfile]; set rows [split [string trim [read $f]] \n]; close $f
-    set done 0
-    foreach l [split $t \n] {
-        if {[regexp {^\|[^|]*\(kitcompare\)\s*\|} $l]} {
-            if {!$done} { lappend new {*}$rows; set done 1 }
-            continue
-        }
-        lappend new $l
-    }
-    if {!$done} {
-        # no kitcompare row yet: after the table's last row
-        set i [lindex [lsearch -all -regexp $new {^\|}] end]
-        set new [linsert $new [expr {$i + 1}] {*}$rows]
-    }
-    set f [open $unmet.tmp w]; puts -nonewline $f [join $new \n]; close $f
-    file rename -force $unmet.tmp $unmet
-}
-
 # each gate just inside and just past its limit, on each side
 proc cmd_selftest {{cases 0}} {
     global TARGETS RTOL
@@ -344,7 +352,6 @@ set argv [lassign $argv mode]
 switch -- $mode {
     report   { cmd_report {*}[lrange $argv 0 3] [lrange $argv 4 end] }
     check    { cmd_check {*}$argv }
-    update   { cmd_update {*}$argv }
     selftest { cmd_selftest [expr {[lindex $argv 0] eq "cases"}] }
-    default  { puts "usage: kitcompare.tcl report|check|update|selftest ..."; exit 2 }
+    default  { puts "usage: kitcompare.tcl report|check|selftest ..."; exit 2 }
 }

@@ -1,6 +1,7 @@
 #!/bin/bash
 # make test, stage by stage, each stage parallel inside (-j$(nproc)); prints the
-# time of every stage and keeps the table in build/reports/stages.txt.
+# time of every stage and keeps the table in build/reports/stages.txt; ends with the
+# list of what is not done (build/reports/unmet.md, from brief.tcl), pass or fail.
 set -u
 cd "$(dirname "$0")/.."
 mkdir -p build/reports
@@ -15,4 +16,11 @@ for s in hygiene layouts cellchecks views viewchecks blocks damage gates; do
 done
 mv $out.tmp $out
 echo "stage times ($(nproc) cores):"; cat $out
-[ $rc = 0 ] && make --no-print-directory report
+# the sign-off table (its last step derives what is not done from the brief and checks
+# UNMET.md against it); after a failed stage only the list of what is not done
+if [ $rc = 0 ]; then
+    make --no-print-directory report || rc=1
+else
+    make --no-print-directory -s unmet-derive
+fi
+exit $rc

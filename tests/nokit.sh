@@ -8,7 +8,7 @@
 # with the environment of each case:
 #   no-pdk-root     PDK_ROOT unset                 empty-pdk-root  PDK_ROOT an empty folder
 #   partial-kit     PDK_ROOT/sky130A an empty folder
-#   pdk-sky130B     PDK=sky130B (PDK_ROOT the real kit)
+#   pdk-nokit       PDK=nokit, a made-up kit name (PDK_ROOT the real kit)
 #   kit             the real kit ($PDK_ROOT, $PDK as given; PDK unset counts as sky130A)
 # The entry point is the gate.  got=fail: it refused, exactly as it must without the kit:
 # exit status non-zero, its whole output (stdout and stderr) one line that starts with
@@ -20,7 +20,7 @@
 # others are stopped at their first line (never while .ci/setup installs a package).
 #   nokit.selftest  this test on damaged copies: the Makefile's guard removed, .ci/run's
 #                   guard removed, scripts/lib.sh's guard removed, a kit check that takes
-#                   sky130B; each must make a case above come out wrong (must=fail: this
+#                   PDK=nokit; each must make a case above come out wrong (must=fail: this
 #                   test must fail the damaged copy); intact (must=pass): every case above
 #                   as it must be.
 # Prints one line per case:  gate <gate-id> <case-id> must=<fail|pass> got=<fail|pass> <detail>
@@ -61,14 +61,14 @@ declare -A KITCMD=(
 mkdir -p $W/stub $W/tmp
 printf '#!/bin/sh\necho "make $*: the stand-in make of tests/nokit.sh"\n' >$W/stub/make; chmod +x $W/stub/make
 ENTRIES="make make_test ci blocks_mk lib_sh audit"
-CASES="no-pdk-root empty-pdk-root partial-kit pdk-sky130B kit"
+CASES="no-pdk-root empty-pdk-root partial-kit pdk-nokit kit"
 # case -> environment (env arguments) and the words the nokit line must name
 case_env() {
     case $1 in
         no-pdk-root)    echo "-u PDK_ROOT" ;;
         empty-pdk-root) echo "PDK_ROOT=$W/emptykit" ;;
         partial-kit)    echo "PDK_ROOT=$W/partial" ;;
-        pdk-sky130B)    echo "PDK=sky130B" ;;
+        pdk-nokit)    echo "PDK=nokit" ;;
         kit)            echo "" ;;
     esac
 }
@@ -77,7 +77,7 @@ case_names() {
         no-pdk-root)    echo "PDK_ROOT" ;;
         empty-pdk-root) echo "$W/emptykit/sky130A" ;;
         partial-kit)    echo "$W/partial/sky130A/libs.tech/magic/sky130A.magicrc" ;;
-        pdk-sky130B)    echo "sky130B" ;;
+        pdk-nokit)    echo "nokit" ;;
     esac
 }
 
@@ -162,7 +162,7 @@ damage() { # case-id entry env-case description sed-file sed-script
 damage makefile-unguarded make no-pdk-root "Makefile without 'include .ci/kitguard.mk'" Makefile '/^include \.ci\/kitguard\.mk$/d'
 damage ci-unguarded ci empty-pdk-root ".ci/run without its kit check" .ci/run '/^\.ci\/kitcheck\.sh || exit 1$/d'
 damage lib-unguarded lib_sh no-pdk-root "scripts/lib.sh without its kit check" scripts/lib.sh '/kitcheck\.sh" || exit 1$/d'
-damage kitcheck-any-pdk lib_sh pdk-sky130B ".ci/kitcheck.sh taking any PDK" .ci/kitcheck.sh 's/^    sky130A) ;;$/    *) ;;/'
+damage kitcheck-any-pdk lib_sh pdk-nokit ".ci/kitcheck.sh taking any PDK" .ci/kitcheck.sh 's/^    sky130A) ;;$/    *) ;;/'
 line nokit.selftest intact pass $([ $intact = 0 ] && echo pass || echo fail) "the entry points' cases above: $intact not as they must be"
 n=$((n + 1)); [ $intact = 0 ] || bad=$((bad + 1))
 echo "nokit: $((n - bad)) cases as they must be, $bad not"

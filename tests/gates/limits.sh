@@ -2,7 +2,7 @@
 # The limits themselves: the self-tests of gmincheck, kitcompare, kitcross and the audit
 # place their cases around the check's own constant (just past = 1.05 x the tolerance),
 # so a constant loosened in the check would move its cases with it.  Here each constant
-# is read from the check and compared with the number the README's gate table gives,
+# is read from the check and compared with the number the gate table (docs/gates.md) gives,
 # written below as a number.  One case per gate, "limit", which must pass:
 #     gate <gate-id> limit must=pass got=<pass|fail> <constant = value, spec value>
 set -u

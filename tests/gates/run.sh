@@ -7,7 +7,7 @@
 # build/reports/gates.txt, and fails when
 #   - a case's outcome differs from what it must be,
 #   - a group script could not run (exit status other than 0),
-#   - the README's gate table ("## Gates at their limits") and the cases run differ:
+#   - the gate table of docs/gates.md ("## Gates at their limits") and the cases run differ:
 #     every case the table names must have run with the outcome the table gives it,
 #     and every case run must be in the table; every gate has a case on each side.
 # usage: tests/gates/run.sh [GROUP...]   (default: every tests/gates/*.sh but run.sh)
@@ -29,13 +29,13 @@ for g in "${groups[@]}"; do
 done
 # a case whose outcome is not what it must be
 wrong=$(awk '$1 == "gate" { m = $4; sub("must=", "", m); o = $5; sub("got=", "", o); if (m != o) print }' $out.tmp)
-# the README's table: gate id in column 1, cases that must fail in 5, that must pass in 6
+# the table of docs/gates.md: gate id in column 1, cases that must fail in 5, that must pass in 6
 table() { awk -F'|' '/^## Gates at their limits/ {s = 1; next} s && /^## / {s = 0}
     s && $2 ~ /^ *`[a-z0-9_.]+`/ {
         id = $2; gsub(/[ `]/, "", id)
         n = split($6, f, ","); for (i = 1; i <= n; i++) { c = f[i]; gsub(/[ `]/, "", c); if (c != "") print id, c, "fail" }
         n = split($7, p, ","); for (i = 1; i <= n; i++) { c = p[i]; gsub(/[ `]/, "", c); if (c != "") print id, c, "pass" } }' "$1" | sort; }
-readme=$(table $TOP_DIR/README.md)
+readme=$(table $TOP_DIR/docs/gates.md)
 ran=$(awk '$1 == "gate" { m = $4; sub("must=", "", m); print $2, $3, m }' $out.tmp | sort)
 only_readme=$(comm -23 <(echo "$readme") <(echo "$ran") | sed '/^$/d')
 only_ran=$(comm -13 <(echo "$readme") <(echo "$ran") | sed '/^$/d')
@@ -47,18 +47,18 @@ onesided=$(echo "$readme" | awk 'NF {s[$1] = s[$1] " " $3} END {for (g in s) if 
     awk '$1 == "gate" { d = ""; for (i = 6; i <= NF; i++) d = d " " $i; printf "%-22s %-28s %-10s %-9s%s\n", $2, $3, $4, $5, d }' $out.tmp
     grep -v '^gate ' $out.tmp
     [ -z "$wrong" ] || { echo "WRONG OUTCOME:"; echo "$wrong"; }
-    [ -z "$only_readme" ] || { echo "IN THE README'S TABLE BUT NOT RUN:"; echo "$only_readme"; }
-    [ -z "$only_ran" ] || { echo "RUN BUT NOT IN THE README'S TABLE:"; echo "$only_ran"; }
+    [ -z "$only_readme" ] || { echo "IN THE TABLE (docs/gates.md) BUT NOT RUN:"; echo "$only_readme"; }
+    [ -z "$only_ran" ] || { echo "RUN BUT NOT IN THE TABLE (docs/gates.md):"; echo "$only_ran"; }
     [ -z "$onesided" ] || { echo "GATES WITHOUT A CASE ON EACH SIDE:"; echo "$onesided"; }
 } >$out
 rm -f $out.tmp
 ncase=$(grep -c '^gate ' <(echo "$ran" | sed 's/^/gate /')); ngate=$(echo "$ran" | awk 'NF {print $1}' | sort -u | wc -l)
 nw=$(echo "$wrong" | sed '/^$/d' | wc -l); nr=$(echo "$only_readme" | sed '/^$/d' | wc -l); nn=$(echo "$only_ran" | sed '/^$/d' | wc -l); no=$(echo "$onesided" | sed '/^$/d' | wc -l)
-# the runner's own damaged copies: a README table without one case, with one case in the
+# the runner's own damaged copies: a table without one case, with one case in the
 # other column, and a case whose outcome is wrong must each be seen
 st=""; first=$(echo "$readme" | head -1)
 if [ -n "$first" ]; then
-    drop=$(grep -vF -- "\`$(echo $first | cut -d' ' -f2)\`" $TOP_DIR/README.md | table /dev/stdin)
+    drop=$(grep -vF -- "\`$(echo $first | cut -d' ' -f2)\`" $TOP_DIR/docs/gates.md | table /dev/stdin)
     [ -n "$(comm -13 <(echo "$drop") <(echo "$ran") | sed '/^$/d')" ] || st="$st a dropped case passed;"
     flip=$(echo "$readme" | awk 'NR == 1 {$3 = ($3 == "fail" ? "pass" : "fail")} {print}' | sort)
     [ -n "$(comm -3 <(echo "$flip") <(echo "$ran") | sed '/^$/d')" ] || st="$st a case in the other column passed;"
@@ -66,5 +66,5 @@ fi
 echo 'gate x y must=fail got=pass' | awk '$1 == "gate" { m = $4; sub("must=", "", m); o = $5; sub("got=", "", o); if (m != o) f = 1 } END { exit !f }' || st="$st a wrong outcome passed;"
 [ -z "$st" ] || echo "RUNNER SELF-TEST FAILED:$st" >>$out
 ok=pass; [ -z "$st" ] && [ $bad = 0 ] && [ $nw = 0 ] && [ $nr = 0 ] && [ $nn = 0 ] && [ $no = 0 ] || ok=FAIL
-echo "$ngate gates, $ncase cases; wrong outcome $nw; README-only $nr; unlisted $nn; one-sided $no; groups not run $bad $ok"
+echo "$ngate gates, $ncase cases; wrong outcome $nw; table-only $nr; unlisted $nn; one-sided $no; groups not run $bad $ok"
 [ $ok = pass ]

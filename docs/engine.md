@@ -1,0 +1,163 @@
+# Templates and engine
+
+The row templates, the cell sources, the layout engine and router, the retargeting rule with leakage-minimal sizing, and the cells of the first release.
+
+## What the engine does
+
+A standard-cell retargeter for SKY130, written in Tcl that runs inside Magic 8.3.
+Each cell is described once (`cells/<cell>.tcl`: devices, nets, column order) beside a
+hand-written CDL schematic (`cells/<cell>.cdl`). One layout engine draws it on either row
+template; the retargeter moves it from the 1.8 V source template to the thick-oxide template.
+
+## Layout
+
+    thickhop/engine.tcl    placement: gencells, gate poly and contacts, rails, wells
+    thickhop/router.tcl    maze router on li1 + met1 (grid: half-site columns, terminals, tracks)
+    thickhop/retarget.tcl  device mapping and the mapped CDL
+    thickhop/thickhop.tcl  build one cell: paint, place, label ports, write .mag/.gds
+    templates/src.tcl      source row: 2.72 um, 0.46 um site, nfet_01v8 / pfet_01v8_hvt, 1.8 V
+    templates/thick.tcl    thick row: 4.07 um, 0.48 um site (SITE thickhop_site), g5v0d10v5, 3.3 V
+    templates/rules.tcl    li1 / met1 / mcon / licon rules shared by both rows
+    cells/                 <cell>.tcl + hand-written <cell>.cdl
+    scripts/               Magic, KLayout, netgen and shell steps of the checks
+    tests/cases/           planted faults and bad inputs the project writes itself
+
+Templates are data (Tcl dicts, lengths in nm); the engine reads every number from them.
+A cell source says nothing about coordinates.
+
+### Row templates
+
+| | source (`thickhop_src`) | thick (`thickhop`) |
+|---|---|---|
+| row height | 2.72 um | 4.07 um |
+| site | 0.46 um (`thickhop_src_site`) | 0.48 um (`thickhop_site`) |
+| rails | met1 0.48 um over li1 0.17 um, mcon every site | same |
+| devices | nfet_01v8, pfet_01v8_hvt, L = 0.15 um | nfet_g5v0d10v5, pfet_g5v0d10v5, L = 0.50 um |
+| n-well edge | 1.27 um | 2.035 um |
+| horizontal met1 tracks | y = 0.17 + k x 0.34 um | y = 0.185 + k x 0.37 um (11 tracks) |
+| vertical track positions | site centres, x = 0.23 + k x 0.46 um | site centres, x = 0.24 + k x 0.48 um |
+| taps | separate `tap` cell, 2 sites | separate `tap` cell, 2 sites |
+
+**Pin grid.** Every signal pin is a li1 shape that covers at least one routing-track
+position: a site centre (x) on a horizontal met1 track (y), with room around it for an
+mcon and its met1 pad, so a router reaches the pin with one via. `scripts/pincheck.tcl`
+checks this and that pin names and order equal the source CDL's
+(signal pins in the cell's order, then VGND VNB VPB VPWR).
+
+### Cell sources
+
+    cell nand2_1 -pins {A B Y} -columns {
+        {A {n MN0 VGND n1 550} {p MP0 VPWR Y 840}}
+        {B {n MN1 n1 Y 550}    {p MP1 Y VPWR 840}}
+    }
+
+A column is a gate net with its n and/or p device; a device is
+`{n|p NAME LEFT_NET RIGHT_NET W_nm ?L_nm? ?-oxide thin? ?-well NET?}`. The CDL names each
+device `X<NAME>`. Options for cells that span two supply domains (the level shifter):
+
+- `-oxide thin`: a device of the low (1.8 V) domain. It keeps the template's thin-oxide
+  model (`thin_devices`, `thin_lmin` in `templates/thick.tcl`) and is never retargeted.
+- `-well NET`: a p-channel device in an n-well island of its own, tied to `NET` by an n-tap
+  inside the island. The engine places it in the low band of the row, the only place where
+  the island clears every HV n-well by 2.0 um (Magic `nwell.8`): its own row's, the mirrored
+  row's above, and the neighbours' at both cell edges. It keeps the island 0.885 um from mv
+  diffusion (HVI grows 0.185 um and must stay 0.7 um from LV n-well, `hvi.5`) and stops
+  the row's n-well 2.0 um away. A device whose island would not fit stops the build
+  with an error naming the cell and device.
+- `cell ... -supplies {LVPWR}`: an extra supply pin. It is routed like a signal to an
+  access point on a track, then brought out on met2: an mcon, a via1 and a vertical met2
+  strip 0.30 um wide over the row height (0.30 um inset at both ends). That strip is the
+  port (USE POWER in the LEF). It is never on a shared rail.
+
+### Retargeting rule and leakage-minimal sizing
+
+Device kinds map by the template (`nfet_01v8 -> nfet_g5v0d10v5`,
+`pfet_01v8_hvt -> pfet_g5v0d10v5`) and L is the template's minimum, 0.50 um. A device asked
+below the template's minimum L is refused with an error naming the cell and device. The
+thick CDL is the hand-written source CDL with every device mapped by the same procedure
+(never extracted from layout).
+
+Widths and gate length are chosen by `scripts/size.tcl` before the thick layout is drawn:
+every device gets `w = max(wmin, s * w_src)` (10 nm grid, wmin = 0.42 um) for one scale `s`
+per cell out of `0, 0.75, 1, 1.5, 2, 3` (s = 0: every device at wmin; no device wider
+than the row holds, `wmax_n`/`wmax_p` = 1.4 um), and one gate length `L` out of the
+template's `lchoices`. One ngspice session simulates all candidates side by side on their
+mapped CDL and keeps the one with the **least leakage summed over all input states at
+125 C** (where an always-on cell leaks most; the 25 C sum is reported too) that meets the
+**delay bound**:
+
+> at tt, 25 C, 3.3 V, input transition 0.5 ns (20-80 %), load 5 fF per unit of drive
+> (`_1` 5 fF, `_2` 10 fF, `_4` 20 fF), every arc's 50 % delay (rise and fall) is at most
+> **0.30 ns per logic stage** on the cell's path (1 for inverters/nand/nor, 2 for buffers,
+> xor, ha, pri, 3 for mux, fa, incdec).
+
+**Gate length, measured but not yet used.** With `lchoices` 0.5/0.75/1.0 um the bench
+cut leakage at 125 C five- to tenfold (inv_1 1067 -> 248 pW, xor2_1 6185 -> 1175 pW,
+incdec_1 31.3 -> 6.1 nW, all within the bound; measured before the benches set gmin, which
+moves 125 C sums by 1-3 %), and every cell passes alone, but in the
+abutment array a cell at L > 0.5 um ends its thick-oxide implant (hvi, grown 0.185 um
+from mv diffusion by the kit's Magic rules) 0.35 um inside its edge while an L = 0.5 um
+neighbour's crosses the edge: KLayout hvi.2a (0.7 um) fails. The template therefore offers
+L = 0.5 um only until the engine aligned hvi at cell edges. It now does (longer L is not
+yet enabled): every thick cell marks its whole area thick-oxide (HVI, 75/20), less a
+rectangle around each thin-oxide part (0.7 um around an n-well island, `hvi_lv_s`; 0.3 um
+around a thin diffusion, `hvi_lvdiff_s`, which sits 0.9 um above the ground edge so that
+a 0.6 um HVI strip runs under it). Magic writes it as a mask hint (`MASKHINTS_HVI`) at
+`gds write`. Magic 8.3.629 writes a hint's value empty into the .mag, and a hint set while
+cells are still being loaded came out scaled or not at all, so the rectangles are kept in
+the cell property `THICKHOP_HVI` and `thickhop::hints` (`thickhop/hints.tcl`) sets the hint
+on every cell of ours right before each `gds write` (cell build, cell checks, arrays,
+blocks). Sourcing it also turns Magic's file locking off: a cell locked by a parallel
+check is read-only and silently drops properties (the tap, first of all). Fills, taps and
+`decap_4`, whose HVI used to stop inside their edges (or was missing), now meet their
+neighbours' in any abutment, so hierarchical GDS is clean too.
+
+No candidate meeting the bound stops the build with an error naming the cell. Cells without
+a combinational arc (tap, fills, decap, `conb_1`, `dfrtp_1`) keep `w_src` and L = 0.5 um
+(the flop has no delay bound of its own yet; it is the largest leaker, see the report and [leakage.md](leakage.md)). The trade-off per cell (leakage at 25/125 C and worst delay of every
+candidate, the choice marked) is `build/thickhop/reports/sizing.txt`; a copy of the last
+landed run is in `reports/sizing.txt`.
+
+## Cells (first release)
+
+| cell | pins (in order) | function |
+|---|---|---|
+| `inv_1`, `inv_2`, `inv_4` | A, Y | Y = !A (1, 2, 4 fingers) |
+| `buf_2`, `buf_4` | A, X | X = A |
+| `nand2_1`, `nor2_1` | A, B, Y | Y = !(A.B), !(A+B) |
+| `xor2_1` | A, B, X | X = A ^ B (nor2 into aoi21) |
+| `mux2_1` | A0, A1, S, X | X = S ? A1 : A0 (aoi22 + inverters) |
+| `ha_1` | A, B, COUT, SUM | COUT = A.B, SUM = A ^ B |
+| `fa_1` | A, B, CIN, COUT, SUM | mirror carry, SUM = (A ^ B) ^ CIN |
+| `incdec_1` | A, CI, DN, S, CO | S = A ^ CI, CO = CI.(A ^ DN) |
+| `pri_1` | REQ, GI, GNT, GO | GNT = REQ.GI, GO = GI.!REQ |
+| `dfrtp_1` | D, CLK, RESET_B, Q | rising edge, asynchronous active-low reset (clocked inverters, NAND keepers) |
+| `conb_1` | HI, LO | tie cell (no gate on a rail) |
+| `decap_4`, `fill_1/2/4`, `tap` | - | decoupling, filler, well/substrate ties |
+| `lsup_1` (thick only) | A, X, LVPWR | level up-shifter, X = A: A in the LVPWR (1.8 V) domain, X on VPWR |
+
+Every cell has `cells/<cell>.tcl` (devices, nets, columns), a hand-written `cells/<cell>.cdl`
+and, for logic, a Verilog functional model `cells/<cell>.v` (the views issue reuses it, see [views.md](views.md)).
+Cell widths in sites are printed at the end of the report.
+
+**`fa_1` in the source row.** In the 2.72 um row `fa_1` routes with one extra site per gap
+only in a column order that keeps each XOR's NOR and AOI halves together and puts the
+carry last (`cells/fa_1.tcl`: XOR A^B, XOR P^CIN, then the mirror carry): 55 sites
+(25.3 um, inside the 29 um tap span) at the source template and 48 at the thick one.
+Sixteen orders were tried; the former (carry first) needed 1.5 sites per gap, 32.2 um.
+
+### Engine notes
+
+- Devices are separate gencells in columns (n low, p high); a column's devices share a gate
+  net or name two (`{N_GATE P_GATE}`) for clocked inverters. Each device may be flipped; a
+  Viterbi pass per device kind chooses the flips that put shared nets side by side.
+- Gate contacts sit low in the channel; li1 pads lie along the row.
+- The router is an A* maze router on li1 and met1 over a non-uniform grid (site columns,
+  terminal columns, track rows and half-track rows). Grid columns that would run a wire
+  partly over a device terminal are dropped (a partial overlap next to a diffusion contact
+  leaves li1 narrower than 0.17 um). A net that fails moves to the front and all nets are
+  routed again (up to 12 orders); then the columns move apart in half-site steps on
+  average (one extra site every second gap, then every gap, ... up to 2 sites per gap).
+- Same-net gaps below the spacing rule are filled; every pin gets a track position with a
+  reserved met1 pad for the router's via and enough li1 to meet the minimum area.
+
