@@ -23,8 +23,9 @@ ngspice benches on the Magic extraction, and a datasheet.
 `FAIL`; at the end come the stage times, the sign-off table (kept in
 `build/reports/foundation.txt`; a copy of the last landed run is in `reports/`) and a last
 line `N passed, M failed`. It then derives the list of what is not done,
-`build/reports/unmet.md`. Both run on all cores; a full `make test` from a clean clone took
-53.3 min on 2 cores (stage timings in [docs/checks.md](docs/checks.md)).
+`build/reports/unmet.md`. Both run on all cores; the last clean-clone run on 2 cores
+(`taskset -c 0,1 bash .ci/run`, empty HOME) is recorded in `reports/ci.txt` (commit, cores,
+seconds); stage timings in [docs/checks.md](docs/checks.md).
 
 On a fresh machine, `bash .ci/run` checks the kit, installs what `.ci/packages` names and
 the machine lacks, runs `make test` and prints the list of what is not done that it
