@@ -34,7 +34,10 @@ while `UNMET.md` holds a row.
 
 Both run in parallel on all cores (`-j$(nproc)` is set in the Makefile); `make test` runs
 its stages in order (hygiene, layouts, cell checks, views, view checks, blocks, planted
-faults, gates) and prints the time of each (`scripts/stages.sh`). Measured from a clean clone
+faults, gates) and prints the time of each (`scripts/stages.sh`). The last clean-clone run
+on 2 cores is recorded in `reports/ci.txt` (issue 30's: 2410 s, 40.2 min, 122 passed;
+hygiene 21 s, layouts 61 s, cell checks 206 s, views 1618 s, view checks 214 s, blocks 44 s,
+planted faults 145 s, gates 50 s; the sign-off table of that run is `reports/foundation.txt`). Measured from a clean clone
 beside the project on 2026-12-16, on 2 cores (`taskset -c 0,1 bash .ci/run`, empty HOME),
 issue 15, the landed commit: **53.3 min** (3196 s; 119 passed, 0 failed). Stages: hygiene
 29 s, layouts 96 s, cell checks 229 s, views 2407 s, view checks 196 s (the independent
