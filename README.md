@@ -31,7 +31,8 @@ On a fresh machine, `bash .ci/run` checks the kit, installs what `.ci/packages` 
 the machine lacks, runs `make test` and prints the list of what is not done that it
 derived. Without the sky130A kit at
 `$PDK_ROOT` (or with `PDK` set to anything else), `make` and `make test` stop at once with
-one line starting `nokit:`.
+one line starting `nokit:`; `tests/nokit.sh` proves it, its wrong-kit case with the made-up
+name `PDK=nokit` (no file names a kit that is not on this machine: `tests/kitnames.sh`).
 
 - `make unmet` rewrites `UNMET.md` from the last `make test`: one row per item of the brief
   (`brief.tcl`) whose proving result is missing or failed, plus the figure rows of
