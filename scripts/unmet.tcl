@@ -46,7 +46,13 @@ proc brief_cells {list} {
 }
 proc brief_corners {list} { dict set ::B corners $list }
 proc brief_each {kinds {tpls {}} {corners {}}} { dict set ::B ctx [list $kinds $tpls $corners] }
-proc lib_of {t} { return [expr {$t eq "src" ? "thickhop_src" : "thickhop"}] }
+# a template's library and cell prefix, from the template itself (templates/<t>.tcl)
+proc template {t} {
+    global root
+    if {![dict exists $::TPL $t]} { dict set ::TPL $t [source [file join $root templates $t.tcl]] }
+    return [dict get $::TPL $t]
+}
+set TPL [dict create]
 proc brief_item {id issue text proof} {
     lassign [dict get $::B ctx] kinds tpls corners
     set conds {}
@@ -79,8 +85,9 @@ proc brief_item {id issue text proof} {
             if {$c ne "" && $t ne "" && $t ni [lindex [dict get $::B cells $c] 1]} continue
             set tt [expr {$t ne "" ? $t : [lindex $tpls 0]}]
             foreach k $cornv {
-                set lib [lib_of $tt]
-                set map [list %c% $c %t% $tt %lib% $lib %top% ${lib}__$c %corner% $k]
+                set lib ""; set top ""
+                if {$tt ne ""} { set tp [template $tt]; set lib [dict get $tp library]; set top [dict get $tp prefix]$c }
+                set map [list %c% $c %t% $tt %lib% $lib %top% $top %corner% $k]
                 dict lappend ::B items [list [string map $map $id] $issue [string map $map $text] [string map $map $conds]]
             }
         }
