@@ -56,7 +56,7 @@ $(T)/size/%.scale: cells/%.tcl cells/%.cdl $(MODELS) scripts/size.tcl $(BENCH) t
 $(B)/thickhop_src/thickhop_src__%.mag: cells/%.tcl cells/%.cdl $(ENGINE)
 	@scripts/build_cell.sh src $*
 $(T)/thickhop__%.mag: cells/%.tcl cells/%.cdl $(ENGINE) $(T)/size/%.scale
-	@TH_SCALE="$$(cat $(T)/size/$*.scale)" scripts/build_cell.sh thick $*
+	@TH_SIZE="$$(cat $(T)/size/$*.scale)" scripts/build_cell.sh thick $*
 $(LS_MAG): $(T)/thickhop__%.mag: cells/%.tcl cells/%.cdl $(ENGINE)
 	@scripts/build_cell.sh thick $*
 

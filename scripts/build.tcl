@@ -1,7 +1,7 @@
 # Magic batch entry: build one cell.  env: TH_CELL (cell source), TH_TEMPLATE, TH_OUT, TH_FORCE
 source [file join [file dirname [file normalize [info script]]] .. thickhop thickhop.tcl]
-# TH_SCALE "s L_nm": width scale and gate length chosen by scripts/size.tcl (thick only)
-if {[info exists env(TH_SCALE)] && $env(TH_TEMPLATE) ne "src"} { lassign $env(TH_SCALE) thickhop::scale thickhop::lsize }
+# TH_SIZE: the sizing dict chosen by scripts/size.tcl (sn sp ln lp stack; thick only)
+if {[info exists env(TH_SIZE)] && $env(TH_TEMPLATE) ne "src"} { set thickhop::sizing $env(TH_SIZE) }
 set rc 0
 if {[catch {
     set top [thickhop::build $env(TH_CELL) $env(TH_TEMPLATE) $env(TH_OUT) [expr {[info exists env(TH_FORCE)] ? $env(TH_FORCE) : 0}]]

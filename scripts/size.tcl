@@ -78,7 +78,8 @@ set fits {}
 set i 0
 foreach s $CANDS {
     thickhop::read_cell [file join $root cells $cell.tcl]
-    lassign $s thickhop::scale thickhop::lsize
+    lassign $s sc L
+    set thickhop::sizing [dict create sn $sc sp $sc ln $L lp $L stack none]
     # a candidate with a device wider than the row holds is simulated but never chosen
     set fit 1
     foreach d [thickhop::map_devices] {
@@ -101,10 +102,11 @@ if {$has_model} { lassign [bench::model_io $cell] ins outs seq } else { set ins 
 # to trade: its widths stay w_src (s = 1)
 if {!$has_model || $seq || ![llength [bench::arcs $cell $work]]} {
     set keep [list 1 [dict get $T lmin]]
+    set keepd [dict create sn 1 sp 1 ln [dict get $T lmin] lp [dict get $T lmin] stack none]
     set f [open $out.txt w]
     puts $f [format "%-10s no combinational timing arc: widths and L kept (s = 1, L = %s nm)" $cell [lindex $keep 1]]
     close $f
-    set f [open $out w]; puts $f $keep; close $f
+    set f [open $out w]; puts $f $keepd; close $f
     puts "size $cell: s = 1, L = [lindex $keep 1] nm (no combinational arc)"
     exit 0
 }
@@ -198,6 +200,7 @@ foreach r $rows {
 }
 close $f
 file rename -force $out.txt.tmp $out.txt
-set f [open $out.tmp w]; puts $f [lindex $choice 0]; close $f
+lassign [lindex $choice 0] sc L
+set f [open $out.tmp w]; puts $f [dict create sn $sc sp $sc ln $L lp $L stack none]; close $f
 file rename -force $out.tmp $out
 puts "size $cell: s L = [lindex $choice 0] (leakage summed over states [format %.1f [lindex $choice 4]] pW at 25 C, [format %.1f [lindex $choice 1]] pW at 125 C, delay [format %.3f [lindex $choice 2]] ns <= [format %.2f $bound] ns)"

@@ -12,10 +12,10 @@
 # leaves 0.055 um hvi.2a slivers against nor2_1 and conb_1; a 0.6 um p-tap fixes those and
 # breaks hvntm.1 / diff/tap.15b.  Open until the engine draws HVI to cell edges.
 # Thick row template: 3.3 V (5 V later), g5v0d10v5 devices, 11 met1 tracks.  Lengths in nm.
-# lchoices: gate lengths the sizing bench may pick.  Longer L cuts leakage at 125 C
-# five- to tenfold, but a cell at L > 0.5 um ends its thick-oxide (hvi) region 0.35 um
-# inside its edge while an L = 0.5 um neighbour's crosses it: hvi.2a (0.7 um) fails in
-# abutment.  Until the engine aligns hvi at cell edges, only 0.5 um.
+# lchoices: gate lengths the sizing bench may pick, for the n and the p devices of a cell
+# separately (issue 31).  Every cell marks its whole area thick-oxide (HVI), so cells of
+# different L abut in any order.  stacks: the stacking the sizing bench may pick (none;
+# n or p: every thick device of that kind as two in series, thickhop::stack_columns).
 # wmax_n/wmax_p: the widest device the row holds (measured with the engine: n 1.45 um
 # and p 1.50 um are refused); the sizing bench offers nothing wider.
 return [dict create \
@@ -46,7 +46,8 @@ return [dict create \
     hvi_lvdiff_s     300 \
     hvi_w            600 \
     lvwell_tap_layers {nsubdiff nsubdiffcont} \
-    lchoices    {500} \
+    lchoices    {500 600 750 1000 1500 2000} \
+    stacks      {none n p} \
     wmin        420 \
     wmax_n      1400 \
     wmax_p      1400 \

@@ -15,8 +15,12 @@ namespace eval thickhop {
     variable mcons {}      ;# placed mcon centres {x y}
     variable paintq {}     ;# {layer x0 y0 x1 y1} to paint
     variable labels {}     ;# {name layer x0 y0 x1 y1 class use}
-    variable scale {}      ;# width scale chosen by the sizing bench ({} = keep w_src)
-    variable lsize {}      ;# gate length chosen by the sizing bench ({} = template lmin)
+    # sizing chosen by scripts/size.tcl ({} = w_src and the template's lmin): a dict
+    #   sn, sp  width scale of the n / p devices (w = max(wmin, s * w_src); 0 = wmin)
+    #   ln, lp  gate length (nm) of the n / p devices
+    #   stack   none, n or p: every thick device of that kind becomes two in series
+    #           (same gate, same W and L), the second in a column of its own
+    variable sizing {}
     variable root [file dirname [file dirname [file normalize [info script]]]]
 }
 
@@ -105,7 +109,10 @@ proc thickhop::dev_opts {cell d} {
 proc thickhop::map_devices {{check_l 1}} {
     variable T
     variable C
+    variable sizing
     set name [dict get $C name]
+    foreach k {sn sp ln lp} { set sz($k) [expr {[dict exists $sizing $k] ? [dict get $sizing $k] : ""}] }
+    stack_columns [expr {[dict exists $sizing stack] ? [dict get $sizing stack] : "none"}]
     set devs {}
     set ci 0
     foreach col [dict get $C columns] {
@@ -116,26 +123,54 @@ proc thickhop::map_devices {{check_l 1}} {
             lassign [dev_opts $name $d] l opts
             set oxide [expr {[dict exists $opts oxide] ? [dict get $opts oxide] : "thick"}]
             set well [expr {[dict exists $opts well] ? [dict get $opts well] : ""}]
+            set src [expr {[dict exists $opts stackof] ? [dict get $opts stackof] : $dn}]
             set g [lindex $gl [expr {$k eq "p" && [llength $gl] > 1}]]
             # a thin-oxide device of the low domain keeps the thin model and its L
             set dkey [expr {$oxide eq "thin" && [dict exists $T thin_devices] ? "thin_devices" : "devices"}]
             set lmin [expr {$dkey eq "thin_devices" ? [dict get $T thin_lmin] : [dict get $T lmin]}]
             set model [dict get [dict get $T $dkey] [expr {$k eq "n" ? "nfet" : "pfet"}]]
-            # L: the cell's own, else the sizing's choice, else the template minimum
-            variable lsize
-            if {$l eq ""} { set l [expr {$lsize ne "" && $dkey eq "devices" ? $lsize : $lmin}] }
-            # sizing: w = max(wmin, s * w_src) on a 10 nm grid; s = 0 puts every device at wmin
-            variable scale
-            if {$scale ne "" && $dkey eq "devices"} { set w [expr {int(round($w * $scale / 10.0)) * 10}] }
+            # L: the cell's own, else the sizing's choice for the kind, else the template minimum
+            if {$l eq ""} { set l [expr {$sz(l$k) ne "" && $dkey eq "devices" ? $sz(l$k) : $lmin}] }
+            # sizing: w = max(wmin, s * w_src) on a 10 nm grid; s = 0 puts the device at wmin
+            if {$sz(s$k) ne "" && $dkey eq "devices"} { set w [expr {int(round($w * $sz(s$k) / 10.0)) * 10}] }
             set w [expr {max($w, [dict get $T wmin])}]
             if {$check_l && $l < $lmin} {
                 fail $name "device $dn: $model at L = [format %.3f [expr {$l/1000.0}]] um is below the template's minimum L = [format %.3f [expr {$lmin/1000.0}]] um"
             }
-            lappend devs [dict create kind $k name $dn gate $g left $nl right $nr w $w l $l model $model col $ci well $well oxide $oxide]
+            lappend devs [dict create kind $k name $dn gate $g left $nl right $nr w $w l $l model $model col $ci well $well oxide $oxide src $src]
         }
         incr ci
     }
     return [orient $devs]
+}
+
+# Stacking (sizing key stack = n or p): every thick device of that kind without an
+# n-well island of its own, {k NAME L R W ..}, becomes {k NAME L st_NAME W ..} in its
+# column and {k NAMES st_NAME R W .. -stackof NAME} in a new column right after it, on
+# the same gate.  Done once per cell description (map_devices runs more than once).
+proc thickhop::stack_columns {kind} {
+    variable C
+    if {$kind eq "none" || [dict exists $C stacked]} return
+    if {$kind ni {n p}} { fail [dict get $C name] "unknown stack kind '$kind' (none, n or p)" }
+    set cols {}
+    foreach col [dict get $C columns] {
+        set gl [lindex $col 0]
+        set keep [list $gl]
+        set extra {}
+        foreach d [lrange $col 1 end] {
+            lassign $d k dn nl nr w
+            lassign [dev_opts [dict get $C name] $d] l opts
+            if {$k ne $kind || [dict exists $opts oxide] && [dict get $opts oxide] eq "thin" || [dict exists $opts well]} { lappend keep $d; continue }
+            set mid st_$dn
+            lappend keep [lreplace $d 3 3 $mid]
+            set g [lindex $gl [expr {$k eq "p" && [llength $gl] > 1}]]
+            set e [lreplace $d 1 3 ${dn}S $mid $nr]
+            lappend extra [list $g [concat $e [list -stackof $dn]]]
+        }
+        lappend cols $keep {*}$extra
+    }
+    dict set C columns $cols
+    dict set C stacked $kind
 }
 
 # Diffusion order: each device may be flipped (its two diffusion nets swapped).

@@ -2,7 +2,8 @@
 # The layout is redrawn by the same engine on the thick template (map_devices
 # chooses model, W and L and refuses L below the template minimum); the thick
 # CDL is the hand-written source CDL with each device mapped the same way.
-# Width rule (template key width_rule): w_thick = max(wmin, w_src), l = lmin.
+# Width rule (template key width_rule): w_thick = max(wmin, s_kind * w_src), L per kind
+# from the sizing (thickhop::sizing), a stacked device as two in series.
 
 proc thickhop::map_cdl {srccdl dstcdl} {
     variable T
@@ -33,13 +34,22 @@ proc thickhop::map_cdl {srccdl dstcdl} {
             lappend seen $dn
             set w [format %.3f [expr {[dict get $dev w] / 1000.0}]]
             set l [format %.3f [expr {[dict get $dev l] / 1000.0}]]
-            lappend out "X$dn $d $g $s $b [dict get $dev model] w=$w l=$l"
+            # a stacked device (sizing stack n|p): two in series, drain side first
+            set j [lsearch -exact [lmap x $devs {expr {[dict get $x src] eq $dn && [dict get $x name] ne $dn}}] 1]
+            if {$j < 0} {
+                lappend out "X$dn $d $g $s $b [dict get $dev model] w=$w l=$l"
+            } else {
+                set mid st_$dn
+                lappend out "X$dn $d $g $mid $b [dict get $dev model] w=$w l=$l"
+                lappend out "X[dict get [lindex $devs $j] name] $mid $g $s $b [dict get $dev model] w=$w l=$l"
+            }
         } else {
             lappend out $line
         }
     }
-    if {[llength $seen] != [llength $devs]} {
-        fail $name "source CDL has [llength $seen] devices, the cell source [llength $devs]"
+    set nsrc [llength [lsearch -all -exact [lmap x $devs {expr {[dict get $x src] eq [dict get $x name]}}] 1]]
+    if {[llength $seen] != $nsrc} {
+        fail $name "source CDL has [llength $seen] devices, the cell source $nsrc"
     }
     set tmp $dstcdl.tmp
     set f [open $tmp w]
