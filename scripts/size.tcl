@@ -11,7 +11,7 @@
 # template's lchoices, no stack, or a stack of every thick n (or p) device (two in series)
 # where a stack can pay: at the kind's longest length (a stack of two at L is about one
 # device at 2L, and one long device leaks less than a stack of the same total length,
-# so a stack at L <= 1.0 um loses to one device at 2L; at 1.5 um it was never chosen).
+# so a stack pays, if at all, only beyond the longest single device).
 #
 # Cost: leakage summed over all input states at tt 125 C (25 C the second key) of the
 # mapped CDL, plus the cell's n-well / p-substrate diode (the kit's ps2nw model) on a well
