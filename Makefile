@@ -48,9 +48,10 @@ all: $(SRC_MAG) $(THK_MAG) $(LS_MAG) $(LS_CELLS:%=$(T)/reports/%.txt) $(VIEWS) $
 .PHONY: datasheets
 datasheets: $(DATASHEETS)
 
-# ---- sizing (thick): the width scale with least leakage under the delay bound
-$(T)/size/%.scale: cells/%.tcl cells/%.cdl $(MODELS) scripts/size.tcl $(BENCH) templates/thick.tcl thickhop/engine.tcl thickhop/retarget.tcl
-	@mkdir -p $(@D); echo "size   $*"; tclsh scripts/size.tcl $* $(@D)/work $@ >$(@D)/$*.log 2>&1 || { tail -3 $(@D)/$*.log >&2; exit 1; }
+# ---- sizing (thick): n and p widths and lengths and stacking with least leakage under
+# the delay bounds, relative to the kit's cell of the same function (its extraction,
+# kitcompare's; SIZE_RULE below, after the pairs), else to ours at the kit's sizing
+SIZE_DEPS := $(MODELS) scripts/size.tcl $(BENCH) templates/thick.tcl thickhop/engine.tcl thickhop/retarget.tcl
 
 # ---- layout
 $(B)/thickhop_src/thickhop_src__%.mag: cells/%.tcl cells/%.cdl $(ENGINE)
@@ -185,17 +186,30 @@ $(KC)/kit/$(1).lib: $(KC)/kit/$(1).pex.spice $(KC_CHAR)
 	 TH_TOP=sky130_fd_sc_hvl__$(2) TH_CELLW=$$$$w TH_AXES="$(KC_AXES)" tclsh scripts/char.tcl $(1) tt_025C_3v30 $$< $$(@D)/work/$(1) $$@ >$$(@D)/$(1).char.log 2>&1 || { tail -3 $$(@D)/$(1).char.log >&2; exit 1; }
 $(KC)/kit/$(1).leak: $(KC)/kit/$(1).pex.spice scripts/leak.tcl $(BENCH) $(MODELS)
 	@TH_TOP=sky130_fd_sc_hvl__$(2) tclsh scripts/leak.tcl thick $(1) $$< $$(@D)/work/$(1) >$$@.tmp && mv $$@.tmp $$@
+$(KC)/kit/$(1).fo4: $(KC)/kit/$(1).pex.spice scripts/fo4.tcl $(BENCH) $(MODELS)
+	@tclsh scripts/fo4.tcl $(1) $$< sky130_fd_sc_hvl__$(2) $$(@D)/work/$(1) >$$@.tmp && mv $$@.tmp $$@
 endef
 $(foreach p,$(KC_TWINS),$(eval $(call KC_RULE,$(word 1,$(subst :, ,$(p))),$(word 2,$(subst :, ,$(p))))))
+# sizing of a cell: against the kit's twin where there is one (its extraction)
+kit_of = $(word 2,$(subst :, ,$(filter $(1):%,$(KC_PAIRS))))
+define SIZE_RULE
+$(T)/size/$(1).scale: cells/$(1).tcl cells/$(1).cdl $(SIZE_DEPS) $(if $(filter-out - ,$(call kit_of,$(1))),$(KC)/kit/$(1).pex.spice)
+	@mkdir -p $$(@D); echo "size   $(1)"; tclsh scripts/size.tcl $(1) $$(@D)/work/$(1) $$@ \
+	   $(if $(filter-out - ,$(call kit_of,$(1))),$(KC)/kit/$(1).pex.spice sky130_fd_sc_hvl__$(call kit_of,$(1))) >$$(@D)/$(1).log 2>&1 || { tail -3 $$(@D)/$(1).log >&2; exit 1; }
+endef
+$(foreach c,$(THK_CELLS),$(eval $(call SIZE_RULE,$(c))))
 $(KC)/ours/%.lib: $(T)/pex/thickhop__%.pex.spice $(KC_CHAR)
 	@mkdir -p $(@D); echo "kitcmp ours $*"; TH_AXES="$(KC_AXES)" tclsh scripts/char.tcl $* tt_025C_3v30 $< $(@D)/work/$* $@ >$(@D)/$*.char.log 2>&1 || { tail -3 $(@D)/$*.char.log >&2; exit 1; }
+# FO4 and 20 fF delay by the sizing bench's deck (scripts/fo4.tcl), ours and the kit's
+$(KC)/ours/%.fo4: $(T)/pex/thickhop__%.pex.spice scripts/fo4.tcl $(BENCH) $(MODELS)
+	@mkdir -p $(@D); tclsh scripts/fo4.tcl $* $< thickhop__$* $(@D)/work/$* >$@.tmp && mv $@.tmp $@
 # our leakage is the leakage report's own measurement (the same bench)
 $(KC)/ours/%.leak: $(T)/leak/%.txt
 	@mkdir -p $(@D); cp $< $@
 $(KC)/gmin: $(BENCH)
 	@mkdir -p $(@D); tclsh <(echo 'source thickhop/bench.tcl; puts $$bench::gmin') >$@
-$(B)/reports/kitcompare.txt: $(foreach c,$(KC_OURS),$(KC)/ours/$(c).lib $(KC)/ours/$(c).leak) \
-                             $(foreach c,$(KC_KIT),$(KC)/kit/$(c).lib $(KC)/kit/$(c).leak) $(KC)/gmin scripts/kitcompare.tcl
+$(B)/reports/kitcompare.txt: $(foreach c,$(KC_OURS),$(KC)/ours/$(c).lib $(KC)/ours/$(c).leak $(KC)/ours/$(c).fo4) \
+                             $(foreach c,$(KC_KIT),$(KC)/kit/$(c).lib $(KC)/kit/$(c).leak $(KC)/kit/$(c).fo4) $(KC)/gmin scripts/kitcompare.tcl
 	@mkdir -p $(@D); tclsh scripts/kitcompare.tcl report $(KC) $(KIT_HVL_LEF) $@ $(KC)/unmet_rows.md $(KC_PAIRS) >/dev/null
 .PHONY: kitcompare
 kitcompare: $(T)/chk/kitcompare.result

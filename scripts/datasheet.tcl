@@ -86,16 +86,17 @@ if {[file exists $v]} {
 }
 puts $f "**Function:** $func  "
 puts $f "**Size:** [expr {$W / [dict get $T site_w]}] sites x 1 row = [format %.2f [expr {$W / 1000.0}]] um x [format %.2f [expr {$H / 1000.0}]] um (area $area um2), site `[dict get $T site_name]`  "
-set sl [list 1 [dict get $T lmin]]
+set sl [dict create sn 1 sp 1 ln [dict get $T lmin] lp [dict get $T lmin] stack none]
 set scf [file join $sizedir $cell.scale]
 if {[file exists $scf]} { set ch [open $scf]; set sl [string trim [read $ch]]; close $ch }
 if {[llength $sup]} {
     puts $f "**Devices:** nfet_g5v0d10v5 / pfet_g5v0d10v5; the input stage on [join $sup ,] is thin oxide (nfet_01v8, pfet_01v8_hvt in an n-well island on [join $sup ,]); widths and lengths in cells/$cell.tcl, chosen by scripts/lsup_size.tcl  "
     puts $f "**Supplies:** [join $sup ,] (low, input side) on a met2 strip of the cell's own; VPWR (thick, output side) on the rails  "
 } else {
-puts $f "**Devices:** nfet_g5v0d10v5 / pfet_g5v0d10v5, width scale s = [lindex $sl 0] (w = max(0.42 um, s * w_src)), L = [format %.2f [expr {[lindex $sl 1] / 1000.0}]] um  "
+puts $f "**Devices:** nfet_g5v0d10v5 w = max(0.42 um, [dict get $sl sn] x w_src), L = [format %.2f [expr {[dict get $sl ln] / 1000.0}]] um; pfet_g5v0d10v5 w = max(0.42 um, [dict get $sl sp] x w_src), L = [format %.2f [expr {[dict get $sl lp] / 1000.0}]] um[expr {[dict get $sl stack] eq "none" ? "" : "; every [dict get $sl stack]-channel device as two in series"}]  "
 }
-puts $f "**Sizing:** [lindex [split $sizing \n] 0]\n"
+puts $f "**Sizing:** [lindex [split $sizing \n] 0]  "
+puts $f "**Chosen:** [string trim [lindex [split $sizing \n] end]]\n"
 puts $f "!\[layout\]([file tail $png])\n"
 puts $f "## Pins\n\n| pin | direction | capacitance (pF, tt) | function |\n|---|---|---|---|"
 foreach p $pins { lassign $p n d c fn; puts $f "| $n | $d | $c | $fn |" }

@@ -15,15 +15,18 @@
 #   tclsh kitcompare.tcl selftest ?cases?           -> the target and check gates at their limits
 #       ("cases": one line per case first, "gate <gate-id> <case-id> must=.. got=.. <detail>")
 #
-# Targets (issue 13), ratio = ours / kit:
-#   leakage at tt 125 C <= 0.2 (5x less), at tt 25 C <= 0.5 (2x less), worst 50 % delay
-#   at 20 fF <= 1.5, area in sites <= 1.  Every compared cell with the figure; decap_4
-#   and conb_1 have no delay.
+# Targets (issue 31; area: issue 13), ratio = ours / kit:
+#   leakage at tt 125 C <= 0.2 (5x less), at tt 25 C <= 0.1 (10x less), worst 50 % delay
+#   at 20 fF <= 1.5, FO4 delay <= 1.5 (scripts/fo4.tcl: the cell driven by a copy of itself
+#   and driving four, each side in a chain of its own), area in sites <= 1.  Every
+#   compared cell with the figure; decap_4 and conb_1 have no delay.  Also reported,
+#   without a target: leakage at ss and ff 125 C, input capacitance.
 set root [file dirname [file dirname [file normalize [info script]]]]
 set TARGETS {
     leak125 {le 0.2  "leakage at tt 125 C, ours / kit" 31}
-    leak25  {le 0.5  "leakage at tt 25 C, ours / kit"  31}
+    leak25  {le 0.1  "leakage at tt 25 C, ours / kit"  31}
     delay20 {le 1.5  "worst delay at 20 fF, ours / kit" 31}
+    fo4     {le 1.5  "FO4 delay, ours / kit"            31}
     sites   {le 1.0  "area in sites, ours / kit"        19}
 }
 # area targets of the multi-stage cells belong to the second density issue
@@ -92,6 +95,12 @@ proc lib_figures {file} {
     }
     return $r
 }
+# FO4 and the delay at 20 fF of scripts/fo4.tcl ("DELAY d20 fo4", ns; "-" without an arc)
+proc fo4_figures {file} {
+    set f [open $file]; set t [read $f]; close $f
+    if {![regexp -line {^DELAY (\S+) (\S+)$} $t -> a b]} { error "kitcompare: no DELAY line in $file" }
+    return [dict create fo4 [expr {$b eq "-" ? "" : $b}]]
+}
 proc maxof {a b} { return [expr {$a eq "" ? $b : max($a, $b)}] }
 proc leak_figures {file} {
     set f [open $file]; set t [read $f]; close $f
@@ -104,6 +113,12 @@ proc leak_figures {file} {
     }
     if {[dict get $n 25] < 1 || [dict get $n 25] != [dict get $n 125]} { error "kitcompare: no leakage states in $file" }
     foreach tc {25 125} { dict set r leak$tc [expr {[dict get $r leak$tc] / [dict get $n $tc]}] }
+    # the slow and fast process at 125 C
+    foreach pc {ss ff} {
+        set v [lmap {- x} [regexp -all -line -inline "^CSTATE $pc 125 \\d+ (\\S+)" $t] {set x}]
+        if {[llength $v] != [dict get $n 125]} { error "kitcompare: $file: [llength $v] $pc states at 125 C, not [dict get $n 125]" }
+        dict set r leak${pc}125 [expr {([join $v +]) / double([llength $v])}]
+    }
     dict set r states [dict get $n 25]
     return $r
 }
@@ -187,12 +202,12 @@ proc cmd_report {kc lefdir out rowsfile pairs} {
     global TARGETS DENSE2
     set gmin ""
     set data {}
-    set none [dict create cin {} d5r {} d5f {} d20r {} d20f {} e5 {} e20 {} leak25 {} leak125 {} sites {}]
+    set none [dict create cin {} d5r {} d5f {} d20r {} d20f {} e5 {} e20 {} leak25 {} leak125 {} leakss125 {} leakff125 {} fo4 {} sites {}]
     foreach p $pairs {
         lassign [split $p :] o k
         foreach side {ours kit} {
             if {$side eq "kit" && $k eq "-"} { dict set data $o kit $none; continue }
-            set fig [dict merge [lib_figures [file join $kc $side $o.lib]] [leak_figures [file join $kc $side $o.leak]]]
+            set fig [dict merge [lib_figures [file join $kc $side $o.lib]] [leak_figures [file join $kc $side $o.leak]] [fo4_figures [file join $kc $side $o.fo4]]]
             dict set fig sites [expr {$side eq "ours" ? [our_sites $o] : [kit_sites $lefdir $k]}]
             dict set data $o $side $fig
         }
@@ -215,6 +230,19 @@ proc cmd_report {kc lefdir out rowsfile pairs} {
             [fmtv [dict get $a sites] %.1f] [fmtv [dict get $b sites] %.1f] [fmtq [dict get $a sites] [dict get $b sites]] \
             [fmtv [dict get $a leak25]] [fmtv [dict get $b leak25]] [fmtq [dict get $a leak25] [dict get $b leak25]] \
             [fmtv [dict get $a leak125]] [fmtv [dict get $b leak125]] [fmtq [dict get $a leak125] [dict get $b leak125]]]
+    }
+    lappend L ""
+    lappend L "leakage at 125 C, slow and fast process (pW, mean over states; no target), and FO4 (ns, worst arc, tt 25 C, slew 0.25 ns)"
+    lappend L [format "%-9s | %-23s | %-23s | %-23s" cell "ss 125 C ours kit ratio" "ff 125 C ours kit ratio" "FO4 ours kit ratio"]
+    dict for {o d} $data {
+        set a [dict get $d ours]; set b [dict get $d kit]
+        set row [format "%-9s" $o]
+        foreach k {leakss125 leakff125 fo4} {
+            set x [dict get $a $k]; set y [dict get $b $k]
+            set fm [expr {$k eq "fo4" ? "%.3f" : "%.3g"}]
+            append row [format " | %-23s" [expr {$x eq "" && $y eq "" ? "-" : "[fmtv $x $fm] [fmtv $y $fm] [fmtq $x $y]"}]]
+        }
+        lappend L $row
     }
     lappend L ""
     lappend L "tt 25 C 3.3 V, slew 0.25 ns: worst delay (ns, rise / fall), energy (fJ), Cin (fF); ours, kit, ratio"
@@ -244,6 +272,10 @@ proc cmd_report {kc lefdir out rowsfile pairs} {
                 if {$x eq ""} continue
                 set y [maxof $y 0]
                 set unit ns; set fm %.3f
+            } elseif {$key eq "fo4"} {
+                set x [dict get $a fo4]; set y [dict get $b fo4]
+                if {$x eq ""} continue
+                set unit ns; set fm %.3f
             } else {
                 set x [dict get $a $key]; set y [dict get $b $key]
                 set unit [expr {$key eq "sites" ? "sites" : "pW"}]; set fm [expr {$key eq "sites" ? "%.1f" : "%.3g"}]
@@ -269,13 +301,13 @@ proc cmd_report {kc lefdir out rowsfile pairs} {
     file rename -force $out.tmp $out
     # the README's cell table: every cell, ours / kit (ratio)
     set T {}
-    lappend T "| cell | kit cell | sites, ours / kit | leakage 25 C, pW | leakage 125 C, pW | worst delay at 20 fF, ns |"
-    lappend T "|---|---|---|---|---|---|"
+    lappend T "| cell | kit cell | sites, ours / kit | leakage 25 C, pW | leakage 125 C, pW | worst delay at 20 fF, ns | FO4, ns |"
+    lappend T "|---|---|---|---|---|---|---|"
     dict for {o d} $data {
         set a [dict get $d ours]; set b [dict get $d kit]
         set row "| `$o` | [expr {[dict get $d kit_name] eq "-" ? "-" : "`[dict get $d kit_name]`"}]"
         foreach {x y fm} [list [dict get $a sites] [dict get $b sites] %.0f [dict get $a leak25] [dict get $b leak25] %.3g \
-                               [dict get $a leak125] [dict get $b leak125] %.3g [d20 $a] [d20 $b] %.3f] {
+                               [dict get $a leak125] [dict get $b leak125] %.3g [d20 $a] [d20 $b] %.3f [dict get $a fo4] [dict get $b fo4] %.3f] {
             if {$x eq ""} { append row " | -"; continue }
             append row " | [fmtv $x $fm] / [fmtv $y $fm] ([fmtq $x $y])"
         }

@@ -1,7 +1,8 @@
 # Leakage of one cell summed over all its input states, at 25 C and 125 C (tt, the
 # template's supply), on its Magic-extracted netlist; one ngspice session.
 # usage: tclsh leak.tcl TEMPLATE CELL PEX.spice WORKDIR -> "LEAK <sum25_pW> <sum125_pW> <states>",
-#   then one line "STATE <temp_C> <state> <pW>" per input state
+#   then one line "STATE <temp_C> <state> <pW>" per input state; then for the ss and the ff
+#   process at 125 C "LEAKC <proc> 125 <sum_pW> <states>" and "CSTATE <proc> 125 <state> <pW>"
 # A reset flop: the states of bench::seq_states (Q held at 0 and 1).
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root thickhop bench.tcl]
@@ -61,3 +62,25 @@ foreach tc {25 125} {
 }
 puts [format "LEAK %.4g %.4g %d" {*}$res $want]
 puts [join $states \n]
+# the slow and the fast process at 125 C (one ngspice session per process corner)
+foreach pc {ss ff} {
+    set d2 [file join $work $cell.leak.$pc.spice]
+    set t [read [set f [open $deck]]]; close $f
+    regsub -line {^\.lib (\S+) tt$} $t ".lib \\1 $pc" t
+    regsub {option temp=25\n.*?(option temp=125)} $t {\1} t
+    set f [open $d2 w]; puts -nonewline $f $t; close $f
+    set lg [bench::spice $d2 [file join $work $cell.leak.$pc.log]]
+    set got [regexp -all -line -inline "^L125 \\d+ (\\S+)" $lg]
+    if {[llength $got] != 2 * $want} { error "leak: $cell at $pc 125 C: [expr {[llength $got] / 2}] of $want states measured (see $work/$cell.leak.$pc.log)" }
+    set sum 0.0
+    set k 0
+    set cs {}
+    foreach {- i} $got {
+        set p [bench::leak_pw $i $vdd]
+        set sum [expr {$sum + $p}]
+        lappend cs [format "CSTATE %s 125 %d %.6g" $pc $k $p]
+        incr k
+    }
+    puts [format "LEAKC %s 125 %.4g %d" $pc $sum $want]
+    puts [join $cs \n]
+}

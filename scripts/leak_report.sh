@@ -5,7 +5,7 @@
 set -u
 TOP_DIR=$(cd "$(dirname "$0")/.." && pwd)
 out=$1; shift
-val() { [ -f "$1" ] && awk -v k=$2 '/^LEAK/ {print $k}' "$1" || echo -; }
+val() { [ -f "$1" ] && awk -v k=$2 '/^LEAK / {print $k}' "$1" || echo -; }
 ratio() { awk -v a="$1" -v b="$2" 'BEGIN { if (a == "-" || b == "-" || a + 0 < 0.001 || b + 0 < 0.001) print "-"; else printf "%.3g", b / a }'; }
 {
   echo "leakage summed over all input states, tt, pW (source 1.8 V thin oxide / thick 3.3 V g5v0d10v5)"

@@ -43,6 +43,7 @@ set BATCH 24
 # column is its longest gate plus COLPITCH0 wide, the cell that sum on the site grid; the
 # n-well spans the cell's width from nwell_y - nwell_ext to the row's top
 set COLPITCH0 940
+set SD_LEN 290
 set REFSIZE {sn 1 sp 1 ln 500 lp 500 stack none}
 
 # ---- the choice (tests/gates/bench.sh sources this file with ::size_gates_only set,
@@ -182,6 +183,21 @@ if {![llength $arcs]} {
     exit 0
 }
 
+# Source and drain of every device, as Magic extracts the gencell: SD_LEN long (a 0.17 um
+# contact and 0.06 um of diffusion each side), ad = as = w x SD_LEN, pd = ps = 2 (w + SD_LEN).
+# Without them the kit's model puts a fixed 1e-14 A on each junction, at every temperature.
+proc sd_geometry {text} {
+    global SD_LEN
+    set out {}
+    foreach l [split $text \n] {
+        if {[regexp {^(X\S+\s.*\sw=(\S+)\s+l=\S+)\s*$} $l -> all w]} {
+            set a [format %.4f [expr {$w * $SD_LEN / 1000.0}]]; set pp [format %.4f [expr {2 * ($w + $SD_LEN / 1000.0)}]]
+            set l "$all ad=$a as=$a pd=$pp ps=$pp"
+        }
+        lappend out $l
+    }
+    return [join $out \n]
+}
 # ---- netlists: one file with every candidate (subckt ${top}_c<i>) and the reference
 set all [file join $work $cell.cands.spice]
 set fa [open $all w]
@@ -191,7 +207,7 @@ foreach c $cands {
     set cdl [file join $work $cell.tmp.cdl]
     thickhop::map_cdl $srccdl $cdl
     set f [open $cdl]; set t [read $f]; close $f
-    puts $fa [regsub -nocase -line "^(\\.SUBCKT\\s+)$top\\M" $t "\\1${top}_c$i"]
+    puts $fa [sd_geometry [regsub -nocase -line "^(\\.SUBCKT\\s+)$top\\M" $t "\\1${top}_c$i"]]
     incr i
 }
 set refsz $REFSIZE
@@ -204,7 +220,7 @@ if {$refpex ne ""} {
     cand_devs $cell $REFSIZE
     thickhop::map_cdl $srccdl [file join $work $cell.tmp.cdl]
     set f [open [file join $work $cell.tmp.cdl]]; set t [read $f]; close $f
-    puts $fa [regsub -nocase -line "^(\\.SUBCKT\\s+)$top\\M" $t "\\1${top}_ref"]
+    puts $fa [sd_geometry [regsub -nocase -line "^(\\.SUBCKT\\s+)$top\\M" $t "\\1${top}_ref"]]
     set refsub ${top}_ref
     set refname "ours at $REFSIZE (no kit twin)"
 }
@@ -228,140 +244,98 @@ proc diode_model {proc} {
     append o ".include \"[file join $k parasitics sky130_fd_pr__model__parasitic__diode_ps2nw_noresistor.model.spice]\"\n"
     return $o
 }
-# an instance line of subckt SUB with ports PORTS: pin -> net by MAP (dict), else the pin
-proc inst {name sub ports map} {
-    return "$name [join [lmap p $ports {expr {[dict exists $map $p] ? [dict get $map $p] : $p}}]] $sub"
-}
-
-# ---- leakage of every candidate: every input state, 25 and 125 C; decks of LCHUNK
-# candidates (ngspice's time grows faster than the instance count: 960 inverters in one
-# deck took 170 s, in five 30 s)
-set LCHUNK 160
-set n [llength $ins]
-puts "size $cell: $nc candidates ($unfit too wide for the row), leakage over [expr {1 << $n}] states"
-set lg ""
-for {set c0 0} {$c0 < $nc} {incr c0 $LCHUNK} {
-    set c1 [expr {min($nc, $c0 + $LCHUNK) - 1}]
-    set deck [file join $work $cell.leak$c0.spice]
-    set f [open $deck w]
-    puts $f "* sizing candidates $c0 .. $c1 of $top: leakage"
-    puts -nonewline $f [bench::deck_head $proc $temp $vdd [list $all]]
-    puts -nonewline $f [diode_model $proc]
-    puts $f "VVGND VGND 0 0\nVVNB VNB 0 0"
-    foreach p $ins { puts $f "V$p $p 0 0" }
-    for {set i $c0} {$i <= $c1} {incr i} {
-        set c [lindex $cands $i]
-        puts $f "VVPWR$i VPWR$i 0 $vdd"
-        puts $f [inst X$i ${top}_c$i $ports [dict create VPWR VPWR$i VPB VPWR$i {*}[concat {*}[lmap o $outs {list $o ${o}_$i}]]]]
-        # the n-well diode (area um2, perimeter um)
-        set ww [expr {[dict get $c well] / 1000.0}]; set wh [expr {$nwh / 1000.0}]
-        puts $f "DW$i VNB VPWR$i $diode area=[format %.4f [expr {$ww * $wh}]] pj=[format %.4f [expr {2 * ($ww + $wh)}]]"
-    }
-    puts $f ".control"
-    foreach tc {125 25} {
-        puts $f "option temp=$tc"
-        for {set v 0} {$v < (1 << $n)} {incr v} {
-            foreach p $ins b [bench::bits $v $n] { puts $f "alter V$p dc = [expr {$b * $vdd}]" }
-            puts $f "op"
-            for {set i $c0} {$i <= $c1} {incr i} { puts $f "echo \"L $tc $v $i \$&i(VVPWR$i)\"" }
-        }
-    }
-    puts $f "quit\n.endc\n.end"
-    close $f
-    append lg [bench::spice $deck [file join $work $cell.leak$c0.log]]
-}
-set rows {}
-for {set i 0} {$i < $nc} {incr i} { set lk($i,25) 0.0; set lk($i,125) 0.0; set cnt($i) 0 }
-foreach {- tc v i x} [regexp -all -line -inline {^L (\d+) (\d+) (\d+) (\S+)} $lg] {
-    set lk($i,$tc) [expr {$lk($i,$tc) - $x * $vdd * 1e12}]
-    incr cnt($i)
-}
-for {set i 0} {$i < $nc} {incr i} {
-    if {$cnt($i) != 2 * (1 << $n)} { error "size: $cell: leakage of candidate $i: $cnt($i) of [expr {2 * (1 << $n)}] states measured (see $work/$cell.leak.log)" }
-    lappend rows [dict merge [lindex $cands $i] [dict create id $i leak125 $lk($i,125) leak25 $lk($i,25) d20 "" fo4 ""]]
-}
 
 # ---- delays of a batch of candidates (ids; "ref" = the reference): 20 fF and FO4 per arc
-# -> dict id -> {d20 fo4} (worst over arcs and edges, ns)
+# (bench::delays) -> dict id -> {d20 fo4} (worst over arcs and edges, ns)
 proc delays {ids tag {win 15}} {
     global cell work top all ports rports refsub arcs outs ins vdd proc temp SLEW CL
-    set deck [file join $work $cell.delay$tag.spice]
-    set f [open $deck w]
-    puts $f "* sizing candidates of $top: delays, batch $tag"
-    puts -nonewline $f [bench::deck_head $proc $temp $vdd [list $all]]
-    puts $f "VVPWR VPWR 0 $vdd\nVVGND VGND 0 0\nVVNB VNB 0 0\nVVPB VPB 0 $vdd"
-    foreach p $ins { puts $f "V$p $p 0 0" }
-    set vh [expr {$vdd / 2.0}]
-    set tr [expr {$SLEW / 0.6}]
-    set ai 0
-    set nets {}
-    foreach id $ids {
-        set sub [expr {$id eq "ref" ? $refsub : "${top}_c$id"}]
-        set pp [expr {$id eq "ref" ? $rports : $ports}]
-        # 20 fF: the cell alone, inputs from the sources
-        puts $f [inst XL$id $sub $pp [dict create {*}[concat {*}[lmap o $outs {list $o L${id}_$o}]]]]
-        foreach o $outs { puts $f "CL${id}_$o L${id}_$o 0 $CL" }
-        # FO4 per arc: driver -> cell -> 4 copies, the side inputs from the sources
-        set a 0
-        foreach arc $arcs {
-            lassign $arc in o
-            set m [dict create {*}[concat {*}[lmap x $outs {list $x D${id}_${a}_$x}]]]
-            puts $f [inst XD${id}_$a $sub $pp $m]
-            set m [dict create $in D${id}_${a}_$o {*}[concat {*}[lmap x $outs {list $x F${id}_${a}_$x}]]]
-            puts $f [inst XF${id}_$a $sub $pp $m]
-            for {set k 0} {$k < 4} {incr k} {
-                set m [dict create $in F${id}_${a}_$o {*}[concat {*}[lmap x $outs {list $x G${id}_${a}_${k}_$x}]]]
-                puts $f [inst XG${id}_${a}_$k $sub $pp $m]
-            }
-            incr a
-        }
-    }
-    puts $f ".control"
-    set a 0
-    foreach arc $arcs {
-        lassign $arc in o sense side
-        foreach p $ins { if {$p ne $in} { puts $f "alter @V$p\[pulse\] = \[ [set v [expr {[dict get $side $p] * $vdd}]] $v 0 1n 1n 1 2 \]" } }
-        puts $f "alter @V$in\[pulse\] = \[ 0 $vdd 1n $tr $tr ${win}n [expr {3 * $win}]n \]"
-        puts $f "tran 10p [expr {2 * $win + 2}]n 0 40p"
-        foreach id $ids {
-            # 20 fF: input 50 % to output 50 %, the input's rise, then its fall
-            puts $f "meas tran m_a trig v($in) val=$vh rise=1 targ v(L${id}_$o) val=$vh cross=1"
-            puts $f "meas tran m_b trig v($in) val=$vh fall=1 targ v(L${id}_$o) val=$vh cross=2"
-            # FO4: the cell's input (the driver's output) to its output, both edges
-            puts $f "meas tran m_c trig v(D${id}_${a}_$o) val=$vh cross=1 targ v(F${id}_${a}_$o) val=$vh cross=1"
-            puts $f "meas tran m_d trig v(D${id}_${a}_$o) val=$vh cross=2 targ v(F${id}_${a}_$o) val=$vh cross=2"
-            puts $f "echo \"D $id $a \$&m_a \$&m_b \$&m_c \$&m_d\""
-        }
-        puts $f "alter @V$in\[pulse\] = \[ 0 0 0 1n 1n 1 2 \]"
-        foreach p $ins { if {$p ne $in} { puts $f "alter @V$p\[pulse\] = \[ 0 0 0 1n 1n 1 2 \]" } }
-        incr a
-    }
-    puts $f "quit\n.endc\n.end"
-    close $f
-    # inputs as pulse sources for the transients
-    set t [read [set f [open $deck]]]; close $f
-    foreach p $ins { regsub -line "^V$p $p 0 0$" $t "V$p $p 0 PULSE(0 0 0 1n 1n 1 2)" t }
-    set f [open $deck w]; puts -nonewline $f $t; close $f
-    # a measurement that finds no crossing in the window (a candidate too slow) is a miss,
-    # not a failed bench: only other errors stop
-    set log [file join $work $cell.delay$tag.log]
-    catch {exec ngspice -b $deck >& $log}
-    set lg [read [set f [open $log]]]; close $f
-    foreach l [regexp -all -line -inline {^Error.*$} $lg] {
-        if {![regexp {^Error: measure\s+m_[abcd]\s} $l]} { error "size: $cell: ngspice: $l (see $log)" }
-    }
+    set items [lmap id $ids {list $id [expr {$id eq "ref" ? $refsub : "${top}_c$id"}] [expr {$id eq "ref" ? $rports : $ports}]}]
+    set raw [bench::delays $cell [file join $work $cell.delay$tag] [list $all] $items $arcs $ins $outs [list $proc $temp $vdd] $SLEW $CL $win]
     set res {}
-    foreach id $ids {
-        set got [regexp -all -line -inline "^D $id \\d+ (\\S+) (\\S+) (\\S+) (\\S+)" $lg]
-        if {[llength $got] != 5 * [llength $arcs]} { error "size: $cell: delays of candidate $id not measured (see $work/$cell.delay$tag.log)" }
-        set d20 {}; set fo4 {}
-        foreach {- a b c d} $got { lappend d20 $a $b; lappend fo4 $c $d }
-        dict set res $id [list [worst_delay $d20] [worst_delay $fo4]]
-    }
+    dict for {id r} $raw { dict set res $id [list [worst_delay [dict get $r d20]] [worst_delay [dict get $r fo4]]] }
     return $res
 }
 
-# ---- the reference, then batches least leakage first
+# ---- leakage of candidates (ids): every input state, 25 and 125 C; decks of LCHUNK
+# (ngspice's set-up per instance of the kit's binned FET model dominates: 960 inverters
+# in one deck took 170 s, in five 30 s) -> sets leak125 / leak25 (pW, states summed)
+set LCHUNK 160
+set n [llength $ins]
+set nleak 0
+set ndeck 0
+proc leak_of {ids} {
+    global LCHUNK n cell work top all ports outs ins vdd proc temp nwh diode cands byid nleak ndeck
+    for {set c0 0} {$c0 < [llength $ids]} {incr c0 $LCHUNK} {
+        set part [lrange $ids $c0 [expr {$c0 + $LCHUNK - 1}]]
+        set deck [file join $work $cell.leak[incr ndeck].spice]
+        set f [open $deck w]
+        puts $f "* sizing candidates of $top: leakage"
+        puts -nonewline $f [bench::deck_head $proc $temp $vdd [list $all]]
+        puts -nonewline $f [diode_model $proc]
+        puts $f "VVGND VGND 0 0\nVVNB VNB 0 0"
+        foreach p $ins { puts $f "V$p $p 0 0" }
+        foreach i $part {
+            set c [lindex $cands $i]
+            puts $f "VVPWR$i VPWR$i 0 $vdd"
+            puts $f [bench::inst X$i ${top}_c$i $ports [dict create VPWR VPWR$i VPB VPWR$i {*}[concat {*}[lmap o $outs {list $o ${o}_$i}]]]]
+            # the n-well diode (area um2, perimeter um)
+            set ww [expr {[dict get $c well] / 1000.0}]; set wh [expr {$nwh / 1000.0}]
+            puts $f "DW$i VNB VPWR$i $diode area=[format %.4f [expr {$ww * $wh}]] pj=[format %.4f [expr {2 * ($ww + $wh)}]]"
+        }
+        puts $f ".control"
+        foreach tc {125 25} {
+            puts $f "option temp=$tc"
+            for {set v 0} {$v < (1 << $n)} {incr v} {
+                foreach p $ins b [bench::bits $v $n] { puts $f "alter V$p dc = [expr {$b * $vdd}]" }
+                puts $f "op"
+                foreach i $part { puts $f "echo \"L $tc $v $i \$&i(VVPWR$i)\"" }
+            }
+        }
+        puts $f "quit\n.endc\n.end"
+        close $f
+        set lg [bench::spice $deck [file join $work $cell.leak$ndeck.log]]
+        foreach i $part { set lk($i,25) 0.0; set lk($i,125) 0.0; set cnt($i) 0 }
+        foreach {- tc v i x} [regexp -all -line -inline {^L (\d+) (\d+) (\d+) (\S+)} $lg] {
+            set lk($i,$tc) [expr {$lk($i,$tc) - $x * $vdd * 1e12}]
+            incr cnt($i)
+        }
+        foreach i $part {
+            if {$cnt($i) != 2 * (1 << $n)} { error "size: $cell: leakage of candidate $i: $cnt($i) of [expr {2 * (1 << $n)}] states measured (see $deck)" }
+            set r [dict get $byid $i]
+            dict set r leak125 $lk($i,125); dict set r leak25 $lk($i,25)
+            dict set byid $i $r
+        }
+        incr nleak [llength $part]
+    }
+}
+
+# ---- the search (branch and bound over the groups of equal lengths and stacking)
+# Leakage at 125 C does not fall when a device widens at fixed lengths (checked on every
+# group expanded: a member more than 1 % below its narrowest stops the sizing), so a
+# group's narrowest candidate bounds the group from below; and its widest candidate, no
+# narrower than any member, missing bound 1 (20 fF) means every member misses it.
+#  1. leakage of every group's narrowest and widest candidate; delays of the widest
+#  2. then, least leakage first: expand the group of the lowest bound (the leakage of all
+#     its members) or simulate the delays of the least leaky candidates known, whichever
+#     leaks less, until a candidate meets both bounds and nothing known or bounded leaks less.
+set byid {}
+set i 0
+foreach c $cands { dict set byid $i [dict merge $c [dict create id $i leak125 "" leak25 "" d20 "" fo4 ""]]; incr i }
+set groups {}
+dict for {id r} $byid { dict lappend groups [list [dict get $r ln] [dict get $r lp] [dict get $r stack]] $id }
+set narrow {}; set wide {}
+dict for {g ids} $groups {
+    set lo [lindex $ids 0]; set hi [lindex $ids 0]
+    foreach id $ids {
+        set r [dict get $byid $id]
+        if {[dict get $r wn] < [dict get $byid $lo wn] || [dict get $r wn] == [dict get $byid $lo wn] && [dict get $r wp] < [dict get $byid $lo wp]} { set lo $id }
+        if {[dict get $r wn] > [dict get $byid $hi wn] || [dict get $r wn] == [dict get $byid $hi wn] && [dict get $r wp] > [dict get $byid $hi wp]} { set hi $id }
+    }
+    dict set narrow $g $lo; dict set wide $g $hi
+}
+puts "size $cell: $nc candidates ($unfit too wide for the row) in [dict size $groups] groups, leakage over [expr {1 << $n}] states"
+leak_of [lsort -integer -unique [concat [dict values $narrow] [dict values $wide]]]
+
 lassign [dict get [delays ref ref] ref] ref20 reffo4
 if {$ref20 >= 1e9 || $reffo4 >= 1e9} { error "size: $cell: the reference ($refname) was not measured" }
 set b20 [bound_of $ref20 $RATIO $LAYOUT_MARGIN]
@@ -369,55 +343,87 @@ set bfo4 [bound_of $reffo4 $RATIO $LAYOUT_MARGIN]
 # each edge's window: 8 bounds (a candidate slower than that misses anyway), at least 4 ns
 set win [expr {max(4, int(ceil(8 * max($b20, $bfo4))))}]
 puts [format "size %s: reference %s: %.3f ns at 20 fF, FO4 %.3f ns; bounds %.3f / %.3f ns" $cell $refname $ref20 $reffo4 $b20 $bfo4]
-set byid {}
-foreach r $rows { dict set byid [dict get $r id] $r }
-set order [lmap r [lsort -command cmp_leak $rows] {dict get $r id}]
 set missed {}
+set missedf {}
 set nsim 0
 set nskip 0
 set batch 0
 set choice ""
-# probes first: the widest candidate of every (ln, lp, stack): if it misses bound 1, so does
-# every other of its lengths (narrower) and of longer lengths no wider
-set probes {}
-foreach r [lsort -command cmp_leak $rows] {
-    set k [list [dict get $r ln] [dict get $r lp] [dict get $r stack]]
-    if {![dict exists $probes $k] || [dict get $r wn] + [dict get $r wp] > [dict get [dict get $byid [dict get $probes $k]] wn] + [dict get [dict get $byid [dict get $probes $k]] wp]} {
-        dict set probes $k [dict get $r id]
+proc simulate {ids} {
+    global byid batch nsim win missed missedf b20 bfo4
+    foreach c0 [lsearch -all $ids *] {
+        if {$c0 % 24} continue
+        set res [delays [lrange $ids $c0 [expr {$c0 + 23}]] [incr batch] $win]
+        incr nsim [dict size $res]
+        dict for {id dd} $res {
+            set r [dict get $byid $id]
+            dict set r d20 [lindex $dd 0]; dict set r fo4 [lindex $dd 1]
+            dict set byid $id $r
+            if {![meets [lindex $dd 0] $b20]} { lappend missed $r } elseif {![meets [lindex $dd 1] $bfo4]} { lappend missedf $r }
+        }
     }
 }
-set order {}
-foreach id [concat [dict values $probes] [lmap r [lsort -command cmp_leak $rows] {dict get $r id}]] {
-    if {![info exists in_order($id)]} { set in_order($id) 1; lappend order $id }
-}
-set missedf {}
-while {1} {
-    # the next candidates in leakage order not yet simulated nor skipped
-    set ids {}
-    foreach id $order {
-        set r [dict get $byid $id]
+# the skip rule on every known candidate not simulated
+proc skips {} {
+    global byid missed missedf nskip
+    dict for {id r} $byid {
         if {[dict get $r d20] ne "" || [dict exists $r skip]} continue
         set sk 0
         foreach m $missed { if {[slower $r $m]} { set sk 1; break } }
         foreach m $missedf { if {!$sk && [slower_fo4 $r $m]} { set sk 1; break } }
-        if {$sk} { dict set r skip 1; dict set byid $id $r; incr nskip; continue }
-        lappend ids $id
-        if {[llength $ids] >= $BATCH} break
+        if {$sk} { dict set r skip 1; dict set byid $id $r; incr nskip }
     }
-    if {![llength $ids]} break
-    set res [delays $ids [incr batch] $win]
-    incr nsim [llength $ids]
-    dict for {id dd} $res {
-        set r [dict get $byid $id]
-        dict set r d20 [lindex $dd 0]; dict set r fo4 [lindex $dd 1]
-        dict set byid $id $r
-        if {![meets [lindex $dd 0] $b20]} { lappend missed $r } elseif {![meets [lindex $dd 1] $bfo4]} { lappend missedf $r }
-    }
-    set choice [choose $cell [dict values $byid] $b20 $bfo4]
-    if {$choice ne ""} break
-    puts "size $cell: batch $batch, $nsim simulated, $nskip skipped"
 }
-if {$choice eq ""} { set choice [choose $cell [dict values $byid] $b20 $bfo4 1] }
+simulate [lsort -integer -unique [dict values $wide]]
+set expanded {}
+set nonmono {}
+while {1} {
+    skips
+    # groups not expanded whose widest did not miss bound 1: their bound (narrowest's leakage)
+    set open {}
+    dict for {g lo} $narrow {
+        if {$g in $expanded || [dict exists [dict get $byid [dict get $wide $g]] skip]} continue
+        if {![meets [dict get $byid [dict get $wide $g] d20] $b20]} continue
+        lappend open [list $g [dict get $byid $lo leak125] [dict get $byid $lo leak25]]
+    }
+    set open [lsort -real -index 1 $open]
+    # the known candidates not simulated nor skipped, least leakage first
+    set known {}
+    dict for {id r} $byid { if {[dict get $r leak125] ne "" && [dict get $r d20] eq "" && ![dict exists $r skip]} { lappend known $r } }
+    set known [lsort -command cmp_leak $known]
+    # the choice, if every group still closed is bounded above it
+    set rows [dict values [dict filter $byid script {id r} {expr {[dict get $r leak125] ne ""}}]]
+    foreach o $open { lappend rows [dict create id g[lindex $o 0] leak125 [lindex $o 1] leak25 [lindex $o 2] d20 "" fo4 ""] }
+    set choice [choose $cell $rows $b20 $bfo4]
+    if {$choice ne ""} break
+    if {![llength $open] && ![llength $known]} break
+    set gl [expr {[llength $open] ? [lindex $open 0 1] : 1e99}]
+    if {[llength $known] && [dict get [lindex $known 0] leak125] < $gl} {
+        set ids {}
+        foreach r $known { if {[dict get $r leak125] < $gl && [llength $ids] < $BATCH} { lappend ids [dict get $r id] } }
+        simulate $ids
+    } else {
+        # expand the groups whose bound is below the least leaky known candidate (up to 4)
+        set kl [expr {[llength $known] ? [dict get [lindex $known 0] leak125] : 1e99}]
+        set todo {}
+        foreach o $open { if {[lindex $o 1] <= $kl && [llength $todo] < 4} { lappend todo [lindex $o 0] } }
+        set ids {}
+        foreach g $todo {
+            lappend expanded $g
+            foreach id [dict get $groups $g] { if {[dict get $byid $id leak125] eq ""} { lappend ids $id } }
+        }
+        leak_of $ids
+        foreach g $todo {
+            set lo [dict get $byid [dict get $narrow $g] leak125]
+            foreach id [dict get $groups $g] {
+                if {[dict get $byid $id leak125] < 0.99 * $lo} { lappend nonmono "$g: candidate $id [format %.1f [dict get $byid $id leak125]] pW below the narrowest's [format %.1f $lo] pW" }
+            }
+        }
+        if {[llength $nonmono]} { error "size: $cell: leakage falls as a device widens, the search's bound does not hold: [join $nonmono {; }]" }
+    }
+    puts "size $cell: [llength $expanded] groups expanded, $nleak leakages, $nsim delays simulated, $nskip skipped"
+}
+if {$choice eq ""} { set choice [choose $cell [dict values [dict filter $byid script {id r} {expr {[dict get $r leak125] ne ""}}]] $b20 $bfo4 1] }
 # the Pareto front: simulated candidates, leakage at 125 C against the larger of the two
 # delays relative to its bound (<= 1 meets both)
 set pts {}
@@ -427,6 +433,71 @@ dict for {id r} $byid {
 }
 set front [pareto $pts]
 
+# ---- what the leakage is made of, for the choice and the floor (the least leaky candidate
+# of all, any delay): at 125 C and 25 C summed over the states, the FETs' junctions
+# (|ibd| + |ibs| of every device), the n-well diode, and the channel (the rest: the off
+# devices' drain current)
+set floor [lindex [lsort -command cmp_leak [dict values [dict filter $byid script {id r} {expr {[dict get $r leak125] ne ""}}]]] 0]
+proc parts {ids} {
+    global cell work top all ports outs ins vdd proc temp nwh diode cands
+    set deck [file join $work $cell.parts.spice]
+    set f [open $deck w]
+    puts $f "* leakage parts"
+    puts -nonewline $f [bench::deck_head $proc $temp $vdd [list $all]]
+    puts -nonewline $f [diode_model $proc]
+    puts $f "VVGND VGND 0 0\nVVNB VNB 0 0"
+    foreach p $ins { puts $f "V$p $p 0 0" }
+    foreach i $ids {
+        set c [lindex $cands $i]
+        puts $f "VVPWR$i VPWR$i 0 $vdd"
+        puts $f [bench::inst X$i ${top}_c$i $ports [dict create VPWR VPWR$i VPB VPWR$i {*}[concat {*}[lmap o $outs {list $o ${o}_$i}]]]]
+        set ww [expr {[dict get $c well] / 1000.0}]; set wh [expr {$nwh / 1000.0}]
+        puts $f "DW$i VNB VPWR$i $diode area=[format %.4f [expr {$ww * $wh}]] pj=[format %.4f [expr {2 * ($ww + $wh)}]]"
+    }
+    puts $f ".control"
+    set n [llength $ins]
+    foreach tc {125 25} {
+        puts $f "option temp=$tc"
+        for {set v 0} {$v < (1 << $n)} {incr v} {
+            foreach p $ins b [bench::bits $v $n] { puts $f "alter V$p dc = [expr {$b * $vdd}]" }
+            puts $f "op"
+            foreach i $ids {
+                set j {}
+                foreach d [cand_devs $cell [dict get [lindex $cands $i] sizing]] {
+                    set m "@m.x$i.x[string tolower [dict get $d name]].m[dict get $d model]"
+                    lappend j "abs($m\[ibd\]) + abs($m\[ibs\])"
+                }
+                puts $f "let pj = [join $j { + }]\nlet pw = abs(@dw$i\[id\])\nlet pt = -i(VVPWR$i)"
+                puts $f "echo \"P $tc $v $i \$&pt \$&pj \$&pw\""
+            }
+        }
+    }
+    puts $f "quit\n.endc\n.end"
+    close $f
+    set lg [bench::spice $deck [file join $work $cell.parts.log]]
+    set res {}
+    foreach i $ids {
+        foreach tc {125 25} {
+            set t 0.0; set j 0.0; set w 0.0
+            foreach {- a b c} [regexp -all -line -inline "^P $tc \\d+ $i (\\S+) (\\S+) (\\S+)" $lg] {
+                set t [expr {$t + $a}]; set j [expr {$j + $b}]; set w [expr {$w + $c}]
+            }
+            if {$t <= 0} { error "size: $cell: leakage parts of candidate $i not measured (see $work/$cell.parts.log)" }
+            dict set res $i $tc [list [expr {($t - $j - $w) / $t}] [expr {$j / $t}] [expr {$w / $t}]]
+        }
+    }
+    return $res
+}
+set pt [parts [lsort -unique [list [dict get $choice id] [dict get $floor id]]]]
+proc partstr {pt id} {
+    set o {}
+    foreach tc {125 25} {
+        lassign [dict get $pt $id $tc] ch ju we
+        lappend o [format "%d C: channel %.0f %%, junctions %.0f %%, well %.0f %%" $tc [expr {100 * $ch}] [expr {100 * $ju}] [expr {100 * $we}]]
+    }
+    return [join $o "; "]
+}
+
 # ---- report
 proc szs {r} {
     set s [dict get $r sizing]
@@ -435,8 +506,8 @@ proc szs {r} {
 set L {}
 lappend L [format "%-10s bound %.3f ns at 20 fF, %.3f ns FO4 (%.1f x %s: %.3f / %.3f ns, x %.2f for the layout's wiring; tt 25 C %.1f V, slew 0.25 ns)" \
     $cell $b20 $bfo4 $RATIO $refname $ref20 $reffo4 $LAYOUT_MARGIN $vdd]
-lappend L [format "  search: %d candidates (%d more too wide for the row), %d simulated in %d batches, %d skipped as slower than a miss; %.0f s" \
-    $nc $unfit $nsim $batch $nskip [expr {([clock milliseconds] - $t0) / 1000.0}]]
+lappend L [format "  search: %d candidates (%d more too wide for the row) in %d groups of equal lengths and stacking, %d expanded; leakage of %d, delays of %d in %d batches, %d skipped as slower than a miss" \
+    $nc $unfit [dict size $groups] [llength $expanded] $nleak $nsim $batch $nskip]
 lappend L [format "  %-34s %9s %9s %8s %8s %6s %s" sizing "leak125pW" "leak25pW" "d20ns" "fo4ns" "well" ""]
 foreach p $front {
     set r [dict get $byid [lindex $p 2]]
@@ -445,7 +516,7 @@ foreach p $front {
 }
 # what sets the choice: the next less leaky candidate simulated, and which bound it missed
 set next ""
-foreach r [lsort -command cmp_leak [dict values $byid]] {
+foreach r [lsort -command cmp_leak [dict values [dict filter $byid script {id r} {expr {[dict get $r leak125] ne ""}}]]] {
     if {[dict get $r id] == [dict get $choice id]} break
     if {[dict get $r d20] ne ""} { set next $r }
 }
@@ -455,6 +526,9 @@ if {$next ne ""} {
 } else {
     lappend L "  the least leaky candidate of all meets both bounds"
 }
+lappend L [format "  floor (the least leaky of all candidates, any delay): %s, %.1f pW at 125 C, %.2f pW at 25 C; %s" [szs $floor] \
+    [dict get $floor leak125] [dict get $floor leak25] [partstr $pt [dict get $floor id]]]
+lappend L "  chosen, made of: [partstr $pt [dict get $choice id]]"
 lappend L [format "%-10s chosen %s: %.1f pW at 125 C, %.2f pW at 25 C (states summed), %.3f ns at 20 fF, %.3f ns FO4" $cell [szs $choice] \
     [dict get $choice leak125] [dict get $choice leak25] [dict get $choice d20] [dict get $choice fo4]]
 set f [open $out.txt.tmp w]; puts $f [join $L \n]; close $f

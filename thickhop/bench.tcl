@@ -225,3 +225,79 @@ proc bench::seq_leak {pD pCK pR pQ vdd tag} {
     }
     return $s
 }
+
+# Delays of cells side by side in one deck, tt-like corner {proc temp vdd}, per arc
+# (bench::arcs) and item {id subckt ports}: the cell alone with CL on every output
+# (d20: input 50 % to output 50 %, the input's rise, then its fall), and FO4: a copy of
+# itself drives it, it drives four copies (the arc's input pin of each), from the
+# driver's output to its own (fo4).  Side inputs at the arc's side state from the deck's
+# sources.  Input ramp: slew (20-80 %) / 0.6; edges WIN ns apart.  A measurement that
+# finds no crossing (a cell too slow for the window) gives "failed", not an error.
+# -> dict id -> {d20 {r f ..per arc} fo4 {r f ..per arc}} in seconds
+proc bench::delays {cell base netlists items arcs ins outs corner slew cl win} {
+    lassign $corner proc temp vdd
+    set deck $base.spice
+    set f [open $deck w]
+    puts $f "* delays at ${cl} F and FO4 of [llength $items] cells"
+    puts -nonewline $f [deck_head $proc $temp $vdd $netlists]
+    puts $f "VVPWR VPWR 0 $vdd\nVVGND VGND 0 0\nVVNB VNB 0 0\nVVPB VPB 0 $vdd"
+    foreach p $ins { puts $f "V$p $p 0 PULSE(0 0 0 1n 1n 1 2)" }
+    set vh [expr {$vdd / 2.0}]
+    set tr [expr {$slew / 0.6}]
+    foreach it $items {
+        lassign $it id sub pp
+        puts $f [inst XL$id $sub $pp [dict create {*}[concat {*}[lmap o $outs {list $o L${id}_$o}]]]]
+        foreach o $outs { puts $f "CL${id}_$o L${id}_$o 0 $cl" }
+        set a 0
+        foreach arc $arcs {
+            lassign $arc in o
+            puts $f [inst XD${id}_$a $sub $pp [dict create {*}[concat {*}[lmap x $outs {list $x D${id}_${a}_$x}]]]]
+            puts $f [inst XF${id}_$a $sub $pp [dict create $in D${id}_${a}_$o {*}[concat {*}[lmap x $outs {list $x F${id}_${a}_$x}]]]]
+            for {set k 0} {$k < 4} {incr k} {
+                puts $f [inst XG${id}_${a}_$k $sub $pp [dict create $in F${id}_${a}_$o {*}[concat {*}[lmap x $outs {list $x G${id}_${a}_${k}_$x}]]]]
+            }
+            incr a
+        }
+    }
+    puts $f ".control"
+    set a 0
+    foreach arc $arcs {
+        lassign $arc in o sense side
+        foreach p $ins { if {$p ne $in} { puts $f "alter @V$p\[pulse\] = \[ [set v [expr {[dict get $side $p] * $vdd}]] $v 0 1n 1n 1 2 \]" } }
+        puts $f "alter @V$in\[pulse\] = \[ 0 $vdd 1n $tr $tr ${win}n [expr {3 * $win}]n \]"
+        puts $f "tran 10p [expr {2 * $win + 2}]n 0 40p"
+        foreach it $items {
+            set id [lindex $it 0]
+            puts $f "meas tran m_a trig v($in) val=$vh rise=1 targ v(L${id}_$o) val=$vh cross=1"
+            puts $f "meas tran m_b trig v($in) val=$vh fall=1 targ v(L${id}_$o) val=$vh cross=2"
+            puts $f "meas tran m_c trig v(D${id}_${a}_$o) val=$vh cross=1 targ v(F${id}_${a}_$o) val=$vh cross=1"
+            puts $f "meas tran m_d trig v(D${id}_${a}_$o) val=$vh cross=2 targ v(F${id}_${a}_$o) val=$vh cross=2"
+            puts $f "echo \"D $id $a \$&m_a \$&m_b \$&m_c \$&m_d\""
+        }
+        puts $f "alter @V$in\[pulse\] = \[ 0 0 0 1n 1n 1 2 \]"
+        foreach p $ins { if {$p ne $in} { puts $f "alter @V$p\[pulse\] = \[ 0 0 0 1n 1n 1 2 \]" } }
+        incr a
+    }
+    puts $f "quit\n.endc\n.end"
+    close $f
+    set log $base.log
+    catch {exec ngspice -b $deck >& $log}
+    set lg [read [set f [open $log]]]; close $f
+    foreach l [regexp -all -line -inline {^Error.*$} $lg] {
+        if {![regexp {^Error: measure\s+m_[abcd]\s} $l]} { error "bench: $cell: ngspice: $l (see $log)" }
+    }
+    set res {}
+    foreach it $items {
+        set id [lindex $it 0]
+        set got [regexp -all -line -inline "^D $id \\d+ (\\S+) (\\S+) (\\S+) (\\S+)" $lg]
+        if {[llength $got] != 5 * [llength $arcs]} { error "bench: $cell: delays of $id not measured (see $log)" }
+        set d20 {}; set fo4 {}
+        foreach {- a b c d} $got { lappend d20 $a $b; lappend fo4 $c $d }
+        dict set res $id [dict create d20 $d20 fo4 $fo4]
+    }
+    return $res
+}
+# an instance line of subckt SUB with ports PORTS: pin -> net by MAP (dict), else the pin
+proc bench::inst {name sub ports map} {
+    return "$name [join [lmap p $ports {expr {[dict exists $map $p] ? [dict get $map $p] : $p}}]] $sub"
+}

@@ -4,7 +4,7 @@
 # run through the very procedure or ngspice expression the bench judges with.
 #   lsup.*           scripts/lsup_bench.tcl  (tests/gates/bench_lsup.tcl: its gate procs
 #                    and generated ngspice expressions, one small deck without models)
-#   size.bound       scripts/size.tcl        (tests/gates/bench_size.tcl: its choice procs
+#   size.*           scripts/size.tcl        (tests/gates/bench_size.tcl: its choice procs
 #                    on synthetic candidate rows)
 #   gmin.*           scripts/gmincheck.tcl selftest cases
 #   kitcompare.*     scripts/kitcompare.tcl selftest cases

@@ -1,69 +1,85 @@
-# The sizing delay bound of scripts/size.tcl at its limits (issue 15 item 2).
+# The sizing bounds of scripts/size.tcl at their limits (issues 15 and 31).
 # usage: tclsh tests/gates/bench_size.tcl
-# Sources size.tcl with ::size_gates_only set (its parameters and its choice
-# procedures only, nothing simulated) and feeds its own procedures synthetic candidate
-# rows {{s L} leak125 worst fit leak25} at the bound of 1, 2 and 3 logic stages
-# (0.30 ns per stage).  One line per case:
-#   gate size.bound <case-id> must=<fail|pass> got=<fail|pass> <detail>
-# "pass" = the candidate just inside / past the bound was chosen; for a cell with no
-# candidate meeting the bound "pass" = a choice was made, "fail" = it stopped with an
-# error naming the cell.
+# Sources size.tcl with ::size_gates_only set (its parameters and its choice procedures
+# only, nothing simulated) and feeds its own procedures synthetic candidate rows
+# {id leak125 leak25 d20 fo4 ...}.  The bounds are 1.5 x the reference's delay x the
+# layout margin 0.90 = 1.35 x (typed here as a number, never read from size.tcl), on a
+# 1 ps grid, for the delay at 20 fF (size.d20) and FO4 (size.fo4).  One line per case:
+#   gate size.<d20|fo4|search> <case-id> must=<fail|pass> got=<fail|pass> <detail>
+# "pass" = the candidate just inside / past the bound was chosen; with no candidate
+# meeting the bounds "pass" = a choice was made, "fail" = it stopped with an error naming
+# the cell.
 set root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
 set ::size_gates_only 1
 source [file join $root scripts size.tcl]
 
-proc line {id must got detail} {
-    puts [format "gate size.bound %s must=%s got=%s %s" $id [expr {$must ? "pass" : "fail"}] [expr {$got ? "pass" : "fail"}] $detail]
+proc line {gate id must got detail} {
+    puts [format "gate size.%s %s must=%s got=%s %s" $gate $id [expr {$must ? "pass" : "fail"}] [expr {$got ? "pass" : "fail"}] $detail]
 }
+proc row {id l125 l25 d20 fo4} { return [dict create id $id leak125 $l125 leak25 $l25 d20 $d20 fo4 $fo4] }
 
-foreach cell {inv_1 xor2_1 mux2_1} {
-    set b [bound_of $cell]
-    set nst [stages_of $cell]
-    if {abs($b - 0.30 * $nst) > 1e-12} { line $cell.bound 1 0 "bound_of gave $b ns for $nst stage(s)" }
-    # a worst delay of exactly the bound (at most 0.30 ns per stage) meets it
-    set w [worst_delay [list [expr {$nst * 3e-10}] [expr {$nst * 1e-10}]]]
-    set rows [list [list {0 500} 100.0 $w 1 10.0] [list {1 500} 200.0 [expr {$b * 0.5}] 1 20.0]]
-    set c [choose $cell $rows $b]
-    line $cell.atbound 1 [expr {[lindex $c 0] eq {0 500}}] "arc delay [expr {$nst * 3e-10}] s: worst $w ns against [format %.2f $b] ns, chosen s L = [lindex $c 0]"
-    # a candidate past the bound leaks least; the next one is just inside and leaks more
-    foreach {id f must} {past0.5pct 1.005 0 inside0.5pct 0.995 1} {
-        set w [expr {$b * $f}]
-        set rows [list [list {0 500} 100.0 $w 1 10.0] [list {1 500} 200.0 [expr {$b * 0.5}] 1 20.0]]
-        set c [choose $cell $rows $b]
-        set got [expr {[lindex $c 0] eq {0 500}}]
-        line $cell.$id $must $got "bound [format %.2f $b] ns ($nst stage(s)): least-leaking candidate at [format %.5f $w] ns, chosen s L = [lindex $c 0]"
+# the bound: 1.35 x the reference on a 1 ps grid
+foreach {ref want} {0.264 0.356 0.194 0.262 0.501 0.676} {
+    set b [bound_of $ref $RATIO $LAYOUT_MARGIN]
+    if {abs($b - $want) > 1e-9} { line d20 bound.$ref 1 0 "bound_of $ref gave $b ns, 1.35 x on a 1 ps grid is $want ns" }
+}
+foreach {ref20 reffo4} {0.264 0.194 0.501 0.330} {
+    set b20 [bound_of $ref20 $RATIO $LAYOUT_MARGIN]; set bf [bound_of $reffo4 $RATIO $LAYOUT_MARGIN]
+    # bound 1 (20 fF): the least leaky candidate at the bound, 0.5 % inside, 0.5 % past;
+    # the next leaks more and is fast
+    foreach {gate bb other} [list d20 $b20 $bf fo4 $bf $b20] {
+        foreach {id f must} {atbound 1.0 1 inside0.5pct 0.995 1 past0.5pct 1.005 0} {
+            set x [expr {$bb * $f}]
+            set r0 [expr {$gate eq "d20" ? [row 0 100.0 10.0 $x [expr {$other * 0.5}]] : [row 0 100.0 10.0 [expr {$other * 0.5}] $x]}]
+            set rows [list $r0 [row 1 200.0 20.0 [expr {$b20 * 0.5}] [expr {$bf * 0.5}]]]
+            set c [choose inv_1 $rows $b20 $bf]
+            line $gate ref$ref20.$id $must [expr {[dict get $c id] == 0}] "least leaky candidate at [format %.5f $x] ns against [format %.3f $bb] ns: chose [dict get $c id]"
+        }
     }
-    # the worst delay from per-arc delays (s): an arc 0.5 % past the bound on the fall
-    # side only, or on the rise side only, among arcs well inside
-    foreach {id a b2 must} [list riseonly.past0.5pct [expr {$b * 1.005e-9}] [expr {$b * 0.5e-9}] 0 \
-                                  fallonly.past0.5pct [expr {$b * 0.5e-9}] [expr {$b * 1.005e-9}] 0 \
-                                  both.inside0.5pct [expr {$b * 0.995e-9}] [expr {$b * 0.995e-9}] 1] {
-        set w [worst_delay [list [expr {$b * 0.2e-9}] [expr {$b * 0.3e-9}] $a $b2]]
-        set rows [list [list {0 500} 100.0 $w 1 10.0] [list {1 500} 200.0 [expr {$b * 0.5}] 1 20.0]]
-        set c [choose $cell $rows $b]
-        line $cell.arc.$id $must [expr {[lindex $c 0] eq {0 500}}] "second arc rise [format %.4g $a] s, fall [format %.4g $b2] s: worst [format %.5f $w] ns against [format %.2f $b] ns, chosen s L = [lindex $c 0]"
+    # the worst delay from per-arc delays (s): one arc's rise, or its fall, 0.5 % past
+    foreach {id a b2 must} [list riseonly.past0.5pct [expr {$b20 * 1.005e-9}] [expr {$b20 * 0.5e-9}] 0 \
+                                  fallonly.past0.5pct [expr {$b20 * 0.5e-9}] [expr {$b20 * 1.005e-9}] 0 \
+                                  both.inside0.5pct [expr {$b20 * 0.995e-9}] [expr {$b20 * 0.995e-9}] 1] {
+        set w [worst_delay [list [expr {$b20 * 0.2e-9}] [expr {$b20 * 0.3e-9}] $a $b2]]
+        set c [choose inv_1 [list [row 0 100.0 10.0 $w [expr {$bf * 0.5}]] [row 1 200.0 20.0 0.01 0.01]] $b20 $bf]
+        line d20 ref$ref20.arc.$id $must [expr {[dict get $c id] == 0}] "second arc rise [format %.4g $a] s, fall [format %.4g $b2] s: worst [format %.5f $w] ns against [format %.3f $b20] ns"
     }
 }
-# an arc whose delay is not positive or not measured never meets the bound
-set b [bound_of inv_1]
-foreach {id ds} {arc.zero {1e-10 0} arc.negative {-2e-11 1e-10} arc.unmeasured {1e-10 failed}} {
+# an arc whose delay is not positive or not measured never meets a bound
+foreach {id ds} {arc.zero {1e-10 0} arc.negative {-2e-11 1e-10} arc.unmeasured {1e-10 failed} arc.none {}} {
     set w [worst_delay $ds]
-    set rows [list [list {0 500} 100.0 $w 1 10.0] [list {1 500} 200.0 0.1 1 20.0]]
-    set c [choose inv_1 $rows $b]
-    line inv_1.$id 0 [expr {[lindex $c 0] eq {0 500}}] "arc delays {$ds} s: worst $w ns, chosen s L = [lindex $c 0]"
+    set c [choose inv_1 [list [row 0 100.0 10.0 $w 0.1] [row 1 200.0 20.0 0.1 0.1]] 0.356 0.262]
+    line d20 $id 0 [expr {[dict get $c id] == 0}] "arc delays {$ds} s: worst $w ns"
 }
-# inside the bound but wider than the row: never chosen
-set rows [list [list {0 500} 100.0 0.1 0 10.0] [list {1 500} 200.0 0.2 1 20.0]]
-set c [choose inv_1 $rows $b]
-line inv_1.toowide 0 [expr {[lindex $c 0] eq {0 500}}] "least-leaking candidate at 0.1 ns does not fit the row: chosen s L = [lindex $c 0]"
-# no candidate meets the bound: an error naming the cell (fail), or a choice (pass)
-foreach {cell f} {mux2_1 1.005 inv_1 1.005} {
-    set b [bound_of $cell]
-    set rows [list [list {0 500} 100.0 [expr {$b * $f}] 1 10.0] [list {3 500} 300.0 [expr {$b * $f}] 1 30.0] [list {3 750} 50.0 0.01 0 5.0]]
-    if {[catch {choose $cell $rows $b} msg]} {
+# the search: a candidate leaking less that is not simulated yet keeps the choice open
+# (must fail = no choice yet); skipped as slower than a miss it does not (pass)
+set rows [list [row 0 100.0 10.0 "" ""] [row 1 200.0 20.0 0.1 0.1]]
+set c [choose inv_1 $rows 0.356 0.262]
+line search unsimulated.less.leaky 0 [expr {$c ne ""}] "a less leaky candidate not simulated: [expr {$c eq "" ? "no choice yet" : "chose [dict get $c id]"}]"
+set r0 [row 0 100.0 10.0 "" ""]; dict set r0 skip 1
+set c [choose inv_1 [list $r0 [row 1 200.0 20.0 0.1 0.1]] 0.356 0.262]
+line search skipped.less.leaky 1 [expr {$c ne "" && [dict get $c id] == 1}] "the less leaky candidate skipped as slower than a miss: chose [expr {$c eq "" ? "none" : [dict get $c id]}]"
+# equal leakage at 125 C: the lower at 25 C first (the second key); 0.5 % lower at 25 C wins
+set c [choose inv_1 [list [row 0 100.0 10.05 0.1 0.1] [row 1 100.0 10.0 0.1 0.1]] 0.356 0.262]
+line search second.key 1 [expr {[dict get $c id] == 1}] "equal at 125 C, 10.0 pW against 10.05 pW at 25 C: chose [dict get $c id]"
+# the skip rule: same stack, every width <=, every L >= is slower; one wider is not
+proc cand {wn wp ln lp st} { return [dict create wn $wn wp $wp ln $ln lp $lp stack $st] }
+set miss [cand 830 840 1000 500 none]
+foreach {id c must} [list narrower.longer [cand 550 840 1500 500 none] 1 same [cand 830 840 1000 500 none] 1 \
+                          wider.n [cand 1100 840 1500 500 none] 0 shorter.p [cand 550 840 1000 400 none] 0 other.stack [cand 550 840 1500 500 n] 0] {
+    line search slower.$id $must [slower $c $miss] "candidate [dict get $c wn]/[dict get $c wp] nm L [dict get $c ln]/[dict get $c lp] nm [dict get $c stack] against a miss at 830/840 nm L 1000/500 nm none"
+}
+# no candidate meets the bounds: an error naming the cell (fail), or a choice (pass)
+foreach cell {mux2_1 inv_1} {
+    set rows [list [row 0 100.0 10.0 [expr {0.356 * 1.005}] 0.1] [row 1 300.0 30.0 0.1 [expr {0.262 * 1.005}]]]
+    if {[catch {choose $cell $rows 0.356 0.262 1} msg]} {
         set named [string match "*cell '$cell'*" $msg]
-        line $cell.none.past0.5pct 0 [expr {!$named}] "every fitting candidate at [format %.5f [expr {$b * $f}]] ns: [expr {$named ? "" : "(ERROR DOES NOT NAME THE CELL) "}]$msg"
+        line search $cell.none.past0.5pct 0 [expr {!$named}] "every candidate 0.5 % past a bound: [expr {$named ? "" : "(ERROR DOES NOT NAME THE CELL) "}]$msg"
     } else {
-        line $cell.none.past0.5pct 0 1 "every fitting candidate past the bound, yet chose s L = [lindex $msg 0]"
+        line search $cell.none.past0.5pct 0 1 "every candidate past a bound, yet chose [dict get $msg id]"
     }
 }
+# the Pareto front: a point beaten in both leakage and delay is not on it
+set f [pareto {{100 2.0 a} {150 1.0 b} {160 1.5 c} {200 0.5 d}}]
+line search pareto.dominated 0 [expr {"c" in [lmap p $f {lindex $p 2}]}] "front [lmap p $f {lindex $p 2}] of a b c d (c: 160 pW, 1.5 beaten by b: 150 pW, 1.0)"
+line search pareto.front 1 [expr {[lmap p $f {lindex $p 2}] eq {a b d}}] "front [lmap p $f {lindex $p 2}]"

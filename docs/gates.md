@@ -61,7 +61,9 @@ passed by the built library (case `built`).
 | `lsup.stress` | lsup_1 worst abs(V) over time between two terminals of a thin-oxide device, per terminal pair (dg ds db gs gb sb, and a terminal on node 0) | <= 1.98 V | two-sided (either polarity) | `dg.pos1.99V`, `dg.neg1.99V`, `dg.pos1.981V`, `ds.pos1.99V`, `ds.neg1.99V`, `ds.pos1.981V`, `db.pos1.99V`, `db.neg1.99V`, `db.pos1.981V`, `gs.pos1.99V`, `gs.neg1.99V`, `gs.pos1.981V`, `gb.pos1.99V`, `gb.neg1.99V`, `gb.pos1.981V`, `sb.pos1.99V`, `sb.neg1.99V`, `sb.pos1.981V`, `gs.gnd.pos1.99V` | `dg.pos1.97V`, `dg.neg1.97V`, `dg.pos1.979V`, `ds.pos1.97V`, `ds.neg1.97V`, `ds.pos1.979V`, `db.pos1.97V`, `db.neg1.97V`, `db.pos1.979V`, `gs.pos1.97V`, `gs.neg1.97V`, `gs.pos1.979V`, `gb.pos1.97V`, `gb.neg1.97V`, `gb.pos1.979V`, `sb.pos1.97V`, `sb.neg1.97V`, `sb.pos1.979V`, `gs.gnd.pos1.97V` |
 | `lsup.hold` | lsup_1 X over a 100 ms hold with LVPWR off (at 100 ms, min and max from 1.1 us) | within 5 % of the rail it held (>= 0.95 VPWR or <= 0.05 VPWR throughout) | one-sided per held state | `hold1.min0.945`, `hold1.end0.945`, `hold1.lost`, `hold0.max0.055`, `hold0.end0.055`, `hold0.lost` | `hold1.min0.955`, `hold0.max0.045` |
 | `lsup.lowest` | lsup_1 lowest working LVPWR per corner, the 25 mV downward scan from 1.80 V (ngspice) and its verdict | a working grid point at or below 1.80 V | one-sided | `top1.800fails`, `top1.800fails.below` | `top1.800works`, `all`, `mid1.225` |
-| `size.bound` | sizing candidates' worst 50 % delay over every arc, rise and fall (choice among candidates) | <= 0.30 ns x logic stages (0.30 / 0.60 / 0.90 ns), every arc delay > 0, fits the row | one-sided (plus delay > 0) | `inv_1.past0.5pct`, `inv_1.arc.riseonly.past0.5pct`, `inv_1.arc.fallonly.past0.5pct`, `xor2_1.past0.5pct`, `xor2_1.arc.riseonly.past0.5pct`, `xor2_1.arc.fallonly.past0.5pct`, `mux2_1.past0.5pct`, `mux2_1.arc.riseonly.past0.5pct`, `mux2_1.arc.fallonly.past0.5pct`, `inv_1.arc.zero`, `inv_1.arc.negative`, `inv_1.arc.unmeasured`, `inv_1.toowide`, `mux2_1.none.past0.5pct`, `inv_1.none.past0.5pct` | `inv_1.atbound`, `inv_1.inside0.5pct`, `inv_1.arc.both.inside0.5pct`, `xor2_1.atbound`, `xor2_1.inside0.5pct`, `xor2_1.arc.both.inside0.5pct`, `mux2_1.atbound`, `mux2_1.inside0.5pct`, `mux2_1.arc.both.inside0.5pct` |
+| `size.d20` | sizing candidates' worst 50 % delay at 20 fF over every arc, rise and fall (choice among candidates) | <= 1.35 x the reference cell's (1.5 x, x 0.90 for the layout's wiring), 1 ps grid; every arc delay > 0 | one-sided (plus delay > 0) | `ref0.264.past0.5pct`, `ref0.264.arc.riseonly.past0.5pct`, `ref0.264.arc.fallonly.past0.5pct`, `ref0.501.past0.5pct`, `ref0.501.arc.riseonly.past0.5pct`, `ref0.501.arc.fallonly.past0.5pct`, `arc.zero`, `arc.negative`, `arc.unmeasured`, `arc.none` | `ref0.264.atbound`, `ref0.264.inside0.5pct`, `ref0.264.arc.both.inside0.5pct`, `ref0.501.atbound`, `ref0.501.inside0.5pct`, `ref0.501.arc.both.inside0.5pct` |
+| `size.fo4` | sizing candidates' FO4 delay (the cell driven by a copy of itself, driving four) | <= 1.35 x the reference's FO4, 1 ps grid | one-sided | `ref0.264.past0.5pct`, `ref0.501.past0.5pct` | `ref0.264.atbound`, `ref0.264.inside0.5pct`, `ref0.501.atbound`, `ref0.501.inside0.5pct` |
+| `size.search` | the search: least leakage at 125 C first (25 C second), a less leaky candidate not simulated keeps the choice open, the skip rule (slower: same stack, no wider, no shorter), no candidate meeting the bounds stops naming the cell, the Pareto front | exact | exact | `unsimulated.less.leaky`, `slower.wider.n`, `slower.shorter.p`, `slower.other.stack`, `mux2_1.none.past0.5pct`, `inv_1.none.past0.5pct`, `pareto.dominated` | `skipped.less.leaky`, `second.key`, `slower.narrower.longer`, `slower.same`, `pareto.front` |
 | `gmin.move` | leakage per state at gmin against gmin / 1000 | moves <= 1 % (of the larger) | two-sided | `1.0.up1.05pct`, `1.0.down1.05pct`, `1.0.sign`, `1.0.tozero`, `1.0.fromzero`, `0.0128.up1.05pct`, `0.0128.down1.05pct`, `0.0128.sign`, `0.0128.tozero`, `0.0128.fromzero` | `1.0.up0.95pct`, `1.0.down0.95pct`, `0.0128.up0.95pct`, `0.0128.down0.95pct`, `bothzero`, `limit` |
 | `gmin.audit` | `.option gmin=` of every ngspice deck under build/ | equals the benches' gmin (1e-20 S) | exact (two-sided) | `high1000x`, `low1000x`, `high1.1x`, `low0.9x`, `default`, `commented`, `notanumber` | `set`, `set.otherspelling`, `limit` |
 | `kitcompare.target` | ratio ours / kit per target (leak125, leak25, delay20, sites) | <= 0.2, 0.5, 1.5, 1.0 | one-sided | `leak125.past0.1pct`, `leak125.past0.5pct`, `leak125.kitzero`, `leak25.past0.1pct`, `leak25.past0.5pct`, `leak25.kitzero`, `delay20.past0.1pct`, `delay20.past0.5pct`, `delay20.kitzero`, `sites.past0.1pct`, `sites.past0.5pct`, `sites.kitzero` | `leak125.inside0.5pct`, `leak125.at`, `leak125.bothzero`, `leak25.inside0.5pct`, `leak25.at`, `leak25.bothzero`, `delay20.inside0.5pct`, `delay20.at`, `delay20.bothzero`, `sites.inside0.5pct`, `sites.at`, `sites.bothzero`, `limit` |
