@@ -34,7 +34,7 @@ RESULTS := $(CELLS:%=$(B)/thickhop_src/chk/thickhop_src__%.result) \
            $(B)/thickhop_src/chk/array.result $(T)/chk/array.result \
            $(T)/chk/lef.result $(T)/chk/liberty.result $(T)/chk/verilog.result $(T)/chk/kitxor.result \
            $(T)/chk/kitcompare.result $(T)/chk/readme.result $(T)/chk/gmin.result $(T)/chk/audit.result \
-           $(THB_BLOCKS:%=$(B)/blocks/chk/%.result) $(THB_CHECKS)
+           $(THB_BLOCKS:%=$(B)/blocks/chk/%.result) $(THB_CHECKS) $(B)/blocks/chk/blockleak.result
 LIBS    := $(CORNERS:%=$(T)/lib/thickhop__%.lib)
 VIEWS   := $(T)/thickhop.lef $(LIBS) $(T)/thickhop.v
 DATASHEETS := $(VIEW_CELLS:%=$(T)/datasheets/%.md)
@@ -252,6 +252,19 @@ $(T)/chk/gmin.result: $(GMIN_CELLS) scripts/gmincheck.tcl scripts/leak.tcl $(BEN
 $(T)/chk/audit.result: $(LIBS) $(DATASHEETS) $(T)/reports/leakage.txt $(T)/reports/sizing.txt $(LS_CELLS:%=$(T)/reports/%.txt) \
                        $(SRC_MAG) $(wildcard tests/audit/*)
 	@mkdir -p $(@D); r=$$(tests/audit/run.sh); printf '%-24s %-6s %s\n' "audit(independent)" thick "$$r" >$@; cat $@
+
+# ---- the proof block's leakage with its inputs held (issue 31): every instance of the
+# routed lockcode in the state that CLK = 0, RESET_B = 1 (after a reset), EN = DN = 0 put it
+# in, summed from the cells' leakage per state at tt 25 and 125 C: before (reports/before31,
+# the leakage files of the L = 0.5 um library as landed, no n-well diode) and now
+$(B)/reports/blockleak.txt: $(B)/blocks/chk/lockcode.result $(VIEW_CELLS:%=$(T)/leak/%.txt) scripts/blockleak.tcl
+	@mkdir -p $(@D); tclsh scripts/blockleak.tcl $(B)/blocks/lockcode/lockcode.route.v lockcode "CLK=0 RESET_B=1 EN=0 DN=0" \
+	   before=reports/before31 now=$(T)/leak >$@.tmp && mv $@.tmp $@
+$(B)/blocks/chk/blockleak.result: $(B)/reports/blockleak.txt
+	@n=$$(grep -c '^thickhop__' $(B)/blocks/lockcode/lockcode.route.v); b=$$(awk '$$1 == "TOTAL" && $$2 == "before"' $<); a=$$(awk '$$1 == "TOTAL" && $$2 == "now"' $<); \
+	 printf '%-24s %-6s lockcode, inputs held: before %s / %s pW, now %s / %s pW at 25 / 125 C, %s instances %s\n' "blockleak" thick \
+	   "$$(echo $$b | cut -d' ' -f3)" "$$(echo $$b | cut -d' ' -f4)" "$$(echo $$a | cut -d' ' -f3)" "$$(echo $$a | cut -d' ' -f4)" "$$(echo $$a | cut -d' ' -f5)" \
+	   $$([ -n "$$b" ] && [ -n "$$a" ] && [ "$$(echo $$a | cut -d' ' -f5)" = "$$n" ] && echo pass || echo FAIL) >$@; cat $@
 
 # ---- reports
 $(T)/reports/sizing.txt: $(THK_CELLS:%=$(T)/size/%.scale)

@@ -149,6 +149,31 @@ item sizing.%c% 31 {%c%: widths and L chosen for least leakage under a delay bou
     pass   build/thickhop/chk/audit.result
 }
 
+# ---- least leakage for real (issue 31)
+item l31.lengths 31 {thick template: n and p gate lengths 0.5 to 2.0 um; cells of different L abut in every order, flipped and mirrored, DRC clean (Magic and KLayout)} {
+    pass   build/thickhop/chk/labut.result
+    has    templates/thick.tcl {lchoices +\{500 600 750 1000 1500 2000\}}
+}
+item l31.stacks 31 {thick template: two-device stacks of the n or p devices, DRC and LVS clean against the mapped CDL} {
+    pass   build/thickhop/chk/stacks.result
+    has    templates/thick.tcl {stacks +\{none n p\}}
+}
+item l31.sizing 31 {sizing searches Wn, Ln, Wp, Lp and stacking for least leakage at tt 125 C (25 C second) under 20 fF and FO4 delay bounds of 1.5x the kit's cell, Pareto front, floor and what sets it} {
+    has    build/thickhop/reports/sizing.txt {^inv_1 +bound [0-9.]+ ns at 20 fF, [0-9.]+ ns FO4} {^  floor } {^  chosen, made of: 125 C: channel }
+    pass   build/thickhop/chk/audit.result
+}
+item l31.well 31 {every cell's n-well / p-substrate diode (the kit's ps2nw model) in its extraction, hence in every leakage bench, kitcompare and the Liberty, within 1 % of KLayout's well} {
+    pass   build/thickhop/chk/well.result
+}
+item l31.kitcross 31 {independent re-simulation of inv_1 and nand2_1, ours and the kit's, well diode included, leakage within 2 %} {
+    pass   build/thickhop/chk/kitcompare.result
+    has    build/kitcompare/kitcross.txt {^kitcross: }
+}
+item l31.blockleak 31 {the proof block's leakage with its inputs held at 25 C and 125 C, before and after} {
+    pass   build/blocks/chk/blockleak.result
+    has    build/reports/blockleak.txt {^TOTAL before } {^TOTAL now }
+}
+
 # ---- lsup_1, the up-shifter of the first reference (section 4.2)
 item lsup.benches - {lsup_1: swing, delay, lowest LVPWR, hold with LVPWR off, Monte Carlo, thin-oxide stress <= 1.98 V (100 ps edges)} {
     pass   build/thickhop/chk/lsup_1.bench.result

@@ -257,9 +257,11 @@ proc delays {ids tag {win 15}} {
 }
 
 # ---- leakage of candidates (ids): every input state, 25 and 125 C; decks of LCHUNK
-# (ngspice's set-up per instance of the kit's binned FET model dominates: 960 inverters
-# in one deck took 170 s, in five 30 s) -> sets leak125 / leak25 (pW, states summed)
-set LCHUNK 160
+# (ngspice's time grows faster than the instance count: 960 inverters in one deck took
+# 170 s, in five 30 s; and an op of 96 xor2_1 copies at gmin 1e-20 fell back to gmin and
+# source stepping and a transient op, 11 minutes, 24 copies needed none) -> sets leak125 /
+# leak25 (pW, states summed)
+set LCHUNK 24
 set n [llength $ins]
 set nleak 0
 set ndeck 0
@@ -293,7 +295,7 @@ proc leak_of {ids} {
         }
         puts $f "quit\n.endc\n.end"
         close $f
-        set lg [bench::spice $deck [file join $work $cell.leak$ndeck.log]]
+        set lg [bench::spice_out $deck [file join $work $cell.leak$ndeck.log]]
         foreach i $part { set lk($i,25) 0.0; set lk($i,125) 0.0; set cnt($i) 0 }
         foreach {- tc v i x} [regexp -all -line -inline {^L (\d+) (\d+) (\d+) (\S+)} $lg] {
             set lk($i,$tc) [expr {$lk($i,$tc) - $x * $vdd * 1e12}]
@@ -474,7 +476,7 @@ proc parts {ids} {
     }
     puts $f "quit\n.endc\n.end"
     close $f
-    set lg [bench::spice $deck [file join $work $cell.parts.log]]
+    set lg [bench::spice_out $deck [file join $work $cell.parts.log]]
     set res {}
     foreach i $ids {
         foreach tc {125 25} {
