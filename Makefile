@@ -49,8 +49,11 @@ all: $(SRC_MAG) $(THK_MAG) $(LS_MAG) $(LS_CELLS:%=$(T)/reports/%.txt) $(VIEWS) $
 datasheets: $(DATASHEETS)
 
 # ---- sizing (thick): the width scale with least leakage under the delay bound
+# the reset flop: scripts/size_seq.tcl, CLK->Q against the kit's extracted flop (issue 31)
+SIZE_SEQ := dfrtp_1
 $(T)/size/%.scale: cells/%.tcl cells/%.cdl $(MODELS) scripts/size.tcl $(BENCH) templates/thick.tcl thickhop/engine.tcl thickhop/retarget.tcl
-	@mkdir -p $(@D); echo "size   $*"; tclsh scripts/size.tcl $* $(@D)/work $@ >$(@D)/$*.log 2>&1 || { tail -3 $(@D)/$*.log >&2; exit 1; }
+	@mkdir -p $(@D); echo "size   $*"; $(if $(filter $(SIZE_SEQ),$*),tclsh scripts/size_seq.tcl $* $(@D)/work/$* $@ $(B)/kitcompare/kit/$*.pex.spice sky130_fd_sc_hvl__$*,tclsh scripts/size.tcl $* $(@D)/work $@) >$(@D)/$*.log 2>&1 || { tail -3 $(@D)/$*.log >&2; exit 1; }
+$(SIZE_SEQ:%=$(T)/size/%.scale): $(T)/size/%.scale: scripts/size_seq.tcl $(B)/kitcompare/kit/%.pex.spice
 
 # ---- layout
 $(B)/thickhop_src/thickhop_src__%.mag: cells/%.tcl cells/%.cdl $(ENGINE)

@@ -616,6 +616,11 @@ foreach id [lsort -unique $printed] {
     set r [dict get $byid $id]
     if {[dict get $r leak125] eq ""} { add_leak $id {125 25} } elseif {[dict get $r leak25] eq ""} { add_leak $id 25 }
 }
+# the s = 1, L = 0.5 um flop's CLK->Q for the report (not part of the search)
+if {$refid ne "" && [dict get [dict get $byid $refid] d] eq ""} {
+    lassign [dict get [delays [list $refid] s1 $win] $refid] d rise fall lv
+    set r [dict get $byid $refid]; dict set r d $d; dict set r rise $rise; dict set r fall $fall; dict set byid $refid $r
+}
 set choice [dict get $byid [dict get $choice id]]
 if {$next ne ""} { set next [dict get $byid [dict get $next id]] }
 
@@ -624,7 +629,14 @@ proc szs {r} {
     set s [dict get $r sizing]
     return [format "n s%-4s L%-4s p s%-4s L%-4s %s" [dict get $s sn] [dict get $s ln] [dict get $s sp] [dict get $s lp] [expr {[dict get $s stack] eq "none" ? "-" : "stack [dict get $s stack]"}]]
 }
-proc dns {x} { return [expr {[string is double -strict $x] && $x > 0 ? [format %.3f [expr {$x * 1e9}]] : "-"}] }
+proc dns {x} {
+    if {[string is double -strict $x] && $x > 0} { return [format %.3f [expr {$x * 1e9}]] }
+    return "-"
+}
+proc dcell {d} {
+    if {$d >= 1e9} { return "fails" }
+    return [format %.3f $d]
+}
 set L {}
 lappend L [format "%-10s bound %.3f ns CLK->Q at 20 fF (%.1f x %s: %.3f ns, x %.2f for the layout's wiring; tt 25 C %.1f V, slew 0.25 ns, D set up %.1f ns, RESET_B = 1)" \
     $cell $bound $RATIO $refname $ref20 $LAYOUT_MARGIN $vdd [expr {$SETUP * 1e9}]]
@@ -634,7 +646,7 @@ lappend L [format "  %-34s %9s %9s %8s %8s %8s %6s %s" sizing "leak125pW" "leak2
 foreach p $front {
     set r [dict get $byid [lindex $p 2]]
     lappend L [format "  %-34s %9.1f %9.2f %8s %8s %8s %6.2f %s" [szs $r] [dict get $r leak125] [dict get $r leak25] \
-        [expr {[dict get $r d] >= 1e9 ? "fails" : [format %.3f [dict get $r d]]}] [dns [dict get $r rise]] [dns [dict get $r fall]] \
+        [dcell [dict get $r d]] [dns [dict get $r rise]] [dns [dict get $r fall]] \
         [expr {[dict get $r well] / 1000.0}] [expr {[dict get $r id] == [dict get $choice id] ? "<- chosen" : ([lindex $p 1] <= 1 ? "meets" : ([dict get $r d] >= 1e9 ? "misses (capture)" : "misses"))}]]
 }
 if {$next ne ""} {
@@ -646,7 +658,7 @@ if {$next ne ""} {
 if {$refid ne ""} {
     set rr [dict get $byid $refid]
     lappend L [format "  s=1 L=500 flop (the kit's sizing rule): %.1f pW at 125 C, %.2f pW at 25 C%s" [dict get $rr leak125] [dict get $rr leak25] \
-        [expr {[dict get $rr d] ne "" && [dict get $rr d] < 1e9 ? [format ", CLK->Q %.3f ns" [dict get $rr d]] : ""}]]
+        [expr {[dict get $rr d] ne "" ? ", CLK->Q [dcell [dict get $rr d]] ns" : ""}]]
 }
 lappend L [format "%-10s chosen %s: %.1f pW at 125 C, %.2f pW at 25 C (states summed), CLK->Q %.3f ns (rise %s, fall %s ns)" $cell [szs $choice] \
     [dict get $choice leak125] [dict get $choice leak25] [dict get $choice d] [dns [dict get $choice rise]] [dns [dict get $choice fall]]]
