@@ -66,6 +66,8 @@ set DBATCH 12
 # a logic level: >= LEVEL_HI x VPWR is 1, <= LEVEL_LO x VPWR is 0 (func.level's)
 set LEVEL_HI 0.9
 set LEVEL_LO 0.1
+# proof: the DC sums agree with bench::seq_leak's within PROOF_TOL of the larger
+set PROOF_TOL 0.02
 
 # ---- decisions (tests/gates/bench_size_seq.tcl sources this file with
 # ::size_seq_gates_only set and runs them at their limits)
@@ -98,6 +100,11 @@ proc choose_seq {cell rows bound {final 0}} {
 }
 # two leakage figures agree within tol (fraction of the larger)
 proc agree {a b tol} { return [expr {abs($a - $b) <= $tol * max(abs($a), abs($b))}] }
+# a model bin (its lmin lmax wmin wmax, m) may hold a device of L and W (m): the closed
+# ranges, to 1e-9 of the edge (a device on an edge keeps both bins that meet there)
+proc bin_keeps {lmin lmax wmin wmax L W} {
+    return [expr {$L >= $lmin * (1 - 1e-9) && $L <= $lmax * (1 + 1e-9) && $W >= $wmin * (1 - 1e-9) && $W <= $wmax * (1 + 1e-9)}]
+}
 if {[info exists ::size_seq_gates_only]} return
 
 source [file join $root thickhop bench.tcl]
@@ -223,7 +230,7 @@ proc bins_lib {netlists tag} {
             foreach k {lmin lmax wmin wmax} { regexp "$k\\s*=\\s*(\\S+)" $txt -> $k }
             foreach p $pts {
                 lassign $p L W
-                if {$L >= $lmin * (1 - 1e-9) && $L <= $lmax * (1 + 1e-9) && $W >= $wmin * (1 - 1e-9) && $W <= $wmax * (1 + 1e-9)} { append o $txt; break }
+                if {[bin_keeps $lmin $lmax $wmin $wmax $L $W]} { append o $txt; break }
             }
         }
     }
@@ -412,7 +419,7 @@ if {$mode eq "proof"} {
                 incr k
             }
             lappend L [format "proof %-44s %3d C: DC %10.4f pW, seq_leak %10.4f pW, %+6.2f %% (%s); worst state %d %+.2f %%; %.1f s vs %.1f s" \
-                $sz $tc $sum $ssum [expr {($sum - $ssum) / $ssum * 100}] [expr {[agree $sum $ssum 0.02] ? "within 2 %" : "NOT within 2 %"}] \
+                $sz $tc $sum $ssum [expr {($sum - $ssum) / $ssum * 100}] [expr {[agree $sum $ssum $PROOF_TOL] ? "within [expr {$PROOF_TOL * 100}] %" : "NOT within [expr {$PROOF_TOL * 100}] %"}] \
                 $wk [expr {$worst * 100}] [expr {($tB - $tA) / 1000.0}] [expr {($tC - $tB) / 1000.0}]]
             puts [lindex $L end]
         }

@@ -62,6 +62,11 @@ passed by the built library (case `built`).
 | `lsup.hold` | lsup_1 X over a 100 ms hold with LVPWR off (at 100 ms, min and max from 1.1 us) | within 5 % of the rail it held (>= 0.95 VPWR or <= 0.05 VPWR throughout) | one-sided per held state | `hold1.min0.945`, `hold1.end0.945`, `hold1.lost`, `hold0.max0.055`, `hold0.end0.055`, `hold0.lost` | `hold1.min0.955`, `hold0.max0.045` |
 | `lsup.lowest` | lsup_1 lowest working LVPWR per corner, the 25 mV downward scan from 1.80 V (ngspice) and its verdict | a working grid point at or below 1.80 V | one-sided | `top1.800fails`, `top1.800fails.below` | `top1.800works`, `all`, `mid1.225` |
 | `size.bound` | sizing candidates' worst 50 % delay over every arc, rise and fall (choice among candidates) | <= 0.30 ns x logic stages (0.30 / 0.60 / 0.90 ns), every arc delay > 0, fits the row | one-sided (plus delay > 0) | `inv_1.past0.5pct`, `inv_1.arc.riseonly.past0.5pct`, `inv_1.arc.fallonly.past0.5pct`, `xor2_1.past0.5pct`, `xor2_1.arc.riseonly.past0.5pct`, `xor2_1.arc.fallonly.past0.5pct`, `mux2_1.past0.5pct`, `mux2_1.arc.riseonly.past0.5pct`, `mux2_1.arc.fallonly.past0.5pct`, `inv_1.arc.zero`, `inv_1.arc.negative`, `inv_1.arc.unmeasured`, `inv_1.toowide`, `mux2_1.none.past0.5pct`, `inv_1.none.past0.5pct` | `inv_1.atbound`, `inv_1.inside0.5pct`, `inv_1.arc.both.inside0.5pct`, `xor2_1.atbound`, `xor2_1.inside0.5pct`, `xor2_1.arc.both.inside0.5pct`, `mux2_1.atbound`, `mux2_1.inside0.5pct`, `mux2_1.arc.both.inside0.5pct` |
+| `size_seq.capture` | the flop's sizing candidates (`scripts/size_seq.tcl`): Q after capturing D = 1, 0, 1 (held through each CLK fall) and after RESET_B clears it; a candidate missing a level misses the bound | a 1 is >= 0.9 VPWR, a 0 is <= 0.1 VPWR | two-sided (one bound per rail) | `capture1.past`, `capture0.past`, `recapture1.past`, `clear.past`, `unmeasured`, `missing` | `capture1.inside`, `capture0.inside`, `recapture1.inside`, `clear.inside` |
+| `size_seq.bound` | the flop's CLK->Q at 20 fF, the worse of Q rise and fall, against the kit's flop measured in the same deck (choice among candidates) | <= 1.5 x 0.90 x the reference's (1 ps grid), every delay > 0, every less leaky candidate simulated or skipped | one-sided (plus delay > 0) | `rise.past0.5pct`, `fall.past0.5pct`, `rise.zero`, `fall.negative`, `rise.unmeasured`, `none.past0.5pct`, `unsimulated.less-leaky` | `atbound`, `both.inside0.5pct`, `skipped.less-leaky`, `limit` |
+| `size_seq.held` | a leakage state of the flop's steered DC sweep: Q held its value | a 1 is >= 0.9 VPWR, a 0 is <= 0.1 VPWR | two-sided (one bound per rail) | `q1.0.895`, `q0.0.105`, `q1.unmeasured` | `q1.0.905`, `q0.0.095` |
+| `size_seq.proof` | the flop's DC leakage sum against `bench::seq_leak`'s transient (`size_seq.tcl proof`) | 2 % of the larger | two-sided | `high2.05pct`, `low2.05pct`, `x2` | `high1.95pct`, `low1.95pct`, `equal` |
+| `size_seq.bins` | a model bin kept in the library of a sizing deck for a device of L and W | the bin's closed L and W ranges (to 1e-9) | two-sided, L and W | `l.below1e-6`, `l.above1e-6`, `w.below1e-6`, `w.above1e-6` | `inside`, `l.at.min`, `l.at.max`, `w.at.min`, `w.at.max` |
 | `gmin.move` | leakage per state at gmin against gmin / 1000 | moves <= 1 % (of the larger) | two-sided | `1.0.up1.05pct`, `1.0.down1.05pct`, `1.0.sign`, `1.0.tozero`, `1.0.fromzero`, `0.0128.up1.05pct`, `0.0128.down1.05pct`, `0.0128.sign`, `0.0128.tozero`, `0.0128.fromzero` | `1.0.up0.95pct`, `1.0.down0.95pct`, `0.0128.up0.95pct`, `0.0128.down0.95pct`, `bothzero`, `limit` |
 | `gmin.audit` | `.option gmin=` of every ngspice deck under build/ | equals the benches' gmin (1e-20 S) | exact (two-sided) | `high1000x`, `low1000x`, `high1.1x`, `low0.9x`, `default`, `commented`, `notanumber` | `set`, `set.otherspelling`, `limit` |
 | `kitcompare.target` | ratio ours / kit per target (leak125, leak25, delay20, sites) | <= 0.2, 0.5, 1.5, 1.0 | one-sided | `leak125.past0.1pct`, `leak125.past0.5pct`, `leak125.kitzero`, `leak25.past0.1pct`, `leak25.past0.5pct`, `leak25.kitzero`, `delay20.past0.1pct`, `delay20.past0.5pct`, `delay20.kitzero`, `sites.past0.1pct`, `sites.past0.5pct`, `sites.kitzero` | `leak125.inside0.5pct`, `leak125.at`, `leak125.bothzero`, `leak25.inside0.5pct`, `leak25.at`, `leak25.bothzero`, `delay20.inside0.5pct`, `delay20.at`, `delay20.bothzero`, `sites.inside0.5pct`, `sites.at`, `sites.bothzero`, `limit` |
