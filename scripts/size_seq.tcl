@@ -8,7 +8,10 @@
 # size.tcl's format (bound, search, Pareto front, next less leaky, chosen).
 #
 # Candidates: size.tcl's (its SCALES per kind, the template's lchoices per kind, stacks at
-# the kind's longest L, deduplicated, none wider than the row), the same n-well estimate.
+# the kind's longest L, deduplicated, no device wider than the row holds), the same n-well
+# estimate; and no cell wider than the template's tap span (the engine refuses it): the
+# estimated width (the well's: 48 sites at L = 0.5 um, as built) of the flop's 16 columns
+# passes 29 um at L = 1.0 um.
 #
 # Cost: leakage summed over the states of bench::seq_states (Q held at 0 and 1, RESET_B
 # asserted) at tt 125 C (key 1; 25 C key 2), VPWR and VPB, plus the n-well diode of each
@@ -100,6 +103,8 @@ proc choose_seq {cell rows bound {final 0}} {
 }
 # two leakage figures agree within tol (fraction of the larger)
 proc agree {a b tol} { return [expr {abs($a - $b) <= $tol * max(abs($a), abs($b))}] }
+# a cell of estimated width w (nm) fits between two taps (the engine refuses it beyond)
+proc fits_span {w span} { return [expr {$w <= $span}] }
 # a model bin (its lmin lmax wmin wmax, m) may hold a device of L and W (m): the closed
 # ranges, to 1e-9 of the edge (a device on an edge keeps both bins that meet there)
 proc bin_keeps {lmin lmax wmin wmax L W} {
@@ -146,7 +151,7 @@ proc well_width {devs} {
 proc candidates {cell} {
     global T SCALES
     set LS [dict get $T lchoices]
-    set cands {}; set sigs {}; set unfit 0
+    set cands {}; set sigs {}; set unfit 0; set wide 0
     foreach stack [dict get $T stacks] {
         foreach ln $LS { foreach lp $LS {
             if {$stack eq "n" && $ln != [lindex $LS end]} continue
@@ -164,11 +169,14 @@ proc candidates {cell} {
                 if {$sig in $sigs} continue
                 lappend sigs $sig
                 if {!$fit} { incr unfit; continue }
-                lappend cands [dict create sizing $sz stack $stack wn $wn wp $wp ln $ln lp $lp well [well_width $devs] sig $sig]
+                # the flop's 16 columns: a long L makes the cell wider than the tap span
+                set well [well_width $devs]
+                if {![fits_span $well [dict get $T tap_span]]} { incr wide; continue }
+                lappend cands [dict create sizing $sz stack $stack wn $wn wp $wp ln $ln lp $lp well $well sig $sig]
             } }
         } }
     }
-    return [list $cands $unfit]
+    return [list $cands $unfit $wide]
 }
 # the mapped CDL of a sizing as subckt NAME (text)
 proc cand_cdl {sizing name} {
@@ -430,12 +438,12 @@ if {$mode eq "proof"} {
 }
 
 # ---- candidates and the reference
-lassign [candidates $cell] cands unfit
+lassign [candidates $cell] cands unfit wide
 set nc [llength $cands]
 set byid {}
 set i 0
 foreach c $cands { dict set byid $i [dict merge $c [dict create id $i leak125 "" leak25 "" d ""]]; incr i }
-puts "size_seq $cell: $nc candidates ($unfit too wide for the row)"
+puts "size_seq $cell: $nc candidates ($unfit too wide for the row, $wide wider than the tap span)"
 set refnet [bench::clean_pex $refpex [file join $work ref.pex.spice]]
 set rports [bench::ports $refnet $reftop]
 set refname "kit $reftop (extracted)"
@@ -520,7 +528,6 @@ set nsim 0
 set nskip 0
 set batch 0
 set missed {}
-set nleak 0
 proc simulate {ids} {
     global byid batch nsim missed bound win
     set res [delays $ids [incr batch] $win]
@@ -555,7 +562,7 @@ set wells [lsort -unique -integer [lmap c $cands {dict get $c well}]]
 set WL [well_leak $wells]
 set nst [llength [bench::seq_states]]
 proc add_leak {id tcs} {
-    global byid WL nst nleak
+    global byid WL nst
     set r [dict get $byid $id]
     set res [leak_of $id [dict get $r sizing] $tcs]
     foreach tc $tcs {
@@ -564,13 +571,12 @@ proc add_leak {id tcs} {
         dict set r fet$tc $sum
     }
     dict set byid $id $r
-    incr nleak
 }
 dict for {id r} $byid {
     if {[dict get $r d] eq "" && [skipped $r]} { dict set r skip 1; dict set byid $id $r; incr nskip; continue }
     add_leak $id 125
 }
-puts "size_seq $cell: leakage of $nleak candidates at 125 C ($nskip skipped as slower than a missed probe)"
+puts "size_seq $cell: leakage of [llength [lmap r [dict values $byid] {if {[dict get $r leak125] eq ""} continue; set r}]] candidates at 125 C ($nskip skipped as slower than a missed probe)"
 # 25 C where two 125 C sums tie (the second key)
 set seen {}
 dict for {id r} $byid {
@@ -647,8 +653,9 @@ proc dcell {d} {
 set L {}
 lappend L [format "%-10s bound %.3f ns CLK->Q at 20 fF (%.1f x %s: %.3f ns, x %.2f for the layout's wiring; tt 25 C %.1f V, slew 0.25 ns, D set up %.1f ns, RESET_B = 1)" \
     $cell $bound $RATIO $refname $ref20 $LAYOUT_MARGIN $vdd [expr {$SETUP * 1e9}]]
-lappend L [format "  search: %d candidates (%d more too wide for the row), %d simulated in %d batches, %d skipped as slower than a miss, leakage of %d; %.0f s" \
-    $nc $unfit $nsim $batch $nskip $nleak [expr {([clock milliseconds] - $t0) / 1000.0}]]
+set nleak [llength [lmap r [dict values $byid] {if {[dict get $r leak125] eq ""} continue; set r}]]
+lappend L [format "  search: %d candidates (%d more too wide for the row, %d more wider than the %.1f um tap span), %d simulated in %d batches, %d skipped as slower than a miss, leakage of %d; %.0f s" \
+    $nc $unfit $wide [expr {[dict get $T tap_span] / 1000.0}] $nsim $batch $nskip $nleak [expr {([clock milliseconds] - $t0) / 1000.0}]]
 lappend L [format "  %-34s %9s %9s %8s %8s %8s %6s %s" sizing "leak125pW" "leak25pW" "clkq_ns" "rise_ns" "fall_ns" "well" ""]
 foreach p $front {
     set r [dict get $byid [lindex $p 2]]

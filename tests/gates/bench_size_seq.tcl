@@ -12,6 +12,7 @@
 #                     with an error naming the cell)
 #   size_seq.held     a leakage state counts only when Q held its value ("pass" = accepted)
 #   size_seq.proof    the leakage method against bench::seq_leak's: 2 % of the larger
+#   size_seq.fit      a candidate wider than the tap span (estimated) is dropped ("pass" = kept)
 #   size_seq.bins     a model bin is kept for a device on or inside its edges, dropped for
 #                     one just past them ("pass" = kept)
 set root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
@@ -100,3 +101,10 @@ foreach {id L W must} [list \
     w.below1e-6 1.5e-6 [expr {4.2e-7 * (1 - 1e-6)}] 0 w.above1e-6 1.5e-6 [expr {7.5e-7 * (1 + 1e-6)}] 0] {
     line size_seq.bins $id $must [bin_keeps $lmin $lmax $wmin $wmax $L $W] "device L [format %.7g $L] W [format %.7g $W] m in bin L 1-2 um W 0.42-0.75 um"
 }
+
+# ---- size_seq.fit: a candidate's estimated width against the 29.0 um tap span
+foreach {id w must} {at29.000um 29000 1 inside28.999um 28999 1 past29.001um 29001 0 past1site 29480 0} {
+    line size_seq.fit $id $must [fits_span $w 29000] "estimated cell width [format %.3f [expr {$w / 1000.0}]] um, tap span 29.0 um"
+}
+set T [source [file join $root templates thick.tcl]]
+line size_seq.fit limit 1 [expr {[dict get $T tap_span] == 29000}] "templates/thick.tcl tap_span [dict get $T tap_span] nm, the table's 29.0 um"
