@@ -9,9 +9,13 @@
 #
 # Candidates: size.tcl's (its SCALES per kind, the template's lchoices per kind, stacks at
 # the kind's longest L, deduplicated, no device wider than the row holds), the same n-well
-# estimate; and no cell wider than the template's tap span (the engine refuses it): the
-# estimated width (the well's: 48 sites at L = 0.5 um, as built) of the flop's 16 columns
-# passes 29 um at L = 1.0 um.
+# estimate; and no cell wider than the template's tap span (the engine refuses it).  The
+# engine puts every column on site centres, so a column takes whole sites: cell_sites
+# counts ceil((L + COLPITCH0) / site) per column.  The flop's 16 columns are 48 sites
+# (23.04 um) at L = 0.5 um, the estimate and the engine alike; at L = 0.6 - 1.0 um the
+# engine draws 65 sites (31.2 um; measured with the tap span lifted), the estimate 64 to
+# 80, at 2.0 um 97 and 112: past the 29 um span either way.  (size.tcl's well estimate
+# rounds the sum, not each column: 52 - 62 sites there.)
 #
 # Cost: leakage summed over the states of bench::seq_states (Q held at 0 and 1, RESET_B
 # asserted) at tt 125 C (key 1; 25 C key 2), VPWR and VPB, plus the n-well diode of each
@@ -105,6 +109,16 @@ proc choose_seq {cell rows bound {final 0}} {
 proc agree {a b tol} { return [expr {abs($a - $b) <= $tol * max(abs($a), abs($b))}] }
 # a cell of estimated width w (nm) fits between two taps (the engine refuses it beyond)
 proc fits_span {w span} { return [expr {$w <= $span}] }
+# the cell's width (nm) with every column on whole sites
+proc cell_sites {devs} {
+    global COLPITCH0 T
+    set cols {}
+    foreach d $devs { dict set cols [dict get $d col] [expr {max([dict get $d l], [expr {[dict exists $cols [dict get $d col]] ? [dict get $cols [dict get $d col]] : 0}])}] }
+    set s [dict get $T site_w]
+    set w 0
+    dict for {c l} $cols { incr w [expr {int(ceil(($l + $COLPITCH0) / double($s))) * $s}] }
+    return $w
+}
 # a model bin (its lmin lmax wmin wmax, m) may hold a device of L and W (m): the closed
 # ranges, to 1e-9 of the edge (a device on an edge keeps both bins that meet there)
 proc bin_keeps {lmin lmax wmin wmax L W} {
@@ -169,9 +183,8 @@ proc candidates {cell} {
                 if {$sig in $sigs} continue
                 lappend sigs $sig
                 if {!$fit} { incr unfit; continue }
-                # the flop's 16 columns: a long L makes the cell wider than the tap span
                 set well [well_width $devs]
-                if {![fits_span $well [dict get $T tap_span]]} { incr wide; continue }
+                if {![fits_span [cell_sites $devs] [dict get $T tap_span]]} { incr wide; continue }
                 lappend cands [dict create sizing $sz stack $stack wn $wn wp $wp ln $ln lp $lp well $well sig $sig]
             } }
         } }

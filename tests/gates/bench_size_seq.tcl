@@ -12,7 +12,8 @@
 #                     with an error naming the cell)
 #   size_seq.held     a leakage state counts only when Q held its value ("pass" = accepted)
 #   size_seq.proof    the leakage method against bench::seq_leak's: 2 % of the larger
-#   size_seq.fit      a candidate wider than the tap span (estimated) is dropped ("pass" = kept)
+#   size_seq.fit      a candidate wider than the tap span (estimated, every column on whole
+#                     sites) is dropped ("pass" = kept)
 #   size_seq.bins     a model bin is kept for a device on or inside its edges, dropped for
 #                     one just past them ("pass" = kept)
 set root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
@@ -108,3 +109,13 @@ foreach {id w must} {at29.000um 29000 1 inside28.999um 28999 1 past29.001um 2900
 }
 set T [source [file join $root templates thick.tcl]]
 line size_seq.fit limit 1 [expr {[dict get $T tap_span] == 29000}] "templates/thick.tcl tap_span [dict get $T tap_span] nm, the table's 29.0 um"
+# the flop itself: every column on whole sites, 16 columns: 48 sites at L = 0.5 um fit,
+# the next L (0.6 um, n or p) takes a fourth site per column (the engine draws 65 sites)
+source [file join $root thickhop engine.tcl]
+set T [thickhop::load_template thick]
+foreach {id ln lp must} {flop.L500 500 500 1 flop.nL600 600 500 0 flop.pL600 500 600 0} {
+    thickhop::read_cell [file join $root cells dfrtp_1.tcl]
+    set thickhop::sizing [dict create sn 3 sp 3 ln $ln lp $lp stack none]
+    set w [cell_sites [thickhop::map_devices]]
+    line size_seq.fit $id $must [fits_span $w [dict get $T tap_span]] "dfrtp_1 at n L $ln p L $lp nm: [expr {$w / 480}] sites, [format %.2f [expr {$w / 1000.0}]] um"
+}
