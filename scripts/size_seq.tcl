@@ -15,7 +15,7 @@
 # (23.04 um) at L = 0.5 um, the estimate and the engine alike; at L = 0.6 - 1.0 um the
 # engine draws 65 sites (31.2 um; measured with the tap span lifted), the estimate 64 to
 # 80, at 2.0 um 97 and 112: past the 29 um span either way.  (size.tcl's well estimate
-# rounds the sum, not each column: 52 - 62 sites there.)
+# rounds the sum, not each column: 52 - 65 sites at 0.6 - 1.0 um.)
 #
 # Cost: leakage summed over the states of bench::seq_states (Q held at 0 and 1, RESET_B
 # asserted) at tt 125 C (key 1; 25 C key 2), VPWR and VPB, plus the n-well diode of each
@@ -42,7 +42,7 @@
 #   - 25 C only where it is needed: candidates whose 125 C sums tie, and the rows the
 #     report prints.
 # `proof` compares this with bench::seq_leak's transient (the kit's full model library) on
-# the candidates named; the comparison is in the report of issue 31.
+# the candidates named (reports/size_seq.txt keeps the last comparison).
 #
 # Bound (tt 25 C 3.3 V, slew 0.25 ns 20-80 %, 20 fF on Q, RESET_B = 1): CLK->Q 50 % delay,
 # Q rising with D = 1 and falling with D = 0, D set up SETUP (2 ns) before the CLK edge,
