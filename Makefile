@@ -51,7 +51,9 @@ datasheets: $(DATASHEETS)
 # ---- sizing (thick): n and p widths and lengths and stacking with least leakage under
 # the delay bounds, relative to the kit's cell of the same function (its extraction,
 # kitcompare's; SIZE_RULE below, after the pairs), else to ours at the kit's sizing
-SIZE_DEPS := $(MODELS) scripts/size.tcl $(BENCH) templates/thick.tcl thickhop/engine.tcl thickhop/retarget.tcl
+# the reset flop: scripts/size_seq.tcl, CLK->Q against the kit's extracted flop
+SIZE_SEQ  := dfrtp_1
+SIZE_DEPS := $(MODELS) scripts/size.tcl scripts/size_seq.tcl $(BENCH) templates/thick.tcl thickhop/engine.tcl thickhop/retarget.tcl
 
 # ---- layout
 $(B)/thickhop_src/thickhop_src__%.mag: cells/%.tcl cells/%.cdl $(ENGINE)
@@ -194,7 +196,7 @@ $(foreach p,$(KC_TWINS),$(eval $(call KC_RULE,$(word 1,$(subst :, ,$(p))),$(word
 kit_of = $(word 2,$(subst :, ,$(filter $(1):%,$(KC_PAIRS))))
 define SIZE_RULE
 $(T)/size/$(1).scale: cells/$(1).tcl cells/$(1).cdl $(SIZE_DEPS) $(if $(filter-out - ,$(call kit_of,$(1))),$(KC)/kit/$(1).pex.spice)
-	@mkdir -p $$(@D); echo "size   $(1)"; tclsh scripts/size.tcl $(1) $$(@D)/work/$(1) $$@ \
+	@mkdir -p $$(@D); echo "size   $(1)"; tclsh scripts/$(if $(filter $(SIZE_SEQ),$(1)),size_seq,size).tcl $(1) $$(@D)/work/$(1) $$@ \
 	   $(if $(filter-out - ,$(call kit_of,$(1))),$(KC)/kit/$(1).pex.spice sky130_fd_sc_hvl__$(call kit_of,$(1))) >$$(@D)/$(1).log 2>&1 || { tail -3 $$(@D)/$(1).log >&2; exit 1; }
 endef
 $(foreach c,$(THK_CELLS),$(eval $(call SIZE_RULE,$(c))))

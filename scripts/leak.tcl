@@ -31,7 +31,7 @@ puts $f "X1 $ports $top"
 puts $f ".control"
 set n [llength $ins]
 foreach tc {25 125} {
-    puts $f "option temp=$tc"
+    puts $f "option temp=$tc abstol=1e-18"
     if {$seq} {
         puts -nonewline $f [bench::seq_leak {*}$ins [lindex $outs 0] $vdd $tc]
     } else {
@@ -67,7 +67,7 @@ foreach pc {ss ff} {
     set d2 [file join $work $cell.leak.$pc.spice]
     set t [read [set f [open $deck]]]; close $f
     regsub -line {^\.lib (\S+) tt$} $t ".lib \\1 $pc" t
-    regsub {option temp=25\n.*?(option temp=125)} $t {\1} t
+    regsub {option temp=25[^\n]*\n.*?(option temp=125)} $t {\1} t
     set f [open $d2 w]; puts -nonewline $f $t; close $f
     set lg [bench::spice $d2 [file join $work $cell.leak.$pc.log]]
     set got [regexp -all -line -inline "^L125 \\d+ (\\S+)" $lg]

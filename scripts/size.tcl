@@ -40,8 +40,9 @@ set CL 20e-15
 set SCALES {0 1 1.5 2 3}
 set BATCH 24
 # well estimate (thick row, measured on the L = 0.5 um library: 3 sites per column): a
-# column is its longest gate plus COLPITCH0 wide, the cell that sum on the site grid; the
-# n-well spans the cell's width from nwell_y - nwell_ext to the row's top
+# column is its longest gate plus COLPITCH0 wide, on whole sites; the n-well spans the
+# cell's width from nwell_y - nwell_ext to the row's top.  A cell wider than the row's
+# tap span is not a candidate.
 set COLPITCH0 940
 set SD_LEN 290
 set REFSIZE {sn 1 sp 1 ln 500 lp 500 stack none}
@@ -130,20 +131,22 @@ proc cand_devs {cell sizing} {
     set thickhop::sizing $sizing
     return [thickhop::map_devices]
 }
-# the n-well's estimated width (nm): the columns' gate lengths plus COLPITCH0 each, on sites
+# the cell's (and its n-well's) estimated width (nm): each column its longest gate length
+# plus COLPITCH0, on whole sites (the engine centres every column on a site)
 proc well_width {devs} {
     global COLPITCH0 T
     set cols {}
     foreach d $devs { dict set cols [dict get $d col] [expr {max([dict get $d l], [expr {[dict exists $cols [dict get $d col]] ? [dict get $cols [dict get $d col]] : 0}])}] }
-    set w 0
-    dict for {c l} $cols { incr w [expr {$l + $COLPITCH0}] }
     set s [dict get $T site_w]
-    return [expr {int(ceil($w / double($s))) * $s}]
+    set w 0
+    dict for {c l} $cols { incr w [expr {int(ceil(($l + $COLPITCH0) / double($s))) * $s}] }
+    return $w
 }
 set LS [dict get $T lchoices]
 set cands {}
 set sigs {}
 set unfit 0
+set unspan 0
 set nstack 0
 foreach stack [dict get $T stacks] {
     foreach ln $LS { foreach lp $LS {
@@ -161,6 +164,8 @@ foreach stack [dict get $T stacks] {
             set sig [lmap d $devs {list [dict get $d name] [dict get $d w] [dict get $d l]}]
             if {$sig in $sigs} continue
             lappend sigs $sig
+            # no wider than the row's tap span (the engine refuses a wider cell)
+            if {$fit && [well_width $devs] > [dict get $T tap_span]} { set fit 0; incr unspan }
             if {!$fit} { incr unfit; continue }
             # the widest device of each kind stands for the candidate's widths in `slower`
             lappend cands [dict create sizing $sz stack $stack wn $wn wp $wp ln $ln lp $lp well [well_width $devs]]
@@ -286,7 +291,7 @@ proc leak_of {ids} {
         }
         puts $f ".control"
         foreach tc {125 25} {
-            puts $f "option temp=$tc"
+            puts $f "option temp=$tc abstol=1e-18"
             for {set v 0} {$v < (1 << $n)} {incr v} {
                 foreach p $ins b [bench::bits $v $n] { puts $f "alter V$p dc = [expr {$b * $vdd}]" }
                 puts $f "op"
@@ -459,7 +464,7 @@ proc parts {ids} {
     puts $f ".control"
     set n [llength $ins]
     foreach tc {125 25} {
-        puts $f "option temp=$tc"
+        puts $f "option temp=$tc abstol=1e-18"
         for {set v 0} {$v < (1 << $n)} {incr v} {
             foreach p $ins b [bench::bits $v $n] { puts $f "alter V$p dc = [expr {$b * $vdd}]" }
             puts $f "op"
@@ -508,8 +513,8 @@ proc szs {r} {
 set L {}
 lappend L [format "%-10s bound %.3f ns at 20 fF, %.3f ns FO4 (%.1f x %s: %.3f / %.3f ns, x %.2f for the layout's wiring; tt 25 C %.1f V, slew 0.25 ns)" \
     $cell $b20 $bfo4 $RATIO $refname $ref20 $reffo4 $LAYOUT_MARGIN $vdd]
-lappend L [format "  search: %d candidates (%d more too wide for the row) in %d groups of equal lengths and stacking, %d expanded; leakage of %d, delays of %d in %d batches, %d skipped as slower than a miss" \
-    $nc $unfit [dict size $groups] [llength $expanded] $nleak $nsim $batch $nskip]
+lappend L [format "  search: %d candidates (%d more too wide for the row, %d of them wider than the tap span) in %d groups of equal lengths and stacking, %d expanded; leakage of %d, delays of %d in %d batches, %d skipped as slower than a miss" \
+    $nc $unfit $unspan [dict size $groups] [llength $expanded] $nleak $nsim $batch $nskip]
 lappend L [format "  %-34s %9s %9s %8s %8s %6s %s" sizing "leak125pW" "leak25pW" "d20ns" "fo4ns" "well" ""]
 foreach p $front {
     set r [dict get $byid [lindex $p 2]]

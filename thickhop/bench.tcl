@@ -192,6 +192,18 @@ proc bench::spice {deck log} {
     return $t
 }
 
+# The same with ngspice's stdout and stderr apart (LOG and LOG.err): a deck echoing many
+# numbers must not have a warning printed into the middle of one.  Errors from either;
+# with OK_RE, an error line matching it is not one (a measurement that found nothing).
+proc bench::spice_out {deck log {ok_re ""}} {
+    catch {exec ngspice -b $deck >$log 2>$log.err}
+    set f [open $log]; set t [read $f]; close $f
+    set f [open $log.err]; set e [read $f]; close $f
+    foreach l [regexp -all -line -inline {^Error.*$} "$t\n$e"] {
+        if {$ok_re eq "" || ![regexp $ok_re $l]} { error "bench: ngspice: $l (see $log, $log.err)" }
+    }
+    return $t
+}
 # Leakage states of a reset flop (pins D CLK RESET_B -> Q): {D CLK RESET_B Q},
 # Q = 1 only with RESET_B = 1.
 proc bench::seq_states {} {
@@ -281,11 +293,7 @@ proc bench::delays {cell base netlists items arcs ins outs corner slew cl win} {
     puts $f "quit\n.endc\n.end"
     close $f
     set log $base.log
-    catch {exec ngspice -b $deck >& $log}
-    set lg [read [set f [open $log]]]; close $f
-    foreach l [regexp -all -line -inline {^Error.*$} $lg] {
-        if {![regexp {^Error: measure\s+m_[abcd]\s} $l]} { error "bench: $cell: ngspice: $l (see $log)" }
-    }
+    set lg [spice_out $deck $log {^Error: measure\s+m_[abcd]\s}]
     set res {}
     foreach it $items {
         set id [lindex $it 0]

@@ -64,6 +64,12 @@ passed by the built library (case `built`).
 | `size.d20` | sizing candidates' worst 50 % delay at 20 fF over every arc, rise and fall (choice among candidates) | <= 1.35 x the reference cell's (1.5 x, x 0.90 for the layout's wiring), 1 ps grid; every arc delay > 0 | one-sided (plus delay > 0) | `ref0.264.past0.5pct`, `ref0.264.arc.riseonly.past0.5pct`, `ref0.264.arc.fallonly.past0.5pct`, `ref0.501.past0.5pct`, `ref0.501.arc.riseonly.past0.5pct`, `ref0.501.arc.fallonly.past0.5pct`, `arc.zero`, `arc.negative`, `arc.unmeasured`, `arc.none` | `ref0.264.atbound`, `ref0.264.inside0.5pct`, `ref0.264.arc.both.inside0.5pct`, `ref0.501.atbound`, `ref0.501.inside0.5pct`, `ref0.501.arc.both.inside0.5pct` |
 | `size.fo4` | sizing candidates' FO4 delay (the cell driven by a copy of itself, driving four) | <= 1.35 x the reference's FO4, 1 ps grid | one-sided | `ref0.264.past0.5pct`, `ref0.501.past0.5pct` | `ref0.264.atbound`, `ref0.264.inside0.5pct`, `ref0.501.atbound`, `ref0.501.inside0.5pct` |
 | `size.search` | the search: least leakage at 125 C first (25 C second), a less leaky candidate not simulated keeps the choice open, the skip rule (slower: same stack, no wider, no shorter), no candidate meeting the bounds stops naming the cell, the Pareto front | exact | exact | `unsimulated.less.leaky`, `slower.wider.n`, `slower.shorter.p`, `slower.other.stack`, `mux2_1.none.past0.5pct`, `inv_1.none.past0.5pct`, `pareto.dominated` | `skipped.less.leaky`, `second.key`, `slower.narrower.longer`, `slower.same`, `pareto.front` |
+| `size_seq.capture` | the flop's sizing candidates (`scripts/size_seq.tcl`): Q after capturing D = 1, 0, 1 (held through each CLK fall) and after RESET_B clears it; a candidate missing a level misses the bound | a 1 is >= 0.9 VPWR, a 0 is <= 0.1 VPWR | two-sided (one bound per rail) | `capture1.past`, `capture0.past`, `recapture1.past`, `clear.past`, `unmeasured`, `missing` | `capture1.inside`, `capture0.inside`, `recapture1.inside`, `clear.inside` |
+| `size_seq.bound` | the flop's CLK->Q at 20 fF, the worse of Q rise and fall, against the kit's flop measured in the same deck (choice among candidates) | <= 1.5 x 0.90 x the reference's (1 ps grid), every delay > 0, every less leaky candidate simulated or skipped | one-sided (plus delay > 0) | `rise.past0.5pct`, `fall.past0.5pct`, `rise.zero`, `fall.negative`, `rise.unmeasured`, `none.past0.5pct`, `unsimulated.less-leaky` | `atbound`, `both.inside0.5pct`, `skipped.less-leaky`, `limit` |
+| `size_seq.held` | a leakage state of the flop's steered DC sweep: Q held its value | a 1 is >= 0.9 VPWR, a 0 is <= 0.1 VPWR | two-sided (one bound per rail) | `q1.0.895`, `q0.0.105`, `q1.unmeasured` | `q1.0.905`, `q0.0.095` |
+| `size_seq.proof` | the flop's DC leakage sum against `bench::seq_leak`'s transient (`size_seq.tcl proof`) | 2 % of the larger | two-sided | `high2.05pct`, `low2.05pct`, `x2` | `high1.95pct`, `low1.95pct`, `equal` |
+| `size_seq.fit` | a flop sizing candidate's estimated cell width (each column its longest L + 0.94 um, on whole sites) against the row's tap span (`templates/thick.tcl`, the engine refuses a wider cell) | <= 29.0 um | one-sided | `past29.001um`, `past1site`, `flop.nL600`, `flop.pL600` | `at29.000um`, `inside28.999um`, `flop.L500`, `limit` |
+| `size_seq.bins` | a model bin kept in the library of a sizing deck for a device of L and W | the bin's closed L and W ranges (to 1e-9) | two-sided, L and W | `l.below1e-6`, `l.above1e-6`, `w.below1e-6`, `w.above1e-6` | `inside`, `l.at.min`, `l.at.max`, `w.at.min`, `w.at.max` |
 | `gmin.move` | leakage per state at gmin against gmin / 1000 | moves <= 1 % (of the larger) | two-sided | `1.0.up1.05pct`, `1.0.down1.05pct`, `1.0.sign`, `1.0.tozero`, `1.0.fromzero`, `0.0128.up1.05pct`, `0.0128.down1.05pct`, `0.0128.sign`, `0.0128.tozero`, `0.0128.fromzero` | `1.0.up0.95pct`, `1.0.down0.95pct`, `0.0128.up0.95pct`, `0.0128.down0.95pct`, `bothzero`, `limit` |
 | `gmin.audit` | `.option gmin=` of every ngspice deck under build/ | equals the benches' gmin (1e-20 S) | exact (two-sided) | `high1000x`, `low1000x`, `high1.1x`, `low0.9x`, `default`, `commented`, `notanumber` | `set`, `set.otherspelling`, `limit` |
 | `kitcompare.target` | ratio ours / kit per target (leak125, leak25, delay20, sites) | <= 0.2, 0.5, 1.5, 1.0 | one-sided | `leak125.past0.1pct`, `leak125.past0.5pct`, `leak125.kitzero`, `leak25.past0.1pct`, `leak25.past0.5pct`, `leak25.kitzero`, `delay20.past0.1pct`, `delay20.past0.5pct`, `delay20.kitzero`, `sites.past0.1pct`, `sites.past0.5pct`, `sites.kitzero` | `leak125.inside0.5pct`, `leak125.at`, `leak125.bothzero`, `leak25.inside0.5pct`, `leak25.at`, `leak25.bothzero`, `delay20.inside0.5pct`, `delay20.at`, `delay20.bothzero`, `sites.inside0.5pct`, `sites.at`, `sites.bothzero`, `limit` |
