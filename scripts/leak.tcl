@@ -31,7 +31,7 @@ puts $f "X1 $ports $top"
 puts $f ".control"
 set n [llength $ins]
 foreach tc {25 125} {
-    puts $f "option temp=$tc abstol=1e-18"
+    puts $f "option temp=$tc abstol=1e-16"
     if {$seq} {
         puts -nonewline $f [bench::seq_leak {*}$ins [lindex $outs 0] $vdd $tc]
     } else {

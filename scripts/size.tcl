@@ -291,7 +291,7 @@ proc leak_of {ids} {
         }
         puts $f ".control"
         foreach tc {125 25} {
-            puts $f "option temp=$tc abstol=1e-18"
+            puts $f "option temp=$tc abstol=1e-16"
             for {set v 0} {$v < (1 << $n)} {incr v} {
                 foreach p $ins b [bench::bits $v $n] { puts $f "alter V$p dc = [expr {$b * $vdd}]" }
                 puts $f "op"
@@ -464,7 +464,7 @@ proc parts {ids} {
     puts $f ".control"
     set n [llength $ins]
     foreach tc {125 25} {
-        puts $f "option temp=$tc abstol=1e-18"
+        puts $f "option temp=$tc abstol=1e-16"
         for {set v 0} {$v < (1 << $n)} {incr v} {
             foreach p $ins b [bench::bits $v $n] { puts $f "alter V$p dc = [expr {$b * $vdd}]" }
             puts $f "op"
