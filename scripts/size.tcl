@@ -38,7 +38,7 @@ set LAYOUT_MARGIN 0.90
 set SLEW 0.25e-9
 set CL 20e-15
 set SCALES {0 1 1.5 2 3}
-set BATCH 24
+set BATCH 12
 # well estimate (thick row, measured on the L = 0.5 um library: 3 sites per column): a
 # column is its longest gate plus COLPITCH0 wide, on whole sites; the n-well spans the
 # cell's width from nwell_y - nwell_ext to the row's top.  A cell wider than the row's
@@ -212,24 +212,36 @@ foreach c $cands {
     set cdl [file join $work $cell.tmp.cdl]
     thickhop::map_cdl $srccdl $cdl
     set f [open $cdl]; set t [read $f]; close $f
-    puts $fa [sd_geometry [regsub -nocase -line "^(\\.SUBCKT\\s+)$top\\M" $t "\\1${top}_c$i"]]
+    set cnet($i) [sd_geometry [regsub -nocase -line "^(\\.SUBCKT\\s+)$top\\M" $t "\\1${top}_c$i"]]
+    puts $fa $cnet($i)
     incr i
 }
 set refsz $REFSIZE
 if {$refpex ne ""} {
     set clean [bench::clean_pex $refpex [file join $work ref.pex.spice]]
-    set f [open $clean]; puts $fa [read $f]; close $f
+    set f [open $clean]; set cnet(ref) [read $f]; close $f
+    puts $fa $cnet(ref)
     set refsub $reftop
     set refname "kit $reftop (extracted)"
 } else {
     cand_devs $cell $REFSIZE
     thickhop::map_cdl $srccdl [file join $work $cell.tmp.cdl]
     set f [open [file join $work $cell.tmp.cdl]]; set t [read $f]; close $f
-    puts $fa [sd_geometry [regsub -nocase -line "^(\\.SUBCKT\\s+)$top\\M" $t "\\1${top}_ref"]]
+    set cnet(ref) [sd_geometry [regsub -nocase -line "^(\\.SUBCKT\\s+)$top\\M" $t "\\1${top}_ref"]]
+    puts $fa $cnet(ref)
     set refsub ${top}_ref
     set refname "ours at $REFSIZE (no kit twin)"
 }
 close $fa
+# a deck's own netlist: only the candidates it instantiates (so that its model library
+# holds only their bins: bench::deck_head_bins)
+proc deck_net {file ids} {
+    global cnet
+    set f [open $file w]
+    foreach i $ids { puts $f $cnet($i) }
+    close $f
+    return $file
+}
 set ports [bench::ports $all ${top}_c0]
 set rports [bench::ports $all $refsub]
 set nc [llength $cands]
@@ -253,9 +265,10 @@ proc diode_model {proc} {
 # ---- delays of a batch of candidates (ids; "ref" = the reference): 20 fF and FO4 per arc
 # (bench::delays) -> dict id -> {d20 fo4} (worst over arcs and edges, ns)
 proc delays {ids tag {win 15}} {
-    global cell work top all ports rports refsub arcs outs ins vdd proc temp SLEW CL
+    global cell work top all ports rports refsub arcs outs ins vdd proc temp SLEW CL cnet
     set items [lmap id $ids {list $id [expr {$id eq "ref" ? $refsub : "${top}_c$id"}] [expr {$id eq "ref" ? $rports : $ports}]}]
-    set raw [bench::delays $cell [file join $work $cell.delay$tag] [list $all] $items $arcs $ins $outs [list $proc $temp $vdd] $SLEW $CL $win]
+    set net [deck_net [file join $work $cell.delay$tag.net.spice] $ids]
+    set raw [bench::delays $cell [file join $work $cell.delay$tag] [list $net] $items $arcs $ins $outs [list $proc $temp $vdd] $SLEW $CL $win]
     set res {}
     dict for {id r} $raw { dict set res $id [list [worst_delay [dict get $r d20]] [worst_delay [dict get $r fo4]]] }
     return $res
@@ -271,13 +284,14 @@ set n [llength $ins]
 set nleak 0
 set ndeck 0
 proc leak_of {ids} {
-    global LCHUNK n cell work top all ports outs ins vdd proc temp nwh diode cands byid nleak ndeck
+    global LCHUNK n cell work top all ports outs ins vdd proc temp nwh diode cands byid nleak ndeck cnet
     for {set c0 0} {$c0 < [llength $ids]} {incr c0 $LCHUNK} {
         set part [lrange $ids $c0 [expr {$c0 + $LCHUNK - 1}]]
         set deck [file join $work $cell.leak[incr ndeck].spice]
         set f [open $deck w]
         puts $f "* sizing candidates of $top: leakage"
-        puts -nonewline $f [bench::deck_head $proc $temp $vdd [list $all]]
+        set net [deck_net $deck.net.spice $part]
+        puts -nonewline $f [bench::deck_head_bins $proc $temp $vdd [list $net] $work leak$ndeck]
         puts -nonewline $f [diode_model $proc]
         puts $f "VVGND VGND 0 0\nVVNB VNB 0 0"
         foreach p $ins { puts $f "V$p $p 0 0" }
@@ -357,10 +371,10 @@ set nskip 0
 set batch 0
 set choice ""
 proc simulate {ids} {
-    global byid batch nsim win missed missedf b20 bfo4
+    global byid batch nsim win missed missedf b20 bfo4 BATCH
     foreach c0 [lsearch -all $ids *] {
-        if {$c0 % 24} continue
-        set res [delays [lrange $ids $c0 [expr {$c0 + 23}]] [incr batch] $win]
+        if {$c0 % $BATCH} continue
+        set res [delays [lrange $ids $c0 [expr {$c0 + $BATCH - 1}]] [incr batch] $win]
         incr nsim [dict size $res]
         dict for {id dd} $res {
             set r [dict get $byid $id]
@@ -446,11 +460,12 @@ set front [pareto $pts]
 # devices' drain current)
 set floor [lindex [lsort -command cmp_leak [dict values [dict filter $byid script {id r} {expr {[dict get $r leak125] ne ""}}]]] 0]
 proc parts {ids} {
-    global cell work top all ports outs ins vdd proc temp nwh diode cands
+    global cell work top all ports outs ins vdd proc temp nwh diode cands cnet
     set deck [file join $work $cell.parts.spice]
     set f [open $deck w]
     puts $f "* leakage parts"
-    puts -nonewline $f [bench::deck_head $proc $temp $vdd [list $all]]
+    set net [deck_net $deck.net.spice $ids]
+    puts -nonewline $f [bench::deck_head_bins $proc $temp $vdd [list $net] $work parts]
     puts -nonewline $f [diode_model $proc]
     puts $f "VVGND VGND 0 0\nVVNB VNB 0 0"
     foreach p $ins { puts $f "V$p $p 0 0" }

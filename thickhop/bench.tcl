@@ -251,7 +251,12 @@ proc bench::delays {cell base netlists items arcs ins outs corner slew cl win} {
     set deck $base.spice
     set f [open $deck w]
     puts $f "* delays at ${cl} F and FO4 of [llength $items] cells"
-    puts -nonewline $f [deck_head $proc $temp $vdd $netlists]
+    puts -nonewline $f [deck_head_bins $proc $temp $vdd $netlists [file dirname $base] [file tail $base]]
+    # no leakage is read here: a 1e12 ohm shunt on every node (1 pA at 1 V, a millionth of
+    # a switching current; delays move < 0.5 %) lets the first operating point of many cells
+    # with floating stack nodes converge (at gmin alone, 8 nand2_1 chains took 166 s in
+    # gmin and source stepping and a transient op, 35 s with it)
+    puts $f ".option rshunt=1e12"
     puts $f "VVPWR VPWR 0 $vdd\nVVGND VGND 0 0\nVVNB VNB 0 0\nVVPB VPB 0 $vdd"
     foreach p $ins { puts $f "V$p $p 0 PULSE(0 0 0 1n 1n 1 2)" }
     set vh [expr {$vdd / 2.0}]
@@ -308,4 +313,84 @@ proc bench::delays {cell base netlists items arcs ins outs corner slew cl win} {
 # an instance line of subckt SUB with ports PORTS: pin -> net by MAP (dict), else the pin
 proc bench::inst {name sub ports map} {
     return "$name [join [lmap p $ports {expr {[dict exists $map $p] ? [dict get $map $p] : $p}}]] $sub"
+}
+
+# ---- a model library for one deck: the kit's (models::lib) with each thick device
+# subckt holding only the bins that can hold the devices of the deck's netlists (closed
+# ranges: a device on a bin edge keeps both bins, in the kit's order, so that ngspice
+# picks as it does among all of them).  The kit's binned FET model is set up for every
+# instance with every bin (56 for nfet_g5v0d10v5): with one or two, a deck of many cells
+# starts many times faster and computes the same.  A netlist with another device model,
+# or a device without w= and l=, gets the whole library.  (Written for the flop's sizing,
+# scripts/size_seq.tcl, which keeps its own copy.)
+proc bench::bin_keeps {lmin lmax wmin wmax L W} {
+    return [expr {$L >= $lmin * (1 - 1e-9) && $L <= $lmax * (1 + 1e-9) && $W >= $wmin * (1 - 1e-9) && $W <= $wmax * (1 + 1e-9)}]
+}
+proc bench::bins_parse {} {
+    variable BINS
+    if {[info exists BINS]} return
+    set dir [file dirname [models::lib]]
+    set f [open [file join $dir models_fet.spice]]; set t [read $f]; close $f
+    set BINS [dict create]
+    set sub ""; set part ""; set blocks {}; set mod ""
+    foreach l [split $t \n] {
+        if {[regexp {^\.subckt\s+(\S+)} $l -> n]} { set sub $n; set blocks {}; set part ""; set mod "" }
+        if {$sub eq ""} continue
+        if {[regexp {^\.model\s} $l]} {
+            if {$mod ne ""} { lappend blocks [list model $mod] } elseif {$part ne ""} { lappend blocks [list text $part] }
+            set part ""; set mod "$l\n"; continue
+        }
+        if {$mod ne "" && [string match +* $l]} { append mod $l \n; continue }
+        if {$mod ne ""} { lappend blocks [list model $mod]; set mod "" }
+        append part $l \n
+        if {[regexp {^\.ends} $l]} {
+            lappend blocks [list text $part]
+            dict set BINS $sub $blocks
+            set sub ""; set part ""
+        }
+    }
+}
+# -> the path of a library file (section PROC only) for the devices of NETLISTS, under WORK
+proc bench::bins_lib {netlists work tag proc} {
+    variable BINS
+    bins_parse
+    set use {}
+    foreach n $netlists {
+        set f [open $n]; set t [read $f]; close $f
+        foreach l [split $t \n] {
+            if {![regexp -nocase {^\s*X\S*\s.*\s(sky130_fd_pr__\S+)\s(.*)$} $l -> model params]} continue
+            if {![dict exists $BINS $model] || ![string match *g5v0d10v5 $model]} { return [models::lib] }
+            if {![regexp -nocase {\mw=(\S+)} $params -> w] || ![regexp -nocase {\ml=(\S+)} $params -> l]} { return [models::lib] }
+            dict lappend use $model [list [expr {$l * 1e-6}] [expr {$w * 1e-6}]]
+        }
+    }
+    set o ""
+    dict for {model pts} $use {
+        set pts [lsort -unique $pts]
+        foreach b [dict get $BINS $model] {
+            lassign $b kind txt
+            if {$kind eq "text"} { append o $txt; continue }
+            foreach k {lmin lmax wmin wmax} { regexp "$k\\s*=\\s*(\\S+)" $txt -> $k }
+            foreach p $pts {
+                lassign $p L W
+                if {[bin_keeps $lmin $lmax $wmin $wmax $L $W]} { append o $txt; break }
+            }
+        }
+    }
+    set lib [models::lib]
+    set dir [file dirname $lib]
+    set f [open $lib]; set lt [read $f]; close $f
+    if {![regexp "\\.lib $proc\\n.*?\\.endl $proc\\n" $lt sec]} { error "bench: no section $proc in $lib" }
+    file mkdir [file join $work lib]
+    set fet [file join $work lib $tag.fet.spice]
+    set f [open $fet w]; puts -nonewline $f $o; close $f
+    set out [file join $work lib $tag.lib.spice]
+    set f [open $out w]; puts $f [string map [list [file join $dir models_fet.spice] $fet] $sec]; close $f
+    return $out
+}
+# bench::deck_head with a library of the deck's own bins (bins_lib)
+proc bench::deck_head_bins {proc temp vdd netlists work tag} {
+    set h [deck_head $proc $temp $vdd $netlists]
+    set lib [bins_lib $netlists $work $tag $proc]
+    return [regsub {^\.lib "[^"]*"} $h ".lib \"$lib\""]
 }
