@@ -239,6 +239,20 @@ $(T)/chk/audit.result: $(LIBS) $(DATASHEETS) $(T)/reports/leakage.txt $(T)/repor
                        $(SRC_MAG) $(wildcard tests/audit/*)
 	@mkdir -p $(@D); r=$$(tests/audit/run.sh); printf '%-24s %-6s %s\n' "audit(independent)" thick "$$r" >$@; cat $@
 
+# ---- the n-well diode (issue 31; stage cellchecks): scripts/pex.tcl puts one
+# ps2nw_noresistor diode per n-well into every extracted netlist; every thick cell's
+# netlist must carry a diode for each n-well KLayout measures in its GDS (merged nwell,
+# scripts/wells.py), area and perimeter within 1 %, and the model library's diode must
+# leak the issue's 41.5 pW (+-2 %) for its well at tt 125 C (scripts/wellcheck.tcl)
+WELL_CELLS := $(VIEW_CELLS)
+RESULTS += $(T)/chk/well.result
+$(T)/chk/well.result: $(WELL_CELLS:%=$(T)/pex/thickhop__%.pex.spice) $(WELL_CELLS:%=$(T)/thickhop__%.mag) scripts/wells.py scripts/wellcheck.tcl $(BENCH)
+	@mkdir -p $(@D)/well; klayout -b -r scripts/wells.py -rd gds="$(WELL_CELLS:%=$(T)/thickhop__%.gds)" -rd out=$(@D)/well/klayout.txt >$(@D)/well/klayout.log 2>&1; \
+	 tclsh scripts/wellcheck.tcl compare $(@D)/well/klayout.txt $(foreach c,$(WELL_CELLS),$(T)/pex/thickhop__$(c).pex.spice thickhop__$(c)) >$(@D)/well/compare.txt 2>&1; w=$$?; \
+	 tclsh scripts/wellcheck.tcl calibrate $(@D)/well/cal >$(@D)/well/calibrate.txt 2>&1; k=$$?; \
+	 printf '%-24s %-6s %s; %s %s\n' "well(n-well diodes)" thick "$$(tail -1 $(@D)/well/compare.txt | sed 's/^wells: //; s/ pass$$//' | cut -c1-110)" \
+	   "$$(tail -1 $(@D)/well/calibrate.txt | sed 's/ at tt 125 C 3.3 V, well / of /; s/ ok$$//' | cut -c1-80)" $$([ $$w = 0 ] && [ $$k = 0 ] && echo pass || echo FAIL) >$@; cat $@
+
 # ---- reports
 $(T)/reports/sizing.txt: $(THK_CELLS:%=$(T)/size/%.scale)
 	@mkdir -p $(@D); cat $(THK_CELLS:%=$(T)/size/%.scale.txt) >$@
