@@ -7,7 +7,7 @@ Every gate of `make test` at its limit: the cases just past it that must fail an
 Every gate of `make test` has cases just past its limit, on each side and of each kind,
 which must fail, and cases just inside, which must pass (`tests/gates/`, stage `gates`,
 after the planted faults). Each case script (`cell.sh`, `view.sh`, `bench.sh`,
-`limits.sh`, `block.sh`, `setup.sh`, `planted.sh`, `unmet.sh`) runs the check's own code on a case input
+`limits.sh`, `block.sh`, `setup.sh`, `planted.sh`, `unmet.sh`, `well.sh`) runs the check's own code on a case input
 (the project's inputs in `tests/cases/gates/`, the rest derived from the built
 library in `build/gates/`) and prints what the gate did with it; `tests/gates/run.sh`
 collects them into `build/reports/gates.txt` and fails when a case's outcome is not what
@@ -72,6 +72,8 @@ passed by the built library (case `built`).
 | `kitcross.energy` | kitcompare report energies against the independent re-simulation | 8 % + 0.5 % | two-sided | `e5.high8.925pct`, `e5.low8.925pct`, `e5.x2`, `e5.x0.5`, `e20.high8.925pct`, `e20.low8.925pct`, `e20.x2`, `e20.x0.5` | `e5.high8.075pct`, `e5.low8.075pct`, `e5.equal`, `e20.high8.075pct`, `e20.low8.075pct`, `e20.equal`, `limit` |
 | `kitcross.cin` | kitcompare report input capacitance against the independent re-simulation | 8 % + 0.5 % | two-sided | `cin.high8.925pct`, `cin.low8.925pct`, `cin.x2`, `cin.x0.5` | `cin.high8.075pct`, `cin.low8.075pct`, `cin.equal`, `limit` |
 | `kitcross.sites` | kitcompare report sites against the LEFs | 0.1 % + 0.5 % | two-sided | `sites.high0.63pct`, `sites.low0.63pct`, `sites.x2`, `sites.x0.5` | `sites.high0.57pct`, `sites.low0.57pct`, `sites.equal`, `limit` |
+| `well.diode` | each thick cell's n-well diodes in its extracted netlist (`scripts/pex.tcl`) against KLayout's merged nwell polygons of its GDS (`scripts/wellcheck.tcl compare`) | as many diodes as wells; area and perimeter within 1 % (of the larger) | two-sided | `area.high1.05pct`, `area.low1.05pct`, `pj.high1.05pct`, `pj.low1.05pct`, `area.high2pct`, `missing`, `extra`, `lsup_1.LVPWR-missing` | `built`, `built.lsup_1`, `area.high0.95pct`, `area.low0.95pct`, `pj.high0.95pct`, `pj.low0.95pct` |
+| `well.calibration` | the model library's n-well diode at tt 125 C 3.3 V for the issue's well (7.96 um2, 11.3 um; `scripts/wellcheck.tcl calibrate`), the well scaled | 41.5 pW +- 2 % | two-sided | `geometry.high2.1pct`, `geometry.low2.1pct`, `no-diode`, `area-m2` | `issue-well`, `geometry.high1.9pct`, `geometry.low1.9pct` |
 | `audit.lib.delay` | Liberty / datasheet delay against the audit's measurement | 15 % of max(abs(sim), 0.1 ns) | two-sided | `high15.5pct`, `low15.5pct`, `floor.at0.02ns.high15.5ps`, `floor.at0.02ns.low15.5ps`, `floor.at-0.03ns.high15.5ps`, `floor.at-0.03ns.low15.5ps`, `x2`, `x0.5` | `high14.5pct`, `low14.5pct`, `floor.at0.02ns.high14.5ps`, `floor.at0.02ns.low14.5ps`, `floor.at-0.03ns.high14.5ps`, `floor.at-0.03ns.low14.5ps`, `limit` |
 | `audit.lib.transition` | Liberty transition against the audit's measurement | 15 % | two-sided | `high15.5pct`, `low15.5pct`, `high16pct.at0.05ns` | `high14.5pct`, `low14.5pct`, `limit` |
 | `audit.lib.capacitance` | Liberty pin capacitance against the audit's measurement | 15 % | two-sided | `high15.5pct`, `low15.5pct` | `high14.5pct`, `low14.5pct`, `limit` |
