@@ -8,7 +8,15 @@ nand2_1, ours and the kit's.  Every figure of theirs in the report (leakage at 2
 within the tolerance below, tight enough to catch a factor of 2, swapped rise and fall,
 and a best arc reported for the worst.
 
+The n-well / p-substrate diode (issue 31): the extractions carry one diode per n-well
+(scripts/pex.tcl); kitcross takes them out and puts its own into its testbench, from VNB
+to VPB (the cells' n-well pin), sized by its own measurement of the cell's GDS (KLayout:
+merged nwell polygons, area and perimeter), with the kit's ps2nw_noresistor model from
+the model library (area in um2, pj in um: the kit's models set .option scale=1.0u).
+
 usage: kitcross.py REPORT.txt [--selftest [--cases]]  (run from the project root, after make kitcompare)
+       kitcross.py --leak CELL SIDE TEMP VALUE   one leakage figure (mean over states, pW)
+                   against its re-simulation: "kitcross leak ... pass|FAIL", exit 1 on FAIL
 Last line: a summary; exit 1 on any disagreement.  --selftest --cases prints one line per
 gate case first: "gate kitcross.<kind> <case-id> must=<fail|pass> got=<fail|pass> <detail>".
 """
@@ -30,6 +38,17 @@ CELLS = {
     "inv_1": (["A"], "Y", {"A": {}}),
     "nand2_1": (["A", "B"], "Y", {"A": {"B": 1}, "B": {"A": 1}}),
 }
+WELL_MODEL = "sky130_fd_pr__model__parasitic__diode_ps2nw_noresistor"
+# a klayout -b script: the merged nwell (64/20) polygons of the GDS's cell, one line each
+WELL_KLAYOUT = """
+import pya
+ly = pya.Layout(); ly.read(gds)
+top = ly.cell(cell) or ly.top_cell()
+r = pya.Region(top.begin_shapes_rec(ly.layer(64, 20))); r.merge()
+with open(out, "w") as f:
+    for p in r.each():
+        f.write("%.6f %.6f\\n" % (p.area() * ly.dbu ** 2, p.perimeter() * ly.dbu))
+"""
 
 
 def netlists(cell):
@@ -38,12 +57,51 @@ def netlists(cell):
     return {"ours": (ours, "thickhop__" + cell), "kit": (kit, "sky130_fd_sc_hvl__" + cell)}
 
 
+def anchors(kind, name):
+    """a file of the kit's hvl anchors beside the project (../shared/anchors)"""
+    p = os.path.join(ROOT, "..", "shared/anchors/sky130_fd_sc_hvl/%s/%s" % (kind, name))
+    return p if os.path.exists(p) else "/work/shared/anchors/sky130_fd_sc_hvl/%s/%s" % (kind, name)
+
+
+def gds(cell, side):
+    if side == "ours":
+        return os.path.join(ROOT, "build/thickhop/thickhop__%s.gds" % cell), "thickhop__" + cell
+    return anchors("gds", "sky130_fd_sc_hvl__%s.gds" % cell), "sky130_fd_sc_hvl__" + cell
+
+
+_wells = {}
+
+
+def well(work, cell, side):
+    """(area um2, perimeter um) of the cell's one n-well, measured in its GDS by KLayout"""
+    if (cell, side) not in _wells:
+        path, top = gds(cell, side)
+        script = os.path.join(work, "well.py")
+        out = os.path.join(work, "well_%s_%s.txt" % (side, cell))
+        with open(script, "w") as f:
+            f.write(WELL_KLAYOUT)
+        r = subprocess.run(["klayout", "-b", "-r", script, "-rd", "gds=" + path, "-rd", "cell=" + top,
+                            "-rd", "out=" + out], capture_output=True, text=True)
+        try:
+            with open(out) as f:
+                polys = [tuple(float(x) for x in l.split()) for l in f if l.strip()]
+        except OSError:
+            raise SystemExit("kitcross: KLayout measured no n-well in %s\n%s" % (path, r.stdout + r.stderr))
+        if len(polys) != 1:
+            raise SystemExit("kitcross: %s has %d n-wells (one, on VPB, expected)" % (path, len(polys)))
+        _wells[(cell, side)] = polys[0]
+    return _wells[(cell, side)]
+
+
 def subckt_ports(path, top):
+    """the netlist's text without the extraction's own n-well diodes (kitcross puts its
+    own into the testbench), and the ports of TOP"""
     with open(path) as f:
         text = f.read()
     m = re.search(r"^\.subckt\s+%s\s+(.*)$" % re.escape(top), text, re.M | re.I)
     if not m:
         raise SystemExit("kitcross: no subckt %s in %s" % (top, path))
+    text = re.sub(r"(?im)^d\S*\s.*\b%s\b.*\n" % WELL_MODEL, "", text)
     return text.replace("**FLOATING", ""), m.group(1).split()
 
 
@@ -66,6 +124,9 @@ def head(work, cell, side, temp):
          '.temp %g' % temp, '.option num_threads=1 gmin=%g method=gear' % GMIN,
          'vpwr VPWR 0 %g' % VDD, 'vpb VPB 0 %g' % VDD, 'vgnd VGND 0 0', 'vnb VNB 0 0',
          'xdut %s %s' % (" ".join(ports), top)]
+    if "VPB" not in ports or "VNB" not in ports:
+        raise SystemExit("kitcross: %s has no VPB or VNB port for its n-well diode" % top)
+    h.append("dwell VNB VPB %s area=%.6g pj=%.6g" % ((WELL_MODEL,) + well(work, cell, side)))
     return h
 
 
@@ -143,9 +204,7 @@ def sites(cell, side):
             t = f.read()
         m = re.search(r"MACRO thickhop__%s\b.*?SIZE\s+(\S+)\s+BY\s+(\S+)" % cell, t, re.S)
     else:
-        lef = os.path.join(ROOT, "..", "shared/anchors/sky130_fd_sc_hvl/lef/sky130_fd_sc_hvl__%s.lef" % cell)
-        if not os.path.exists(lef):
-            lef = "/work/shared/anchors/sky130_fd_sc_hvl/lef/sky130_fd_sc_hvl__%s.lef" % cell
+        lef = anchors("lef", "sky130_fd_sc_hvl__%s.lef" % cell)
         with open(lef) as f:
             t = f.read()
         m = re.search(r"MACRO.*?SIZE\s+(\S+)\s+BY\s+(\S+)", t, re.S)
@@ -216,9 +275,24 @@ def selftest(cases=False):
     return not bad
 
 
+def one_leak(cell, side, temp, value):
+    """one report figure (mean leakage over states, pW) against the re-simulation"""
+    work = tempfile.mkdtemp(prefix="kitcross.", dir=os.path.join(ROOT, "build"))
+    got = leakage(work, cell, side, temp)
+    ok = agree(value, got, limit("leak125"))
+    a, b = well(work, cell, side)
+    print("kitcross leak %s %s %g C: report %.6g, kitcross %.6g (well %g um2 %g um): %.3f %% of the larger, limit %.2f %% %s" % (
+        cell, side, temp, value, got, a, b, 100 * abs(value - got) / max(abs(value), abs(got), 1e-30),
+        100 * limit("leak125"), "pass" if ok else "FAIL"))
+    return ok
+
+
 def main():
     if "--selftest" in sys.argv:
         sys.exit(0 if selftest("--cases" in sys.argv) else 1)
+    if sys.argv[1:2] == ["--leak"]:
+        cell, side, temp, value = sys.argv[2:6]
+        sys.exit(0 if one_leak(cell, side, float(temp), float(value)) else 1)
     rep = report_figures(sys.argv[1])
     work = tempfile.mkdtemp(prefix="kitcross.", dir=os.path.join(ROOT, "build"))
     bad = 0

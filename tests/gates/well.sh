@@ -13,15 +13,18 @@
 #                     the well scaled by 1.021 / 0.979 (the current scales with it) fails,
 #                     by 1.019 / 0.981 passes; no diode, and the well in m2 and m
 #                     (wrong units), fail
+#   kitcross.diode    tests/kitcross.py --leak (its own well from KLayout, its own diode): the
+#                     benches' leakage (scripts/leak.tcl, mean over states, 125 C) of inv_1
+#                     and nand2_1, ours and the kit's, on a copy of the netlist without its
+#                     diode must disagree (beyond its 2 % + 0.5 %); on the intact copy agree
 set -u
 . "$(dirname "$0")/../../scripts/lib.sh"   # TOP_DIR, ...
 W=$TOP_DIR/build/gates/well; rm -rf $W; mkdir -p $W
 T=$TOP_DIR/build/thickhop
 line() { printf 'gate %s %s must=%s got=%s %s\n' "$1" "$2" "$3" "$4" "$5"; }
-for c in inv_1 lsup_1; do
-    for f in $T/pex/thickhop__$c.pex.spice $T/thickhop__$c.gds; do
-        [ -f $f ] || { echo "well gates: $f is not built (run make build/thickhop/chk/well.result)" >&2; exit 2; }
-    done
+KC=$TOP_DIR/build/kitcompare/kit
+for f in $T/pex/thickhop__{inv_1,lsup_1,nand2_1}.pex.spice $T/thickhop__{inv_1,lsup_1,nand2_1}.gds $KC/{inv_1,nand2_1}.pex.spice; do
+    [ -f $f ] || { echo "well gates: $f is not built (run make build/thickhop/chk/well.result kitcompare)" >&2; exit 2; }
 done
 klayout -b -r $TOP_DIR/scripts/wells.py -rd gds="$T/thickhop__inv_1.gds $T/thickhop__lsup_1.gds" -rd out=$W/klayout.txt >$W/klayout.log 2>&1
 grep -q '^cell thickhop__inv_1 1$' $W/klayout.txt || { echo "well gates: KLayout measured no well of inv_1 (see $W/klayout.log)" >&2; exit 2; }
@@ -78,4 +81,23 @@ for c in issue-well:7.96:11.3:pass geometry.high1.9pct:8.11124:11.5147:pass geom
 done
 wait
 for n in issue-well geometry.high1.9pct geometry.low1.9pct geometry.high2.1pct geometry.low2.1pct no-diode area-m2; do cat $W/cal.$n.out; done
+
+# ---- kitcross.diode: the benches on a netlist copy that dropped its diode, against kitcross
+for cs in inv_1:ours nand2_1:ours inv_1:kit nand2_1:kit; do
+    IFS=: read -r cell side <<<"$cs"
+    ( if [ $side = ours ]; then pex=$T/pex/thickhop__$cell.pex.spice; top=thickhop__$cell; else pex=$KC/$cell.pex.spice; top=sky130_fd_sc_hvl__$cell; fi
+      d=$W/kitcross/$side.$cell; mkdir -p $d
+      cp $pex $d/intact.spice
+      grep -v '^D[^ ]* .*diode_ps2nw_noresistor' $pex >$d/dropped.spice
+      for v in intact:pass dropped:fail; do
+          IFS=: read -r name must <<<"$v"
+          n=$(grep -c 'diode_ps2nw_noresistor' $d/$name.spice)
+          mean=$(TH_TOP=$top tclsh $TOP_DIR/scripts/leak.tcl thick $cell $d/$name.spice $d/work.$name 2>$d/$name.err | awk '$1 == "LEAK" {printf "%.6g", $3 / $4}')
+          if [ -z "$mean" ]; then got=not-measured; r="leak.tcl gave no figure ($(tail -1 $d/$name.err))"
+          else r=$(python3 $TOP_DIR/tests/kitcross.py --leak $cell $side 125 $mean 2>&1); got=$([ $? = 0 ] && [[ "$r" == *" pass" ]] && echo pass || echo fail); fi
+          line kitcross.diode $name.$cell.$side $must $got "netlist with $n diode(s), benches $mean pW: $(echo "$r" | tail -1 | sed 's/^kitcross leak //')"
+      done >$d/out ) &
+done
+wait
+for cs in ours.inv_1 ours.nand2_1 kit.inv_1 kit.nand2_1; do cat $W/kitcross/$cs/out; done
 exit 0
