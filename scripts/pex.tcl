@@ -131,8 +131,9 @@ proc pex_wells {top spice} {
     set s [lsearch -regexp $lines "^\\.subckt\\s+$top\\s"]
     if {$s < 0} { error "pex: no .subckt $top in $spice" }
     set e [lsearch -start $s -regexp $lines {^\.ends}]
-    set ports [lrange [regexp -all -inline {\S+} [join [lmap l [lrange $lines $s $e] {
-        expr {[string match ".subckt*" $l] || [string match "+*" $l] ? [string trimleft $l +] : "\n"}}] " "]] 2 end]
+    set head [lindex $lines $s]
+    for {set i [expr {$s + 1}]} {[string match "+*" [lindex $lines $i]]} {incr i} { append head " " [string range [lindex $lines $i] 1 end] }
+    set ports [lrange [regexp -all -inline {\S+} $head] 2 end]
     set body [regexp -all -inline {\S+} [join [lrange $lines $s $e] " "]]
     if {$pexSub ni $ports} { error "pex: the substrate node $pexSub is not a port of $top" }
     # sum the unions; name each by its node of the top cell (a port where there is one)
@@ -157,10 +158,13 @@ proc pex_wells {top spice} {
         lappend wells [list $name [expr {$a * $unit * $unit}] [expr {$p * $unit}]]
     }
     # the diodes, before the top subcircuit's .ends
-    set d {}
+    set d {}; set used {}
     foreach w $wells {
         lassign $w name a p
-        lappend d [format "D%s %s %s %s area=%.6g pj=%.6g" [regsub -all {[^A-Za-z0-9_]} $name _] $pexSub $name $::well_model $a $p]
+        set dn D[regsub -all {[^A-Za-z0-9_]} $name _]
+        while {$dn in $used} { append dn _ }
+        lappend used $dn
+        lappend d [format "%s %s %s %s area=%.6g pj=%.6g" $dn $pexSub $name $::well_model $a $p]
     }
     set f [open $spice w]
     puts -nonewline $f [join [concat [lrange $lines 0 [expr {$e - 1}]] $d [lrange $lines $e end]] \n]
