@@ -3,9 +3,11 @@
 #       every n-well that KLayout measured in a cell's GDS (WELLS.txt, scripts/wells.py:
 #       merged nwell polygons) has its diode of the ps2nw model in the cell's top subckt
 #       of PEX (written by scripts/pex.tcl from Magic's .ext), and no diode is without a
-#       well: as many diodes as wells, and, largest first, each diode's area= (um2) and
-#       pj= (um) within LIMIT of the well's area and perimeter (of the larger).  One line
-#       per cell, then "wells: ..."; exit 1 on any disagreement.
+#       well: every well goes to one diode, every diode gets at least one well (a node may
+#       join separate wells: the kit's lsbuflv2hv_1 has two on VPB), and each diode's
+#       area= (um2) and pj= (um) are within LIMIT (of the larger) of the sums of its
+#       wells' areas and perimeters.  One line per cell, then "wells: ..."; exit 1 on any
+#       disagreement.
 #   calibrate WORK [AREA PJ | none]
 #       the model library's diode (thickhop/models.tcl) at tt 125 C 3.3 V with a well of
 #       AREA um2 and PJ um (default: the issue's well, 7.96 um2 and 11.3 um; "none": no
@@ -46,6 +48,30 @@ proc diodes {pex top} {
     return [lsort -real -decreasing -index 0 $out]
 }
 
+# an assignment of every well (ks: {area perimeter}) to a diode (ds: {area pj node}),
+# each diode getting at least one well, all sums within LIMIT: list of diode indices per
+# well, or "" when there is none (wells tried in order; sums past the limit pruned)
+proc assign {ds ks {got {}}} {
+    global LIMIT
+    set i [llength $got]
+    if {$i == [llength $ks]} {
+        foreach d $ds j [lsearch -all [lrepeat [llength $ds] x] x] {
+            set a 0.0; set p 0.0; set n 0
+            foreach k $ks g $got { if {$g == $j} { set a [expr {$a + [lindex $k 0]}]; set p [expr {$p + [lindex $k 1]}]; incr n } }
+            if {!$n || ![agree [lindex $d 0] $a] || ![agree [lindex $d 1] $p]} { return "" }
+        }
+        return [list $got]
+    }
+    foreach d $ds j [lsearch -all [lrepeat [llength $ds] x] x] {
+        set a [lindex $ks $i 0]; set p [lindex $ks $i 1]
+        foreach k [lrange $ks 0 [expr {$i - 1}]] g $got { if {$g == $j} { set a [expr {$a + [lindex $k 0]}]; set p [expr {$p + [lindex $k 1]}] } }
+        if {$a > (1 + $LIMIT) * [lindex $d 0] || $p > (1 + $LIMIT) * [lindex $d 1]} continue
+        set r [assign $ds $ks [concat $got $j]]
+        if {$r ne ""} { return $r }
+    }
+    return ""
+}
+
 proc compare {wellfile pairs} {
     set f [open $wellfile]; set t [read $f]; close $f
     set cur ""
@@ -59,16 +85,21 @@ proc compare {wellfile pairs} {
         if {![info exists K($top)]} { puts "$top: no KLayout measurement FAIL"; incr bad; continue }
         if {[catch {diodes $pex $top} ds]} { puts "$top: $ds FAIL"; incr bad; continue }
         set ks [lsort -real -decreasing -index 0 $K($top)]
-        set ok [expr {[llength $ds] == [llength $ks]}]
         set txt {}
-        foreach d $ds k $ks {
-            if {$d eq "" || $k eq ""} continue
-            lassign $d da dp node; lassign $k ka kp
-            set ea [pct $da $ka]; set ep [pct $dp $kp]
-            set worst_a [expr {max($worst_a, $ea)}]; set worst_p [expr {max($worst_p, $ep)}]
-            if {![agree $da $ka] || ![agree $dp $kp]} { set ok 0 }
-            lappend txt [format "%s %g/%g um2 (%.2f %%) %g/%g um (%.2f %%)" $node $da $ka $ea $dp $kp $ep]
-            incr nw
+        set r [expr {[llength $ks] > 12 ? "" : [lindex [assign $ds $ks] 0]}]
+        set ok [expr {[llength $ks] == 0 && [llength $ds] == 0 || $r ne ""}]
+        if {$ok} {
+            foreach d $ds j [lsearch -all [lrepeat [llength $ds] x] x] {
+                lassign $d da dp node
+                set ka 0.0; set kp 0.0; set kn 0
+                foreach k $ks g $r { if {$g == $j} { set ka [expr {$ka + [lindex $k 0]}]; set kp [expr {$kp + [lindex $k 1]}]; incr kn } }
+                set ea [pct $da $ka]; set ep [pct $dp $kp]
+                set worst_a [expr {max($worst_a, $ea)}]; set worst_p [expr {max($worst_p, $ep)}]
+                lappend txt [format "%s %g/%g um2 (%.2f %%) %g/%g um (%.2f %%)%s" $node $da $ka $ea $dp $kp $ep [expr {$kn > 1 ? " of $kn wells" : ""}]]
+                incr nw
+            }
+        } else {
+            lappend txt "no assignment within [expr {100 * $::LIMIT}] %: diodes [join [lmap d $ds {format {%s %g um2 %g um} [lindex $d 2] [lindex $d 0] [lindex $d 1]}] {, }]; wells [join [lmap k $ks {format {%g um2 %g um} {*}$k}] {, }]"
         }
         puts [format "%-24s diodes %d, KLayout wells %d: %s%s" $top [llength $ds] [llength $ks] [join $txt {; }] [expr {$ok ? "" : " FAIL"}]]
         if {!$ok} { incr bad }

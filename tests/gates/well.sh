@@ -7,7 +7,9 @@
 #   well.diode        wellcheck.tcl compare: inv_1's diode area (pj) x 1.0105 / 0.9895
 #                     fails, x 1.0095 / 0.9905 passes (1 % of the larger); area x 1.02
 #                     fails; the diode removed, a second diode, lsup_1's LVPWR island
-#                     diode removed fail; inv_1 and lsup_1 as built pass
+#                     diode removed fail; inv_1 and lsup_1 as built pass; the kit's
+#                     lsbuflv2hv_1 (two separate wells on VPB, one diode) passes, and fails
+#                     when KLayout's list lacks one of them
 #   well.calibration  wellcheck.tcl calibrate: the model library's diode at tt 125 C 3.3 V
 #                     with the issue's well (7.96 um2, 11.3 um) must give 41.5 pW +-2 %:
 #                     the well scaled by 1.021 / 0.979 (the current scales with it) fails,
@@ -23,10 +25,14 @@ W=$TOP_DIR/build/gates/well; rm -rf $W; mkdir -p $W
 T=$TOP_DIR/build/thickhop
 line() { printf 'gate %s %s must=%s got=%s %s\n' "$1" "$2" "$3" "$4" "$5"; }
 KC=$TOP_DIR/build/kitcompare/kit
-for f in $T/pex/thickhop__{inv_1,lsup_1,nand2_1}.pex.spice $T/thickhop__{inv_1,lsup_1,nand2_1}.gds $KC/{inv_1,nand2_1}.pex.spice; do
+# the kit's anchors beside the project (as the Makefile's KIT_HVL)
+HVL=$TOP_DIR/../shared/anchors/sky130_fd_sc_hvl/gds; [ -d $HVL ] || HVL=/work/shared/anchors/sky130_fd_sc_hvl/gds
+for f in $T/pex/thickhop__{inv_1,lsup_1,nand2_1}.pex.spice $T/thickhop__{inv_1,lsup_1,nand2_1}.gds $KC/{inv_1,nand2_1,lsup_1}.pex.spice \
+         $HVL/sky130_fd_sc_hvl__lsbuflv2hv_1.gds; do
     [ -f $f ] || { echo "well gates: $f is not built (run make build/thickhop/chk/well.result kitcompare)" >&2; exit 2; }
 done
-klayout -b -r $TOP_DIR/scripts/wells.py -rd gds="$T/thickhop__inv_1.gds $T/thickhop__lsup_1.gds" -rd out=$W/klayout.txt >$W/klayout.log 2>&1
+klayout -b -r $TOP_DIR/scripts/wells.py -rd gds="$T/thickhop__inv_1.gds $T/thickhop__lsup_1.gds $HVL/sky130_fd_sc_hvl__lsbuflv2hv_1.gds" \
+    -rd out=$W/klayout.txt >$W/klayout.log 2>&1
 grep -q '^cell thickhop__inv_1 1$' $W/klayout.txt || { echo "well gates: KLayout measured no well of inv_1 (see $W/klayout.log)" >&2; exit 2; }
 
 # ---- well.diode: a copy of inv_1's (lsup_1's) netlist changed by one edit
@@ -69,6 +75,16 @@ for c in built:inv_1:none:pass built.lsup_1:lsup_1:none:pass \
     r=$(tclsh $TOP_DIR/scripts/wellcheck.tcl compare $W/klayout.txt $d/x.spice thickhop__$cell 2>&1); rc=$?
     line well.diode $name $must $([ $rc = 0 ] && [[ "$r" == *" pass" ]] && echo pass || echo fail) \
          "$cell $edit: $(echo "$r" | head -1 | sed 's/^thickhop__[a-z0-9_]* *//' | cut -c1-150)"
+done
+# the kit's level shifter: one diode (VPB) for two separate wells, one diode (LVPWR) for a
+# third; KLayout's list as measured, and without VPB's smaller well
+grep -A3 '^cell sky130_fd_sc_hvl__lsbuflv2hv_1 ' $W/klayout.txt >$W/kitls.txt
+awk '/^cell/ {print; next} {w[++n] = $0} END {for (i = 1; i <= n; i++) if (i != 2) print w[i]}' $W/kitls.txt | sed 's/^cell \([^ ]*\) 3$/cell \1 2/' >$W/kitls.dropped.txt
+for c in built.kit-lsbuflv2hv_1:kitls.txt:pass kit-lsbuflv2hv_1.well-dropped:kitls.dropped.txt:fail; do
+    IFS=: read -r name wl must <<<"$c"
+    r=$(tclsh $TOP_DIR/scripts/wellcheck.tcl compare $W/$wl $KC/lsup_1.pex.spice sky130_fd_sc_hvl__lsbuflv2hv_1 2>&1); rc=$?
+    line well.diode $name $must $([ $rc = 0 ] && [[ "$r" == *" pass" ]] && echo pass || echo fail) \
+         "KLayout $(grep -c '^well' $W/$wl) wells: $(echo "$r" | head -1 | sed 's/^sky130_fd_sc_hvl__[a-z0-9_]* *//' | cut -c1-170)"
 done
 
 # ---- well.calibration: the model library's diode at tt 125 C, one ngspice run per case

@@ -72,7 +72,7 @@ passed by the built library (case `built`).
 | `kitcross.energy` | kitcompare report energies against the independent re-simulation | 8 % + 0.5 % | two-sided | `e5.high8.925pct`, `e5.low8.925pct`, `e5.x2`, `e5.x0.5`, `e20.high8.925pct`, `e20.low8.925pct`, `e20.x2`, `e20.x0.5` | `e5.high8.075pct`, `e5.low8.075pct`, `e5.equal`, `e20.high8.075pct`, `e20.low8.075pct`, `e20.equal`, `limit` |
 | `kitcross.cin` | kitcompare report input capacitance against the independent re-simulation | 8 % + 0.5 % | two-sided | `cin.high8.925pct`, `cin.low8.925pct`, `cin.x2`, `cin.x0.5` | `cin.high8.075pct`, `cin.low8.075pct`, `cin.equal`, `limit` |
 | `kitcross.sites` | kitcompare report sites against the LEFs | 0.1 % + 0.5 % | two-sided | `sites.high0.63pct`, `sites.low0.63pct`, `sites.x2`, `sites.x0.5` | `sites.high0.57pct`, `sites.low0.57pct`, `sites.equal`, `limit` |
-| `well.diode` | each thick cell's n-well diodes in its extracted netlist (`scripts/pex.tcl`) against KLayout's merged nwell polygons of its GDS (`scripts/wellcheck.tcl compare`) | as many diodes as wells; area and perimeter within 1 % (of the larger) | two-sided | `area.high1.05pct`, `area.low1.05pct`, `pj.high1.05pct`, `pj.low1.05pct`, `area.high2pct`, `missing`, `extra`, `lsup_1.LVPWR-missing` | `built`, `built.lsup_1`, `area.high0.95pct`, `area.low0.95pct`, `pj.high0.95pct`, `pj.low0.95pct` |
+| `well.diode` | each thick cell's n-well diodes in its extracted netlist (`scripts/pex.tcl`) against KLayout's merged nwell polygons of its GDS (`scripts/wellcheck.tcl compare`) | every well to one diode, every diode at least one well; area and perimeter within 1 % (of the larger) of its wells' sums | two-sided | `area.high1.05pct`, `area.low1.05pct`, `pj.high1.05pct`, `pj.low1.05pct`, `area.high2pct`, `missing`, `extra`, `lsup_1.LVPWR-missing`, `kit-lsbuflv2hv_1.well-dropped` | `built`, `built.lsup_1`, `built.kit-lsbuflv2hv_1`, `area.high0.95pct`, `area.low0.95pct`, `pj.high0.95pct`, `pj.low0.95pct` |
 | `well.calibration` | the model library's n-well diode at tt 125 C 3.3 V for the issue's well (7.96 um2, 11.3 um; `scripts/wellcheck.tcl calibrate`), the well scaled | 41.5 pW +- 2 % | two-sided | `geometry.high2.1pct`, `geometry.low2.1pct`, `no-diode`, `area-m2` | `issue-well`, `geometry.high1.9pct`, `geometry.low1.9pct` |
 | `kitcross.diode` | the benches' leakage at 125 C (`scripts/leak.tcl`, mean over states) of inv_1 and nand2_1, ours and the kit's, on a netlist copy, against `tests/kitcross.py --leak` (its own KLayout well and its own diode) | 2 % + 0.5 %: a copy without its diode disagrees, the intact one agrees | one-sided | `dropped.inv_1.ours`, `dropped.nand2_1.ours`, `dropped.inv_1.kit`, `dropped.nand2_1.kit` | `intact.inv_1.ours`, `intact.nand2_1.ours`, `intact.inv_1.kit`, `intact.nand2_1.kit` |
 | `audit.lib.delay` | Liberty / datasheet delay against the audit's measurement | 15 % of max(abs(sim), 0.1 ns) | two-sided | `high15.5pct`, `low15.5pct`, `floor.at0.02ns.high15.5ps`, `floor.at0.02ns.low15.5ps`, `floor.at-0.03ns.high15.5ps`, `floor.at-0.03ns.low15.5ps`, `x2`, `x0.5` | `high14.5pct`, `low14.5pct`, `floor.at0.02ns.high14.5ps`, `floor.at0.02ns.low14.5ps`, `floor.at-0.03ns.high14.5ps`, `floor.at-0.03ns.low14.5ps`, `limit` |
