@@ -96,7 +96,9 @@ states. `tests/audit/run.sh` runs it; the tables go to `build/audit/libaudit.txt
   flat with every coupling capacitance (Magic; `scripts/pex.tcl` extracts hierarchically).
   Extracting without flattening (`ext2spice hierarchy off`) gave shared source/drain
   nodes 1.5-3x their junction area: it doubled some leakage states and moved lsup_1's
-  fall delay at ff -40 C by 57 %.
+  fall delay at ff -40 C by 57 %. The n-well diodes (issue 31) come from its own reading
+  of the flat cell's `.ext` (the n-well column found by the tech's nwell sheet
+  resistance), one per n-well node, not from `scripts/pex.tcl`.
 - *Its own decks and measurements* (Python: `libaudit.py` for the Liberty and the
   datasheets, `figaudit.py` for the reports, `common.py` for the plumbing): nothing of
   `scripts/` or `thickhop/` is read or run; the Liberty gives only its structure (groups,
