@@ -268,6 +268,11 @@ item ci.gmin - {leakage is device current: gmin far below it, every deck audited
     pass   build/thickhop/chk/gmin.result
     has    build/thickhop/chk/gmin/measure.txt {worst move}
 }
+item ci.well 31 {leakage counts the n-well diode: every extracted cell carries one per n-well (KLayout within 1 %), the model calibrated on the issue's well} {
+    pass   build/thickhop/chk/well.result
+    has    build/thickhop/chk/well/compare.txt {^wells: .* 0 disagree pass$}
+    has    build/thickhop/chk/well/calibrate.txt {^calibration .* ok$}
+}
 item ci.nokit - {without the kit every entry point stops at once with one nokit: line} {
     pass   build/chk/nokit.result
     has    build/chk/nokit.txt {^gate nokit\.}

@@ -121,6 +121,10 @@ track, pin order swapped, `lsup_1` with its output stage on LVPWR (the benches' 
 check), a mapped CDL that lost a device, a rail cut at a cell edge, and
 bad inputs (malformed source, unknown device kind, a device the row cannot hold, an n-well island the row cannot hold), which
 stop with an error naming the cell and leave no view behind.
+The n-well diode (issue 31, cell checks, see [leakage.md](leakage.md)): every thick cell's
+extraction carries one diode per n-well, area and perimeter within 1 % of KLayout's merged
+nwell polygons of its GDS, and the model library's diode leaks the issue's 41.5 pW (+-2 %)
+for its well at tt 125 C (`scripts/wells.py`, `scripts/wellcheck.tcl`).
 Leakage and the kit as yardstick (view checks, see [leakage.md](leakage.md)): the gmin test and
 deck audit (`scripts/gmincheck.tcl`), kitcompare with its UNMET.md check and the independent
 re-simulation (`tests/kitcross.py`); their planted faults run in the damage stage (benches at
