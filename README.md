@@ -119,7 +119,7 @@ two blocks from these cells only: see [docs/blocks.md](docs/blocks.md).
 | row templates and corners | `templates/` (`src.tcl`, `thick.tcl`, `rules.tcl`, `corners.tcl`) |
 | cell sources | `cells/` (`<cell>.tcl`, hand-written `<cell>.cdl`, Verilog model `<cell>.v`) |
 | sizing, characterisation and views | `scripts/`: `size.tcl`, `char.tcl`, `liberty.tcl`, `lef.tcl`, `verilog.tcl`, `datasheet.tcl`, `leak.tcl`, `lsup_bench.tcl` |
-| checks | `scripts/`: `check_cell.*`, `array.*`, `pincheck.tcl`, `func.tcl`, `decap.tcl`, `rails.tcl`, `arccheck.tcl`, `lefcheck.tcl`, `libcmp.tcl`, `gmincheck.tcl`, `kitcompare.tcl`, `kitxor.py`; `stages.sh` runs the stages |
+| checks | `scripts/`: `check_cell.*`, `array.*`, `pincheck.tcl`, `func.tcl`, `decap.tcl`, `rails.tcl`, `arccheck.tcl`, `lefcheck.tcl`, `libcmp.tcl`, `gmincheck.tcl`, `kitcompare.tcl`, `kitxor.py`, `wells.py` and `wellcheck.tcl` (n-well diodes); `stages.sh` runs the stages |
 | blocks | `flow/` (the flow) and `blocks/` (designs, models, timing spec) |
 | tests | `tests/`: `damage.sh` (planted faults), `gates/` (limits), `audit/` (independent audit), `cases/` (inputs the project writes; `fixtures/` for files from elsewhere) |
 | committed views | `lib/` |
