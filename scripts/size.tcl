@@ -247,20 +247,6 @@ set rports [bench::ports $all $refsub]
 set nc [llength $cands]
 set diode sky130_fd_pr__model__parasitic__diode_ps2nw_noresistor
 
-# the diode model, unless the model library carries it (TEMPORARY until models.tcl does)
-proc diode_model {proc} {
-    set t [read [set f [open [models::lib]]]]; close $f
-    if {[string match *diode_ps2nw_noresistor* $t]} { return "" }
-    set k [file join $::env(PDK_ROOT) sky130A libs.tech ngspice]
-    set p [read [set f [open [file join $k corners $proc nonfet.spice]]]]; close $f
-    set o ""
-    foreach x {ajunction_mult pjunction_mult} {
-        regexp "sky130_fd_pr__model__parasitic__diode_ps2nw__$x = (\\S+)" $p -> v
-        append o ".param sky130_fd_pr__model__parasitic__diode_ps2nw__$x = $v\n"
-    }
-    append o ".include \"[file join $k parasitics sky130_fd_pr__model__parasitic__diode_ps2nw_noresistor.model.spice]\"\n"
-    return $o
-}
 
 # ---- delays of a batch of candidates (ids; "ref" = the reference): 20 fF and FO4 per arc
 # (bench::delays) -> dict id -> {d20 fo4} (worst over arcs and edges, ns)
@@ -292,7 +278,6 @@ proc leak_of {ids} {
         puts $f "* sizing candidates of $top: leakage"
         set net [deck_net $deck.net.spice $part]
         puts -nonewline $f [bench::deck_head_bins $proc $temp $vdd [list $net] $work leak$ndeck]
-        puts -nonewline $f [diode_model $proc]
         puts $f "VVGND VGND 0 0\nVVNB VNB 0 0"
         foreach p $ins { puts $f "V$p $p 0 0" }
         foreach i $part {
@@ -466,7 +451,6 @@ proc parts {ids} {
     puts $f "* leakage parts"
     set net [deck_net $deck.net.spice $ids]
     puts -nonewline $f [bench::deck_head_bins $proc $temp $vdd [list $net] $work parts]
-    puts -nonewline $f [diode_model $proc]
     puts $f "VVGND VGND 0 0\nVVNB VNB 0 0"
     foreach p $ins { puts $f "V$p $p 0 0" }
     foreach i $ids {
