@@ -16,6 +16,9 @@ if [ $t = src ]; then cdl=$TOP_DIR/cells/$c.cdl; else cdl=$TOP_DIR/build/$lib/$t
 cdl=${4:-$cdl}
 lvs=$(lvs_run $work/$top.spice $top $cdl $top $work/$top.lvs)
 ndev=$(grep -ci '^X' $cdl); nsrc=$(grep -ci '^X' $TOP_DIR/cells/$c.cdl)
+# a stacked sizing draws a source device as two in series: the mapped CDL lists the pairs
+# ("* stacked: XMN0/XMN0S ..."), and each pair is one device more than the source has
+nexp=$((nsrc + $(sed -n 's/^\* stacked: //p' $cdl | wc -w)))
 # a cell without devices (tap): netgen has nothing to match; the ports must agree
 # and the extraction must find no device either
 if [ "$nsrc" = 0 ] && [ "$lvs" = FAIL ] && grep -q 'has no elements' $work/$top.lvs \
@@ -48,6 +51,6 @@ if [[ $c == decap_* ]]; then
     [[ "$r" == *ok ]] || func="$func,FAIL"
 fi
 ok=pass
-[ "$mdrc" = 0 ] && [ "$kdrc" = 0 ] && { [ "$lvs" = match ] || [ "$lvs" = ports ]; } && [ "$ndev" = "$nsrc" ] && [ "$pins" = ok ] && [[ "$func" != *FAIL* ]] || ok=FAIL
-printf '%-10s %-6s magic=%s klayout=%s lvs=%s devices=%s/%s pins=%s func=%s %s\n' $c $t "$mdrc" "$kdrc" $lvs $ndev $nsrc "$pins" "$func" $ok >$work/$top.result
+[ "$mdrc" = 0 ] && [ "$kdrc" = 0 ] && { [ "$lvs" = match ] || [ "$lvs" = ports ]; } && [ "$ndev" = "$nexp" ] && [ "$pins" = ok ] && [[ "$func" != *FAIL* ]] || ok=FAIL
+printf '%-10s %-6s magic=%s klayout=%s lvs=%s devices=%s/%s pins=%s func=%s %s\n' $c $t "$mdrc" "$kdrc" $lvs $ndev $nexp "$pins" "$func" $ok >$work/$top.result
 cat $work/$top.result

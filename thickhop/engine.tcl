@@ -177,6 +177,8 @@ proc thickhop::stack_columns {kind} {
 # Per kind, a Viterbi pass picks the orientations that put the most shared nets
 # side by side between neighbouring devices (a shared signal net counts 2, a
 # shared rail 1), so series nodes become short straps, not routes across the cell.
+# The inner node of a stacked pair (st_NAME) always lies between its two halves
+# (draw_cell merges their diffusions there).
 proc thickhop::orient {devs} {
     foreach k {n p} {
         set idx {}
@@ -196,6 +198,8 @@ proc thickhop::orient {devs} {
                     lassign [lindex $best $po] sc path
                     set pr [expr {$po ? [dict get $prevd left] : [dict get $prevd right]}]
                     set g [expr {$pr eq $cur ? ($cur in {VPWR VGND} ? 1 : 2) : 0}]
+                    # a stacked pair always faces its inner node: it becomes one diffusion
+                    if {$pr eq $cur && $cur eq "st_[dict get $d src]"} { set g 1000 }
                     if {$top eq "" || $sc + $g > [lindex $top 0]} { set top [list [expr {$sc + $g}] [concat $path $o]] }
                 }
                 lappend nb $top
@@ -375,13 +379,40 @@ proc thickhop::draw_cell {devs outdir extra} {
         lappend colparts($c) $part
     }
 
+    # ---- a stacked pair (sizing stack n|p) is one diffusion: the column of the second
+    # half sits where its left terminal lies on the first half's right one (the inner
+    # node st_NAME, one contact shared by both), not a diffusion spacing away.  Its
+    # column holds that device only, so nothing of the other band sits between them.
+    array unset merge
+    foreach d $devs g $gi {
+        if {[dict get $d src] eq [dict get $d name]} continue
+        set c [dict get $d col]
+        set od [lindex $devs [lsearch -exact [lmap x $devs {dict get $x name}] [dict get $d src]]]
+        set mid st_[dict get $d src]
+        if {[dict get $od col] != $c - 1 || [dict get $od right] ne $mid || [dict get $d left] ne $mid || [llength $colparts($c)] != 1} {
+            fail $name "stacked device [dict get $d name]: its inner node $mid does not lie between the two halves"
+        }
+        lassign [dict get $g sd] s0 s1
+        set merge($c) [expr {[lindex $s1 0] - [lindex $s0 0]}]
+    }
+
     # ---- column centres on site centres, every part clear of the parts placed
     # before it (gap_between: diffusion spacing; an island keeps its n-well away
-    # from mv diffusion and from every HV n-well, the cell edges included)
+    # from mv diffusion and from every HV n-well, the cell edges included); the
+    # second half of a stacked pair at its first half's contact pitch
     set xc {}
     set placed {}
     set isl {}
     for {set i 0} {$i < $ncol} {incr i} {
+        if {[info exists merge($i)]} {
+            set x [expr {[lindex $xc end] + $merge($i)}]
+            lappend xc $x
+            foreach q $colparts($i) {
+                lassign $q qb qc qlo qhi
+                lappend placed [list $qb $qc [expr {$x + $qlo}] [expr {$x + $qhi}]]
+            }
+            continue
+        }
         set want -1e9
         foreach q $colparts($i) {
             lassign $q qb qc qlo qhi

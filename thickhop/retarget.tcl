@@ -16,6 +16,7 @@ proc thickhop::map_cdl {srccdl dstcdl} {
     set src [source [file join $::thickhop::root templates src.tcl]]
     set out {}
     set seen {}
+    set pairs {}
     foreach line $lines {
         if {[regexp -nocase {^\s*\.subckt\s+(\S+)(.*)$} $line -> sub rest]} {
             set base [string range $sub [string length [dict get $src prefix]] end]
@@ -42,6 +43,7 @@ proc thickhop::map_cdl {srccdl dstcdl} {
                 set mid st_$dn
                 lappend out "X$dn $d $g $mid $b [dict get $dev model] w=$w l=$l"
                 lappend out "X[dict get [lindex $devs $j] name] $mid $g $s $b [dict get $dev model] w=$w l=$l"
+                lappend pairs X$dn/X[dict get [lindex $devs $j] name]
             }
         } else {
             lappend out $line
@@ -54,6 +56,9 @@ proc thickhop::map_cdl {srccdl dstcdl} {
     set tmp $dstcdl.tmp
     set f [open $tmp w]
     puts $f "* [dict get $T prefix]$name: mapped by thick-hop from [file tail $srccdl] (never extracted)"
+    # the stacked pairs, each a source device drawn as two in series (the device count
+    # of scripts/check_cell.sh expects one more device per pair than the source has)
+    if {[llength $pairs]} { puts $f "* stacked: $pairs" }
     puts -nonewline $f [join $out \n]
     close $f
     file rename -force $tmp $dstcdl

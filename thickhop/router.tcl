@@ -187,7 +187,10 @@ proc thickhop::route_net {cell net xs ys want_pin} {
     variable C
     variable shapes
     set supply [expr {$net in [dict get $C supplies]}]
-    set terms [terminals $net]
+    # (the inner node of a stacked pair: two terminals on one shared contact, one shape;
+    # the order of the others is kept: the tree grows from the first)
+    set terms {}
+    foreach t [terminals $net] { if {$t ni $terms} { lappend terms $t } }
     set nx [llength $xs]
     set ny [llength $ys]
     # node sets of each terminal
