@@ -297,6 +297,37 @@ quick: $(QUICK)
 	@cat $^; f=$$(cat $^ | grep -vc ' pass$$'); echo "quick: $$(( $(words $^) - f )) passed, $$f failed"; [ $$f = 0 ]
 hygiene: $(HYGIENE)
 
+# ==== issue 31: gate lengths and stacks (one block).  Both results are cell checks.
+# labut.result: inv_1 built at every gate length the thick template offers (lchoices, n
+# and p alike) and stacked n and p at the longest, each into a folder of its own, abutted
+# in rows in every order (each pair both ways, a cell beside itself, flipped left to
+# right: right edge to right edge and left to left), each row between taps and mirrored
+# about the rail it shares with the row below: Magic drc(full) and the KLayout deck
+# (scripts/labut.sh, scripts/labut.tcl).  stacks.result: inv_1, nand2_1 and nor2_1 with
+# every n (then every p) device as two in series at L = STACK_L, each checked as every
+# cell is, LVS against the mapped CDL with the stacked pairs (scripts/stack_check.sh).
+unexport LABUT_CELL LABUT_REUSE LABUT_ONLY LABUT_FLIP TH_LABUT_DROP TH_HVI_CUT
+STACK_CELLS := inv_1 nand2_1 nor2_1
+STACK_L     := 2000
+STACK_RES   := $(foreach c,$(STACK_CELLS),$(foreach k,n p,$(T)/chk/stack/$(c).$(k).result))
+L31_DEPS    := $(ENGINE) scripts/build_cell.sh scripts/lib.sh scripts/assemble.tcl thickhop/hints.tcl cells/tap.tcl
+$(T)/chk/labut.result: $(L31_DEPS) cells/inv_1.tcl cells/inv_1.cdl scripts/labut.sh scripts/labut.tcl
+	@scripts/labut.sh $(T)/chk/labut
+define STACK_RULE
+$(T)/chk/stack/$(1).$(2).result: $(L31_DEPS) cells/$(1).tcl cells/$(1).cdl $(wildcard cells/$(1).v) scripts/check_cell.sh scripts/check_cell.tcl scripts/stack_check.sh
+	@scripts/stack_check.sh $(1) $(2) $(STACK_L)
+endef
+$(foreach c,$(STACK_CELLS),$(foreach k,n p,$(eval $(call STACK_RULE,$(c),$(k)))))
+$(T)/chk/stacks.result: $(STACK_RES)
+	@cat $^ >$@.tmp; n=$$(grep -c ' pass$$' $@.tmp); \
+	 printf '%-24s %-6s %s/%s stacked cells (n and p, L %s nm) DRC, LVS, devices, pins, function clean %s\n' "stacks(n,p)" thick $$n $(words $^) $(STACK_L) \
+	   $$([ $$n = $(words $^) ] && echo pass || echo FAIL) >>$@.tmp; mv $@.tmp $@; cat $@
+.PHONY: labut stacks
+labut: $(T)/chk/labut.result
+stacks: $(T)/chk/stacks.result
+RESULTS += $(T)/chk/labut.result $(T)/chk/stacks.result
+# ==== end of issue 31 block
+
 # make test runs these stages in order (scripts/stages.sh times each)
 .PHONY: layouts cellchecks views viewchecks report blocks
 layouts: $(SRC_MAG) $(THK_MAG) $(LS_MAG)

@@ -61,6 +61,16 @@ n=$(field devices $d/chk/$top.result)
 [ "$n" = 3/4 ] && row "mapped CDL lost a device (thick nand2_1)" "device count $n, LVS=$(field lvs $d/chk/$top.result)" caught \
                || row "mapped CDL lost a device" "device count $n" FAIL
 
+# 5b. a stacked cell's mapped CDL (nand2_1, every n device two in series, make stacks) that
+#     lost the second half of a pair: device count (one short of source + pairs) and LVS
+s=$TOP_DIR/build/thickhop/stack/nand2_1.n; d=$D/count_stack; mkdir -p $d
+cp -r $s/*.mag $s/gen_* $d/ 2>/dev/null
+grep -v '^XMN0S ' $s/$top.cdl >$d/short.cdl 2>/dev/null
+$TOP_DIR/scripts/check_cell.sh thick nand2_1 $d $d/short.cdl >/dev/null 2>&1
+n=$(field devices $d/chk/$top.result 2>/dev/null); l=$(field lvs $d/chk/$top.result 2>/dev/null)
+[ "$n" = 5/6 ] && [ "$l" = FAIL ] && row "stacked CDL lost a half (nand2_1 stack n)" "device count $n, LVS=$l" caught \
+                                  || row "stacked CDL lost a half (nand2_1 stack n)" "device count ${n:-none}, LVS=${l:-none}" FAIL
+
 # 6. a VPWR rail cut at one cell's edge: the array's rail check
 d=$(copylib thick $D/rail)
 TH_DIR=$d TH_TOP=$top TH_FAULT=rail magic_run $TOP_DIR/tests/cases/damage.tcl >$d/damage.log 2>&1
@@ -246,6 +256,25 @@ grep -E '^plant ' $d/plant.txt | while read -r _ line; do
 done
 [ "$n0" = 6 ] || row "Liberty faults planted" "$n0 of 6 rows in $d/plant.txt" FAIL
 [ "$(grep -c '^plant ' $d/plant.txt)" = 5 ] || row "report faults planted" "$(grep -c '^plant ' $d/plant.txt) of 5 rows in $d/plant.txt" FAIL
+
+# 15. cells of different gate length (issue 31): inv_1 at the longest L the template offers,
+#     its thick-oxide marking (HVI) stopping 0.2 um short of its right edge, abutted with
+#     inv_1 at the shortest L both ways: the abutment rows' check (scripts/labut.sh; the
+#     two variants built afresh and checked undamaged first, which must pass)
+d=$D/labut; mkdir -p $d
+ls=$(tclsh <(echo "puts [lsort -integer [dict get [source $TOP_DIR/templates/thick.tcl] lchoices]]"))
+lo=L${ls%% *}; hi=L${ls##* }
+LABUT_ONLY="$lo $hi" LABUT_FLIP=0 $TOP_DIR/scripts/labut.sh $d/rows >$d/good.txt 2>&1
+cp $d/rows.result $d/good.result 2>/dev/null
+TH_DIR=$d/rows/$hi TH_TOP=thickhop__inv_1 TH_FAULT=hvi TH_HVI_CUT="right 200" magic_run $TOP_DIR/tests/cases/damage.tcl >$d/damage.log 2>&1
+LABUT_REUSE=1 LABUT_ONLY="$lo $hi" LABUT_FLIP=0 $TOP_DIR/scripts/labut.sh $d/rows >/dev/null 2>&1
+k=$(field klayout $d/rows.result)
+if ! grep -q ' pass$' $d/good.result 2>/dev/null; then row "HVI 0.2 um short of inv_1's edge (L mix)" "undamaged rows fail: $(cut -c1-40 $d/good.txt)" FAIL
+elif ! grep -q '^string THICKHOP_HVI' $d/rows/$hi/thickhop__inv_1.mag || grep -q ' pass$' $d/rows.result; then
+    row "HVI 0.2 um short of inv_1's edge (L mix)" "abutment rows passed it (KLayout=$k)" FAIL
+elif [ -n "$k" ] && [ "$k" != 0 ] && [ "$k" != ERR ]; then
+    row "HVI 0.2 um short of inv_1's edge (L mix)" "abutment rows: KLayout=$k, Magic=$(field magic $d/rows.result)" caught
+else row "HVI 0.2 um short of inv_1's edge (L mix)" "failed, but not by DRC: $(cut -c1-60 $d/rows.result)" FAIL; fi
 
 n=$(grep -c ' caught$' $sum); f=$(grep -c ' FAIL$' $sum)
 echo "planted faults: $n caught, $f missed" >>$sum

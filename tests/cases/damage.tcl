@@ -1,5 +1,5 @@
 # Planted layout faults on a copy of a built cell, in Magic.
-# env: TH_DIR (copy of the library), TH_TOP, TH_FAULT (spacing | contact | rail | bar)
+# env: TH_DIR (copy of the library), TH_TOP, TH_FAULT (spacing | contact | rail | bar | hvi)
 addpath $env(TH_DIR)
 load $env(TH_TOP)
 cellname writeable $env(TH_TOP) true
@@ -24,6 +24,18 @@ switch $env(TH_FAULT) {
         # tests/gates/cell.sh put it one grid step inside and outside a rule
         box values {*}[lmap v $env(TH_BAR) {expr {$v / 5}}]
         paint metal1
+    }
+    hvi {
+        # the thick-oxide marking (THICKHOP_HVI, written as HVI at gds write) stops
+        # TH_HVI_CUT = "left|right NM" short of the cell's left or right edge
+        lassign $env(TH_HVI_CUT) side nm
+        set k [expr {$nm / 5}]
+        set r {}
+        foreach {a b c d} [property THICKHOP_HVI] {
+            if {$side eq "right"} { set c [expr {min($c, $x1 - $k)}] } else { set a [expr {max($a, $x0 + $k)}] }
+            if {$c > $a} { lappend r $a $b $c $d }
+        }
+        property THICKHOP_HVI $r
     }
     contact {
         # remove the gate contact of the first column: the only contact of input A

@@ -8,7 +8,9 @@
 #                           (0.14 um), in a copy of fill_4 at both templates; at 0.14 um clean
 #   lvs.property            one device's W or L in the mapped CDL 1.5 % off (the kit's
 #                           netgen tolerance is 1 %) fails, 0.5 % off matches
-#   cell.devices            one device fewer / more in the mapped CDL than in the source's
+#   cell.devices            one device fewer / more in the mapped CDL than in the source's;
+#                           a stacked cell's CDL without one half of a pair, or without its
+#                           list of pairs (stacked nand2_1, make stacks)
 #   pins.track              a pin label that covers exactly one track position passes; moved
 #                           5 nm in x or y it covers none
 #   pins.order              two pins swapped in the CDL
@@ -22,7 +24,8 @@ W=$TOP_DIR/build/gates/cell; rm -rf $W; mkdir -p $W
 line() { printf 'gate %s %s must=%s got=%s %s\n' "$1" "$2" "$3" "$4" "$5"; }
 tdict() { tclsh <(echo "puts [dict get [source $TOP_DIR/templates/$1.tcl] $2]"); }
 for f in $TOP_DIR/build/thickhop/thickhop__nand2_1.mag $TOP_DIR/build/thickhop_src/thickhop_src__fill_4.mag \
-         $TOP_DIR/build/thickhop/chk/thickhop__nand2_1.spice $TOP_DIR/build/thickhop/thickhop__nand2_1.cdl; do
+         $TOP_DIR/build/thickhop/chk/thickhop__nand2_1.spice $TOP_DIR/build/thickhop/thickhop__nand2_1.cdl \
+         $TOP_DIR/build/thickhop/stack/nand2_1.n/thickhop__nand2_1.cdl; do
     [ -f $f ] || { echo "cell gates: $f is not built (run make)" >&2; exit 2; }
 done
 
@@ -79,7 +82,20 @@ devcase() { # case must cdl-filter
     local a=${n%/*} b=${n#*/}
     echo "cell.devices $1 $2 $([ -n "$n" ] && [ "$a" = "$b" ] && echo pass || echo fail) devices $n (mapped/source), lvs=$(field lvs $d/chk/thickhop__nand2_1.result)"
 }
-{ devcase minus1 fail "grep -v '^XMN1 '" & devcase plus1 fail "sed '/^XMN1 /{p;s/^XMN1 /XMN9 /}'" & devcase equal pass cat & wait; } >$W/dev.out
+# ... and of a stacked cell (nand2_1, every n device two in series: build/thickhop/stack/,
+# make stacks): the mapped CDL lists its pairs, each one device more than the source has;
+# a pair that lost its second half, or a CDL whose list of pairs is gone, is off by one
+devcase_st() { # case must cdl-filter
+    local s=$TOP_DIR/build/thickhop/stack/nand2_1.n d=$W/dev_$1; mkdir -p $d
+    cp -r $s/*.mag $s/gen_* $d/
+    eval "$3" <$s/thickhop__nand2_1.cdl >$d/x.cdl
+    $TOP_DIR/scripts/check_cell.sh thick nand2_1 $d $d/x.cdl >/dev/null 2>&1
+    local n; n=$(field devices $d/chk/thickhop__nand2_1.result)
+    local a=${n%/*} b=${n#*/}
+    echo "cell.devices $1 $2 $([ -n "$n" ] && [ "$a" = "$b" ] && echo pass || echo fail) devices $n (mapped/source+pairs), lvs=$(field lvs $d/chk/thickhop__nand2_1.result)"
+}
+{ devcase minus1 fail "grep -v '^XMN1 '" & devcase plus1 fail "sed '/^XMN1 /{p;s/^XMN1 /XMN9 /}'" & devcase equal pass cat &
+  devcase_st stacked-minus1 fail "grep -v '^XMN1S '" & devcase_st stacked-unlisted fail "grep -v '^\* stacked: '" & devcase_st stacked-equal pass cat & wait; } >$W/dev.out
 while read -r id c must got detail; do line $id $c $must $got "$detail"; done <$W/dev.out
 
 # ---- pins: a label covering exactly one track position, and moved one grid step (5 nm)

@@ -28,13 +28,15 @@ passed by the built library (case `built`).
 | `lvs.property` | netgen with the kit's set-up: W and L of each device, layout against the mapped CDL | the kit's tolerance, 1 % | two-sided | `w1.015`, `w0.985`, `l1.015`, `l0.985` | `w1.005`, `w0.995`, `l1.005`, `l0.995`, `unchanged` |
 | `lvs.match` | netgen: the circuits match uniquely | no connection moved | exact | `series-gates-swapped` | `unchanged` |
 | `lvs.cut` | netgen on a layout that lost a contact | no connection lost | exact | `planted` | `built` |
-| `cell.devices` | devices in the mapped CDL against the source CDL | equal | two-sided | `minus1`, `plus1` | `equal` |
+| `cell.devices` | devices in the mapped CDL against the source CDL, plus one per stacked pair the mapped CDL lists (`* stacked:`) | equal | two-sided | `minus1`, `plus1`, `stacked-minus1`, `stacked-unlisted` | `equal`, `stacked-equal` |
 | `pins.track` | every signal pin's li1 label covers a track position (x on a site centre, y on a met1 track) | on the position, to the 5 nm grid | two-sided, x and y | `x+1step-src`, `x-1step-src`, `y+1step-src`, `y-1step-src`, `x+1step-thick`, `x-1step-thick`, `y+1step-thick`, `y-1step-thick` | `on-track-src`, `on-track-thick` |
 | `pins.order` | pin names and order against the source CDL | equal | exact | `swapped` | `same` |
 | `func.level` | each settled output after extraction, against the Verilog model, at tt and ss | a 1 is >= 0.9 VPWR, a 0 is <= 0.1 VPWR | two-sided (one bound per rail) | `high0.895-tt`, `high0.895-ss`, `low0.105-tt`, `low0.105-ss` | `high0.905-tt`, `high0.905-ss`, `low0.095-tt`, `low0.095-ss` |
 | `func.logic` | function after extraction of cells with a logic fault drawn in | every step equal to the model | exact | `planted` | `built` |
 | `decap.cap` | `decap_4` capacitance VPWR-VGND (AC, 1 MHz, tt 25 C) | >= 0.5 fF | one-sided | `cap0.495fF` | `cap0.505fF` |
 | `decap.leak` | `decap_4` DC current from VPWR | <= 1 nA | one-sided | `leak1.01nA` | `leak0.99nA` |
+| `labut.hvi_edge` | the rows of cells of different gate length (`scripts/labut.sh`, inv_1 at the shortest and the longest L): Magic `drc(full)` and the KLayout deck with the long-L cell's thick-oxide marking (HVI) moved at one edge | HVI flush with the cell edge (0 errors) | each edge | `right-short5nm`, `left-short5nm` | `flush` |
+| `labut.pairs` | the pairs of variants side by side in those rows, read back from the rows as placed | every required pair | exact | `one-pair-missing` | `all-pairs` |
 | `array.rails` | one VPWR and one VGND net per row of the abutment arrays | 1 each | exact | `planted` | `built` |
 | `build.input` | a malformed source, an unknown device, a row or island the template cannot hold: stopped with the cell and cause, no view left | refused | exact | `planted` | `built` |
 | `arc.delay` | one arc per cell re-simulated at 0.35 ns / 7 fF against the table's bilinear interpolation, rise and fall | 10 % of the simulated delay | two-sided | `rise1.105`, `rise0.895`, `fall1.105`, `fall0.895` | `rise1.095`, `rise0.905`, `fall1.095`, `fall0.905` |
