@@ -17,7 +17,11 @@
 # different L abut in any order.  stacks: the stacking the sizing bench may pick (none;
 # n or p: every thick device of that kind as two in series, thickhop::stack_columns).
 # wmax_n/wmax_p: the widest device the row holds (measured with the engine: n 1.45 um
-# and p 1.50 um are refused); the sizing bench offers nothing wider.
+# and p 1.45 um are refused, at L 0.5 and 2.0 alike: W runs across the row, L along it);
+# the sizing bench offers nothing wider.  col_grid: column centres sit on multiples of
+# it from the first site centre (half a site: a longer gate wastes less than on site
+# centres; L = 0.5 um columns land on site centres all the same).  A longer L widens
+# the cell: one wider than tap_span is refused (reports/lfit.txt, make lfit).
 return [dict create \
     name        thick \
     library     thickhop \
@@ -26,6 +30,7 @@ return [dict create \
     voltage     3.3 \
     row_h       4070 \
     site_w      480 \
+    col_grid    240 \
     rail_m1_w   480 \
     rail_li_w   170 \
     track_y0    185 \

@@ -396,7 +396,7 @@ proc thickhop::draw_cell {devs outdir extra} {
         set merge($c) [expr {[lindex $s1 0] - [lindex $s0 0]}]
     }
 
-    # ---- column centres on site centres, every part clear of the parts placed
+    # ---- column centres on the column grid, every part clear of the parts placed
     # before it (gap_between: diffusion spacing; an island keeps its n-well away
     # from mv diffusion and from every HV n-well, the cell edges included); the
     # second half of a stacked pair at its first half's contact pitch
@@ -426,8 +426,11 @@ proc thickhop::draw_cell {devs outdir extra} {
         if {$i > 0} {
             set want [expr {$want + (int(floor($i * $extra)) - int(floor(($i - 1) * $extra))) * $S}]
         }
-        set k [expr {int(ceil(($want - $S / 2.0) / $S))}]
-        set x [expr {$k * $S + $S / 2}]
+        # on the template's column grid (col_grid: a site centre, or with half a site
+        # also a site edge), where the router's half-site grid columns run
+        set cg [expr {[dict exists $T col_grid] ? [dict get $T col_grid] : $S}]
+        set k [expr {int(ceil(($want - $S / 2.0) / $cg))}]
+        set x [expr {$k * $cg + $S / 2}]
         lappend xc $x
         foreach q $colparts($i) {
             lassign $q qb qc qlo qhi

@@ -122,10 +122,15 @@ proc thickhop::route_all {cell nets pins W H} {
     set w [dict get $R li_w]
     foreach t $tx { lappend xs [expr {$t - $w}] [expr {$t + $w}] [expr {$t - 2 * $w}] [expr {$t + 2 * $w}] }
     set xs [uniq_sorted $xs]
+    # A terminal's own centre column stays: the n and p devices of a column at different
+    # gate lengths have terminals a little apart in x, and each needs its column (a wire
+    # on it keeps its spacing to another net's terminal all the same: clear)
     set keep {}
     foreach x $xs {
         set ok 1
-        foreach t $tx { if {$x != $t && abs($x - $t) < [dict get $R li_w]} { set ok 0; break } }
+        if {$x ni $tx} {
+            foreach t $tx { if {abs($x - $t) < [dict get $R li_w]} { set ok 0; break } }
+        }
         if {$ok} { lappend keep $x }
     }
     set xs $keep
@@ -404,6 +409,65 @@ proc thickhop::widen {lo hi w min max} {
     return [list $lo $hi]
 }
 
+# A fill [f0, f1] across a gap between two shapes of a net, whose extents along the gap's
+# edges (all the net's shapes along each edge, merged) are [lo0, hi0] and [lo1, hi1]: where
+# the fill ends inside a shape's extent and runs past it at the other end, it attaches to
+# that shape over less than a wire width.  When that happens on both sides (a Z: the
+# two overlap by less than a wire width, offset), the neck is too narrow.
+proc thickhop::neck {f0 f1 lo0 hi0 lo1 hi1 w} {
+    set n 0
+    foreach {lo hi} [list $lo0 $hi0 $lo1 $hi1] {
+        if {($f0 < $lo && $f1 < $hi && $f1 - $lo < $w) || ($f1 > $hi && $f0 > $lo && $hi - $f0 < $w)} { incr n }
+    }
+    return [expr {$n == 2}]
+}
+# The extent along a gap's edge of the net's shapes there: the merged intervals of the
+# shapes rs that reach the edge line e from one side (side -1: they lie below/left of e,
+# +1: above/right), the one that holds [lo, hi].  axis y: the edge runs along y at x = e.
+proc thickhop::edge_extent {rs axis e side lo hi} {
+    set iv {}
+    foreach r $rs {
+        lassign $r a b c d
+        if {$axis ne "y"} { lassign [list $b $a $d $c] a b c d }
+        if {($side < 0 && $a < $e && $c >= $e) || ($side > 0 && $a <= $e && $c > $e)} { lappend iv [list $b $d] }
+    }
+    set changed 1
+    while {$changed} {
+        set changed 0
+        foreach v $iv {
+            lassign $v b d
+            if {$b <= $hi && $d >= $lo && ($b < $lo || $d > $hi)} { set lo [expr {min($lo, $b)}]; set hi [expr {max($hi, $d)}]; set changed 1 }
+        }
+    }
+    return [list $lo $hi]
+}
+# ... then one of the two shapes grows along the gap's edge (a wire width of it, or less
+# where it is narrower) until the two overlap by a wire width, and the fill spans just
+# that overlap: the higher shape down to the lower one's top less a wire width, or the
+# lower one up to the higher one's bottom plus a wire width.  Shapes are given as
+# {v0 u0 v1 u1}: v across the gap [g0, g1], u along it; returns the candidates, each a
+# list of such rectangles.
+proc thickhop::neck_patches {s0 s1 g0 g1 w} {
+    if {[lindex $s0 1] > [lindex $s1 1]} { set up $s0; set dn $s1 } else { set up $s1; set dn $s0 }
+    lassign $up uv0 uu0 uv1 uu1
+    lassign $dn dv0 du0 dv1 du1
+    # the v-extent of a grown piece: the wire width next to the gap, on its shape's side
+    set side [list apply {{v0 v1 g0 g1 w} {
+        if {$v1 <= $g0} { return [list [expr {max($v0, $g0 - $w)}] $g0] }
+        return [list $g1 [expr {min($v1, $g1 + $w)}]]
+    }}]
+    set out {}
+    if {$du1 - $w >= $du0} {
+        lassign [{*}$side $uv0 $uv1 $g0 $g1 $w] e0 e1
+        lappend out [list [list $e0 [expr {$du1 - $w}] $e1 $uu0] [list $g0 [expr {$du1 - $w}] $g1 $du1]]
+    }
+    if {$uu0 + $w <= $uu1} {
+        lassign [{*}$side $dv0 $dv1 $g0 $g1 $w] e0 e1
+        lappend out [list [list $e0 $du1 $e1 [expr {$uu0 + $w}]] [list $g0 $uu0 $g1 [expr {$uu0 + $w}]]]
+    }
+    return $out
+}
+
 # Close gaps narrower than the spacing rule between two shapes of one net.
 proc thickhop::fill_slots {} {
     variable shapes
@@ -430,14 +494,39 @@ proc thickhop::fill_slots {} {
                         set g0 [expr {min($c0,$c1)}]; set g1 [expr {max($a0,$a1)}]
                         if {$g1 > $g0 && $g1 - $g0 < $s && ![covered $rs $g0 $oy0 $g1 $oy1]} {
                             lassign [widen $oy0 $oy1 $w [expr {min($b0,$b1)}] [expr {max($d0,$d1)}]] f0 f1
-                            add_shape $n $L $g0 $f0 $g1 $f1
+                            set fr [list [list $g0 $f0 $g1 $f1]]
+                            # a neck: one shape grown along the gap instead, where it keeps clear
+                            # (each shape's extent along its gap edge, with the net's other shapes there)
+                            set s0 [expr {$c0 <= $a1 ? -1 : 1}]
+                            lassign [edge_extent $rs y [expr {$s0 < 0 ? $g0 : $g1}] $s0 $b0 $d0] e0 e1
+                            lassign [edge_extent $rs y [expr {$s0 < 0 ? $g1 : $g0}] [expr {-$s0}] $b1 $d1] e2 e3
+                            if {[neck $f0 $f1 $e0 $e1 $e2 $e3 $w]} {
+                                foreach cand [neck_patches [list $a0 $b0 $c0 $d0] [list $a1 $b1 $c1 $d1] $g0 $g1 $w] {
+                                    set ok 1
+                                    foreach q $cand { if {![clear $n $L {*}$q]} { set ok 0 } }
+                                    if {$ok} { set fr $cand; break }
+                                }
+                            }
+                            foreach q $fr { add_shape $n $L {*}$q }
                         }
                     }
                     if {$ox1 > $ox0} {
                         set g0 [expr {min($d0,$d1)}]; set g1 [expr {max($b0,$b1)}]
                         if {$g1 > $g0 && $g1 - $g0 < $s && ![covered $rs $ox0 $g0 $ox1 $g1]} {
                             lassign [widen $ox0 $ox1 $w [expr {min($a0,$a1)}] [expr {max($c0,$c1)}]] f0 f1
-                            add_shape $n $L $f0 $g0 $f1 $g1
+                            set fr [list [list $f0 $g0 $f1 $g1]]
+                            set s0 [expr {$d0 <= $b1 ? -1 : 1}]
+                            lassign [edge_extent $rs x [expr {$s0 < 0 ? $g0 : $g1}] $s0 $a0 $c0] e0 e1
+                            lassign [edge_extent $rs x [expr {$s0 < 0 ? $g1 : $g0}] [expr {-$s0}] $a1 $c1] e2 e3
+                            if {[neck $f0 $f1 $e0 $e1 $e2 $e3 $w]} {
+                                foreach cand [neck_patches [list $b0 $a0 $d0 $c0] [list $b1 $a1 $d1 $c1] $g0 $g1 $w] {
+                                    set ok 1
+                                    set cand [lmap q $cand { lassign $q v0 u0 v1 u1; list $u0 $v0 $u1 $v1 }]
+                                    foreach q $cand { if {![clear $n $L {*}$q]} { set ok 0 } }
+                                    if {$ok} { set fr $cand; break }
+                                }
+                            }
+                            foreach q $fr { add_shape $n $L {*}$q }
                         }
                     }
                 }
