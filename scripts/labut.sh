@@ -5,6 +5,7 @@
 # at the same L, width scale 1) and stacked n and p at the longest L, each into a folder
 # of its own, then scripts/labut.tcl abuts them in rows in every order (flipped too) and
 # runs Magic drc(full); the kit's KLayout deck runs on its GDS.
+# The tap is built once, into WORKDIR/tap.
 # env: LABUT_CELL (default inv_1); LABUT_REUSE=1 keeps variants already built in WORKDIR
 #      (a damaged copy is checked on them); LABUT_ONLY="TAG ..." checks those variants only;
 #      LABUT_FLIP=0 leaves out the flips (the gate cases keep small).
@@ -12,7 +13,7 @@ set -u
 . "$(dirname "$0")/lib.sh"
 t=thick; p=$(prefix_of $t); c=${LABUT_CELL:-inv_1}
 work=${1:-$TOP_DIR/build/$(lib_of $t)/chk/labut}; mkdir -p $work
-work=${work%/}; res=$work.result; rm -f $res
+work=$(cd $work && pwd); res=$work.result; rm -f $res $work/build.err
 tv() { tclsh <(echo "puts [dict get [source $TOP_DIR/templates/$t.tcl] $1]"); }
 ls=$(tv lchoices); lmax=$(echo $ls | tr ' ' '\n' | sort -n | tail -1)
 sizes=()
@@ -26,11 +27,11 @@ for e in "${sizes[@]}"; do
         rm -rf $d; mkdir -p $d
         TH_SIZE="$sz" $TOP_DIR/scripts/build_cell.sh $t $c $d >/dev/null 2>>$work/build.err || bad="$bad $tag"
     fi
-    [ -f $d/${p}tap.mag ] || $TOP_DIR/scripts/build_cell.sh $t tap $d >/dev/null 2>>$work/build.err || bad="$bad tap"
     vars="$vars $tag $d"
 done
+[ -f $work/tap/${p}tap.mag ] || $TOP_DIR/scripts/build_cell.sh $t tap $work/tap >/dev/null 2>>$work/build.err || bad="$bad tap"
 nv=$(( $(echo $vars | wc -w) / 2 ))
-TH_VARIANTS="$vars" TH_CELL=$c TH_PREFIX=$p TH_TAP_PITCH=$(tap_pitch $t) TH_FLIP=${LABUT_FLIP:-1} TH_WORK=$work \
+TH_VARIANTS="$vars" TH_TAPDIR=$work/tap TH_CELL=$c TH_PREFIX=$p TH_TAP_PITCH=$(tap_pitch $t) TH_FLIP=${LABUT_FLIP:-1} TH_WORK=$work \
     magic_run "$TOP_DIR/scripts/labut.tcl" >$work/magic.log 2>&1
 mdrc=$(awk '/^magic_drc/ {print $2}' $work/labut.drc 2>/dev/null); mdrc=${mdrc:-ERR}
 kdrc=$(klayout_drc $work/labut.gds labut $work/labut.lyrdb)

@@ -32,7 +32,7 @@ A cell source says nothing about coordinates.
 | row height | 2.72 um | 4.07 um |
 | site | 0.46 um (`thickhop_src_site`) | 0.48 um (`thickhop_site`) |
 | rails | met1 0.48 um over li1 0.17 um, mcon every site | same |
-| devices | nfet_01v8, pfet_01v8_hvt, L = 0.15 um | nfet_g5v0d10v5, pfet_g5v0d10v5, L = 0.50 um |
+| devices | nfet_01v8, pfet_01v8_hvt, L = 0.15 um | nfet_g5v0d10v5, pfet_g5v0d10v5, L = 0.50-2.0 um (`lchoices`, n and p apart) |
 | n-well edge | 1.27 um | 2.035 um |
 | horizontal met1 tracks | y = 0.17 + k x 0.34 um | y = 0.185 + k x 0.37 um (11 tracks) |
 | vertical track positions | site centres, x = 0.23 + k x 0.46 um | site centres, x = 0.24 + k x 0.48 um |
@@ -72,45 +72,67 @@ device `X<NAME>`. Options for cells that span two supply domains (the level shif
 ### Retargeting rule and leakage-minimal sizing
 
 Device kinds map by the template (`nfet_01v8 -> nfet_g5v0d10v5`,
-`pfet_01v8_hvt -> pfet_g5v0d10v5`) and L is the template's minimum, 0.50 um. A device asked
-below the template's minimum L is refused with an error naming the cell and device. The
-thick CDL is the hand-written source CDL with every device mapped by the same procedure
-(never extracted from layout).
+`pfet_01v8_hvt -> pfet_g5v0d10v5`). Each thick cell is drawn at its sizing, a dict
+`{sn S sp S ln NM lp NM stack none|n|p}` (`thickhop::sizing`; `scripts/build.tcl` reads it
+from env `TH_SIZE`, the Makefile from `build/thickhop/size/<cell>.scale`): a width scale
+and a gate length for the n and for the p devices separately.
+`w = max(wmin, s * w_src)` (10 nm grid, wmin = 0.42 um; s = 0 puts every device at wmin),
+never wider than the row holds (`wmax_n`/`wmax_p` = 1.4 um: the row's height sets it, not
+L; 1.45 um is refused at L 0.5 and 2.0 alike). L is one of the template's `lchoices`
+(0.5, 0.6, 0.75, 1.0, 1.5, 2.0 um); a device asked below the template's minimum L is
+refused with an error naming the cell and device. With `stack n` (or `p`) every thick
+device of that kind outside an n-well island becomes two in series on the same gate, same
+W and L (`thickhop::stack_columns`): the second half, `<NAME>S`, gets a column of its own
+right after the first, holding only that device, placed at the gencell's contact pitch, so
+the two halves share one diffusion and one contact on the inner node `st_<NAME>` (no
+route; the orientation pass always puts that node between them). The other kind's devices
+of the neighbouring columns keep their own diffusions, a diffusion spacing apart. The thick
+CDL is the hand-written source CDL with every device mapped by the same procedure (never
+extracted from layout): a stacked device as `X<NAME>` (drain side to `st_<NAME>`) and
+`X<NAME>S`, the pairs listed in a comment line `* stacked: XMN0/XMN0S ...` (the cell
+check expects one device more per pair than the source CDL has).
 
-Widths and gate length are chosen by `scripts/size.tcl` before the thick layout is drawn:
-every device gets `w = max(wmin, s * w_src)` (10 nm grid, wmin = 0.42 um) for one scale `s`
-per cell out of `0, 0.75, 1, 1.5, 2, 3` (s = 0: every device at wmin; no device wider
-than the row holds, `wmax_n`/`wmax_p` = 1.4 um), and one gate length `L` out of the
-template's `lchoices`. One ngspice session simulates all candidates side by side on their
-mapped CDL and keeps the one with the **least leakage summed over all input states at
-125 C** (where an always-on cell leaks most; the 25 C sum is reported too) that meets the
-**delay bound**:
+`scripts/size.tcl` chooses the sizing before the thick layout is drawn. One ngspice session
+simulates all candidates side by side on their mapped CDL and keeps the one with the
+**least leakage summed over all input states at 125 C** (where an always-on cell leaks
+most; the 25 C sum is reported too) that meets the **delay bound**:
 
 > at tt, 25 C, 3.3 V, input transition 0.5 ns (20-80 %), load 5 fF per unit of drive
 > (`_1` 5 fF, `_2` 10 fF, `_4` 20 fF), every arc's 50 % delay (rise and fall) is at most
 > **0.30 ns per logic stage** on the cell's path (1 for inverters/nand/nor, 2 for buffers,
 > xor, ha, pri, 3 for mux, fa, incdec).
 
-**Gate length, measured but not yet used.** With `lchoices` 0.5/0.75/1.0 um the bench
-cut leakage at 125 C five- to tenfold (inv_1 1067 -> 248 pW, xor2_1 6185 -> 1175 pW,
-incdec_1 31.3 -> 6.1 nW, all within the bound; measured before the benches set gmin, which
-moves 125 C sums by 1-3 %), and every cell passes alone, but in the
-abutment array a cell at L > 0.5 um ends its thick-oxide implant (hvi, grown 0.185 um
-from mv diffusion by the kit's Magic rules) 0.35 um inside its edge while an L = 0.5 um
-neighbour's crosses the edge: KLayout hvi.2a (0.7 um) fails. The template therefore offers
-L = 0.5 um only until the engine aligned hvi at cell edges. It now does (longer L is not
-yet enabled): every thick cell marks its whole area thick-oxide (HVI, 75/20), less a
-rectangle around each thin-oxide part (0.7 um around an n-well island, `hvi_lv_s`; 0.3 um
-around a thin diffusion, `hvi_lvdiff_s`, which sits 0.9 um above the ground edge so that
-a 0.6 um HVI strip runs under it). Magic writes it as a mask hint (`MASKHINTS_HVI`) at
-`gds write`. Magic 8.3.629 writes a hint's value empty into the .mag, and a hint set while
-cells are still being loaded came out scaled or not at all, so the rectangles are kept in
-the cell property `THICKHOP_HVI` and `thickhop::hints` (`thickhop/hints.tcl`) sets the hint
-on every cell of ours right before each `gds write` (cell build, cell checks, arrays,
-blocks). Sourcing it also turns Magic's file locking off: a cell locked by a parallel
-check is read-only and silently drops properties (the tap, first of all). Fills, taps and
-`decap_4`, whose HVI used to stop inside their edges (or was missing), now meet their
-neighbours' in any abutment, so hierarchical GDS is clean too.
+**Gate length and abutment.** Every thick cell marks its whole area thick-oxide (HVI,
+75/20), less a rectangle around each thin-oxide part (0.7 um around an n-well island,
+`hvi_lv_s`; 0.3 um around a thin diffusion, `hvi_lvdiff_s`, which sits 0.9 um above the
+ground edge so that a 0.6 um HVI strip runs under it), so cells of any L abut in any order
+(before, a cell at L > 0.5 um ended the HVI Magic grows from mv diffusion 0.35 um inside its
+edge and failed KLayout hvi.2a beside an L = 0.5 um one). Magic writes it as a mask hint
+(`MASKHINTS_HVI`) at `gds write`. Magic 8.3.629 writes a hint's value empty into the .mag,
+and a hint set while cells are still being loaded came out scaled or not at all, so the
+rectangles are kept in the cell property `THICKHOP_HVI` and `thickhop::hints`
+(`thickhop/hints.tcl`) sets the hint on every cell of ours right before each `gds write`
+(cell build, cell checks, arrays, blocks). Sourcing it also turns Magic's file locking off:
+a cell locked by a parallel check is read-only and silently drops properties (the tap,
+first of all). `labut.result` proves the abutment: inv_1 at each of the six lengths (n and
+p alike) and stacked n and p at 2.0 um, in rows where every ordered pair of the eight sits
+side by side (a cell beside itself too) and every pair also right edge to right edge and
+left edge to left edge (one of them flipped left to right): 136 pairs, rows between taps,
+each row mirrored about the rail it shares with the row below; Magic `drc(full)` and the
+KLayout deck count 0 (see [checks.md](checks.md)). `stacks.result` checks inv_1, nand2_1
+and nor2_1 stacked n and stacked p at L 2.0 um like every cell (DRC, LVS against the mapped
+CDL with the pairs, function).
+
+**What fits the row.** A longer gate widens every column: columns sit on half-site
+positions (`col_grid` 0.24 um, where the router's half-site grid runs, instead of site
+centres: every cell at L = 0.5 um keeps its layout, `lsup_1`, whose thin devices are
+narrower, is one site narrower, 51 sites), a column is about L + 0.88 um wide, a stacked
+half adds L + 0.29 um. No cell may be wider than the tap span (29 um): the engine
+refuses it with an error naming the cell and its width, and the sizing must not offer it.
+Refused (width scale 1; the widths of all cells at every L and stack:
+[reports/lfit.txt](../reports/lfit.txt), `make lfit`): `fa_1` and `dfrtp_1` at L >= 1.0 um
+or stacked, `incdec_1` at L >= 1.5 um or stacked, `ha_1` stacked at L >= 1.5 um, `buf_4`,
+`mux2_1` and `pri_1` stacked at 2.0 um. Every other cell, length and stack is drawn.
 
 No candidate meeting the bound stops the build with an error naming the cell. Cells without
 a combinational arc (tap, fills, decap, `conb_1`, `dfrtp_1`) keep `w_src` and L = 0.5 um
@@ -159,5 +181,12 @@ Sixteen orders were tried; the former (carry first) needed 1.5 sites per gap, 32
   routed again (up to 12 orders); then the columns move apart in half-site steps on
   average (one extra site every second gap, then every gap, ... up to 2 sites per gap).
 - Same-net gaps below the spacing rule are filled; every pin gets a track position with a
-  reserved met1 pad for the router's via and enough li1 to meet the minimum area.
+  reserved met1 pad for the router's via and enough li1 to meet the minimum area. Where two
+  shapes across such a gap overlap by less than a wire width, offset (a Z), the fill would
+  attach to each over less than a wire width: one of them grows along the gap instead until
+  they overlap by a wire width (`thickhop::neck`, `neck_patches`; it met ha_1 and pri_1
+  stacked p, and xor2_1 at wmin and L 2.0 um).
+- A terminal's own centre column stays in the router's grid even when another terminal's
+  centre lies less than a wire width away: the n and p devices of a column at different
+  gate lengths (say 0.75 and 0.6 um) have terminals that far apart, and both need a column.
 
