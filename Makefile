@@ -326,6 +326,12 @@ $(T)/chk/stacks.result: $(STACK_RES)
 labut: $(T)/chk/labut.result
 stacks: $(T)/chk/stacks.result
 RESULTS += $(T)/chk/labut.result $(T)/chk/stacks.result
+# `make lfit`: every sized cell built at every L and stack, the table of widths (what fits
+# the tap span) in build/thickhop/reports/lfit.txt and its committed copy reports/lfit.txt
+# (builds only, 2 at once; not part of make test)
+.PHONY: lfit
+lfit:
+	@scripts/lfit.sh $(T)/reports/lfit.txt 2 >/dev/null && cp $(T)/reports/lfit.txt reports/lfit.txt && echo "reports/lfit.txt: rewritten"
 # ==== end of issue 31 block
 
 # make test runs these stages in order (scripts/stages.sh times each)

@@ -7,8 +7,8 @@
 #   (A upright, B flipped left to right) and left edge to left edge (A flipped, B upright).
 # A row ends before it would run past the template's tap span since its tap; the next
 # row starts again with the last cell, so no pair is lost at a row's end.
-# env: TH_VARIANTS "TAG DIR ..." (DIR holds <prefix><cell>.mag built at that sizing, and
-#      the tap), TH_CELL, TH_PREFIX, TH_TAP_PITCH (nm), TH_FLIP (1: flips too), TH_WORK;
+# env: TH_VARIANTS "TAG DIR ..." (DIR holds <prefix><cell>.mag built at that sizing),
+#      TH_TAPDIR (holds <prefix>tap.mag), TH_CELL, TH_PREFIX, TH_TAP_PITCH (nm), TH_FLIP (1: flips too), TH_WORK;
 #      TH_LABUT_DROP "A oa B ob" (gate case only): that pair is left out of the walk.
 # Writes WORK/labut.drc (Magic drc(full) count and rule texts), WORK/labut.gds (for the
 # KLayout deck), WORK/labut.rows (the rows as placed) and WORK/labut.pairs (each required
@@ -23,14 +23,13 @@ cd $work
 # ---- the variants: the same cell built at each sizing, loaded from its folder and
 # renamed <prefix><cell>__<TAG>, so that they sit side by side in one layout
 set tags {}
-set tapdir ""
+set tapdir $env(TH_TAPDIR)
 foreach {tag dir} $env(TH_VARIANTS) {
     addpath $dir
     foreach d [glob -nocomplain -type d [file join $dir gen_*]] { addpath $d }
     load [file join $dir $p$cell] -silent
     cellname rename $p$cell $p${cell}__$tag
     lappend tags $tag
-    if {$tapdir eq ""} { set tapdir $dir }
 }
 load [file join $tapdir ${p}tap] -silent
 proc width_nm {c} {

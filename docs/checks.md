@@ -112,13 +112,30 @@ clean in Magic `drc(full)` and in the KLayout deck (the two-row array as written
 three-row array both hierarchical and flattened by Magic). An extraction of the two rows
 without taps (so the substrate cannot join rail pieces) finds one VPWR and one VGND net per
 row. The array holds every cell; a tap cell is inserted wherever the row would run past the
-template's tap span since the last tap, as a placer's tap insertion does. Planted faults (`tests/damage.sh`), each must be caught: S and A0 swapped in `mux2_1`,
+template's tap span since the last tap, as a placer's tap insertion does. Cells of different gate length (issue 31, `labut.result`,
+`scripts/labut.sh`): inv_1 built at each L the thick template offers (`lchoices`, n and p
+alike) and stacked n and stacked p at the longest, each into a folder of its own, abutted in
+rows between taps so that every ordered pair of these eight sits side by side (a cell beside
+itself too) and every pair also right edge to right edge and left edge to left edge (one of
+the two flipped left to right, as a placer flips cells): 136 pairs, read back from the rows
+as placed (`labut.pairs`), in 21 rows (168 cells), each mirrored about the rail it shares
+with the row below; Magic `drc(full)` and the KLayout deck on the block count 0. It costs
+about 25 s of one core (eight builds of inv_1, one Magic run, one KLayout run; measured
+23 s of CPU, 87 s wall on a machine loaded 20 deep); `stacks.result` about 100 s of CPU for
+its six cells, most of it the function check (pex and two ngspice runs per cell). Stacked cells
+(`stacks.result`, `scripts/stack_check.sh`): inv_1, nand2_1 and nor2_1 with every n, then
+every p device as two in series at L = 2.0 um, built into folders of their own and checked
+as every cell (DRC both ways, LVS against the mapped CDL whose pairs are two series
+devices, device count of source plus pairs, pins, function at tt and ss); the mapped CDL
+must list one pair per source device of that kind. Planted faults (`tests/damage.sh`), each must be caught: S and A0 swapped in `mux2_1`,
 DN and A swapped in `incdec_1`, the carry node of `fa_1` cut (each by LVS and by the function
 check at both corners), met1 spacing 0.10 um (Magic
 and KLayout), the only gate contact of A removed (LVS), a thick gate at L = 0.15 um
 (refused by the retargeter; drawn anyway, caught by Magic DRC and LVS), a pin moved off its
 track, pin order swapped, `lsup_1` with its output stage on LVPWR (the benches' swing
-check), a mapped CDL that lost a device, a rail cut at a cell edge, and
+check), a mapped CDL that lost a device, a stacked cell's mapped CDL that lost one half of a pair
+(device count and LVS), inv_1 at the longest L with its HVI 0.2 um short of its right edge
+beside inv_1 at the shortest (the abutment rows' KLayout deck), a rail cut at a cell edge, and
 bad inputs (malformed source, unknown device kind, a device the row cannot hold, an n-well island the row cannot hold), which
 stop with an error naming the cell and leave no view behind.
 Leakage and the kit as yardstick (view checks, see [leakage.md](leakage.md)): the gmin test and
