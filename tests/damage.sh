@@ -64,6 +64,7 @@ n=$(field devices $d/chk/$top.result)
 # 5b. a stacked cell's mapped CDL (nand2_1, every n device two in series, make stacks) that
 #     lost the second half of a pair: device count (one short of source + pairs) and LVS
 s=$TOP_DIR/build/thickhop/stack/nand2_1.n; d=$D/count_stack; mkdir -p $d
+[ -f $s/$top.cdl ] || $TOP_DIR/scripts/stack_check.sh nand2_1 n 2000 >/dev/null 2>&1
 cp -r $s/*.mag $s/gen_* $d/ 2>/dev/null
 grep -v '^XMN0S ' $s/$top.cdl >$d/short.cdl 2>/dev/null
 $TOP_DIR/scripts/check_cell.sh thick nand2_1 $d $d/short.cdl >/dev/null 2>&1
