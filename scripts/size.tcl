@@ -110,6 +110,35 @@ proc pareto {rows} {
     }
     return $front
 }
+# the cell's (and its n-well's) estimated width (nm): each column its longest gate length
+# plus COLPITCH0, on the template's column grid (col_grid: half a site), the cell on sites
+# (scripts/size_seq.tcl uses it too; reports/lfit.txt has the widths the engine draws)
+proc well_width {devs} {
+    global COLPITCH0 T
+    set cols {}
+    foreach d $devs { dict set cols [dict get $d col] [expr {max([dict get $d l], [expr {[dict exists $cols [dict get $d col]] ? [dict get $cols [dict get $d col]] : 0}])}] }
+    set s [dict get $T site_w]
+    set g [expr {[dict exists $T col_grid] ? [dict get $T col_grid] : $s}]
+    set w 0
+    dict for {c l} $cols { incr w [expr {int(ceil(($l + $COLPITCH0) / double($g))) * $g}] }
+    return [expr {int(ceil($w / double($s))) * $s}]
+}
+# The engine's own verdict on a sizing near the tap span (the width estimate is within
+# about 15 % of what the engine draws: reports/lfit.txt): the cell built into a scratch
+# folder; 0 when the engine refuses it as wider than the tap span, an error for any other
+# refusal.  Candidates estimated beyond SPAN_OUT x the span are dropped unbuilt; a choice
+# estimated beyond SPAN_CHECK x the span is built before it is taken.
+set SPAN_OUT 1.2
+set SPAN_CHECK 0.7
+proc engine_fits {cell sizing dir} {
+    global root
+    file delete -force $dir
+    file mkdir $dir
+    if {![catch {exec env TH_SIZE=$sizing [file join $root scripts build_cell.sh] thick $cell $dir >& [file join $dir fit.log]}]} { return 1 }
+    set t [read [set f [open [file join $dir fit.log]]]]; close $f
+    if {[regexp {a row may run between tap cells} $t]} { return 0 }
+    error "size: $cell at {$sizing}: the engine refused it: [string trim $t]"
+}
 if {[info exists ::size_gates_only]} return
 
 source [file join $root thickhop bench.tcl]
@@ -130,17 +159,6 @@ proc cand_devs {cell sizing} {
     thickhop::read_cell [file join $root cells $cell.tcl]
     set thickhop::sizing $sizing
     return [thickhop::map_devices]
-}
-# the cell's (and its n-well's) estimated width (nm): each column its longest gate length
-# plus COLPITCH0, on whole sites (the engine centres every column on a site)
-proc well_width {devs} {
-    global COLPITCH0 T
-    set cols {}
-    foreach d $devs { dict set cols [dict get $d col] [expr {max([dict get $d l], [expr {[dict exists $cols [dict get $d col]] ? [dict get $cols [dict get $d col]] : 0}])}] }
-    set s [dict get $T site_w]
-    set w 0
-    dict for {c l} $cols { incr w [expr {int(ceil(($l + $COLPITCH0) / double($s))) * $s}] }
-    return $w
 }
 set LS [dict get $T lchoices]
 set cands {}
@@ -165,7 +183,7 @@ foreach stack [dict get $T stacks] {
             if {$sig in $sigs} continue
             lappend sigs $sig
             # no wider than the row's tap span (the engine refuses a wider cell)
-            if {$fit && [well_width $devs] > [dict get $T tap_span]} { set fit 0; incr unspan }
+            if {$fit && [well_width $devs] > $SPAN_OUT * [dict get $T tap_span]} { set fit 0; incr unspan }
             if {!$fit} { incr unfit; continue }
             # the widest device of each kind stands for the candidate's widths in `slower`
             lappend cands [dict create sizing $sz stack $stack wn $wn wp $wp ln $ln lp $lp well [well_width $devs]]
@@ -383,6 +401,7 @@ proc skips {} {
 simulate [lsort -integer -unique [dict values $wide]]
 set expanded {}
 set nonmono {}
+set refused {}
 while {1} {
     skips
     # groups not expanded whose widest did not miss bound 1: their bound (narrowest's leakage)
@@ -401,6 +420,16 @@ while {1} {
     set rows [dict values [dict filter $byid script {id r} {expr {[dict get $r leak125] ne ""}}]]
     foreach o $open { lappend rows [dict create id g[lindex $o 0] leak125 [lindex $o 1] leak25 [lindex $o 2] d20 "" fo4 ""] }
     set choice [choose $cell $rows $b20 $bfo4]
+    if {$choice ne "" && [dict get $choice well] > $SPAN_CHECK * [dict get $T tap_span]} {
+        if {![engine_fits $cell [dict get $choice sizing] [file join $work fit]]} {
+            set r [dict get $byid [dict get $choice id]]
+            dict set r skip 1; dict set r refused 1
+            dict set byid [dict get $choice id] $r
+            lappend refused [dict get $choice sizing]
+            puts "size $cell: {[dict get $choice sizing]} refused by the engine (wider than the tap span)"
+            continue
+        }
+    }
     if {$choice ne ""} break
     if {![llength $open] && ![llength $known]} break
     set gl [expr {[llength $open] ? [lindex $open 0 1] : 1e99}]
@@ -512,7 +541,8 @@ proc szs {r} {
 set L {}
 lappend L [format "%-10s bound %.3f ns at 20 fF, %.3f ns FO4 (%.1f x %s: %.3f / %.3f ns, x %.2f for the layout's wiring; tt 25 C %.1f V, slew 0.25 ns)" \
     $cell $b20 $bfo4 $RATIO $refname $ref20 $reffo4 $LAYOUT_MARGIN $vdd]
-lappend L [format "  search: %d candidates (%d more too wide for the row, %d of them wider than the tap span) in %d groups of equal lengths and stacking, %d expanded; leakage of %d, delays of %d in %d batches, %d skipped as slower than a miss" \
+if {[llength $refused]} { lappend L "  refused by the engine as wider than the tap span: [join $refused {; }]" }
+lappend L [format "  search: %d candidates (%d more too wide for the row, %d of them estimated wider than 1.2 tap spans) in %d groups of equal lengths and stacking, %d expanded; leakage of %d, delays of %d in %d batches, %d skipped as slower than a miss" \
     $nc $unfit $unspan [dict size $groups] [llength $expanded] $nleak $nsim $batch $nskip]
 lappend L [format "  %-34s %9s %9s %8s %8s %6s %s" sizing "leak125pW" "leak25pW" "d20ns" "fo4ns" "well" ""]
 foreach p $front {

@@ -109,16 +109,8 @@ proc choose_seq {cell rows bound {final 0}} {
 proc agree {a b tol} { return [expr {abs($a - $b) <= $tol * max(abs($a), abs($b))}] }
 # a cell of estimated width w (nm) fits between two taps (the engine refuses it beyond)
 proc fits_span {w span} { return [expr {$w <= $span}] }
-# the cell's width (nm) with every column on whole sites
-proc cell_sites {devs} {
-    global COLPITCH0 T
-    set cols {}
-    foreach d $devs { dict set cols [dict get $d col] [expr {max([dict get $d l], [expr {[dict exists $cols [dict get $d col]] ? [dict get $cols [dict get $d col]] : 0}])}] }
-    set s [dict get $T site_w]
-    set w 0
-    dict for {c l} $cols { incr w [expr {int(ceil(($l + $COLPITCH0) / double($s))) * $s}] }
-    return $w
-}
+# the cell's width (nm): size.tcl's well_width
+proc cell_sites {devs} { return [well_width $devs] }
 # a model bin (its lmin lmax wmin wmax, m) may hold a device of L and W (m): the closed
 # ranges, to 1e-9 of the edge (a device on an edge keeps both bins that meet there)
 proc bin_keeps {lmin lmax wmin wmax L W} {
@@ -153,15 +145,6 @@ proc cand_devs {cell sizing} {
     set thickhop::sizing $sizing
     return [thickhop::map_devices]
 }
-proc well_width {devs} {
-    global COLPITCH0 T
-    set cols {}
-    foreach d $devs { dict set cols [dict get $d col] [expr {max([dict get $d l], [expr {[dict exists $cols [dict get $d col]] ? [dict get $cols [dict get $d col]] : 0}])}] }
-    set w 0
-    dict for {c l} $cols { incr w [expr {$l + $COLPITCH0}] }
-    set s [dict get $T site_w]
-    return [expr {int(ceil($w / double($s))) * $s}]
-}
 proc candidates {cell} {
     global T SCALES
     set LS [dict get $T lchoices]
@@ -184,7 +167,7 @@ proc candidates {cell} {
                 lappend sigs $sig
                 if {!$fit} { incr unfit; continue }
                 set well [well_width $devs]
-                if {![fits_span [cell_sites $devs] [dict get $T tap_span]]} { incr wide; continue }
+                if {![fits_span [cell_sites $devs] [expr {$SPAN_OUT * [dict get $T tap_span]}]]} { incr wide; continue }
                 lappend cands [dict create sizing $sz stack $stack wn $wn wp $wp ln $ln lp $lp well $well sig $sig]
             } }
         } }
@@ -612,6 +595,16 @@ while {1} {
     }
     set rows [lmap r [dict values $byid] {if {[dict exists $r skip]} continue; set r}]
     set choice [choose_seq $cell $rows $bound]
+    # a choice near the tap span is built before it is taken (size.tcl's engine_fits)
+    if {$choice ne "" && [dict get $choice well] > $SPAN_CHECK * [dict get $T tap_span]} {
+        if {![engine_fits $cell [dict get $choice sizing] [file join $work fit]]} {
+            set r [dict get $byid [dict get $choice id]]
+            dict set r skip 1
+            dict set byid [dict get $choice id] $r
+            puts "size_seq $cell: {[dict get $choice sizing]} refused by the engine (wider than the tap span)"
+            continue
+        }
+    }
     if {$choice ne "" || ![llength $ids]} break
     simulate $ids
     puts "size_seq $cell: batch $batch, $nsim simulated, $nskip skipped"

@@ -109,13 +109,14 @@ foreach {id w must} {at29.000um 29000 1 inside28.999um 28999 1 past29.001um 2900
 }
 set T [source [file join $root templates thick.tcl]]
 line size_seq.fit limit 1 [expr {[dict get $T tap_span] == 29000}] "templates/thick.tcl tap_span [dict get $T tap_span] nm, the table's 29.0 um"
-# the flop itself: every column on whole sites, 16 columns: 48 sites at L = 0.5 um fit,
-# the next L (0.6 um, n or p) takes a fourth site per column (the engine draws 65 sites)
+# the flop itself (16 columns, each its longest L + 0.94 um on half sites): at L = 0.5 um
+# 48 sites and at n L 0.6 um 56 fit (the engine draws 48 and 57); at L 2.0 um (n and p,
+# 44.8 um estimated) it is dropped unbuilt even at 1.2 tap spans
 source [file join $root thickhop engine.tcl]
 set T [thickhop::load_template thick]
-foreach {id ln lp must} {flop.L500 500 500 1 flop.nL600 600 500 0 flop.pL600 500 600 0} {
+foreach {id ln lp must} {flop.L500 500 500 1 flop.nL600 600 500 1 flop.L2000 2000 2000 0} {
     thickhop::read_cell [file join $root cells dfrtp_1.tcl]
     set thickhop::sizing [dict create sn 3 sp 3 ln $ln lp $lp stack none]
     set w [cell_sites [thickhop::map_devices]]
-    line size_seq.fit $id $must [fits_span $w [dict get $T tap_span]] "dfrtp_1 at n L $ln p L $lp nm: [expr {$w / 480}] sites, [format %.2f [expr {$w / 1000.0}]] um"
+    line size_seq.fit $id $must [fits_span $w [expr {1.2 * [dict get $T tap_span]}]] "dfrtp_1 at n L $ln p L $lp nm: [expr {$w / 480}] sites, [format %.2f [expr {$w / 1000.0}]] um against 1.2 tap spans"
 }

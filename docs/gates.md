@@ -70,7 +70,7 @@ passed by the built library (case `built`).
 | `size_seq.bound` | the flop's CLK->Q at 20 fF, the worse of Q rise and fall, against the kit's flop measured in the same deck (choice among candidates) | <= 1.5 x 0.90 x the reference's (1 ps grid), every delay > 0, every less leaky candidate simulated or skipped | one-sided (plus delay > 0) | `rise.past0.5pct`, `fall.past0.5pct`, `rise.zero`, `fall.negative`, `rise.unmeasured`, `none.past0.5pct`, `unsimulated.less-leaky` | `atbound`, `both.inside0.5pct`, `skipped.less-leaky`, `limit` |
 | `size_seq.held` | a leakage state of the flop's steered DC sweep: Q held its value | a 1 is >= 0.9 VPWR, a 0 is <= 0.1 VPWR | two-sided (one bound per rail) | `q1.0.895`, `q0.0.105`, `q1.unmeasured` | `q1.0.905`, `q0.0.095` |
 | `size_seq.proof` | the flop's DC leakage sum against `bench::seq_leak`'s transient (`size_seq.tcl proof`) | 2 % of the larger | two-sided | `high2.05pct`, `low2.05pct`, `x2` | `high1.95pct`, `low1.95pct`, `equal` |
-| `size_seq.fit` | a flop sizing candidate's estimated cell width (each column its longest L + 0.94 um, on whole sites) against the row's tap span (`templates/thick.tcl`, the engine refuses a wider cell) | <= 29.0 um | one-sided | `past29.001um`, `past1site`, `flop.nL600`, `flop.pL600` | `at29.000um`, `inside28.999um`, `flop.L500`, `limit` |
+| `size_seq.fit` | a flop sizing candidate's estimated cell width (each column its longest L + 0.94 um on half sites) against the row's tap span (`templates/thick.tcl`); beyond 1.2 spans dropped unbuilt, a choice beyond 0.7 spans built before it is taken (the engine refuses a cell wider than the span) | <= 29.0 um (x 1.2 for the estimate) | one-sided | `past29.001um`, `past1site`, `flop.L2000` | `at29.000um`, `inside28.999um`, `flop.L500`, `flop.nL600`, `limit` |
 | `size_seq.bins` | a model bin kept in the library of a sizing deck for a device of L and W | the bin's closed L and W ranges (to 1e-9) | two-sided, L and W | `l.below1e-6`, `l.above1e-6`, `w.below1e-6`, `w.above1e-6` | `inside`, `l.at.min`, `l.at.max`, `w.at.min`, `w.at.max` |
 | `gmin.move` | leakage per state at gmin against gmin / 1000 | moves <= 1 % (of the larger) | two-sided | `1.0.up1.05pct`, `1.0.down1.05pct`, `1.0.sign`, `1.0.tozero`, `1.0.fromzero`, `0.0128.up1.05pct`, `0.0128.down1.05pct`, `0.0128.sign`, `0.0128.tozero`, `0.0128.fromzero` | `1.0.up0.95pct`, `1.0.down0.95pct`, `0.0128.up0.95pct`, `0.0128.down0.95pct`, `bothzero`, `limit` |
 | `gmin.audit` | `.option gmin=` of every ngspice deck under build/ | equals the benches' gmin (1e-20 S) | exact (two-sided) | `high1000x`, `low1000x`, `high1.1x`, `low0.9x`, `default`, `commented`, `notanumber` | `set`, `set.otherspelling`, `limit` |
