@@ -333,15 +333,15 @@ proc leak_of {ids} {
     }
 }
 
-# ---- the search (branch and bound over the groups of equal lengths and stacking)
-# Leakage at 125 C does not fall when a device widens at fixed lengths (checked on every
-# group expanded: a member more than 1 % below its narrowest stops the sizing), so a
-# group's narrowest candidate bounds the group from below; and its widest candidate, no
-# narrower than any member, missing bound 1 (20 fF) means every member misses it.
-#  1. leakage of every group's narrowest and widest candidate; delays of the widest
-#  2. then, least leakage first: expand the group of the lowest bound (the leakage of all
-#     its members) or simulate the delays of the least leaky candidates known, whichever
-#     leaks less, until a candidate meets both bounds and nothing known or bounded leaks less.
+# ---- the search
+#  1. the leakage of every candidate (decks of 24: cheap with each deck's own model bins)
+#  2. the delays of the widest candidate of every group of equal lengths and stacking (the
+#     probes): one that misses bound 1 (20 fF) prunes every candidate of its group and of
+#     longer lengths no wider (the skip rule)
+#  3. least leakage first, in batches, until a candidate meets both bounds and every
+#     candidate that leaks less was simulated and missed or was skipped.
+# (A branch and bound taking a group's narrowest candidate as its leakage floor failed:
+# nor2_1 at n L 2.0 um leaked 1.7 % less wider than narrow.)
 set byid {}
 set i 0
 foreach c $cands { dict set byid $i [dict merge $c [dict create id $i leak125 "" leak25 "" d20 "" fo4 ""]]; incr i }
@@ -358,7 +358,7 @@ dict for {g ids} $groups {
     dict set narrow $g $lo; dict set wide $g $hi
 }
 puts "size $cell: $nc candidates ($unfit too wide for the row) in [dict size $groups] groups, leakage over [expr {1 << $n}] states"
-leak_of [lsort -integer -unique [concat [dict values $narrow] [dict values $wide]]]
+leak_of [dict keys $byid]
 
 lassign [dict get [delays ref ref] ref] ref20 reffo4
 if {$ref20 >= 1e9 || $reffo4 >= 1e9} { error "size: $cell: the reference ($refname) was not measured" }
@@ -399,7 +399,7 @@ proc skips {} {
     }
 }
 simulate [lsort -integer -unique [dict values $wide]]
-set expanded {}
+set expanded [dict keys $groups]
 set nonmono {}
 set refused {}
 while {1} {
@@ -456,7 +456,7 @@ while {1} {
         }
         if {[llength $nonmono]} { error "size: $cell: leakage falls as a device widens, the search's bound does not hold: [join $nonmono {; }]" }
     }
-    puts "size $cell: [llength $expanded] groups expanded, $nleak leakages, $nsim delays simulated, $nskip skipped"
+    puts "size $cell: $nleak leakages, $nsim delays simulated, $nskip skipped"
 }
 if {$choice eq ""} { set choice [choose $cell [dict values [dict filter $byid script {id r} {expr {[dict get $r leak125] ne ""}}]] $b20 $bfo4 1] }
 # the Pareto front: simulated candidates, leakage at 125 C against the larger of the two
@@ -542,8 +542,8 @@ set L {}
 lappend L [format "%-10s bound %.3f ns at 20 fF, %.3f ns FO4 (%.1f x %s: %.3f / %.3f ns, x %.2f for the layout's wiring; tt 25 C %.1f V, slew 0.25 ns)" \
     $cell $b20 $bfo4 $RATIO $refname $ref20 $reffo4 $LAYOUT_MARGIN $vdd]
 if {[llength $refused]} { lappend L "  refused by the engine as wider than the tap span: [join $refused {; }]" }
-lappend L [format "  search: %d candidates (%d more too wide for the row, %d of them estimated wider than 1.2 tap spans) in %d groups of equal lengths and stacking, %d expanded; leakage of %d, delays of %d in %d batches, %d skipped as slower than a miss" \
-    $nc $unfit $unspan [dict size $groups] [llength $expanded] $nleak $nsim $batch $nskip]
+lappend L [format "  search: %d candidates (%d more too wide for the row, %d of them estimated wider than 1.2 tap spans) in %d groups of equal lengths and stacking; leakage of %d, delays of %d in %d batches, %d skipped as slower than a miss" \
+    $nc $unfit $unspan [dict size $groups] $nleak $nsim $batch $nskip]
 lappend L [format "  %-34s %9s %9s %8s %8s %6s %s" sizing "leak125pW" "leak25pW" "d20ns" "fo4ns" "well" ""]
 foreach p $front {
     set r [dict get $byid [lindex $p 2]]

@@ -92,15 +92,43 @@ extracted from layout): a stacked device as `X<NAME>` (drain side to `st_<NAME>`
 `X<NAME>S`, the pairs listed in a comment line `* stacked: XMN0/XMN0S ...` (the cell
 check expects one device more per pair than the source CDL has).
 
-`scripts/size.tcl` chooses the sizing before the thick layout is drawn. One ngspice session
-simulates all candidates side by side on their mapped CDL and keeps the one with the
-**least leakage summed over all input states at 125 C** (where an always-on cell leaks
-most; the 25 C sum is reported too) that meets the **delay bound**:
+**Sizing** (`scripts/size.tcl`, issue 31) chooses the dict before the thick layout is
+drawn: width scale s out of `0 1 1.5 2 3` for each kind, L out of `lchoices` for each kind,
+and stacking (`none`, or `n` / `p` at the kind's longest L only: a stack of two at L is
+about one device at 2L, and one long device leaks less than a stack of the same total
+length).
 
-> at tt, 25 C, 3.3 V, input transition 0.5 ns (20-80 %), load 5 fF per unit of drive
-> (`_1` 5 fF, `_2` 10 fF, `_4` 20 fF), every arc's 50 % delay (rise and fall) is at most
-> **0.30 ns per logic stage** on the cell's path (1 for inverters/nand/nor, 2 for buffers,
-> xor, ha, pri, 3 for mux, fa, incdec).
+- **Cost:** leakage summed over all input states at **tt 125 C** (the second key: tt 25 C)
+  of the candidate's mapped CDL, with source/drain geometry as Magic extracts the gencell
+  (ad = w x 0.29 um: without it the kit's model puts a fixed 1e-14 A on each junction)
+  and the cell's **n-well / p-substrate diode** (the kit's `ps2nw_noresistor`) on a well
+  estimated from the lengths (each column L + 0.94 um on the column grid, 2.365 um tall).
+- **Bound 1:** the worst 50 % delay over every arc and edge with **20 fF** on the output at
+  most **1.5x the kit cell's** (`sky130_fd_sc_hvl`, its Magic extraction, in the same deck).
+- **Bound 2:** **FO4** (the cell driven by one copy of itself and driving four, the arc's
+  input pin of each; ours in a chain of ours, the kit's in a chain of its own) at most
+  **1.5x the kit cell's**. It makes the input capacitance of a long gate cost.
+- Both at tt 25 C, 3.3 V, input slew 0.25 ns (20-80 %). The candidates are schematics
+  without wiring, so both bounds are met with a margin of 0.90 (1.35x); kitcompare checks
+  1.5x on the extracted cells. A cell without a kit twin (`ha_1`, `fa_1`, `incdec_1`,
+  `pri_1`) is held to 1.5x of our own cell at the kit's sizing (source widths, L 0.5 um).
+  `dfrtp_1`: a CLK->Q bound of its own against the kit's flop (`scripts/size_seq.tcl`);
+  `lsup_1`: its own benches ([lsup_1.md](lsup_1.md)).
+- **Search:** the leakage of every candidate first; then the delays of the widest candidate
+  of every group of equal lengths and stacking (a miss at 20 fF prunes the group and every
+  candidate of longer lengths no wider), then the least leaky candidates in batches. The
+  choice meets both bounds, and every candidate that leaks less was simulated and missed
+  or was skipped as slower than a miss. A choice near the tap span is built by the engine
+  before it is taken.
+- **Report** (`build/thickhop/reports/sizing.txt`, copy in `reports/sizing.txt`): per cell
+  the bounds and reference, the search counts, the Pareto front of the candidates
+  simulated, the next less leaky candidate and the bound it missed, the **floor** (the
+  least leaky candidate of all, any delay) and what the chosen cell's and the floor's
+  leakage are made of (channel, junctions, well).
+- Decks: one model library per deck holding only the bins its devices use
+  (`bench::deck_head_bins`: 56 bins per nfet instance otherwise), leakage decks of 24
+  copies (an op of 96 xor2_1 copies at gmin 1e-20 fell back to stepping for 11 minutes),
+  delay decks with a 1e12 ohm shunt on every node (no leakage is read there).
 
 **Gate length and abutment.** Every thick cell marks its whole area thick-oxide (HVI,
 75/20), less a rectangle around each thin-oxide part (0.7 um around an n-well island,
@@ -134,11 +162,8 @@ Refused (width scale 1; the widths of all cells at every L and stack:
 or stacked, `incdec_1` at L >= 1.5 um or stacked, `ha_1` stacked at L >= 1.5 um, `buf_4`,
 `mux2_1` and `pri_1` stacked at 2.0 um. Every other cell, length and stack is drawn.
 
-No candidate meeting the bound stops the build with an error naming the cell. Cells without
-a combinational arc (tap, fills, decap, `conb_1`, `dfrtp_1`) keep `w_src` and L = 0.5 um
-(the flop has no delay bound of its own yet; it is the largest leaker, see the report and [leakage.md](leakage.md)). The trade-off per cell (leakage at 25/125 C and worst delay of every
-candidate, the choice marked) is `build/thickhop/reports/sizing.txt`; a copy of the last
-landed run is in `reports/sizing.txt`.
+No candidate meeting the bounds stops the build with an error naming the cell. Cells
+without a combinational arc (tap, fills, decap, `conb_1`) keep `w_src` and L = 0.5 um.
 
 ## Cells (first release)
 
