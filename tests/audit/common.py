@@ -17,6 +17,31 @@ PEX = os.path.join(AUDIT, "pex")
 # the same extraction from each cell's paint flattened first (extract.tcl, AUDIT_FLATTEN):
 # correct junction areas where several device subcells share a node
 PEXFLAT = os.path.join(AUDIT, "pexflat")
+# the audit's own extraction of the kit's cells (flattened, extract.tcl from the kit's GDS):
+# the references of the sizing report
+PEXKIT = os.path.join(AUDIT, "pexkit")
+KIT_PREFIX = "sky130_fd_sc_hvl__"
+
+
+def kit_gds_dir():
+    """the kit's thick-oxide cell GDS folder (the anchors beside the project): $KIT_HVL,
+    else ../shared/anchors/sky130_fd_sc_hvl/gds beside the clone, else under /work/shared;
+    None when none is there"""
+    for d in (os.environ.get("KIT_HVL", ""),
+              os.path.join(os.path.dirname(ROOT), "shared", "anchors", "sky130_fd_sc_hvl", "gds"),
+              "/work/shared/anchors/sky130_fd_sc_hvl/gds"):
+        if d and os.path.isdir(d):
+            return d
+    return None
+
+
+def kit_twin(cell):
+    """the kit's cell of the same name as ours (its GDS path), or None"""
+    d = kit_gds_dir()
+    p = os.path.join(d, KIT_PREFIX + cell + ".gds") if d else ""
+    return p if p and os.path.exists(p) else None
+
+
 # the kit's combined model library cut to our devices (written once per build by the
 # project; bit-identical results to the kit's own file, which loads 9x slower)
 MODELS = os.path.join(BUILD, "models", "sky130.lib.spice")

@@ -2,6 +2,8 @@
 # in ngspice format.  Independent of scripts/pex.tcl (which extracts hierarchically for
 # the characteriser); only Magic and the layout are shared.
 # env: AUDIT_DIR (library folder with the .mag), AUDIT_TOP (cell), AUDIT_OUT (folder)
+#      AUDIT_GDS (optional, instead of AUDIT_DIR): a GDS file holding AUDIT_TOP (the kit's
+#      cells, the sizing report's references), read read-only into a scratch library
 #      AUDIT_FLATTEN=1 (optional): flatten the cell's paint into one scratch cell first
 #      and extract that.  Without it, Magic 8.3.629's "ext2spice hierarchy off" assigns
 #      the whole diffusion area of a node spread over several device subcells to one
@@ -13,7 +15,13 @@ set out $env(AUDIT_OUT)
 set top $env(AUDIT_TOP)
 file mkdir $out
 cd $out
-addpath $env(AUDIT_DIR)
+if {[info exists env(AUDIT_GDS)] && $env(AUDIT_GDS) ne ""} {
+    gds readonly true
+    gds rescale false
+    gds read $env(AUDIT_GDS)
+} else {
+    addpath $env(AUDIT_DIR)
+}
 load $top
 set xtop $top
 if {[info exists env(AUDIT_FLATTEN)] && $env(AUDIT_FLATTEN) eq "1"} {
