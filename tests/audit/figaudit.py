@@ -48,19 +48,11 @@ MEAS = os.path.join(C.AUDIT, "figmeas.json")
 REPORTS = os.path.join(C.BUILD, "thickhop", "reports")
 PLANTED = os.path.join(C.AUDIT, "planted-figs")
 LIBS = ("thickhop", "thickhop_src")
-TOL = {"delay": 0.15, "energy": 0.25, "leakage": 0.25}
+TOL = {"delay": 0.15, "energy": 0.25, "leakage": 0.25, "sizeleak": 0.05}
 LEAK_FLOOR = 1e-15          # W: a state below 1 fW counts as 0 (README, "Leakage")
 RAILS = ("VPWR", "VPB", "VGND", "VNB")
 
 # ---- stimulus of the benches (README; each report states its own, compare checks it)
-SIZE_SLEW = 0.5e-9          # 20-80 %: a linear ramp of SIZE_SLEW / 0.6
-SIZE_CL = 5e-15             # per unit of drive (_N)
-SIZE_SCALES = (0, 0.75, 1, 1.5, 2, 3)
-SIZE_WMIN_NM = 420
-SIZE_L = 0.5
-SIZE_MAP = {"sky130_fd_pr__nfet_01v8": "sky130_fd_pr__nfet_g5v0d10v5",
-            "sky130_fd_pr__pfet_01v8_hvt": "sky130_fd_pr__pfet_g5v0d10v5"}
-SIZE_WIN = 5e-9             # window per input toggle of the walk
 LS_EDGE = 100e-12           # lsup_1: A's linear edges, 0-100 %
 LS_CL = 5e-15
 LS_VPWR = 3.3
@@ -397,6 +389,60 @@ def job_dff(lib, folder):
 
 
 # =====================================================================  sizing jobs
+# The sizing report (issue 31) is audited row by row: every candidate of each cell's Pareto
+# table, the chosen one and the reference are re-simulated here.  Definitions (docs and
+# the report's own header; none of the bench's code is read):
+# - a candidate: cells/<cell>.cdl with nfet_01v8 -> nfet_g5v0d10v5 and pfet_01v8_hvt ->
+#   pfet_g5v0d10v5, W = max(wmin, s x W_src) on a 10 nm grid (s = sn for n devices, sp for
+#   p), L = ln / lp; "stack n" (p): each device of that kind as two in series, same gate,
+#   W and L; ad = as = W x 0.29 um, pd = ps = 2 (W + 0.29 um); an n-well / p-substrate
+#   diode (the kit's ps2nw model, area um2 and pj um as plain numbers) from VNB to VPB on a
+#   well of the row's `well` width and the template's well height (row height - n-well
+#   edge + extension)
+# - leakage: VPWR + VPB power at the DC point of every input state, summed, tt 125 / 25 C
+# - d20: worst 50 % delay, every arc (input, output, side state that sensitises it), both
+#   edges, 20 fF on every output, input 0.25 ns 20-80 % linear, tt 25 C 3.3 V
+# - FO4: per arc, the cell driven at the arc's input by a copy of itself (whose input gets
+#   the ramp) and driving four copies (their arc input; their other inputs and the
+#   driver's at the same side state); driver output 50 % to cell output 50 %, worst
+# - the reference: the kit's cell of the same name (the audit's own extraction of the
+#   kit's GDS, build/audit/pexkit) in chains of its own, else ours at SZ_REFSIZE
+# - bounds: reference x SZ_RATIO x SZ_MARGIN on a 1 ps grid
+# Every side state of every arc is simulated (not only the first that sensitises it).
+SZ_PROC, SZ_TEMP, SZ_VDD = "tt", 25, 3.3
+SZ_SLEW = 0.25e-9           # 20-80 %: a linear ramp of SZ_SLEW / 0.6
+SZ_CL = 20e-15              # on every output for d20
+SZ_FANOUT = 4
+SZ_RATIO, SZ_MARGIN = 1.5, 0.90
+SZ_SD_UM = 0.29             # source/drain length of the candidates' junction geometry
+SZ_REFSIZE = {"sn": 1.0, "sp": 1.0, "ln": 500, "lp": 500, "stack": "none"}
+SZ_WIN = (3e-9, 10e-9)      # window per edge: 4 x the report's slowest figure of a deck's
+SZ_WIN_RETRY = (4, 16)      # variants within these; x 4, x 16 when an output did not settle
+SZ_LEAK_FETS = 64          # FETs per leakage deck (sz_leak)
+SZ_DELAY_FETS = 1000        # FETs per delay deck
+SZ_ROW_MODE = "first"       # the Pareto rows: the first sensitising side state per arc
+SZ_MAXSTEP = float(os.environ.get("SZ_MAXSTEP", "200e-12"))
+SZ_DIODE = "sky130_fd_pr__model__parasitic__diode_ps2nw_noresistor"
+SZ_MAP = {"sky130_fd_pr__nfet_01v8": ("n", "sky130_fd_pr__nfet_g5v0d10v5"),
+          "sky130_fd_pr__pfet_01v8_hvt": ("p", "sky130_fd_pr__pfet_g5v0d10v5")}
+
+
+def template(name):
+    """templates/<name>.tcl: a dict of plain words -> {key: word}"""
+    with open(os.path.join(C.ROOT, "templates", name + ".tcl")) as f:
+        text = re.sub(r"#[^\n]*", "", f.read())
+    out = {}
+    for m in re.finditer(r"^\s*(\w+)\s+([-\w.]+)\s*\\?\s*$", text, re.M):
+        out[m.group(1)] = m.group(2)
+    return out
+
+
+def well_height_um():
+    """the n-well's height in a thick row: row height - n-well edge + extension (um)"""
+    t = template("thick")
+    return (int(t["row_h"]) - int(t["nwell_y"]) + int(t["nwell_ext"])) / 1000.0
+
+
 def sizing_cells():
     """combinational cells with inputs, a source CDL of 1.8 V devices, no extra supply"""
     out = []
@@ -405,12 +451,12 @@ def sizing_cells():
             continue
         cell = f[:-2]
         ins, outs, seq = model_io(cell)
-        if seq or not ins or not os.path.exists(os.path.join(CELLS, cell + ".cdl")):
+        if seq or not ins or not outs or not os.path.exists(os.path.join(CELLS, cell + ".cdl")):
             continue
         sub, ports, devs = read_cdl(cell)
         if any(p.upper() not in RAILS and p not in ins and p not in outs for p in ports):
             continue
-        if any(d[5] not in SIZE_MAP for d in devs):
+        if any(d[5] not in SZ_MAP for d in devs):
             continue
         out.append(cell)
     return out
@@ -437,163 +483,610 @@ def read_cdl(cell):
     return sub, ports, devs
 
 
-def mapped_cdl(cell, s, name):
-    """the thick candidate at scale s: model mapped, L = 0.5 um, W = max(0.42 um,
-    s * W_src) on a 10 nm grid (round half away from zero: Tcl's round)"""
+def sz_key(sz):
+    """one canonical text per sizing dict"""
+    return "sn=%g sp=%g ln=%d lp=%d stack=%s" % (sz["sn"], sz["sp"], sz["ln"], sz["lp"], sz["stack"])
+
+
+def sz_width_nm(w_src_nm, s, wmin_nm):
+    """max(wmin, s x w_src) on a 10 nm grid (half a step rounds away from zero)"""
+    return max(wmin_nm, int(math.floor(s * w_src_nm / 10.0 + 0.5 + 1e-9)) * 10)
+
+
+def cand_subckt(cell, sz, well_um, name):
+    """the candidate SZ of CELL as a subckt NAME (text, ports); well_um None: no diode"""
+    wmin = int(template("thick")["wmin"])
     sub, ports, devs = read_cdl(cell)
     out = [".subckt %s %s" % (name, " ".join(ports))]
-    widths = []
-    for dn, d, g, sr, b, model, params in devs:
-        wsrc = int(math.floor(float(params["w"]) * 1000 + 0.5))
-        w = int(math.floor(wsrc * s / 10.0 + 0.5)) * 10
-        w = max(w, SIZE_WMIN_NM)
-        widths.append(w)
-        out.append("%s %s %s %s %s %s w=%.3f l=%.3f" % (dn, d, g, sr, b, SIZE_MAP[model], w / 1000.0, SIZE_L))
-    out.append(".ends")
-    return "\n".join(out) + "\n", ports, widths
-
-
-def euler_walk(n):
-    """a closed walk over the n-cube that toggles every input in every state once in
-    each direction: [(input index, state before)] (Hierholzer on the directed cube)"""
-    unused = {v: [i for i in range(n)] for v in range(1 << n)}
-    stack, path = [(0, None)], []
-    while stack:
-        v, via = stack[-1]
-        if unused[v]:
-            i = unused[v].pop(0)
-            stack.append((v ^ (1 << (n - 1 - i)), (i, v)))
+    for dn, d, g, s, b, model, params in devs:
+        kind, thick = SZ_MAP[model]
+        w = sz_width_nm(int(math.floor(float(params["w"]) * 1000 + 0.5)), sz["s" + kind], wmin) / 1000.0
+        l = sz["l" + kind] / 1000.0
+        geo = "w=%.3f l=%.3f ad=%.6g as=%.6g pd=%.6g ps=%.6g" % (
+            w, l, w * SZ_SD_UM, w * SZ_SD_UM, 2 * (w + SZ_SD_UM), 2 * (w + SZ_SD_UM))
+        if sz["stack"] == kind:
+            mid = "%s_mid" % dn
+            out.append("%sa %s %s %s %s %s %s" % (dn, d, g, mid, b, thick, geo))
+            out.append("%sb %s %s %s %s %s %s" % (dn, mid, g, s, b, thick, geo))
         else:
-            stack.pop()
-            if via is not None:
-                path.append(via)
-    path.reverse()
-    return path
+            out.append("%s %s %s %s %s %s %s" % (dn, d, g, s, b, thick, geo))
+    if well_um is not None:
+        h = well_height_um()
+        byname = {p.upper(): p for p in ports}
+        out.append("Dwell %s %s %s area=%.6g pj=%.6g" % (byname["VNB"], byname["VPB"], SZ_DIODE,
+                                                         well_um * h, 2 * (well_um + h)))
+    out.append(".ends")
+    return "\n".join(out) + "\n", ports
 
 
-def job_size(cell, folder, tab):
-    """all six candidates of CELL side by side (shared inputs, own supply and outputs);
-    delays: one transient walking every input toggle in every side state, both ways;
-    leakage: one op per input state at 25 C and 125 C"""
-    proc = "tt"
-    vdd = leak_supplies()["thickhop"][1]
+def diode_lines():
+    """the well diode's model and the two parameters it reads (the kit's tt values)"""
+    ng = os.path.join(os.environ["PDK_ROOT"], "sky130A", "libs.tech", "ngspice")
+    with open(os.path.join(ng, "corners", "tt", "nonfet.spice")) as f:
+        text = f.read()
+    out = []
+    for p in ("ajunction_mult", "pjunction_mult"):
+        name = "sky130_fd_pr__model__parasitic__diode_ps2nw__" + p
+        m = re.search(r"%s\s*=\s*([-+.\deE]+)" % re.escape(name), text)
+        if not m:
+            raise RuntimeError("figaudit: %s not in the kit's tt nonfet.spice" % name)
+        out.append(".param %s = %s" % (name, m.group(1)))
+    out.append('.include "%s"' % os.path.join(ng, "parasitics", SZ_DIODE + ".model.spice"))
+    return out
+
+
+def sz_head(title, files):
+    """deck head: the audit's model cut and netlists (sz_models), temperature, one thread"""
+    h = ["* " + title] + ['.include "%s"' % n for n in files]
+    # bypass: ngspice skips re-evaluating a FET whose voltages did not move (crossings
+    # move < 1 ps on fa_1, 25 % less time)
+    return h + [".temp %g" % SZ_TEMP, ".option num_threads=1 gmin=%g method=gear bypass=1" % C.GMIN]
+
+
+def sz_tag(sz, well):
+    """a candidate's key in figmeas.json: its sizing and its well"""
+    return "%s well=%.3f" % (sz_key(sz), well)
+
+
+def sz_arcs(cell, tab):
+    """[(input index, state with that input 0, [outputs that change])]: every arc, each
+    side state that sensitises it"""
     ins, outs, _ = model_io(cell)
     n = len(ins)
-    m = re.search(r"_(\d+)$", cell)
-    drive = int(m.group(1))
-    cl = SIZE_CL * drive
-    tr = SIZE_SLEW / 0.6
-    walk = euler_walk(n)
-    os.makedirs(folder, exist_ok=True)
-    netf = os.path.join(folder, cell + ".cand.spice")
-    text, widths = "", {}
-    ports = None
-    for i, s in enumerate(SIZE_SCALES):
-        t, ports, w = mapped_cdl(cell, s, "fa_%s_s%d" % (cell, i))
-        text += t
-        widths[str(s)] = w
-    with open(netf, "w") as f:
-        f.write(text)
-    # input waveforms
-    t0 = 2e-9
-    pts = {p: [(0.0, 0.0)] for p in ins}
-    times = []
-    for k, (i, v) in enumerate(walk):
-        tk = t0 + k * SIZE_WIN
-        times.append(tk)
-        old = bits(v, n)[i]
-        pts[ins[i]] += [(tk, old * vdd), (tk + tr, (1 - old) * vdd)]
-    tend = t0 + len(walk) * SIZE_WIN
-    deck = C.head("figaudit sizing candidates of %s" % cell, proc, 25, [netf])
-    for p in ins:
-        deck.append("VI_%s in_%s 0 DC 0 %s" % (p, p, pwl(pts[p])))
-    for i, s in enumerate(SIZE_SCALES):
-        where = {"VPWR": "vp%d" % i, "VPB": "vp%d" % i, "VGND": "0", "VNB": "0"}
-        for p in ins:
-            where[p.upper()] = "in_%s" % p
-        for o in outs:
-            where[o.upper()] = "o%d_%s" % (i, o)
-        deck.append("X%d %s fa_%s_s%d" % (i, portmap(ports, where), cell, i))
-        deck.append("VP%d vp%d 0 %g" % (i, i, vdd))
-        for o in outs:
-            deck.append("CL%d_%s o%d_%s 0 %g" % (i, o, i, o, cl))
-    deck += [".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=12",
-             "tran 5p %g 0 20p" % tend,
-             "wrdata walk.txt %s %s" % (" ".join("v(in_%s)" % p for p in ins),
-                                        " ".join("v(o%d_%s)" % (i, o) for i in range(len(SIZE_SCALES)) for o in outs))]
-    for tc in (25, 125):
+    res = []
+    for i in range(n):
+        for v0 in range(1 << n):
+            if bits(v0, n)[i]:
+                continue
+            v1 = v0 | (1 << (n - 1 - i))
+            ch = [o for o in outs if tab[v0][o] != tab[v1][o]]
+            if ch:
+                res.append((i, v0, ch))
+    return res
+
+
+def first_sides(cell, tab):
+    """{(input, output): side state} the first state (inputs in model order, the first the
+    most significant bit) that sensitises each pair"""
+    ins = model_io(cell)[0]
+    first = {}
+    for i, v0, ch in sz_arcs(cell, tab):
+        for o in ch:
+            first.setdefault((ins[i], o), v0)
+    return first
+
+
+def side_label(ins, i, v0):
+    return ",".join("%s=%d" % (p, x) for j, (p, x) in enumerate(zip(ins, bits(v0, len(ins)))) if j != i) or "-"
+
+
+def sz_delay_run(cell, tab, variants, win):
+    """one transient for every variant: per arc a cell with SZ_CL on each output (d20) and
+    a chain driver -> cell -> load per arc output (FO4), the load's input current mirrored
+    SZ_FANOUT - 1 more times onto the cell's output (SZ_FANOUT identical loads at one node
+    draw SZ_FANOUT times one load's current: exact); one input pulse for all (rise at T1,
+    fall a window later).  variants: [(tag, subckt, ports, mode)]; mode "all": every side
+    state that sensitises each (input, output), "first": the first such state only.
+    -> (netlist lines, vectors to save, probes, times)"""
+    ins, outs, _ = model_io(cell)
+    n = len(ins)
+    vdd = SZ_VDD
+    tr = SZ_SLEW / 0.6
+    t1 = 1e-9
+    t2 = t1 + win
+    tend = t2 + win
+    arcs = sz_arcs(cell, tab)
+    first = first_sides(cell, tab)
+    lines = ["VDD vdd 0 %g" % vdd, "VIN pin 0 %s" % pwl([(0, 0), (t1, 0), (t1 + tr, vdd), (t2, vdd), (t2 + tr, 0)])]
+    probes = []     # (tag, what, pin, out, side, first?, input node, output node, [expected out per window])
+    save = ["v(pin)"]
+
+    def inst(name, sub, ports, pinmap):
+        where = {"VPWR": "vdd", "VPB": "vdd", "VGND": "0", "VNB": "0"}
+        where.update(pinmap)
+        lines.append("%s %s %s" % (name, portmap(ports, where), sub))
+
+    for k, (tag, sub, ports, mode) in enumerate(variants):
+        for a, (i, v0, ch) in enumerate(arcs):
+            ch = [o for o in ch if mode == "all" or first[(ins[i], o)] == v0]
+            if not ch:
+                continue
+            side = side_label(ins, i, v0)
+            bit = 1 << (n - 1 - i)
+            v1 = v0 | bit
+            dc = {p.upper(): ("vdd" if x else "0") for j, (p, x) in enumerate(zip(ins, bits(v0, n))) if j != i}
+            # d20: every output loaded
+            pm = dict(dc)
+            pm[ins[i].upper()] = "pin"
+            for o in outs:
+                node = "d%d_%d_%s" % (k, a, o.lower())
+                pm[o.upper()] = node
+                lines.append("C%s %s 0 %g" % (node, node, SZ_CL))
+            inst("XD%d_%d" % (k, a), sub, ports, pm)
+            for o in ch:
+                node = "d%d_%d_%s" % (k, a, o.lower())
+                save.append("v(%s)" % node)
+                probes.append((tag, "d20", ins[i], o, side, first[(ins[i], o)] == v0, "pin", node, [tab[v1][o], tab[v0][o]]))
+            # FO4: a chain per output the arc moves
+            for o in ch:
+                base = "f%d_%d_%s" % (k, a, o.lower())
+                n1, n2 = base + "_1", base + "_2"
+                for stage, (src, dst) in enumerate((("pin", n1), (n1, n2), (base + "_3", base + "_4"))):
+                    pm = dict(dc)
+                    pm[ins[i].upper()] = src
+                    for o2 in outs:
+                        pm[o2.upper()] = dst if o2 == o else "%s_x%d_%s" % (base, stage, o2.lower())
+                    inst("XF%d_%d_%s_%d" % (k, a, o.lower(), stage), sub, ports, pm)
+                lines += ["VM%s %s %s_3 0" % (base, n2, base),
+                          "FM%s %s 0 VM%s %d" % (base, n2, base, SZ_FANOUT - 1)]
+                save += ["v(%s)" % n1, "v(%s)" % n2]
+                # the cell's input follows the driver's output o: tab at v1, then at v0
+                y = [tab[v1 if tab[u][o] else v0][o] for u in (v1, v0)]
+                probes.append((tag, "fo4", ins[i], o, side, first[(ins[i], o)] == v0, n1, n2, y))
+    return lines, save, probes, (t1, t2, tend)
+
+
+def sz_delays(cell, tab, variants, nets, folder, name, hint):
+    """run sz_delay_run's deck, its window 4 x HINT (s: the report's slowest figure of
+    these variants) within SZ_WIN, longer when an output did not settle
+    -> ({tag: {"d20": [[pin, out, side, first?, edge, s or None]], "fo4": [...]}}, window)"""
+    w0 = min(max(4 * hint, SZ_WIN[0]), SZ_WIN[1]) if hint else SZ_WIN[1]
+    for win in [w0] + [w0 * x for x in SZ_WIN_RETRY]:
+        lines, save, probes, (t1, t2, tend) = sz_delay_run(cell, tab, variants, win)
+        deck = sz_head("figaudit sizing delays %s" % cell, nets) + lines
+        deck += [".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=12",
+                 "save %s" % " ".join(save),
+                 "tran 10p %g 0 %g" % (tend, SZ_MAXSTEP),
+                 "wrdata %s.txt %s" % (name, " ".join(save)),
+                 "quit", ".endc", ".end"]
+        C.run("\n".join(deck), folder, name)
+        w = read_wrdata(os.path.join(folder, name + ".txt"))
+        t = w["time"]
+        res, unsettled = {}, 0
+        for tag, what, pin, o, side, isfirst, nin, nout, want in probes:
+            r = res.setdefault(tag, {"d20": [], "fo4": []})
+            vi, vo = w["v(%s)" % nin], w["v(%s)" % nout]
+            for (a, b), y in zip(((t1, t2), (t2, tend)), want):
+                cs = crossings(t, vi, SZ_VDD / 2, a, b)
+                ti = cs[-1][0] if cs else None
+                to = last_cross(t, vo, SZ_VDD / 2, a, b, 1 if y else -1)
+                end = value_at(t, vo, b - 10e-12)
+                ok = abs(end - y * SZ_VDD) < 0.1 * SZ_VDD
+                unsettled += not ok
+                d = (to - ti) if (ok and ti is not None and to is not None) else None
+                r[what].append([pin, o, side, isfirst, "rise" if y else "fall", d])
+        if not unsettled:
+            break
+    return res, win
+
+
+def sz_chunks(items, weight, budget):
+    """ITEMS in consecutive groups of at most BUDGET total WEIGHT (an item alone may
+    exceed it)"""
+    out, cur, w = [], [], 0
+    for it in items:
+        x = weight(it)
+        if cur and w + x > budget:
+            out.append(cur)
+            cur, w = [], 0
+        cur.append(it)
+        w += x
+    return out + ([cur] if cur else [])
+
+
+def sz_leak(cell, cands, nets, folder, name):
+    """candidates side by side (own supply each, shared inputs), one op per input state
+    at 125 and 25 C -> {tag: {"leak125": W, "leak25": W}} (states summed).  Few per deck
+    (sz_chunks): where Newton fails at gmin 1e-20 ngspice steps gmin for the whole
+    circuit, and 20 fa_1 candidates in one deck took 96 s where one by one took 5 s"""
+    ins, outs, _ = model_io(cell)
+    n = len(ins)
+    lines = ["VL_%s l_%s 0 DC 0" % (p, p) for p in ins]
+    for k, (tag, sub, ports) in enumerate(cands):
+        where = {"VPWR": "vp%d" % k, "VPB": "vp%d" % k, "VGND": "0", "VNB": "0"}
+        where.update({p.upper(): "l_%s" % p for p in ins})
+        where.update({o.upper(): "lo%d_%s" % (k, o) for o in outs})
+        lines += ["VP%d vp%d 0 %g" % (k, k, SZ_VDD), "XL%d %s %s" % (k, portmap(ports, where), sub)]
+    deck = sz_head("figaudit sizing leakage %s" % cell, nets) + lines + [".control"]
+    for tc in (125, 25):
         deck.append("option temp=%d" % tc)
         for v in range(1 << n):
-            for p, b in zip(ins, bits(v, n)):
-                deck.append("alter VI_%s dc=%g" % (p, b * vdd))
+            deck += ["alter VL_%s dc=%g" % (p, b * SZ_VDD) for p, b in zip(ins, bits(v, n))]
             deck.append("op")
-            for i in range(len(SIZE_SCALES)):
-                deck.append("let ip%d = -i(VP%d)" % (i, i))
-            deck.append('echo "SL %d %d %s"' % (tc, v, " ".join("$&ip%d" % i for i in range(len(SIZE_SCALES)))))
+            for k in range(len(cands)):
+                deck.append("let ip%d = -i(VP%d)" % (k, k))
+            deck.append('echo "SL %d %d %s"' % (tc, v, " ".join("$&ip%d" % k for k in range(len(cands)))))
     deck += ["quit", ".endc", ".end"]
-    log = C.run("\n".join(deck), folder, "size_" + cell)
-    w = read_wrdata(os.path.join(folder, "walk.txt"))
-    t = w["time"]
-    res = {"drive": drive, "load_F": cl, "slew_s": SIZE_SLEW, "inputs": ins, "outputs": outs, "cands": {}}
-    leaks = {}
-    for row in C.values(log, "SL"):
-        leaks[(int(row[0]), int(row[1]))] = row[2:]
-    for i, s in enumerate(SIZE_SCALES):
-        cand = {"w_nm": widths[str(s)], "l_um": SIZE_L, "trans": []}
-        for tc in (25, 125):
+    log = C.run("\n".join(deck), folder, name)
+    got = {(int(r[0]), int(r[1])): r[2:] for r in C.values(log, "SL")}
+    res = {}
+    for k, (tag, sub, ports) in enumerate(cands):
+        r = {}
+        for tc in (125, 25):
             tot = 0.0
             for v in range(1 << n):
-                if (tc, v) not in leaks:
+                if (tc, v) not in got or len(got[(tc, v)]) != len(cands):
                     raise RuntimeError("figaudit: sizing %s: leakage state %d at %d C not measured" % (cell, v, tc))
-                tot += leaks[(tc, v)][i] * vdd
-            cand["leak%d" % tc] = tot
-        worst, where = 0.0, None
-        for k, (ii, v) in enumerate(walk):
-            tk = times[k]
-            pin = ins[ii]
-            b = bits(v, n)
-            old = b[ii]
-            v2 = v ^ (1 << (n - 1 - ii))
-            tin = last_cross(t, w[("v(in_%s)" % pin).lower()], vdd / 2, tk, tk + SIZE_WIN, -1 if old else 1)
-            side = ",".join("%s=%d" % (p, x) for j, (p, x) in enumerate(zip(ins, b)) if j != ii) or "-"
-            for o in outs:
-                y0, y1 = tab[v][o], tab[v2][o]
-                if y0 == y1:
-                    continue
-                yv = w[("v(o%d_%s)" % (i, o)).lower()]
-                tout = last_cross(t, yv, vdd / 2, tk, tk + SIZE_WIN, 1 if y1 else -1)
-                yend = value_at(t, yv, tk + SIZE_WIN - 10e-12)
-                settled = abs(yend - y1 * vdd) < 0.1 * vdd
-                d = (tout - tin) if (tout is not None and tin is not None and settled) else None
-                cand["trans"].append([pin, o, side, "rise" if not old else "fall", d])
-                if d is None:
-                    worst, where = float("inf"), "%s %s -> %s (%s) did not switch" % (pin, "rise" if not old else "fall", o, side)
-                elif d > worst and worst != float("inf"):
-                    worst, where = d, "%s %s -> %s (%s)" % (pin, "rise" if not old else "fall", o, side)
-        cand["worst"] = worst if worst != float("inf") else None
-        cand["worst_at"] = where
-        # the first sensitising side state per (input, output, sense), both edges: what
-        # a bench that sweeps no side state measures (for the diagnosis of a finding)
-        first = {}
-        for v in range(1 << n):
-            for ii, pin in enumerate(ins):
-                if bits(v, n)[ii]:
-                    continue
-                v2 = v | (1 << (n - 1 - ii))
-                for o in outs:
-                    if tab[v][o] == tab[v2][o]:
-                        continue
-                    key = (pin, o, tab[v2][o])
-                    if key not in first:
-                        first[key] = ",".join("%s=%d" % (p, x) for j, (p, x) in enumerate(zip(ins, bits(v, n))) if j != ii) or "-"
-        fw = 0.0
-        for pin, o, side, edge, d in cand["trans"]:
-            for (p2, o2, sense), s2 in first.items():
-                if p2 == pin and o2 == o and s2 == side and d is not None:
-                    fw = max(fw, d)
-        cand["worst_first_side"] = fw
-        res["cands"][str(s)] = cand
+                tot += got[(tc, v)][k] * SZ_VDD
+            r["leak%d" % tc] = tot
+        res[tag] = r
     return res
+
+
+def sz_worst(arcs, only_first=False):
+    """(worst s or None, where) over ARCS ([pin, out, side, first?, edge, s or None]);
+    ONLY_FIRST: over the first sensitising side state of each (input, output) only"""
+    worst, where = 0.0, None
+    for pin, o, side, isfirst, edge, d in arcs:
+        if only_first and not isfirst:
+            continue
+        if d is None:
+            return None, "%s -> %s (%s) %s: did not switch" % (pin, o, side, edge)
+        if d > worst:
+            worst, where = d, "%s -> %s (%s) %s" % (pin, o, side, edge)
+    return (worst, where) if where else (None, "no arc")
+
+
+def job_size(cell, folder, tab, todo):
+    """TODO: {"cands": [[sizing dict, well um, mode]], "ref": kit subckt name or None}:
+    the candidates' leakage, every variant's d20 and FO4 (the reference's at every side
+    state)"""
+    ins, outs, _ = model_io(cell)
+    os.makedirs(folder, exist_ok=True)
+    netf = os.path.join(folder, cell + ".cands.spice")
+    text, cands, variants = "", [], []
+    for k, (sz, well, mode) in enumerate(todo["cands"]):
+        t, ports = cand_subckt(cell, sz, well, "fa_%s_c%d" % (cell, k))
+        text += t
+        cands.append((sz_tag(sz, well), "fa_%s_c%d" % (cell, k), ports, mode))
+    nets = [netf]
+    if todo["ref"]:
+        path, ports = kit_netlist(todo["ref"])
+        nets.append(path)
+        ref = ("ref", todo["ref"], ports, "all")
+    else:
+        t, ports = cand_subckt(cell, SZ_REFSIZE, None, "fa_%s_ref" % cell)
+        text += t
+        ref = ("ref", "fa_%s_ref" % cell, ports, "all")
+    with open(netf, "w") as f:
+        f.write("\n".join(diode_lines()) + "\n" + text)
+    t0 = time.time()
+    lib, copies = sz_models(nets, folder)
+    nets = [lib] + [copies[n] for n in nets]
+    nfet = len(read_cdl(cell)[2])
+    leak = {}
+    for j, part in enumerate(sz_chunks([c[:3] for c in cands], lambda c: nfet, SZ_LEAK_FETS)):
+        leak.update(sz_leak(cell, part, nets[:2], folder, "leak%d" % j))
+    t1 = time.time()
+    arcs = sz_arcs(cell, tab)
+    first = first_sides(cell, tab)
+
+    def weight(v):      # FETs a variant puts in the delay deck (d20 cells + 3 per chain)
+        m = [(i, v0, [o for o in ch if v[3] == "all" or first[(ins[i], o)] == v0]) for i, v0, ch in arcs]
+        return nfet * sum(1 + 3 * len(ch) for i, v0, ch in m if ch)
+    dl, win = {}, 0
+    hints = todo.get("hints", {})
+    timed = sorted([c for c in cands if c[3] != "leak"] + [ref], key=lambda v: hints.get(v[0], 1.0))
+    for j, part in enumerate(sz_chunks(timed, weight, SZ_DELAY_FETS)):
+        hint = max(hints.get(v[0], 0) for v in part)
+        r, w = sz_delays(cell, tab, part, nets, folder, "delays%d" % j, hint if all(v[0] in hints for v in part) else None)
+        dl.update(r)
+        win = max(win, w)
+    t2 = time.time()
+    res = {"inputs": ins, "outputs": outs, "ref_top": todo["ref"], "window_s": win,
+           "t_leak_s": round(t1 - t0, 2), "t_delay_s": round(t2 - t1, 2), "cands": {}}
+    for tag, sub, ports, mode in cands + [ref]:
+        r = dict(leak.get(tag, {}))
+        r["mode"] = mode
+        if tag in dl:
+            for what in ("d20", "fo4"):
+                r[what], r[what + "_at"] = sz_worst(dl[tag][what])
+                r[what + "_first"], r[what + "_first_at"] = sz_worst(dl[tag][what], True)
+                r[what + "_arcs"] = dl[tag][what]
+        if tag == "ref":
+            res["ref"] = r
+        else:
+            res["cands"][tag] = r
+    return res
+
+
+def kit_netlist(top):
+    """(path, ports) of the audit's extraction of the kit's cell TOP"""
+    path = os.path.join(C.PEXKIT, top + ".spice")
+    if not os.path.exists(path):
+        raise RuntimeError("figaudit: no extraction %s (run tests/audit/extract.sh kit)" % path)
+    with open(path) as f:
+        m = re.search(r"^\.subckt\s+%s\s+(.*)$" % re.escape(top), f.read(), re.M | re.I)
+    if not m:
+        raise RuntimeError("figaudit: no subckt %s in %s" % (top, path))
+    return path, m.group(1).split()
+
+
+# ---- the audit's own cut of the kit's FET models for the sizing decks.  The kit defines
+# each FET as a subckt that carries every length/width bin's .model card (50-60 of them),
+# so ngspice copies all of them for every instance: 18 ms per FET, and more in big decks.
+# Within those cards only the sheet resistance depends on the instance (on w, through
+# swx_nrds, nf = 1 here), so the cards are written once per width at the top level (only
+# the bins whose length and width ranges, closed, hold a device of the deck; ngspice picks
+# among them by its own rule) and each width gets a small subckt of its own with the kit's
+# instance line unchanged.  Same equations, same numbers, a fraction of the set-up time.
+KIT_COMBINED = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A", "libs.tech", "combined")
+SZ_FETS = {"sky130_fd_pr__nfet_g5v0d10v5": "n", "sky130_fd_pr__pfet_g5v0d10v5": "p"}
+
+
+def kit_fet_subckts():
+    """{kit fet name: (header lines up to the instance, instance line, [model cards])} from
+    the kit's combined models (continuation lines joined)"""
+    with open(os.path.join(KIT_COMBINED, "continuous", "models_fet.spice")) as f:
+        raw = f.read().splitlines()
+    out = {}
+    cur, body = None, []
+    for l in raw:
+        w = l.split()
+        if w and w[0].lower() == ".subckt" and len(w) > 1 and w[1] in SZ_FETS:
+            cur, body = w[1], []
+            continue
+        if cur is None:
+            continue
+        if w and w[0].lower() == ".ends":
+            stmts = []
+            for b in body:
+                s = b.strip()
+                if not s or s.startswith("*"):
+                    continue
+                if s.startswith("+"):
+                    if stmts:       # (a "+" right after .subckt continues its header)
+                        stmts[-1] += " " + s[1:].strip()
+                else:
+                    stmts.append(s)
+            head = [s for s in stmts if s.lower().startswith(".param")]
+            inst = [s for s in stmts if s[:1] in "Mm"]
+            cards = [s for s in stmts if s.lower().startswith(".model")]
+            if len(head) != 1 or len(inst) != 1 or not cards or len(head) + len(inst) + len(cards) != len(stmts):
+                raise RuntimeError("figaudit: the kit's %s is not shaped as expected" % cur)
+            out[cur] = (head[0], inst[0], cards)
+            cur = None
+            continue
+        body.append(l)
+    if set(out) != set(SZ_FETS):
+        raise RuntimeError("figaudit: kit FETs %s not all found in %s" % (sorted(SZ_FETS), KIT_COMBINED))
+    return out
+
+
+def card_range(card):
+    """(lmin, lmax, wmin, wmax) in m of a .model card"""
+    got = {}
+    for k in ("lmin", "lmax", "wmin", "wmax"):
+        m = re.search(r"\b%s\s*=\s*([-+.\deE]+)" % k, card)
+        got[k] = float(m.group(1))
+    return got["lmin"], got["lmax"], got["wmin"], got["wmax"]
+
+
+def sz_models(netlists, folder):
+    """the audit's model library for decks of NETLISTS (their FET lines at w, l in um):
+    -> (lib path, {netlist: rewritten copy in FOLDER})"""
+    kit = kit_fet_subckts()
+    used = {}           # (fet, w text) -> set of l
+    texts = {}
+    pat = re.compile(r"^(X\S*\s+\S+\s+\S+\s+\S+\s+\S+\s+)(%s)(\s.*)$" % "|".join(SZ_FETS), re.I)
+    for path in netlists:
+        with open(path) as f:
+            lines = f.read().splitlines()
+        out = []
+        for l in lines:
+            m = pat.match(l)
+            if m:
+                p = dict(x.lower().split("=", 1) for x in m.group(3).split() if "=" in x)
+                if "nf" in p or "mult" in p or "m" in p:
+                    raise RuntimeError("figaudit: %s: a FET with nf/mult (%s)" % (path, l))
+                w, L = float(p["w"]), float(p["l"])
+                key = (m.group(2), "%.6g" % w)
+                used.setdefault(key, set()).add(L)
+                l = m.group(1) + "fa_%s_w%s" % (SZ_FETS[m.group(2)], key[1].replace(".", "p")) + m.group(3)
+            out.append(l)
+        texts[path] = "\n".join(out) + "\n"
+    with open(os.path.join(KIT_COMBINED, "sky130.lib.spice")) as f:
+        lib = f.read()
+    sec = re.search(r"^\.lib\s+%s\s*$(.*?)^\.endl" % SZ_PROC, lib, re.M | re.S).group(1)
+    lines = ["* figaudit: the kit's %s FET models, cut per width (see sz_models)" % SZ_PROC]
+    for l in sec.splitlines():
+        w = l.split()
+        if w and w[0].lower() == ".param":
+            lines.append(l)
+        elif w and w[0].lower() == ".include" and re.search(r"continuous/(parameters_\w+|models_global)\.spice", w[1]):
+            lines.append('.include "%s"' % os.path.join(KIT_COMBINED, w[1]))
+    for (fet, wt), ls in sorted(used.items()):
+        head, inst, cards = kit[fet]
+        w = float(wt)
+        name = "fa_%s_w%s" % (SZ_FETS[fet], wt.replace(".", "p"))
+        m = re.search(r"\bswx_nrds\s*=\s*\{([^}]*)\}", head)
+        nrds = re.sub(r"\bnf\b", "(1)", re.sub(r"\bw\b", "(%s)" % wt, m.group(1)))
+        base = inst.split()[5]
+        keep = []
+        for c in cards:
+            lmin, lmax, wmin, wmax = card_range(c)
+            if any(lmin * (1 - 1e-9) <= L * 1e-6 <= lmax * (1 + 1e-9) for L in ls) and wmin * (1 - 1e-9) <= w * 1e-6 <= wmax * (1 + 1e-9):
+                cw = c.split()
+                if not cw[1].startswith(base + "."):
+                    raise RuntimeError("figaudit: %s: card %s not of %s" % (fet, cw[1], base))
+                keep.append(" ".join([cw[0], name + "_m" + cw[1][len(base):]] + cw[2:]).replace("{swx_nrds}", "{%s}" % nrds))
+        if not keep:
+            raise RuntimeError("figaudit: no bin of %s holds w %s l %s" % (fet, wt, sorted(ls)))
+        lines += keep
+        iw = inst.split()
+        iw[0], iw[5] = "M" + name, name + "_m"
+        lines += [".subckt %s d g s b mult=1" % name, head, " ".join(iw), ".ends"]
+    os.makedirs(folder, exist_ok=True)
+    path = os.path.join(folder, "models.lib.spice")
+    with open(path, "w") as f:
+        f.write("\n".join(lines) + "\n")
+    copies = {}
+    for p, t in texts.items():
+        q = os.path.join(folder, "fa_" + os.path.basename(p))
+        with open(q, "w") as f:
+            f.write(t)
+        copies[p] = q
+    return path, copies
+
+
+# ---- the sizing report, read (measure takes the candidates from it; compare the figures)
+SZ_SIZING = r"n s(\S+)\s+L(\d+)\s+p s(\S+)\s+L(\d+)\s+(-|stack [np])"
+SZ_NUM = r"(-?[\d.]+(?:[eE][-+]?\d+)?|\S+)"
+
+
+def sz_parse_sizing(m, k=0):
+    """a sizing dict from the 5 groups of SZ_SIZING starting at group k + 1"""
+    sn, ln, sp, lp, st = m.group(k + 1, k + 2, k + 3, k + 4, k + 5)
+    return {"sn": float(sn), "sp": float(sp), "ln": int(ln), "lp": int(lp),
+            "stack": "none" if st == "-" else st.split()[1]}
+
+
+def read_sizing_report(text):
+    """-> ({cell: block}, [lines not understood inside a block]); a block: head (dict of
+    tokens), rows [{sz, label, leak125, leak25, d20, fo4, well, verdict}], next, floor,
+    chosen, noarc"""
+    blocks, odd = {}, []
+    cell = None
+    for line in text.splitlines():
+        if not line.strip():
+            continue
+        m = re.match(r"^(\w+)\s+no combinational timing arc: (.*)$", line)
+        if m:
+            blocks[m.group(1)] = {"noarc": m.group(2)}
+            cell = None
+            continue
+        m = re.match(r"^(\w+)\s+bound (\S+) ns at (\S+) fF, (\S+) ns FO4 \((\S+) x (.*): (\S+) / (\S+) ns, "
+                     r"x (\S+) for the layout's wiring; tt (\S+) C (\S+) V, slew (\S+) ns\)$", line)
+        if m:
+            cell = m.group(1)
+            blocks[cell] = {"head": dict(zip(("b20", "load", "bfo4", "ratio", "ref", "ref20", "reffo4", "margin",
+                                               "temp", "vdd", "slew"), m.groups()[1:])),
+                            "rows": [], "next": None, "floor": None, "chosen": None, "madeof": None}
+            continue
+        m = re.match(r"^(\w+)\s+chosen %s: %s pW at 125 C, %s pW at 25 C \(states summed\), %s ns at 20 fF, %s ns FO4$"
+                     % (SZ_SIZING, SZ_NUM, SZ_NUM, SZ_NUM, SZ_NUM), line)
+        if m:
+            b = blocks.get(m.group(1))
+            if b is None or "rows" not in b:
+                odd.append(line)
+                continue
+            b["chosen"] = {"sz": sz_parse_sizing(m, 1), "label": sz_label(m.group(0)),
+                           "leak125": m.group(7), "leak25": m.group(8), "d20": m.group(9), "fo4": m.group(10)}
+            cell = None
+            continue
+        if cell is None:
+            odd.append(line)
+            continue
+        b = blocks[cell]
+        m = re.match(r"^\s+%s\s+%s\s+%s\s+%s\s+%s\s+%s\s*(.*)$" % (SZ_SIZING, SZ_NUM, SZ_NUM, SZ_NUM, SZ_NUM, SZ_NUM), line)
+        if m:
+            b["rows"].append({"sz": sz_parse_sizing(m), "label": sz_label(line), "leak125": m.group(6),
+                              "leak25": m.group(7), "d20": m.group(8), "fo4": m.group(9), "well": m.group(10),
+                              "verdict": m.group(11).strip()})
+            continue
+        m = re.match(r"^\s+next less leaky simulated: %s at %s pW misses (.*) \(%s ns at 20 fF, %s ns FO4\)$"
+                     % (SZ_SIZING, SZ_NUM, SZ_NUM, SZ_NUM), line)
+        if m:
+            b["next"] = {"sz": sz_parse_sizing(m), "label": sz_label(line), "leak125": m.group(6),
+                         "what": m.group(7), "d20": m.group(8), "fo4": m.group(9)}
+            continue
+        m = re.match(r"^\s+floor \(the least leaky of all candidates, any delay\): %s, %s pW at 125 C, %s pW at 25 C; (.*)$"
+                     % (SZ_SIZING, SZ_NUM, SZ_NUM), line)
+        if m:
+            b["floor"] = {"sz": sz_parse_sizing(m), "label": sz_label(line), "leak125": m.group(6),
+                          "leak25": m.group(7), "parts": m.group(8)}
+            continue
+        m = re.match(r"^\s+chosen, made of: (.*)$", line)
+        if m:
+            b["madeof"] = m.group(1)
+            continue
+        if re.match(r"^\s+(search: |sizing\s+leak125pW)", line):
+            continue
+        odd.append(line)
+    return blocks, odd
+
+
+def sz_label(text):
+    """the sizing as the report prints it, spaces squeezed ('n s1.5 L1000 p s1 L500 -')"""
+    m = re.search(SZ_SIZING, text)
+    return " ".join(m.group(0).split())
+
+
+def sz_well_of(block, sz):
+    """the well (um token) of a candidate: its own row's, else a row of the same lengths
+    and stacking (the well is estimated from them); None when no row has them"""
+    for r in block["rows"]:
+        if sz_key(r["sz"]) == sz_key(sz):
+            return r["well"]
+    for r in block["rows"]:
+        if all(r["sz"][k] == sz[k] for k in ("ln", "lp", "stack")):
+            return r["well"]
+    return None
+
+
+def sz_todo(blocks, cells):
+    """what measure simulates per cell: every sizing the report names with its well and
+    what is measured of it (rows and the next less leaky: SZ_ROW_MODE; the chosen: every
+    side state; the floor: leakage only), and the reference"""
+    todo = {}
+    rank = {"leak": 0, "first": 1, "all": 2}
+    for cell in cells:
+        b = blocks.get(cell)
+        if not b or "rows" not in b:
+            continue
+        modes, order = {}, []
+        named = [(r["sz"], SZ_ROW_MODE) for r in b["rows"]]
+        named += [(x["sz"], m) for x, m in ((b["next"], SZ_ROW_MODE), (b["floor"], "leak"), (b["chosen"], "all")) if x]
+        for sz, mode in named:
+            well = sz_well_of(b, sz)
+            try:
+                wv = float(well)
+            except (TypeError, ValueError):
+                continue
+            tag = sz_tag(sz, wv)
+            if tag not in modes:
+                order.append((tag, sz, wv))
+                modes[tag] = mode
+            elif rank[mode] > rank[modes[tag]]:
+                modes[tag] = mode
+        twin = C.kit_twin(cell)
+        # the report's slowest figure of each (s): only to size the simulation window
+        hints = {}
+        for x in b["rows"] + [x for x in (b["next"], b["chosen"]) if x]:
+            try:
+                h = max(float(x["d20"]), float(x["fo4"])) * 1e-9
+            except ValueError:
+                continue
+            for tag, sz, wv in order:
+                if sz_key(sz) == sz_key(x["sz"]):
+                    hints[tag] = max(hints.get(tag, 0), h)
+        try:
+            hints["ref"] = max(float(b["head"]["ref20"]), float(b["head"]["reffo4"])) * 1e-9
+        except ValueError:
+            pass
+        todo[cell] = {"cands": [(sz, wv, modes[tag]) for tag, sz, wv in order],
+                      "ref": C.KIT_PREFIX + cell if twin else None, "hints": hints}
+    return todo
 
 
 # =====================================================================  lsup_1 jobs
@@ -760,7 +1253,7 @@ def run_job(job):
     elif kind == "dff":
         r = job_dff(arg, folder)
     elif kind == "size":
-        r = job_size(arg, folder, extra)
+        r = job_size(arg, folder, *extra)
     elif kind == "lsup":
         r = job_lsup(arg, folder)
     else:
@@ -768,27 +1261,46 @@ def run_job(job):
     return kind, arg, r, time.time() - t0
 
 
-def measure(jobs_n):
-    for lib in LIBS:
-        if not os.path.isdir(os.path.join(C.PEXFLAT, lib)) or not cells_in(lib):
-            raise SystemExit("figaudit: no extraction of %s (run tests/audit/extract.sh)" % lib)
+def measure(jobs_n, only=None, report=None, cells=None):
+    """every job (ONLY "sizing": the sizing report's jobs alone, merged into an existing
+    figmeas.json); the sizing jobs simulate what REPORT (sizing.txt) names"""
+    if only is None:
+        for lib in LIBS:
+            if not os.path.isdir(os.path.join(C.PEXFLAT, lib)) or not cells_in(lib):
+                raise SystemExit("figaudit: no extraction of %s (run tests/audit/extract.sh)" % lib)
     t0 = time.time()
     os.makedirs(WORK, exist_ok=True)
     scells = sizing_cells()
-    tabs = truth_tables(scells, os.path.join(WORK, "truth"))
+    report = report or os.path.join(REPORTS, "sizing.txt")
+    blocks = {}
+    if os.path.exists(report):
+        with open(report) as f:
+            blocks = read_sizing_report(f.read())[0]
+    todo = sz_todo(blocks, [c for c in scells if cells is None or c in cells])
+    tabs = truth_tables(scells, os.path.join(WORK, "truth")) if scells else {}
     # longest first (measured on 2 cores): the lsup_1 corners, the flops, the big cells
-    jobs = [("lsup", c, None) for c in LS_CORNERS]
-    jobs += [("dff", lib, None) for lib in LIBS]
-    big = sorted(scells, key=lambda c: -(len(model_io(c)[0]) * 100 + len(read_cdl(c)[2])))
-    jobs += [("size", c, tabs[c]) for c in big]
-    jobs += [("leak", lib, None) for lib in LIBS]
-    out = {"meta": {"tol": TOL, "gmin": C.GMIN, "models": C.MODELS, "pex": C.PEXFLAT,
-                    "size": {"slew_s": SIZE_SLEW, "cl_per_drive_F": SIZE_CL, "scales": list(SIZE_SCALES),
-                             "temp": 25, "vdd": leak_supplies()["thickhop"][1], "wmin_nm": SIZE_WMIN_NM, "l_um": SIZE_L},
-                    "lsup": {"edge_s": LS_EDGE, "cl_F": LS_CL, "vpwr": LS_VPWR, "window_s": LS_WIN,
-                             "dmax_s": LS_DMAX},
-                    "leak": {lib: list(leak_supplies()[lib]) for lib in LIBS}, "times": {}},
-           "leakage": {lib: {} for lib in LIBS}, "sizing": {}, "lsup": {}}
+    jobs = []
+    if only is None:
+        jobs += [("lsup", c, None) for c in LS_CORNERS]
+        jobs += [("dff", lib, None) for lib in LIBS]
+    big = sorted(todo, key=lambda c: -(len(sz_arcs(c, tabs[c])) * (len(todo[c]["cands"]) + 1)))
+    jobs += [("size", c, (tabs[c], todo[c])) for c in big]
+    if only is None:
+        jobs += [("leak", lib, None) for lib in LIBS]
+    meta = {"tol": TOL, "gmin": C.GMIN, "models": C.MODELS, "pex": C.PEXFLAT,
+            "size": {"slew_s": SZ_SLEW, "cl_F": SZ_CL, "temp": SZ_TEMP, "vdd": SZ_VDD, "proc": SZ_PROC,
+                     "ratio": SZ_RATIO, "margin": SZ_MARGIN, "fanout": SZ_FANOUT, "refsize": SZ_REFSIZE,
+                     "report": report, "cells": scells},
+            "lsup": {"edge_s": LS_EDGE, "cl_F": LS_CL, "vpwr": LS_VPWR, "window_s": LS_WIN,
+                     "dmax_s": LS_DMAX},
+            "leak": {lib: list(leak_supplies()[lib]) for lib in LIBS}, "times": {}}
+    out = {"meta": meta, "leakage": {lib: {} for lib in LIBS}, "sizing": {}, "lsup": {}}
+    if only is not None and os.path.exists(MEAS):
+        with open(MEAS) as f:
+            out = json.load(f)
+        out["meta"]["size"] = meta["size"]
+        out["meta"].setdefault("times", {})
+        out["sizing"] = {} if cells is None else out.get("sizing", {})
     with ProcessPoolExecutor(max_workers=jobs_n) as ex:
         for kind, arg, r, dt in ex.map(run_job, jobs):
             out["meta"]["times"]["%s %s" % (kind, arg)] = round(dt, 2)
@@ -935,76 +1447,243 @@ def cmp_leakage(book, meas, path):
                 book.cover(rep, "%s %s" % (lib, cell), "measured by the audit, no row in the report")
 
 
+# the verdict words of the sizing report: (20 fF bound met?, FO4 bound met?); None: not said
+SZ_VERDICTS = {"meets": (True, True), "<- chosen": (True, True), "misses 20 fF": (False, None),
+               "misses FO4": (True, False), "both bounds": (False, False),
+               "bound 1 (20 fF)": (False, True), "bound 2 (FO4)": (True, False)}
+
+
+def sz_bound_ok(btok, reftok):
+    """a bound as printed (ns) against SZ_RATIO x SZ_MARGIN x its reference as printed,
+    on the 1 ps grid: some reference within the printed one's half digit gives it"""
+    try:
+        b, r = float(btok), float(reftok)
+    except ValueError:
+        return False
+    h = half_ulp(reftok)
+    f = SZ_RATIO * SZ_MARGIN
+    lo, hi = round(f * (r - h) * 1000) / 1000.0, round(f * (r + h) * 1000) / 1000.0
+    on_grid = abs(b * 1000 - round(b * 1000)) < 1e-6
+    return on_grid and lo - 1e-9 <= b <= hi + 1e-9
+
+
+def sz_verdict(word, rep, mine, bounds):
+    """a row's verdict WORD against the report's own figures REP (d20, fo4 ns, strings) and
+    the audit's MINE (ns, None: not measured) at BOUNDS (ns): -> (ok, why).  The report's
+    figures must give the verdict; the audit's figure contradicts it only where it is
+    more than TOL["delay"] (of the audit's figure) past the bound."""
+    claim = SZ_VERDICTS.get(word)
+    if claim is None:
+        return False, "verdict '%s' is not one of %s" % (word, ", ".join(sorted(SZ_VERDICTS)))
+    tol = TOL["delay"]
+    for name, c, r, x, b in zip(("20 fF", "FO4"), claim, rep, mine, bounds):
+        if c is None:
+            continue
+        try:
+            rv = float(r)
+        except ValueError:
+            return False, "report figure '%s' is not a number" % r
+        if (rv <= b) != c:
+            return False, "'%s', but the report's own %s figure %s ns %s the %.3f ns bound" % (
+                word, name, r, "meets" if rv <= b else "misses", b)
+        if x is None:
+            continue
+        if c and x * (1 - tol) > b:
+            return False, "'%s', but the audit's %s figure %.4g ns misses the %.3f ns bound by more than %g %%" % (
+                word, name, x, b, 100 * tol)
+        if not c and x * (1 + tol) < b:
+            return False, "'%s', but the audit's %s figure %.4g ns meets the %.3f ns bound by more than %g %%" % (
+                word, name, x, b, 100 * tol)
+    return True, ""
+
+
+def sz_fig(m, what):
+    """the audit's figure of WHAT (d20/fo4, s) under the report's definition (SZ_ROW_MODE)"""
+    if m is None:
+        return None
+    return m.get(what + "_first") if SZ_ROW_MODE == "first" else m.get(what)
+
+
+def read_scale(path):
+    """build/thickhop/size/<cell>.scale: the chosen sizing dict -> sizing dict or None"""
+    with open(path) as f:
+        w = f.read().split()
+    try:
+        d = dict(zip(w[::2], w[1::2]))
+        return {"sn": float(d["sn"]), "sp": float(d["sp"]), "ln": int(d["ln"]), "lp": int(d["lp"]), "stack": d["stack"]}
+    except (KeyError, ValueError):
+        return None
+
+
 def cmp_sizing(book, meas, path):
     rep = "sizing.txt"
     text = report_text(book, rep, path)
     if text is None:
         return
-    lines = text.splitlines()
-    cell, hdr, rows, noarc = None, {}, {}, set()
-    for line in lines:
-        m = re.match(r"^(\w+)\s+no combinational timing arc", line)
-        if m:
-            noarc.add(m.group(1))
-            continue
-        m = re.match(r"^(\w+)\s+bound ([\d.]+) ns \((\d+) stage\(s\), load ([\d.]+) fF, slew ([\d.]+) ns, tt (\d+) C ([\d.]+) V\)", line)
-        if m:
-            cell = m.group(1)
-            hdr[cell] = {"bound": float(m.group(2)), "load": float(m.group(4)), "slew": float(m.group(5)),
-                         "temp": float(m.group(6)), "vdd": float(m.group(7))}
-            rows[cell] = []
-            continue
-        m = re.match(r"^\s+([\d.]+)\s+(\d+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(.*)$", line)
-        if m and cell:
-            rows[cell].append(m.groups())
+    blocks, odd = read_sizing_report(text)
+    for l in odd:
+        book.check(rep, "format", l.strip()[:40], False, "line not understood: %s" % l.strip())
     S = meas["sizing"]
-    for c in sorted(set(S) | set(rows) | noarc):
-        if c in noarc:
-            book.check(rep, "coverage", "%s" % c, c not in S, "report: no combinational arc; the audit measured arcs")
+    ms = meas["meta"]["size"]
+    for c in sorted(set(ms["cells"]) | set(blocks)):
+        b = blocks.get(c)
+        if b is not None and "noarc" in b:
+            book.check(rep, "coverage", c, c not in ms["cells"], "report: no combinational arc; the audit sizes it")
             continue
-        if c not in S:
+        if c not in ms["cells"]:
             book.cover(rep, c, "in the report, not a combinational cell to the audit")
             continue
-        if c not in rows:
-            book.cover(rep, c, "combinational cell with no table in the report")
+        if b is None:
+            book.cover(rep, c, "combinational cell with no block in the report")
+            continue
+        if c not in S:
+            book.cover(rep, c, "not measured by the audit (figaudit.py measure)")
             continue
         m = S[c]
-        h = hdr[c]
-        book.check(rep, "stimulus", c, abs(h["load"] - m["load_F"] * 1e15) < 1e-6 and abs(h["slew"] - m["slew_s"] * 1e9) < 1e-9
-                   and h["temp"] == meas["meta"]["size"]["temp"] and abs(h["vdd"] - meas["meta"]["size"]["vdd"]) < 1e-9,
-                   "report bench load %g fF slew %g ns %g C %g V, audit %g fF %g ns" % (
-                       h["load"], h["slew"], h["temp"], h["vdd"], m["load_F"] * 1e15, m["slew_s"] * 1e9))
-        done = set()
-        for s, L, l25, l125, d, verdict in rows[c]:
-            key = None
-            for k in m["cands"]:
-                if abs(float(k) - float(s)) < 1e-9:
-                    key = k
-            if key is None or int(L) != round(m["cands"][key]["l_um"] * 1000):
-                book.cover(rep, "%s s=%s L=%s" % (c, s, L), "no such candidate in the audit")
+        h = b["head"]
+        # the bench as the header states it
+        st = []
+        for key, want in (("load", SZ_CL * 1e15), ("ratio", SZ_RATIO), ("margin", SZ_MARGIN), ("temp", SZ_TEMP),
+                          ("vdd", SZ_VDD), ("slew", SZ_SLEW * 1e9)):
+            try:
+                if abs(float(h[key]) - want) > 1e-9:
+                    st.append("%s %s (audit %g)" % (key, h[key], want))
+            except ValueError:
+                st.append("%s '%s'" % (key, h[key]))
+        book.check(rep, "stimulus", c, not st, "header: " + ", ".join(st))
+        # the reference: the kit's cell of the same name, else ours at SZ_REFSIZE
+        if m["ref_top"]:
+            want = "kit %s (extracted)" % m["ref_top"]
+            ok = h["ref"] == want
+        else:
+            want = "ours at %s (no kit twin)" % " ".join("%s %s" % (k, SZ_REFSIZE[k] if k == "stack" else "%g" % SZ_REFSIZE[k])
+                                                      for k in ("sn", "sp", "ln", "lp", "stack"))
+            ok = h["ref"] == want
+        book.check(rep, "reference", c, ok, "report '%s', the audit's '%s'" % (h["ref"], want))
+        for what, tok in (("d20", h["ref20"]), ("fo4", h["reffo4"])):
+            x = sz_fig(m["ref"], what)
+            book.add(rep, "delay", "%s reference %s" % (c, what), tok, x, 1e9,
+                     "" if x is not None else " (%s)" % m["ref"].get(what + "_first_at"))
+            xa = m["ref"].get(what)
+            if x is not None and xa is not None and xa > x * (1 + TOL["delay"]):
+                book.notes.append("sizing.txt: %s reference %s: %.4g ns at the first sensitising side states, %.4g ns at %s" % (
+                    c, what, x * 1e9, xa * 1e9, m["ref"][what + "_at"]))
+        for bt, rt, what in ((h["b20"], h["ref20"], "20 fF"), (h["bfo4"], h["reffo4"], "FO4")):
+            book.check(rep, "bound", "%s %s" % (c, what), sz_bound_ok(bt, rt),
+                       "bound %s ns, reference %s ns: not %g x %g x it on the 1 ps grid" % (bt, rt, SZ_RATIO, SZ_MARGIN))
+        try:
+            bounds = (float(h["b20"]), float(h["bfo4"]))
+        except ValueError:
+            book.check(rep, "bound", c, False, "bounds '%s' / '%s' not numbers" % (h["b20"], h["bfo4"]))
+            continue
+        # the table
+        wells = {}
+        chosen = [r for r in b["rows"] if r["verdict"] == "<- chosen"]
+        book.check(rep, "choice", "%s chosen row" % c, len(chosen) == 1, "%d rows marked chosen" % len(chosen))
+        if not b["rows"]:
+            book.cover(rep, "%s table" % c, "no row")
+        for r in b["rows"]:
+            where = "%s %s" % (c, r["label"])
+            lk = (r["sz"]["ln"], r["sz"]["lp"], r["sz"]["stack"])
+            wells.setdefault(lk, set()).add(r["well"])
+            try:
+                x = m["cands"].get(sz_tag(r["sz"], float(r["well"])))
+            except ValueError:
+                x = None
+            if x is None:
+                book.cover(rep, where, "not measured by the audit (well '%s')" % r["well"])
                 continue
-            done.add(key)
-            cd = m["cands"][key]
-            where = "%s s=%s" % (c, s)
-            book.add(rep, "leakage", where + " leak 25C sum", l25, cd["leak25"], 1e12)
-            book.add(rep, "leakage", where + " leak 125C sum", l125, cd["leak125"], 1e12)
-            if cd["worst"] is None:
-                book.add(rep, "delay", where + " worst delay", d, None, why=" (%s)" % cd["worst_at"])
-                continue
-            why = ""
-            if float(d) < cd["worst"] * (1 - TOL["delay"]):
-                why = " at %s; worst over the first sensitising side state only: %.4g ns" % (cd["worst_at"], cd["worst_first_side"] * 1e9)
-                if abs(float(d) - cd["worst_first_side"] * 1e9) <= TOL["delay"] * cd["worst_first_side"] * 1e9:
-                    why += " (the report's figure: a side state it did not simulate is slower)"
-            book.add(rep, "delay", where + " worst delay", d, cd["worst"], 1e9, why)
-            mine = "meets" if cd["worst"] * 1e9 <= h["bound"] else "misses"
-            theirs = "misses" if verdict.startswith("misses") else "meets"
-            if not verdict.startswith("too wide") and mine != theirs:
-                book.notes.append("sizing.txt: %s: report says %s the %.2f ns bound, the audit's worst delay %.3f ns %s it"
-                                  % (where, theirs, h["bound"], cd["worst"] * 1e9, mine))
-        for k in m["cands"]:
-            if k not in done:
-                book.cover(rep, "%s s=%s" % (c, k), "candidate measured by the audit, no row in the report")
+            book.add(rep, "sizeleak", where + " leak125", r["leak125"], x["leak125"], 1e12)
+            book.add(rep, "sizeleak", where + " leak25", r["leak25"], x["leak25"], 1e12)
+            mine = [sz_fig(x, "d20"), sz_fig(x, "fo4")]
+            for what, tok, v in (("d20", r["d20"], mine[0]), ("fo4", r["fo4"], mine[1])):
+                book.add(rep, "delay", "%s %s" % (where, what), tok, v, 1e9,
+                         "" if v is not None else " (%s)" % x.get(what + "_first_at"))
+            ok, why = sz_verdict(r["verdict"], (r["d20"], r["fo4"]), [v * 1e9 if v is not None else None for v in mine], bounds)
+            book.check(rep, "verdict", where, ok, why)
+        for lk, ws in sorted(wells.items()):
+            book.check(rep, "well", "%s L %d/%d stack %s" % ((c,) + lk), len(ws) == 1,
+                       "rows of the same lengths and stacking give wells %s um" % ", ".join(sorted(ws)))
+        # the chosen line: the chosen row's sizing, figures, both bounds met at every side
+        # state (the report's definition takes one state per arc: beyond it, a note)
+        ch = b["chosen"]
+        if ch is None:
+            book.cover(rep, "%s chosen line" % c, "missing")
+        else:
+            where = "%s chosen %s" % (c, ch["label"])
+            same = chosen and sz_key(chosen[0]["sz"]) == sz_key(ch["sz"])
+            book.check(rep, "choice", where, bool(same), "the chosen line names %s, the table's chosen row %s" % (
+                ch["label"], chosen[0]["label"] if chosen else "none"))
+            well = sz_well_of(b, ch["sz"])
+            try:
+                x = m["cands"].get(sz_tag(ch["sz"], float(well)))
+            except (TypeError, ValueError):
+                x = None
+            if x is None:
+                book.cover(rep, where, "not measured by the audit")
+            else:
+                book.add(rep, "sizeleak", where + " leak125", ch["leak125"], x["leak125"], 1e12)
+                book.add(rep, "sizeleak", where + " leak25", ch["leak25"], x["leak25"], 1e12)
+                mine = [sz_fig(x, "d20"), sz_fig(x, "fo4")]
+                book.add(rep, "delay", where + " d20", ch["d20"], mine[0], 1e9)
+                book.add(rep, "delay", where + " fo4", ch["fo4"], mine[1], 1e9)
+                ok, why = sz_verdict("<- chosen", (ch["d20"], ch["fo4"]), [v * 1e9 if v is not None else None for v in mine], bounds)
+                book.check(rep, "verdict", where, ok, why)
+                for what, bd in (("d20", bounds[0]), ("fo4", bounds[1])):
+                    xa = x.get(what)
+                    if xa is not None and xa * 1e9 * (1 - TOL["delay"]) > bd:
+                        book.notes.append("sizing.txt: %s: %s %.4g ns at %s, past the %.3f ns bound at a side state the "
+                                          "report's definition (one state per arc) leaves out" % (where, what, xa * 1e9, x[what + "_at"], bd))
+            scale = os.path.join(C.BUILD, "thickhop", "size", c + ".scale")
+            if os.path.exists(scale):
+                sd = read_scale(scale)
+                book.check(rep, "choice", "%s .scale" % c, sd is not None and sz_key(sd) == sz_key(ch["sz"]),
+                           "%s holds %s, the report chose %s" % (scale, sz_key(sd) if sd else "no sizing dict", sz_key(ch["sz"])))
+            # nothing that meets both bounds leaks less than the choice (the report's figures)
+            try:
+                c125 = float(ch["leak125"])
+                cheaper = [r["label"] for r in b["rows"] if r["verdict"] == "meets" and float(r["leak125"]) < c125]
+            except ValueError:
+                cheaper = ["(figures not numbers)"]
+            book.check(rep, "choice", "%s least leaky" % c, not cheaper, "rows that meet both bounds and leak less: %s" % ", ".join(cheaper))
+        # the next less leaky candidate simulated, and the floor
+        nx = b["next"]
+        if nx is not None:
+            where = "%s next %s" % (c, nx["label"])
+            well = sz_well_of(b, nx["sz"])
+            x = m["cands"].get(sz_tag(nx["sz"], float(well))) if well is not None else None
+            if x is None:
+                book.cover(rep, where, "not measured by the audit (no row of its lengths gives its well)")
+            else:
+                book.add(rep, "sizeleak", where + " leak125", nx["leak125"], x["leak125"], 1e12)
+                mine = [sz_fig(x, "d20"), sz_fig(x, "fo4")]
+                book.add(rep, "delay", where + " d20", nx["d20"], mine[0], 1e9)
+                book.add(rep, "delay", where + " fo4", nx["fo4"], mine[1], 1e9)
+                ok, why = sz_verdict(nx["what"], (nx["d20"], nx["fo4"]), [v * 1e9 if v is not None else None for v in mine], bounds)
+                book.check(rep, "verdict", where, ok, why)
+            if ch is not None:
+                try:
+                    ok = float(nx["leak125"]) <= float(ch["leak125"])
+                except ValueError:
+                    ok = False
+                book.check(rep, "choice", where + " less leaky", ok, "%s pW, the chosen %s pW" % (nx["leak125"], ch["leak125"]))
+        fl = b["floor"]
+        if fl is None:
+            book.cover(rep, "%s floor" % c, "missing")
+        else:
+            where = "%s floor %s" % (c, fl["label"])
+            well = sz_well_of(b, fl["sz"])
+            x = m["cands"].get(sz_tag(fl["sz"], float(well))) if well is not None else None
+            if x is None:
+                book.cover(rep, where, "not measured by the audit (no row of its lengths gives its well)")
+            else:
+                book.add(rep, "sizeleak", where + " leak125", fl["leak125"], x["leak125"], 1e12)
+                book.add(rep, "sizeleak", where + " leak25", fl["leak25"], x["leak25"], 1e12)
+            try:
+                low = [r["label"] for r in b["rows"] if float(r["leak125"]) < float(fl["leak125"])]
+            except ValueError:
+                low = ["(figures not numbers)"]
+            book.check(rep, "choice", where + " least", not low, "rows below the floor: %s" % ", ".join(low))
 
 
 def lsup_point(meas, corner, T, lv):
@@ -1139,17 +1818,20 @@ def cmp_lsup(book, meas, path):
             book.cover(rep, "section 3", "%d of 8 leakage rows read" % n3)
 
 
-def compare(meas_path, rep_dir, quiet=False):
-    """-> Book; prints the tables unless quiet"""
+def compare(meas_path, rep_dir, quiet=False, only=None):
+    """-> Book; prints the tables unless quiet; ONLY "sizing": sizing.txt alone"""
     with open(meas_path) as f:
         meas = json.load(f)
     book = Book()
-    cmp_leakage(book, meas, os.path.join(rep_dir, "leakage.txt"))
+    reports = ("sizing.txt",) if only == "sizing" else ("leakage.txt", "sizing.txt", "lsup_1.txt")
+    if only is None:
+        cmp_leakage(book, meas, os.path.join(rep_dir, "leakage.txt"))
     cmp_sizing(book, meas, os.path.join(rep_dir, "sizing.txt"))
-    cmp_lsup(book, meas, os.path.join(rep_dir, "lsup_1.txt"))
+    if only is None:
+        cmp_lsup(book, meas, os.path.join(rep_dir, "lsup_1.txt"))
     if not quiet:
         print("figaudit compare: %s against %s" % (rep_dir, meas_path))
-        for report in ("leakage.txt", "sizing.txt", "lsup_1.txt"):
+        for report in reports:
             print("\n%s" % report)
             print("  %-9s %5s %9s %7s %-7s %s" % ("kind", "n", "worst", "limit", "result", "where"))
             for (r, kind), row in sorted(book.rows.items()):
@@ -1173,7 +1855,9 @@ def compare(meas_path, rep_dir, quiet=False):
 
 
 # =====================================================================  plant
-def plant(meas_path):
+def plant(meas_path, only=None):
+    """damaged copies of the reports (ONLY "sizing": sizing.txt's plants alone), each
+    judged by compare against the last measurements: every damage must be caught"""
     src = REPORTS
     plants = []
 
@@ -1182,7 +1866,8 @@ def plant(meas_path):
         shutil.rmtree(d, ignore_errors=True)
         os.makedirs(d)
         for f in ("leakage.txt", "sizing.txt", "lsup_1.txt"):
-            shutil.copy(os.path.join(src, f), d)
+            if os.path.exists(os.path.join(src, f)) or only is None:
+                shutil.copy(os.path.join(src, f), d)
         return d
 
     def edit(d, f, fn):
@@ -1207,57 +1892,70 @@ def plant(meas_path):
         new = new.rjust(len(old)) if len(new) <= len(old) else new
         return line[:a] + new + line[b:]
 
-    # a leakage sum x 2: the first thick row with a non-zero 25 C sum
-    d = copy("leak_x2")
+    if only is None:
+        # a leakage sum x 2: the first thick row with a non-zero 25 C sum
+        d = copy("leak_x2")
 
-    def f1(l):
-        w = l.split()
-        if len(w) == 8 and w[0] != "cell" and w[3] not in ("-", "0"):
-            return tok_sub(l, 3, "%.4g" % (2 * float(w[3]))), "%s thick 25C sum" % w[0]
-    plants.append(("leakage sum x2", d, "leakage.txt", edit(d, "leakage.txt", f1)))
-    # a sizing delay / 2: the chosen candidate of the first table
-    d = copy("size_delay_half")
+        def f1(l):
+            w = l.split()
+            if len(w) == 8 and w[0] != "cell" and w[3] not in ("-", "0"):
+                return tok_sub(l, 3, "%.4g" % (2 * float(w[3]))), "%s thick 25C sum" % w[0]
+        plants.append(("leakage sum x2", d, "leakage.txt", edit(d, "leakage.txt", f1)))
+    # sizing.txt: the chosen row of the first table, one figure damaged (token index from
+    # the row's own layout: a stacked sizing takes two tokens)
     state = {"cell": None}
 
-    def f2(l):
+    def chosen_row(l, what, fn):
         m = re.match(r"^(\w+)\s+bound", l)
         if m:
             state["cell"] = m.group(1)
-        if "<- chosen" in l and state["cell"]:
+        if l.rstrip().endswith("<- chosen") and state["cell"]:
+            m = re.match(r"^\s+" + SZ_SIZING, l)
+            if not m:
+                return None
+            k = len(m.group(0).split())
+            col = {"leak125": k, "d20": k + 2, "fo4": k + 3}[what]
             w = l.split()
-            return tok_sub(l, 4, "%.3g" % (float(w[4]) / 2)), "%s s=%s worst delay" % (state["cell"], w[0])
-    plants.append(("sizing delay /2", d, "sizing.txt", edit(d, "sizing.txt", f2)))
-    # lsup_1: rise and fall delays swapped (section 2, LVPWR 1.8 V)
-    d = copy("lsup_swap")
+            return tok_sub(l, col, fn(w[col])), "%s %s %s" % (state["cell"], sz_label(l), what)
 
-    def f3(l):
-        w = l.split()
-        if len(w) == 12 and w[0] == "1.800":
-            return tok_sub(tok_sub(l, 4, w[5]), 5, w[4]), "section 2 LVPWR 1.800 td"
-    plants.append(("lsup_1 tdr/tdf swapped", d, "lsup_1.txt", edit(d, "lsup_1.txt", f3)))
-    # lsup_1: an energy x 2 (section 2, LVPWR 1.8 V, Ef VPWR)
-    d = copy("lsup_energy_x2")
+    for name, dname, what, fn in (("sizing delay /2", "size_delay_half", "d20", lambda t: "%.3f" % (float(t) / 2)),
+                                  ("sizing FO4 x2", "size_fo4_x2", "fo4", lambda t: "%.3f" % (float(t) * 2)),
+                                  ("sizing leak125 x2", "size_leak125_x2", "leak125", lambda t: "%.1f" % (float(t) * 2))):
+        d = copy(dname)
+        state["cell"] = None
+        plants.append((name, d, "sizing.txt", edit(d, "sizing.txt", lambda l: chosen_row(l, what, fn))))
+    if only is None:
+        # lsup_1: rise and fall delays swapped (section 2, LVPWR 1.8 V)
+        d = copy("lsup_swap")
 
-    def f4(l):
-        w = l.split()
-        if len(w) == 12 and w[0] == "1.800":
-            return tok_sub(l, 9, "%.2f" % (2 * float(w[9]))), "section 2 LVPWR 1.800 Ef VPWR"
-    plants.append(("lsup_1 energy x2", d, "lsup_1.txt", edit(d, "lsup_1.txt", f4)))
-    # lsup_1: a lowest working LVPWR 25 mV low (section 1, the first corner's -40 C)
-    d = copy("lsup_lowest_25mV")
+        def f3(l):
+            w = l.split()
+            if len(w) == 12 and w[0] == "1.800":
+                return tok_sub(tok_sub(l, 4, w[5]), 5, w[4]), "section 2 LVPWR 1.800 td"
+        plants.append(("lsup_1 tdr/tdf swapped", d, "lsup_1.txt", edit(d, "lsup_1.txt", f3)))
+        # lsup_1: an energy x 2 (section 2, LVPWR 1.8 V, Ef VPWR)
+        d = copy("lsup_energy_x2")
 
-    def f5(l):
-        w = l.split()
-        if len(w) == 4 and w[0] in ("tt", "ss", "ff", "sf", "fs") and re.match(r"^\d\.\d{3}$", w[1]):
-            return tok_sub(l, 1, "%.3f" % (float(w[1]) - 0.025)), "section 1 %s -40 C" % w[0]
-    plants.append(("lsup_1 lowest LVPWR -25 mV", d, "lsup_1.txt", edit(d, "lsup_1.txt", f5)))
+        def f4(l):
+            w = l.split()
+            if len(w) == 12 and w[0] == "1.800":
+                return tok_sub(l, 9, "%.2f" % (2 * float(w[9]))), "section 2 LVPWR 1.800 Ef VPWR"
+        plants.append(("lsup_1 energy x2", d, "lsup_1.txt", edit(d, "lsup_1.txt", f4)))
+        # lsup_1: a lowest working LVPWR 25 mV low (section 1, the first corner's -40 C)
+        d = copy("lsup_lowest_25mV")
+
+        def f5(l):
+            w = l.split()
+            if len(w) == 4 and w[0] in ("tt", "ss", "ff", "sf", "fs") and re.match(r"^\d\.\d{3}$", w[1]):
+                return tok_sub(l, 1, "%.3f" % (float(w[1]) - 0.025)), "section 1 %s -40 C" % w[0]
+        plants.append(("lsup_1 lowest LVPWR -25 mV", d, "lsup_1.txt", edit(d, "lsup_1.txt", f5)))
     bad = 0
     for name, d, rep, key in plants:
         if key is None:
             print("plant %-24s NOT PLANTED (no target line)" % name)
             bad += 1
             continue
-        book = compare(meas_path, d, quiet=True)
+        book = compare(meas_path, d, quiet=True, only=only)
         hit = [f for f in book.fails if f.startswith(rep) and key in f]
         print("plant %-28s  %-44s  %s" % (name, "%s: %s" % (rep, key), "caught" if hit else "NOT CAUGHT"))
         if hit:
@@ -1313,6 +2011,39 @@ def selftest():
                                  ("low0.6mV", 1.2244, 1.225, False), ("high0.4mV", 1.2254, 1.225, True),
                                  ("low0.4mV", 1.2246, 1.225, True), ("auditnone", 1.800, None, False)):
         case("audit.fig.lowest", cid, want, same_lowest(mine, rep), "report %.4f V, audit %s" % (rep, "none up to 1.80 V" if mine is None else "%.4f V" % mine))
+    # sizing bounds: 1.35 x the reference as printed (3 digits), on the 1 ps grid
+    for cid, b, r, want in (("ref0.264.bound0.356", "0.356", "0.264", True), ("ref0.264.bound0.357", "0.357", "0.264", True),
+                            ("ref0.264.bound0.355", "0.355", "0.264", False), ("ref0.264.bound0.358", "0.358", "0.264", False),
+                            ("ref0.264.ratio1.5nomargin", "0.396", "0.264", False), ("ref0.264.offgrid0.3565", "0.3565", "0.264", False),
+                            ("ref0.501.bound0.676", "0.676", "0.501", True), ("ref0.501.bound0.677", "0.677", "0.501", True),
+                            ("ref0.501.bound0.675", "0.675", "0.501", False), ("ref0.501.bound0.678", "0.678", "0.501", False),
+                            ("notanumber", "--", "0.264", False)):
+        case("audit.fig.bound", cid, want, sz_bound_ok(b, r), "bound %s ns, reference %s ns" % (b, r))
+    # sizing verdicts at bounds 0.400 / 0.300 ns: the report's own figures must give the
+    # word; the audit's figure overrules it only more than 15 % (of itself) past a bound
+    B = (0.400, 0.300)
+    for cid, word, rep, mine, want in (
+            ("meets.audit20over15.5pct", "meets", ("0.399", "0.299"), (0.400 * 1.005 / 0.85, 0.2), False),
+            ("meets.audit20over14.5pct", "meets", ("0.399", "0.299"), (0.400 * 0.995 / 0.85, 0.2), True),
+            ("chosen.auditfo4over15.5pct", "<- chosen", ("0.399", "0.299"), (0.3, 0.300 * 1.005 / 0.85), False),
+            ("chosen.auditfo4over14.5pct", "<- chosen", ("0.399", "0.299"), (0.3, 0.300 * 0.995 / 0.85), True),
+            ("misses20.audit20under15.5pct", "misses 20 fF", ("0.401", "0.2"), (0.400 * 0.995 / 1.15, 0.2), False),
+            ("misses20.audit20under14.5pct", "misses 20 fF", ("0.401", "0.2"), (0.400 * 1.005 / 1.15, 0.2), True),
+            ("missesFO4.auditfo4under15.5pct", "misses FO4", ("0.3", "0.301"), (0.3, 0.300 * 0.995 / 1.15), False),
+            ("missesFO4.auditfo4under14.5pct", "misses FO4", ("0.3", "0.301"), (0.3, 0.300 * 1.005 / 1.15), True),
+            ("both.audit20under15.5pct", "both bounds", ("0.401", "0.301"), (0.400 * 0.995 / 1.15, 0.4), False),
+            ("both.audit20under14.5pct", "both bounds", ("0.401", "0.301"), (0.400 * 1.005 / 1.15, 0.4), True),
+            ("meets.report20over1ps", "meets", ("0.401", "0.299"), (0.401, 0.299), False),
+            ("meets.report20atbound", "meets", ("0.400", "0.300"), (0.400, 0.300), True),
+            ("misses20.report20atbound", "misses 20 fF", ("0.400", "0.2"), (0.400, 0.2), False),
+            ("missesFO4.report20over1ps", "misses FO4", ("0.401", "0.301"), (0.401, 0.301), False),
+            ("bound1.reportfo4over1ps", "bound 1 (20 fF)", ("0.401", "0.301"), (0.401, 0.301), False),
+            ("bound2.report20atbound", "bound 2 (FO4)", ("0.400", "0.301"), (0.400, 0.301), True),
+            ("unknownword", "fine", ("0.3", "0.2"), (0.3, 0.2), False),
+            ("meets.auditnone", "meets", ("0.399", "0.299"), (None, None), True)):
+        ok, why = sz_verdict(word, rep, mine, B)
+        case("audit.fig.verdict", cid, want, ok, "'%s' report %s/%s ns, audit %s ns, bounds 0.400/0.300 ns%s" % (
+            word, rep[0], rep[1], "/".join("%.4g" % x if x is not None else "none" for x in mine), ": " + why if why else ""))
     for gid, cid, want, got, detail in lines:
         print("gate %s %s must=%s got=%s %s" % (gid, cid, "pass" if want else "fail", "pass" if got else "fail", detail))
         if got != want:
@@ -1324,9 +2055,8 @@ def selftest():
         bad.append("crossing")
     if abs(integral(t, v, 0.5, 3) - 3.0) > 1e-12:
         bad.append("integral")
-    walk = euler_walk(3)
-    if len(walk) != 24 or len({(i, v) for i, v in walk}) != 24:
-        bad.append("walk")
+    if sz_width_nm(550, 0.75, 420) != 420 or sz_width_nm(840, 1.5, 420) != 1260 or sz_width_nm(550, 1.5, 420) != 830:
+        bad.append("width grid")
     for b in bad:
         print("selftest: " + b)
     if bad:
@@ -1341,27 +2071,39 @@ def main():
     sub = ap.add_subparsers(dest="cmd", required=True)
     m = sub.add_parser("measure")
     m.add_argument("--jobs", type=int, default=os.cpu_count() or 1)
+    m.add_argument("--only", choices=("sizing",), help="only the sizing report's jobs (merged into figmeas.json)")
+    m.add_argument("--cells", help="with --only sizing: these cells (comma-separated) only")
     c = sub.add_parser("compare")
     c.add_argument("--meas", default=MEAS)
     c.add_argument("--reports", default=REPORTS)
-    sub.add_parser("plant")
+    c.add_argument("--only", choices=("sizing",), help="only sizing.txt")
+    p = sub.add_parser("plant")
+    p.add_argument("--only", choices=("sizing",), help="only sizing.txt's planted faults")
     sub.add_parser("selftest")
+    sub.add_parser("refs", help="the sizing cells with a kit twin: 'cell gds' per line (extract.sh kit)")
     a = ap.parse_args()
     if C.nokit():
         print(C.nokit())
         return 1
     if a.cmd == "measure":
-        return measure(max(1, a.jobs))
+        if a.cells and not a.only:
+            ap.error("--cells needs --only sizing")
+        return measure(max(1, a.jobs), a.only, cells=a.cells.split(",") if a.cells else None)
     if a.cmd == "compare":
         if not os.path.exists(a.meas):
             print("figaudit: no measurements %s (run measure)" % a.meas)
             return 1
-        return 1 if compare(a.meas, a.reports).fails else 0
+        return 1 if compare(a.meas, a.reports, only=a.only).fails else 0
+    if a.cmd == "refs":
+        for cell in sizing_cells():
+            if C.kit_twin(cell):
+                print(cell, C.kit_twin(cell))
+        return 0
     if a.cmd == "plant":
         if not os.path.exists(MEAS):
             print("figaudit: no measurements %s (run measure)" % MEAS)
             return 1
-        return plant(MEAS)
+        return plant(MEAS, only=a.only)
     return selftest()
 
 

@@ -37,6 +37,6 @@ for kind, spec in (("delay", 0.15), ("transition", 0.15), ("capacitance", 0.15),
          "" if extra is None else ", %s = %s, spec %s" % (extra[0], getattr(la, extra[0]), extra[1])))
 line("audit.lib.constraint", (la.CON_REL, la.CON_ABS) == (0.15, 0.050), "libaudit.py CON_REL, CON_ABS = %s, %s, spec 0.15, 0.050 ns" % (la.CON_REL, la.CON_ABS))
 fa = load("figaudit", "tests/audit/figaudit.py")
-for kind, spec in (("delay", 0.15), ("energy", 0.25), ("leakage", 0.25)):
+for kind, spec in (("delay", 0.15), ("energy", 0.25), ("leakage", 0.25), ("sizeleak", 0.05)):
     line("audit.fig." + kind, fa.TOL.get(kind) == spec, "figaudit.py TOL[%s] = %s, spec %s" % (kind, fa.TOL.get(kind), spec))
 PY

@@ -81,10 +81,13 @@ passed by the built library (case `built`).
 | `audit.lib.leakage` | Liberty leakage per state against the audit's measurement | 25 % of max(abs(sim), 1 fW) | two-sided | `high25.5pct`, `low25.5pct`, `belowfloor.high25.5pct`, `belowfloor.low25.5pct`, `signflipped` | `high24.5pct`, `low24.5pct`, `belowfloor.high24.5pct`, `belowfloor.low24.5pct`, `limit` |
 | `audit.lib.constraint` | setup / hold / recovery / removal against the audit's bisection | max(15 % of abs(sim), 50 ps) | two-sided | `at0.1ns.high51ps`, `at0.1ns.low51ps`, `at-0.2ns.high51ps`, `at-0.2ns.low51ps`, `at1ns.high15.5pct`, `at1ns.low15.5pct`, `at-0.8ns.high15.5pct`, `at-0.8ns.low15.5pct` | `at0.1ns.high49ps`, `at0.1ns.low49ps`, `at-0.2ns.high49ps`, `at-0.2ns.low49ps`, `at1ns.high14.5pct`, `at1ns.low14.5pct`, `at-0.8ns.high14.5pct`, `at-0.8ns.low14.5pct`, `limit` |
 | `audit.lib.sense` | Liberty / datasheet timing_sense against the edges the audit saw | exact | exact | `positive.seennegative`, `positive.seenboth`, `negative.seennone`, `nonunate.seenpositive` | `positive.seenpositive`, `negative.seennegative`, `nonunate.seenboth` |
-| `audit.fig.delay` | report delays (sizing.txt, lsup_1.txt) against the audit | 15 % + half the printed last digit | two-sided | `at1.2345.high15.5pct`, `at1.2345.low15.5pct`, `at0.0731.high15.5pct`, `at0.0731.low15.5pct`, `at-2.43.high15.5pct`, `at-2.43.low15.5pct`, `at5700.high15.5pct`, `at5700.low15.5pct`, `rounded0.30.reportlow.past`, `rounded0.30.reporthigh.past`, `notanumber`, `unmeasured` | `at1.2345.high14.5pct`, `at1.2345.low14.5pct`, `at0.0731.high14.5pct`, `at0.0731.low14.5pct`, `at-2.43.high14.5pct`, `at-2.43.low14.5pct`, `at5700.high14.5pct`, `at5700.low14.5pct`, `rounded0.30.reportlow.inside`, `rounded0.30.reporthigh.inside`, `limit` |
+| `audit.fig.delay` | report delays (sizing.txt: every Pareto row's, the next less leaky's and the chosen's d20 and FO4, the reference's; lsup_1.txt) against the audit | 15 % + half the printed last digit | two-sided | `at1.2345.high15.5pct`, `at1.2345.low15.5pct`, `at0.0731.high15.5pct`, `at0.0731.low15.5pct`, `at-2.43.high15.5pct`, `at-2.43.low15.5pct`, `at5700.high15.5pct`, `at5700.low15.5pct`, `rounded0.30.reportlow.past`, `rounded0.30.reporthigh.past`, `notanumber`, `unmeasured` | `at1.2345.high14.5pct`, `at1.2345.low14.5pct`, `at0.0731.high14.5pct`, `at0.0731.low14.5pct`, `at-2.43.high14.5pct`, `at-2.43.low14.5pct`, `at5700.high14.5pct`, `at5700.low14.5pct`, `rounded0.30.reportlow.inside`, `rounded0.30.reporthigh.inside`, `limit` |
 | `audit.fig.energy` | report energies (lsup_1.txt) against the audit | 25 % + half the printed last digit | two-sided | `at1.2345.high25.5pct`, `at1.2345.low25.5pct`, `at0.0731.high25.5pct`, `at0.0731.low25.5pct`, `at-2.43.high25.5pct`, `at-2.43.low25.5pct`, `at5700.high25.5pct`, `at5700.low25.5pct`, `rounded0.30.reportlow.past`, `rounded0.30.reporthigh.past`, `notanumber`, `unmeasured` | `at1.2345.high24.5pct`, `at1.2345.low24.5pct`, `at0.0731.high24.5pct`, `at0.0731.low24.5pct`, `at-2.43.high24.5pct`, `at-2.43.low24.5pct`, `at5700.high24.5pct`, `at5700.low24.5pct`, `rounded0.30.reportlow.inside`, `rounded0.30.reporthigh.inside`, `limit` |
-| `audit.fig.leakage` | report leakage (leakage.txt, sizing.txt, lsup_1.txt) against the audit | 25 % + half the printed last digit; a bare 0 exact | two-sided | `at1.2345.high25.5pct`, `at1.2345.low25.5pct`, `at0.0731.high25.5pct`, `at0.0731.low25.5pct`, `at-2.43.high25.5pct`, `at-2.43.low25.5pct`, `at5700.high25.5pct`, `at5700.low25.5pct`, `rounded0.30.reportlow.past`, `rounded0.30.reporthigh.past`, `zero.bare.high1e-3`, `zero.bare.low1e-9`, `zero.0.00.high.past`, `zero.0.00.low.past`, `notanumber`, `unmeasured` | `at1.2345.high24.5pct`, `at1.2345.low24.5pct`, `at0.0731.high24.5pct`, `at0.0731.low24.5pct`, `at-2.43.high24.5pct`, `at-2.43.low24.5pct`, `at5700.high24.5pct`, `at5700.low24.5pct`, `rounded0.30.reportlow.inside`, `rounded0.30.reporthigh.inside`, `zero.exact`, `zero.0.00.high.inside`, `zero.0.00.low.inside`, `limit` |
+| `audit.fig.leakage` | report leakage (leakage.txt, lsup_1.txt) against the audit | 25 % + half the printed last digit; a bare 0 exact | two-sided | `at1.2345.high25.5pct`, `at1.2345.low25.5pct`, `at0.0731.high25.5pct`, `at0.0731.low25.5pct`, `at-2.43.high25.5pct`, `at-2.43.low25.5pct`, `at5700.high25.5pct`, `at5700.low25.5pct`, `rounded0.30.reportlow.past`, `rounded0.30.reporthigh.past`, `zero.bare.high1e-3`, `zero.bare.low1e-9`, `zero.0.00.high.past`, `zero.0.00.low.past`, `notanumber`, `unmeasured` | `at1.2345.high24.5pct`, `at1.2345.low24.5pct`, `at0.0731.high24.5pct`, `at0.0731.low24.5pct`, `at-2.43.high24.5pct`, `at-2.43.low24.5pct`, `at5700.high24.5pct`, `at5700.low24.5pct`, `rounded0.30.reportlow.inside`, `rounded0.30.reporthigh.inside`, `zero.exact`, `zero.0.00.high.inside`, `zero.0.00.low.inside`, `limit` |
 | `audit.fig.lowest` | lsup_1.txt lowest working LVPWR against the audit's scan | the same 25 mV grid point (0.5 mV) | two-sided | `gridstep.low`, `gridstep.high`, `high0.6mV`, `low0.6mV`, `auditnone` | `equal`, `high0.4mV`, `low0.4mV` |
+| `audit.fig.sizeleak` | sizing.txt leakage sums (125 C, 25 C) of every row, the chosen, the next less leaky and the floor against the audit's candidate netlists | 5 % + half the printed last digit | two-sided | `at1.2345.high5.5pct`, `at1.2345.low5.5pct`, `at0.0731.high5.5pct`, `at0.0731.low5.5pct`, `at-2.43.high5.5pct`, `at-2.43.low5.5pct`, `at5700.high5.5pct`, `at5700.low5.5pct`, `rounded0.30.reportlow.past`, `rounded0.30.reporthigh.past`, `notanumber`, `unmeasured` | `at1.2345.high4.5pct`, `at1.2345.low4.5pct`, `at0.0731.high4.5pct`, `at0.0731.low4.5pct`, `at-2.43.high4.5pct`, `at-2.43.low4.5pct`, `at5700.high4.5pct`, `at5700.low4.5pct`, `rounded0.30.reportlow.inside`, `rounded0.30.reporthigh.inside`, `limit` |
+| `audit.fig.bound` | sizing.txt bounds against 1.5 x 0.90 x the reference's figure as printed | on the 1 ps grid, from some reference within the printed one's half digit | two-sided | `ref0.264.bound0.355`, `ref0.264.bound0.358`, `ref0.264.ratio1.5nomargin`, `ref0.264.offgrid0.3565`, `ref0.501.bound0.675`, `ref0.501.bound0.678`, `notanumber` | `ref0.264.bound0.356`, `ref0.264.bound0.357`, `ref0.501.bound0.676`, `ref0.501.bound0.677` |
+| `audit.fig.verdict` | sizing.txt verdict of a row (meets, misses 20 fF / FO4, chosen; the next less leaky's bound missed) against the report's own figures and the audit's | the report's figures give the verdict exactly; the audit's figure overrules it more than 15 % (of itself) past a bound | two-sided | `meets.audit20over15.5pct`, `chosen.auditfo4over15.5pct`, `misses20.audit20under15.5pct`, `missesFO4.auditfo4under15.5pct`, `both.audit20under15.5pct`, `meets.report20over1ps`, `misses20.report20atbound`, `missesFO4.report20over1ps`, `bound1.reportfo4over1ps`, `unknownword` | `meets.audit20over14.5pct`, `chosen.auditfo4over14.5pct`, `misses20.audit20under14.5pct`, `missesFO4.auditfo4under14.5pct`, `both.audit20under14.5pct`, `meets.report20atbound`, `bound2.report20atbound`, `meets.auditnone` |
 | `nokit.make` | `make` without the kit (exit status, whole output, files created, time); with the kit, its first line | refused: exit != 0, exactly one line `nokit: ...` naming what is missing, nothing created, <= 3 s; with the kit: not refused | exact (time one-sided) | `no-pdk-root`, `empty-pdk-root`, `partial-kit`, `pdk-nokit` | `kit` |
 | `nokit.make_test` | `make test`, the same | the same | exact (time one-sided) | `no-pdk-root`, `empty-pdk-root`, `partial-kit`, `pdk-nokit` | `kit` |
 | `nokit.ci` | `bash .ci/run` before installing anything, the same | the same | exact (time one-sided) | `no-pdk-root`, `empty-pdk-root`, `partial-kit`, `pdk-nokit` | `kit` |
