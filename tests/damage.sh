@@ -228,9 +228,10 @@ fi
 
 # 14. the independent audit (issue 14): a Liberty table x2, rise and fall tables swapped,
 #     a timing_sense flipped, setup and hold exchanged, cell_leakage_power set to the
-#     largest state, an energy table swapped; in the reports a leakage sum x2, a sizing
-#     delay halved, lsup_1's delays swapped, an energy x2, a lowest LVPWR 25 mV low.  Each
-#     damaged copy is judged against the audit's last measurements (tests/audit/run.sh)
+#     largest state, an energy table swapped; in the reports a leakage sum x2, the chosen
+#     sizing's 20 fF delay halved, its FO4 delay and its 125 C leakage x2, lsup_1's delays
+#     swapped, an energy x2, a lowest LVPWR 25 mV low.  Each damaged copy is judged
+#     against the audit's last measurements (tests/audit/run.sh)
 d=$D/audit; mkdir -p $d
 (cd $TOP_DIR && tests/audit/run.sh plant) >$d/plant.txt 2>&1
 # libaudit: "NAME TARGET | CAUGHT BY"; figaudit: "plant NAME  REPORT: KEY  caught"
@@ -245,7 +246,7 @@ grep -E '^plant ' $d/plant.txt | while read -r _ line; do
     name=$(echo "$line" | sed -E 's/ {2,}.*//'); row "report: $name" "figaudit" $res
 done
 [ "$n0" = 6 ] || row "Liberty faults planted" "$n0 of 6 rows in $d/plant.txt" FAIL
-[ "$(grep -c '^plant ' $d/plant.txt)" = 5 ] || row "report faults planted" "$(grep -c '^plant ' $d/plant.txt) of 5 rows in $d/plant.txt" FAIL
+[ "$(grep -c '^plant ' $d/plant.txt)" = 7 ] || row "report faults planted" "$(grep -c '^plant ' $d/plant.txt) of 7 rows in $d/plant.txt" FAIL
 
 n=$(grep -c ' caught$' $sum); f=$(grep -c ' FAIL$' $sum)
 echo "planted faults: $n caught, $f missed" >>$sum

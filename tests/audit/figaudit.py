@@ -2,10 +2,11 @@
 """Independent re-measurement of the figures the project reports outside the Liberty
 (issue 14): build/thickhop/reports/{leakage,sizing,lsup_1}.txt.
 
-    figaudit.py measure [--jobs N]            -> build/audit/figmeas.json
-    figaudit.py compare [--meas F] [--reports DIR]
-    figaudit.py plant                          damaged report copies must be caught
+    figaudit.py measure [--jobs N] [--only sizing [--cells a,b]]   -> build/audit/figmeas.json
+    figaudit.py compare [--meas F] [--reports DIR] [--only sizing]
+    figaudit.py plant [--only sizing]          damaged report copies must be caught
     figaudit.py selftest                       the gates just past their limits
+    figaudit.py refs                           sized cells with a kit twin (extract.sh kit)
 
 Own netlists, own decks, own measurement code (waveforms are written by ngspice's wrdata
 and measured here: crossings, integrals, interpolation).  Nothing of scripts/ or
@@ -15,16 +16,22 @@ thickhop/ is imported, called or read at run time.
   some nodes too much junction area, see extract.tcl).  Leakage: one instance per cell,
   capacitors dropped, one op per input state; dfrtp_1: one transient through its 12
   states, each set by edges and read 2 ms after its last edge.
-- sizing.txt: the candidates' netlists written here from cells/<cell>.cdl (model mapped,
-  L = 0.5 um, W = max(0.42 um, s x W_src) on a 10 nm grid); delays from one transient
-  per cell that toggles every input in every side state both ways (an Euler walk of the
-  input cube), the worst over every input -> output change.
+- sizing.txt (issue 31): measure reads which candidates the report names (its Pareto
+  rows, the next less leaky, the floor, the chosen; their widths, lengths, stacking and
+  well) and simulates them from netlists written here from cells/<cell>.cdl (see "sizing
+  jobs" for the definitions), with the reference: the kit's cell of the same name (the
+  audit's own extraction of the kit's GDS, build/audit/pexkit) or ours at sn 1 sp 1 ln 500
+  lp 500.  Leakage: one op per input state at 125 and 25 C; d20 and FO4: one transient
+  per deck, every arc's cell switching at once (the rows at the first sensitising side
+  state of each (input, output), the chosen and the reference at every one).  The kit's
+  FET models are cut per width by the audit (sz_models) for ngspice's set-up time.
 - lsup_1.txt: one pulse per LVPWR (100 ps edges, 5 fF, 30 ns windows), every 0.1 V and
   then every 25 mV around the edge of function, per corner and temperature.
 Benches: one thread per ngspice, one folder per job under build/audit/figwork, gmin 1e-20,
 limits by count; nothing is random (no seed needed).
 
-Tolerances (issue 14): delay and transition 15 %, energy and leakage 25 %, relative to
+Tolerances (issue 14): delay and transition 15 %, energy and leakage 25 % (the sizing
+report's leakage sums 5 %: both sides simulate the same netlist definition), relative to
 the audit's value, plus half a unit of the report's last printed digit (a figure printed
 as 0.00 cannot be checked to better than 0.005).
 """

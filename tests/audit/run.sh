@@ -1,6 +1,6 @@
 #!/bin/bash
 # The independent audit (issue 14), end to end: the gates' self-tests, the audit's own
-# extraction (tests/audit/extract.sh), the Liberty and the datasheets (libaudit.py), the
+# extraction (tests/audit/extract.sh; also the kit's twins of the sized cells), the Liberty and the datasheets (libaudit.py), the
 # leakage, sizing and level-shifter reports (figaudit.py).  Full tables in
 # build/audit/libaudit.txt and build/audit/figaudit.txt; one summary line on stdout.
 #   tests/audit/run.sh          measure and compare; exit 1 on any disagreement
@@ -32,7 +32,7 @@ py tests/audit/figaudit.py compare >$A/figaudit.txt 2>&1; c2=$?
 dt=$(( $(date +%s) - t0 ))
 nlib=$(awk '/^entry type/ {on = 1; next} on && NF == 0 {exit} on {n++} END {print n + 0}' $A/libaudit.txt 2>/dev/null)
 nsam=$(awk '/^entry type/ {on = 1; next} on && NF == 0 {exit} on && $0 !~ /^structure|^coverage/ {for (i = 1; i <= NF; i++) if ($i ~ /^[0-9]+$/) {s += $i; break}} END {print s + 0}' $A/libaudit.txt 2>/dev/null)
-nfig=$(grep -E '^\s+(leakage|delay|energy|lowest)' $A/figaudit.txt 2>/dev/null | awk '{s += $2} END {print s + 0}')
+nfig=$(grep -E '^\s+(leakage|sizeleak|delay|energy|lowest)' $A/figaudit.txt 2>/dev/null | awk '{s += $2} END {print s + 0}')
 ok=pass
 { [ $m1 = 0 ] && [ $m2 = 0 ] && [ $c1 = 0 ] && [ $c2 = 0 ] && [[ "$st1" == "selftest ok"* ]] && [[ "$st2" == "selftest ok"* ]]; } || ok=FAIL
 printf 'Liberty+datasheets %s rows, %s samples: %s; reports %s figures: %s; %s / %s; %d s %s\n' \

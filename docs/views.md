@@ -110,16 +110,24 @@ states. `tests/audit/run.sh` runs it; the tables go to `build/audit/libaudit.txt
   shape against CONVENTIONS (a timing group per sensitising state of a non-unate pair, an
   input-pin group per quiet state, `capacitance` the mean of rise and fall,
   `cell_leakage_power` the mean of the states); every datasheet figure at all four
-  corners; every figure of `leakage.txt` (source and thick), of `sizing.txt` (every
-  candidate's worst delay over every sensitising side state, and its leakage sums, on
-  netlists built from the CDL) and of `lsup_1.txt` (lowest working LVPWR per corner and
+  corners; every figure of `leakage.txt` (source and thick), of `sizing.txt` (per cell
+  the reference's 20 fF and FO4 delays, the kit's cell from the audit's own extraction of
+  the kit's GDS, or ours at `sn 1 sp 1 ln 500 lp 500`; the bounds, 1.5 x 0.90 x the
+  reference on the 1 ps grid; every Pareto row's, the next less leaky's, the floor's and
+  the chosen's leakage sums at 125 and 25 C and their d20 and FO4 on netlists built from
+  the CDL with the row's widths, lengths, stacking, junction geometry and well diode; each
+  verdict against the report's own figures and, more than 15 % past a bound, the audit's;
+  the choice against the table and `<cell>.scale`; the chosen's and the reference's
+  delays also at every sensitising side state, a note where that is past a bound) and of
+  `lsup_1.txt` (lowest working LVPWR per corner and
   temperature, delays, energies, leakage currents). An entry type the Liberty holds and
   the audit did not sample fails the audit, as does a table type it does not know.
 - *Gates*: delay and transition 15 % (delays near zero at 1.5-4 ns slews: against at least
   0.1 ns, i.e. 15 ps), capacitance 15 %, energy 25 % (against at least 2 fJ, and for an
   output's table at least 5 % of its load's C V^2: a tool adds C V^2 / 2 per transition on
   top, and between grid points a curve that swings from -7 to +15 fJ between two loads is
-  interpolated 1 fJ off), leakage 25 % (floor 1 fW, the reported resolution),
+  interpolated 1 fJ off), leakage 25 % (floor 1 fW, the reported resolution; the sizing
+  report's leakage sums 5 %: the same netlist definition on both sides),
   constraints max(15 %, 50 ps), timing_sense exact; the lowest working LVPWR equal on the
   25 mV grid. `libaudit.py selftest` and `figaudit.py selftest` put every gate just past
   its limit on both sides (15.5 % fails, 14.5 % passes; 51 ps fails where 50 ps governs,
@@ -127,8 +135,8 @@ states. `tests/audit/run.sh` runs it; the tables go to `build/audit/libaudit.txt
 - *Planted faults* (damage stage, judged against the last measurements): a Liberty table
   x2, rise and fall tables swapped, a timing_sense flipped, setup and hold exchanged,
   `cell_leakage_power` set to the largest state, an energy table swapped; a leakage sum
-  x2, a sizing delay halved, lsup_1's delays swapped, an lsup_1 energy x2, a lowest LVPWR
-  25 mV low.
+  x2, the chosen sizing's 20 fF delay halved, its FO4 delay x2, its 125 C leakage x2,
+  lsup_1's delays swapped, an lsup_1 energy x2, a lowest LVPWR 25 mV low.
 - *Measured* (clean clone, 2 cores, 124-161 s with extraction and self-tests; worst error
   per entry type, all within their gates; 7103 Liberty and datasheet samples, 442 report
   figures):
