@@ -146,7 +146,7 @@ proc cand_devs {cell sizing} {
     return [thickhop::map_devices]
 }
 proc candidates {cell} {
-    global T SCALES
+    global T SCALES SPAN_OUT
     set LS [dict get $T lchoices]
     set cands {}; set sigs {}; set unfit 0; set wide 0
     foreach stack [dict get $T stacks] {
