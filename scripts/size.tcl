@@ -68,6 +68,8 @@ proc meets {worst bound} { return [expr {$worst <= $bound}] }
 # less was simulated (else "" : the search must go on); none at all stops with an error
 proc choose {cell rows b20 bfo4 {final 0}} {
     foreach r [lsort -command cmp_leak $rows] {
+        # refused by the engine (it cannot draw it): never the choice
+        if {[dict exists $r refused]} continue
         if {[dict get $r d20] eq "" || [dict get $r fo4] eq ""} {
             if {[dict exists $r skip]} continue
             if {$final} continue
@@ -123,22 +125,24 @@ proc well_width {devs} {
     dict for {c l} $cols { incr w [expr {int(ceil(($l + $COLPITCH0) / double($g))) * $g}] }
     return [expr {int(ceil($w / double($s))) * $s}]
 }
-# The engine's own verdict on a sizing near the tap span (the width estimate is within
-# about 15 % of what the engine draws: reports/lfit.txt): the cell built into a scratch
-# folder; 0 when the engine refuses it as wider than the tap span, an error for any other
-# refusal.  Candidates estimated beyond SPAN_OUT x the span are dropped unbuilt; a choice
-# estimated beyond SPAN_CHECK x the span is built before it is taken.
+# The engine's own verdict on a sizing: the cell built into a scratch folder.  Returns ""
+# when the engine draws it, else the reason it refused (wider than the tap span; a net it
+# cannot route: n and p of very different L put their terminals apart, e.g. inv_1 at n L
+# 1.0 um, p L 0.5 um); any other refusal is an error.  Candidates estimated beyond
+# SPAN_OUT x the span are dropped unbuilt; every choice is built before it is taken.
 set SPAN_OUT 1.2
-set SPAN_CHECK 0.7
-proc engine_fits {cell sizing dir} {
+set SPAN_CHECK 0
+proc engine_refuses {cell sizing dir} {
     global root
     file delete -force $dir
     file mkdir $dir
-    if {![catch {exec env TH_SIZE=$sizing [file join $root scripts build_cell.sh] thick $cell $dir >& [file join $dir fit.log]}]} { return 1 }
+    if {![catch {exec env TH_SIZE=$sizing [file join $root scripts build_cell.sh] thick $cell $dir >& [file join $dir fit.log]}]} { return "" }
     set t [read [set f [open [file join $dir fit.log]]]]; close $f
-    if {[regexp {a row may run between tap cells} $t]} { return 0 }
+    if {[regexp {a row may run between tap cells} $t]} { return "wider than the tap span" }
+    if {[regexp {cannot route net (\S+)} $t -> net]} { return "cannot route net $net" }
     error "size: $cell at {$sizing}: the engine refused it: [string trim $t]"
 }
+proc engine_fits {cell sizing dir} { return [expr {[engine_refuses $cell $sizing $dir] eq ""}] }
 if {[info exists ::size_gates_only]} return
 
 source [file join $root thickhop bench.tcl]
@@ -421,12 +425,13 @@ while {1} {
     foreach o $open { lappend rows [dict create id g[lindex $o 0] leak125 [lindex $o 1] leak25 [lindex $o 2] d20 "" fo4 ""] }
     set choice [choose $cell $rows $b20 $bfo4]
     if {$choice ne "" && [dict get $choice well] > $SPAN_CHECK * [dict get $T tap_span]} {
-        if {![engine_fits $cell [dict get $choice sizing] [file join $work fit]]} {
+        set why [engine_refuses $cell [dict get $choice sizing] [file join $work fit]]
+        if {$why ne ""} {
             set r [dict get $byid [dict get $choice id]]
             dict set r skip 1; dict set r refused 1
             dict set byid [dict get $choice id] $r
-            lappend refused [dict get $choice sizing]
-            puts "size $cell: {[dict get $choice sizing]} refused by the engine (wider than the tap span)"
+            lappend refused "{[dict get $choice sizing]}: $why"
+            puts "size $cell: {[dict get $choice sizing]} refused by the engine: $why"
             continue
         }
     }
@@ -541,7 +546,7 @@ proc szs {r} {
 set L {}
 lappend L [format "%-10s bound %.3f ns at 20 fF, %.3f ns FO4 (%.1f x %s: %.3f / %.3f ns, x %.2f for the layout's wiring; tt 25 C %.1f V, slew 0.25 ns)" \
     $cell $b20 $bfo4 $RATIO $refname $ref20 $reffo4 $LAYOUT_MARGIN $vdd]
-if {[llength $refused]} { lappend L "  refused by the engine as wider than the tap span: [join $refused {; }]" }
+if {[llength $refused]} { lappend L "  refused by the engine (built before taken): [join $refused {; }]" }
 lappend L [format "  search: %d candidates (%d more too wide for the row, %d of them estimated wider than 1.2 tap spans) in %d groups of equal lengths and stacking; leakage of %d, delays of %d in %d batches, %d skipped as slower than a miss" \
     $nc $unfit $unspan [dict size $groups] $nleak $nsim $batch $nskip]
 lappend L [format "  %-34s %9s %9s %8s %8s %6s %s" sizing "leak125pW" "leak25pW" "d20ns" "fo4ns" "well" ""]

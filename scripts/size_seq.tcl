@@ -601,7 +601,7 @@ while {1} {
             set r [dict get $byid [dict get $choice id]]
             dict set r skip 1
             dict set byid [dict get $choice id] $r
-            puts "size_seq $cell: {[dict get $choice sizing]} refused by the engine (wider than the tap span)"
+            puts "size_seq $cell: {[dict get $choice sizing]} refused by the engine"
             continue
         }
     }
