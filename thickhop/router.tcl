@@ -34,6 +34,17 @@ proc thickhop::clear {net L x0 y0 x1 y1} {
             if {$x0 - $s < $c && $a < $x1 + $s && $y0 - $s < $d && $b < $y1 + $s} { return 0 }
         }
     }
+    # li1 over a terminal of its own net lines up with it across the wire (or spans it):
+    # a partial overlap leaves a jog whose corners lie less than a wire width apart (the
+    # n and p terminals of a column at different gate lengths sit a little apart in x)
+    if {$L eq "li"} {
+        variable sdterms
+        foreach t $sdterms {
+            lassign $t n a b c d
+            if {$n ne $net || $x1 <= $a || $x0 >= $c || $y1 <= $b || $y0 >= $d} continue
+            if {!($x0 <= $a && $x1 >= $c) && !($x0 >= $a && $x1 <= $c)} { return 0 }
+        }
+    }
     return 1
 }
 
