@@ -352,6 +352,8 @@ proc thickhop::search {net tree tgt xs ys} {
             if {[dict exists $dist $nd2] && $nc >= [dict get $dist $nd2]} continue
             if {$kind eq "via"} {
                 if {![via_ok $net $x $y]} continue
+                # and clear of the vias earlier on this path (mcons only holds committed ones)
+                if {![path_vias_ok $prev $best $x $y]} continue
             } elseif {![clear $net $L2 {*}[seg_rect $L2 $x $y $x2 $y2]]} continue
             dict set dist $nd2 $nc
             dict set prev $nd2 $best
@@ -362,6 +364,25 @@ proc thickhop::search {net tree tgt xs ys} {
         }
     }
     return ""
+}
+
+# The vias (layer changes) on the path that ends at node nd, walked back through prev:
+# is a new via at (x, y) at least a cut and its spacing away from each (mcon.2)?
+proc thickhop::path_vias_ok {prev nd x y} {
+    variable R
+    set d [expr {[dict get $R cut] + [dict get $R mcon_s]}]
+    upvar 1 xs xs ys ys
+    lassign [split $nd ,] L0 i0 j0
+    while {[dict exists $prev $nd]} {
+        set p [dict get $prev $nd]
+        lassign [split $p ,] L1 i1 j1
+        if {$L1 ne $L0} {
+            set vx [lindex $xs $i1]; set vy [lindex $ys $j1]
+            if {!($vx == $x && $vy == $y) && abs($vx - $x) < $d && abs($vy - $y) < $d} { return 0 }
+        }
+        lassign [list $p $L1 $i1 $j1] nd L0 i0 j0
+    }
+    return 1
 }
 
 proc thickhop::blocks_pending {net x y} {
