@@ -189,4 +189,11 @@ Sixteen orders were tried; the former (carry first) needed 1.5 sites per gap, 32
 - A terminal's own centre column stays in the router's grid even when another terminal's
   centre lies less than a wire width away: the n and p devices of a column at different
   gate lengths (say 0.75 and 0.6 um) have terminals that far apart, and both need a column.
+  li1 over a terminal of its own net lines up with it or spans it (a partial overlap leaves
+  corners less than a wire width apart), and a via keeps its spacing to the vias earlier on
+  its own path as well as to those already laid.
+
+These router rules leave every layout at L = 0.5 um, and every source layout, as it was
+(compared cell by cell, `.mag` for `.mag`); they only act where n and p gate lengths
+differ or a stacked pair sits in a row.
 
