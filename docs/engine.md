@@ -194,6 +194,6 @@ Sixteen orders were tried; the former (carry first) needed 1.5 sites per gap, 32
   its own path as well as to those already laid.
 
 These router rules leave every layout at L = 0.5 um, and every source layout, as it was
-(compared cell by cell, `.mag` for `.mag`); they only act where n and p gate lengths
-differ or a stacked pair sits in a row.
+(compared cell by cell, `.mag` for `.mag`); they act only at the new sizings (longer L, n
+and p at different L, stacks).
 
