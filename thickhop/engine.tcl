@@ -342,8 +342,6 @@ proc thickhop::draw_cell {devs outdir extra} {
     variable shapes {}
     variable bins
     array unset bins
-    # the devices' diffusion terminals (li1), for the router's partial-overlap rule (clear)
-    variable sdterms {}
     variable mcons {}
     variable cuts {}
     variable paintq {}
@@ -580,7 +578,6 @@ proc thickhop::draw_cell {devs outdir extra} {
         foreach r [list $s0 $s1] net [list [dict get $d left] [dict get $d right]] {
             lassign $r a b c e
             add_shape $net li [expr {$x+$a}] [expr {$y+$b}] [expr {$x+$c}] [expr {$y+$e}] 0
-            lappend sdterms [list $net [expr {$x+$a}] [expr {$y+$b}] [expr {$x+$c}] [expr {$y+$e}]]
         }
         dict lappend colgates [dict get $d col] [list $d $g $x $y]
     }

@@ -34,15 +34,18 @@ proc thickhop::clear {net L x0 y0 x1 y1} {
             if {$x0 - $s < $c && $a < $x1 + $s && $y0 - $s < $d && $b < $y1 + $s} { return 0 }
         }
     }
-    # li1 over a terminal of its own net lines up with it across the wire (or spans it):
-    # a partial overlap leaves a jog whose corners lie less than a wire width apart (the
-    # n and p terminals of a column at different gate lengths sit a little apart in x)
+    # li1 over such a terminal of its own net (route_all: sdterms, terminals a little apart
+    # in x: the n and p devices of a column at different gate lengths, a gate contact pad
+    # beside them) must not overlap it at a corner by less than a wire width across: the
+    # two concave corners of the union would lie closer than a wire width
     if {$L eq "li"} {
         variable sdterms
         foreach t $sdterms {
             lassign $t n a b c d
             if {$n ne $net || $x1 <= $a || $x0 >= $c || $y1 <= $b || $y0 >= $d} continue
-            if {!($x0 <= $a && $x1 >= $c) && !($x0 >= $a && $x1 <= $c)} { return 0 }
+            if {!($x0 <= $a && $x1 >= $c) && !($x0 >= $a && $x1 <= $c) &&
+                !($y0 <= $b && $y1 >= $d) && !($y0 >= $b && $y1 <= $d) &&
+                hypot(min($x1, $c) - max($x0, $a), min($y1, $d) - max($y0, $b)) < [layer_w li]} { return 0 }
         }
     }
     return 1
@@ -125,9 +128,17 @@ proc thickhop::route_all {cell nets pins W H} {
     # either lines up with a terminal or clears it (a partial overlap leaves
     # notches narrower than the li1 width)
     set tx {}
+    set tsh {}
     foreach sh $shapes {
         lassign $sh n l a b c d
-        if {$l eq "li" && ($c - $a) <= 2 * $S} { lappend tx [expr {($a + $c) / 2}] }
+        if {$l eq "li" && ($c - $a) <= 2 * $S} { lappend tx [expr {($a + $c) / 2}]; lappend tsh [list $n $a $b $c $d] }
+    }
+    # the terminals (device terminals, gate contact pads, island taps) whose centre lies
+    # less than a wire width from another's: their columns stay (below), and clear keeps
+    # li1 from overlapping them at a corner (sdterms)
+    variable sdterms {}
+    foreach t $tx sh $tsh {
+        foreach t2 $tx { if {$t2 != $t && abs($t2 - $t) < [dict get $R li_w]} { lappend sdterms $sh; break } }
     }
     # and add the columns that abut a terminal or clear it by one spacing
     set w [dict get $R li_w]
