@@ -119,10 +119,10 @@ rows between taps so that every ordered pair of these eight sits side by side (a
 itself too) and every pair also right edge to right edge and left edge to left edge (one of
 the two flipped left to right, as a placer flips cells): 136 pairs, read back from the rows
 as placed (`labut.pairs`), in 21 rows (168 cells), each mirrored about the rail it shares
-with the row below; Magic `drc(full)` and the KLayout deck on the block count 0. It costs
-about 25 s of one core (eight builds of inv_1, one Magic run, one KLayout run; measured
-23 s of CPU, 87 s wall on a machine loaded 20 deep); `stacks.result` about 100 s of CPU for
-its six cells, most of it the function check (pex and two ngspice runs per cell). Stacked cells
+with the row below; Magic `drc(full)` and the KLayout deck on the block count 0. On one core
+(`taskset`) it took 17 s (eight builds of inv_1, one Magic run, one KLayout run of 13 s);
+`stacks.result` took 100 s for its six cells, most of it the function check (pex and two
+ngspice runs per cell). Stacked cells
 (`stacks.result`, `scripts/stack_check.sh`): inv_1, nand2_1 and nor2_1 with every n, then
 every p device as two in series at L = 2.0 um, built into folders of their own and checked
 as every cell (DRC both ways, LVS against the mapped CDL whose pairs are two series

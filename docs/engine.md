@@ -117,7 +117,7 @@ a cell locked by a parallel check is read-only and silently drops properties (th
 first of all). `labut.result` proves the abutment: inv_1 at each of the six lengths (n and
 p alike) and stacked n and p at 2.0 um, in rows where every ordered pair of the eight sits
 side by side (a cell beside itself too) and every pair also right edge to right edge and
-left edge to left edge (one of them flipped left to right): 136 pairs, rows between taps,
+left edge to left edge (one of them flipped left to right): 136 pairs in 21 rows between taps,
 each row mirrored about the rail it shares with the row below; Magic `drc(full)` and the
 KLayout deck count 0 (see [checks.md](checks.md)). `stacks.result` checks inv_1, nand2_1
 and nor2_1 stacked n and stacked p at L 2.0 um like every cell (DRC, LVS against the mapped
@@ -132,7 +132,10 @@ refuses it with an error naming the cell and its width, and the sizing must not 
 Refused (width scale 1; the widths of all cells at every L and stack:
 [reports/lfit.txt](../reports/lfit.txt), `make lfit`): `fa_1` and `dfrtp_1` at L >= 1.0 um
 or stacked, `incdec_1` at L >= 1.5 um or stacked, `ha_1` stacked at L >= 1.5 um, `buf_4`,
-`mux2_1` and `pri_1` stacked at 2.0 um. Every other cell, length and stack is drawn.
+`mux2_1` and `pri_1` stacked at 2.0 um. Every other cell, length and stack is drawn, and
+was checked clean (issue 31 survey: 352 builds of the 16 sized cells at every L with stack
+none, n and p, n and p at different L, width scales 0 to 2; Magic `drc(full)` and the
+KLayout deck between taps, LVS against the mapped CDL).
 
 No candidate meeting the bound stops the build with an error naming the cell. Cells without
 a combinational arc (tap, fills, decap, `conb_1`, `dfrtp_1`) keep `w_src` and L = 0.5 um
