@@ -34,6 +34,20 @@ proc thickhop::clear {net L x0 y0 x1 y1} {
             if {$x0 - $s < $c && $a < $x1 + $s && $y0 - $s < $d && $b < $y1 + $s} { return 0 }
         }
     }
+    # li1 over such a terminal of its own net (route_all: sdterms, terminals a little apart
+    # in x: the n and p devices of a column at different gate lengths, a gate contact pad
+    # beside them) must not overlap it at a corner by less than a wire width across: the
+    # two concave corners of the union would lie closer than a wire width
+    if {$L eq "li"} {
+        variable sdterms
+        foreach t $sdterms {
+            lassign $t n a b c d
+            if {$n ne $net || $x1 <= $a || $x0 >= $c || $y1 <= $b || $y0 >= $d} continue
+            if {!($x0 <= $a && $x1 >= $c) && !($x0 >= $a && $x1 <= $c) &&
+                !($y0 <= $b && $y1 >= $d) && !($y0 >= $b && $y1 <= $d) &&
+                hypot(min($x1, $c) - max($x0, $a), min($y1, $d) - max($y0, $b)) < [layer_w li]} { return 0 }
+        }
+    }
     return 1
 }
 
@@ -114,9 +128,17 @@ proc thickhop::route_all {cell nets pins W H} {
     # either lines up with a terminal or clears it (a partial overlap leaves
     # notches narrower than the li1 width)
     set tx {}
+    set tsh {}
     foreach sh $shapes {
         lassign $sh n l a b c d
-        if {$l eq "li" && ($c - $a) <= 2 * $S} { lappend tx [expr {($a + $c) / 2}] }
+        if {$l eq "li" && ($c - $a) <= 2 * $S} { lappend tx [expr {($a + $c) / 2}]; lappend tsh [list $n $a $b $c $d] }
+    }
+    # the terminals (device terminals, gate contact pads, island taps) whose centre lies
+    # less than a wire width from another's: their columns stay (below), and clear keeps
+    # li1 from overlapping them at a corner (sdterms)
+    variable sdterms {}
+    foreach t $tx sh $tsh {
+        foreach t2 $tx { if {$t2 != $t && abs($t2 - $t) < [dict get $R li_w]} { lappend sdterms $sh; break } }
     }
     # and add the columns that abut a terminal or clear it by one spacing
     set w [dict get $R li_w]
@@ -341,6 +363,8 @@ proc thickhop::search {net tree tgt xs ys} {
             if {[dict exists $dist $nd2] && $nc >= [dict get $dist $nd2]} continue
             if {$kind eq "via"} {
                 if {![via_ok $net $x $y]} continue
+                # and clear of the vias earlier on this path (mcons only holds committed ones)
+                if {![path_vias_ok $prev $best $x $y]} continue
             } elseif {![clear $net $L2 {*}[seg_rect $L2 $x $y $x2 $y2]]} continue
             dict set dist $nd2 $nc
             dict set prev $nd2 $best
@@ -351,6 +375,25 @@ proc thickhop::search {net tree tgt xs ys} {
         }
     }
     return ""
+}
+
+# The vias (layer changes) on the path that ends at node nd, walked back through prev:
+# is a new via at (x, y) at least a cut and its spacing away from each (mcon.2)?
+proc thickhop::path_vias_ok {prev nd x y} {
+    variable R
+    set d [expr {[dict get $R cut] + [dict get $R mcon_s]}]
+    upvar 1 xs xs ys ys
+    lassign [split $nd ,] L0 i0 j0
+    while {[dict exists $prev $nd]} {
+        set p [dict get $prev $nd]
+        lassign [split $p ,] L1 i1 j1
+        if {$L1 ne $L0} {
+            set vx [lindex $xs $i1]; set vy [lindex $ys $j1]
+            if {!($vx == $x && $vy == $y) && abs($vx - $x) < $d && abs($vy - $y) < $d} { return 0 }
+        }
+        lassign [list $p $L1 $i1 $j1] nd L0 i0 j0
+    }
+    return 1
 }
 
 proc thickhop::blocks_pending {net x y} {
