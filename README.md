@@ -6,7 +6,8 @@ Each cell is written once, as a Tcl source of gencell devices (`cells/<cell>.tcl
 nets, column order) beside a hand-written CDL schematic, on a 1.8 V source template
 (2.72 um row, 0.46 um site, `nfet_01v8` / `pfet_01v8_hvt`). One engine, Tcl running inside
 Magic 8.3, draws it and retargets it onto the thick template (4.07 um row, 0.48 um site,
-L = 0.50 um), sizing every cell for the least leakage that meets a delay bound. A level
+n and p gate lengths 0.5-2.0 um, stacks), sizing every cell for the least leakage at
+125 C within 1.5x the kit cell's delay at 20 fF and FO4. A level
 up-shifter, `lsup_1`, takes signals from the 1.8 V side. Each thick cell has its views:
 Magic layout (`.mag`/GDS), LEF, Verilog with a `specify` block, Liberty characterised by
 ngspice benches on the Magic extraction, and a datasheet.
@@ -72,8 +73,9 @@ The thick library's cells against the kit's `sky130_fd_sc_hvl` cells of the same
 | `lsup_1` | `lsbuflv2hv_1` | 52 / 44 (1.18) | 73.5 / 74.8 (0.982) | 8002 / 9552 (0.838) | 6.665 / 1.613 (4.13) |
 <!-- cells:end -->
 
-Ratios are ours / kit, both cells extracted by Magic and run through the same benches; `-`
-where the kit has no such cell. Details in [docs/leakage.md](docs/leakage.md); the full
+Ratios are ours / kit, both cells extracted by Magic (each with its n-well diode) and run
+through the same benches; `-` where the kit has no such cell. Targets (ratio): leakage
+<= 0.2 at 125 C and <= 0.1 at 25 C, delays <= 1.5; what is short is in `UNMET.md`. Details in [docs/leakage.md](docs/leakage.md); the full
 cell, pin and function table is in [docs/engine.md](docs/engine.md).
 
 ## Corners
