@@ -423,12 +423,13 @@ SZ_FANOUT = 4
 SZ_RATIO, SZ_MARGIN = 1.5, 0.90
 SZ_SD_UM = 0.29             # source/drain length of the candidates' junction geometry
 SZ_REFSIZE = {"sn": 1.0, "sp": 1.0, "ln": 500, "lp": 500, "stack": "none"}
-SZ_WIN = (3e-9, 10e-9)      # window per edge: 4 x the report's slowest figure of a deck's
+SZ_WIN = (3e-9, 200e-9)     # window per edge: 4 x the report's slowest figure of a deck's
 SZ_WIN_RETRY = (4, 16)      # variants within these; x 4, x 16 when an output did not settle
 SZ_LEAK_FETS = 64          # FETs per leakage deck (sz_leak)
 SZ_DELAY_FETS = 1000        # FETs per delay deck
-SZ_ROW_MODE = "first"       # the Pareto rows: the first sensitising side state per arc
-SZ_MAXSTEP = float(os.environ.get("SZ_MAXSTEP", "200e-12"))
+SZ_ROW_MODE = "all"         # every side state that sensitises an arc (the report's ha_1
+                            # reference: 1.069 ns, ours at A=1 1.060 ns, at A=0 only 0.712)
+SZ_MAXSTEP = 200e-12        # the transient's largest step; win / 50 in longer windows
 SZ_DIODE = "sky130_fd_pr__model__parasitic__diode_ps2nw_noresistor"
 SZ_MAP = {"sky130_fd_pr__nfet_01v8": ("n", "sky130_fd_pr__nfet_g5v0d10v5"),
           "sky130_fd_pr__pfet_01v8_hvt": ("p", "sky130_fd_pr__pfet_g5v0d10v5")}
@@ -546,8 +547,9 @@ def sz_head(title, files):
     """deck head: the audit's model cut and netlists (sz_models), temperature, one thread"""
     h = ["* " + title] + ['.include "%s"' % n for n in files]
     # bypass: ngspice skips re-evaluating a FET whose voltages did not move (crossings
-    # move < 1 ps on fa_1, 25 % less time)
-    return h + [".temp %g" % SZ_TEMP, ".option num_threads=1 gmin=%g method=gear bypass=1" % C.GMIN]
+    # move < 1 ps on fa_1, 25 % less time); klu: the sparse solver for these larger
+    # matrices (the same crossings, 22 % less time on fa_1)
+    return h + [".temp %g" % SZ_TEMP, ".option num_threads=1 gmin=%g method=gear bypass=1 klu" % C.GMIN]
 
 
 def sz_tag(sz, well):
@@ -593,7 +595,8 @@ def sz_delay_run(cell, tab, variants, win):
     SZ_FANOUT - 1 more times onto the cell's output (SZ_FANOUT identical loads at one node
     draw SZ_FANOUT times one load's current: exact); one input pulse for all (rise at T1,
     fall a window later).  variants: [(tag, subckt, ports, mode)]; mode "all": every side
-    state that sensitises each (input, output), "first": the first such state only.
+    state that sensitises each (input, output), "first": the first such state only, "d20":
+    every state, no FO4 chain.
     -> (netlist lines, vectors to save, probes, times)"""
     ins, outs, _ = model_io(cell)
     n = len(ins)
@@ -634,8 +637,8 @@ def sz_delay_run(cell, tab, variants, win):
                 node = "d%d_%d_%s" % (k, a, o.lower())
                 save.append("v(%s)" % node)
                 probes.append((tag, "d20", ins[i], o, side, first[(ins[i], o)] == v0, "pin", node, [tab[v1][o], tab[v0][o]]))
-            # FO4: a chain per output the arc moves
-            for o in ch:
+            # FO4: a chain per output the arc moves (mode "d20": none)
+            for o in (ch if mode != "d20" else []):
                 base = "f%d_%d_%s" % (k, a, o.lower())
                 n1, n2 = base + "_1", base + "_2"
                 for stage, (src, dst) in enumerate((("pin", n1), (n1, n2), (base + "_3", base + "_4"))):
@@ -655,23 +658,29 @@ def sz_delay_run(cell, tab, variants, win):
 
 def sz_delays(cell, tab, variants, nets, folder, name, hint):
     """run sz_delay_run's deck, its window 4 x HINT (s: the report's slowest figure of
-    these variants) within SZ_WIN, longer when an output did not settle
-    -> ({tag: {"d20": [[pin, out, side, first?, edge, s or None]], "fo4": [...]}}, window)"""
-    w0 = min(max(4 * hint, SZ_WIN[0]), SZ_WIN[1]) if hint else SZ_WIN[1]
-    for win in [w0] + [w0 * x for x in SZ_WIN_RETRY]:
-        lines, save, probes, (t1, t2, tend) = sz_delay_run(cell, tab, variants, win)
+    these variants) within SZ_WIN; a variant with an output not settled at a window's end
+    is run again alone with its windows SZ_WIN_RETRY times longer (its last run stands)
+    -> ({tag: {"d20": [[pin, out, side, first?, edge, s or None]], "fo4": [...]}}, longest window)"""
+    w0 = min(max(4 * hint, SZ_WIN[0]), SZ_WIN[1]) if hint else 10e-9
+    res, todo, used = {}, list(variants), w0
+    for j, win in enumerate([w0] + [w0 * x for x in SZ_WIN_RETRY]):
+        if not todo:
+            break
+        used = win
+        lines, save, probes, (t1, t2, tend) = sz_delay_run(cell, tab, todo, win)
         deck = sz_head("figaudit sizing delays %s" % cell, nets) + lines
+        run = "%s_w%d" % (name, j)
         deck += [".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=12",
                  "save %s" % " ".join(save),
-                 "tran 10p %g 0 %g" % (tend, SZ_MAXSTEP),
-                 "wrdata %s.txt %s" % (name, " ".join(save)),
+                 "tran 10p %g 0 %g" % (tend, max(SZ_MAXSTEP, win / 50)),
+                 "wrdata %s.txt %s" % (run, " ".join(save)),
                  "quit", ".endc", ".end"]
-        C.run("\n".join(deck), folder, name)
-        w = read_wrdata(os.path.join(folder, name + ".txt"))
+        C.run("\n".join(deck), folder, run)
+        w = read_wrdata(os.path.join(folder, run + ".txt"))
         t = w["time"]
-        res, unsettled = {}, 0
+        got, unsettled = {}, set()
         for tag, what, pin, o, side, isfirst, nin, nout, want in probes:
-            r = res.setdefault(tag, {"d20": [], "fo4": []})
+            r = got.setdefault(tag, {"d20": [], "fo4": []})
             vi, vo = w["v(%s)" % nin], w["v(%s)" % nout]
             for (a, b), y in zip(((t1, t2), (t2, tend)), want):
                 cs = crossings(t, vi, SZ_VDD / 2, a, b)
@@ -679,12 +688,13 @@ def sz_delays(cell, tab, variants, nets, folder, name, hint):
                 to = last_cross(t, vo, SZ_VDD / 2, a, b, 1 if y else -1)
                 end = value_at(t, vo, b - 10e-12)
                 ok = abs(end - y * SZ_VDD) < 0.1 * SZ_VDD
-                unsettled += not ok
+                if not ok:
+                    unsettled.add(tag)
                 d = (to - ti) if (ok and ti is not None and to is not None) else None
                 r[what].append([pin, o, side, isfirst, "rise" if y else "fall", d])
-        if not unsettled:
-            break
-    return res, win
+        res.update(got)
+        todo = [v for v in todo if v[0] in unsettled]
+    return res, used
 
 
 def sz_chunks(items, weight, budget):
@@ -789,8 +799,8 @@ def job_size(cell, folder, tab, todo):
     first = first_sides(cell, tab)
 
     def weight(v):      # FETs a variant puts in the delay deck (d20 cells + 3 per chain)
-        m = [(i, v0, [o for o in ch if v[3] == "all" or first[(ins[i], o)] == v0]) for i, v0, ch in arcs]
-        return nfet * sum(1 + 3 * len(ch) for i, v0, ch in m if ch)
+        m = [(i, v0, [o for o in ch if v[3] != "first" or first[(ins[i], o)] == v0]) for i, v0, ch in arcs]
+        return nfet * sum(1 + (3 * len(ch) if v[3] != "d20" else 0) for i, v0, ch in m if ch)
     dl, win = {}, 0
     hints = todo.get("hints", {})
     timed = sorted([c for c in cands if c[3] != "leak"] + [ref], key=lambda v: hints.get(v[0], 1.0))
@@ -806,7 +816,7 @@ def job_size(cell, folder, tab, todo):
         r = dict(leak.get(tag, {}))
         r["mode"] = mode
         if tag in dl:
-            for what in ("d20", "fo4"):
+            for what in (("d20", "fo4") if mode != "d20" else ("d20",)):
                 r[what], r[what + "_at"] = sz_worst(dl[tag][what])
                 r[what + "_first"], r[what + "_first_at"] = sz_worst(dl[tag][what], True)
                 r[what + "_arcs"] = dl[tag][what]
@@ -1051,18 +1061,23 @@ def sz_well_of(block, sz):
     return None
 
 
-def sz_todo(blocks, cells):
+def sz_todo(blocks, cells, fo4_rows=None):
     """what measure simulates per cell: every sizing the report names with its well and
     what is measured of it (rows and the next less leaky: SZ_ROW_MODE; the chosen: every
-    side state; the floor: leakage only), and the reference"""
+    side state; the floor: leakage only; FO4_ROWS a number: the FO4 of that many rows per
+    cell only, the others' d20 and leakage), and the reference"""
     todo = {}
-    rank = {"leak": 0, "first": 1, "all": 2}
+    rank = {"leak": 0, "d20": 1, "first": 2, "all": 3}
     for cell in cells:
         b = blocks.get(cell)
         if not b or "rows" not in b:
             continue
         modes, order = {}, []
-        named = [(r["sz"], SZ_ROW_MODE) for r in b["rows"]]
+        # FO4 of every row, or of fo4_rows of them (a fixed choice per cell and row)
+        rows = b["rows"]
+        if fo4_rows is not None:
+            keep = {r["label"] for r in sorted(rows, key=lambda r: C.seed(cell, r["label"]))[:fo4_rows]}
+        named = [(r["sz"], SZ_ROW_MODE if fo4_rows is None or r["label"] in keep else "d20") for r in rows]
         named += [(x["sz"], m) for x, m in ((b["next"], SZ_ROW_MODE), (b["floor"], "leak"), (b["chosen"], "all")) if x]
         for sz, mode in named:
             well = sz_well_of(b, sz)
@@ -1268,7 +1283,7 @@ def run_job(job):
     return kind, arg, r, time.time() - t0
 
 
-def measure(jobs_n, only=None, report=None, cells=None):
+def measure(jobs_n, only=None, report=None, cells=None, fo4_rows=None):
     """every job (ONLY "sizing": the sizing report's jobs alone, merged into an existing
     figmeas.json); the sizing jobs simulate what REPORT (sizing.txt) names"""
     if only is None:
@@ -1283,7 +1298,7 @@ def measure(jobs_n, only=None, report=None, cells=None):
     if os.path.exists(report):
         with open(report) as f:
             blocks = read_sizing_report(f.read())[0]
-    todo = sz_todo(blocks, [c for c in scells if cells is None or c in cells])
+    todo = sz_todo(blocks, [c for c in scells if cells is None or c in cells], fo4_rows)
     tabs = truth_tables(scells, os.path.join(WORK, "truth")) if scells else {}
     # longest first (measured on 2 cores): the lsup_1 corners, the flops, the big cells
     jobs = []
@@ -1297,7 +1312,7 @@ def measure(jobs_n, only=None, report=None, cells=None):
     meta = {"tol": TOL, "gmin": C.GMIN, "models": C.MODELS, "pex": C.PEXFLAT,
             "size": {"slew_s": SZ_SLEW, "cl_F": SZ_CL, "temp": SZ_TEMP, "vdd": SZ_VDD, "proc": SZ_PROC,
                      "ratio": SZ_RATIO, "margin": SZ_MARGIN, "fanout": SZ_FANOUT, "refsize": SZ_REFSIZE,
-                     "report": report, "cells": scells},
+                     "report": report, "cells": scells, "fo4_rows": fo4_rows},
             "lsup": {"edge_s": LS_EDGE, "cl_F": LS_CL, "vpwr": LS_VPWR, "window_s": LS_WIN,
                      "dmax_s": LS_DMAX},
             "leak": {lib: list(leak_supplies()[lib]) for lib in LIBS}, "times": {}}
@@ -1505,7 +1520,9 @@ def sz_verdict(word, rep, mine, bounds):
 
 
 def sz_fig(m, what):
-    """the audit's figure of WHAT (d20/fo4, s) under the report's definition (SZ_ROW_MODE)"""
+    """the audit's figure of WHAT (d20/fo4, s) under the report's definition: the worst
+    over every arc at every side state that sensitises it (SZ_ROW_MODE "all"), or at the
+    first of them ("first")"""
     if m is None:
         return None
     return m.get(what + "_first") if SZ_ROW_MODE == "first" else m.get(what)
@@ -1589,6 +1606,7 @@ def cmp_sizing(book, meas, path):
         book.check(rep, "choice", "%s chosen row" % c, len(chosen) == 1, "%d rows marked chosen" % len(chosen))
         if not b["rows"]:
             book.cover(rep, "%s table" % c, "no row")
+        unsampled = 0
         for r in b["rows"]:
             where = "%s %s" % (c, r["label"])
             lk = (r["sz"]["ln"], r["sz"]["lp"], r["sz"]["stack"])
@@ -1604,10 +1622,16 @@ def cmp_sizing(book, meas, path):
             book.add(rep, "sizeleak", where + " leak25", r["leak25"], x["leak25"], 1e12)
             mine = [sz_fig(x, "d20"), sz_fig(x, "fo4")]
             for what, tok, v in (("d20", r["d20"], mine[0]), ("fo4", r["fo4"], mine[1])):
+                if what == "fo4" and x.get("mode") == "d20":
+                    unsampled += 1          # measure --fo4-rows: not this row's FO4
+                    continue
                 book.add(rep, "delay", "%s %s" % (where, what), tok, v, 1e9,
-                         "" if v is not None else " (%s)" % x.get(what + "_first_at"))
+                         "" if v is not None else " (%s)" % x.get(what + "_at"))
             ok, why = sz_verdict(r["verdict"], (r["d20"], r["fo4"]), [v * 1e9 if v is not None else None for v in mine], bounds)
             book.check(rep, "verdict", where, ok, why)
+        if unsampled:
+            book.notes.append("sizing.txt: %s: FO4 of %d of %d rows not measured (measure --fo4-rows %s)" % (
+                c, unsampled, len(b["rows"]), ms.get("fo4_rows")))
         for lk, ws in sorted(wells.items()):
             book.check(rep, "well", "%s L %d/%d stack %s" % ((c,) + lk), len(ws) == 1,
                        "rows of the same lengths and stacking give wells %s um" % ", ".join(sorted(ws)))
@@ -1638,7 +1662,7 @@ def cmp_sizing(book, meas, path):
                 book.check(rep, "verdict", where, ok, why)
                 for what, bd in (("d20", bounds[0]), ("fo4", bounds[1])):
                     xa = x.get(what)
-                    if xa is not None and xa * 1e9 * (1 - TOL["delay"]) > bd:
+                    if SZ_ROW_MODE == "first" and xa is not None and xa * 1e9 * (1 - TOL["delay"]) > bd:
                         book.notes.append("sizing.txt: %s: %s %.4g ns at %s, past the %.3f ns bound at a side state the "
                                           "report's definition (one state per arc) leaves out" % (where, what, xa * 1e9, x[what + "_at"], bd))
             scale = os.path.join(C.BUILD, "thickhop", "size", c + ".scale")
@@ -2080,6 +2104,9 @@ def main():
     m.add_argument("--jobs", type=int, default=os.cpu_count() or 1)
     m.add_argument("--only", choices=("sizing",), help="only the sizing report's jobs (merged into figmeas.json)")
     m.add_argument("--cells", help="with --only sizing: these cells (comma-separated) only")
+    m.add_argument("--fo4-rows", type=int, help="sizing: the FO4 of this many Pareto rows per cell only "
+                   "(a fixed choice; every row's leakage and d20, the chosen's, the next less leaky's and "
+                   "the reference's FO4 still measured)")
     c = sub.add_parser("compare")
     c.add_argument("--meas", default=MEAS)
     c.add_argument("--reports", default=REPORTS)
@@ -2095,7 +2122,7 @@ def main():
     if a.cmd == "measure":
         if a.cells and not a.only:
             ap.error("--cells needs --only sizing")
-        return measure(max(1, a.jobs), a.only, cells=a.cells.split(",") if a.cells else None)
+        return measure(max(1, a.jobs), a.only, cells=a.cells.split(",") if a.cells else None, fo4_rows=a.fo4_rows)
     if a.cmd == "compare":
         if not os.path.exists(a.meas):
             print("figaudit: no measurements %s (run measure)" % a.meas)
