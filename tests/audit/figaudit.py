@@ -713,7 +713,8 @@ def sz_chunks(items, weight, budget):
 
 def sz_leak(cell, cands, nets, folder, name):
     """candidates side by side (own supply each, shared inputs), one op per input state
-    at 125 and 25 C -> {tag: {"leak125": W, "leak25": W}} (states summed).  Few per deck
+    at 125 and 25 C -> {tag: {"leak125": W, "leak25": W, "well125": W, "well25": W}}
+    (states summed; wellT: the well diode's current x VPWR).  Few per deck
     (sz_chunks): where Newton fails at gmin 1e-20 ngspice steps gmin for the whole
     circuit, and 20 fa_1 candidates in one deck took 96 s where one by one took 5 s"""
     ins, outs, _ = model_io(cell)
@@ -731,21 +732,25 @@ def sz_leak(cell, cands, nets, folder, name):
             deck += ["alter VL_%s dc=%g" % (p, b * SZ_VDD) for p, b in zip(ins, bits(v, n))]
             deck.append("op")
             for k in range(len(cands)):
-                deck.append("let ip%d = -i(VP%d)" % (k, k))
+                deck += ["let ip%d = -i(VP%d)" % (k, k), "let iw%d = -@d.xl%d.dwell[id]" % (k, k)]
             deck.append('echo "SL %d %d %s"' % (tc, v, " ".join("$&ip%d" % k for k in range(len(cands)))))
+            deck.append('echo "SW %d %d %s"' % (tc, v, " ".join("$&iw%d" % k for k in range(len(cands)))))
     deck += ["quit", ".endc", ".end"]
     log = C.run("\n".join(deck), folder, name)
     got = {(int(r[0]), int(r[1])): r[2:] for r in C.values(log, "SL")}
+    well = {(int(r[0]), int(r[1])): r[2:] for r in C.values(log, "SW")}
     res = {}
     for k, (tag, sub, ports) in enumerate(cands):
         r = {}
         for tc in (125, 25):
-            tot = 0.0
+            tot = tw = 0.0
             for v in range(1 << n):
-                if (tc, v) not in got or len(got[(tc, v)]) != len(cands):
+                if any((tc, v) not in x or len(x[(tc, v)]) != len(cands) for x in (got, well)):
                     raise RuntimeError("figaudit: sizing %s: leakage state %d at %d C not measured" % (cell, v, tc))
                 tot += got[(tc, v)][k] * SZ_VDD
+                tw += well[(tc, v)][k] * SZ_VDD
             r["leak%d" % tc] = tot
+            r["well%d" % tc] = tw       # the well diode's part of it
         res[tag] = r
     return res
 
@@ -1528,6 +1533,23 @@ def sz_fig(m, what):
     return m.get(what + "_first") if SZ_ROW_MODE == "first" else m.get(what)
 
 
+def sz_parts(book, rep, where, parts, x):
+    """'125 C: channel a %, junctions b %, well c %; 25 C: ...' (a leakage's make-up): the
+    three sum to 100 (each rounded), and the well's share is the audit's (5 % of it, plus
+    half the printed percent); channel and junctions are not separated by the audit"""
+    got = dict((int(t), (float(a), float(b), float(c))) for t, a, b, c in re.findall(
+        r"(\d+) C: channel ([\d.]+) %, junctions ([\d.]+) %, well ([\d.]+) %", parts))
+    book.check(rep, "parts", where, sorted(got) == [25, 125], "make-up '%s' not read at 125 and 25 C" % parts)
+    for tc, (a, b, c) in sorted(got.items()):
+        book.check(rep, "parts", "%s %d C sum" % (where, tc), abs(a + b + c - 100) <= 1.5,
+                   "channel + junctions + well = %g %%" % (a + b + c))
+        if x is None or not x.get("leak%d" % tc):
+            continue
+        mine = 100 * x["well%d" % tc] / x["leak%d" % tc]
+        book.check(rep, "parts", "%s %d C well" % (where, tc), abs(c - mine) <= 0.5 + TOL["sizeleak"] * mine,
+                   "report well %g %%, audit %.2f %%" % (c, mine))
+
+
 def read_scale(path):
     """build/thickhop/size/<cell>.scale: the chosen sizing dict -> sizing dict or None"""
     with open(path) as f:
@@ -1665,6 +1687,10 @@ def cmp_sizing(book, meas, path):
                     if SZ_ROW_MODE == "first" and xa is not None and xa * 1e9 * (1 - TOL["delay"]) > bd:
                         book.notes.append("sizing.txt: %s: %s %.4g ns at %s, past the %.3f ns bound at a side state the "
                                           "report's definition (one state per arc) leaves out" % (where, what, xa * 1e9, x[what + "_at"], bd))
+            if b["madeof"] is None:
+                book.cover(rep, "%s chosen make-up" % c, "missing")
+            else:
+                sz_parts(book, rep, where + " make-up", b["madeof"], x)
             scale = os.path.join(C.BUILD, "thickhop", "size", c + ".scale")
             if os.path.exists(scale):
                 sd = read_scale(scale)
@@ -1710,6 +1736,7 @@ def cmp_sizing(book, meas, path):
             else:
                 book.add(rep, "sizeleak", where + " leak125", fl["leak125"], x["leak125"], 1e12)
                 book.add(rep, "sizeleak", where + " leak25", fl["leak25"], x["leak25"], 1e12)
+            sz_parts(book, rep, where + " make-up", fl["parts"], x)
             try:
                 low = [r["label"] for r in b["rows"] if float(r["leak125"]) < float(fl["leak125"])]
             except ValueError:
@@ -2075,6 +2102,20 @@ def selftest():
         ok, why = sz_verdict(word, rep, mine, B)
         case("audit.fig.verdict", cid, want, ok, "'%s' report %s/%s ns, audit %s ns, bounds 0.400/0.300 ns%s" % (
             word, rep[0], rep[1], "/".join("%.4g" % x if x is not None else "none" for x in mine), ": " + why if why else ""))
+    # a leakage's make-up: the parts sum to 100 (1.5 for rounding), the well's share within
+    # 5 % of the audit's plus half a printed percent (audit 28.0 %: 1.9 points)
+    X = {"leak125": 100.0, "well125": 28.0, "leak25": 1.0, "well25": 0.0002}
+    for cid, parts, want in (("well28.report+2.0", "125 C: channel 50 %, junctions 20 %, well 30 %; 25 C: channel 100 %, junctions 0 %, well 0 %", False),
+                             ("well28.report+1.8", "125 C: channel 50.2 %, junctions 20 %, well 29.8 %; 25 C: channel 100 %, junctions 0 %, well 0 %", True),
+                             ("well28.report-2.0", "125 C: channel 54 %, junctions 20 %, well 26 %; 25 C: channel 100 %, junctions 0 %, well 0 %", False),
+                             ("well28.report-1.8", "125 C: channel 53.8 %, junctions 20 %, well 26.2 %; 25 C: channel 100 %, junctions 0 %, well 0 %", True),
+                             ("well0.02.report1", "125 C: channel 52 %, junctions 20 %, well 28 %; 25 C: channel 99 %, junctions 0 %, well 1 %", False),
+                             ("sum98", "125 C: channel 50 %, junctions 20 %, well 28 %; 25 C: channel 100 %, junctions 0 %, well 0 %", False),
+                             ("sum101", "125 C: channel 52 %, junctions 21 %, well 28 %; 25 C: channel 100 %, junctions 0 %, well 0 %", True),
+                             ("missing25C", "125 C: channel 52 %, junctions 20 %, well 28 %", False)):
+        bk = Book()
+        sz_parts(bk, "selftest", "case", parts, X)
+        case("audit.fig.parts", cid, want, not bk.fails, "'%s'%s" % (parts, ": " + bk.fails[0] if bk.fails else ""))
     for gid, cid, want, got, detail in lines:
         print("gate %s %s must=%s got=%s %s" % (gid, cid, "pass" if want else "fail", "pass" if got else "fail", detail))
         if got != want:

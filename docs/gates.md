@@ -88,6 +88,7 @@ passed by the built library (case `built`).
 | `audit.fig.sizeleak` | sizing.txt leakage sums (125 C, 25 C) of every row, the chosen, the next less leaky and the floor against the audit's candidate netlists | 5 % + half the printed last digit | two-sided | `at1.2345.high5.5pct`, `at1.2345.low5.5pct`, `at0.0731.high5.5pct`, `at0.0731.low5.5pct`, `at-2.43.high5.5pct`, `at-2.43.low5.5pct`, `at5700.high5.5pct`, `at5700.low5.5pct`, `rounded0.30.reportlow.past`, `rounded0.30.reporthigh.past`, `notanumber`, `unmeasured` | `at1.2345.high4.5pct`, `at1.2345.low4.5pct`, `at0.0731.high4.5pct`, `at0.0731.low4.5pct`, `at-2.43.high4.5pct`, `at-2.43.low4.5pct`, `at5700.high4.5pct`, `at5700.low4.5pct`, `rounded0.30.reportlow.inside`, `rounded0.30.reporthigh.inside`, `limit` |
 | `audit.fig.bound` | sizing.txt bounds against 1.5 x 0.90 x the reference's figure as printed | on the 1 ps grid, from some reference within the printed one's half digit | two-sided | `ref0.264.bound0.355`, `ref0.264.bound0.358`, `ref0.264.ratio1.5nomargin`, `ref0.264.offgrid0.3565`, `ref0.501.bound0.675`, `ref0.501.bound0.678`, `notanumber` | `ref0.264.bound0.356`, `ref0.264.bound0.357`, `ref0.501.bound0.676`, `ref0.501.bound0.677` |
 | `audit.fig.verdict` | sizing.txt verdict of a row (meets, misses 20 fF / FO4, chosen; the next less leaky's bound missed) against the report's own figures and the audit's | the report's figures give the verdict exactly; the audit's figure overrules it more than 15 % (of itself) past a bound | two-sided | `meets.audit20over15.5pct`, `chosen.auditfo4over15.5pct`, `misses20.audit20under15.5pct`, `missesFO4.auditfo4under15.5pct`, `both.audit20under15.5pct`, `meets.report20over1ps`, `misses20.report20atbound`, `missesFO4.report20over1ps`, `bound1.reportfo4over1ps`, `unknownword` | `meets.audit20over14.5pct`, `chosen.auditfo4over14.5pct`, `misses20.audit20under14.5pct`, `missesFO4.auditfo4under14.5pct`, `both.audit20under14.5pct`, `meets.report20atbound`, `bound2.report20atbound`, `meets.auditnone` |
+| `audit.fig.parts` | sizing.txt make-up of the chosen's and the floor's leakage (channel, junctions, well at 125 and 25 C): the well diode's share against the audit's | the parts sum to 100 within 1.5; well within 5 % of the audit's share plus half a printed percent | two-sided | `well28.report+2.0`, `well28.report-2.0`, `well0.02.report1`, `sum98`, `missing25C` | `well28.report+1.8`, `well28.report-1.8`, `sum101` |
 | `nokit.make` | `make` without the kit (exit status, whole output, files created, time); with the kit, its first line | refused: exit != 0, exactly one line `nokit: ...` naming what is missing, nothing created, <= 3 s; with the kit: not refused | exact (time one-sided) | `no-pdk-root`, `empty-pdk-root`, `partial-kit`, `pdk-nokit` | `kit` |
 | `nokit.make_test` | `make test`, the same | the same | exact (time one-sided) | `no-pdk-root`, `empty-pdk-root`, `partial-kit`, `pdk-nokit` | `kit` |
 | `nokit.ci` | `bash .ci/run` before installing anything, the same | the same | exact (time one-sided) | `no-pdk-root`, `empty-pdk-root`, `partial-kit`, `pdk-nokit` | `kit` |
