@@ -427,6 +427,7 @@ SZ_WIN = (3e-9, 200e-9)     # window per edge: 4 x the report's slowest figure o
 SZ_WIN_RETRY = (4, 16)      # variants within these; x 4, x 16 when an output did not settle
 SZ_LEAK_FETS = 64          # FETs per leakage deck (sz_leak)
 SZ_DELAY_FETS = 1000        # FETs per delay deck
+SZ_JOB_FETS = 8000          # delay-deck FETs per job (a cell's candidates over workers)
 SZ_ROW_MODE = "all"         # every side state that sensitises an arc (the report's ha_1
                             # reference: 1.069 ns, ours at A=1 1.060 ns, at A=0 only 0.712)
 SZ_MAXSTEP = 200e-12        # the transient's largest step; win / 50 in longer windows
@@ -782,14 +783,15 @@ def job_size(cell, folder, tab, todo):
         text += t
         cands.append((sz_tag(sz, well), "fa_%s_c%d" % (cell, k), ports, mode))
     nets = [netf]
-    if todo["ref"]:
+    refs = []           # the reference, in the job that carries it (todo "with_ref")
+    if todo.get("with_ref", True) and todo["ref"]:
         path, ports = kit_netlist(todo["ref"])
         nets.append(path)
-        ref = ("ref", todo["ref"], ports, "all")
-    else:
+        refs = [("ref", todo["ref"], ports, "all")]
+    elif todo.get("with_ref", True):
         t, ports = cand_subckt(cell, SZ_REFSIZE, None, "fa_%s_ref" % cell)
         text += t
-        ref = ("ref", "fa_%s_ref" % cell, ports, "all")
+        refs = [("ref", "fa_%s_ref" % cell, ports, "all")]
     with open(netf, "w") as f:
         f.write("\n".join(diode_lines()) + "\n" + text)
     t0 = time.time()
@@ -803,12 +805,11 @@ def job_size(cell, folder, tab, todo):
     arcs = sz_arcs(cell, tab)
     first = first_sides(cell, tab)
 
-    def weight(v):      # FETs a variant puts in the delay deck (d20 cells + 3 per chain)
-        m = [(i, v0, [o for o in ch if v[3] != "first" or first[(ins[i], o)] == v0]) for i, v0, ch in arcs]
-        return nfet * sum(1 + (3 * len(ch) if v[3] != "d20" else 0) for i, v0, ch in m if ch)
+    def weight(v):
+        return sz_weight(cell, tab, v[3])
     dl, win = {}, 0
     hints = todo.get("hints", {})
-    timed = sorted([c for c in cands if c[3] != "leak"] + [ref], key=lambda v: hints.get(v[0], 1.0))
+    timed = sorted([c for c in cands if c[3] != "leak"] + refs, key=lambda v: hints.get(v[0], 1.0))
     for j, part in enumerate(sz_chunks(timed, weight, SZ_DELAY_FETS)):
         hint = max(hints.get(v[0], 0) for v in part)
         r, w = sz_delays(cell, tab, part, nets, folder, "delays%d" % j, hint if all(v[0] in hints for v in part) else None)
@@ -817,7 +818,7 @@ def job_size(cell, folder, tab, todo):
     t2 = time.time()
     res = {"inputs": ins, "outputs": outs, "ref_top": todo["ref"], "window_s": win,
            "t_leak_s": round(t1 - t0, 2), "t_delay_s": round(t2 - t1, 2), "cands": {}}
-    for tag, sub, ports, mode in cands + [ref]:
+    for tag, sub, ports, mode in cands + refs:
         r = dict(leak.get(tag, {}))
         r["mode"] = mode
         if tag in dl:
@@ -830,6 +831,21 @@ def job_size(cell, folder, tab, todo):
         else:
             res["cands"][tag] = r
     return res
+
+
+def sz_weight(cell, tab, mode):
+    """FETs a variant of MODE puts in a delay deck (a cell per arc's d20, 3 per FO4 chain)"""
+    ins = model_io(cell)[0]
+    nfet = len(read_cdl(cell)[2])
+    first = first_sides(cell, tab)
+    if mode == "leak":
+        return 0
+    tot = 0
+    for i, v0, ch in sz_arcs(cell, tab):
+        ch = [o for o in ch if mode != "first" or first[(ins[i], o)] == v0]
+        if ch:
+            tot += nfet * (1 + (3 * len(ch) if mode != "d20" else 0))
+    return tot
 
 
 def kit_netlist(top):
@@ -1280,7 +1296,7 @@ def run_job(job):
     elif kind == "dff":
         r = job_dff(arg, folder)
     elif kind == "size":
-        r = job_size(arg, folder, *extra)
+        r = job_size(arg.split("-")[0], folder, *extra)
     elif kind == "lsup":
         r = job_lsup(arg, folder)
     else:
@@ -1310,8 +1326,16 @@ def measure(jobs_n, only=None, report=None, cells=None, fo4_rows=None):
     if only is None:
         jobs += [("lsup", c, None) for c in LS_CORNERS]
         jobs += [("dff", lib, None) for lib in LIBS]
-    big = sorted(todo, key=lambda c: -(len(sz_arcs(c, tabs[c])) * (len(todo[c]["cands"]) + 1)))
-    jobs += [("size", c, (tabs[c], todo[c])) for c in big]
+    # a cell's candidates in jobs of at most SZ_JOB_FETS delay-deck FETs (fa_1 would
+    # otherwise be one worker's alone), the biggest first
+    sjobs = []
+    for c in todo:
+        parts = sz_chunks(todo[c]["cands"], lambda x: sz_weight(c, tabs[c], x[2]), SZ_JOB_FETS)
+        for k, part in enumerate(parts or [[]]):
+            sub = dict(todo[c], cands=part, with_ref=(k == 0))
+            w = sum(sz_weight(c, tabs[c], x[2]) for x in part) + (sz_weight(c, tabs[c], "all") if k == 0 else 0)
+            sjobs.append((w, ("size", "%s-%d" % (c, k), (tabs[c], sub))))
+    jobs += [j for w, j in sorted(sjobs, key=lambda x: -x[0])]
     if only is None:
         jobs += [("leak", lib, None) for lib in LIBS]
     meta = {"tol": TOL, "gmin": C.GMIN, "models": C.MODELS, "pex": C.PEXFLAT,
@@ -1335,7 +1359,14 @@ def measure(jobs_n, only=None, report=None, cells=None, fo4_rows=None):
             if kind in ("leak", "dff"):
                 out["leakage"][arg].update(r)
             elif kind == "size":
-                out["sizing"][arg] = r
+                c = arg.split("-")[0]
+                have = out["sizing"].setdefault(c, dict(r, cands={}, t_leak_s=0, t_delay_s=0, window_s=0))
+                have["cands"].update(r["cands"])
+                for k in ("t_leak_s", "t_delay_s"):
+                    have[k] = round(have[k] + r[k], 2)
+                have["window_s"] = max(have["window_s"], r["window_s"])
+                if "ref" in r:
+                    have["ref"] = r["ref"]
             else:
                 out["lsup"][arg] = r
     out["meta"]["wall_s"] = round(time.time() - t0, 1)
