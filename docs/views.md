@@ -117,8 +117,9 @@ states. `tests/audit/run.sh` runs it; the tables go to `build/audit/libaudit.txt
   the chosen's leakage sums at 125 and 25 C and their d20 and FO4 on netlists built from
   the CDL with the row's widths, lengths, stacking, junction geometry and well diode; each
   verdict against the report's own figures and, more than 15 % past a bound, the audit's;
-  the choice against the table and `<cell>.scale`; the chosen's and the reference's
-  delays also at every sensitising side state, a note where that is past a bound) and of
+  the choice against the table and `<cell>.scale`; the well diode's share of the
+  chosen's and the floor's leakage; d20 and FO4 are the worst over every side state that
+  sensitises an arc, as the report's are) and of
   `lsup_1.txt` (lowest working LVPWR per corner and
   temperature, delays, energies, leakage currents). An entry type the Liberty holds and
   the audit did not sample fails the audit, as does a table type it does not know.
