@@ -2158,6 +2158,29 @@ def selftest():
         bad.append("crossing")
     if abs(integral(t, v, 0.5, 3) - 3.0) > 1e-12:
         bad.append("integral")
+    # the sizing report's reader on a block of every line kind (a stacked row, no kit twin)
+    blk = "\n".join([
+        "ha_1       bound 1.444 ns at 20 fF, 0.959 ns FO4 (1.5 x ours at sn 1 sp 1 ln 500 lp 500 stack none (no kit twin): "
+        "1.069 / 0.710 ns, x 0.90 for the layout's wiring; tt 25 C 3.3 V, slew 0.25 ns)",
+        "  search: 576 candidates (624 more too wide for the row) in 48 groups of equal lengths and stacking, 3 expanded; "
+        "leakage of 126, delays of 80 in 5 batches, 451 skipped as slower than a miss",
+        "  sizing                             leak125pW  leak25pW    d20ns    fo4ns   well ",
+        "  n s0    L2000 p s1    L2000 stack n      91.3      0.10    2.500    3.100   6.24 misses 20 fF",
+        "  n s1.5  L750  p s1.5  L500  -          884.6      3.47    0.404    0.289   3.84 <- chosen",
+        "  next less leaky simulated: n s1.5  L750  p s0    L500  - at 883.4 pW misses both bounds (0.721 ns at 20 fF, 0.429 ns FO4)",
+        "  floor (the least leaky of all candidates, any delay): n s0    L2000 p s0    L2000 stack p, 87.0 pW at 125 C, 0.07 pW "
+        "at 25 C; 125 C: channel 15 %, junctions 17 %, well 68 %; 25 C: channel 99 %, junctions 0 %, well 0 %",
+        "  chosen, made of: 125 C: channel 66 %, junctions 14 %, well 21 %; 25 C: channel 100 %, junctions 0 %, well 0 %",
+        "ha_1       chosen n s1.5  L750  p s1.5  L500  -: 884.6 pW at 125 C, 3.47 pW at 25 C (states summed), 0.404 ns at 20 fF, 0.289 ns FO4",
+        "tap        no combinational timing arc: widths and L kept (sn 1 sp 1 ln 500 lp 500 stack none)"])
+    got, odd = read_sizing_report(blk)
+    g = got.get("ha_1", {})
+    if (odd or set(got) != {"ha_1", "tap"} or g["head"]["ref"] != "ours at sn 1 sp 1 ln 500 lp 500 stack none (no kit twin)"
+            or g["head"]["reffo4"] != "0.710" or len(g["rows"]) != 2 or g["rows"][0]["sz"]["stack"] != "n"
+            or g["rows"][0]["label"] != "n s0 L2000 p s1 L2000 stack n" or g["rows"][0]["verdict"] != "misses 20 fF"
+            or g["rows"][0]["well"] != "6.24" or g["floor"]["sz"]["stack"] != "p" or g["next"]["what"] != "both bounds"
+            or g["chosen"]["fo4"] != "0.289" or g["madeof"] is None or sz_well_of(g, g["next"]["sz"]) != "3.84"):
+        bad.append("sizing report reader")
     if sz_width_nm(550, 0.75, 420) != 420 or sz_width_nm(840, 1.5, 420) != 1260 or sz_width_nm(550, 1.5, 420) != 830:
         bad.append("width grid")
     for b in bad:
