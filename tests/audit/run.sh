@@ -4,6 +4,7 @@
 # leakage, sizing and level-shifter reports (figaudit.py).  Full tables in
 # build/audit/libaudit.txt and build/audit/figaudit.txt; one summary line on stdout.
 #   tests/audit/run.sh          measure and compare; exit 1 on any disagreement
+#                               (AUDIT_FO4_ROWS=K: see the measure line)
 #   tests/audit/run.sh plant    planted faults on copies of the Liberty and the reports,
 #                               judged against the last measurements; exit 1 if one passes
 set -u
@@ -26,7 +27,10 @@ tests/audit/extract.sh >$A/extract.log 2>&1 || { echo "audit: extraction failed 
 echo "audit: Liberty and datasheets ($J workers)" >&2
 py tests/audit/libaudit.py measure --jobs $J >$A/libmeasure.log 2>&1; m1=$?
 echo "audit: reports" >&2
-py tests/audit/figaudit.py measure --jobs $J >$A/figmeasure.log 2>&1; m2=$?
+# AUDIT_FO4_ROWS=K: the sizing report's FO4 of K Pareto rows per cell only (figaudit.py
+# measure --fo4-rows; every row's leakage and d20 and the chosen's and the reference's FO4
+# stay measured); unset: every row's
+py tests/audit/figaudit.py measure --jobs $J ${AUDIT_FO4_ROWS:+--fo4-rows $AUDIT_FO4_ROWS} >$A/figmeasure.log 2>&1; m2=$?
 py tests/audit/libaudit.py compare build/thickhop/lib --report $A/libaudit.txt >/dev/null 2>&1; c1=$?
 py tests/audit/figaudit.py compare >$A/figaudit.txt 2>&1; c2=$?
 dt=$(( $(date +%s) - t0 ))
