@@ -425,7 +425,7 @@ SZ_SD_UM = 0.29             # source/drain length of the candidates' junction ge
 SZ_REFSIZE = {"sn": 1.0, "sp": 1.0, "ln": 500, "lp": 500, "stack": "none"}
 SZ_WIN = (3e-9, 200e-9)     # window per edge: 4 x the report's slowest figure of a deck's
 SZ_WIN_RETRY = (4, 16)      # variants within these; x 4, x 16 when an output did not settle
-SZ_LEAK_FETS = 64          # FETs per leakage deck (sz_leak)
+SZ_LEAK_FETS = 64           # FETs per leakage deck (sz_leak)
 SZ_DELAY_FETS = 1000        # FETs per delay deck
 SZ_JOB_FETS = 8000          # delay-deck FETs per job (a cell's candidates over workers)
 SZ_ROW_MODE = "all"         # every side state that sensitises an arc (the report's ha_1
@@ -771,13 +771,14 @@ def sz_worst(arcs, only_first=False):
 
 
 def job_size(cell, folder, tab, todo):
-    """TODO: {"cands": [[sizing dict, well um, mode]], "ref": kit subckt name or None}:
-    the candidates' leakage, every variant's d20 and FO4 (the reference's at every side
-    state)"""
+    """TODO (sz_todo): {"cands": [[sizing dict, well um, mode]], "ref": the kit's subckt or
+    None (ours at SZ_REFSIZE), "with_ref": this job measures the reference, "hints": {tag:
+    the report's slowest figure, s}}: the candidates' leakage, d20 and FO4 (mode "leak":
+    leakage only; "d20": no FO4), the reference's d20 and FO4"""
     ins, outs, _ = model_io(cell)
     os.makedirs(folder, exist_ok=True)
     netf = os.path.join(folder, cell + ".cands.spice")
-    text, cands, variants = "", [], []
+    text, cands = "", []
     for k, (sz, well, mode) in enumerate(todo["cands"]):
         t, ports = cand_subckt(cell, sz, well, "fa_%s_c%d" % (cell, k))
         text += t
@@ -802,15 +803,10 @@ def job_size(cell, folder, tab, todo):
     for j, part in enumerate(sz_chunks([c[:3] for c in cands], lambda c: nfet, SZ_LEAK_FETS)):
         leak.update(sz_leak(cell, part, nets[:2], folder, "leak%d" % j))
     t1 = time.time()
-    arcs = sz_arcs(cell, tab)
-    first = first_sides(cell, tab)
-
-    def weight(v):
-        return sz_weight(cell, tab, v[3])
     dl, win = {}, 0
     hints = todo.get("hints", {})
     timed = sorted([c for c in cands if c[3] != "leak"] + refs, key=lambda v: hints.get(v[0], 1.0))
-    for j, part in enumerate(sz_chunks(timed, weight, SZ_DELAY_FETS)):
+    for j, part in enumerate(sz_chunks(timed, lambda v: sz_weight(cell, tab, v[3]), SZ_DELAY_FETS)):
         hint = max(hints.get(v[0], 0) for v in part)
         r, w = sz_delays(cell, tab, part, nets, folder, "delays%d" % j, hint if all(v[0] in hints for v in part) else None)
         dl.update(r)
