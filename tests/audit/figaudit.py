@@ -423,12 +423,14 @@ SZ_FANOUT = 4
 SZ_RATIO, SZ_MARGIN = 1.5, 0.90
 SZ_SD_UM = 0.29             # source/drain length of the candidates' junction geometry
 SZ_REFSIZE = {"sn": 1.0, "sp": 1.0, "ln": 500, "lp": 500, "stack": "none"}
-SZ_WIN = (3e-9, 10e-9)      # window per edge: 4 x the report's slowest figure of a deck's
+SZ_WIN = (3e-9, 200e-9)     # window per edge: 4 x the report's slowest figure of a deck's
 SZ_WIN_RETRY = (4, 16)      # variants within these; x 4, x 16 when an output did not settle
-SZ_LEAK_FETS = 64          # FETs per leakage deck (sz_leak)
+SZ_LEAK_FETS = 64           # FETs per leakage deck (sz_leak)
 SZ_DELAY_FETS = 1000        # FETs per delay deck
-SZ_ROW_MODE = "first"       # the Pareto rows: the first sensitising side state per arc
-SZ_MAXSTEP = float(os.environ.get("SZ_MAXSTEP", "200e-12"))
+SZ_JOB_FETS = 8000          # delay-deck FETs per job (a cell's candidates over workers)
+SZ_ROW_MODE = "all"         # every side state that sensitises an arc (the report's ha_1
+                            # reference: 1.069 ns, ours at A=1 1.060 ns, at A=0 only 0.712)
+SZ_MAXSTEP = 200e-12        # the transient's largest step; win / 50 in longer windows
 SZ_DIODE = "sky130_fd_pr__model__parasitic__diode_ps2nw_noresistor"
 SZ_MAP = {"sky130_fd_pr__nfet_01v8": ("n", "sky130_fd_pr__nfet_g5v0d10v5"),
           "sky130_fd_pr__pfet_01v8_hvt": ("p", "sky130_fd_pr__pfet_g5v0d10v5")}
@@ -546,8 +548,9 @@ def sz_head(title, files):
     """deck head: the audit's model cut and netlists (sz_models), temperature, one thread"""
     h = ["* " + title] + ['.include "%s"' % n for n in files]
     # bypass: ngspice skips re-evaluating a FET whose voltages did not move (crossings
-    # move < 1 ps on fa_1, 25 % less time)
-    return h + [".temp %g" % SZ_TEMP, ".option num_threads=1 gmin=%g method=gear bypass=1" % C.GMIN]
+    # move < 1 ps on fa_1, 25 % less time); klu: the sparse solver for these larger
+    # matrices (the same crossings, 22 % less time on fa_1)
+    return h + [".temp %g" % SZ_TEMP, ".option num_threads=1 gmin=%g method=gear bypass=1 klu" % C.GMIN]
 
 
 def sz_tag(sz, well):
@@ -593,7 +596,8 @@ def sz_delay_run(cell, tab, variants, win):
     SZ_FANOUT - 1 more times onto the cell's output (SZ_FANOUT identical loads at one node
     draw SZ_FANOUT times one load's current: exact); one input pulse for all (rise at T1,
     fall a window later).  variants: [(tag, subckt, ports, mode)]; mode "all": every side
-    state that sensitises each (input, output), "first": the first such state only.
+    state that sensitises each (input, output), "first": the first such state only, "d20":
+    every state, no FO4 chain.
     -> (netlist lines, vectors to save, probes, times)"""
     ins, outs, _ = model_io(cell)
     n = len(ins)
@@ -634,8 +638,8 @@ def sz_delay_run(cell, tab, variants, win):
                 node = "d%d_%d_%s" % (k, a, o.lower())
                 save.append("v(%s)" % node)
                 probes.append((tag, "d20", ins[i], o, side, first[(ins[i], o)] == v0, "pin", node, [tab[v1][o], tab[v0][o]]))
-            # FO4: a chain per output the arc moves
-            for o in ch:
+            # FO4: a chain per output the arc moves (mode "d20": none)
+            for o in (ch if mode != "d20" else []):
                 base = "f%d_%d_%s" % (k, a, o.lower())
                 n1, n2 = base + "_1", base + "_2"
                 for stage, (src, dst) in enumerate((("pin", n1), (n1, n2), (base + "_3", base + "_4"))):
@@ -655,23 +659,29 @@ def sz_delay_run(cell, tab, variants, win):
 
 def sz_delays(cell, tab, variants, nets, folder, name, hint):
     """run sz_delay_run's deck, its window 4 x HINT (s: the report's slowest figure of
-    these variants) within SZ_WIN, longer when an output did not settle
-    -> ({tag: {"d20": [[pin, out, side, first?, edge, s or None]], "fo4": [...]}}, window)"""
-    w0 = min(max(4 * hint, SZ_WIN[0]), SZ_WIN[1]) if hint else SZ_WIN[1]
-    for win in [w0] + [w0 * x for x in SZ_WIN_RETRY]:
-        lines, save, probes, (t1, t2, tend) = sz_delay_run(cell, tab, variants, win)
+    these variants) within SZ_WIN; a variant with an output not settled at a window's end
+    is run again alone with its windows SZ_WIN_RETRY times longer (its last run stands)
+    -> ({tag: {"d20": [[pin, out, side, first?, edge, s or None]], "fo4": [...]}}, longest window)"""
+    w0 = min(max(4 * hint, SZ_WIN[0]), SZ_WIN[1]) if hint else 10e-9
+    res, todo, used = {}, list(variants), w0
+    for j, win in enumerate([w0] + [w0 * x for x in SZ_WIN_RETRY]):
+        if not todo:
+            break
+        used = win
+        lines, save, probes, (t1, t2, tend) = sz_delay_run(cell, tab, todo, win)
         deck = sz_head("figaudit sizing delays %s" % cell, nets) + lines
+        run = "%s_w%d" % (name, j)
         deck += [".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=12",
                  "save %s" % " ".join(save),
-                 "tran 10p %g 0 %g" % (tend, SZ_MAXSTEP),
-                 "wrdata %s.txt %s" % (name, " ".join(save)),
+                 "tran 10p %g 0 %g" % (tend, max(SZ_MAXSTEP, win / 50)),
+                 "wrdata %s.txt %s" % (run, " ".join(save)),
                  "quit", ".endc", ".end"]
-        C.run("\n".join(deck), folder, name)
-        w = read_wrdata(os.path.join(folder, name + ".txt"))
+        C.run("\n".join(deck), folder, run)
+        w = read_wrdata(os.path.join(folder, run + ".txt"))
         t = w["time"]
-        res, unsettled = {}, 0
+        got, unsettled = {}, set()
         for tag, what, pin, o, side, isfirst, nin, nout, want in probes:
-            r = res.setdefault(tag, {"d20": [], "fo4": []})
+            r = got.setdefault(tag, {"d20": [], "fo4": []})
             vi, vo = w["v(%s)" % nin], w["v(%s)" % nout]
             for (a, b), y in zip(((t1, t2), (t2, tend)), want):
                 cs = crossings(t, vi, SZ_VDD / 2, a, b)
@@ -679,12 +689,13 @@ def sz_delays(cell, tab, variants, nets, folder, name, hint):
                 to = last_cross(t, vo, SZ_VDD / 2, a, b, 1 if y else -1)
                 end = value_at(t, vo, b - 10e-12)
                 ok = abs(end - y * SZ_VDD) < 0.1 * SZ_VDD
-                unsettled += not ok
+                if not ok:
+                    unsettled.add(tag)
                 d = (to - ti) if (ok and ti is not None and to is not None) else None
                 r[what].append([pin, o, side, isfirst, "rise" if y else "fall", d])
-        if not unsettled:
-            break
-    return res, win
+        res.update(got)
+        todo = [v for v in todo if v[0] in unsettled]
+    return res, used
 
 
 def sz_chunks(items, weight, budget):
@@ -703,7 +714,8 @@ def sz_chunks(items, weight, budget):
 
 def sz_leak(cell, cands, nets, folder, name):
     """candidates side by side (own supply each, shared inputs), one op per input state
-    at 125 and 25 C -> {tag: {"leak125": W, "leak25": W}} (states summed).  Few per deck
+    at 125 and 25 C -> {tag: {"leak125": W, "leak25": W, "well125": W, "well25": W}}
+    (states summed; wellT: the well diode's current x VPWR).  Few per deck
     (sz_chunks): where Newton fails at gmin 1e-20 ngspice steps gmin for the whole
     circuit, and 20 fa_1 candidates in one deck took 96 s where one by one took 5 s"""
     ins, outs, _ = model_io(cell)
@@ -721,21 +733,25 @@ def sz_leak(cell, cands, nets, folder, name):
             deck += ["alter VL_%s dc=%g" % (p, b * SZ_VDD) for p, b in zip(ins, bits(v, n))]
             deck.append("op")
             for k in range(len(cands)):
-                deck.append("let ip%d = -i(VP%d)" % (k, k))
+                deck += ["let ip%d = -i(VP%d)" % (k, k), "let iw%d = -@d.xl%d.dwell[id]" % (k, k)]
             deck.append('echo "SL %d %d %s"' % (tc, v, " ".join("$&ip%d" % k for k in range(len(cands)))))
+            deck.append('echo "SW %d %d %s"' % (tc, v, " ".join("$&iw%d" % k for k in range(len(cands)))))
     deck += ["quit", ".endc", ".end"]
     log = C.run("\n".join(deck), folder, name)
     got = {(int(r[0]), int(r[1])): r[2:] for r in C.values(log, "SL")}
+    well = {(int(r[0]), int(r[1])): r[2:] for r in C.values(log, "SW")}
     res = {}
     for k, (tag, sub, ports) in enumerate(cands):
         r = {}
         for tc in (125, 25):
-            tot = 0.0
+            tot = tw = 0.0
             for v in range(1 << n):
-                if (tc, v) not in got or len(got[(tc, v)]) != len(cands):
+                if any((tc, v) not in x or len(x[(tc, v)]) != len(cands) for x in (got, well)):
                     raise RuntimeError("figaudit: sizing %s: leakage state %d at %d C not measured" % (cell, v, tc))
                 tot += got[(tc, v)][k] * SZ_VDD
+                tw += well[(tc, v)][k] * SZ_VDD
             r["leak%d" % tc] = tot
+            r["well%d" % tc] = tw       # the well diode's part of it
         res[tag] = r
     return res
 
@@ -755,26 +771,28 @@ def sz_worst(arcs, only_first=False):
 
 
 def job_size(cell, folder, tab, todo):
-    """TODO: {"cands": [[sizing dict, well um, mode]], "ref": kit subckt name or None}:
-    the candidates' leakage, every variant's d20 and FO4 (the reference's at every side
-    state)"""
+    """TODO (sz_todo): {"cands": [[sizing dict, well um, mode]], "ref": the kit's subckt or
+    None (ours at SZ_REFSIZE), "with_ref": this job measures the reference, "hints": {tag:
+    the report's slowest figure, s}}: the candidates' leakage, d20 and FO4 (mode "leak":
+    leakage only; "d20": no FO4), the reference's d20 and FO4"""
     ins, outs, _ = model_io(cell)
     os.makedirs(folder, exist_ok=True)
     netf = os.path.join(folder, cell + ".cands.spice")
-    text, cands, variants = "", [], []
+    text, cands = "", []
     for k, (sz, well, mode) in enumerate(todo["cands"]):
         t, ports = cand_subckt(cell, sz, well, "fa_%s_c%d" % (cell, k))
         text += t
         cands.append((sz_tag(sz, well), "fa_%s_c%d" % (cell, k), ports, mode))
     nets = [netf]
-    if todo["ref"]:
+    refs = []           # the reference, in the job that carries it (todo "with_ref")
+    if todo.get("with_ref", True) and todo["ref"]:
         path, ports = kit_netlist(todo["ref"])
         nets.append(path)
-        ref = ("ref", todo["ref"], ports, "all")
-    else:
+        refs = [("ref", todo["ref"], ports, "all")]
+    elif todo.get("with_ref", True):
         t, ports = cand_subckt(cell, SZ_REFSIZE, None, "fa_%s_ref" % cell)
         text += t
-        ref = ("ref", "fa_%s_ref" % cell, ports, "all")
+        refs = [("ref", "fa_%s_ref" % cell, ports, "all")]
     with open(netf, "w") as f:
         f.write("\n".join(diode_lines()) + "\n" + text)
     t0 = time.time()
@@ -785,16 +803,10 @@ def job_size(cell, folder, tab, todo):
     for j, part in enumerate(sz_chunks([c[:3] for c in cands], lambda c: nfet, SZ_LEAK_FETS)):
         leak.update(sz_leak(cell, part, nets[:2], folder, "leak%d" % j))
     t1 = time.time()
-    arcs = sz_arcs(cell, tab)
-    first = first_sides(cell, tab)
-
-    def weight(v):      # FETs a variant puts in the delay deck (d20 cells + 3 per chain)
-        m = [(i, v0, [o for o in ch if v[3] == "all" or first[(ins[i], o)] == v0]) for i, v0, ch in arcs]
-        return nfet * sum(1 + 3 * len(ch) for i, v0, ch in m if ch)
     dl, win = {}, 0
     hints = todo.get("hints", {})
-    timed = sorted([c for c in cands if c[3] != "leak"] + [ref], key=lambda v: hints.get(v[0], 1.0))
-    for j, part in enumerate(sz_chunks(timed, weight, SZ_DELAY_FETS)):
+    timed = sorted([c for c in cands if c[3] != "leak"] + refs, key=lambda v: hints.get(v[0], 1.0))
+    for j, part in enumerate(sz_chunks(timed, lambda v: sz_weight(cell, tab, v[3]), SZ_DELAY_FETS)):
         hint = max(hints.get(v[0], 0) for v in part)
         r, w = sz_delays(cell, tab, part, nets, folder, "delays%d" % j, hint if all(v[0] in hints for v in part) else None)
         dl.update(r)
@@ -802,11 +814,11 @@ def job_size(cell, folder, tab, todo):
     t2 = time.time()
     res = {"inputs": ins, "outputs": outs, "ref_top": todo["ref"], "window_s": win,
            "t_leak_s": round(t1 - t0, 2), "t_delay_s": round(t2 - t1, 2), "cands": {}}
-    for tag, sub, ports, mode in cands + [ref]:
+    for tag, sub, ports, mode in cands + refs:
         r = dict(leak.get(tag, {}))
         r["mode"] = mode
         if tag in dl:
-            for what in ("d20", "fo4"):
+            for what in (("d20", "fo4") if mode != "d20" else ("d20",)):
                 r[what], r[what + "_at"] = sz_worst(dl[tag][what])
                 r[what + "_first"], r[what + "_first_at"] = sz_worst(dl[tag][what], True)
                 r[what + "_arcs"] = dl[tag][what]
@@ -815,6 +827,21 @@ def job_size(cell, folder, tab, todo):
         else:
             res["cands"][tag] = r
     return res
+
+
+def sz_weight(cell, tab, mode):
+    """FETs a variant of MODE puts in a delay deck (a cell per arc's d20, 3 per FO4 chain)"""
+    ins = model_io(cell)[0]
+    nfet = len(read_cdl(cell)[2])
+    first = first_sides(cell, tab)
+    if mode == "leak":
+        return 0
+    tot = 0
+    for i, v0, ch in sz_arcs(cell, tab):
+        ch = [o for o in ch if mode != "first" or first[(ins[i], o)] == v0]
+        if ch:
+            tot += nfet * (1 + (3 * len(ch) if mode != "d20" else 0))
+    return tot
 
 
 def kit_netlist(top):
@@ -1051,18 +1078,23 @@ def sz_well_of(block, sz):
     return None
 
 
-def sz_todo(blocks, cells):
+def sz_todo(blocks, cells, fo4_rows=None):
     """what measure simulates per cell: every sizing the report names with its well and
     what is measured of it (rows and the next less leaky: SZ_ROW_MODE; the chosen: every
-    side state; the floor: leakage only), and the reference"""
+    side state; the floor: leakage only; FO4_ROWS a number: the FO4 of that many rows per
+    cell only, the others' d20 and leakage), and the reference"""
     todo = {}
-    rank = {"leak": 0, "first": 1, "all": 2}
+    rank = {"leak": 0, "d20": 1, "first": 2, "all": 3}
     for cell in cells:
         b = blocks.get(cell)
         if not b or "rows" not in b:
             continue
         modes, order = {}, []
-        named = [(r["sz"], SZ_ROW_MODE) for r in b["rows"]]
+        # FO4 of every row, or of fo4_rows of them (a fixed choice per cell and row)
+        rows = b["rows"]
+        if fo4_rows is not None:
+            keep = {r["label"] for r in sorted(rows, key=lambda r: C.seed(cell, r["label"]))[:fo4_rows]}
+        named = [(r["sz"], SZ_ROW_MODE if fo4_rows is None or r["label"] in keep else "d20") for r in rows]
         named += [(x["sz"], m) for x, m in ((b["next"], SZ_ROW_MODE), (b["floor"], "leak"), (b["chosen"], "all")) if x]
         for sz, mode in named:
             well = sz_well_of(b, sz)
@@ -1260,7 +1292,7 @@ def run_job(job):
     elif kind == "dff":
         r = job_dff(arg, folder)
     elif kind == "size":
-        r = job_size(arg, folder, *extra)
+        r = job_size(arg.split("-")[0], folder, *extra)
     elif kind == "lsup":
         r = job_lsup(arg, folder)
     else:
@@ -1268,7 +1300,7 @@ def run_job(job):
     return kind, arg, r, time.time() - t0
 
 
-def measure(jobs_n, only=None, report=None, cells=None):
+def measure(jobs_n, only=None, report=None, cells=None, fo4_rows=None):
     """every job (ONLY "sizing": the sizing report's jobs alone, merged into an existing
     figmeas.json); the sizing jobs simulate what REPORT (sizing.txt) names"""
     if only is None:
@@ -1283,21 +1315,29 @@ def measure(jobs_n, only=None, report=None, cells=None):
     if os.path.exists(report):
         with open(report) as f:
             blocks = read_sizing_report(f.read())[0]
-    todo = sz_todo(blocks, [c for c in scells if cells is None or c in cells])
+    todo = sz_todo(blocks, [c for c in scells if cells is None or c in cells], fo4_rows)
     tabs = truth_tables(scells, os.path.join(WORK, "truth")) if scells else {}
     # longest first (measured on 2 cores): the lsup_1 corners, the flops, the big cells
     jobs = []
     if only is None:
         jobs += [("lsup", c, None) for c in LS_CORNERS]
         jobs += [("dff", lib, None) for lib in LIBS]
-    big = sorted(todo, key=lambda c: -(len(sz_arcs(c, tabs[c])) * (len(todo[c]["cands"]) + 1)))
-    jobs += [("size", c, (tabs[c], todo[c])) for c in big]
+    # a cell's candidates in jobs of at most SZ_JOB_FETS delay-deck FETs (fa_1 would
+    # otherwise be one worker's alone), the biggest first
+    sjobs = []
+    for c in todo:
+        parts = sz_chunks(todo[c]["cands"], lambda x: sz_weight(c, tabs[c], x[2]), SZ_JOB_FETS)
+        for k, part in enumerate(parts or [[]]):
+            sub = dict(todo[c], cands=part, with_ref=(k == 0))
+            w = sum(sz_weight(c, tabs[c], x[2]) for x in part) + (sz_weight(c, tabs[c], "all") if k == 0 else 0)
+            sjobs.append((w, ("size", "%s-%d" % (c, k), (tabs[c], sub))))
+    jobs += [j for w, j in sorted(sjobs, key=lambda x: -x[0])]
     if only is None:
         jobs += [("leak", lib, None) for lib in LIBS]
     meta = {"tol": TOL, "gmin": C.GMIN, "models": C.MODELS, "pex": C.PEXFLAT,
             "size": {"slew_s": SZ_SLEW, "cl_F": SZ_CL, "temp": SZ_TEMP, "vdd": SZ_VDD, "proc": SZ_PROC,
                      "ratio": SZ_RATIO, "margin": SZ_MARGIN, "fanout": SZ_FANOUT, "refsize": SZ_REFSIZE,
-                     "report": report, "cells": scells},
+                     "report": report, "cells": scells, "fo4_rows": fo4_rows},
             "lsup": {"edge_s": LS_EDGE, "cl_F": LS_CL, "vpwr": LS_VPWR, "window_s": LS_WIN,
                      "dmax_s": LS_DMAX},
             "leak": {lib: list(leak_supplies()[lib]) for lib in LIBS}, "times": {}}
@@ -1315,7 +1355,14 @@ def measure(jobs_n, only=None, report=None, cells=None):
             if kind in ("leak", "dff"):
                 out["leakage"][arg].update(r)
             elif kind == "size":
-                out["sizing"][arg] = r
+                c = arg.split("-")[0]
+                have = out["sizing"].setdefault(c, dict(r, cands={}, t_leak_s=0, t_delay_s=0, window_s=0))
+                have["cands"].update(r["cands"])
+                for k in ("t_leak_s", "t_delay_s"):
+                    have[k] = round(have[k] + r[k], 2)
+                have["window_s"] = max(have["window_s"], r["window_s"])
+                if "ref" in r:
+                    have["ref"] = r["ref"]
             else:
                 out["lsup"][arg] = r
     out["meta"]["wall_s"] = round(time.time() - t0, 1)
@@ -1505,10 +1552,29 @@ def sz_verdict(word, rep, mine, bounds):
 
 
 def sz_fig(m, what):
-    """the audit's figure of WHAT (d20/fo4, s) under the report's definition (SZ_ROW_MODE)"""
+    """the audit's figure of WHAT (d20/fo4, s) under the report's definition: the worst
+    over every arc at every side state that sensitises it (SZ_ROW_MODE "all"), or at the
+    first of them ("first")"""
     if m is None:
         return None
     return m.get(what + "_first") if SZ_ROW_MODE == "first" else m.get(what)
+
+
+def sz_parts(book, rep, where, parts, x):
+    """'125 C: channel a %, junctions b %, well c %; 25 C: ...' (a leakage's make-up): the
+    three sum to 100 (each rounded), and the well's share is the audit's (5 % of it, plus
+    half the printed percent); channel and junctions are not separated by the audit"""
+    got = dict((int(t), (float(a), float(b), float(c))) for t, a, b, c in re.findall(
+        r"(\d+) C: channel ([\d.]+) %, junctions ([\d.]+) %, well ([\d.]+) %", parts))
+    book.check(rep, "parts", where, sorted(got) == [25, 125], "make-up '%s' not read at 125 and 25 C" % parts)
+    for tc, (a, b, c) in sorted(got.items()):
+        book.check(rep, "parts", "%s %d C sum" % (where, tc), abs(a + b + c - 100) <= 1.5,
+                   "channel + junctions + well = %g %%" % (a + b + c))
+        if x is None or not x.get("leak%d" % tc):
+            continue
+        mine = 100 * x["well%d" % tc] / x["leak%d" % tc]
+        book.check(rep, "parts", "%s %d C well" % (where, tc), abs(c - mine) <= 0.5 + TOL["sizeleak"] * mine,
+                   "report well %g %%, audit %.2f %%" % (c, mine))
 
 
 def read_scale(path):
@@ -1589,6 +1655,7 @@ def cmp_sizing(book, meas, path):
         book.check(rep, "choice", "%s chosen row" % c, len(chosen) == 1, "%d rows marked chosen" % len(chosen))
         if not b["rows"]:
             book.cover(rep, "%s table" % c, "no row")
+        unsampled = 0
         for r in b["rows"]:
             where = "%s %s" % (c, r["label"])
             lk = (r["sz"]["ln"], r["sz"]["lp"], r["sz"]["stack"])
@@ -1604,10 +1671,16 @@ def cmp_sizing(book, meas, path):
             book.add(rep, "sizeleak", where + " leak25", r["leak25"], x["leak25"], 1e12)
             mine = [sz_fig(x, "d20"), sz_fig(x, "fo4")]
             for what, tok, v in (("d20", r["d20"], mine[0]), ("fo4", r["fo4"], mine[1])):
+                if what == "fo4" and x.get("mode") == "d20":
+                    unsampled += 1          # measure --fo4-rows: not this row's FO4
+                    continue
                 book.add(rep, "delay", "%s %s" % (where, what), tok, v, 1e9,
-                         "" if v is not None else " (%s)" % x.get(what + "_first_at"))
+                         "" if v is not None else " (%s)" % x.get(what + "_at"))
             ok, why = sz_verdict(r["verdict"], (r["d20"], r["fo4"]), [v * 1e9 if v is not None else None for v in mine], bounds)
             book.check(rep, "verdict", where, ok, why)
+        if unsampled:
+            book.notes.append("sizing.txt: %s: FO4 of %d of %d rows not measured (measure --fo4-rows %s)" % (
+                c, unsampled, len(b["rows"]), ms.get("fo4_rows")))
         for lk, ws in sorted(wells.items()):
             book.check(rep, "well", "%s L %d/%d stack %s" % ((c,) + lk), len(ws) == 1,
                        "rows of the same lengths and stacking give wells %s um" % ", ".join(sorted(ws)))
@@ -1638,9 +1711,13 @@ def cmp_sizing(book, meas, path):
                 book.check(rep, "verdict", where, ok, why)
                 for what, bd in (("d20", bounds[0]), ("fo4", bounds[1])):
                     xa = x.get(what)
-                    if xa is not None and xa * 1e9 * (1 - TOL["delay"]) > bd:
+                    if SZ_ROW_MODE == "first" and xa is not None and xa * 1e9 * (1 - TOL["delay"]) > bd:
                         book.notes.append("sizing.txt: %s: %s %.4g ns at %s, past the %.3f ns bound at a side state the "
                                           "report's definition (one state per arc) leaves out" % (where, what, xa * 1e9, x[what + "_at"], bd))
+            if b["madeof"] is None:
+                book.cover(rep, "%s chosen make-up" % c, "missing")
+            else:
+                sz_parts(book, rep, where + " make-up", b["madeof"], x)
             scale = os.path.join(C.BUILD, "thickhop", "size", c + ".scale")
             if os.path.exists(scale):
                 sd = read_scale(scale)
@@ -1686,6 +1763,7 @@ def cmp_sizing(book, meas, path):
             else:
                 book.add(rep, "sizeleak", where + " leak125", fl["leak125"], x["leak125"], 1e12)
                 book.add(rep, "sizeleak", where + " leak25", fl["leak25"], x["leak25"], 1e12)
+            sz_parts(book, rep, where + " make-up", fl["parts"], x)
             try:
                 low = [r["label"] for r in b["rows"] if float(r["leak125"]) < float(fl["leak125"])]
             except ValueError:
@@ -2051,6 +2129,20 @@ def selftest():
         ok, why = sz_verdict(word, rep, mine, B)
         case("audit.fig.verdict", cid, want, ok, "'%s' report %s/%s ns, audit %s ns, bounds 0.400/0.300 ns%s" % (
             word, rep[0], rep[1], "/".join("%.4g" % x if x is not None else "none" for x in mine), ": " + why if why else ""))
+    # a leakage's make-up: the parts sum to 100 (1.5 for rounding), the well's share within
+    # 5 % of the audit's plus half a printed percent (audit 28.0 %: 1.9 points)
+    X = {"leak125": 100.0, "well125": 28.0, "leak25": 1.0, "well25": 0.0002}
+    for cid, parts, want in (("well28.report+2.0", "125 C: channel 50 %, junctions 20 %, well 30 %; 25 C: channel 100 %, junctions 0 %, well 0 %", False),
+                             ("well28.report+1.8", "125 C: channel 50.2 %, junctions 20 %, well 29.8 %; 25 C: channel 100 %, junctions 0 %, well 0 %", True),
+                             ("well28.report-2.0", "125 C: channel 54 %, junctions 20 %, well 26 %; 25 C: channel 100 %, junctions 0 %, well 0 %", False),
+                             ("well28.report-1.8", "125 C: channel 53.8 %, junctions 20 %, well 26.2 %; 25 C: channel 100 %, junctions 0 %, well 0 %", True),
+                             ("well0.02.report1", "125 C: channel 52 %, junctions 20 %, well 28 %; 25 C: channel 99 %, junctions 0 %, well 1 %", False),
+                             ("sum98", "125 C: channel 50 %, junctions 20 %, well 28 %; 25 C: channel 100 %, junctions 0 %, well 0 %", False),
+                             ("sum101", "125 C: channel 52 %, junctions 21 %, well 28 %; 25 C: channel 100 %, junctions 0 %, well 0 %", True),
+                             ("missing25C", "125 C: channel 52 %, junctions 20 %, well 28 %", False)):
+        bk = Book()
+        sz_parts(bk, "selftest", "case", parts, X)
+        case("audit.fig.parts", cid, want, not bk.fails, "'%s'%s" % (parts, ": " + bk.fails[0] if bk.fails else ""))
     for gid, cid, want, got, detail in lines:
         print("gate %s %s must=%s got=%s %s" % (gid, cid, "pass" if want else "fail", "pass" if got else "fail", detail))
         if got != want:
@@ -2062,6 +2154,29 @@ def selftest():
         bad.append("crossing")
     if abs(integral(t, v, 0.5, 3) - 3.0) > 1e-12:
         bad.append("integral")
+    # the sizing report's reader on a block of every line kind (a stacked row, no kit twin)
+    blk = "\n".join([
+        "ha_1       bound 1.444 ns at 20 fF, 0.959 ns FO4 (1.5 x ours at sn 1 sp 1 ln 500 lp 500 stack none (no kit twin): "
+        "1.069 / 0.710 ns, x 0.90 for the layout's wiring; tt 25 C 3.3 V, slew 0.25 ns)",
+        "  search: 576 candidates (624 more too wide for the row) in 48 groups of equal lengths and stacking, 3 expanded; "
+        "leakage of 126, delays of 80 in 5 batches, 451 skipped as slower than a miss",
+        "  sizing                             leak125pW  leak25pW    d20ns    fo4ns   well ",
+        "  n s0    L2000 p s1    L2000 stack n      91.3      0.10    2.500    3.100   6.24 misses 20 fF",
+        "  n s1.5  L750  p s1.5  L500  -          884.6      3.47    0.404    0.289   3.84 <- chosen",
+        "  next less leaky simulated: n s1.5  L750  p s0    L500  - at 883.4 pW misses both bounds (0.721 ns at 20 fF, 0.429 ns FO4)",
+        "  floor (the least leaky of all candidates, any delay): n s0    L2000 p s0    L2000 stack p, 87.0 pW at 125 C, 0.07 pW "
+        "at 25 C; 125 C: channel 15 %, junctions 17 %, well 68 %; 25 C: channel 99 %, junctions 0 %, well 0 %",
+        "  chosen, made of: 125 C: channel 66 %, junctions 14 %, well 21 %; 25 C: channel 100 %, junctions 0 %, well 0 %",
+        "ha_1       chosen n s1.5  L750  p s1.5  L500  -: 884.6 pW at 125 C, 3.47 pW at 25 C (states summed), 0.404 ns at 20 fF, 0.289 ns FO4",
+        "tap        no combinational timing arc: widths and L kept (sn 1 sp 1 ln 500 lp 500 stack none)"])
+    got, odd = read_sizing_report(blk)
+    g = got.get("ha_1", {})
+    if (odd or set(got) != {"ha_1", "tap"} or g["head"]["ref"] != "ours at sn 1 sp 1 ln 500 lp 500 stack none (no kit twin)"
+            or g["head"]["reffo4"] != "0.710" or len(g["rows"]) != 2 or g["rows"][0]["sz"]["stack"] != "n"
+            or g["rows"][0]["label"] != "n s0 L2000 p s1 L2000 stack n" or g["rows"][0]["verdict"] != "misses 20 fF"
+            or g["rows"][0]["well"] != "6.24" or g["floor"]["sz"]["stack"] != "p" or g["next"]["what"] != "both bounds"
+            or g["chosen"]["fo4"] != "0.289" or g["madeof"] is None or sz_well_of(g, g["next"]["sz"]) != "3.84"):
+        bad.append("sizing report reader")
     if sz_width_nm(550, 0.75, 420) != 420 or sz_width_nm(840, 1.5, 420) != 1260 or sz_width_nm(550, 1.5, 420) != 830:
         bad.append("width grid")
     for b in bad:
@@ -2080,6 +2195,9 @@ def main():
     m.add_argument("--jobs", type=int, default=os.cpu_count() or 1)
     m.add_argument("--only", choices=("sizing",), help="only the sizing report's jobs (merged into figmeas.json)")
     m.add_argument("--cells", help="with --only sizing: these cells (comma-separated) only")
+    m.add_argument("--fo4-rows", type=int, help="sizing: the FO4 of this many Pareto rows per cell only "
+                   "(a fixed choice; every row's leakage and d20, the chosen's, the next less leaky's and "
+                   "the reference's FO4 still measured)")
     c = sub.add_parser("compare")
     c.add_argument("--meas", default=MEAS)
     c.add_argument("--reports", default=REPORTS)
@@ -2095,7 +2213,7 @@ def main():
     if a.cmd == "measure":
         if a.cells and not a.only:
             ap.error("--cells needs --only sizing")
-        return measure(max(1, a.jobs), a.only, cells=a.cells.split(",") if a.cells else None)
+        return measure(max(1, a.jobs), a.only, cells=a.cells.split(",") if a.cells else None, fo4_rows=a.fo4_rows)
     if a.cmd == "compare":
         if not os.path.exists(a.meas):
             print("figaudit: no measurements %s (run measure)" % a.meas)
