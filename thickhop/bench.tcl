@@ -261,19 +261,21 @@ proc bench::delays {cell base netlists items arcs ins outs corner slew cl win} {
     foreach p $ins { puts $f "V$p $p 0 PULSE(0 0 0 1n 1n 1 2)" }
     set vh [expr {$vdd / 2.0}]
     set tr [expr {$slew / 0.6}]
+    set chains [lsort -unique [lmap arc $arcs {lrange $arc 0 1}]]
     foreach it $items {
         lassign $it id sub pp
         puts $f [inst XL$id $sub $pp [dict create {*}[concat {*}[lmap o $outs {list $o L${id}_$o}]]]]
         foreach o $outs { puts $f "CL${id}_$o L${id}_$o 0 $cl" }
-        set a 0
-        foreach arc $arcs {
-            lassign $arc in o
+        # one FO4 chain per input -> output pair, shared by the arcs of that pair (a
+        # non-unate pair has one arc per side state; each is its own transient)
+        foreach ch $chains {
+            lassign $ch in o
+            set a [lsearch -exact $chains $ch]
             puts $f [inst XD${id}_$a $sub $pp [dict create {*}[concat {*}[lmap x $outs {list $x D${id}_${a}_$x}]]]]
             puts $f [inst XF${id}_$a $sub $pp [dict create $in D${id}_${a}_$o {*}[concat {*}[lmap x $outs {list $x F${id}_${a}_$x}]]]]
             for {set k 0} {$k < 4} {incr k} {
                 puts $f [inst XG${id}_${a}_$k $sub $pp [dict create $in F${id}_${a}_$o {*}[concat {*}[lmap x $outs {list $x G${id}_${a}_${k}_$x}]]]]
             }
-            incr a
         }
     }
     puts $f ".control"
@@ -287,8 +289,9 @@ proc bench::delays {cell base netlists items arcs ins outs corner slew cl win} {
             set id [lindex $it 0]
             puts $f "meas tran m_a trig v($in) val=$vh rise=1 targ v(L${id}_$o) val=$vh cross=1"
             puts $f "meas tran m_b trig v($in) val=$vh fall=1 targ v(L${id}_$o) val=$vh cross=2"
-            puts $f "meas tran m_c trig v(D${id}_${a}_$o) val=$vh cross=1 targ v(F${id}_${a}_$o) val=$vh cross=1"
-            puts $f "meas tran m_d trig v(D${id}_${a}_$o) val=$vh cross=2 targ v(F${id}_${a}_$o) val=$vh cross=2"
+            set c [lsearch -exact $chains [list $in $o]]
+            puts $f "meas tran m_c trig v(D${id}_${c}_$o) val=$vh cross=1 targ v(F${id}_${c}_$o) val=$vh cross=1"
+            puts $f "meas tran m_d trig v(D${id}_${c}_$o) val=$vh cross=2 targ v(F${id}_${c}_$o) val=$vh cross=2"
             puts $f "echo \"D $id $a \$&m_a \$&m_b \$&m_c \$&m_d\""
         }
         puts $f "alter @V$in\[pulse\] = \[ 0 0 0 1n 1n 1 2 \]"
