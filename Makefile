@@ -192,14 +192,37 @@ $(KC)/kit/$(1).fo4: $(KC)/kit/$(1).pex.spice scripts/fo4.tcl $(BENCH) $(MODELS)
 	@tclsh scripts/fo4.tcl $(1) $$< sky130_fd_sc_hvl__$(2) $$(@D)/work/$(1) >$$@.tmp && mv $$@.tmp $$@
 endef
 $(foreach p,$(KC_TWINS),$(eval $(call KC_RULE,$(word 1,$(subst :, ,$(p))),$(word 2,$(subst :, ,$(p))))))
-# sizing of a cell: against the kit's twin where there is one (its extraction)
+# sizing of a cell (issue 31).  The search (scripts/size.tcl; the flop: size_seq.tcl) runs
+# against the kit's twin where there is one (its delays by scripts/fo4.tcl, kitcompare's),
+# minutes to an hour a cell: `make size` runs it into $(B)/search, `make update-size` keeps
+# each choice, its report and its certificate in sizing/ (commit them).  The library is
+# built from sizing/; make test checks every certificate (SIZECHK below).
 kit_of = $(word 2,$(subst :, ,$(filter $(1):%,$(KC_PAIRS))))
+SEARCH := $(B)/search
 define SIZE_RULE
-$(T)/size/$(1).scale: cells/$(1).tcl cells/$(1).cdl $(SIZE_DEPS) $(if $(filter-out - ,$(call kit_of,$(1))),$(KC)/kit/$(1).pex.spice)
-	@mkdir -p $$(@D); echo "size   $(1)"; tclsh scripts/$(if $(filter $(SIZE_SEQ),$(1)),size_seq,size).tcl $(1) $$(@D)/work/$(1) $$@ \
-	   $(if $(filter-out - ,$(call kit_of,$(1))),$(KC)/kit/$(1).pex.spice sky130_fd_sc_hvl__$(call kit_of,$(1))) >$$(@D)/$(1).log 2>&1 || { tail -3 $$(@D)/$(1).log >&2; exit 1; }
+$(SEARCH)/$(1).scale: cells/$(1).tcl cells/$(1).cdl $(SIZE_DEPS) $(if $(filter-out - ,$(call kit_of,$(1))),$(if $(filter $(SIZE_SEQ),$(1)),$(KC)/kit/$(1).pex.spice,$(KC)/kit/$(1).fo4))
+	@mkdir -p $$(@D); echo "search $(1)"; tclsh scripts/$(if $(filter $(SIZE_SEQ),$(1)),size_seq,size).tcl $(1) $$(@D)/work/$(1) $$@ \
+	   $(if $(filter-out - ,$(call kit_of,$(1))),$(if $(filter $(SIZE_SEQ),$(1)),$(KC)/kit/$(1).pex.spice,$(KC)/kit/$(1).fo4) sky130_fd_sc_hvl__$(call kit_of,$(1))) >$$(@D)/$(1).log 2>&1 || { tail -3 $$(@D)/$(1).log >&2; exit 1; }
+$(T)/chk/size/$(1).result: sizing/$(1).cert cells/$(1).tcl cells/$(1).cdl $(SIZE_DEPS) $(if $(filter-out - ,$(call kit_of,$(1))),$(if $(filter $(SIZE_SEQ),$(1)),$(KC)/kit/$(1).pex.spice,$(KC)/kit/$(1).fo4))
+	@mkdir -p $$(@D); tclsh scripts/$(if $(filter $(SIZE_SEQ),$(1)),size_seq,size).tcl -check $(1) $$(@D)/work/$(1) $$< $$@ \
+	   $(if $(filter-out - ,$(call kit_of,$(1))),$(if $(filter $(SIZE_SEQ),$(1)),$(KC)/kit/$(1).pex.spice,$(KC)/kit/$(1).fo4) sky130_fd_sc_hvl__$(call kit_of,$(1))) >$$(@D)/$(1).log 2>&1; \
+	 [ -s $$@ ] || { tail -3 $$(@D)/$(1).log >&2; exit 1; }; cat $$@
 endef
 $(foreach c,$(THK_CELLS),$(eval $(call SIZE_RULE,$(c))))
+# the library's sizing: the committed choice (sizing/CELL.cert) and its search report
+$(T)/size/%.scale: sizing/%.cert sizing/%.txt
+	@mkdir -p $(@D); sed -n 's/^chosen {\(.*\)}$$/\1/p' $< >$@.tmp; [ -s $@.tmp ] || { echo "size: $<: no chosen sizing" >&2; rm -f $@.tmp; exit 1; }; \
+	 cp sizing/$*.txt $@.txt; mv $@.tmp $@
+SIZECHK := $(THK_CELLS:%=$(T)/chk/size/%.result)
+$(T)/chk/sizing.result: $(SIZECHK)
+	@cat $^ | grep -v '^  ' >$@.tmp; n=$$(grep -c ' pass$$' $@.tmp); \
+	 printf '%-24s %-6s %s/%s certificates of the committed sizing (sizing/) hold: choice meets both bounds, every less leaky candidate refused or behind a witness that misses %s\n' \
+	   "sizing(certificates)" thick $$n $(words $^) $$([ $$n = $(words $^) ] && echo pass || echo FAIL) >>$@.tmp; mv $@.tmp $@; tail -1 $@
+RESULTS += $(T)/chk/sizing.result
+.PHONY: size update-size
+size: $(THK_CELLS:%=$(SEARCH)/%.scale)
+update-size: size
+	@mkdir -p sizing; for c in $(THK_CELLS); do cp $(SEARCH)/$$c.scale.cert sizing/$$c.cert; cp $(SEARCH)/$$c.scale.txt sizing/$$c.txt; done; echo "sizing/: $(words $(THK_CELLS)) cells (commit them)"
 $(KC)/ours/%.lib: $(T)/pex/thickhop__%.pex.spice $(KC_CHAR)
 	@mkdir -p $(@D); echo "kitcmp ours $*"; TH_AXES="$(KC_AXES)" tclsh scripts/char.tcl $* tt_025C_3v30 $< $(@D)/work/$* $@ >$(@D)/$*.char.log 2>&1 || { tail -3 $(@D)/$*.char.log >&2; exit 1; }
 # FO4 and 20 fF delay by the sizing bench's deck (scripts/fo4.tcl), ours and the kit's

@@ -142,6 +142,7 @@ each {logic} {thick}
 item sizing.%c% - {%c%: widths and L chosen for least leakage under the stated delay bound} {
     has    build/thickhop/reports/sizing.txt {^%c% +bound }
     pass   build/thickhop/chk/audit.result
+    pass   build/thickhop/chk/size/%c%.result
 }
 each {flop shifter} {thick}
 item sizing.%c% 31 {%c%: widths and L chosen for least leakage under a delay bound of its own} {
@@ -161,6 +162,7 @@ item l31.stacks 31 {thick template: two-device stacks of the n or p devices, DRC
 item l31.sizing 31 {sizing searches Wn, Ln, Wp, Lp and stacking for least leakage at tt 125 C (25 C second) under 20 fF and FO4 delay bounds of 1.5x the kit's cell, Pareto front, floor and what sets it} {
     has    build/thickhop/reports/sizing.txt {^inv_1 +bound [0-9.]+ ns at 20 fF, [0-9.]+ ns FO4} {^  floor } {^  chosen, made of: 125 C: channel }
     pass   build/thickhop/chk/audit.result
+    pass   build/thickhop/chk/sizing.result
 }
 item l31.well 31 {every cell's n-well / p-substrate diode (the kit's ps2nw model) in its extraction, hence in every leakage bench, kitcompare and the Liberty, within 1 % of KLayout's well} {
     pass   build/thickhop/chk/well.result

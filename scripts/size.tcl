@@ -1,10 +1,16 @@
 # Leakage-minimal sizing of one thick cell under two delay bounds against a reference.
-# usage: tclsh size.tcl CELL WORKDIR OUT.scale ?REF.pex.spice REF_TOP?
-#   REF: the kit's cell of the same function (its Magic extraction, kitcompare's); without
-#   it the reference is our own cell sized as the kit sizes its cells (every device at its
-#   source width, L = 0.5 um: REFSIZE below).
+# usage: tclsh size.tcl CELL WORKDIR OUT.scale ?REF.fo4 REF_TOP?            (the search)
+#        tclsh size.tcl -check CELL WORKDIR CERT RESULT ?REF.fo4 REF_TOP?   (its certificate)
+#   REF: the kit's cell of the same function: its delays at 20 fF and FO4 measured by
+#   scripts/fo4.tcl on its Magic extraction (kitcompare's, the same bench::delays deck);
+#   without it the reference is our own cell sized as the kit sizes its cells (every
+#   device at its source width, L = 0.5 um: REFSIZE below), simulated here.
+# The search takes minutes to an hour a cell; `make size` runs it, `make update-size` keeps
+# its choice and certificate in sizing/ (the library is built from those), and make test
+# checks each certificate (-check, minutes): see "the certificate" below.
 # OUT.scale gets the chosen sizing dict {sn sp ln lp stack} (thickhop::sizing);
-# OUT.scale.txt the report: bounds, the choice, its Pareto front and the search counts.
+# OUT.scale.txt the report: bounds, the choice, its Pareto front and the search counts;
+# OUT.scale.cert the certificate.
 #
 # Candidates: n and p devices separately, width scale s (w = max(wmin, s * w_src), no
 # device wider than the row holds: wmax_n / wmax_p) and gate length L out of the
@@ -18,7 +24,7 @@
 # estimated from the candidate's gate lengths (WELL below; scripts/wellcheck.tcl compares
 # the estimate with the extraction of the cell built).
 # Bounds (tt 25 C 3.3 V, input slew 0.25 ns 20-80 %), each a ratio to the reference
-# measured by this bench in the same deck:
+# measured by the same deck (bench::delays):
 #   1. worst 50 % delay (every arc, both edges) at 20 fF      <= RATIO x the reference's
 #   2. FO4: the cell driven by one copy of itself and driving four (the arc's input pin
 #      of each), ours in a chain of ours, the reference in a chain of its own  <= RATIO x
@@ -26,8 +32,9 @@
 # so that the extracted cell meets them too (kitcompare checks that).
 #
 # Search: every candidate's leakage (one ngspice session, every state, 25 and 125 C),
-# then delays in batches, least leakage first; a candidate is the choice when it meets
-# both bounds, and every candidate that leaks less at 125 C has been simulated and missed.
+# then delays in batches, least leakage first (20 fF first, FO4 only where the 20 fF bound
+# is met); a candidate is the choice when it meets both bounds, and every candidate that
+# leaks less at 125 C has been simulated and missed, or skipped, or refused by the engine.
 # Skipped without simulation: a candidate whose every device is no wider and no shorter
 # than one of a candidate that missed bound 1 (same stack) - slower at a fixed load; and one
 # of the same widths, no shorter, than a candidate that missed bound 2.  The widest
@@ -59,6 +66,17 @@ proc worst_delay {ds} {
         set worst [expr {max($worst, $a * 1e9, $b * 1e9)}]
     }
     return $worst
+}
+# each edge's window (ns): a candidate that meets its bounds has settled long before
+# WIN_BOUNDS x the larger bound (one slower misses whatever is measured), at least WIN_MIN;
+# the reference (ours at REFSIZE), before any bound is known, WIN_REF: its delays must come
+# out below WIN_REF / WIN_BOUNDS, else the run stops (the window was too short to trust)
+set WIN_BOUNDS 4
+set WIN_MIN 4
+set WIN_REF 6
+proc window {b20 bfo4} {
+    global WIN_BOUNDS WIN_MIN
+    return [expr {max($WIN_MIN, int(ceil($WIN_BOUNDS * max($b20, $bfo4))))}]
 }
 # a bound on a 1 ps grid: the reference's delay x ratio x margin
 proc bound_of {ref ratio margin} { return [expr {round($ref * $ratio * $margin * 1000) / 1000.0}] }
@@ -148,7 +166,14 @@ if {[info exists ::size_gates_only]} return
 source [file join $root thickhop bench.tcl]
 source [file join $root thickhop engine.tcl]
 source [file join $root thickhop retarget.tcl]
-lassign $argv cell work out refpex reftop
+# the two usages above
+set mode search
+if {[lindex $argv 0] eq "-check"} {
+    set mode check
+    lassign [lrange $argv 1 end] cell work cert out reffo4file reftop
+} else {
+    lassign $argv cell work out reffo4file reftop
+}
 file mkdir $work
 set t0 [clock milliseconds]
 set T [thickhop::load_template thick]
@@ -202,6 +227,15 @@ set arcs [expr {$has_model && !$seq ? [bench::arcs $cell $work] : {}}]
 # has no delay to trade: its widths stay w_src, L = lmin
 if {![llength $arcs]} {
     set keepd [dict create sn 1 sp 1 ln [dict get $T lmin] lp [dict get $T lmin] stack none]
+    if {$mode eq "check"} {
+        set f [open $cert]; set c [read $f]; close $f
+        set ok [expr {[dict exists $c chosen] && [dict get $c chosen] eq $keepd}]
+        set line [format "%-24s %-6s %s (no combinational arc: widths and L kept) %s" "size($cell)" thick [expr {[dict exists $c chosen] ? [dict get $c chosen] : "none"}] [expr {$ok ? "pass" : "FAIL"}]]
+        set f [open $out w]; puts $f $line; close $f
+        puts $line
+        exit [expr {!$ok}]
+    }
+    set f [open $out.cert w]; puts $f "cell $cell\nchosen {$keepd}\nbounds {}\nwitnesses {}\nrefused {}"; close $f
     set f [open $out.txt w]
     puts $f [format "%-10s no combinational timing arc: widths and L kept (%s)" $cell $keepd]
     close $f
@@ -238,13 +272,12 @@ foreach c $cands {
     puts $fa $cnet($i)
     incr i
 }
-set refsz $REFSIZE
-if {$refpex ne ""} {
-    set clean [bench::clean_pex $refpex [file join $work ref.pex.spice]]
-    set f [open $clean]; set cnet(ref) [read $f]; close $f
-    puts $fa $cnet(ref)
-    set refsub $reftop
+# the reference: the kit's twin (its delays from scripts/fo4.tcl, REF.fo4), else ours at
+# REFSIZE, simulated here
+if {$reffo4file ne ""} {
     set refname "kit $reftop (extracted)"
+    set refsub ""
+    set rports ""
 } else {
     cand_devs $cell $REFSIZE
     thickhop::map_cdl $srccdl [file join $work $cell.tmp.cdl]
@@ -265,21 +298,40 @@ proc deck_net {file ids} {
     return $file
 }
 set ports [bench::ports $all ${top}_c0]
-set rports [bench::ports $all $refsub]
+if {$refsub ne ""} { set rports [bench::ports $all $refsub] }
 set nc [llength $cands]
 set diode sky130_fd_pr__model__parasitic__diode_ps2nw_noresistor
 
 
-# ---- delays of a batch of candidates (ids; "ref" = the reference): 20 fF and FO4 per arc
-# (bench::delays) -> dict id -> {d20 fo4} (worst over arcs and edges, ns)
-proc delays {ids tag {win 15}} {
+# ---- delays of a batch of candidates (ids; "ref" = the reference) at 20 fF and/or FO4
+# (KINDS) per arc (bench::delays; ARCIDX: the indices into $arcs simulated, all by
+# default) -> dict id -> {d20 {worst arc edge} fo4 {worst arc edge}}: the worst 50 % delay
+# (ns) over the arcs and edges simulated, and where it lies (arc index, edge 0 = the
+# input's rise, 1 = its fall); a kind not simulated is absent
+proc delays {ids tag win kinds {arcidx ""}} {
     global cell work top all ports rports refsub arcs outs ins vdd proc temp SLEW CL cnet
+    if {$arcidx eq ""} { set arcidx [lsearch -all $arcs *] }
     set items [lmap id $ids {list $id [expr {$id eq "ref" ? $refsub : "${top}_c$id"}] [expr {$id eq "ref" ? $rports : $ports}]}]
     set net [deck_net [file join $work $cell.delay$tag.net.spice] $ids]
-    set raw [bench::delays $cell [file join $work $cell.delay$tag] [list $net] $items $arcs $ins $outs [list $proc $temp $vdd] $SLEW $CL $win]
+    set sel [lmap a $arcidx {lindex $arcs $a}]
+    set raw [bench::delays $cell [file join $work $cell.delay$tag] [list $net] $items $sel $ins $outs [list $proc $temp $vdd] $SLEW $CL $win $kinds]
     set res {}
-    dict for {id r} $raw { dict set res $id [list [worst_delay [dict get $r d20]] [worst_delay [dict get $r fo4]]] }
+    dict for {id r} $raw {
+        foreach k $kinds { dict set res $id $k [worst_arc [dict get $r $k] $arcidx] }
+    }
     return $res
+}
+# the worst of {rise fall ..per arc} (s) over ARCIDX -> {ns arc edge}; a delay not measured
+# or not positive is 1e9 ns (it never meets a bound)
+proc worst_arc {ds arcidx} {
+    set w [list 0.0 [lindex $arcidx 0] 0]
+    foreach a $arcidx {x y} $ds {
+        foreach v [list $x $y] e {0 1} {
+            if {![string is double -strict $v] || $v <= 0} { return [list 1e9 $a $e] }
+            if {$v * 1e9 > [lindex $w 0]} { set w [list [expr {$v * 1e9}] $a $e] }
+        }
+    }
+    return $w
 }
 
 # ---- leakage of candidates (ids): every input state, 25 and 125 C; decks of LCHUNK
@@ -364,30 +416,157 @@ dict for {g ids} $groups {
 puts "size $cell: $nc candidates ($unfit too wide for the row) in [dict size $groups] groups, leakage over [expr {1 << $n}] states"
 leak_of [dict keys $byid]
 
-lassign [dict get [delays ref ref] ref] ref20 reffo4
+# ---- the certificate of a choice (OUT.cert, written by the search; sizing/CELL.cert in
+# the repository): the choice, the candidates that missed a bound and stand for every
+# candidate that leaks less (witnesses: each by the bound, arc and edge it missed), and the
+# sizings the engine refused.  Checking it (-check) costs the leakage of every candidate,
+# the choice's delays and one arc of each witness, not the search:
+#   1. every candidate's leakage; the ones below the choice's (125 C, then 25 C) are LESS
+#   2. the choice meets both bounds, every arc and edge (20 fF and FO4)
+#   3. each witness misses its bound on its arc (the search's window, the same deck)
+#   4. each refused sizing is refused by the engine again (built into a scratch folder)
+#   5. every candidate of LESS is refused, or a witness, or slower than a witness (the
+#      search's skip rules: slower for a 20 fF miss, slower_fo4 for an FO4 miss)
+proc sizing_id {sz} {
+    global byid
+    dict for {id r} $byid {
+        set s [dict get $r sizing]
+        set same 1
+        foreach k {sn sp ln lp stack} { if {![dict exists $sz $k] || [dict get $s $k] ne [dict get $sz $k]} { set same 0; break } }
+        if {$same} { return $id }
+    }
+    return ""
+}
+proc check_cert {} {
+    global cell cert out byid b20 bfo4 win work arcs
+    set f [open $cert]; set c [read $f]; close $f
+    foreach k {cell chosen witnesses refused} {
+        if {[catch {dict exists $c $k} e] || !$e} { error "size: $cert: not a certificate (no '$k')" }
+    }
+    if {[dict get $c cell] ne $cell} { error "size: $cert: a certificate of '[dict get $c cell]', not of '$cell'" }
+    set bad {}
+    set cid [sizing_id [dict get $c chosen]]
+    if {$cid eq ""} { error "size: $cert: the chosen sizing {[dict get $c chosen]} is not a candidate" }
+    set ch [dict get $byid $cid]
+    # 1. LESS
+    set less {}
+    dict for {id r} $byid { if {[cmp_leak $r $ch] < 0} { lappend less $id } }
+    # 2. the choice, every arc
+    set r [delays $cid chk $win {d20 fo4}]
+    lassign [dict get $r $cid d20] c20; lassign [dict get $r $cid fo4] cfo
+    if {![meets $c20 $b20]} { lappend bad [format "the choice misses the 20 fF bound: %.3f > %.3f ns" $c20 $b20] }
+    if {![meets $cfo $bfo4]} { lappend bad [format "the choice misses the FO4 bound: %.3f > %.3f ns" $cfo $bfo4] }
+    # 3. the witnesses, grouped by bound and arc (one deck each)
+    set wit {}
+    set groups {}
+    foreach w [dict get $c witnesses] {
+        set id [sizing_id [dict get $w sizing]]
+        if {$id eq ""} { lappend bad "witness {[dict get $w sizing]} is not a candidate"; continue }
+        set k [dict get $w kind]; set a [dict get $w arc]
+        if {$k ni {d20 fo4} || ![string is integer -strict $a] || $a < 0 || $a >= [llength $arcs]} { lappend bad "witness {[dict get $w sizing]}: bad kind or arc '$k $a'"; continue }
+        dict lappend groups [list $k $a] $id
+        lappend wit [list $id $k]
+    }
+    set nw 0
+    dict for {ka ids} $groups {
+        lassign $ka k a
+        set r [delays [lsort -unique $ids] w[incr nw] $win $k [list $a]]
+        foreach id [lsort -unique $ids] {
+            set d [lindex [dict get $r $id $k] 0]
+            if {[meets $d [expr {$k eq "d20" ? $b20 : $bfo4}]]} {
+                lappend bad [format "witness {%s} meets the %s bound on arc %d (%.3f ns): it is no miss" [dict get $byid $id sizing] $k $a $d]
+            }
+        }
+    }
+    # 4. refused sizings
+    set refused {}
+    foreach rf [dict get $c refused] {
+        set id [sizing_id [dict get $rf sizing]]
+        if {$id eq ""} { lappend bad "refused {[dict get $rf sizing]} is not a candidate"; continue }
+        set why [engine_refuses $cell [dict get $rf sizing] [file join $work fit]]
+        if {$why eq ""} { lappend bad "refused {[dict get $rf sizing]}: the engine draws it" } else { lappend refused $id }
+    }
+    # 5. cover
+    set unc {}
+    foreach id $less {
+        if {$id in $refused} continue
+        set r [dict get $byid $id]
+        set ok 0
+        foreach w $wit {
+            lassign $w wid k
+            if {$k eq "d20" ? [slower $r [dict get $byid $wid]] : [slower_fo4 $r [dict get $byid $wid]]} { set ok 1; break }
+        }
+        if {!$ok} { lappend unc $id }
+    }
+    if {[llength $unc]} {
+        set r [dict get $byid [lindex $unc 0]]
+        lappend bad [format "%d candidate(s) leak less than the choice with no witness, e.g. {%s} at %.1f pW" [llength $unc] [dict get $r sizing] [dict get $r leak125]]
+    }
+    set verdict [expr {[llength $bad] ? "FAIL" : "pass"}]
+    set line [format "%-24s %-6s %s: %.1f pW at 125 C; %.3f/%.3f ns vs %.3f/%.3f; %d less leaky of %d: %d refused, the rest behind %d witnesses %s" \
+        "size($cell)" thick [dict get $c chosen] [dict get $ch leak125] $c20 $cfo $b20 $bfo4 [llength $less] [dict size $byid] [llength $refused] [llength $wit] $verdict]
+    set f [open $out.tmp w]
+    foreach b $bad { puts $f "  $b" }
+    puts $f $line
+    close $f
+    file rename -force $out.tmp $out
+    foreach b $bad { puts $b }
+    puts $line
+    if {[llength $bad]} { exit 1 }
+}
+if {$reffo4file ne ""} {
+    # the kit's twin: its delays by scripts/fo4.tcl (kitcompare's, the same bench::delays
+    # deck on its extraction): "DELAY <worst d20 ns> <worst fo4 ns>"
+    set f [open $reffo4file]; set t [read $f]; close $f
+    if {![regexp -line {^DELAY (\S+) (\S+)$} $t -> ref20 reffo4] || ![string is double -strict $ref20] || ![string is double -strict $reffo4]} {
+        error "size: $cell: no DELAY line in $reffo4file"
+    }
+} else {
+    set rr [delays ref ref $WIN_REF {d20 fo4}]
+    set ref20 [lindex [dict get $rr ref d20] 0]; set reffo4 [lindex [dict get $rr ref fo4] 0]
+    if {max($ref20, $reffo4) < 1e9 && max($ref20, $reffo4) > $WIN_REF / double($WIN_BOUNDS)} {
+        error "size: $cell: the reference's delay [format %.3f [expr {max($ref20, $reffo4)}]] ns is past WIN_REF / WIN_BOUNDS ($WIN_REF / $WIN_BOUNDS ns): raise WIN_REF"
+    }
+}
 if {$ref20 >= 1e9 || $reffo4 >= 1e9} { error "size: $cell: the reference ($refname) was not measured" }
 set b20 [bound_of $ref20 $RATIO $LAYOUT_MARGIN]
 set bfo4 [bound_of $reffo4 $RATIO $LAYOUT_MARGIN]
-# each edge's window: 8 bounds (a candidate slower than that misses anyway), at least 4 ns
-set win [expr {max(4, int(ceil(8 * max($b20, $bfo4))))}]
+set win [window $b20 $bfo4]
 puts [format "size %s: reference %s: %.3f ns at 20 fF, FO4 %.3f ns; bounds %.3f / %.3f ns" $cell $refname $ref20 $reffo4 $b20 $bfo4]
+if {$mode eq "check"} { check_cert; exit 0 }
 set missed {}
 set missedf {}
 set nsim 0
+set nsimf 0
 set nskip 0
 set batch 0
 set choice ""
+# a batch: 20 fF first, FO4 only for the candidates that meet the 20 fF bound (a miss at
+# 20 fF decides; its FO4 is not measured: fo4 = 1e9)
 proc simulate {ids} {
-    global byid batch nsim win missed missedf b20 bfo4 BATCH
+    global byid batch nsim nsimf win missed missedf b20 bfo4 BATCH
     foreach c0 [lsearch -all $ids *] {
         if {$c0 % $BATCH} continue
-        set res [delays [lrange $ids $c0 [expr {$c0 + $BATCH - 1}]] [incr batch] $win]
+        set part [lrange $ids $c0 [expr {$c0 + $BATCH - 1}]]
+        set res [delays $part [incr batch] $win d20]
         incr nsim [dict size $res]
+        set ok {}
         dict for {id dd} $res {
             set r [dict get $byid $id]
-            dict set r d20 [lindex $dd 0]; dict set r fo4 [lindex $dd 1]
+            lassign [dict get $dd d20] d a e
+            dict set r d20 $d; dict set r w20 [list $a $e]
+            if {![meets $d $b20]} { dict set r fo4 1e9; lappend missed $r } else { lappend ok $id }
             dict set byid $id $r
-            if {![meets [lindex $dd 0] $b20]} { lappend missed $r } elseif {![meets [lindex $dd 1] $bfo4]} { lappend missedf $r }
+        }
+        if {![llength $ok]} continue
+        set res [delays $ok ${batch}f $win fo4]
+        incr nsimf [dict size $res]
+        dict for {id dd} $res {
+            set r [dict get $byid $id]
+            lassign [dict get $dd fo4] d a e
+            dict set r fo4 $d; dict set r wfo4 [list $a $e]
+            if {![meets $d $bfo4]} { lappend missedf $r }
+            dict set byid $id $r
         }
     }
 }
@@ -406,6 +585,7 @@ simulate [lsort -integer -unique [dict values $wide]]
 set expanded [dict keys $groups]
 set nonmono {}
 set refused {}
+set refwhy {}
 while {1} {
     skips
     # groups not expanded whose widest did not miss bound 1: their bound (narrowest's leakage)
@@ -430,6 +610,7 @@ while {1} {
             set r [dict get $byid [dict get $choice id]]
             dict set r skip 1; dict set r refused 1
             dict set byid [dict get $choice id] $r
+            dict set refwhy [dict get $choice id] $why
             lappend refused "{[dict get $choice sizing]}: $why"
             puts "size $cell: {[dict get $choice sizing]} refused by the engine: $why"
             continue
@@ -469,7 +650,8 @@ if {$choice eq ""} { set choice [choose $cell [dict values [dict filter $byid sc
 set pts {}
 dict for {id r} $byid {
     if {[dict get $r d20] eq ""} continue
-    lappend pts [list [dict get $r leak125] [expr {max([dict get $r d20] / $b20, [dict get $r fo4] / $bfo4)}] $id]
+    # a 20 fF miss has no FO4 (not measured): its 20 fF ratio
+    lappend pts [list [dict get $r leak125] [expr {[dict get $r fo4] >= 1e9 ? [dict get $r d20] / $b20 : max([dict get $r d20] / $b20, [dict get $r fo4] / $bfo4)}] $id]
 }
 set front [pareto $pts]
 
@@ -538,7 +720,49 @@ proc partstr {pt id} {
     return [join $o "; "]
 }
 
+# ---- the certificate: every candidate that leaks less than the choice is refused, or
+# stands behind a witness (a miss it is slower than, by the skip rules); the witnesses are
+# picked greedily, the one that covers the most first
+set lessc {}
+set certref {}
+dict for {id r} $byid {
+    if {[dict get $r leak125] eq "" || [cmp_leak $r $choice] >= 0} continue
+    if {[dict exists $r refused]} { lappend certref "sizing {[dict get $r sizing]} why {[dict get $refwhy $id]}"; continue }
+    lappend lessc $id
+}
+set cover {}
+foreach m $missed {
+    set ids {}
+    foreach id $lessc { if {[slower [dict get $byid $id] $m]} { lappend ids $id } }
+    dict set cover [dict get $m id] [list d20 $ids]
+}
+foreach m $missedf {
+    set ids {}
+    foreach id $lessc { if {[slower_fo4 [dict get $byid $id] $m]} { lappend ids $id } }
+    dict set cover [dict get $m id] [list fo4 $ids]
+}
+set todo $lessc
+set witnesses {}
+while {[llength $todo]} {
+    set best ""; set bn 0
+    dict for {w kc} $cover {
+        set n 0
+        foreach id [lindex $kc 1] { if {$id in $todo} { incr n } }
+        if {$n > $bn} { set best $w; set bn $n }
+    }
+    if {$best eq ""} { error "size: $cell: [llength $todo] less leaky candidates have no witness (the search's choice does not hold)" }
+    lassign [dict get $cover $best] k ids
+    set r [dict get $byid $best]
+    lassign [dict get $r [expr {$k eq "d20" ? "w20" : "wfo4"}]] a e
+    lappend witnesses [format "sizing {%s} kind %s arc %d edge %d ns %.3f" [dict get $r sizing] $k $a $e [dict get $r $k]]
+    set rest {}
+    foreach id $todo { if {$id ni $ids} { lappend rest $id } }
+    set todo $rest
+    dict unset cover $best
+}
+
 # ---- report
+proc dns {x} { return [expr {$x >= 1e9 ? "-" : [format %.3f $x]}] }
 proc szs {r} {
     set s [dict get $r sizing]
     return [format "n s%-4s L%-4s p s%-4s L%-4s %s" [dict get $s sn] [dict get $s ln] [dict get $s sp] [dict get $s lp] [expr {[dict get $s stack] eq "none" ? "-" : "stack [dict get $s stack]"}]]
@@ -547,13 +771,13 @@ set L {}
 lappend L [format "%-10s bound %.3f ns at 20 fF, %.3f ns FO4 (%.1f x %s: %.3f / %.3f ns, x %.2f for the layout's wiring; tt 25 C %.1f V, slew 0.25 ns)" \
     $cell $b20 $bfo4 $RATIO $refname $ref20 $reffo4 $LAYOUT_MARGIN $vdd]
 if {[llength $refused]} { lappend L "  refused by the engine (built before taken): [join $refused {; }]" }
-lappend L [format "  search: %d candidates (%d more too wide for the row, %d of them estimated wider than 1.2 tap spans) in %d groups of equal lengths and stacking; leakage of %d, delays of %d in %d batches, %d skipped as slower than a miss" \
-    $nc $unfit $unspan [dict size $groups] $nleak $nsim $batch $nskip]
+lappend L [format "  search: %d candidates (%d more too wide for the row, %d of them estimated wider than 1.2 tap spans) in %d groups of equal lengths and stacking; leakage of %d, 20 fF delays of %d (FO4 of the %d that met it) in %d batches, %d skipped as slower than a miss; certificate: %d witnesses, %d refused" \
+    $nc $unfit $unspan [dict size $groups] $nleak $nsim $nsimf $batch $nskip [llength $witnesses] [llength $certref]]
 lappend L [format "  %-34s %9s %9s %8s %8s %6s %s" sizing "leak125pW" "leak25pW" "d20ns" "fo4ns" "well" ""]
 foreach p $front {
     set r [dict get $byid [lindex $p 2]]
-    lappend L [format "  %-34s %9.1f %9.2f %8.3f %8.3f %6.2f %s" [szs $r] [dict get $r leak125] [dict get $r leak25] [dict get $r d20] [dict get $r fo4] \
-        [expr {[dict get $r well] / 1000.0}] [expr {[dict get $r id] == [dict get $choice id] ? "<- chosen" : ([lindex $p 1] <= 1 ? "meets" : "misses [expr {[dict get $r d20] > $b20 ? "20 fF" : "FO4"}]")}]]
+    lappend L [format "  %-34s %9.1f %9.2f %8s %8s %6.2f %s" [szs $r] [dict get $r leak125] [dict get $r leak25] [dns [dict get $r d20]] [dns [dict get $r fo4]] \
+        [expr {[dict get $r well] / 1000.0}] [expr {[dict get $r id] == [dict get $choice id] ? "<- chosen" : ([lindex $p 1] <= 1 ? ([dict exists $r refused] ? "meets, refused by the engine" : "meets") : "misses [expr {[dict get $r d20] > $b20 ? "20 fF" : "FO4"}]")}]]
 }
 # what sets the choice: the next less leaky candidate simulated, and which bound it missed
 set next ""
@@ -562,8 +786,8 @@ foreach r [lsort -command cmp_leak [dict values [dict filter $byid script {id r}
     if {[dict get $r d20] ne ""} { set next $r }
 }
 if {$next ne ""} {
-    lappend L [format "  next less leaky simulated: %s at %.1f pW misses %s (%.3f ns at 20 fF, %.3f ns FO4)" [szs $next] [dict get $next leak125] \
-        [expr {[dict get $next d20] > $b20 ? ([dict get $next fo4] > $bfo4 ? "both bounds" : "bound 1 (20 fF)") : "bound 2 (FO4)"}] [dict get $next d20] [dict get $next fo4]]
+    lappend L [format "  next less leaky simulated: %s at %.1f pW misses %s (%s ns at 20 fF, %s ns FO4)" [szs $next] [dict get $next leak125] \
+        [expr {[dict get $next d20] > $b20 ? ([dict get $next fo4] >= 1e9 ? "the 20 fF bound" : ([dict get $next fo4] > $bfo4 ? "both bounds" : "bound 1 (20 fF)")) : "bound 2 (FO4)"}] [dns [dict get $next d20]] [dns [dict get $next fo4]]]
 } else {
     lappend L "  the least leaky candidate of all meets both bounds"
 }
@@ -572,6 +796,18 @@ lappend L [format "  floor (the least leaky of all candidates, any delay): %s, %
 lappend L "  chosen, made of: [partstr $pt [dict get $choice id]]"
 lappend L [format "%-10s chosen %s: %.1f pW at 125 C, %.2f pW at 25 C (states summed), %.3f ns at 20 fF, %.3f ns FO4" $cell [szs $choice] \
     [dict get $choice leak125] [dict get $choice leak25] [dict get $choice d20] [dict get $choice fo4]]
+set f [open $out.cert.tmp w]
+puts $f "cell $cell"
+puts $f "chosen {[dict get $choice sizing]}"
+puts $f [format "bounds {%.3f %.3f}" $b20 $bfo4]
+puts $f "witnesses {"
+foreach w $witnesses { puts $f "    {$w}" }
+puts $f "}"
+puts $f "refused {"
+foreach w $certref { puts $f "    {$w}" }
+puts $f "}"
+close $f
+file rename -force $out.cert.tmp $out.cert
 set f [open $out.txt.tmp w]; puts $f [join $L \n]; close $f
 file rename -force $out.txt.tmp $out.txt
 set f [open $out.tmp w]; puts $f [dict get $choice sizing]; close $f

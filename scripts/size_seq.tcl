@@ -124,6 +124,14 @@ source [file join $root thickhop retarget.tcl]
 set mode run
 if {[lindex $argv 0] eq "proof"} { set mode proof; set argv [lrange $argv 1 end] }
 lassign $argv cell work out refpex reftop
+# -check CELL WORKDIR CERT RESULT REF.pex REF_TOP: the search run again (minutes: the flop
+# has no witness shortcut, its leakage is the search's cost) and its choice compared with
+# the committed certificate's (sizing/CELL.cert)
+set cert ""
+if {$cell eq "-check"} {
+    lassign $argv - cell work cert result refpex reftop
+    set out [file join $work search.scale]
+}
 file mkdir $work
 set t0 [clock milliseconds]
 set T [thickhop::load_template thick]
@@ -686,4 +694,18 @@ set f [open $out.txt.tmp w]; puts $f [join $L \n]; close $f
 file rename -force $out.txt.tmp $out.txt
 set f [open $out.tmp w]; puts $f [dict get $choice sizing]; close $f
 file rename -force $out.tmp $out
+set f [open $out.cert.tmp w]
+puts $f "cell $cell\nchosen {[dict get $choice sizing]}\nbound [format %.3f $bound]\nwitnesses {}\nrefused {}"
+close $f
+file rename -force $out.cert.tmp $out.cert
 puts [lindex $L end]
+if {$cert ne ""} {
+    set f [open $cert]; set c [read $f]; close $f
+    if {[catch {dict get $c chosen} want]} { error "size_seq: $cert: not a certificate (no 'chosen')" }
+    set ok [expr {[dict get $c cell] eq $cell && [dict get $choice sizing] eq $want}]
+    set line [format "%-24s %-6s %s: the search again chose %s: %.1f pW at 125 C, CLK->Q %.3f ns vs %.3f %s" "size($cell)" thick $want \
+        [dict get $choice sizing] [dict get $choice leak125] [dict get $choice d] $bound [expr {$ok ? "pass" : "FAIL"}]]
+    set f [open $result w]; puts $f $line; close $f
+    puts $line
+    exit [expr {!$ok}]
+}

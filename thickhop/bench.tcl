@@ -244,9 +244,16 @@ proc bench::seq_leak {pD pCK pR pQ vdd tag} {
 # itself drives it, it drives four copies (the arc's input pin of each), from the
 # driver's output to its own (fo4).  Side inputs at the arc's side state from the deck's
 # sources.  Input ramp: slew (20-80 %) / 0.6; edges WIN ns apart.  A measurement that
-# finds no crossing (a cell too slow for the window) gives "failed", not an error.
-# -> dict id -> {d20 {r f ..per arc} fo4 {r f ..per arc}} in seconds
-proc bench::delays {cell base netlists items arcs ins outs corner slew cl win} {
+# finds no crossing (a cell too slow for the window) gives 0, not an error (each measure
+# is preset to 0: ngspice leaves a failed measure's vector as it was, the last arc's or
+# the last item's value, which read as a delay that was never measured).
+# KINDS: the measurements wanted, d20 and/or fo4 (a deck for one builds none of the other's
+# instances: the sizing search measures FO4 only where the 20 fF bound is met).
+# -> dict id -> {d20 {r f ..per arc} fo4 {r f ..per arc}} in seconds (a kind not wanted: {})
+proc bench::delays {cell base netlists items arcs ins outs corner slew cl win {kinds {d20 fo4}}} {
+    foreach k $kinds { if {$k ni {d20 fo4}} { error "bench: delays: unknown kind '$k' (d20 or fo4)" } }
+    set w20 [expr {"d20" in $kinds}]
+    set wfo [expr {"fo4" in $kinds}]
     lassign $corner proc temp vdd
     set deck $base.spice
     set f [open $deck w]
@@ -264,11 +271,13 @@ proc bench::delays {cell base netlists items arcs ins outs corner slew cl win} {
     set chains [lsort -unique [lmap arc $arcs {lrange $arc 0 1}]]
     foreach it $items {
         lassign $it id sub pp
-        puts $f [inst XL$id $sub $pp [dict create {*}[concat {*}[lmap o $outs {list $o L${id}_$o}]]]]
-        foreach o $outs { puts $f "CL${id}_$o L${id}_$o 0 $cl" }
+        if {$w20} {
+            puts $f [inst XL$id $sub $pp [dict create {*}[concat {*}[lmap o $outs {list $o L${id}_$o}]]]]
+            foreach o $outs { puts $f "CL${id}_$o L${id}_$o 0 $cl" }
+        }
         # one FO4 chain per input -> output pair, shared by the arcs of that pair (a
         # non-unate pair has one arc per side state; each is its own transient)
-        foreach ch $chains {
+        foreach ch [expr {$wfo ? $chains : {}}] {
             lassign $ch in o
             set a [lsearch -exact $chains $ch]
             puts $f [inst XD${id}_$a $sub $pp [dict create {*}[concat {*}[lmap x $outs {list $x D${id}_${a}_$x}]]]]
@@ -287,11 +296,17 @@ proc bench::delays {cell base netlists items arcs ins outs corner slew cl win} {
         puts $f "tran 10p [expr {2 * $win + 2}]n 0 40p"
         foreach it $items {
             set id [lindex $it 0]
-            puts $f "meas tran m_a trig v($in) val=$vh rise=1 targ v(L${id}_$o) val=$vh cross=1"
-            puts $f "meas tran m_b trig v($in) val=$vh fall=1 targ v(L${id}_$o) val=$vh cross=2"
+            # preset: a failed measure, or a kind not wanted, echoes 0 (never a delay)
+            foreach m {m_a m_b m_c m_d} { puts $f "let $m = 0" }
+            if {$w20} {
+                puts $f "meas tran m_a trig v($in) val=$vh rise=1 targ v(L${id}_$o) val=$vh cross=1"
+                puts $f "meas tran m_b trig v($in) val=$vh fall=1 targ v(L${id}_$o) val=$vh cross=2"
+            }
             set c [lsearch -exact $chains [list $in $o]]
-            puts $f "meas tran m_c trig v(D${id}_${c}_$o) val=$vh cross=1 targ v(F${id}_${c}_$o) val=$vh cross=1"
-            puts $f "meas tran m_d trig v(D${id}_${c}_$o) val=$vh cross=2 targ v(F${id}_${c}_$o) val=$vh cross=2"
+            if {$wfo} {
+                puts $f "meas tran m_c trig v(D${id}_${c}_$o) val=$vh cross=1 targ v(F${id}_${c}_$o) val=$vh cross=1"
+                puts $f "meas tran m_d trig v(D${id}_${c}_$o) val=$vh cross=2 targ v(F${id}_${c}_$o) val=$vh cross=2"
+            }
             puts $f "echo \"D $id $a \$&m_a \$&m_b \$&m_c \$&m_d\""
         }
         puts $f "alter @V$in\[pulse\] = \[ 0 0 0 1n 1n 1 2 \]"
@@ -309,7 +324,7 @@ proc bench::delays {cell base netlists items arcs ins outs corner slew cl win} {
         if {[llength $got] != 5 * [llength $arcs]} { error "bench: $cell: delays of $id not measured (see $log)" }
         set d20 {}; set fo4 {}
         foreach {- a b c d} $got { lappend d20 $a $b; lappend fo4 $c $d }
-        dict set res $id [dict create d20 $d20 fo4 $fo4]
+        dict set res $id [dict create d20 [expr {$w20 ? $d20 : {}}] fo4 [expr {$wfo ? $fo4 : {}}]]
     }
     return $res
 }

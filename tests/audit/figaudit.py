@@ -1504,7 +1504,10 @@ def cmp_leakage(book, meas, path):
 # the verdict words of the sizing report: (20 fF bound met?, FO4 bound met?); None: not said
 SZ_VERDICTS = {"meets": (True, True), "<- chosen": (True, True), "misses 20 fF": (False, None),
                "misses FO4": (True, False), "both bounds": (False, False),
-               "bound 1 (20 fF)": (False, True), "bound 2 (FO4)": (True, False)}
+               "bound 1 (20 fF)": (False, True), "bound 2 (FO4)": (True, False),
+               "meets, refused by the engine": (True, True), "the 20 fF bound": (False, None)}
+# a FO4 figure the search did not measure (the 20 fF bound missed first): "-"
+SZ_NOT_MEASURED = "-"
 
 
 def sz_bound_ok(btok, reftok):
@@ -1674,6 +1677,11 @@ def cmp_sizing(book, meas, path):
                 if what == "fo4" and x.get("mode") == "d20":
                     unsampled += 1          # measure --fo4-rows: not this row's FO4
                     continue
+                if what == "fo4" and tok == SZ_NOT_MEASURED:
+                    # not measured by the search: only a 20 fF miss may leave it out
+                    book.check(rep, "verdict", where + " fo4", SZ_VERDICTS.get(r["verdict"], (None, None))[0] is False,
+                               "FO4 not measured, verdict '%s'" % r["verdict"])
+                    continue
                 book.add(rep, "delay", "%s %s" % (where, what), tok, v, 1e9,
                          "" if v is not None else " (%s)" % x.get(what + "_at"))
             ok, why = sz_verdict(r["verdict"], (r["d20"], r["fo4"]), [v * 1e9 if v is not None else None for v in mine], bounds)
@@ -1742,7 +1750,11 @@ def cmp_sizing(book, meas, path):
                 book.add(rep, "sizeleak", where + " leak125", nx["leak125"], x["leak125"], 1e12)
                 mine = [sz_fig(x, "d20"), sz_fig(x, "fo4")]
                 book.add(rep, "delay", where + " d20", nx["d20"], mine[0], 1e9)
-                book.add(rep, "delay", where + " fo4", nx["fo4"], mine[1], 1e9)
+                if nx["fo4"] != SZ_NOT_MEASURED:
+                    book.add(rep, "delay", where + " fo4", nx["fo4"], mine[1], 1e9)
+                else:
+                    book.check(rep, "verdict", where + " fo4", SZ_VERDICTS.get(nx["what"], (None, None))[0] is False,
+                               "FO4 not measured, verdict '%s'" % nx["what"])
                 ok, why = sz_verdict(nx["what"], (nx["d20"], nx["fo4"]), [v * 1e9 if v is not None else None for v in mine], bounds)
                 book.check(rep, "verdict", where, ok, why)
             if ch is not None:

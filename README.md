@@ -40,6 +40,9 @@ name `PDK=nokit` (no file names a kit that is not on this machine: `tests/kitnam
   kitcompare.
 - `make update-lib` copies the regenerated LEF, Liberty and Verilog into `lib/`
   (committed); `make test` fails when the committed copy differs.
+- `make size` runs the leakage-minimal sizing search of every thick cell (about 15 minutes
+  on 8 cores); `make update-size` keeps each choice, report and certificate in `sizing/`
+  (committed). `make` builds from `sizing/`; `make test` checks every certificate.
 - `make release` does the same and is refused while `UNMET.md` holds a row.
 - `make quick` builds and checks `inv_1` and `nand2_1` at both templates, in under a minute.
 

@@ -74,7 +74,8 @@ device `X<NAME>`. Options for cells that span two supply domains (the level shif
 Device kinds map by the template (`nfet_01v8 -> nfet_g5v0d10v5`,
 `pfet_01v8_hvt -> pfet_g5v0d10v5`). Each thick cell is drawn at its sizing, a dict
 `{sn S sp S ln NM lp NM stack none|n|p}` (`thickhop::sizing`; `scripts/build.tcl` reads it
-from env `TH_SIZE`, the Makefile from `build/thickhop/size/<cell>.scale`): a width scale
+from env `TH_SIZE`, the Makefile from `build/thickhop/size/<cell>.scale`, taken from the
+committed `sizing/<cell>.cert`): a width scale
 and a gate length for the n and for the p devices separately.
 `w = max(wmin, s * w_src)` (10 nm grid, wmin = 0.42 um; s = 0 puts every device at wmin),
 never wider than the row holds (`wmax_n`/`wmax_p` = 1.4 um: the row's height sets it, not
@@ -116,10 +117,22 @@ length).
   `lsup_1`: its own benches ([lsup_1.md](lsup_1.md)).
 - **Search:** the leakage of every candidate first; then the delays of the widest candidate
   of every group of equal lengths and stacking (a miss at 20 fF prunes the group and every
-  candidate of longer lengths no wider), then the least leaky candidates in batches. The
-  choice meets both bounds, and every candidate that leaks less was simulated and missed
-  or was skipped as slower than a miss. A choice near the tap span is built by the engine
-  before it is taken.
+  candidate of longer lengths no wider), then the least leaky candidates in batches. Each
+  batch is simulated at 20 fF first (one copy per candidate) and at FO4 (six copies per
+  input -> output pair) only where the 20 fF bound is met. The choice meets both bounds,
+  and every candidate that leaks less was simulated and missed or was skipped as slower
+  than a miss. A choice near the tap span is built by the engine before it is taken.
+- **Committed, then checked.** The search is a design step (`make size`, about 15 minutes
+  on 8 cores for all cells); `make update-size` keeps its result in `sizing/`: per cell the
+  report (`CELL.txt`) and a **certificate** (`CELL.cert`): the choice, the **witnesses**
+  (candidates that missed, each with the bound, arc and edge it missed) that every less
+  leaky candidate is slower than by the skip rules, and the sizings the engine refused.
+  `make` builds the library from `sizing/`; `make test` checks every certificate
+  (`size.tcl -check`, `build/thickhop/chk/sizing.result`): the leakage of every candidate
+  again, the choice's delays on every arc, one arc of each witness, each refused sizing
+  built again, and the cover. inv_1's took 6 s against its search's 9 s, fa_1's ... .
+  The flop has no witness shortcut: its check runs its search again and compares the
+  choice. Gate `size.cert` (`tests/gates/size_cert.sh`) damages inv_1's certificate.
 - **Report** (`build/thickhop/reports/sizing.txt`, copy in `reports/sizing.txt`): per cell
   the bounds and reference, the search counts, the Pareto front of the candidates
   simulated, the next less leaky candidate and the bound it missed, the **floor** (the

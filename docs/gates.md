@@ -66,6 +66,7 @@ passed by the built library (case `built`).
 | `size.d20` | sizing candidates' worst 50 % delay at 20 fF over every arc, rise and fall (choice among candidates) | <= 1.35 x the reference cell's (1.5 x, x 0.90 for the layout's wiring), 1 ps grid; every arc delay > 0 | one-sided (plus delay > 0) | `ref0.264.past0.5pct`, `ref0.264.arc.riseonly.past0.5pct`, `ref0.264.arc.fallonly.past0.5pct`, `ref0.501.past0.5pct`, `ref0.501.arc.riseonly.past0.5pct`, `ref0.501.arc.fallonly.past0.5pct`, `arc.zero`, `arc.negative`, `arc.unmeasured`, `arc.none` | `ref0.264.atbound`, `ref0.264.inside0.5pct`, `ref0.264.arc.both.inside0.5pct`, `ref0.501.atbound`, `ref0.501.inside0.5pct`, `ref0.501.arc.both.inside0.5pct` |
 | `size.fo4` | sizing candidates' FO4 delay (the cell driven by a copy of itself, driving four) | <= 1.35 x the reference's FO4, 1 ps grid | one-sided | `ref0.264.past0.5pct`, `ref0.501.past0.5pct` | `ref0.264.atbound`, `ref0.264.inside0.5pct`, `ref0.501.atbound`, `ref0.501.inside0.5pct` |
 | `size.search` | the search: least leakage at 125 C first (25 C second), a less leaky candidate not simulated keeps the choice open, the skip rule (slower: same stack, no wider, no shorter), no candidate meeting the bounds stops naming the cell, the Pareto front | exact | exact | `unsimulated.less.leaky`, `slower.wider.n`, `slower.shorter.p`, `slower.other.stack`, `mux2_1.none.past0.5pct`, `inv_1.none.past0.5pct`, `pareto.dominated` | `skipped.less.leaky`, `second.key`, `slower.narrower.longer`, `slower.same`, `pareto.front` |
+| `size.cert` | the committed sizing's certificate (`sizing/CELL.cert`, `scripts/size.tcl -check`), on inv_1's: the choice meets both bounds on every arc, each witness misses its bound on its arc, each refused sizing is refused again, every candidate leaking less than the choice is refused or slower than a witness | exact (cover), one-sided (bounds, 1 ps grid) | exact | `witness.dropped`, `witness.meets`, `chosen.moreleaky`, `chosen.misses`, `refused.drawn`, `bound.witness`, `othercell` | `asbuilt`, `bound.past1ps` |
 | `size_seq.capture` | the flop's sizing candidates (`scripts/size_seq.tcl`): Q after capturing D = 1, 0, 1 (held through each CLK fall) and after RESET_B clears it; a candidate missing a level misses the bound | a 1 is >= 0.9 VPWR, a 0 is <= 0.1 VPWR | two-sided (one bound per rail) | `capture1.past`, `capture0.past`, `recapture1.past`, `clear.past`, `unmeasured`, `missing` | `capture1.inside`, `capture0.inside`, `recapture1.inside`, `clear.inside` |
 | `size_seq.bound` | the flop's CLK->Q at 20 fF, the worse of Q rise and fall, against the kit's flop measured in the same deck (choice among candidates) | <= 1.5 x 0.90 x the reference's (1 ps grid), every delay > 0, every less leaky candidate simulated or skipped | one-sided (plus delay > 0) | `rise.past0.5pct`, `fall.past0.5pct`, `rise.zero`, `fall.negative`, `rise.unmeasured`, `none.past0.5pct`, `unsimulated.less-leaky` | `atbound`, `both.inside0.5pct`, `skipped.less-leaky`, `limit` |
 | `size_seq.held` | a leakage state of the flop's steered DC sweep: Q held its value | a 1 is >= 0.9 VPWR, a 0 is <= 0.1 VPWR | two-sided (one bound per rail) | `q1.0.895`, `q0.0.105`, `q1.unmeasured` | `q1.0.905`, `q0.0.095` |
