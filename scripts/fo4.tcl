@@ -9,6 +9,8 @@ source [file join $root thickhop bench.tcl]
 lassign $argv cell pex top work
 file mkdir $work
 lassign [dict get [source [file join $root templates corners.tcl]] thick tt] proc temp vdd
+# a cell without a Verilog model (decap, fills) has no arc
+if {![file exists [file join $root cells $cell.v]]} { puts "DELAY - -"; exit 0 }
 lassign [bench::model_io $cell] ins outs seq
 set arcs [expr {$seq ? {} : [bench::arcs $cell $work]}]
 if {![llength $arcs]} { puts "DELAY - -"; exit 0 }

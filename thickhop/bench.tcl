@@ -250,10 +250,35 @@ proc bench::seq_leak {pD pCK pR pQ vdd tag} {
 # KINDS: the measurements wanted, d20 and/or fo4 (a deck for one builds none of the other's
 # instances: the sizing search measures FO4 only where the 20 fF bound is met).
 # -> dict id -> {d20 {r f ..per arc} fo4 {r f ..per arc}} in seconds (a kind not wanted: {})
+# A deck holds one kind, and FO4 one chain (input -> output pair): every copy of a deck
+# switches on every arc (the drivers' inputs are the deck's sources), so FO4 with every
+# chain side by side simulated each chain on every arc: fa_1's six chains took 2.5 min a
+# candidate, one chain per deck a sixth of the copy-transients.  Decks BASE (20 fF) and
+# BASE.c<k> (FO4, chain k).
 proc bench::delays {cell base netlists items arcs ins outs corner slew cl win {kinds {d20 fo4}}} {
     foreach k $kinds { if {$k ni {d20 fo4}} { error "bench: delays: unknown kind '$k' (d20 or fo4)" } }
     set w20 [expr {"d20" in $kinds}]
     set wfo [expr {"fo4" in $kinds}]
+    set chains [lsort -unique [lmap arc $arcs {lrange $arc 0 1}]]
+    if {$wfo && ($w20 || [llength $chains] > 1)} {
+        set res {}
+        foreach it $items { dict set res [lindex $it 0] [dict create d20 {} fo4 [lrepeat [expr {2 * [llength $arcs]}] 0]] }
+        if {$w20} {
+            dict for {id r} [delays $cell $base $netlists $items $arcs $ins $outs $corner $slew $cl $win d20] { dict set res $id d20 [dict get $r d20] }
+        }
+        set k 0
+        foreach ch $chains {
+            set idx [lsearch -all -exact [lmap arc $arcs {lrange $arc 0 1}] $ch]
+            set sub [lmap i $idx {lindex $arcs $i}]
+            dict for {id r} [delays $cell $base.c$k $netlists $items $sub $ins $outs $corner $slew $cl $win fo4] {
+                set fo [dict get $res $id fo4]
+                foreach i $idx {a b} [dict get $r fo4] { set fo [lreplace $fo [expr {2 * $i}] [expr {2 * $i + 1}] $a $b] }
+                dict set res $id fo4 $fo
+            }
+            incr k
+        }
+        return $res
+    }
     lassign $corner proc temp vdd
     set deck $base.spice
     set f [open $deck w]
@@ -268,7 +293,6 @@ proc bench::delays {cell base netlists items arcs ins outs corner slew cl win {k
     foreach p $ins { puts $f "V$p $p 0 PULSE(0 0 0 1n 1n 1 2)" }
     set vh [expr {$vdd / 2.0}]
     set tr [expr {$slew / 0.6}]
-    set chains [lsort -unique [lmap arc $arcs {lrange $arc 0 1}]]
     foreach it $items {
         lassign $it id sub pp
         if {$w20} {
