@@ -164,6 +164,9 @@ item l31.sizing 31 {sizing searches Wn, Ln, Wp, Lp and stacking for least leakag
     pass   build/thickhop/chk/audit.result
     pass   build/thickhop/chk/sizing.result
 }
+item l31.flopaudit 31 {dfrtp_1's sizing block (CLK->Q and leakage of its Pareto rows) re-simulated by the independent audit} {
+    has    build/audit/figaudit.txt {^flop sizing dfrtp_1 audited}
+}
 item l31.well 31 {every cell's n-well / p-substrate diode (the kit's ps2nw model) in its extraction, hence in every leakage bench, kitcompare and the Liberty, within 1 % of KLayout's well} {
     pass   build/thickhop/chk/well.result
 }

@@ -15,6 +15,12 @@ lassign [bench::model_io $cell] ins outs seq
 set arcs [expr {$seq ? {} : [bench::arcs $cell $work]}]
 if {![llength $arcs]} { puts "DELAY - -"; exit 0 }
 set clean [bench::clean_pex $pex [file join $work $top.clean.spice]]
+# a cell with a second supply (a level shifter: its input on LVPWR) has no FO4: a copy of
+# it cannot drive its own input (the input stage is thin oxide on the low supply); its
+# delays are its own benches' (scripts/lsup_bench.tcl)
+foreach p [bench::ports $clean $top] {
+    if {$p ni [concat $ins $outs {VGND VNB VPB VPWR}]} { puts "DELAY - -"; exit 0 }
+}
 set r [bench::delays $cell [file join $work $cell.fo4] [list $clean] [list [list x $top [bench::ports $clean $top]]] \
     $arcs $ins $outs [list $proc $temp $vdd] 0.25e-9 20e-15 10]
 set d [dict get $r x]

@@ -649,7 +649,8 @@ if {$choice eq ""} { set choice [choose $cell [dict values [dict filter $byid sc
 # delays relative to its bound (<= 1 meets both)
 set pts {}
 dict for {id r} $byid {
-    if {[dict get $r d20] eq ""} continue
+    # not simulated, or refused by the engine (not drawable: listed apart)
+    if {[dict get $r d20] eq "" || [dict exists $r refused]} continue
     # a 20 fF miss has no FO4 (not measured): its 20 fF ratio
     lappend pts [list [dict get $r leak125] [expr {[dict get $r fo4] >= 1e9 ? [dict get $r d20] / $b20 : max([dict get $r d20] / $b20, [dict get $r fo4] / $bfo4)}] $id]
 }
@@ -763,6 +764,13 @@ while {[llength $todo]} {
 
 # ---- report
 proc dns {x} { return [expr {$x >= 1e9 ? "-" : [format %.3f $x]}] }
+# against bound B: a figure within half a ps of its bound gets six decimals, so that the
+# printed figure decides its verdict as the search did (0.3612 misses 0.361, 0.361 would not)
+proc dnsb {x b} {
+    if {$x >= 1e9} { return "-" }
+    if {abs($x - $b) < 0.0005} { return [format %.6f $x] }
+    return [format %.3f $x]
+}
 proc szs {r} {
     set s [dict get $r sizing]
     return [format "n s%-4s L%-4s p s%-4s L%-4s %s" [dict get $s sn] [dict get $s ln] [dict get $s sp] [dict get $s lp] [expr {[dict get $s stack] eq "none" ? "-" : "stack [dict get $s stack]"}]]
@@ -776,23 +784,23 @@ lappend L [format "  search: %d candidates (%d more too wide for the row, %d of 
 lappend L [format "  %-34s %9s %9s %8s %8s %6s %s" sizing "leak125pW" "leak25pW" "d20ns" "fo4ns" "well" ""]
 foreach p $front {
     set r [dict get $byid [lindex $p 2]]
-    lappend L [format "  %-34s %9.1f %9.2f %8s %8s %6.2f %s" [szs $r] [dict get $r leak125] [dict get $r leak25] [dns [dict get $r d20]] [dns [dict get $r fo4]] \
+    lappend L [format "  %-34s %9.1f %9.2f %8s %8s %6.2f %s" [szs $r] [dict get $r leak125] [dict get $r leak25] [dnsb [dict get $r d20] $b20] [dnsb [dict get $r fo4] $bfo4] \
         [expr {[dict get $r well] / 1000.0}] [expr {[dict get $r id] == [dict get $choice id] ? "<- chosen" : ([lindex $p 1] <= 1 ? ([dict exists $r refused] ? "meets, refused by the engine" : "meets") : "misses [expr {[dict get $r d20] > $b20 ? "20 fF" : "FO4"}]")}]]
 }
 # what sets the choice: the next less leaky candidate simulated, and which bound it missed
 set next ""
 foreach r [lsort -command cmp_leak [dict values [dict filter $byid script {id r} {expr {[dict get $r leak125] ne ""}}]]] {
     if {[dict get $r id] == [dict get $choice id]} break
-    if {[dict get $r d20] ne ""} { set next $r }
+    if {[dict get $r d20] ne "" && ![dict exists $r refused]} { set next $r }
 }
 if {$next ne ""} {
-    lappend L [format "  next less leaky simulated: %s at %.1f pW misses %s (%s ns at 20 fF, %s ns FO4)" [szs $next] [dict get $next leak125] \
-        [expr {[dict get $next d20] > $b20 ? ([dict get $next fo4] >= 1e9 ? "the 20 fF bound" : ([dict get $next fo4] > $bfo4 ? "both bounds" : "bound 1 (20 fF)")) : "bound 2 (FO4)"}] [dns [dict get $next d20]] [dns [dict get $next fo4]]]
+    lappend L [format "  next less leaky simulated: %s at %.1f pW misses %s (%s ns at 20 fF, %s ns FO4; well %.2f um)" [szs $next] [dict get $next leak125] \
+        [expr {[dict get $next d20] > $b20 ? ([dict get $next fo4] >= 1e9 ? "the 20 fF bound" : ([dict get $next fo4] > $bfo4 ? "both bounds" : "bound 1 (20 fF)")) : "bound 2 (FO4)"}] [dnsb [dict get $next d20] $b20] [dnsb [dict get $next fo4] $bfo4] [expr {[dict get $next well] / 1000.0}]]
 } else {
     lappend L "  the least leaky candidate of all meets both bounds"
 }
-lappend L [format "  floor (the least leaky of all candidates, any delay): %s, %.1f pW at 125 C, %.2f pW at 25 C; %s" [szs $floor] \
-    [dict get $floor leak125] [dict get $floor leak25] [partstr $pt [dict get $floor id]]]
+lappend L [format "  floor (the least leaky of all candidates, any delay): %s, %.1f pW at 125 C, %.2f pW at 25 C, well %.2f um; %s" [szs $floor] \
+    [dict get $floor leak125] [dict get $floor leak25] [expr {[dict get $floor well] / 1000.0}] [partstr $pt [dict get $floor id]]]
 lappend L "  chosen, made of: [partstr $pt [dict get $choice id]]"
 lappend L [format "%-10s chosen %s: %.1f pW at 125 C, %.2f pW at 25 C (states summed), %.3f ns at 20 fF, %.3f ns FO4" $cell [szs $choice] \
     [dict get $choice leak125] [dict get $choice leak25] [dict get $choice d20] [dict get $choice fo4]]

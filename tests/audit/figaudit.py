@@ -1001,6 +1001,7 @@ def read_sizing_report(text):
     chosen, noarc"""
     blocks, odd = {}, []
     cell = None
+    flop = None
     for line in text.splitlines():
         if not line.strip():
             continue
@@ -1008,6 +1009,18 @@ def read_sizing_report(text):
         if m:
             blocks[m.group(1)] = {"noarc": m.group(2)}
             cell = None
+            continue
+        # the flop's block (scripts/size_seq.tcl: CLK->Q bound) to its chosen line
+        m = re.match(r"^(\w+)\s+bound (\S+) ns CLK->Q at ", line)
+        if m:
+            cell = None
+            flop = m.group(1)
+            blocks[flop] = {"flop": [line]}
+            continue
+        if flop is not None:
+            blocks[flop]["flop"].append(line)
+            if re.match(r"^%s\s+chosen " % flop, line):
+                flop = None
             continue
         m = re.match(r"^(\w+)\s+bound (\S+) ns at (\S+) fF, (\S+) ns FO4 \((\S+) x (.*): (\S+) / (\S+) ns, "
                      r"x (\S+) for the layout's wiring; tt (\S+) C (\S+) V, slew (\S+) ns\)$", line)
@@ -1038,17 +1051,19 @@ def read_sizing_report(text):
                               "leak25": m.group(7), "d20": m.group(8), "fo4": m.group(9), "well": m.group(10),
                               "verdict": m.group(11).strip()})
             continue
-        m = re.match(r"^\s+next less leaky simulated: %s at %s pW misses (.*) \(%s ns at 20 fF, %s ns FO4\)$"
+        m = re.match(r"^\s+next less leaky simulated: %s at %s pW misses (.*) \(%s ns at 20 fF, %s ns FO4(?:; well (\S+) um)?\)$"
                      % (SZ_SIZING, SZ_NUM, SZ_NUM, SZ_NUM), line)
         if m:
             b["next"] = {"sz": sz_parse_sizing(m), "label": sz_label(line), "leak125": m.group(6),
-                         "what": m.group(7), "d20": m.group(8), "fo4": m.group(9)}
+                         "what": m.group(7), "d20": m.group(8), "fo4": m.group(9), "well": m.group(10)}
             continue
-        m = re.match(r"^\s+floor \(the least leaky of all candidates, any delay\): %s, %s pW at 125 C, %s pW at 25 C; (.*)$"
+        m = re.match(r"^\s+floor \(the least leaky of all candidates, any delay\): %s, %s pW at 125 C, %s pW at 25 C(?:, well (\S+) um)?; (.*)$"
                      % (SZ_SIZING, SZ_NUM, SZ_NUM), line)
         if m:
             b["floor"] = {"sz": sz_parse_sizing(m), "label": sz_label(line), "leak125": m.group(6),
-                          "leak25": m.group(7), "parts": m.group(8)}
+                          "leak25": m.group(7), "well": m.group(8), "parts": m.group(9)}
+            continue
+        if re.match(r"^\s+refused by the engine \(built before taken\): ", line):
             continue
         m = re.match(r"^\s+chosen, made of: (.*)$", line)
         if m:
@@ -1072,6 +1087,10 @@ def sz_well_of(block, sz):
     for r in block["rows"]:
         if sz_key(r["sz"]) == sz_key(sz):
             return r["well"]
+    # the next less leaky and the floor lines print their own
+    for x in (block.get("next"), block.get("floor")):
+        if x and x.get("well") and sz_key(x["sz"]) == sz_key(sz):
+            return x["well"]
     for r in block["rows"]:
         if all(r["sz"][k] == sz[k] for k in ("ln", "lp", "stack")):
             return r["well"]
@@ -1603,6 +1622,11 @@ def cmp_sizing(book, meas, path):
     ms = meas["meta"]["size"]
     for c in sorted(set(ms["cells"]) | set(blocks)):
         b = blocks.get(c)
+        if b is not None and "flop" in b:
+            # not audited: the flop's CLK->Q and leakage sizing rows (size_seq.tcl) have no
+            # independent re-simulation yet (brief item l31.flopaudit, in UNMET.md)
+            book.notes.append("sizing.txt: %s: the flop's sizing block (%d lines) is not audited" % (c, len(b["flop"])))
+            continue
         if b is not None and "noarc" in b:
             book.check(rep, "coverage", c, c not in ms["cells"], "report: no combinational arc; the audit sizes it")
             continue
