@@ -286,7 +286,7 @@ $(B)/reports/blockleak.txt: $(B)/blocks/chk/lockcode.result $(VIEW_CELLS:%=$(T)/
 	@mkdir -p $(@D); tclsh scripts/blockleak.tcl $(B)/blocks/lockcode/lockcode.route.v lockcode "CLK=0 RESET_B=1 EN=0 DN=0" \
 	   before=reports/before31 now=$(T)/leak >$@.tmp && mv $@.tmp $@
 $(B)/blocks/chk/blockleak.result: $(B)/reports/blockleak.txt
-	@n=$$(grep -c '^thickhop__' $(B)/blocks/lockcode/lockcode.route.v); b=$$(awk '$$1 == "TOTAL" && $$2 == "before"' $<); a=$$(awk '$$1 == "TOTAL" && $$2 == "now"' $<); \
+	@n=$$(grep -c '^ *thickhop__' $(B)/blocks/lockcode/lockcode.route.v); b=$$(awk '$$1 == "TOTAL" && $$2 == "before"' $<); a=$$(awk '$$1 == "TOTAL" && $$2 == "now"' $<); \
 	 printf '%-24s %-6s lockcode, inputs held: before %s / %s pW, now %s / %s pW at 25 / 125 C, %s instances %s\n' "blockleak" thick \
 	   "$$(echo $$b | cut -d' ' -f3)" "$$(echo $$b | cut -d' ' -f4)" "$$(echo $$a | cut -d' ' -f3)" "$$(echo $$a | cut -d' ' -f4)" "$$(echo $$a | cut -d' ' -f5)" \
 	   $$([ -n "$$b" ] && [ -n "$$a" ] && [ "$$(echo $$a | cut -d' ' -f5)" = "$$n" ] && echo pass || echo FAIL) >$@; cat $@

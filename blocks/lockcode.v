@@ -4,7 +4,7 @@
 // D is combinational from the registered count (one flop stage: count).
 // EN and DN come from the 1.8 V domain through thickhop__lsup_1 level shifters
 // (LVPWR is a supply pin: it is connected by the P&R flow, not in this netlist).
-// The counter is structural: six thickhop__incdec_1 slices (S = A ^ CI,
+// The counter is structural (DN through a buf_2): six thickhop__incdec_1 slices (S = A ^ CI,
 // CO = CI & (A ^ DN); CI0 = EN) into six thickhop__dfrtp_1 flops.
 module lockcode (
     input  wire       CLK,
@@ -13,9 +13,12 @@ module lockcode (
     input  wire       DN,
     output wire [5:0] D
 );
-  wire en_h, dn_h;
+  wire en_h, dn_h, dn_b;
   thickhop__lsup_1 u_ls_en (.A(EN), .X(en_h));
   thickhop__lsup_1 u_ls_dn (.A(DN), .X(dn_h));
+  // the shifter's output stage is minimal (least leakage); DN fans out to six incdec_1
+  // slices, so it is buffered (unbuffered: 4.05 ns at ss 100 C, past the 4.0 ns limit)
+  thickhop__buf_2  u_buf_dn (.A(dn_h), .X(dn_b));
 
   wire [5:0] count;
   wire [5:0] nxt;
@@ -24,7 +27,7 @@ module lockcode (
   genvar i;
   generate
     for (i = 0; i < 6; i = i + 1) begin : g_cnt
-      thickhop__incdec_1 u_id (.A(count[i]), .CI(c[i]), .DN(dn_h), .S(nxt[i]), .CO(c[i+1]));
+      thickhop__incdec_1 u_id (.A(count[i]), .CI(c[i]), .DN(dn_b), .S(nxt[i]), .CO(c[i+1]));
       thickhop__dfrtp_1  u_ff (.D(nxt[i]), .CLK(CLK), .RESET_B(RESET_B), .Q(count[i]));
     end
   endgenerate

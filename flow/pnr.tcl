@@ -39,11 +39,13 @@ set rows [expr {max(int(ceil(sqrt($target) / $row_h)), 4)}]
 if {$rows % 2} { incr rows }
 if {$nls > $rows} { error "$nls thickhop__lsup_1 but only $rows rows: one shifter per row in the LVPWR column" }
 set sites [expr {int(ceil($target / ($rows * $row_h) / $site_w))}]
-# taps (2 sites) every 58 sites (27.84 um pitch, 26.88 um between taps: inside the
-# template's tap span of 29 um, as scripts/array.tcl inserts them) and at both row
-# ends: a row is 58 k + 2 sites; at least two spans (a level shifter, 52 sites, or a
-# flop, 48 sites, fits between two taps)
-set tap_pitch 58
+# taps (2 sites) at both row ends and a tap pitch that leaves the template's tap span
+# (tap_span, 29 um: the engine refuses a cell wider) between two taps: 60 free sites
+# (28.8 um), a pitch of 62 sites; a row is 62 k + 2 sites, at least two spans.  (58 sites,
+# 56 free, was the pitch while no cell passed 52 sites; dfrtp_1 at L 0.75 / 0.6 um is 57.)
+set T [source [file join [file dirname [file dirname [file normalize [info script]]]] templates thick.tcl]]
+set tap_sites 2
+set tap_pitch [expr {int([dict get $T tap_span] / round($site_w * 1000)) + $tap_sites}]
 set k [expr {max(2, int(ceil(($sites - 2) / double($tap_pitch))))}]
 set sites [expr {$k * $tap_pitch + 2}]
 # margins: x 10 sites (4.8 um), y one row height (4.07 um = 11 met1 tracks), so every

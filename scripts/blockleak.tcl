@@ -44,7 +44,8 @@ foreach it $insts {
     lassign $it cell name body
     lassign [bench::model_io $cell] ins outs seq
     set pins [expr {$seq ? [concat $ins [lindex $outs 0]] : $ins}]
-    set ref [expr {[string match \\* $name] ? "dut.$name " : "dut.$name"}]
+    # an escaped identifier (\g_cnt[0].u_ff) ends at a space
+    set ref [expr {[string index $name 0] eq "\\" ? "dut.$name " : "dut.$name"}]
     if {[llength $pins]} {
         puts $f "    \$display(\"I $i [join [lmap p $pins {format %%b}] { }]\", [join [lmap p $pins {format %s.%s $ref $p}] {, }]);"
     } else {
