@@ -210,9 +210,11 @@ $(T)/chk/size/$(1).result: sizing/$(1).cert cells/$(1).tcl cells/$(1).cdl $(SIZE
 endef
 $(foreach c,$(THK_CELLS),$(eval $(call SIZE_RULE,$(c))))
 # the library's sizing: the committed choice (sizing/CELL.cert) and its search report
+# (the .scale is rewritten only when the choice changes: a new report text or witness list
+# rebuilds no cell)
 $(T)/size/%.scale: sizing/%.cert sizing/%.txt
 	@mkdir -p $(@D); sed -n 's/^chosen {\(.*\)}$$/\1/p' $< >$@.tmp; [ -s $@.tmp ] || { echo "size: $<: no chosen sizing" >&2; rm -f $@.tmp; exit 1; }; \
-	 cp sizing/$*.txt $@.txt; mv $@.tmp $@
+	 cp sizing/$*.txt $@.txt; if cmp -s $@.tmp $@; then rm -f $@.tmp; else mv $@.tmp $@; fi
 SIZECHK := $(THK_CELLS:%=$(T)/chk/size/%.result)
 $(T)/chk/sizing.result: $(SIZECHK)
 	@cat $^ | grep -v '^  ' >$@.tmp; n=$$(grep -c ' pass$$' $@.tmp); \
@@ -404,7 +406,12 @@ lfit:
 layouts: $(SRC_MAG) $(THK_MAG) $(LS_MAG)
 VIEWCHECKS := %/lef.result %/liberty.result %/verilog.result %/kitxor.result %/kitcompare.result %/readme.result %/gmin.result %/audit.result
 cellchecks: $(filter-out $(VIEWCHECKS) $(B)/blocks/% $(HYGIENE),$(RESULTS))
-views: all
+# the longest characterisations first (CPU seconds per corner, issue 31's library: fa_1
+# ~850, incdec_1 ~560, dfrtp_1 ~275, mux2_1 ~100): with -j2 the stage no longer ends on
+# one long job with the other core idle
+CHAR_LONG := $(foreach c,fa_1 incdec_1 dfrtp_1,$(foreach k,$(CORNERS),$(T)/char/$(k)/$(c).lib)) \
+             $(LS_CELLS:%=$(T)/reports/%.txt) $(foreach c,mux2_1 ha_1 lsup_1 pri_1 xor2_1,$(foreach k,$(CORNERS),$(T)/char/$(k)/$(c).lib))
+views: $(CHAR_LONG) all
 viewchecks: $(filter $(VIEWCHECKS),$(RESULTS))
 
 damage: all
