@@ -11,10 +11,10 @@ row cell of the thick library only: single height, 4.07 um, 52 sites (24.96 um).
 | MN1, MN2 | input pull-downs of OUTB (gate A) and OUT (gate AB) | nfet_g5v0d10v5 1.4 x 0.5 |
 | MN3-MN5, MN4-MN6 | stacked pull-downs: upper gate A / AB, lower gate fed back from OUT / OUTB | nfet_g5v0d10v5 0.42 x 0.5 |
 | MP1, MP2 | cross-coupled pull-ups (gates OUT / OUTB) | pfet_g5v0d10v5 0.42 x 1.0 |
-| MP3, MP4 | diode-connected PMOS in series with them (current limiters) | pfet_g5v0d10v5 0.42 x 0.5 |
-| MNK1, MNK2 | keepers of the latch's low node (gates OUT / OUTB) | nfet_g5v0d10v5 0.42 x 0.5 |
+| MP3, MP4 | diode-connected PMOS in series with them (current limiters) | pfet_g5v0d10v5 0.60 x 0.5 (MP3), 0.42 x 0.5 (MP4) |
+| MNK1, MNK2 | keepers of the latch's low node (gates OUT / OUTB) | nfet_g5v0d10v5 0.42 x 0.75 |
 | MC0 | gate capacitor on AB | nfet_g5v0d10v5 1.4 x 4.0 |
-| MNO, MPO | output inverter on VPWR, X = !OUTB | nfet_g5v0d10v5 0.42 x 0.5; pfet_g5v0d10v5 0.84 x 0.5 |
+| MNO, MPO | output inverter on VPWR, X = !OUTB | nfet_g5v0d10v5 0.42 x 1.0; pfet_g5v0d10v5 0.42 x 1.0 |
 
 **Mixed thresholds.** The low-threshold thin-oxide pair sits where the input lives (only
 nodes that stay at or below LVPWR). Every device whose node can reach VPWR is thick oxide
@@ -69,25 +69,30 @@ draws around it stays inside the tap cell.
   | fs | 1.125 | 1.075 | 1.000 |
 
   The worst case is 1.225 V at sf -40 C. **Stated lowest input supply: 1.325 V.** Monte
-  Carlo (kit `sf_mm`, MC_MM_SWITCH = 1, 200 samples at -40 C) fails 41/200 at 1.225 V
+  Carlo (kit `sf_mm`, MC_MM_SWITCH = 1, 200 samples at -40 C) fails 36/200 at 1.225 V
   and 0/200 at 1.325 V.
-- *tt 25 C against LVPWR.* At 1.8 V, X swings -0.04 to 3.33 V. The delay is 0.29 ns rising
-  and 6.0 ns falling. Energy per transition is 0.22 pJ (rise) and 0.44 pJ (fall) from VPWR,
-  plus 16-80 fJ from LVPWR and the input. At 1.0 V the delays are 2.0 and 17.1 ns.
-- *Leakage at tt, LVPWR at 1.8 V* (VPWR + VPB + LVPWR, gmin 1e-20 S). A = 0: 108 pW at
-  25 C, 12.1 nW at 125 C. A = 1: 39 pW at 25 C, 3.6 nW at 125 C. In state 0, OUTB sits a
-  diode drop below VPWR, so the output PMOS is not fully off. (With ngspice's default gmin
-  the 25 C figures read 264 and 93 pW: 60 % of them was the simulator.)
+- *tt 25 C against LVPWR.* At 1.8 V, X swings -0.12 to 3.32 V. The delay is 0.60 ns rising
+  and 6.0 ns falling. Energy per transition is 0.23 pJ (rise) and 0.19 pJ (fall) from VPWR,
+  plus 16-80 fJ from LVPWR and the input. At 1.0 V the delays are 3.0 and 17.2 ns.
+- *Leakage at tt, LVPWR at 1.8 V* (VPWR + VPB + LVPWR, gmin 1e-20 S). A = 0: 15 pW at
+  25 C, 2.3 nW at 125 C. A = 1: 18 pW at 25 C, 2.1 nW at 125 C. In state 0, OUTB sits a
+  diode drop below VPWR, so the output PMOS is not fully off: at 0.84 x 0.5 um it carried
+  78 % of 12.2 nW at 125 C. The lengths of MPO, MNO and the keepers and the wider MP3
+  (issue 31, [reports/lsup_len.txt](../reports/lsup_len.txt)) cut both states together
+  from 16.0 to 4.4 nW at 125 C with the lowest working LVPWR unchanged at all 15 points;
+  what is left is mostly the off input pull-down MN1 (MN2), whose length the LVPWR race sets.
+  (With ngspice's default gmin the first sizing's 25 C figures read 264 and 93 pW instead
+  of 108 and 39: 60 % of them was the simulator.)
 - *Leakage with LVPWR = 0* (the 1.8 V domain asleep, A = 0). **X holds the value it had when
   LVPWR went down**, within 5 % of its rail over 100 ms at every corner (tt/ss/ff/sf/fs,
-  -40/25/125 C). Holding 0: 108 pW at 25 C, 12.0 nW at 125 C. Holding 1: 33 pW and 3.6 nW.
+  -40/25/125 C). Holding 0: 15 pW at 25 C, 2.3 nW at 125 C. Holding 1: 12 pW and 2.1 nW.
   LVPWR itself draws nothing.
 - *Power-up.* When VPWR comes up with LVPWR already at 0, the state of X is not defined:
   the benches saw both 0 and 1. X is defined from the first conversion after LVPWR is up.
 - *Thin-oxide stress.* In every transient of the run (all corners, holds, power-ups and
   Monte Carlo), the largest voltage between any two terminals of MNI and MPI is
-  **1.978 V** (limit 1.98 V; MPI drain-source at LVPWR = 1.95 V, tt 25 C, bench 2; MNI's
-  worst is 1.967 V). The margin is 2 mV.
+  **1.975 V** (limit 1.98 V; MPI drain-source at LVPWR = 1.95 V, tt 25 C, bench 2; MNI's
+  worst is 1.972 V, gate-drain). The margin is 5 mV.
 - *Fail conditions.* The script exits 1 on a swing failure, on a corner with no working
   LVPWR up to 1.8 V, on stress above 1.98 V, or on a hold with LVPWR off that dips out of
   the 5 % band, ends undefined, loses its value or was not measured (before issue 15 the
