@@ -1010,6 +1010,12 @@ def read_sizing_report(text):
             blocks[m.group(1)] = {"noarc": m.group(2)}
             cell = None
             continue
+        # the level shifter's lines (its own benches: lsup_1.txt, audited by cmp_lsup)
+        m = re.match(r"^(\w+)\s+(bound its own benches|chosen by scripts/lsup_size\.tcl) ", line)
+        if m:
+            cell = None
+            blocks.setdefault(m.group(1), {"shifter": []})["shifter"].append(line)
+            continue
         # the flop's block (scripts/size_seq.tcl: CLK->Q bound) to its chosen line
         m = re.match(r"^(\w+)\s+bound (\S+) ns CLK->Q at ", line)
         if m:
@@ -1622,6 +1628,9 @@ def cmp_sizing(book, meas, path):
     ms = meas["meta"]["size"]
     for c in sorted(set(ms["cells"]) | set(blocks)):
         b = blocks.get(c)
+        if b is not None and "shifter" in b:
+            book.notes.append("sizing.txt: %s: sized by its own benches; their figures are lsup_1.txt's (audited there)" % c)
+            continue
         if b is not None and "flop" in b:
             # not audited: the flop's CLK->Q and leakage sizing rows (size_seq.tcl) have no
             # independent re-simulation yet (brief item l31.flopaudit, in UNMET.md)
