@@ -21,12 +21,8 @@ if {[info exists ::env(TH_TOP)]} { set top $::env(TH_TOP) }
 set sup [bench::supplies $cell]
 set vin [expr {[llength $sup] ? $vlow : $vdd}]
 set vhi [expr {$vin / 2.0}]
-# table axes: input transition 20-80 % (ns), output load (pF).  1.4 ns (issue 31): the
-# long-L cells' internal energy turns from negative to positive between 1 and 2 ns input
-# transition (short-circuit current), too steeply for one interpolation step: xor2_1's
-# fall_power at 1.226 ns, 1.6 fF interpolated -1.76 fJ where the cell takes -2.15 fJ
-# (this bench) and -2.45 fJ (the audit); with 1.4 ns the interpolation gives -2.04 fJ
-set SLEWS {0.06 0.12 0.25 0.5 1.0 1.4 2.0 4.0}
+# table axes: input transition 20-80 % (ns), output load (pF)
+set SLEWS {0.06 0.12 0.25 0.5 1.0 2.0 4.0}
 set LOADS {0.0005 0.002 0.005 0.01 0.02 0.04 0.08}
 # TH_ARC="slew load": re-simulate only the first arc at that one point (used by
 # scripts/arccheck.tcl); prints "ARC <cell_rise> <cell_fall>" in ns and writes no Liberty
@@ -101,7 +97,7 @@ proc supply_charge {ind {t0 0.5n}} {
 }
 # a 1-D table over input transition (input-pin energy)
 proc tbl1 {name vals {indent "        "}} {
-    return "$indent$name (thickhop_ipower_8) {\n$indent  values (\"[fmt $vals]\");\n$indent}\n"
+    return "$indent$name (thickhop_ipower_7) {\n$indent  values (\"[fmt $vals]\");\n$indent}\n"
 }
 proc fmt {vals} { return [join [lmap v $vals {format %.5g $v}] ", "] }
 
@@ -220,7 +216,7 @@ if {$arconly} {
 }
 
 # ---------------------------------------------------------------- Liberty group
-proc tbl {name vals {tmpl thickhop_delay_8x7} {indent "        "}} {
+proc tbl {name vals {tmpl thickhop_delay_7x7} {indent "        "}} {
     global SLEWS LOADS
     set rows {}
     for {set s 0} {$s < [llength $SLEWS]} {incr s} {
@@ -338,7 +334,7 @@ if {!$seq} {
             append L "      }\n"
             append L "      internal_power () {\n        related_pin : \"$in\";\n"
             if {$nsense > 1 && $when ne ""} { append L "        when : \"$when\";\n" }
-            append L [tbl rise_power $rp thickhop_power_8x7] [tbl fall_power $fp thickhop_power_8x7] "      }\n"
+            append L [tbl rise_power $rp thickhop_power_7x7] [tbl fall_power $fp thickhop_power_7x7] "      }\n"
             incr ai
         }
         append L "    }\n"

@@ -243,8 +243,8 @@ proc seq_liberty {lg} {
     append L [tbl cell_rise $d1] [tbl rise_transition $t1] [tbl cell_fall $d2] [tbl fall_transition $t2] "      }\n"
     append L "      timing () {\n        related_pin : \"$pR\";\n        timing_type : clear;\n        timing_sense : positive_unate;\n"
     append L [tbl cell_fall $cd] [tbl fall_transition $ct] "      }\n"
-    append L "      internal_power () {\n        related_pin : \"$pCK\";\n" [tbl rise_power $e1 thickhop_power_8x7] [tbl fall_power $e2 thickhop_power_8x7] "      }\n"
-    append L "      internal_power () {\n        related_pin : \"$pR\";\n" [tbl fall_power $ce thickhop_power_8x7] "      }\n"
+    append L "      internal_power () {\n        related_pin : \"$pCK\";\n" [tbl rise_power $e1 thickhop_power_7x7] [tbl fall_power $e2 thickhop_power_7x7] "      }\n"
+    append L "      internal_power () {\n        related_pin : \"$pR\";\n" [tbl fall_power $ce thickhop_power_7x7] "      }\n"
     append L "    }\n  }\n"
     return $L
 }

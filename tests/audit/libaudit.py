@@ -14,7 +14,7 @@ What is independent of what:
   groups are sampled follows the file, not a list of arcs written here.
 
 What is sampled: every table of every thick cell at tt_025C_3v30 and ss_100C_3v00 at the
-datasheet point (0.25 ns, 5 fF; 8 x 7 tables), one more grid point and one point between
+datasheet point (0.25 ns, 5 fF; 7 x 7 tables), one more grid point and one point between
 grid points (seeded by common.seed(cell, group, table)); pin capacitances, leakage per
 state and the cell's mean (also at tt_125C_3v30), setup/hold/recovery/removal, the
 timing_sense seen in the runs; at ff_n40C_3v60 and tt_125C_3v30 also the datasheet point
@@ -1136,7 +1136,7 @@ def pin_of_constraint(f, ttype):
 # What to measure: driven by the Liberty's own groups
 # ---------------------------------------------------------------------------------
 def table_points(cell, gid, tname, table):
-    """sample points of one table: the datasheet point (8 x 7 tables), one more grid
+    """sample points of one table: the datasheet point (7 x 7 tables), one more grid
     point and one point between grid points, chosen by a fixed seed"""
     rng = random.Random(common.seed(cell, gid, tname))
     idx = table.idx
@@ -1870,7 +1870,7 @@ def compare(args):
     if dsdir is None:
         dsdir = os.path.join(os.path.dirname(os.path.abspath(args.libdir)), "datasheets")
     v = run_compare(args.libdir, index, dsdir)
-    fmt = "new" if any("thickhop_ipower_" in open(lib_path(args.libdir, c)).read()
+    fmt = "new" if any("thickhop_ipower_7" in open(lib_path(args.libdir, c)).read()
                        for c in MAIN if os.path.exists(lib_path(args.libdir, c))) else "old"
     text, ok = report(v, "Liberty audit: %s (%s format) against %s" % (args.libdir, fmt, args.meas))
     rep = args.report or os.path.join(common.AUDIT, "libaudit.txt")

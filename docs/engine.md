@@ -130,7 +130,7 @@ length).
   `make` builds the library from `sizing/`; `make test` checks every certificate
   (`size.tcl -check`, `build/thickhop/chk/sizing.result`): the leakage of every candidate
   again, the choice's delays on every arc, one arc of each witness, each refused sizing
-  built again, and the cover. inv_1's took 6 s against its search's 9 s, fa_1's ... .
+  built again, and the cover. On 8 cores the whole search took 9.5 min (22 CPU-min; fa_1 alone about 9 min), the 20 checks 3.7 CPU-min (inv_1 6 s against its search's 9 s).
   The flop has no witness shortcut: its check runs its search again and compares the
   choice. Gate `size.cert` (`tests/gates/size_cert.sh`) damages inv_1's certificate.
 - **Report** (`build/thickhop/reports/sizing.txt`, copy in `reports/sizing.txt`): per cell

@@ -30,7 +30,7 @@ tag, while a figure is not met).
     each other output, which holds that load throughout (the first release counted
     `fa_1` COUT's 80 fF, left on it by the previous arc, in SUM's `fall_power`).
   - *Input pins* carry `internal_power` groups (1-D over input transition, template
-    `thickhop_ipower_8`) for edges that switch no output, one per such state with its
+    `thickhop_ipower_7`) for edges that switch no output, one per such state with its
     `when` (`mux2_1` S with A0 = A1, `nand2_1` A with B = 0, ...).
   - *Capacitance*: the charge an input edge draws over its whole event / its swing, at
     0.5 ns and 10 fF; `rise_capacitance` (`fall_capacitance`) is the largest over the

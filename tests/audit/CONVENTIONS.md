@@ -35,10 +35,10 @@ stimulus moves).
 - Output pin, `related_pin` IN (and its `when`): `rise_power` is the energy of the IN edge
   that makes this output rise, `fall_power` of the one that makes it fall, **less
   C x VPWR^2 for every output that rises in that event** (its own load index for the
-  output of the table, 5 fF for any other output). 8 x 7 over (input transition, load).
+  output of the table, 5 fF for any other output). 7 x 7 over (input transition, load).
 - Input pin, no `related_pin`, with `when`: the energy of an edge of this input that
   switches **no** output (`rise_power`: the input rises), in the state that `when` names;
-  one group per such state. 8 values over input transition (`thickhop_ipower_8`).
+  one group per such state. 7 values over input transition (`thickhop_ipower_7`).
   **History:** every such edge comes 15 ns (start to start) after the same pin's opposite
   edge in the same state, and its window runs from 0.5 ns before it to 14.5 ns after.
   An internal node that floats (between two off devices) keeps what the last edge left
