@@ -287,6 +287,8 @@ $(T)/chk/audit.result: $(LIBS) $(DATASHEETS) $(T)/reports/leakage.txt $(T)/repor
 $(B)/reports/blockleak.txt: $(B)/blocks/chk/lockcode.result $(VIEW_CELLS:%=$(T)/leak/%.txt) scripts/blockleak.tcl
 	@mkdir -p $(@D); tclsh scripts/blockleak.tcl $(B)/blocks/lockcode/lockcode.route.v lockcode "CLK=0 RESET_B=1 EN=0 DN=0" \
 	   before=reports/before31 now=$(T)/leak >$@.tmp && mv $@.tmp $@
+# in the blocks stage (flow/blocks.mk's blocks target lists the flow's own results)
+blocks: $(B)/blocks/chk/blockleak.result
 $(B)/blocks/chk/blockleak.result: $(B)/reports/blockleak.txt
 	@n=$$(grep -c '^ *thickhop__' $(B)/blocks/lockcode/lockcode.route.v); b=$$(awk '$$1 == "TOTAL" && $$2 == "before"' $<); a=$$(awk '$$1 == "TOTAL" && $$2 == "now"' $<); \
 	 printf '%-24s %-6s lockcode, inputs held: before %s / %s pW, now %s / %s pW at 25 / 125 C, %s instances %s\n' "blockleak" thick \

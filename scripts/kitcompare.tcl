@@ -117,7 +117,7 @@ proc leak_figures {file} {
     foreach pc {ss ff} {
         set v [lmap {- x} [regexp -all -line -inline "^CSTATE $pc 125 \\d+ (\\S+)" $t] {set x}]
         if {[llength $v] != [dict get $n 125]} { error "kitcompare: $file: [llength $v] $pc states at 125 C, not [dict get $n 125]" }
-        dict set r leak${pc}125 [expr {([join $v +]) / double([llength $v])}]
+        dict set r leak${pc}125 [expr {[tcl::mathop::+ 0.0 {*}$v] / double([llength $v])}]
     }
     dict set r states [dict get $n 25]
     return $r

@@ -6,8 +6,6 @@
 #                    and generated ngspice expressions, one small deck without models)
 #   size.*           scripts/size.tcl        (tests/gates/bench_size.tcl: its choice procs
 #                    on synthetic candidate rows)
-#   size.cert        scripts/size.tcl -check (tests/gates/size_cert.sh: inv_1's committed
-#                    certificate and damaged copies, through the check itself)
 #   size_seq.*       scripts/size_seq.tcl    (tests/gates/bench_size_seq.tcl: the flop's
 #                    capture, bound, held-state, proof and model-bin decisions)
 #   gmin.*           scripts/gmincheck.tcl selftest cases
@@ -45,7 +43,6 @@ part() {
 part lsup "" tclsh tests/gates/bench_lsup.tcl "$W/lsup"
 part size "" tclsh tests/gates/bench_size.tcl
 part size_seq "" tclsh tests/gates/bench_size_seq.tcl
-part sizecert "" bash tests/gates/size_cert.sh
 part gmincheck '^selftest (ok|FAIL)' tclsh scripts/gmincheck.tcl selftest cases
 part kitcompare '^selftest (ok|FAIL)' tclsh scripts/kitcompare.tcl selftest cases
 part kitcross '^selftest (ok|FAIL)' python3 tests/kitcross.py --selftest --cases

@@ -17,7 +17,8 @@ v=$(tclsh <(echo 'source thickhop/bench.tcl; puts $bench::gmin'))
 line gmin.audit $(same "$v" 1e-20) "the benches' gmin = $v S, spec 1e-20 S"
 v=$(tclval scripts/kitcompare.tcl RTOL);  line kitcompare.ratio $(same "$v" 0.05) "kitcompare.tcl RTOL = $v, spec 0.05"
 t=$(awk '/^set TARGETS \{/ {s = 1; next} s && /^\}/ {s = 0} s {printf "%s=%s ", $1, $3}' scripts/kitcompare.tcl)
-line kitcompare.target $([ "$t" = "leak125=0.2 leak25=0.5 delay20=1.5 sites=1.0 " ] && echo pass || echo fail) "kitcompare.tcl TARGETS: $t(spec leak125 0.2, leak25 0.5, delay20 1.5, sites 1.0)"
+# issue 31: 5x below the kit at tt 125 C, 10x at tt 25 C, both delays (20 fF, FO4) at most 1.5x
+line kitcompare.target $([ "$t" = "leak125=0.2 leak25=0.1 delay20=1.5 fo4=1.5 sites=1.0 " ] && echo pass || echo fail) "kitcompare.tcl TARGETS: $t(spec leak125 0.2, leak25 0.1, delay20 1.5, fo4 1.5, sites 1.0)"
 python3 - <<'PY'
 import importlib.util, os, sys
 def load(name, path):

@@ -46,7 +46,11 @@ gates 46 s. Two earlier runs of the same work on this machine took 48.5 min (vie
 2017 s) and 59.2 min (views 2580 s): the machine's speed varies by a third from run to
 run, and the views stage ends with `fa_1` and `incdec_1` of the last corner, one core idle
 for part of it; the session
-before issue 15 measured 32.7 min on another machine (views 1363 s). Characterisation is
+before issue 15 measured 32.7 min on another machine (views 1363 s). Issue 31's library (longer gates, committed sizing checked by certificates) on 2 cores,
+a clean clone of 0591ded (not green: the audit's one miss stopped it after viewchecks):
+hygiene 38 s, layouts 74 s, cell checks 612 s, views 2714 s, view checks 330 s; fa_1 takes
+about 400 s and incdec_1 about 350 s per corner, and the views stage now starts the
+longest characterisations first. Characterisation is
 the views stage: about 4000-5000 s of CPU here, `fa_1` 4 x 380-590 s, `incdec_1`
 4 x 250-415 s and `dfrtp_1` 4 x 115-190 s of it (280, 205 and 130 s on the earlier
 machine); issue 17 is to cut it. Every ngspice deck sets

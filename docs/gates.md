@@ -75,7 +75,7 @@ passed by the built library (case `built`).
 | `size_seq.bins` | a model bin kept in the library of a sizing deck for a device of L and W | the bin's closed L and W ranges (to 1e-9) | two-sided, L and W | `l.below1e-6`, `l.above1e-6`, `w.below1e-6`, `w.above1e-6` | `inside`, `l.at.min`, `l.at.max`, `w.at.min`, `w.at.max` |
 | `gmin.move` | leakage per state at gmin against gmin / 1000 | moves <= 1 % (of the larger) | two-sided | `1.0.up1.05pct`, `1.0.down1.05pct`, `1.0.sign`, `1.0.tozero`, `1.0.fromzero`, `0.0128.up1.05pct`, `0.0128.down1.05pct`, `0.0128.sign`, `0.0128.tozero`, `0.0128.fromzero` | `1.0.up0.95pct`, `1.0.down0.95pct`, `0.0128.up0.95pct`, `0.0128.down0.95pct`, `bothzero`, `limit` |
 | `gmin.audit` | `.option gmin=` of every ngspice deck under build/ | equals the benches' gmin (1e-20 S) | exact (two-sided) | `high1000x`, `low1000x`, `high1.1x`, `low0.9x`, `default`, `commented`, `notanumber` | `set`, `set.otherspelling`, `limit` |
-| `kitcompare.target` | ratio ours / kit per target (leak125, leak25, delay20, sites) | <= 0.2, 0.5, 1.5, 1.0 | one-sided | `leak125.past0.1pct`, `leak125.past0.5pct`, `leak125.kitzero`, `leak25.past0.1pct`, `leak25.past0.5pct`, `leak25.kitzero`, `delay20.past0.1pct`, `delay20.past0.5pct`, `delay20.kitzero`, `sites.past0.1pct`, `sites.past0.5pct`, `sites.kitzero` | `leak125.inside0.5pct`, `leak125.at`, `leak125.bothzero`, `leak25.inside0.5pct`, `leak25.at`, `leak25.bothzero`, `delay20.inside0.5pct`, `delay20.at`, `delay20.bothzero`, `sites.inside0.5pct`, `sites.at`, `sites.bothzero`, `limit` |
+| `kitcompare.target` | ratio ours / kit per target (leak125, leak25, delay20, fo4, sites; issue 31) | <= 0.2, 0.1, 1.5, 1.5, 1.0 | one-sided | `leak125.past0.1pct`, `leak125.past0.5pct`, `leak125.kitzero`, `leak25.past0.1pct`, `leak25.past0.5pct`, `leak25.kitzero`, `delay20.past0.1pct`, `delay20.past0.5pct`, `delay20.kitzero`, `fo4.past0.1pct`, `fo4.past0.5pct`, `fo4.kitzero`, `sites.past0.1pct`, `sites.past0.5pct`, `sites.kitzero` | `leak125.inside0.5pct`, `leak125.at`, `leak125.bothzero`, `leak25.inside0.5pct`, `leak25.at`, `leak25.bothzero`, `delay20.inside0.5pct`, `delay20.at`, `delay20.bothzero`, `fo4.inside0.5pct`, `fo4.at`, `fo4.bothzero`, `sites.inside0.5pct`, `sites.at`, `sites.bothzero`, `limit` |
 | `kitcompare.ratio` | UNMET.md row's ratio against today's measured ratio | within 5 % (of the larger); inf equals only inf | two-sided | `0.800.high5.25pct`, `0.800.low5.25pct`, `0.800.inf`, `0.800.Inf`, `0.800.nan`, `0.800.word`, `4.13.high5.25pct`, `4.13.low5.25pct`, `4.13.inf`, `4.13.Inf`, `4.13.nan`, `4.13.word`, `inf.number` | `0.800.high4.75pct`, `0.800.low4.75pct`, `0.800.equal`, `4.13.high4.75pct`, `4.13.low4.75pct`, `4.13.equal`, `inf.equal`, `inf.Inf`, `limit` |
 | `kitcompare.rows` | UNMET.md kitcompare rows against the targets missed today | same rows, same targets | exact | `missing`, `stale`, `target` | `same` |
 | `kitcross.leak` | kitcompare report leakage against the independent re-simulation | 2 % + 0.5 % (3-digit rounding) | two-sided | `leak25.high2.625pct`, `leak25.low2.625pct`, `leak25.x2`, `leak25.x0.5`, `leak125.high2.625pct`, `leak125.low2.625pct`, `leak125.x2`, `leak125.x0.5` | `leak25.high2.375pct`, `leak25.low2.375pct`, `leak25.equal`, `leak125.high2.375pct`, `leak125.low2.375pct`, `leak125.equal`, `limit` |

@@ -136,9 +136,21 @@ Measured (tt, 3.3 V; ratio ours / kit; leakage is the mean over input states):
 issue 31), leakage 25 C 0 of 11 (those five are below the 1 fW floor in both libraries at
 25 C and are not counted), delay 4 of 11 (buf_2, buf_4, nor2_1, mux2_1), area 5 of 16
 (inv_1, decap_4, the fills).
-With the same L = 0.5 um and similar widths, our cells leak what the kit's leak: the
-claimed advantage does not exist yet (the next issues: gate length and stacking, dense
-cells). Every miss is a row of **[`UNMET.md`](../UNMET.md)** (figure, target, measured, issue);
+With the same L = 0.5 um and similar widths, our cells leak what the kit's leak (before
+issue 31).
+
+**Issue 31: lengths chosen for least leakage.** Every combinational cell is sized by the
+search of [engine.md](engine.md) (`sizing/`), the flop by its own, lsup_1 by its benches.
+No cell took a stack or L 2.0 um: the delay bounds stop the n devices at L 0.75-1.0 um
+and the p devices at 0.5-0.6 um. Measured after extraction (kitcompare, mean over states,
+ours / kit): 125 C 0.12-0.32, 25 C 0.05-0.15; 8 of 16 cells meet 5x at 125 C and 8 of 11
+meet 10x at 25 C. The layouts are slower than the schematic search assumed (its 0.90
+margin for wiring is too small for the wider long-L cells: buf_4's FO4 0.324 ns on the
+schematic, 0.524 ns extracted), so delays at 20 fF meet 1.5x in 5 of 11 cells and FO4 in 2
+of 9; each miss is a row of UNMET.md. At 125 C the n-well diode is 60-78 % of the floor
+(the least leaky candidate of a cell, `sizing/*.txt`): longer gates alone cannot reach 5x
+for nand2_1 (0.315). In the proof block (`build/reports/blockleak.txt`, inputs held)
+481 fill_4 cells carry 14.4 of its 36.7 nW at 125 C: their n-well diode. Every miss is a row of **[`UNMET.md`](../UNMET.md)** (figure, target, measured, issue);
 `make unmet` writes those rows from the last measurement, after the brief's rows (see
 [checks.md](checks.md)), and `make test` fails when they differ from it (a miss without its
 row, a row whose target is met, a ratio more than 5 % off). `.ci/run` prints the list after
