@@ -56,16 +56,26 @@ set REFSIZE {sn 1 sp 1 ln 500 lp 500 stack none}
 
 # ---- the choice (tests/gates/bench.sh sources this file with ::size_gates_only set,
 # which stops after these procedures, and runs them at their limits)
-# worst 50 % delay (ns) of a candidate from its arcs' {rise fall} delays (s); an arc
-# not measured (not a number) or not positive gives 1e9 ns (it never meets a bound)
-proc worst_delay {ds} {
-    set worst 0.0
-    if {![llength $ds]} { return 1e9 }
-    foreach {a b} $ds {
-        if {![string is double -strict $a] || ![string is double -strict $b] || $a <= 0 || $b <= 0} { return 1e9 }
-        set worst [expr {max($worst, $a * 1e9, $b * 1e9)}]
+# the worst of {rise fall ..per arc} (s) over ARCIDX -> {ns arc edge}; no arc, or a delay
+# not measured or not positive, is 1e9 ns (it never meets a bound).  The search decides
+# with it; worst_delay is its figure over every arc (the gates and size_seq.tcl use that).
+proc worst_arc {ds arcidx} {
+    if {![llength $arcidx]} { return [list 1e9 "" 0] }
+    set w [list 0.0 [lindex $arcidx 0] 0]
+    foreach a $arcidx {x y} $ds {
+        foreach v [list $x $y] e {0 1} {
+            if {![string is double -strict $v] || $v <= 0} { return [list 1e9 $a $e] }
+            if {$v * 1e9 > [lindex $w 0]} { set w [list [expr {$v * 1e9}] $a $e] }
+        }
     }
-    return $worst
+    return $w
+}
+proc worst_delay {ds} {
+    set n [expr {[llength $ds] / 2}]
+    if {[llength $ds] % 2} { return 1e9 }
+    set idx {}
+    for {set i 0} {$i < $n} {incr i} { lappend idx $i }
+    return [lindex [worst_arc $ds $idx] 0]
 }
 # each edge's window (ns): a candidate that meets its bounds has settled long before
 # WIN_BOUNDS x the larger bound (one slower misses whatever is measured), at least WIN_MIN;
@@ -320,18 +330,6 @@ proc delays {ids tag win kinds {arcidx ""}} {
         foreach k $kinds { dict set res $id $k [worst_arc [dict get $r $k] $arcidx] }
     }
     return $res
-}
-# the worst of {rise fall ..per arc} (s) over ARCIDX -> {ns arc edge}; a delay not measured
-# or not positive is 1e9 ns (it never meets a bound)
-proc worst_arc {ds arcidx} {
-    set w [list 0.0 [lindex $arcidx 0] 0]
-    foreach a $arcidx {x y} $ds {
-        foreach v [list $x $y] e {0 1} {
-            if {![string is double -strict $v] || $v <= 0} { return [list 1e9 $a $e] }
-            if {$v * 1e9 > [lindex $w 0]} { set w [list [expr {$v * 1e9}] $a $e] }
-        }
-    }
-    return $w
 }
 
 # ---- leakage of candidates (ids): every input state, 25 and 125 C; decks of LCHUNK
