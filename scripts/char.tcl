@@ -104,6 +104,14 @@ proc fmt {vals} { return [join [lmap v $vals {format %.5g $v}] ", "] }
 set f [open $deck w]
 puts $f "* characterisation of $top, corner $corner ($proc, $temp C, $vdd V)"
 puts -nonewline $f [bench::deck_head $proc $temp $vdd [list $clean]]
+# tolerances of the characterisation decks (TH_CHAROPT: others, for the accuracy test):
+# truncation error held tight (trtol 1, reltol 3e-5) lets the step grow where nothing
+# moves instead of a maximum step fixed by the fastest edge.  fa_1 tt, 3 slews x 2 loads
+# (15 arcs) against a 5 ps step with ngspice's default tolerances: delays within 0.7 %,
+# transitions 1.7 %, energies 2.1 fJ (3.2 % of max(|E|, 2 fJ)), 13 s; the default
+# tolerances with a step of 1/8 of the output transition: 0.1 %, 1 %, 0.9 fJ, 63 s
+set CHAROPT [expr {[info exists ::env(TH_CHAROPT)] ? $::env(TH_CHAROPT) : "trtol=1 reltol=3e-5"}]
+if {$CHAROPT ne ""} { puts $f ".option $CHAROPT" }
 puts $f "VVPWR VPWR 0 $vdd\nVVPB VPB 0 $vdd\nVVGND VGND 0 0\nVVNB VNB 0 0"
 foreach p $sup { puts $f "V$p $p 0 $vin" }
 foreach p $ins { puts $f [expr {$seq ? "V$p $p 0 PWL(0 0 1n 0)" : "V$p $p 0 PULSE(0 0 0 1n 1n 1 2)"}] }
@@ -112,20 +120,29 @@ puts $f "X1 $ports $top"
 puts $f ".control"
 # loop variables live in the const plot: a vector first made after a tran would
 # belong to that tran's plot and vanish at the next one
-puts $f [join [lmap v {si li tr t1 t2 cl k_lo k_hi k_x it te te2 a1 a2 a3 a4 pw ts tc1 tc2 tm ok} {format "let %s = 0" $v}] \n]
-puts $f "let pwv = vector([expr {[llength $LOADS] + 1}])"
+puts $f [join [lmap v {si li tr t1 t2 cl k_lo k_hi k_x it te te2 a1 a2 a3 a4 pw ts tz tm tm0 ok} {format "let %s = 0" $v}] \n]
 puts -nonewline $f [vec slews [lmap s $SLEWS {expr {$s * 1e-9}}]]
 puts -nonewline $f [vec loads [lmap l $LOADS {expr {$l * 1e-12}}]]
 
-# settling window after each edge: starts at PW0, doubles up to PWMAX (then the
-# cell is reported unsettled); smallest maximum time step TMIN
-set PW0 5e-9
-set PWMAX 400e-9
+# energy window (tests/audit/CONVENTIONS.md): each edge's window ends W after its input
+# ramp ends, W = WE0 + WEK x load (+ WELS for a level shifter); the output must then sit
+# within 2 % of its rail, else the cell breaks the convention and no Liberty is written.
+# TMIN: the smallest maximum time step
+set WE0 5e-9
+set WEK 250e-9
+set WELS 35e-9
 set TMIN 5e-12
+# the maximum step is the previous point's faster output transition / TMDIV
+# (TH_TMDIV: another divisor, for the accuracy test against a fine reference)
+set TMDIV [expr {[info exists ::env(TH_TMDIV)] ? $::env(TH_TMDIV) : 8}]
+# ... unless TARC > 0: then every arc point's maximum step is TARC (TH_TARC: another)
+set TARC [expr {[info exists ::env(TH_TARC)] ? $::env(TH_TARC) : 0.5e-9}]
 # the load every output carries while it is not the output of the table
 set CHOLD 5e-15
 # input edges that switch no output come QPW apart (start to start)
 set QPW 15e-9
+# ... simulated with this maximum step (TH_QTM: another, for the accuracy test)
+set QTM [expr {[info exists ::env(TH_QTM)] ? $::env(TH_QTM) : 100e-12}]
 if {!$seq} {
     set arcs [expr {[llength $ins] ? [bench::arcs $cell $work] : {}}]
     set ai 0
@@ -136,21 +153,30 @@ if {!$seq} {
         foreach o2 $outs { puts $f "alter C$o2 $CHOLD" }
         set oe1 [expr {$sense eq "positive_unate" ? "rise" : "fall"}]
         set oe2 [expr {$sense eq "positive_unate" ? "fall" : "rise"}]
-        # Window and step adapt to the point: each edge is followed by a settling
-        # window pw, doubled until the output sits within 1 % of its rail half-way
-        # through it (pw per load is remembered from the previous slew row); the
-        # maximum step is 1/8 of the previous point's output transition, 20 ps at least.
+        # The input rises at 1 ns from the DC point and falls W after its ramp ended; the
+        # first edge's window runs from 0.5 ns to the start of the fall (t2), the second's
+        # to W after the fall's ramp (ts).  The maximum step is TARC, or (TARC 0) 1/TMDIV
+        # of the previous point's faster output transition, TMIN at least.
         set f1 [expr {$oe1 eq "rise" ? $vdd : 0}]; set f2 [expr {$vdd - $f1}]
-        puts $f "let li = 0\nwhile li < [llength $LOADS]\n let pwv\[li\] = $PW0\n let li = li + 1\nend"
-        puts $f "let si = 0\nwhile si < [llength $SLEWS]\n let tr = slews\[si\] / 0.6\n let tm = $TMIN"
+        set wls [expr {[llength $sup] ? $WELS : 0}]
+        # (a row's first point starts from the step of the row before's first point)
+        puts $f "let tm0 = [expr {$TARC > 0 ? $TARC : $TMIN}]\nlet si = 0\nwhile si < [llength $SLEWS]\n let tr = slews\[si\] / 0.6\n let tm = tm0"
         puts $f " let li = 0\n while li < [llength $LOADS]\n  let cl = loads\[li\]\n  alter C$o \$&cl"
-        puts $f "  let pw = pwv\[li\]\n  let ok = 0\n  while ok < 1"
-        puts $f "   let t2 = 1n + tr + pw\n   let ts = t2 + tr + pw\n   let tc1 = t2 - pw / 2\n   let tc2 = ts - pw / 2"
-        puts $f "   alter @V$in\[pulse\] = \[ 0 $vin 1n \$&tr \$&tr \$&pw 200n \]"
-        puts $f "   tran 5p \$&ts 0 \$&tm"
-        puts $f "   meas tran m_v1 find v($o) at=\$&tc1\n   meas tran m_v2 find v($o) at=\$&tc2"
-        puts $f "   if abs(m_v1 - $f1) < [expr {0.01 * $vdd}] & abs(m_v2 - $f2) < [expr {0.01 * $vdd}]\n    let ok = 1\n   else\n    let pw = pw * 2\n   end"
-        puts $f "   if pw > $PWMAX\n    echo \"UNSETTLED $ai \$&si \$&li\"\n    quit\n   end\n  end\n  let pwv\[li\] = pw"
+        puts $f "  let pw = $WE0 + $WEK * cl * 1e12 + $wls"
+        puts $f "  let t2 = 1n + tr + pw\n  let ts = t2 + tr + pw\n  let tz = ts + 0.1n"
+        puts $f "  alter @V$in\[pulse\] = \[ 0 $vin 1n \$&tr \$&tr \$&pw 400n \]"
+        # (run a little past ts: a measure at ts must fall inside the run)
+        puts $f "  tran 5p \$&tz 0 \$&tm"
+        # every output's voltage at the end of each window: the switching one must have
+        # settled; a rising one's charge (C x v) is not internal energy
+        set k 0
+        foreach o2 $outs {
+            puts $f "  meas tran m_v1_$k find v($o2) at=\$&t2\n  meas tran m_v2_$k find v($o2) at=\$&ts"
+            if {$o2 eq $o} { set ko $k }
+            incr k
+        }
+        set vends [join [lmap k [lrange {0 1 2 3 4 5 6 7} 0 [llength $outs]-1] {format { $&m_v1_%d $&m_v2_%d} $k $k}] {}]
+        puts $f "  if abs(m_v1_$ko - $f1) > [expr {0.02 * $vdd}] | abs(m_v2_$ko - $f2) > [expr {0.02 * $vdd}]\n   echo \"UNSETTLED $ai \$&si \$&li \$&m_v1_$ko \$&m_v2_$ko\"\n   quit\n  end"
         puts $f "  meas tran m_d1 trig v($in) val=$vhi rise=1 targ v($o) val=$vh $oe1=1"
         puts $f "  meas tran m_d2 trig v($in) val=$vhi fall=1 targ v($o) val=$vh $oe2=1"
         puts $f "  meas tran m_tr1 trig v($o) val=[expr {$oe1 eq "rise" ? $v20 : $v80}] $oe1=1 targ v($o) val=[expr {$oe1 eq "rise" ? $v80 : $v20}] $oe1=1"
@@ -158,9 +184,15 @@ if {!$seq} {
         puts $f [supply_charge "  "]
         puts $f "  meas tran m_c1 integ i(V$in) from=0.5n to=\$&t2"
         puts $f "  meas tran m_c2 integ i(V$in) from=\$&t2 to=\$&ts"
-        puts $f "  echo \"R $ai \$&si \$&li \$&m_d1 \$&m_d2 \$&m_tr1 \$&m_tr2 \$&m_q1 \$&m_q2 \$&m_c1 \$&m_c2\""
-        puts $f "  let tm = m_tr1 / 8\n  if m_tr2 < m_tr1\n   let tm = m_tr2 / 8\n  end\n  if tm < $TMIN\n   let tm = $TMIN\n  end"
-        puts $f "  let li = li + 1\n end\n let si = si + 1\nend"
+        puts $f "  echo \"R $ai \$&si \$&li \$&m_d1 \$&m_d2 \$&m_tr1 \$&m_tr2 \$&m_q1 \$&m_q2 \$&m_c1 \$&m_c2$vends\""
+        if {$TARC > 0} {
+            puts $f "  let tm = $TARC\n  let tm0 = $TARC"
+        } else {
+            puts $f "  let tm = m_tr1 / $TMDIV\n  if m_tr2 < m_tr1\n   let tm = m_tr2 / $TMDIV\n  end\n  if tm < $TMIN\n   let tm = $TMIN\n  end\n  if li < 0.5\n   let tm0 = tm\n  end"
+        }
+        # (each run's plot is dropped once read: ngspice keeps every plot, and a deck of
+        # hundreds of runs slowed down ninefold: fa_1 550 s, 60 s with this)
+        puts $f "  destroy all\n  let li = li + 1\n end\n let si = si + 1\nend"
         # leave the input low for the next arc
         puts $f "alter @V$in\[pulse\] = [dc_pulse 0]"
         incr ai
@@ -179,13 +211,15 @@ if {!$seq} {
             # 15 ns after that: each measured edge follows the opposite one by QPW
             puts $f "let si = 0\nwhile si < [llength $SLEWS]\n let tr = slews\[si\] / 0.6\n let pw = $QPW - tr"
             puts $f " let t1 = [expr {1e-9 + $QPW - 0.5e-9}]\n let t2 = [expr {1e-9 + 2 * $QPW - 0.5e-9}]\n let ts = [expr {1e-9 + 3 * $QPW - 0.5e-9}]"
-            # a fixed fine step: internal nodes switch much faster than a slow input
-            # (tr / 8 at 0.5 ns read mux2_1 S 10.9 fJ for 8.7 fJ)
-            puts $f " let tm = $TMIN"
+            # a fixed step QTM: internal nodes switch much faster than a slow input
+            # (tr / 8 at 0.5 ns read mux2_1 S 10.9 fJ for 8.7 fJ, with ngspice's default
+            # tolerances); with CHAROPT's, against a 2.5 ps step without them: mux2_1 tt
+            # within 0.64 fJ (3 % of the smallest), the cell's run 12 s instead of 57 s
+            puts $f " let tm = $QTM"
             puts $f " alter @V$in\[pulse\] = \[ $vin 0 1n \$&tr \$&tr \$&pw [expr {2 * $QPW}] \]"
             puts $f " tran 5p \$&ts 0 \$&tm"
             puts $f [supply_charge " " "\$&t1"]
-            puts $f " echo \"Q $qi \$&si \$&m_q1 \$&m_q2\"\n let si = si + 1\nend"
+            puts $f " echo \"Q $qi \$&si \$&m_q1 \$&m_q2\"\n destroy all\n let si = si + 1\nend"
             puts $f "alter @V$in\[pulse\] = [dc_pulse 0]"
             incr qi
         }
@@ -195,7 +229,7 @@ if {!$seq} {
     for {set v 0} {$v < (1 << $n)} {incr v} {
         foreach p $ins b [bench::bits $v $n] { puts $f "alter @V$p\[pulse\] = [dc_pulse [expr {$b * $vin}]]" }
         # leakage as a current from VPWR (power / vdd): a low supply's share scaled by vin / vdd
-        puts $f "op\nlet m_il = -(i(VVPWR) + i(VVPB)[join [lmap p $sup {format " + i(V%s) * %s / %s" $p $vin $vdd}] {}])\necho \"L $v \$&m_il\""
+        puts $f "op\nlet m_il = -(i(VVPWR) + i(VVPB)[join [lmap p $sup {format " + i(V%s) * %s / %s" $p $vin $vdd}] {}])\necho \"L $v \$&m_il\"\ndestroy all"
     }
 } else {
     source [file join $root scripts char_seq.tcl]
@@ -227,14 +261,14 @@ proc tbl {name vals {tmpl thickhop_delay_7x7} {indent "        "}} {
 
 set L ""
 if {!$seq} {
-    if {[regexp -line {^UNSETTLED (\d+) (\d+) (\d+)} $lg -> ai si li]} {
-        error "char: $cell $corner: arc $ai point $si,$li: the output did not settle within [expr {$PWMAX * 1e9}] ns"
+    if {[regexp -line {^UNSETTLED (\d+) (\d+) (\d+) (\S+) (\S+)} $lg -> ai si li v1 v2]} {
+        error "char: $cell $corner: arc $ai ([lrange [lindex $arcs $ai] 0 1]) at slew [lindex $SLEWS $si] ns, load [lindex $LOADS $li] pF: the output is not within 2 % of its rail at the end of the energy window (at [format %.3f $v1] V and [format %.3f $v2] V): the window of tests/audit/CONVENTIONS.md is too short for this cell"
     }
     # parse the arc results
     array set res {}
     foreach {- ai si li rest} [regexp -all -line -inline {^R (\d+) (\d+) (\d+) (.*)$} $lg] {
         set vals [regexp -all -inline {\S+} $rest]
-        if {[llength $vals] != 8} { error "char: $cell $corner: arc $ai point $si,$li: a measurement failed: $rest" }
+        if {[llength $vals] != 8 + 2 * [llength $outs]} { error "char: $cell $corner: arc $ai point $si,$li: a measurement failed: $rest" }
         set res($ai,$si,$li) $vals
     }
     set ns [llength $SLEWS]; set nl [llength $LOADS]
@@ -307,17 +341,21 @@ if {!$seq} {
             for {set s 0} {$s < $ns} {incr s} {
                 for {set l 0} {$l < $nl} {incr l} {
                     lassign $res($ai,$s,$l) a1 a2 b1 b2 q1 q2
+                    set vend [lrange $res($ai,$s,$l) 8 end]
                     set cl [expr {[lindex $LOADS $l] * 1e-12}]
                     lappend d1 [expr {$a1 * 1e9}]; lappend d2 [expr {$a2 * 1e9}]
                     lappend t1 [expr {$b1 * 1e9}]; lappend t2 [expr {$b2 * 1e9}]
                     # internal energy (pJ): supply energy less what charges the load
-                    # (every output that rises with the edge: its own load, 5 fF on the others)
+                    # (every output that rises with the edge: its own load, 5 fF on the
+                    # others; C x VPWR x its voltage at the window's end)
                     set eq1 [expr {-$q1 * $vdd}]; set eq2 [expr {-$q2 * $vdd}]
                     dict for {o2 mv} $moves {
                         set c2 [expr {$o2 eq $o ? $cl : $CHOLD}]
+                        set k2 [lsearch -exact $outs $o2]
+                        lassign [lrange $vend [expr {2 * $k2}] [expr {2 * $k2 + 1}]] ve1 ve2
                         lassign $mv lo hi
-                        if {!$lo && $hi} { set eq1 [expr {$eq1 - $c2 * $vdd * $vdd}] }
-                        if {$lo && !$hi} { set eq2 [expr {$eq2 - $c2 * $vdd * $vdd}] }
+                        if {!$lo && $hi} { set eq1 [expr {$eq1 - $c2 * $vdd * $ve1}] }
+                        if {$lo && !$hi} { set eq2 [expr {$eq2 - $c2 * $vdd * $ve2}] }
                     }
                     lappend e1 [expr {$eq1 * 1e12}]; lappend e2 [expr {$eq2 * 1e12}]
                 }

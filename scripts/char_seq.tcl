@@ -7,13 +7,17 @@ if {[llength $ins] != 3 || [llength $outs] != 1} { error "char: $cell: sequentia
 set TS 0.25e-9    ;# slew of the pins a constraint is not measured against (20-80 %)
 set CLD 0.005e-12 ;# load during constraint and leakage benches
 # maximum time step of the table benches: 1/8 of the previous point's output
-# transition (loads grow along a row), never below TSEQ
+# transition (loads grow along a row; a row's first point: the row before's first
+# point's), never below TSEQ
 set TSEQ 10e-12
 proc seq_step {trs} {
-    global TSEQ
+    global TSEQ TARC
+    # char.tcl's TARC > 0: a fixed maximum step (the decks' tolerances hold the error)
+    if {$TARC > 0} { return "  let tm = $TARC\n  let tm0 = $TARC" }
     set s "  let tm = [lindex $trs 0] / 8\n"
     foreach t [lrange $trs 1 end] { append s "  if $t / 8 < tm\n   let tm = $t / 8\n  end\n" }
-    return "$s  if tm < $TSEQ\n   let tm = $TSEQ\n  end"
+    # the next row's first point starts from this row's first point's step
+    return "$s  if tm < $TSEQ\n   let tm = $TSEQ\n  end\n  if li < 0.5\n   let tm0 = tm\n  end"
 }
 
 # ---- CLK -> Q: capture 1 at the edge at 20 ns, 0 at the edge at 80 ns
@@ -22,7 +26,7 @@ proc seq_step {trs} {
 # moves (the CLK fall at 40 ns and the D fall at 52 ns belong to the pins' own energy)
 puts $f "alter @V$pR\[pwl\] = \[ 0 0 5n 0 5.2n $vdd 400n $vdd \]"
 puts $f "alter @V$pD\[pwl\] = \[ 0 0 2n 0 2.1n $vdd 52n $vdd 52.1n 0 200n 0 \]"
-puts $f "let si = 0\nwhile si < [llength $SLEWS]\n let tr = slews\[si\] / 0.6\n let tm = $TSEQ"
+puts $f "let tm0 = [expr {$TARC > 0 ? $TARC : $TSEQ}]\nlet si = 0\nwhile si < [llength $SLEWS]\n let tr = slews\[si\] / 0.6\n let tm = tm0"
 puts $f " let a1 = 20n + tr\n let a2 = 40n + tr\n let a3 = 80n + tr\n let a4 = 100n + tr"
 puts $f " alter @V$pCK\[pwl\] = \[ 0 0 20n 0 \$&a1 $vdd 40n $vdd \$&a2 0 80n 0 \$&a3 $vdd 100n $vdd \$&a4 0 200n 0 \]"
 puts $f " let li = 0\n while li < [llength $LOADS]\n  let cl = loads\[li\]\n  alter C$pQ \$&cl"
@@ -35,7 +39,7 @@ puts $f [charge "  " m_q1 19.5n 40n]
 puts $f [charge "  " m_q2 79.5n 100n]
 puts $f "  echo \"R 0 \$&si \$&li \$&m_d1 \$&m_d2 \$&m_tr1 \$&m_tr2 \$&m_q1 \$&m_q2\""
 puts $f [seq_step {m_tr1 m_tr2}]
-puts $f "  let li = li + 1\n end\n let si = si + 1\nend"
+puts $f "  destroy all\n  let li = li + 1\n end\n let si = si + 1\nend"
 
 if {$arconly} return
 # ---- the pins' own energy: edges of D, CLK and RESET_B that leave Q unchanged, one
@@ -57,12 +61,14 @@ set PEVENTS {
     425 C 1 {}          440 D 0 {}          455 D 1 {CLK&Q}     470 D 0 {CLK&Q}
 }
 set PEND 485
-set TPIN 20e-12
+# (the input-pin energy step: char.tcl's QTM, as for a combinational cell's)
+set TPIN $QTM
 array set pname [list D $pD C $pCK R $pR]
 # one PWL per pin: 0 until its first edge, then ramps of tr at each of its events
 puts $f "alter C$pQ $CLD"
 # a fixed step for every slew: internal nodes switch fast whatever the input's ramp
-# (tr / 8 read some events 9 % off at 0.5 ns; 20 ps is within 0.2 % of 2 ps)
+# (tr / 8 read some events 9 % off at 0.5 ns; with ngspice's default tolerances 20 ps
+# was within 0.2 % of 2 ps; with CHAROPT's, TPIN 100 ps: dfrtp_1 tt within 0.2 fJ of it)
 puts $f "let si = 0\nwhile si < [llength $SLEWS]\n let tr = slews\[si\] / 0.6\n let tm = $TPIN"
 set k 0
 foreach {t p v st} $PEVENTS { puts $f " let pe$k = ${t}n + tr"; incr k }
@@ -85,14 +91,14 @@ foreach {t p v st} $PEVENTS {
     incr k
 }
 puts $f " meas tran m_qv find v($pQ) at=${PEND}n\n echo \"PQ \$&si \$&m_qv\""
-puts $f " let si = si + 1\nend"
+puts $f " destroy all\n let si = si + 1\nend"
 
 # ---- RESET_B -> Q (clear): capture 1 at 20 ns, D back to 0 at 35 ns, reset falls at
 # 50 ns (the state tests/audit/CONVENTIONS.md names: CLK = 0, D = 0, Q = 1)
 set trs [expr {$TS / 0.6}]
 puts $f "alter @V$pD\[pwl\] = \[ 0 $vdd 35n $vdd 35.1n 0 200n 0 \]"
 puts $f "alter @V$pCK\[pwl\] = \[ 0 0 20n 0 [expr {20e-9 + $trs}] $vdd 30n $vdd [expr {30e-9 + $trs}] 0 200n 0 \]"
-puts $f "let si = 0\nwhile si < [llength $SLEWS]\n let tr = slews\[si\] / 0.6\n let tm = $TSEQ\n let a1 = 50n + tr"
+puts $f "let tm0 = [expr {$TARC > 0 ? $TARC : $TSEQ}]\nlet si = 0\nwhile si < [llength $SLEWS]\n let tr = slews\[si\] / 0.6\n let tm = tm0\n let a1 = 50n + tr"
 puts $f " alter @V$pR\[pwl\] = \[ 0 $vdd 50n $vdd \$&a1 0 200n 0 \]"
 puts $f " let li = 0\n while li < [llength $LOADS]\n  let cl = loads\[li\]\n  alter C$pQ \$&cl"
 puts $f "  tran 5p 78n 0 \$&tm"
@@ -101,13 +107,17 @@ puts $f "  meas tran m_tr1 trig v($pQ) val=$v80 fall=1 targ v($pQ) val=$v20 fall
 puts $f [charge "  " m_q1 45n 78n]
 puts $f "  echo \"S \$&si \$&li \$&m_d1 \$&m_tr1 \$&m_q1\""
 puts $f [seq_step {m_tr1}]
-puts $f "  let li = li + 1\n end\n let si = si + 1\nend"
+puts $f "  destroy all\n  let li = li + 1\n end\n let si = si + 1\nend"
 
 # ---- constraints by bisection: pre-edge at 20 ns sets Q0, main edge at 60 ns,
 # Q read at 78 ns.  Each test: which source moves, and the pass condition.
 puts $f "alter C$pQ $CLD"
 puts $f "alter @V$pCK\[pwl\] = \[ 0 0 20n 0 [expr {20e-9 + $trs}] $vdd 40n $vdd [expr {40e-9 + $trs}] 0 [expr {60e-9 - $trs / 2}] 0 [expr {60e-9 + $trs / 2}] $vdd 200n $vdd \]"
 set T0 60e-9
+# the constraint benches' maximum step (TH_TCON: another, for the accuracy test): with
+# char.tcl's CHAROPT, 200 ps gave dfrtp_1 tt the 50 ps step's constraints within one
+# bisection step (4.4 ps), the cell's run 53 s instead of 183 s
+set TCON [expr {[info exists ::env(TH_TCON)] ? $::env(TH_TCON) : 200e-12}]
 set tests {
     setup_rise  {q0 0 sig D dir before v0 0 v1 1 pass 1}
     setup_fall  {q0 1 sig D dir before v0 1 v1 0 pass 0}
@@ -132,10 +142,10 @@ foreach {name t} $tests {
         puts $f " alter @V$pD\[pwl\] = \[ 0 $vdd 100n $vdd \]"
         puts $f " alter @V$pR\[pwl\] = \[ 0 $vdd 30n $vdd 30.2n 0 \$&te 0 \$&te2 $vdd 100n $vdd \]"
     }
-    puts $f " tran 5p 78n 0 50p"
+    puts $f " tran 5p 78n 0 $TCON"
     puts $f " meas tran m_qf find v($pQ) at=78n"
     set ok [expr {$pass ? "m_qf > $vh" : "m_qf < $vh"}]
-    puts $f " if $ok\n  let k_hi = k_x\n else\n  let k_lo = k_x\n end\n let it = it + 1\nend"
+    puts $f " if $ok\n  let k_hi = k_x\n else\n  let k_lo = k_x\n end\n destroy all\n let it = it + 1\nend"
     puts $f "echo \"K $name \$&k_hi\""
 }
 

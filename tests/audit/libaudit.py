@@ -22,13 +22,16 @@ of every arc and the constraints.  One ngspice session per cell and process corn
 (tt_125C shares tt's: the temperature is switched inside), cut in parts for the workers.
 
 Benches (CONVENTIONS.md, and where it is silent the audit's own choice, stated here):
-- combinational edges start from the DC point of the side state; a flop's state is
+- a combinational edge on which the input rises starts from the DC point of the side
+  state, one on which it falls follows such a rising edge (CONVENTIONS.md); a flop's state is
   reached by clocked operation (Q captured by a clock edge; a reset asserted last), the
   Q = 0 a reset leaves being a different starting point (setup_rising rise_constraint
   24-47 ps smaller after a reset);
-- energy windows end when the output is within 2 % of its rail and the supply current,
-  less the rising loads' C dv/dt, is below 0.3 uA (else the run is repeated, longer); the
-  rising loads' missing charge C (V - v) is added, their C V^2 taken off;
+- a combinational edge's energy window and history are CONVENTIONS.md's (a fixed W after
+  the ramp; the falling input edge follows a rising one); a flop's windows end when the
+  output is within 2 % of its rail and the supply current, less the rising loads'
+  C dv/dt, is below 0.3 uA (else the run is repeated, longer); the rising loads' missing
+  charge C (V - v) is added, their C V^2 taken off;
 - input-pin energies: each edge 4 ns after the same pin's opposite edge (CONVENTIONS
   pairs them 15 ns apart; same result within 0.15 fJ), the opposite edge leaving any
   floating node as a toggling input does;
@@ -789,16 +792,19 @@ I_SETTLE = 0.3e-6      # A: supply current left at the end of an energy window, 
 DT_SLOPE = 0.2         # ns: the load's dv/dt at the end of the window, over this interval
 
 
-def output_edge(b, pwl, loads, rel, in_dir, out, out_dir, t_from, tstop, tmax, rising, tag):
+def output_edge(b, pwl, loads, rel, in_dir, out, out_dir, t_from, tstop, tmax, rising, tag,
+                fixed=False):
     """one transient in which input REL moves IN_DIR and output OUT moves OUT_DIR:
     delay, transition and energy of the edge, and the direction seen (for the sense).
     RISING: every output that rises in the event: its C V^2 is not internal energy; the
     charge still missing on it at the end of the window, C (V - v), is drawn from VPWR
-    after it and is added (C V (V - v)), so the window need not wait for the last mV.
-    Settled: the output within 2 % of its rail and the supply current, less the switching
-    output's own charging current C dv/dt, below I_SETTLE (level shifters keep drawing
-    current after their output has switched); else the run is repeated once with a
-    window 3 times as long (and settle() more)."""
+    after it and is added (C V (V - v)): what is taken off is C V v at the window's end.
+    FIXED: the window T_FROM .. TSTOP is the convention's (CONVENTIONS.md, a combinational
+    arc): the output must be within 2 % of its rail at its end, else the point fails.
+    Otherwise (a flop's edge) settled means the output within 2 % of its rail and the
+    supply current, less the switching output's own charging current C dv/dt, below
+    I_SETTLE; else the run is repeated once with a window 3 times as long (and settle()
+    more)."""
     V, vs = b.V, b.swing(rel)
     r, o = "n_" + rel.lower(), "n_" + out.lower()
     lo, hi = (0.2 * V, 0.8 * V) if out_dir == "rise" else (0.8 * V, 0.2 * V)
@@ -834,8 +840,10 @@ def output_edge(b, pwl, loads, rel, in_dir, out, out_dir, t_from, tstop, tmax, r
         if abs(v1 - target) > 0.02 * V or abs(v0 - (V - target)) > 0.02 * V:
             note = "output not settled: %.3f V at the start, %.3f V at the end" % (v0, v1)
         inner = abs(v[6]) - sum(k * abs(v[a] - v[c]) for k, a, c in slopes) + (abs(v[8]) if b.lv else 0.0)
-        if inner > I_SETTLE:
+        if inner > I_SETTLE and not fixed:
             note = "supply current not settled: %.3g A at the end" % inner
+        elif note and fixed:
+            note += " (the energy window of CONVENTIONS.md is too short)"
         val = (lambda x, s: None if note or bad(x) else x * s)
         out_recs = [rec(b, pin, related, when, "cell_" + out_dir, point, val(v[0], 1e9), note),
                     rec(b, pin, related, when, out_dir + "_transition", point, val(v[1], 1e9), note),
@@ -846,7 +854,7 @@ def output_edge(b, pwl, loads, rel, in_dir, out, out_dir, t_from, tstop, tmax, r
                         "positive" if seen == in_dir else "negative", note)]
         return out_recs
     b.tran(pwl, loads, tstop, tmax, meas, decode,
-           retry=(cond, t_from + 3.0 * (tstop - t_from) + settle(loads[out], b.cell)))
+           retry=None if fixed else (cond, t_from + 3.0 * (tstop - t_from) + settle(loads[out], b.cell)))
 
 
 def window(t_edge, ramp, load, cell, hint):
@@ -858,8 +866,18 @@ def window(t_edge, ramp, load, cell, hint):
     return t_edge + ramp / 2 + max(hint, 0.0) + 1.0
 
 
+# the energy window of a combinational edge (CONVENTIONS.md): it ends W after the input's
+# ramp ends, W = WIN0 + WINK x load, WINLS more for a level shifter (a cell with LVPWR)
+WIN0, WINK, WINLS = 5.0, 250.0, 35.0     # ns, ns/pF, ns
+
+
+def energy_window(load, lv):
+    return WIN0 + WINK * load + (WINLS if lv else 0.0)
+
+
 def comb_arc(b, out, rel, when, state, out_dir, slew, load, hint=None):
-    """a combinational arc edge at (slew, load): side inputs at STATE, REL ramps"""
+    """a combinational arc edge at (slew, load): side inputs at STATE, REL ramps; the
+    window is the convention's (HINT, the Liberty's figures, is not used)"""
     m = b.model
     sense = m.sense(out, rel, state)
     tag = (out, rel, when, [slew, load])
@@ -874,11 +892,19 @@ def comb_arc(b, out, rel, when, state, out_dir, slew, load, hint=None):
     rising = [p for p in m.outputs if o0[p] == 0 and o1[p] == 1]
     ramp = slew / 0.6
     pwl = {p: [(0, pre[p] * b.swing(p))] for p in m.inputs}
-    pwl[rel] = edge(pre[rel] * b.swing(rel), post[rel] * b.swing(rel), TD, ramp)
+    # the convention's history: a rising input edge starts from the DC point (input low);
+    # a falling one follows a rising edge from there, W after that ramp ended
+    w = energy_window(load, b.lv)
+    vs = b.swing(rel)
+    if in_dir == "rise":
+        pwl[rel] = edge(0.0, vs, TD, ramp)
+        t_from = 0.0
+    else:
+        t_from = TD + ramp + w
+        pwl[rel] = [(0, 0.0), (TD, 0.0), (TD + ramp, vs), (t_from, vs), (t_from + ramp, 0.0)]
     loads = {out: load}
-    tstop = window(TD, ramp, load, b.cell, hint)
-    output_edge(b, pwl, loads, rel, in_dir, out, out_dir, 0.0, tstop, tmax_of(ramp, load),
-                rising, tag)
+    output_edge(b, pwl, loads, rel, in_dir, out, out_dir, t_from, t_from + ramp + w,
+                tmax_of(ramp, load), rising, tag, fixed=True)
     return []
 
 

@@ -30,12 +30,26 @@ LVPWR).
 ## Energy (`internal_power`, pJ)
 Energy is drawn from **VPWR and VPB together** (and LVPWR, at its voltage, for `lsup_1`),
 the same supplies that leakage counts: the integral of (supply current x supply voltage)
-from before the input edge until every node has settled (window ends before any other
-stimulus moves).
+over the edge's **window** (below; it ends before any other stimulus moves).
 - Output pin, `related_pin` IN (and its `when`): `rise_power` is the energy of the IN edge
   that makes this output rise, `fall_power` of the one that makes it fall, **less
-  C x VPWR^2 for every output that rises in that event** (its own load index for the
-  output of the table, 5 fF for any other output). 7 x 7 over (input transition, load).
+  C x VPWR x v for every output that rises in that event**, v its voltage at the window's
+  end (its own load index for the output of the table, 5 fF for any other output).
+  7 x 7 over (input transition, load).
+- **Window and history of a combinational edge.** The window ends **W after the input's
+  ramp ends**, W = 5 ns + 250 ns/pF x the load index (a level shifter, a cell with LVPWR:
+  35 ns more). The edge on which IN **rises** starts from the DC point (IN low, the other
+  inputs at the arc's side state); its window starts there. The edge on which IN
+  **falls** follows such a rising edge: IN rose from that DC point and stayed high until
+  W after its ramp ended; the falling edge's window starts where its ramp starts. The
+  switching output must be within 2 % of its rail at the window's end; a cell for which
+  it is not breaks this convention (no Liberty, no audit figure), it is not given a
+  longer window.
+  **Why fixed:** the long-L cells' internal nodes settle on a logarithmic time scale
+  through subthreshold current. xor2_1 X<-A (B = 1) at (1.23 ns, 1.6 fF), tt: -2.34,
+  -2.17, -2.01, -1.86, -1.72 fJ for windows of 2.5, 5, 10, 20 and 40 ns after the ramp.
+  "Until every node has settled" has no end, and two benches that each stopped where
+  they judged it settled disagreed by 0.3 fJ; at the same window they agree to 0.01 fJ.
 - Input pin, no `related_pin`, with `when`: the energy of an edge of this input that
   switches **no** output (`rise_power`: the input rises), in the state that `when` names;
   one group per such state. 7 values over input transition (`thickhop_ipower_7`).
