@@ -408,11 +408,11 @@ lfit:
 layouts: $(SRC_MAG) $(THK_MAG) $(LS_MAG)
 VIEWCHECKS := %/lef.result %/liberty.result %/verilog.result %/kitxor.result %/kitcompare.result %/readme.result %/gmin.result %/audit.result
 cellchecks: $(filter-out $(VIEWCHECKS) $(B)/blocks/% $(HYGIENE),$(RESULTS))
-# the longest characterisations first (CPU seconds per corner, issue 31's library: fa_1
-# ~850, incdec_1 ~560, dfrtp_1 ~275, mux2_1 ~100): with -j2 the stage no longer ends on
-# one long job with the other core idle
+# the longest characterisations first (CPU seconds for the 4 corners, 8 at once on 8
+# cores: fa_1 513, incdec_1 340, dfrtp_1 324, ha_1 78, mux2_1 54; all cells 1490): with
+# -j2 the stage does not end on one long job with the other core idle
 CHAR_LONG := $(foreach c,fa_1 incdec_1 dfrtp_1,$(foreach k,$(CORNERS),$(T)/char/$(k)/$(c).lib)) \
-             $(LS_CELLS:%=$(T)/reports/%.txt) $(foreach c,mux2_1 ha_1 lsup_1 pri_1 xor2_1,$(foreach k,$(CORNERS),$(T)/char/$(k)/$(c).lib))
+             $(LS_CELLS:%=$(T)/reports/%.txt) $(foreach c,ha_1 mux2_1 pri_1 xor2_1 lsup_1,$(foreach k,$(CORNERS),$(T)/char/$(k)/$(c).lib))
 views: $(CHAR_LONG) all
 viewchecks: $(filter $(VIEWCHECKS),$(RESULTS))
 

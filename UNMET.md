@@ -10,68 +10,8 @@ item by item, is `build/reports/brief.txt` (copy in `reports/brief.txt`).
 
 | figure | target | measured | measured in | issue |
 |---|---|---|---|---|
-| tap: datasheet (figures re-measured by the independent audit) (brief: datasheet.tap) | proven | not passed: build/thickhop/chk/audit.result ends 'orts 838 figures: pass; selftest ok / selftest ok; 95 s FAIL' | `make test`: build/thickhop/datasheets/tap.md | - |
-| inv_1: datasheet (figures re-measured by the independent audit) (brief: datasheet.inv_1) | proven | not passed: build/thickhop/chk/audit.result ends 'orts 838 figures: pass; selftest ok / selftest ok; 95 s FAIL' | `make test`: build/thickhop/datasheets/inv_1.md | - |
-| inv_2: datasheet (figures re-measured by the independent audit) (brief: datasheet.inv_2) | proven | not passed: build/thickhop/chk/audit.result ends 'orts 838 figures: pass; selftest ok / selftest ok; 95 s FAIL' | `make test`: build/thickhop/datasheets/inv_2.md | - |
-| inv_4: datasheet (figures re-measured by the independent audit) (brief: datasheet.inv_4) | proven | not passed: build/thickhop/chk/audit.result ends 'orts 838 figures: pass; selftest ok / selftest ok; 95 s FAIL' | `make test`: build/thickhop/datasheets/inv_4.md | - |
-| buf_2: datasheet (figures re-measured by the independent audit) (brief: datasheet.buf_2) | proven | not passed: build/thickhop/chk/audit.result ends 'orts 838 figures: pass; selftest ok / selftest ok; 95 s FAIL' | `make test`: build/thickhop/datasheets/buf_2.md | - |
-| buf_4: datasheet (figures re-measured by the independent audit) (brief: datasheet.buf_4) | proven | not passed: build/thickhop/chk/audit.result ends 'orts 838 figures: pass; selftest ok / selftest ok; 95 s FAIL' | `make test`: build/thickhop/datasheets/buf_4.md | - |
-| nand2_1: datasheet (figures re-measured by the independent audit) (brief: datasheet.nand2_1) | proven | not passed: build/thickhop/chk/audit.result ends 'orts 838 figures: pass; selftest ok / selftest ok; 95 s FAIL' | `make test`: build/thickhop/datasheets/nand2_1.md | - |
-| nor2_1: datasheet (figures re-measured by the independent audit) (brief: datasheet.nor2_1) | proven | not passed: build/thickhop/chk/audit.result ends 'orts 838 figures: pass; selftest ok / selftest ok; 95 s FAIL' | `make test`: build/thickhop/datasheets/nor2_1.md | - |
-| xor2_1: datasheet (figures re-measured by the independent audit) (brief: datasheet.xor2_1) | proven | not passed: build/thickhop/chk/audit.result ends 'orts 838 figures: pass; selftest ok / selftest ok; 95 s FAIL' | `make test`: build/thickhop/datasheets/xor2_1.md | - |
-| mux2_1: datasheet (figures re-measured by the independent audit) (brief: datasheet.mux2_1) | proven | not passed: build/thickhop/chk/audit.result ends 'orts 838 figures: pass; selftest ok / selftest ok; 95 s FAIL' | `make test`: build/thickhop/datasheets/mux2_1.md | - |
-| ha_1: datasheet (figures re-measured by the independent audit) (brief: datasheet.ha_1) | proven | not passed: build/thickhop/chk/audit.result ends 'orts 838 figures: pass; selftest ok / selftest ok; 95 s FAIL' | `make test`: build/thickhop/datasheets/ha_1.md | - |
-| fa_1: datasheet (figures re-measured by the independent audit) (brief: datasheet.fa_1) | proven | not passed: build/thickhop/chk/audit.result ends 'orts 838 figures: pass; selftest ok / selftest ok; 95 s FAIL' | `make test`: build/thickhop/datasheets/fa_1.md | - |
-| incdec_1: datasheet (figures re-measured by the independent audit) (brief: datasheet.incdec_1) | proven | not passed: build/thickhop/chk/audit.result ends 'orts 838 figures: pass; selftest ok / selftest ok; 95 s FAIL' | `make test`: build/thickhop/datasheets/incdec_1.md | - |
-| pri_1: datasheet (figures re-measured by the independent audit) (brief: datasheet.pri_1) | proven | not passed: build/thickhop/chk/audit.result ends 'orts 838 figures: pass; selftest ok / selftest ok; 95 s FAIL' | `make test`: build/thickhop/datasheets/pri_1.md | - |
-| dfrtp_1: datasheet (figures re-measured by the independent audit) (brief: datasheet.dfrtp_1) | proven | not passed: build/thickhop/chk/audit.result ends 'orts 838 figures: pass; selftest ok / selftest ok; 95 s FAIL' | `make test`: build/thickhop/datasheets/dfrtp_1.md | - |
-| conb_1: datasheet (figures re-measured by the independent audit) (brief: datasheet.conb_1) | proven | not passed: build/thickhop/chk/audit.result ends 'orts 838 figures: pass; selftest ok / selftest ok; 95 s FAIL' | `make test`: build/thickhop/datasheets/conb_1.md | - |
-| decap_4: datasheet (figures re-measured by the independent audit) (brief: datasheet.decap_4) | proven | not passed: build/thickhop/chk/audit.result ends 'orts 838 figures: pass; selftest ok / selftest ok; 95 s FAIL' | `make test`: build/thickhop/datasheets/decap_4.md | - |
-| fill_1: datasheet (figures re-measured by the independent audit) (brief: datasheet.fill_1) | proven | not passed: build/thickhop/chk/audit.result ends 'orts 838 figures: pass; selftest ok / selftest ok; 95 s FAIL' | `make test`: build/thickhop/datasheets/fill_1.md | - |
-| fill_2: datasheet (figures re-measured by the independent audit) (brief: datasheet.fill_2) | proven | not passed: build/thickhop/chk/audit.result ends 'orts 838 figures: pass; selftest ok / selftest ok; 95 s FAIL' | `make test`: build/thickhop/datasheets/fill_2.md | - |
-| fill_4: datasheet (figures re-measured by the independent audit) (brief: datasheet.fill_4) | proven | not passed: build/thickhop/chk/audit.result ends 'orts 838 figures: pass; selftest ok / selftest ok; 95 s FAIL' | `make test`: build/thickhop/datasheets/fill_4.md | - |
-| lsup_1: datasheet (figures re-measured by the independent audit) (brief: datasheet.lsup_1) | proven | not passed: build/thickhop/chk/audit.result ends 'orts 838 figures: pass; selftest ok / selftest ok; 95 s FAIL' | `make test`: build/thickhop/datasheets/lsup_1.md | - |
-| tap: leakage report, source against target, at 25 C and 125 C (brief: leakage.tap) | proven | not passed: build/thickhop/chk/audit.result ends 'orts 838 figures: pass; selftest ok / selftest ok; 95 s FAIL' | `make test`: build/thickhop/reports/leakage.txt | - |
-| inv_1: leakage report, source against target, at 25 C and 125 C (brief: leakage.inv_1) | proven | not passed: build/thickhop/chk/audit.result ends 'orts 838 figures: pass; selftest ok / selftest ok; 95 s FAIL' | `make test`: build/thickhop/reports/leakage.txt | - |
-| inv_2: leakage report, source against target, at 25 C and 125 C (brief: leakage.inv_2) | proven | not passed: build/thickhop/chk/audit.result ends 'orts 838 figures: pass; selftest ok / selftest ok; 95 s FAIL' | `make test`: build/thickhop/reports/leakage.txt | - |
-| inv_4: leakage report, source against target, at 25 C and 125 C (brief: leakage.inv_4) | proven | not passed: build/thickhop/chk/audit.result ends 'orts 838 figures: pass; selftest ok / selftest ok; 95 s FAIL' | `make test`: build/thickhop/reports/leakage.txt | - |
-| buf_2: leakage report, source against target, at 25 C and 125 C (brief: leakage.buf_2) | proven | not passed: build/thickhop/chk/audit.result ends 'orts 838 figures: pass; selftest ok / selftest ok; 95 s FAIL' | `make test`: build/thickhop/reports/leakage.txt | - |
-| buf_4: leakage report, source against target, at 25 C and 125 C (brief: leakage.buf_4) | proven | not passed: build/thickhop/chk/audit.result ends 'orts 838 figures: pass; selftest ok / selftest ok; 95 s FAIL' | `make test`: build/thickhop/reports/leakage.txt | - |
-| nand2_1: leakage report, source against target, at 25 C and 125 C (brief: leakage.nand2_1) | proven | not passed: build/thickhop/chk/audit.result ends 'orts 838 figures: pass; selftest ok / selftest ok; 95 s FAIL' | `make test`: build/thickhop/reports/leakage.txt | - |
-| nor2_1: leakage report, source against target, at 25 C and 125 C (brief: leakage.nor2_1) | proven | not passed: build/thickhop/chk/audit.result ends 'orts 838 figures: pass; selftest ok / selftest ok; 95 s FAIL' | `make test`: build/thickhop/reports/leakage.txt | - |
-| xor2_1: leakage report, source against target, at 25 C and 125 C (brief: leakage.xor2_1) | proven | not passed: build/thickhop/chk/audit.result ends 'orts 838 figures: pass; selftest ok / selftest ok; 95 s FAIL' | `make test`: build/thickhop/reports/leakage.txt | - |
-| mux2_1: leakage report, source against target, at 25 C and 125 C (brief: leakage.mux2_1) | proven | not passed: build/thickhop/chk/audit.result ends 'orts 838 figures: pass; selftest ok / selftest ok; 95 s FAIL' | `make test`: build/thickhop/reports/leakage.txt | - |
-| ha_1: leakage report, source against target, at 25 C and 125 C (brief: leakage.ha_1) | proven | not passed: build/thickhop/chk/audit.result ends 'orts 838 figures: pass; selftest ok / selftest ok; 95 s FAIL' | `make test`: build/thickhop/reports/leakage.txt | - |
-| fa_1: leakage report, source against target, at 25 C and 125 C (brief: leakage.fa_1) | proven | not passed: build/thickhop/chk/audit.result ends 'orts 838 figures: pass; selftest ok / selftest ok; 95 s FAIL' | `make test`: build/thickhop/reports/leakage.txt | - |
-| incdec_1: leakage report, source against target, at 25 C and 125 C (brief: leakage.incdec_1) | proven | not passed: build/thickhop/chk/audit.result ends 'orts 838 figures: pass; selftest ok / selftest ok; 95 s FAIL' | `make test`: build/thickhop/reports/leakage.txt | - |
-| pri_1: leakage report, source against target, at 25 C and 125 C (brief: leakage.pri_1) | proven | not passed: build/thickhop/chk/audit.result ends 'orts 838 figures: pass; selftest ok / selftest ok; 95 s FAIL' | `make test`: build/thickhop/reports/leakage.txt | - |
-| dfrtp_1: leakage report, source against target, at 25 C and 125 C (brief: leakage.dfrtp_1) | proven | not passed: build/thickhop/chk/audit.result ends 'orts 838 figures: pass; selftest ok / selftest ok; 95 s FAIL' | `make test`: build/thickhop/reports/leakage.txt | - |
-| conb_1: leakage report, source against target, at 25 C and 125 C (brief: leakage.conb_1) | proven | not passed: build/thickhop/chk/audit.result ends 'orts 838 figures: pass; selftest ok / selftest ok; 95 s FAIL' | `make test`: build/thickhop/reports/leakage.txt | - |
-| decap_4: leakage report, source against target, at 25 C and 125 C (brief: leakage.decap_4) | proven | not passed: build/thickhop/chk/audit.result ends 'orts 838 figures: pass; selftest ok / selftest ok; 95 s FAIL' | `make test`: build/thickhop/reports/leakage.txt | - |
-| fill_1: leakage report, source against target, at 25 C and 125 C (brief: leakage.fill_1) | proven | not passed: build/thickhop/chk/audit.result ends 'orts 838 figures: pass; selftest ok / selftest ok; 95 s FAIL' | `make test`: build/thickhop/reports/leakage.txt | - |
-| fill_2: leakage report, source against target, at 25 C and 125 C (brief: leakage.fill_2) | proven | not passed: build/thickhop/chk/audit.result ends 'orts 838 figures: pass; selftest ok / selftest ok; 95 s FAIL' | `make test`: build/thickhop/reports/leakage.txt | - |
-| fill_4: leakage report, source against target, at 25 C and 125 C (brief: leakage.fill_4) | proven | not passed: build/thickhop/chk/audit.result ends 'orts 838 figures: pass; selftest ok / selftest ok; 95 s FAIL' | `make test`: build/thickhop/reports/leakage.txt | - |
-| lsup_1: leakage report, source against target, at 25 C and 125 C (brief: leakage.lsup_1) | proven | not passed: build/thickhop/chk/audit.result ends 'orts 838 figures: pass; selftest ok / selftest ok; 95 s FAIL' | `make test`: build/thickhop/reports/leakage.txt | - |
-| inv_1: widths and L chosen for least leakage under the stated delay bound (brief: sizing.inv_1) | proven | not passed: build/thickhop/chk/audit.result ends 'orts 838 figures: pass; selftest ok / selftest ok; 95 s FAIL' | `make test`: build/thickhop/reports/sizing.txt | - |
-| inv_2: widths and L chosen for least leakage under the stated delay bound (brief: sizing.inv_2) | proven | not passed: build/thickhop/chk/audit.result ends 'orts 838 figures: pass; selftest ok / selftest ok; 95 s FAIL' | `make test`: build/thickhop/reports/sizing.txt | - |
-| inv_4: widths and L chosen for least leakage under the stated delay bound (brief: sizing.inv_4) | proven | not passed: build/thickhop/chk/audit.result ends 'orts 838 figures: pass; selftest ok / selftest ok; 95 s FAIL' | `make test`: build/thickhop/reports/sizing.txt | - |
-| buf_2: widths and L chosen for least leakage under the stated delay bound (brief: sizing.buf_2) | proven | not passed: build/thickhop/chk/audit.result ends 'orts 838 figures: pass; selftest ok / selftest ok; 95 s FAIL' | `make test`: build/thickhop/reports/sizing.txt | - |
-| buf_4: widths and L chosen for least leakage under the stated delay bound (brief: sizing.buf_4) | proven | not passed: build/thickhop/chk/audit.result ends 'orts 838 figures: pass; selftest ok / selftest ok; 95 s FAIL' | `make test`: build/thickhop/reports/sizing.txt | - |
-| nand2_1: widths and L chosen for least leakage under the stated delay bound (brief: sizing.nand2_1) | proven | not passed: build/thickhop/chk/audit.result ends 'orts 838 figures: pass; selftest ok / selftest ok; 95 s FAIL' | `make test`: build/thickhop/reports/sizing.txt | - |
-| nor2_1: widths and L chosen for least leakage under the stated delay bound (brief: sizing.nor2_1) | proven | not passed: build/thickhop/chk/audit.result ends 'orts 838 figures: pass; selftest ok / selftest ok; 95 s FAIL' | `make test`: build/thickhop/reports/sizing.txt | - |
-| xor2_1: widths and L chosen for least leakage under the stated delay bound (brief: sizing.xor2_1) | proven | not passed: build/thickhop/chk/audit.result ends 'orts 838 figures: pass; selftest ok / selftest ok; 95 s FAIL' | `make test`: build/thickhop/reports/sizing.txt | - |
-| mux2_1: widths and L chosen for least leakage under the stated delay bound (brief: sizing.mux2_1) | proven | not passed: build/thickhop/chk/audit.result ends 'orts 838 figures: pass; selftest ok / selftest ok; 95 s FAIL' | `make test`: build/thickhop/reports/sizing.txt | - |
-| ha_1: widths and L chosen for least leakage under the stated delay bound (brief: sizing.ha_1) | proven | not passed: build/thickhop/chk/audit.result ends 'orts 838 figures: pass; selftest ok / selftest ok; 95 s FAIL' | `make test`: build/thickhop/reports/sizing.txt | - |
-| fa_1: widths and L chosen for least leakage under the stated delay bound (brief: sizing.fa_1) | proven | not passed: build/thickhop/chk/audit.result ends 'orts 838 figures: pass; selftest ok / selftest ok; 95 s FAIL' | `make test`: build/thickhop/reports/sizing.txt | - |
-| incdec_1: widths and L chosen for least leakage under the stated delay bound (brief: sizing.incdec_1) | proven | not passed: build/thickhop/chk/audit.result ends 'orts 838 figures: pass; selftest ok / selftest ok; 95 s FAIL' | `make test`: build/thickhop/reports/sizing.txt | - |
-| pri_1: widths and L chosen for least leakage under the stated delay bound (brief: sizing.pri_1) | proven | not passed: build/thickhop/chk/audit.result ends 'orts 838 figures: pass; selftest ok / selftest ok; 95 s FAIL' | `make test`: build/thickhop/reports/sizing.txt | - |
-| dfrtp_1: widths and L chosen for least leakage under a delay bound of its own (brief: sizing.dfrtp_1) | proven | not passed: build/thickhop/chk/audit.result ends 'orts 838 figures: pass; selftest ok / selftest ok; 95 s FAIL' | `make test`: build/thickhop/reports/sizing.txt | 31 |
-| lsup_1: widths and L chosen for least leakage under a delay bound of its own (brief: sizing.lsup_1) | proven | not passed: build/thickhop/chk/audit.result ends 'orts 838 figures: pass; selftest ok / selftest ok; 95 s FAIL' | `make test`: build/thickhop/reports/sizing.txt | 31 |
-| sizing searches Wn, Ln, Wp, Lp and stacking for least leakage at tt 125 C (25 C second) under 20 fF and FO4 delay bounds of 1.5x the kit's cell, Pareto front, floor and what sets it (brief: l31.sizing) | proven | not passed: build/thickhop/chk/audit.result ends 'orts 838 figures: pass; selftest ok / selftest ok; 95 s FAIL' | `make test`: build/thickhop/reports/sizing.txt | 31 |
 | dfrtp_1's sizing block (CLK->Q and leakage of its Pareto rows) re-simulated by the independent audit (brief: l31.flopaudit) | proven | no evidence: build/audit/figaudit.txt has no line /^flop sizing dfrtp_1 audited/ (the check did not run or failed) | `make test`: build/audit/figaudit.txt | 31 |
 | lsup_1: thin-oxide devices under 1.98 V at every corner with the fastest edge the 1.8 V domain makes (20 ps), and a defined power-up (brief: lsup.stress_fastest_edge) | proven | missing: build/thickhop/chk/lsup_1.stress.result | `make test`: build/thickhop/chk/lsup_1.stress.result | 32 |
-| every gate of make test just past and just inside its limit (brief: ci.gates) | proven | not passed: build/chk/gates.result ends 'table-only 0; unlisted 0; one-sided 0; groups not run 0 FAIL' | `make test`: build/chk/gates.result | - |
-| every Liberty entry type and reported figure re-measured by an independent simulation (brief: ci.audit) | proven | not passed: build/thickhop/chk/audit.result ends 'orts 838 figures: pass; selftest ok / selftest ok; 95 s FAIL' | `make test`: build/thickhop/chk/audit.result | - |
 | next release: the dual-edge explicit-pulsed level-converting flip-flop (first reference, chapter 5) (brief: next.detep) | proven | missing: build/thickhop/chk/thickhop__lsdetp_1.result | `make test`: build/thickhop/chk/thickhop__lsdetp_1.result | 24 |
 | next release: the 5 V corners by make target (make corner5v: tt_025C_5v00, ss_100C_4v50, ff_n40C_5v50) (brief: next.corner5v) | proven | missing: build/thickhop/chk/corner5v.result | `make test`: build/thickhop/chk/corner5v.result | 25 |
 | inv_1 leakage at tt 25 C, ours / kit (kitcompare) | <= 0.1 | 0.114 (0.675 / 5.92 pW) | `make kitcompare`: build/reports/kitcompare.txt | 31 |
@@ -83,7 +23,7 @@ item by item, is `build/reports/brief.txt` (copy in `reports/brief.txt`).
 | buf_2 worst delay at 20 fF, ours / kit (kitcompare) | <= 1.5 | 1.55 (0.597 / 0.386 ns) | `make kitcompare`: build/reports/kitcompare.txt | 31 |
 | buf_2 FO4 delay, ours / kit (kitcompare) | <= 1.5 | 1.81 (0.503 / 0.278 ns) | `make kitcompare`: build/reports/kitcompare.txt | 31 |
 | buf_2 area in sites, ours / kit (kitcompare) | <= 1.0 | 1.71 (12.0 / 7.0 sites) | `make kitcompare`: build/reports/kitcompare.txt | 19 |
-| buf_4 worst delay at 20 fF, ours / kit (kitcompare) | <= 1.5 | 1.57 (0.535 / 0.340 ns) | `make kitcompare`: build/reports/kitcompare.txt | 31 |
+| buf_4 worst delay at 20 fF, ours / kit (kitcompare) | <= 1.5 | 1.57 (0.534 / 0.340 ns) | `make kitcompare`: build/reports/kitcompare.txt | 31 |
 | buf_4 FO4 delay, ours / kit (kitcompare) | <= 1.5 | 1.96 (0.524 / 0.267 ns) | `make kitcompare`: build/reports/kitcompare.txt | 31 |
 | buf_4 area in sites, ours / kit (kitcompare) | <= 1.0 | 2.6 (26.0 / 10.0 sites) | `make kitcompare`: build/reports/kitcompare.txt | 19 |
 | nand2_1 leakage at tt 125 C, ours / kit (kitcompare) | <= 0.2 | 0.315 (221 / 702 pW) | `make kitcompare`: build/reports/kitcompare.txt | 31 |
@@ -91,14 +31,14 @@ item by item, is `build/reports/brief.txt` (copy in `reports/brief.txt`).
 | nand2_1 FO4 delay, ours / kit (kitcompare) | <= 1.5 | 1.53 (0.354 / 0.231 ns) | `make kitcompare`: build/reports/kitcompare.txt | 31 |
 | nand2_1 area in sites, ours / kit (kitcompare) | <= 1.0 | 1.6 (8.0 / 5.0 sites) | `make kitcompare`: build/reports/kitcompare.txt | 19 |
 | nor2_1 area in sites, ours / kit (kitcompare) | <= 1.0 | 1.8 (9.0 / 5.0 sites) | `make kitcompare`: build/reports/kitcompare.txt | 19 |
-| xor2_1 worst delay at 20 fF, ours / kit (kitcompare) | <= 1.5 | 1.54 (0.770 / 0.501 ns) | `make kitcompare`: build/reports/kitcompare.txt | 31 |
+| xor2_1 worst delay at 20 fF, ours / kit (kitcompare) | <= 1.5 | 1.54 (0.770 / 0.502 ns) | `make kitcompare`: build/reports/kitcompare.txt | 31 |
 | xor2_1 FO4 delay, ours / kit (kitcompare) | <= 1.5 | 1.65 (1.230 / 0.744 ns) | `make kitcompare`: build/reports/kitcompare.txt | 31 |
 | xor2_1 area in sites, ours / kit (kitcompare) | <= 1.0 | 2 (22.0 / 11.0 sites) | `make kitcompare`: build/reports/kitcompare.txt | 20 |
-| mux2_1 worst delay at 20 fF, ours / kit (kitcompare) | <= 1.5 | 1.52 (1.155 / 0.761 ns) | `make kitcompare`: build/reports/kitcompare.txt | 31 |
+| mux2_1 worst delay at 20 fF, ours / kit (kitcompare) | <= 1.5 | 1.52 (1.156 / 0.760 ns) | `make kitcompare`: build/reports/kitcompare.txt | 31 |
 | mux2_1 FO4 delay, ours / kit (kitcompare) | <= 1.5 | 1.95 (1.413 / 0.726 ns) | `make kitcompare`: build/reports/kitcompare.txt | 31 |
 | mux2_1 area in sites, ours / kit (kitcompare) | <= 1.0 | 2.36 (26.0 / 11.0 sites) | `make kitcompare`: build/reports/kitcompare.txt | 20 |
 | dfrtp_1 leakage at tt 125 C, ours / kit (kitcompare) | <= 0.2 | 0.231 (1054 / 4568 pW) | `make kitcompare`: build/reports/kitcompare.txt | 31 |
-| dfrtp_1 worst delay at 20 fF, ours / kit (kitcompare) | <= 1.5 | 2.11 (1.683 / 0.799 ns) | `make kitcompare`: build/reports/kitcompare.txt | 31 |
+| dfrtp_1 worst delay at 20 fF, ours / kit (kitcompare) | <= 1.5 | 2.11 (1.682 / 0.798 ns) | `make kitcompare`: build/reports/kitcompare.txt | 31 |
 | dfrtp_1 area in sites, ours / kit (kitcompare) | <= 1.0 | 1.78 (57.0 / 32.0 sites) | `make kitcompare`: build/reports/kitcompare.txt | 20 |
 | conb_1 leakage at tt 125 C, ours / kit (kitcompare) | <= 0.2 | 0.913 (37.9 / 41.5 pW) | `make kitcompare`: build/reports/kitcompare.txt | 31 |
 | conb_1 area in sites, ours / kit (kitcompare) | <= 1.0 | 1.2 (6.0 / 5.0 sites) | `make kitcompare`: build/reports/kitcompare.txt | 19 |
@@ -108,5 +48,5 @@ item by item, is `build/reports/brief.txt` (copy in `reports/brief.txt`).
 | fill_4 leakage at tt 125 C, ours / kit (kitcompare) | <= 0.2 | 0.799 (29.9 / 37.4 pW) | `make kitcompare`: build/reports/kitcompare.txt | 31 |
 | lsup_1 leakage at tt 125 C, ours / kit (kitcompare) | <= 0.2 | 0.231 (2209 / 9552 pW) | `make kitcompare`: build/reports/kitcompare.txt | 31 |
 | lsup_1 leakage at tt 25 C, ours / kit (kitcompare) | <= 0.1 | 0.221 (16.5 / 74.8 pW) | `make kitcompare`: build/reports/kitcompare.txt | 31 |
-| lsup_1 worst delay at 20 fF, ours / kit (kitcompare) | <= 1.5 | 4.46 (7.189 / 1.613 ns) | `make kitcompare`: build/reports/kitcompare.txt | 31 |
+| lsup_1 worst delay at 20 fF, ours / kit (kitcompare) | <= 1.5 | 4.47 (7.217 / 1.613 ns) | `make kitcompare`: build/reports/kitcompare.txt | 31 |
 | lsup_1 area in sites, ours / kit (kitcompare) | <= 1.0 | 1.18 (52.0 / 44.0 sites) | `make kitcompare`: build/reports/kitcompare.txt | 20 |

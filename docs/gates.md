@@ -31,6 +31,7 @@ passed by the built library (case `built`).
 | `cell.devices` | devices in the mapped CDL against the source CDL, plus one per stacked pair the mapped CDL lists (`* stacked:`) | equal | two-sided | `minus1`, `plus1`, `stacked-minus1`, `stacked-unlisted` | `equal`, `stacked-equal` |
 | `pins.track` | every signal pin's li1 label covers a track position (x on a site centre, y on a met1 track) | on the position, to the 5 nm grid | two-sided, x and y | `x+1step-src`, `x-1step-src`, `y+1step-src`, `y-1step-src`, `x+1step-thick`, `x-1step-thick`, `y+1step-thick`, `y-1step-thick` | `on-track-src`, `on-track-thick` |
 | `pins.order` | pin names and order against the source CDL | equal | exact | `swapped` | `same` |
+| `char.window` | the switching output at the end of each energy window of `scripts/char.tcl` (tests/audit/CONVENTIONS.md), inv_1 behind an RC with one edge made fast (`tests/gates/char.sh`) | within 2 % of VPWR of its rail, else no Liberty group | one-sided per window end (falling, rising) | `fall.past2.1pct`, `rise.past2.1pct` | `fall.inside1.8pct`, `rise.inside1.8pct`, `built` |
 | `func.level` | each settled output after extraction, against the Verilog model, at tt and ss | a 1 is >= 0.9 VPWR, a 0 is <= 0.1 VPWR | two-sided (one bound per rail) | `high0.895-tt`, `high0.895-ss`, `low0.105-tt`, `low0.105-ss` | `high0.905-tt`, `high0.905-ss`, `low0.095-tt`, `low0.095-ss` |
 | `func.logic` | function after extraction of cells with a logic fault drawn in | every step equal to the model | exact | `planted` | `built` |
 | `decap.cap` | `decap_4` capacitance VPWR-VGND (AC, 1 MHz, tt 25 C) | >= 0.5 fF | one-sided | `cap0.495fF` | `cap0.505fF` |

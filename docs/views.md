@@ -11,22 +11,32 @@ tag, while a figure is not met).
   `ff_n40C_3v60`, `tt_125C_3v30` (`templates/corners.tcl`). `scripts/char.tcl` simulates the
   Magic extraction (parasitic capacitance) of each cell in one ngspice session per cell and
   corner (models loaded once, all points swept in `.control` loops). Each table point
-  runs a pulse whose settling window after each edge starts at 5 ns and doubles until the
-  output is within 1 % of its rail half-way through the window (a point that needs more
-  than 400 ns stops the build with the cell, arc and point); the maximum time step is 1/8
-  of the previous point's output transition, at least 5 ps (20 ps before issue 14). Against a 2 ps-step, 40 ns
-  window reference (fa_1 A->COUT, 49 points) delays agree within 0.3 %, transitions
-  within 3.5 %, energies within 1 %; the former fixed 40 ns windows at 50 ps steps were
-  off by up to 17 % on fast transitions and took 2x the time. NLDM tables 7 slews
+  runs one pulse: the input rises at 1 ns from the DC point and falls W after its ramp
+  ended, and the second window ends W after the fall's ramp, W = 5 ns + 250 ns/pF x the
+  load (35 ns more for a level shifter): the energy window of `tests/audit/CONVENTIONS.md`,
+  which the audit follows too. The switching output must be within 2 % of its rail at
+  each window's end, else the build stops naming the cell, arc and point (gate
+  `char.window`). Until issue 31 the window adapted (5 ns, doubled until the output had
+  settled): the long-L cells' internal nodes settle on a logarithmic time scale
+  (xor2_1 X<-A (B = 1) at 1.23 ns, 1.6 fF: -2.34, -2.17, -2.01, -1.86, -1.72 fJ for
+  windows of 2.5 to 40 ns), and the audit, stopping elsewhere, read 0.3 fJ apart; with
+  the same window they agree to 0.01 fJ. Each run's plot is dropped once read (ngspice
+  keeps every plot, and a session of hundreds of runs slowed down about ninefold: fa_1
+  tt 550 s before, 149 s with it). The decks hold ngspice's truncation error tight
+  (`trtol=1 reltol=3e-5`) with a 0.5 ns maximum step instead of a step of 1/8 of the
+  output transition: fa_1 tt on 3 slews x 2 loads against a 5 ps step with the default
+  tolerances: delays within 0.7 %, transitions 1.7 %, energies 2.1 fJ at 80 fF (3.2 % of
+  max(|E|, 2 fJ)), 13 s; the former step rule 0.1 %, 1 %, 0.9 fJ in 63 s. Issue 17 is to
+  prove the accuracy on every table. NLDM tables 7 slews
   (0.06-4 ns, 20-80 %) x 7 loads (0.5-80 fF): 50 % delay, 20-80 % transition and internal
   energy for every arc; arcs and unateness come from the Verilog model's truth table (a
   non-unate pair gets one timing group per side state that sensitises it, each with its
   `when` and `sdf_cond`: `fa_1`'s SUM has 12). What each entry means, exactly, is
   `tests/audit/CONVENTIONS.md`; in short:
   - *Energy* is drawn from VPWR and VPB, the supplies leakage counts (plus LVPWR at its
-    voltage), from before the input edge until every node has settled. An output's
+    voltage), over the edge's window (above). An output's
     `rise_power`/`fall_power` is the energy of the edge that makes it rise/fall, less
-    C V^2 of **every** output that rises in that event: its own table load, and 5 fF on
+    C x VPWR x v(end) of **every** output that rises in that event: its own table load, and 5 fF on
     each other output, which holds that load throughout (the first release counted
     `fa_1` COUT's 80 fF, left on it by the previous arc, in SUM's `fall_power`).
   - *Input pins* carry `internal_power` groups (1-D over input transition, template
@@ -46,9 +56,11 @@ tag, while a figure is not met).
     15 ns apart at each slew: **CLK** `when` `D&Q` and `!D&!Q` (clock edges that leave Q
     unchanged: the main dynamic power of an always-on counter), **D** in its four
     (CLK, Q) states, **RESET_B** release and assert with Q = 0. The CLK->Q table's
-    maximum time step is 1/8 of the previous point's output transition, at least
-    10 ps (the first point of each row at 10 ps: at 50 ps the fastest transitions read
-    12-16 % high against a 2 ps step; at 10 ps within 1 %). Its leakage states hold Q at
+    maximum time step is 0.5 ns with the tight tolerances above (before: 1/8 of the
+    previous point's output transition, at least 10 ps; with the default tolerances a
+    50 ps step read the fastest transitions 12-16 % high); the pins' own energy runs at
+    100 ps and the constraint bisections at 200 ps (within one 4.4 ps bisection step of
+    50 ps). Its leakage states hold Q at
     0 and 1 and are read 2 ms after the last edge (nodes between two off devices settle
     through leakage alone; gear integration).
   - OpenSTA reads every file with no error or warning.
