@@ -309,7 +309,7 @@ $(T)/chk/well.result: $(WELL_CELLS:%=$(T)/pex/thickhop__%.pex.spice) $(WELL_CELL
 	   "$$(tail -1 $(@D)/well/calibrate.txt | sed 's/ at tt 125 C 3.3 V, well / of /; s/ ok$$//' | cut -c1-80)" $$([ $$w = 0 ] && [ $$k = 0 ] && echo pass || echo FAIL) >$@; cat $@
 
 # ---- reports
-$(T)/reports/sizing.txt: $(THK_CELLS:%=$(T)/size/%.scale) $(LS_CELLS:%=sizing/%.txt)
+$(T)/reports/sizing.txt: $(THK_CELLS:%=$(T)/size/%.scale) $(THK_CELLS:%=sizing/%.txt) $(LS_CELLS:%=sizing/%.txt)
 	@mkdir -p $(@D); cat $(THK_CELLS:%=$(T)/size/%.scale.txt) $(LS_CELLS:%=sizing/%.txt) >$@
 
 # `make update-lib`: copy the regenerated views into lib/, the committed copy that make

@@ -13,7 +13,7 @@ source [file join $root thickhop bench.tcl]
 set G $bench::gmin
 set LIMIT 0.01
 # template cell: a thick inverter and NAND (a state of 65 fW at 25 C), the flop (states
-# read from a 3 ms transient), the level shifter (LVPWR counted), and two source cells
+# read from a 21 ms transient), the level shifter (LVPWR counted), and two source cells
 set CELLS {thick inv_1 thick nand2_1 thick dfrtp_1 thick lsup_1 src inv_1 src nand2_1}
 
 # relative move of b against a; a state is bad when it moves by more than LIMIT

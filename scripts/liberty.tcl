@@ -15,7 +15,7 @@ append h "   process $proc, $temp C, $vdd V.  Characterised by ngspice on the Ma
 append h "   layout of each cell (scripts/char.tcl).\n"
 append h "   Supplies counted: leakage_power and cell_leakage_power are the power drawn from\n"
 append h "   VPWR and VPB (the n-well tie) together, and for a level shifter from LVPWR too, at\n"
-append h "   the DC operating point of each input state (a flop: 2 ms after its last edge);\n"
+append h "   the DC operating point of each input state (a flop: 20 ms after its last edge);\n"
 append h "   cell_leakage_power is the mean over the states.  Internal energy counts the same\n"
 append h "   supplies, from before the input edge until every node has settled.  An output's\n"
 append h "   rise_power / fall_power (related_pin, when) is the energy of the edge that makes\n"

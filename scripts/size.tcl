@@ -171,6 +171,22 @@ proc engine_refuses {cell sizing dir} {
     error "size: $cell at {$sizing}: the engine refused it: [string trim $t]"
 }
 proc engine_fits {cell sizing dir} { return [expr {[engine_refuses $cell $sizing $dir] eq ""}] }
+# (also size_seq.tcl's: it sources this file up to the return below)
+# Source and drain of every device, as Magic extracts the gencell: SD_LEN long (a 0.17 um
+# contact and 0.06 um of diffusion each side), ad = as = w x SD_LEN, pd = ps = 2 (w + SD_LEN).
+# Without them the kit's model puts a fixed 1e-14 A on each junction, at every temperature.
+proc sd_geometry {text} {
+    global SD_LEN
+    set out {}
+    foreach l [split $text \n] {
+        if {[regexp {^(X\S+\s.*\sw=(\S+)\s+l=\S+)\s*$} $l -> all w]} {
+            set a [format %.4f [expr {$w * $SD_LEN / 1000.0}]]; set pp [format %.4f [expr {2 * ($w + $SD_LEN / 1000.0)}]]
+            set l "$all ad=$a as=$a pd=$pp ps=$pp"
+        }
+        lappend out $l
+    }
+    return [join $out \n]
+}
 if {[info exists ::size_gates_only]} return
 
 source [file join $root thickhop bench.tcl]
@@ -254,21 +270,6 @@ if {![llength $arcs]} {
     exit 0
 }
 
-# Source and drain of every device, as Magic extracts the gencell: SD_LEN long (a 0.17 um
-# contact and 0.06 um of diffusion each side), ad = as = w x SD_LEN, pd = ps = 2 (w + SD_LEN).
-# Without them the kit's model puts a fixed 1e-14 A on each junction, at every temperature.
-proc sd_geometry {text} {
-    global SD_LEN
-    set out {}
-    foreach l [split $text \n] {
-        if {[regexp {^(X\S+\s.*\sw=(\S+)\s+l=\S+)\s*$} $l -> all w]} {
-            set a [format %.4f [expr {$w * $SD_LEN / 1000.0}]]; set pp [format %.4f [expr {2 * ($w + $SD_LEN / 1000.0)}]]
-            set l "$all ad=$a as=$a pd=$pp ps=$pp"
-        }
-        lappend out $l
-    }
-    return [join $out \n]
-}
 # ---- netlists: one file with every candidate (subckt ${top}_c<i>) and the reference
 set all [file join $work $cell.cands.spice]
 set fa [open $all w]

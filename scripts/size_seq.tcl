@@ -20,7 +20,7 @@
 # Cost: leakage summed over the states of bench::seq_states (Q held at 0 and 1, RESET_B
 # asserted) at tt 125 C (key 1; 25 C key 2), VPWR and VPB, plus the n-well diode of each
 # state (the ps2nw model on the estimated well, as size.tcl).  Measured as the DC
-# operating point of each state, not by bench::seq_leak's 3 ms transient per state:
+# operating point of each state, not by bench::seq_leak's 21 ms transient per state:
 #   - a state holds a latch, and an operating point alone may land in either of its two
 #     solutions.  The latch that holds Q in the state (STORE: the master's node `a` while
 #     CLK = 1, the slave's node `c` while CLK = 0; both equal Q) is pulled towards Q by a
@@ -189,7 +189,10 @@ proc cand_cdl {sizing name} {
     set cdl [file join $work $cell.tmp.cdl]
     thickhop::map_cdl $srccdl $cdl
     set f [open $cdl]; set t [read $f]; close $f
-    return [regsub -nocase -line "^(\\.SUBCKT\\s+)$top\\M" $t "\\1$name"]
+    # each device's source and drain as Magic extracts them (size.tcl's sd_geometry):
+    # without them the kit's model puts a fixed 1e-14 A on each junction and no junction
+    # capacitance (the audit's re-simulation found CLK->Q 9 % and 25 C leakage 20 % off)
+    return [sd_geometry [regsub -nocase -line "^(\\.SUBCKT\\s+)$top\\M" $t "\\1$name"]]
 }
 
 # ---- model library of a deck: the kit's (models::lib), each thick device subckt with only
@@ -402,7 +405,7 @@ if {$mode eq "proof"} {
         set mine [leak_of p$i $sz {125 25}]
         set tB [clock milliseconds]
         # bench::seq_leak as scripts/leak.tcl runs it: the kit's model library, one
-        # supply pair, a 5 fF load on Q, 3 ms per state
+        # supply pair, a 5 fF load on Q, 21 ms per state (read at 20 ms)
         set net [file join $work leak $cell.p$i.seq.spice]
         set f [open $net w]; puts $f [cand_cdl $sz ${top}_p$i]; close $f
         set ports [bench::ports $net ${top}_p$i]
@@ -678,14 +681,16 @@ foreach p $front {
         [expr {[dict get $r well] / 1000.0}] [expr {[dict get $r id] == [dict get $choice id] ? "<- chosen" : ([lindex $p 1] <= 1 ? "meets" : ([dict get $r d] >= 1e9 ? "misses (capture)" : "misses"))}]]
 }
 if {$next ne ""} {
-    lappend L [format "  next less leaky simulated: %s at %.1f pW misses the bound (%s)" [szs $next] [dict get $next leak125] \
+    lappend L [format "  next less leaky simulated: %s at %.1f pW (well %.2f um) misses the bound (%s)" [szs $next] [dict get $next leak125] \
+        [expr {[dict get $next well] / 1000.0}] \
         [expr {[dict get $next d] >= 1e9 ? "does not capture or clear: Q levels [join [lmap v [dict get $next levels] {format %.2f $v}] { }] V" : [format "%.3f ns" [dict get $next d]]}]]
 } else {
     lappend L "  the least leaky candidate of all meets the bound"
 }
 if {$refid ne ""} {
     set rr [dict get $byid $refid]
-    lappend L [format "  s=1 L=500 flop (the kit's sizing rule): %.1f pW at 125 C, %.2f pW at 25 C%s" [dict get $rr leak125] [dict get $rr leak25] \
+    lappend L [format "  s=1 L=500 flop (the kit's sizing rule): %.1f pW at 125 C, %.2f pW at 25 C (well %.2f um)%s" [dict get $rr leak125] [dict get $rr leak25] \
+        [expr {[dict get $rr well] / 1000.0}] \
         [expr {[dict get $rr d] ne "" ? ", CLK->Q [dcell [dict get $rr d]] ns" : ""}]]
 }
 lappend L [format "%-10s chosen %s: %.1f pW at 125 C, %.2f pW at 25 C (states summed), CLK->Q %.3f ns (rise %s, fall %s ns)" $cell [szs $choice] \

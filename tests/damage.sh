@@ -257,7 +257,7 @@ grep -E '^plant ' $d/plant.txt | while read -r _ line; do
     name=$(echo "$line" | sed -E 's/ {2,}.*//'); row "report: $name" "figaudit" $res
 done
 [ "$n0" = 6 ] || row "Liberty faults planted" "$n0 of 6 rows in $d/plant.txt" FAIL
-[ "$(grep -c '^plant ' $d/plant.txt)" = 7 ] || row "report faults planted" "$(grep -c '^plant ' $d/plant.txt) of 7 rows in $d/plant.txt" FAIL
+[ "$(grep -c '^plant ' $d/plant.txt)" = 9 ] || row "report faults planted" "$(grep -c '^plant ' $d/plant.txt) of 9 rows in $d/plant.txt" FAIL
 
 # 15. cells of different gate length (issue 31): inv_1 at the longest L the template offers,
 #     its thick-oxide marking (HVI) stopping 0.2 um short of its right edge, abutted with

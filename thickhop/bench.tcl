@@ -218,8 +218,10 @@ proc bench::seq_states {} {
 # Deck lines measuring each state's supply current (echo "L<tag> k i v(Q)"): Q is
 # reset (0-5 ns), captured at 20 ns, then CLK, RESET_B and D take their final values
 # (D last, so CLK's final edge captures Q again).  Nodes between two off devices
-# settle through leakage alone, for tens of microseconds (measured: 100 pA at 1 us,
-# 35 pA from 100 us to 100 ms), so the current is read at 2 ms.  PWL sources.
+# settle through leakage alone, for tens of microseconds at L = 0.5 um (measured: 100 pA
+# at 1 us, 35 pA from 100 us to 100 ms), for milliseconds at 25 C with L = 0.75 um (the
+# sized flop read 54.5 pW summed at 3 ms, 59.6 pW at DC and at 20 ms), so the current is
+# read at 20 ms.  PWL sources.
 proc bench::seq_leak {pD pCK pR pQ vdd tag} {
     # gear integration: with 100 us steps the trapezoidal rule rings (measured: uA
     # of false current); gear gives the DC values of an op in the same state
@@ -227,11 +229,11 @@ proc bench::seq_leak {pD pCK pR pQ vdd tag} {
     set k 0
     foreach st [seq_states] {
         lassign $st d c r q
-        append s "alter @V$pD\[pwl\] = \[ 0 [expr {$q * $vdd}] 45n [expr {$q * $vdd}] 45.2n [expr {$d * $vdd}] 4m [expr {$d * $vdd}] \]\n"
-        append s "alter @V$pCK\[pwl\] = \[ 0 0 20n 0 20.2n $vdd 30n $vdd 30.2n 0 40n 0 40.2n [expr {$c * $vdd}] 4m [expr {$c * $vdd}] \]\n"
-        append s "alter @V$pR\[pwl\] = \[ 0 0 5n 0 5.2n $vdd 40n $vdd 40.2n [expr {$r * $vdd}] 4m [expr {$r * $vdd}] \]\n"
-        append s "tran 1n 3m 0 100u\n"
-        append s "meas tran m_il find i(VVPWR) at=2m\nmeas tran m_ib find i(VVPB) at=2m\nmeas tran m_qv find v($pQ) at=2m\n"
+        append s "alter @V$pD\[pwl\] = \[ 0 [expr {$q * $vdd}] 45n [expr {$q * $vdd}] 45.2n [expr {$d * $vdd}] 25m [expr {$d * $vdd}] \]\n"
+        append s "alter @V$pCK\[pwl\] = \[ 0 0 20n 0 20.2n $vdd 30n $vdd 30.2n 0 40n 0 40.2n [expr {$c * $vdd}] 25m [expr {$c * $vdd}] \]\n"
+        append s "alter @V$pR\[pwl\] = \[ 0 0 5n 0 5.2n $vdd 40n $vdd 40.2n [expr {$r * $vdd}] 25m [expr {$r * $vdd}] \]\n"
+        append s "tran 1n 21m 0 200u\n"
+        append s "meas tran m_il find i(VVPWR) at=20m\nmeas tran m_ib find i(VVPB) at=20m\nmeas tran m_qv find v($pQ) at=20m\n"
         append s "let m_ilk = -(m_il + m_ib)\necho \"L$tag $k \$&m_ilk \$&m_qv\"\n"
         incr k
     }

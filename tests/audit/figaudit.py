@@ -15,7 +15,7 @@ thickhop/ is imported, called or read at run time.
   (build/audit/pexflat, tests/audit/extract.sh; the unflattened build/audit/pex gives
   some nodes too much junction area, see extract.tcl).  Leakage: one instance per cell,
   capacitors dropped, one op per input state; dfrtp_1: one transient through its 12
-  states, each set by edges and read 2 ms after its last edge.
+  states, each set by edges and read 20 ms after its last edge.
 - sizing.txt (issue 31): measure reads which candidates the report names (its Pareto
   rows, the next less leaky, the floor, the chosen; their widths, lengths, stacking and
   well) and simulates them from netlists written here from cells/<cell>.cdl (see "sizing
@@ -25,6 +25,12 @@ thickhop/ is imported, called or read at run time.
   per deck, every arc's cell switching at once (the rows at the first sensitising side
   state of each (input, output), the chosen and the reference at every one).  The kit's
   FET models are cut per width by the audit (sz_models) for ngspice's set-up time.
+- sizing.txt, the flop's block (dfrtp_1, scripts/size_seq.tcl): every printed sizing as
+  a candidate from cells/dfrtp_1.cdl (as above): leakage summed over the 12 clocked
+  states (each read 20 ms after its last edge), CLK->Q at 20 fF (D set
+  up 2 ns, 0.25 ns slews), the bound's reference (the kit's dfrtp_1, same bench), each
+  row's verdict and the choice (job_flop, cmp_flop).  It found size_seq.tcl's candidates
+  without source/drain geometry: CLK->Q 9 % fast, 25 C leakage 20 % off.
 - lsup_1.txt: one pulse per LVPWR (100 ps edges, 5 fF, 30 ns windows), every 0.1 V and
   then every 25 mV around the edge of function, per corner and temperature.
 Benches: one thread per ngspice, one folder per job under build/audit/figwork, gmin 1e-20,
@@ -71,7 +77,7 @@ LS_COARSE = LS_GRID[::4]    # 0.40, 0.50 .. 1.80 V: first run; then the 25 mV gr
 LS_EXTRA = [1.95]           # section 2's top point (above the grid)
 LS_TEMPS = (-40, 25, 125)
 LS_CORNERS = ("tt", "ss", "ff", "sf", "fs")
-DFF_READ = 2e-3             # flop leakage read 2 ms after its last edge
+DFF_READ = 20e-3            # flop leakage read 20 ms after its last edge (CONVENTIONS.md)
 
 
 # =====================================================================  small tools
@@ -346,7 +352,7 @@ def job_dff(lib, folder):
     start RESET_B falls (Q = 0), CLK goes low and D takes the wanted Q; reset released at
     4 ns; the clock edge at 10 ns captures Q; clock low at 20 ns, to its final value at
     30 ns (a rising edge captures the same D); D to its final value at 40 ns; RESET_B to
-    its final value at 50 ns.  Supply current (VPWR + VPB) read 2 ms after that last
+    its final value at 50 ns.  Supply current (VPWR + VPB) read DFF_READ after that last
     edge (nodes between two off devices settle through leakage alone)."""
     proc, vdd, _ = leak_supplies()[lib]
     cell = "dfrtp_1"
@@ -375,7 +381,7 @@ def job_dff(lib, folder):
              "X1 %s %s__%s" % (portmap(ports, where), lib, cell), "CQ q 0 5f",
              ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=12"]
     for tc in (25, 125):
-        deck += ["option temp=%d" % tc, "tran 1n %g 0 20u" % (len(states) * seg),
+        deck += ["option temp=%d" % tc, "tran 1n %g 0 %g" % (len(states) * seg, DFF_READ / 100),
                  "wrdata dff%d.txt i(VP) v(q)" % tc]
     deck += ["quit", ".endc", ".end"]
     C.run("\n".join(deck), folder, "dff_" + lib)
@@ -1306,6 +1312,203 @@ def job_lsup(corner, folder):
 
 
 # =====================================================================  measure
+# ---- the flop's sizing block (scripts/size_seq.tcl; brief item l31.flopaudit).  What the
+# report's header states, simulated with the audit's own decks: every printed sizing of
+# dfrtp_1 as a candidate (cand_subckt: the source CDL mapped to thick devices, its well's
+# diode), tt, 3.3 V, 20 fF on Q:
+# - leakage: VPWR + VPB power summed over the 12 (D, CLK, RESET_B, Q) states of
+#   dff_states(), each reached by clocked operation and read DFF_READ after its last edge
+#   (as job_dff), at 125 and 25 C;
+# - CLK->Q: RESET_B released, D (0.25 ns slew) set up FL_SETUP before a CLK rise (0.25 ns
+#   slew): CLK 50 % -> Q 50 %, rise (D = 1, Q was 0) then fall (D = 0, Q was 1), 25 C;
+#   the figure is the larger;
+# - the bound's reference: the kit's dfrtp_1 (the audit's extraction, build/audit/pexkit)
+#   in the same CLK->Q bench.
+FL_CELL = "dfrtp_1"
+FL_SETUP = 2.0e-9
+FL_CHUNK = 4                # candidates per deck (each its own supply, shared inputs)
+FL_KITRULE = {"sn": 1.0, "sp": 1.0, "ln": 500, "lp": 500, "stack": "none"}
+# each state read this long after its last edge, per temperature (DFF_READ: at 25 C the
+# nodes between off devices of an L = 0.75 um flop settle through sub-pA currents; at
+# 2 ms the chosen flop read 8 % low against its DC point)
+FL_READ = {125: DFF_READ, 25: DFF_READ}
+
+
+def fl_rows(block):
+    """the flop block's lines -> {"bound": (bound, ratio, ref ns, margin), "rows": [(sz,
+    well, leak125, leak25, clkq, rise, fall, verdict)], "next": (sz, leak125, clkq text, well),
+    "kitrule": (leak125, leak25, clkq, well), "chosen": (sz, leak125, leak25, clkq, rise, fall)}"""
+    out = {"rows": [], "next": None, "kitrule": None, "chosen": None, "bound": None, "odd": []}
+    for line in block:
+        m = re.match(r"^\w+\s+bound (\S+) ns CLK->Q at 20 fF \((\S+) x kit \S+ \(extracted\): (\S+) ns, x (\S+) for the layout's wiring; tt 25 C 3\.3 V, slew 0\.25 ns, D set up 2\.0 ns, RESET_B = 1\)$", line)
+        if m:
+            out["bound"] = m.groups()
+            continue
+        m = re.match(r"^\s+" + SZ_SIZING + r"\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(.*)$", line)
+        if m:
+            out["rows"].append((sz_parse_sizing(m),) + m.group(11, 6, 7, 8, 9, 10, 12))
+            continue
+        m = re.match(r"^\s+next less leaky simulated: " + SZ_SIZING + r" at (\S+) pW \(well (\S+) um\) misses the bound \((\S+) ns\)$", line)
+        if m:
+            out["next"] = (sz_parse_sizing(m), m.group(6), m.group(8), m.group(7))
+            continue
+        m = re.match(r"^\s+s=1 L=500 flop \(the kit's sizing rule\): (\S+) pW at 125 C, (\S+) pW at 25 C \(well (\S+) um\), CLK->Q (\S+) ns$", line)
+        if m:
+            out["kitrule"] = m.group(1, 2, 4, 3)
+            continue
+        m = re.match(r"^\w+\s+chosen " + SZ_SIZING + r": (\S+) pW at 125 C, (\S+) pW at 25 C \(states summed\), CLK->Q (\S+) ns \(rise (\S+), fall (\S+) ns\)$", line)
+        if m:
+            out["chosen"] = (sz_parse_sizing(m),) + m.group(6, 7, 8, 9, 10)
+            continue
+        if re.match(r"^\s+(search: |sizing\s+leak125pW)", line):
+            continue
+        out["odd"].append(line)
+    return out
+
+
+def fl_todo(block):
+    """the candidates of the flop block: [(sizing dict, well um)] (each line names its
+    well: the table's column, the next's and the kit rule's own)"""
+    r = fl_rows(block)
+    todo = []
+    for row in r["rows"]:
+        todo.append((row[0], float(row[1])))
+    wells = {sz_key(row[0]): float(row[1]) for row in r["rows"]}
+    if r["next"] is not None:
+        todo.append((r["next"][0], float(r["next"][3])))
+    if r["chosen"] is not None:
+        todo.append((r["chosen"][0], wells.get(sz_key(r["chosen"][0]))))
+    if r["kitrule"] is not None:
+        todo.append((FL_KITRULE, float(r["kitrule"][3])))
+    seen, out = set(), []
+    for sz, w in todo:
+        k = (sz_key(sz), w)
+        if k not in seen:
+            seen.add(k)
+            out.append((sz, w))
+    return out
+
+
+def fl_deck_leak(subs, nets, folder, name, read=None):
+    """leakage of the candidates SUBS ([(tag, sub, ports)]) in one transient per
+    temperature -> {tag: {"leak125": W, "leak25": W}} (states summed), each state read
+    READ[T] after its last edge"""
+    read = read or FL_READ
+    e = 0.1e-9
+    res = {}
+    for tc in (125, 25):
+        r = fl_leak_at(subs, nets, folder, "%s_%d" % (name, tc), tc, read[tc])
+        for tag, v in r.items():
+            res.setdefault(tag, {})["leak%d" % tc] = v
+    return res
+
+
+def fl_leak_at(subs, nets, folder, name, tc, rd):
+    e = 0.1e-9
+    seg = rd + 0.1e-3
+    states = dff_states()
+    rb, ck, dd = [(0, 0)], [(0, 0)], [(0, states[0][3] * SZ_VDD)]
+    reads = []
+    for k, (d, c, r, q) in enumerate(states):
+        T = k * seg
+        if k:
+            rb += [(T, rb[-1][1]), (T + e, 0)]
+            ck += [(T, ck[-1][1]), (T + e, 0)]
+            dd += [(T, dd[-1][1]), (T + e, q * SZ_VDD)]
+        rb += [(T + 4e-9, 0), (T + 4e-9 + e, SZ_VDD), (T + 50e-9, SZ_VDD), (T + 50e-9 + e, r * SZ_VDD)]
+        ck += [(T + 10e-9, 0), (T + 10e-9 + e, SZ_VDD), (T + 20e-9, SZ_VDD), (T + 20e-9 + e, 0), (T + 30e-9, 0), (T + 30e-9 + e, c * SZ_VDD)]
+        dd += [(T + 40e-9, q * SZ_VDD), (T + 40e-9 + e, d * SZ_VDD)]
+        reads.append(T + 50e-9 + e + rd)
+    lines = ["VD d 0 %s" % pwl(dd), "VC c 0 %s" % pwl(ck), "VR r 0 %s" % pwl(rb)]
+    for k, (tag, sub, ports) in enumerate(subs):
+        where = {"D": "d", "CLK": "c", "RESET_B": "r", "Q": "q%d" % k, "VPWR": "vp%d" % k, "VPB": "vp%d" % k, "VGND": "0", "VNB": "0"}
+        lines += ["VP%d vp%d 0 %g" % (k, k, SZ_VDD), "X%d %s %s" % (k, portmap(ports, where), sub), "CQ%d q%d 0 5f" % (k, k)]
+    vecs = " ".join(["i(VP%d) v(q%d)" % (k, k) for k in range(len(subs))])
+    # abstol 1e-18 A: the default 1e-12 A ends Newton on the sub-pA currents that settle
+    # the nodes between off devices of a long-L flop
+    deck = sz_head("figaudit flop sizing leakage", nets) + [".option abstol=1e-18"] + lines + [
+        ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=12"]
+    deck += ["option temp=%d" % tc, "tran 1n %g 0 %g" % (len(states) * seg, rd / 100), "wrdata %s.txt %s" % (name, vecs),
+             "quit", ".endc", ".end"]
+    C.run("\n".join(deck), folder, name)
+    res = {}
+    w = read_wrdata(os.path.join(folder, "%s.txt" % name))
+    t = w["time"]
+    for k, (tag, sub, ports) in enumerate(subs):
+        tot = 0.0
+        for j, (d, c, r, q) in enumerate(states):
+            qv = value_at(t, w["v(q%d)" % k], reads[j])
+            if abs(qv - (q if r else 0) * SZ_VDD) > 0.1 * SZ_VDD:
+                raise RuntimeError("figaudit: flop sizing %s: state D=%d CLK=%d RESET_B=%d Q=%d: Q reads %.3f V at %d C"
+                                   % (tag, d, c, r, q, qv, tc))
+            tot += leak_w(-value_at(t, w["i(vp%d)" % k], reads[j]) * SZ_VDD)
+        res[tag] = tot
+    return res
+
+
+def fl_deck_clkq(subs, nets, folder, name):
+    """CLK->Q of SUBS at 20 fF -> {tag: {"rise": s or None, "fall": s or None}}"""
+    ramp = SZ_SLEW / 0.6
+    V = SZ_VDD
+    t_c1, t_c2 = 6e-9, 20e-9           # the capturing CLK rises
+    d1, d2 = t_c1 - FL_SETUP, t_c2 - FL_SETUP
+    rb = [(0, 0), (1e-9, 0), (1e-9 + ramp, V)]
+    dd = [(0, 0), (d1, 0), (d1 + ramp, V), (d2, V), (d2 + ramp, 0)]
+    ck = [(0, 0), (t_c1, 0), (t_c1 + ramp, V), (t_c1 + 6e-9, V), (t_c1 + 6e-9 + ramp, 0), (t_c2, 0), (t_c2 + ramp, V)]
+    lines = ["VD d 0 %s" % pwl(dd), "VC c 0 %s" % pwl(ck), "VR r 0 %s" % pwl(rb)]
+    for k, (tag, sub, ports) in enumerate(subs):
+        where = {"D": "d", "CLK": "c", "RESET_B": "r", "Q": "q%d" % k, "VPWR": "vp%d" % k, "VPB": "vp%d" % k, "VGND": "0", "VNB": "0"}
+        lines += ["VP%d vp%d 0 %g" % (k, k, V), "X%d %s %s" % (k, portmap(ports, where), sub), "CQ%d q%d 0 %g" % (k, k, SZ_CL)]
+    vecs = " ".join(["v(q%d)" % k for k in range(len(subs))])
+    deck = sz_head("figaudit flop sizing CLK->Q", nets) + lines + [
+        ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=12",
+        "tran 1p 34n 0 %g" % (SZ_MAXSTEP / 10), "wrdata %s.txt v(c) %s" % (name, vecs), "quit", ".endc", ".end"]
+    C.run("\n".join(deck), folder, name)
+    w = read_wrdata(os.path.join(folder, name + ".txt"))
+    t = w["time"]
+    res = {}
+    for k, (tag, sub, ports) in enumerate(subs):
+        q = w["v(q%d)" % k]
+        r = {}
+        for what, t0, sense in (("rise", t_c1, 1), ("fall", t_c2, -1)):
+            tc = first_cross(t, w["v(c)"], V / 2, t0, t0 + ramp + 1e-12, 1)
+            tq = first_cross(t, q, V / 2, t0, t0 + 12e-9, sense)
+            r[what] = (tq - tc) if tc is not None and tq is not None else None
+        res[tag] = r
+    return res
+
+
+def job_flop(folder, block):
+    """the flop block's candidates (fl_todo) and the kit's flop: leakage and CLK->Q"""
+    os.makedirs(folder, exist_ok=True)
+    cands = fl_todo(block)
+    netf = os.path.join(folder, FL_CELL + ".cands.spice")
+    text, subs = "", []
+    for k, (sz, well) in enumerate(cands):
+        t, ports = cand_subckt(FL_CELL, sz, well, "fa_fl_c%d" % k)
+        text += t
+        subs.append(("%s well=%s" % (sz_key(sz), "-" if well is None else "%.3f" % well), "fa_fl_c%d" % k, ports))
+    with open(netf, "w") as f:
+        f.write("\n".join(diode_lines()) + "\n" + text)
+    nets = [netf]
+    kit = C.kit_twin(FL_CELL)
+    if kit:
+        kpath, kports = kit_netlist("sky130_fd_sc_hvl__" + FL_CELL)
+        nets.append(kpath)
+    lib, copies = sz_models(nets, folder)
+    nets = [lib] + [copies[n] for n in nets]
+    res = {"cands": {}, "ref": None}
+    for j in range(0, len(subs), FL_CHUNK):
+        part = subs[j:j + FL_CHUNK]
+        lk = fl_deck_leak(part, nets[:2], folder, "leak%d" % j)
+        cq = fl_deck_clkq(part, nets[:2], folder, "clkq%d" % j)
+        for tag, sub, ports in part:
+            res["cands"][tag] = dict(lk[tag], **cq[tag])
+    if kit:
+        res["ref"] = fl_deck_clkq([("ref", "sky130_fd_sc_hvl__" + FL_CELL, kports)], nets, folder, "clkqref")["ref"]
+    return res
+
+
 def run_job(job):
     kind, arg, extra = job
     folder = os.path.join(WORK, "%s_%s" % (kind, arg))
@@ -1320,6 +1523,8 @@ def run_job(job):
         r = job_size(arg.split("-")[0], folder, *extra)
     elif kind == "lsup":
         r = job_lsup(arg, folder)
+    elif kind == "flop":
+        r = job_flop(folder, extra)
     else:
         raise RuntimeError(kind)
     return kind, arg, r, time.time() - t0
@@ -1356,6 +1561,10 @@ def measure(jobs_n, only=None, report=None, cells=None, fo4_rows=None):
             sub = dict(todo[c], cands=part, with_ref=(k == 0))
             w = sum(sz_weight(c, tabs[c], x[2]) for x in part) + (sz_weight(c, tabs[c], "all") if k == 0 else 0)
             sjobs.append((w, ("size", "%s-%d" % (c, k), (tabs[c], sub))))
+    # the flop's sizing block (job_flop), early: one worker's for a while
+    fl = blocks.get(FL_CELL, {}).get("flop") if cells is None or FL_CELL in cells else None
+    if fl:
+        jobs.append(("flop", FL_CELL, fl))
     jobs += [j for w, j in sorted(sjobs, key=lambda x: -x[0])]
     if only is None:
         jobs += [("leak", lib, None) for lib in LIBS]
@@ -1379,6 +1588,8 @@ def measure(jobs_n, only=None, report=None, cells=None, fo4_rows=None):
             print("  %-5s %-14s %6.1f s" % (kind, arg, dt), file=sys.stderr)
             if kind in ("leak", "dff"):
                 out["leakage"][arg].update(r)
+            elif kind == "flop":
+                out["flop"] = r
             elif kind == "size":
                 c = arg.split("-")[0]
                 have = out["sizing"].setdefault(c, dict(r, cands={}, t_leak_s=0, t_delay_s=0, window_s=0))
@@ -1616,6 +1827,103 @@ def read_scale(path):
         return None
 
 
+def cmp_flop(book, rep, c, block, m):
+    """the flop's sizing block (fl_rows) against job_flop's measurements M: every row's
+    leakage (kind sizeleak) and CLK->Q (delay), the bound from the kit's flop, each row's
+    verdict and the choice (the least leaky row of the table that meets the bound, the
+    audit's figures agreeing within the delay tolerance)"""
+    if c != FL_CELL:
+        book.cover(rep, c, "a flop block the audit has no bench for")
+        return
+    if not m:
+        book.cover(rep, c, "the flop's block not measured (figaudit.py measure)")
+        return
+    n0 = len(book.fails)
+    r = fl_rows(block)
+    for l in r["odd"]:
+        book.check(rep, "format", l.strip()[:40], False, "flop block line not understood: %s" % l.strip())
+    M = m["cands"]
+
+    def get(sz, well):
+        return M.get("%s well=%s" % (sz_key(sz), "-" if well is None else "%.3f" % well))
+    wells = {sz_key(row[0]): float(row[1]) for row in r["rows"]}
+    bound = None
+    if r["bound"] is None:
+        book.check(rep, "format", c + " bound", False, "no bound line")
+    else:
+        btok, ratio, reftok, margin = r["bound"]
+        bound = float(btok)
+        ref = m.get("ref") or {}
+        refq = max(ref.get("rise") or 0, ref.get("fall") or 0) or None
+        book.add(rep, "delay", "%s bound's reference (kit CLK->Q)" % c, reftok, refq, 1e9)
+        book.check(rep, "bound", c, abs(bound - float(reftok) * float(ratio) * float(margin)) <= 0.0015,
+                   "bound %s is not %s x %s x %s" % (btok, reftok, ratio, margin))
+    meets = []
+    for sz, well, l125, l25, clkq, rise, fall, verdict in r["rows"]:
+        x = get(sz, float(well))
+        where = "%s %s" % (c, sz_key(sz))
+        if x is None:
+            book.cover(rep, where, "row not measured")
+            continue
+        q = max(x["rise"] or 0, x["fall"] or 0) or None
+        book.add(rep, "sizeleak", where + " 125 C", l125, x["leak125"], 1e12)
+        book.add(rep, "sizeleak", where + " 25 C", l25, x["leak25"], 1e12)
+        book.add(rep, "delay", where + " CLK->Q", clkq, q, 1e9)
+        book.add(rep, "delay", where + " rise", rise, x["rise"], 1e9)
+        book.add(rep, "delay", where + " fall", fall, x["fall"], 1e9)
+        if bound is not None and q is not None:
+            qa = q * 1e9
+            says = "meets" if verdict.startswith(("meets", "<- chosen")) else "misses"
+            clear = qa <= bound * (1 - TOL["delay"]) or qa > bound * (1 + TOL["delay"])
+            book.check(rep, "verdict", where, not clear or (says == "meets") == (qa <= bound),
+                       "report '%s', audit CLK->Q %.3f ns against the bound %.3f ns" % (verdict, qa, bound))
+            if says == "meets":
+                meets.append((float(l125), sz_key(sz)))
+    if r["next"] is not None:
+        sz, l125, q, well = r["next"]
+        x = get(sz, float(well))
+        if x is None:
+            book.cover(rep, c + " next", "not measured")
+        else:
+            qa = max(x["rise"] or 0, x["fall"] or 0) or None
+            book.add(rep, "sizeleak", "%s next %s 125 C" % (c, sz_key(sz)), l125, x["leak125"], 1e12)
+            book.add(rep, "delay", "%s next %s CLK->Q" % (c, sz_key(sz)), q, qa, 1e9)
+            if bound is not None and qa is not None:
+                book.check(rep, "verdict", c + " next", qa * 1e9 > bound * (1 - TOL["delay"]),
+                           "report: misses the bound; audit %.3f ns, bound %.3f ns" % (qa * 1e9, bound))
+    if r["kitrule"] is not None:
+        l125, l25, q, well = r["kitrule"]
+        x = get(FL_KITRULE, float(well))
+        if x is None:
+            book.cover(rep, c + " kit rule", "not measured")
+        else:
+            book.add(rep, "sizeleak", c + " s=1 L=500 125 C", l125, x["leak125"], 1e12)
+            book.add(rep, "sizeleak", c + " s=1 L=500 25 C", l25, x["leak25"], 1e12)
+            book.add(rep, "delay", c + " s=1 L=500 CLK->Q", q, max(x["rise"] or 0, x["fall"] or 0) or None, 1e9)
+    if r["chosen"] is None:
+        book.check(rep, "format", c + " chosen", False, "no chosen line")
+    else:
+        sz, l125, l25, q, rise, fall = r["chosen"]
+        x = get(sz, wells.get(sz_key(sz)))
+        if x is None:
+            book.cover(rep, c + " chosen", "not measured")
+        else:
+            qa = max(x["rise"] or 0, x["fall"] or 0) or None
+            book.add(rep, "sizeleak", c + " chosen 125 C", l125, x["leak125"], 1e12)
+            book.add(rep, "sizeleak", c + " chosen 25 C", l25, x["leak25"], 1e12)
+            book.add(rep, "delay", c + " chosen CLK->Q", q, qa, 1e9)
+            book.check(rep, "choice", c, bool(meets) and min(meets)[1] == sz_key(sz),
+                       "chosen %s; the least leaky row that meets: %s" % (sz_key(sz), min(meets)[1] if meets else "none"))
+            if bound is not None and qa is not None:
+                book.check(rep, "verdict", c + " chosen", qa * 1e9 <= bound * (1 + TOL["delay"]),
+                           "audit CLK->Q %.3f ns past the bound %.3f ns" % (qa * 1e9, bound))
+    book.notes.append("sizing.txt: %s: flop sizing %d rows re-simulated (leakage of 12 clocked states, CLK->Q at 20 fF)" % (c, len(r["rows"])))
+    # the line brief item l31.flopaudit looks for: only when every figure of the block agreed
+    bad = len(book.fails) - n0
+    print("flop sizing %s %s: %d rows, next, kit rule, chosen, bound's reference" % (
+        c, "audited" if bad == 0 else "FAILED (%d)" % bad, len(r["rows"])), file=sys.stderr)
+
+
 def cmp_sizing(book, meas, path):
     rep = "sizing.txt"
     text = report_text(book, rep, path)
@@ -1632,9 +1940,7 @@ def cmp_sizing(book, meas, path):
             book.notes.append("sizing.txt: %s: sized by its own benches; their figures are lsup_1.txt's (audited there)" % c)
             continue
         if b is not None and "flop" in b:
-            # not audited: the flop's CLK->Q and leakage sizing rows (size_seq.tcl) have no
-            # independent re-simulation yet (brief item l31.flopaudit, in UNMET.md)
-            book.notes.append("sizing.txt: %s: the flop's sizing block (%d lines) is not audited" % (c, len(b["flop"])))
+            cmp_flop(book, rep, c, b["flop"], meas.get("flop"))
             continue
         if b is not None and "noarc" in b:
             book.check(rep, "coverage", c, c not in ms["cells"], "report: no combinational arc; the audit sizes it")
@@ -2054,6 +2360,25 @@ def plant(meas_path, only=None):
         d = copy(dname)
         state["cell"] = None
         plants.append((name, d, "sizing.txt", edit(d, "sizing.txt", lambda l: chosen_row(l, what, fn))))
+    # the flop's block (cmp_flop): its chosen row's CLK->Q x 0.8 and 25 C leakage x 2
+    fstate = {"in": False}
+
+    def flop_row(l, col_of, fn, what):
+        if re.match(r"^%s\s+bound " % FL_CELL, l):
+            fstate["in"] = True
+        if fstate["in"] and l.rstrip().endswith("<- chosen"):
+            m = re.match(r"^\s+" + SZ_SIZING, l)
+            if not m:
+                return None
+            k = len(m.group(0).split())
+            w = l.split()
+            return tok_sub(l, k + col_of, fn(w[k + col_of])), "%s %s %s" % (FL_CELL, sz_key(sz_parse_sizing(m)), what)
+
+    for name, dname, col, fn, what in (("flop sizing CLK->Q x0.8", "flop_clkq_x0.8", 2, lambda t: "%.3f" % (float(t) * 0.8), "CLK->Q"),
+                                       ("flop sizing leak25 x2", "flop_leak25_x2", 1, lambda t: "%.2f" % (float(t) * 2), "25 C")):
+        d = copy(dname)
+        fstate["in"] = False
+        plants.append((name, d, "sizing.txt", edit(d, "sizing.txt", lambda l: flop_row(l, col, fn, what))))
     if only is None:
         # lsup_1: rise and fall delays swapped (section 2, LVPWR 1.8 V)
         d = copy("lsup_swap")
@@ -2265,7 +2590,7 @@ def main():
             return 1
         return 1 if compare(a.meas, a.reports, only=a.only).fails else 0
     if a.cmd == "refs":
-        for cell in sizing_cells():
+        for cell in sizing_cells() + [FL_CELL]:
             if C.kit_twin(cell):
                 print(cell, C.kit_twin(cell))
         return 0

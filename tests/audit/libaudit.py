@@ -1096,20 +1096,20 @@ def capacitance(b, pin, cases):
 
 def leakage(b, states):
     """power from VPWR + VPB (+ LVPWR) at each input state; a flop's state is set by its
-    edges and read 2 ms after the last one"""
+    edges and read 20 ms after the last one (CONVENTIONS.md)"""
     m = b.model
     for st in states:
         when = norm_when(st, m) if st else ""
         if m.flop:
             pwl, last = flop_prep(b, st)
-            t_read = last + 2e6            # ns: 2 ms after the last edge
+            t_read = last + 2e7            # ns: 20 ms after the last edge
             meas = ["find i(vdd) at=%.10gn" % t_read,
                     ("find i(vlv) at=%.10gn" % t_read) if b.lv else "find v(vdd) at=0"]
 
             def decode(v, when=when):
                 p = -(v[0] * b.V + (v[1] * b.VL if b.lv else 0.0)) * 1e12
                 return [rec(b, "", "", when, "leakage_power", [], None if bad(v[0]) else p)]
-            b.tran(pwl, {}, t_read, 2e4, meas, decode)
+            b.tran(pwl, {}, t_read, 2e5, meas, decode)
         else:
             full = {p: st.get(p, 0) for p in m.inputs}
             b.dc(full, lambda p, when=when: [rec(b, "", "", when, "leakage_power", [], p)])

@@ -10,7 +10,6 @@ item by item, is `build/reports/brief.txt` (copy in `reports/brief.txt`).
 
 | figure | target | measured | measured in | issue |
 |---|---|---|---|---|
-| dfrtp_1's sizing block (CLK->Q and leakage of its Pareto rows) re-simulated by the independent audit (brief: l31.flopaudit) | proven | no evidence: build/audit/figaudit.txt has no line /^flop sizing dfrtp_1 audited/ (the check did not run or failed) | `make test`: build/audit/figaudit.txt | 31 |
 | lsup_1: thin-oxide devices under 1.98 V at every corner with the fastest edge the 1.8 V domain makes (20 ps), and a defined power-up (brief: lsup.stress_fastest_edge) | proven | missing: build/thickhop/chk/lsup_1.stress.result | `make test`: build/thickhop/chk/lsup_1.stress.result | 32 |
 | next release: the dual-edge explicit-pulsed level-converting flip-flop (first reference, chapter 5) (brief: next.detep) | proven | missing: build/thickhop/chk/thickhop__lsdetp_1.result | `make test`: build/thickhop/chk/thickhop__lsdetp_1.result | 24 |
 | next release: the 5 V corners by make target (make corner5v: tt_025C_5v00, ss_100C_4v50, ff_n40C_5v50) (brief: next.corner5v) | proven | missing: build/thickhop/chk/corner5v.result | `make test`: build/thickhop/chk/corner5v.result | 25 |
@@ -37,8 +36,9 @@ item by item, is `build/reports/brief.txt` (copy in `reports/brief.txt`).
 | mux2_1 worst delay at 20 fF, ours / kit (kitcompare) | <= 1.5 | 1.52 (1.156 / 0.760 ns) | `make kitcompare`: build/reports/kitcompare.txt | 31 |
 | mux2_1 FO4 delay, ours / kit (kitcompare) | <= 1.5 | 1.95 (1.413 / 0.726 ns) | `make kitcompare`: build/reports/kitcompare.txt | 31 |
 | mux2_1 area in sites, ours / kit (kitcompare) | <= 1.0 | 2.36 (26.0 / 11.0 sites) | `make kitcompare`: build/reports/kitcompare.txt | 20 |
-| dfrtp_1 leakage at tt 125 C, ours / kit (kitcompare) | <= 0.2 | 0.231 (1054 / 4568 pW) | `make kitcompare`: build/reports/kitcompare.txt | 31 |
-| dfrtp_1 worst delay at 20 fF, ours / kit (kitcompare) | <= 1.5 | 2.11 (1.682 / 0.798 ns) | `make kitcompare`: build/reports/kitcompare.txt | 31 |
+| dfrtp_1 leakage at tt 125 C, ours / kit (kitcompare) | <= 0.2 | 0.265 (1209 / 4568 pW) | `make kitcompare`: build/reports/kitcompare.txt | 31 |
+| dfrtp_1 leakage at tt 25 C, ours / kit (kitcompare) | <= 0.1 | 0.109 (4.98 / 45.8 pW) | `make kitcompare`: build/reports/kitcompare.txt | 31 |
+| dfrtp_1 worst delay at 20 fF, ours / kit (kitcompare) | <= 1.5 | 1.98 (1.580 / 0.798 ns) | `make kitcompare`: build/reports/kitcompare.txt | 31 |
 | dfrtp_1 area in sites, ours / kit (kitcompare) | <= 1.0 | 1.78 (57.0 / 32.0 sites) | `make kitcompare`: build/reports/kitcompare.txt | 20 |
 | conb_1 leakage at tt 125 C, ours / kit (kitcompare) | <= 0.2 | 0.913 (37.9 / 41.5 pW) | `make kitcompare`: build/reports/kitcompare.txt | 31 |
 | conb_1 area in sites, ours / kit (kitcompare) | <= 1.0 | 1.2 (6.0 / 5.0 sites) | `make kitcompare`: build/reports/kitcompare.txt | 19 |

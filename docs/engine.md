@@ -114,7 +114,14 @@ length).
   1.5x on the extracted cells. A cell without a kit twin (`ha_1`, `fa_1`, `incdec_1`,
   `pri_1`) is held to 1.5x of our own cell at the kit's sizing (source widths, L 0.5 um).
   `dfrtp_1`: a CLK->Q bound of its own against the kit's flop (`scripts/size_seq.tcl`);
-  `lsup_1`: its own benches ([lsup_1.md](lsup_1.md)).
+  `lsup_1`: its own benches ([lsup_1.md](lsup_1.md)). The flop's candidates carry the
+  same source/drain geometry as the others (`sd_geometry`); until the independent audit
+  re-simulated the flop's block (issue 31, `figaudit.py` `job_flop`) they had none, so
+  the kit's model put a fixed 1e-14 A on each junction and no junction capacitance:
+  CLK->Q read 9 % fast and 25 C leakage up to 20 % off. The search with the geometry
+  chose n s0 L 0.75 um, p s1.5 L 0.5 um (CLK->Q 1.053 ns against the bound 1.086 ns;
+  14845 pW at 125 C summed over 12 states) where it had chosen p s2 L 0.6 um (1.081 ns
+  then, 1.177 ns with the geometry: a miss).
 - **Search:** the leakage of every candidate first; then the delays of the widest candidate
   of every group of equal lengths and stacking (a miss at 20 fF prunes the group and every
   candidate of longer lengths no wider), then the least leaky candidates in batches. Each

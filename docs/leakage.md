@@ -19,7 +19,7 @@ test). The smallest state we report, 12.8 fW (source `nand2_1`, A = B = 0, 25 C,
 Below 1 fW a supply current is the solver's rounding (seen: +-5e-5 pW on cells with no
 leakage path, `conb_1` and `decap_4`) and is reported as 0 (`bench::leak_floor`).
 `scripts/gmincheck.tcl` (in `make test`) re-measures 52 states of six cells (thick `inv_1`,
-`nand2_1`, `dfrtp_1` from its 3 ms transients, `lsup_1` with LVPWR, source `inv_1` and
+`nand2_1`, `dfrtp_1` from its 21 ms transients, `lsup_1` with LVPWR, source `inv_1` and
 `nand2_1`) with gmin 1e-23 S and fails if any moves by more than 1 % (worst: 0.061 %, the
 12.8 fW state). It also audits every ngspice deck written under `build/` (about 200: Liberty,
 sizing, leakage, function, decap, level-shifter and kitcompare benches) for `gmin=1e-20`.
@@ -143,14 +143,16 @@ issue 31).
 search of [engine.md](engine.md) (`sizing/`), the flop by its own, lsup_1 by its benches.
 No cell took a stack or L 2.0 um: the delay bounds stop the n devices at L 0.75-1.0 um
 and the p devices at 0.5-0.6 um. Measured after extraction (kitcompare, mean over states,
-ours / kit): 125 C 0.12-0.32, 25 C 0.05-0.15; 8 of 16 cells meet 5x at 125 C and 8 of 11
-meet 10x at 25 C. The layouts are slower than the schematic search assumed (its 0.90
+ours / kit): 125 C 0.12-0.32, 25 C 0.05-0.15; 8 of 16 cells meet 5x at 125 C and 7 of 11
+meet 10x at 25 C (dfrtp_1 at 0.109 since its sizing counts its junctions: the search had
+left the candidates' source/drain geometry out, see [engine.md](engine.md)). The layouts are slower than the schematic search assumed (its 0.90
 margin for wiring is too small for the wider long-L cells: buf_4's FO4 0.324 ns on the
 schematic, 0.524 ns extracted), so delays at 20 fF meet 1.5x in 5 of 11 cells and FO4 in 2
 of 9; each miss is a row of UNMET.md. At 125 C the n-well diode is 60-78 % of the floor
 (the least leaky candidate of a cell, `sizing/*.txt`): longer gates alone cannot reach 5x
 for nand2_1 (0.315). In the proof block (`build/reports/blockleak.txt`, inputs held)
-481 fill_4 cells carry 14.4 of its 36.7 nW at 125 C: their n-well diode. Every miss is a row of **[`UNMET.md`](../UNMET.md)** (figure, target, measured, issue);
+483 fill_4 cells carry 14.5 of its 37.4 nW at 125 C: their n-well diode (before issue 31:
+872.5 pW at 25 C, 84.4 nW at 125 C; now 101 pW and 37.4 nW). Every miss is a row of **[`UNMET.md`](../UNMET.md)** (figure, target, measured, issue);
 `make unmet` writes those rows from the last measurement, after the brief's rows (see
 [checks.md](checks.md)), and `make test` fails when they differ from it (a miss without its
 row, a row whose target is met, a ratio more than 5 % off). `.ci/run` prints the list after

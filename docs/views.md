@@ -61,7 +61,7 @@ tag, while a figure is not met).
     50 ps step read the fastest transitions 12-16 % high); the pins' own energy runs at
     100 ps and the constraint bisections at 200 ps (within one 4.4 ps bisection step of
     50 ps). Its leakage states hold Q at
-    0 and 1 and are read 2 ms after the last edge (nodes between two off devices settle
+    0 and 1 and are read 20 ms after the last edge (nodes between two off devices settle
     through leakage alone; gear integration).
   - OpenSTA reads every file with no error or warning.
 - **LEF** `lib/thickhop.lef`: the SITE `thickhop_site` (0.48 x 4.07 um, from the template) and

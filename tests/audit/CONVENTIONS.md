@@ -87,8 +87,9 @@ over the edge's **window** (below; it ends before any other stimulus moves).
   state (`leakage_power` with `when`); `cell_leakage_power` = the **mean** over the states.
   Below 1 fW a state is reported as 0. ngspice gmin 1e-20 S.
 - `dfrtp_1`: states D, CLK, RESET_B, Q (Q = 1 only with RESET_B = 1), Q set by a clock
-  or reset edge, the current read 2 ms after the last edge (nodes between two off
-  devices settle through leakage alone).
+  or reset edge, the current read 20 ms after the last edge (nodes between two off
+  devices settle through leakage alone: at 25 C the sized flop, L 0.75 um, read 8 %
+  low at 2 ms against its DC point, within 0.1 % at 20 ms).
 
 ## Constraints (`dfrtp_1`, ns; CLK, D and RESET_B slews 0.25 ns, Q load 5 fF)
 Times between 50 % crossings; the flop passes when Q is right 18 ns after the clock edge.
