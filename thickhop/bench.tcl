@@ -177,10 +177,30 @@ proc bench::ports {netlist top} {
     return [string trim $p]
 }
 
-# A Magic extraction made usable by ngspice (drop the **FLOATING marks).
+# A Magic extraction made usable by ngspice (drop the **FLOATING marks), in a canonical
+# order: Magic writes the elements of a subckt in an order that varies from run to run,
+# ngspice numbers the nodes in the order it meets them, and the fA currents of a cold
+# corner's leakage (below Newton's current tolerance) then came out differently from two
+# equal extractions (pri_1 ff -40 C: 5.10 and 4.82 fA in one state).  Continuation lines
+# are joined and each subckt's element lines sorted by what follows the element's name
+# (the names are numbered in Magic's order too).
+proc bench::pex_cmp {a b} {
+    set ka [string range $a [string first " " $a] end]; set kb [string range $b [string first " " $b] end]
+    set c [string compare $ka $kb]
+    return [expr {$c != 0 ? $c : [string compare $a $b]}]
+}
 proc bench::clean_pex {pex out} {
     set f [open $pex]; set t [read $f]; close $f
-    set f [open $out w]; puts $f [regsub -all {\s+\*\*FLOATING} $t ""]; close $f
+    set t [regsub -all {\s+\*\*FLOATING} $t ""]
+    set t [regsub -all {\n\+} $t " "]
+    set o {}; set body {}; set in 0
+    foreach l [split $t \n] {
+        if {[regexp -nocase {^\.subckt\s} $l]} { lappend o $l; set in 1; set body {}; continue }
+        if {$in && [regexp -nocase {^\.ends} $l]} { lappend o {*}[lsort -command bench::pex_cmp $body] $l; set in 0; continue }
+        if {$in && [string trim $l] ne "" && ![string match {\**} $l]} { lappend body $l; continue }
+        lappend o $l
+    }
+    set f [open $out w]; puts $f [join $o \n]; close $f
     return $out
 }
 

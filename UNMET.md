@@ -38,7 +38,7 @@ item by item, is `build/reports/brief.txt` (copy in `reports/brief.txt`).
 | mux2_1 area in sites, ours / kit (kitcompare) | <= 1.0 | 2.36 (26.0 / 11.0 sites) | `make kitcompare`: build/reports/kitcompare.txt | 20 |
 | dfrtp_1 leakage at tt 125 C, ours / kit (kitcompare) | <= 0.2 | 0.265 (1209 / 4568 pW) | `make kitcompare`: build/reports/kitcompare.txt | 31 |
 | dfrtp_1 leakage at tt 25 C, ours / kit (kitcompare) | <= 0.1 | 0.109 (4.98 / 45.8 pW) | `make kitcompare`: build/reports/kitcompare.txt | 31 |
-| dfrtp_1 worst delay at 20 fF, ours / kit (kitcompare) | <= 1.5 | 1.98 (1.580 / 0.798 ns) | `make kitcompare`: build/reports/kitcompare.txt | 31 |
+| dfrtp_1 worst delay at 20 fF, ours / kit (kitcompare) | <= 1.5 | 1.98 (1.580 / 0.799 ns) | `make kitcompare`: build/reports/kitcompare.txt | 31 |
 | dfrtp_1 area in sites, ours / kit (kitcompare) | <= 1.0 | 1.78 (57.0 / 32.0 sites) | `make kitcompare`: build/reports/kitcompare.txt | 20 |
 | conb_1 leakage at tt 125 C, ours / kit (kitcompare) | <= 0.2 | 0.913 (37.9 / 41.5 pW) | `make kitcompare`: build/reports/kitcompare.txt | 31 |
 | conb_1 area in sites, ours / kit (kitcompare) | <= 1.0 | 1.2 (6.0 / 5.0 sites) | `make kitcompare`: build/reports/kitcompare.txt | 19 |

@@ -50,7 +50,15 @@ before issue 15 measured 32.7 min on another machine (views 1363 s). Issue 31's 
 a clean clone of 0591ded (not green: the audit's one miss stopped it after viewchecks):
 hygiene 38 s, layouts 74 s, cell checks 612 s, views 2714 s, view checks 330 s; fa_1 takes
 about 400 s and incdec_1 about 350 s per corner, and the views stage now starts the
-longest characterisations first. Characterisation is
+longest characterisations first. Issue 31's close, a clean clone of 9636bbc on 2 cores (`taskset -c 6,7`, empty HOME):
+**1861 s** (31.0 min): hygiene 28 s, layouts 60 s, cell checks 358 s, views 584 s, view
+checks 317 s, blocks 31 s, planted faults 205 s, gates 144 s; 157 passed, 2 failed: the
+regenerated ff Liberty differed from lib/ in the fifth digit of fA leakages (Magic writes
+a subckt's elements in an order that varies from run to run; `bench::clean_pex` now sorts
+them). The views stage went from 2714 s to 584 s: every characterisation deck drops each
+run's plot (ngspice kept them all and slowed down about ninefold over a session), holds
+the truncation error tight instead of the time step (`scripts/char.tcl`, CHAROPT), and
+the energy window is fixed (no reruns). Before that, characterisation was
 the views stage: about 4000-5000 s of CPU here, `fa_1` 4 x 380-590 s, `incdec_1`
 4 x 250-415 s and `dfrtp_1` 4 x 115-190 s of it (280, 205 and 130 s on the earlier
 machine); issue 17 is to cut it. Every ngspice deck sets
