@@ -169,13 +169,13 @@ if {!$seq} {
         puts $f "  tran 5p \$&tz 0 \$&tm"
         # every output's voltage at the end of each window: the switching one must have
         # settled; a rising one's charge (C x v) is not internal energy
-        set k 0
+        set k 0; set vends ""
         foreach o2 $outs {
             puts $f "  meas tran m_v1_$k find v($o2) at=\$&t2\n  meas tran m_v2_$k find v($o2) at=\$&ts"
+            append vends " \$&m_v1_$k \$&m_v2_$k"
             if {$o2 eq $o} { set ko $k }
             incr k
         }
-        set vends [join [lmap k [lrange {0 1 2 3 4 5 6 7} 0 [llength $outs]-1] {format { $&m_v1_%d $&m_v2_%d} $k $k}] {}]
         puts $f "  if abs(m_v1_$ko - $f1) > [expr {0.02 * $vdd}] | abs(m_v2_$ko - $f2) > [expr {0.02 * $vdd}]\n   echo \"UNSETTLED $ai \$&si \$&li \$&m_v1_$ko \$&m_v2_$ko\"\n   quit\n  end"
         puts $f "  meas tran m_d1 trig v($in) val=$vhi rise=1 targ v($o) val=$vh $oe1=1"
         puts $f "  meas tran m_d2 trig v($in) val=$vhi fall=1 targ v($o) val=$vh $oe2=1"
@@ -191,7 +191,7 @@ if {!$seq} {
             puts $f "  let tm = m_tr1 / $TMDIV\n  if m_tr2 < m_tr1\n   let tm = m_tr2 / $TMDIV\n  end\n  if tm < $TMIN\n   let tm = $TMIN\n  end\n  if li < 0.5\n   let tm0 = tm\n  end"
         }
         # (each run's plot is dropped once read: ngspice keeps every plot, and a deck of
-        # hundreds of runs slowed down ninefold: fa_1 550 s, 60 s with this)
+        # hundreds of runs slowed down: fa_1 tt 550 s, 149 s with this at the same steps)
         puts $f "  destroy all\n  let li = li + 1\n end\n let si = si + 1\nend"
         # leave the input low for the next arc
         puts $f "alter @V$in\[pulse\] = [dc_pulse 0]"

@@ -347,19 +347,10 @@ def dff_states():
     return out
 
 
-def job_dff(lib, folder):
-    """dfrtp_1's 12 states in one transient, one segment of DFF_SEG per state: at its
-    start RESET_B falls (Q = 0), CLK goes low and D takes the wanted Q; reset released at
-    4 ns; the clock edge at 10 ns captures Q; clock low at 20 ns, to its final value at
-    30 ns (a rising edge captures the same D); D to its final value at 40 ns; RESET_B to
-    its final value at 50 ns.  Supply current (VPWR + VPB) read DFF_READ after that last
-    edge (nodes between two off devices settle through leakage alone)."""
-    proc, vdd, _ = leak_supplies()[lib]
-    cell = "dfrtp_1"
-    ins, outs, seq = model_io(cell)
-    if not seq or ins != ["D", "CLK", "RESET_B"] or outs != ["Q"]:
-        raise RuntimeError("figaudit: dfrtp_1's model is not D CLK RESET_B -> Q")
-    path, ports = netlist(lib, lib + "__" + cell)
+def dff_drive(vdd):
+    """PWL points of D, CLK and RESET_B taking dfrtp_1 through dff_states(), one segment
+    of DFF_READ + 0.1 ms per state (see job_dff), the read time of each state and the end
+    time: (dd, ck, rb, reads, tstop)"""
     e = 0.1e-9
     seg = DFF_READ + 0.1e-3
     states = dff_states()
@@ -375,13 +366,31 @@ def job_dff(lib, folder):
         ck += [(T + 10e-9, 0), (T + 10e-9 + e, vdd), (T + 20e-9, vdd), (T + 20e-9 + e, 0), (T + 30e-9, 0), (T + 30e-9 + e, c * vdd)]
         dd += [(T + 40e-9, q * vdd), (T + 40e-9 + e, d * vdd)]
         reads.append(T + 50e-9 + e + DFF_READ)
+    return dd, ck, rb, reads, len(states) * seg
+
+
+def job_dff(lib, folder):
+    """dfrtp_1's 12 states in one transient, one segment of DFF_SEG per state: at its
+    start RESET_B falls (Q = 0), CLK goes low and D takes the wanted Q; reset released at
+    4 ns; the clock edge at 10 ns captures Q; clock low at 20 ns, to its final value at
+    30 ns (a rising edge captures the same D); D to its final value at 40 ns; RESET_B to
+    its final value at 50 ns.  Supply current (VPWR + VPB) read DFF_READ after that last
+    edge (nodes between two off devices settle through leakage alone)."""
+    proc, vdd, _ = leak_supplies()[lib]
+    cell = "dfrtp_1"
+    ins, outs, seq = model_io(cell)
+    if not seq or ins != ["D", "CLK", "RESET_B"] or outs != ["Q"]:
+        raise RuntimeError("figaudit: dfrtp_1's model is not D CLK RESET_B -> Q")
+    path, ports = netlist(lib, lib + "__" + cell)
+    states = dff_states()
+    dd, ck, rb, reads, tstop = dff_drive(vdd)
     where = {"D": "d", "CLK": "c", "RESET_B": "r", "Q": "q", "VPWR": "vp", "VPB": "vp", "VGND": "0", "VNB": "0"}
     deck = C.head("figaudit flop leakage %s" % lib, proc, 25, [path])
     deck += ["VD d 0 %s" % pwl(dd), "VC c 0 %s" % pwl(ck), "VR r 0 %s" % pwl(rb), "VP vp 0 %g" % vdd,
              "X1 %s %s__%s" % (portmap(ports, where), lib, cell), "CQ q 0 5f",
              ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=12"]
     for tc in (25, 125):
-        deck += ["option temp=%d" % tc, "tran 1n %g 0 %g" % (len(states) * seg, DFF_READ / 100),
+        deck += ["option temp=%d" % tc, "tran 1n %g 0 %g" % (tstop, DFF_READ / 100),
                  "wrdata dff%d.txt i(VP) v(q)" % tc]
     deck += ["quit", ".endc", ".end"]
     C.run("\n".join(deck), folder, "dff_" + lib)
@@ -1318,7 +1327,8 @@ def job_lsup(corner, folder):
 # diode), tt, 3.3 V, 20 fF on Q:
 # - leakage: VPWR + VPB power summed over the 12 (D, CLK, RESET_B, Q) states of
 #   dff_states(), each reached by clocked operation and read DFF_READ after its last edge
-#   (as job_dff), at 125 and 25 C;
+#   (dff_drive, as job_dff: at 25 C the nodes between off devices of an L = 0.75 um flop
+#   settle through sub-pA currents; at 2 ms the chosen flop read 8 % low), at 125 and 25 C;
 # - CLK->Q: RESET_B released, D (0.25 ns slew) set up FL_SETUP before a CLK rise (0.25 ns
 #   slew): CLK 50 % -> Q 50 %, rise (D = 1, Q was 0) then fall (D = 0, Q was 1), 25 C;
 #   the figure is the larger;
@@ -1328,10 +1338,6 @@ FL_CELL = "dfrtp_1"
 FL_SETUP = 2.0e-9
 FL_CHUNK = 4                # candidates per deck (each its own supply, shared inputs)
 FL_KITRULE = {"sn": 1.0, "sp": 1.0, "ln": 500, "lp": 500, "stack": "none"}
-# each state read this long after its last edge, per temperature (DFF_READ: at 25 C the
-# nodes between off devices of an L = 0.75 um flop settle through sub-pA currents; at
-# 2 ms the chosen flop read 8 % low against its DC point)
-FL_READ = {125: DFF_READ, 25: DFF_READ}
 
 
 def fl_rows(block):
@@ -1389,36 +1395,12 @@ def fl_todo(block):
     return out
 
 
-def fl_deck_leak(subs, nets, folder, name, read=None):
-    """leakage of the candidates SUBS ([(tag, sub, ports)]) in one transient per
-    temperature -> {tag: {"leak125": W, "leak25": W}} (states summed), each state read
-    READ[T] after its last edge"""
-    read = read or FL_READ
-    e = 0.1e-9
-    res = {}
-    for tc in (125, 25):
-        r = fl_leak_at(subs, nets, folder, "%s_%d" % (name, tc), tc, read[tc])
-        for tag, v in r.items():
-            res.setdefault(tag, {})["leak%d" % tc] = v
-    return res
-
-
-def fl_leak_at(subs, nets, folder, name, tc, rd):
-    e = 0.1e-9
-    seg = rd + 0.1e-3
+def fl_deck_leak(subs, nets, folder, name):
+    """leakage of the candidates SUBS ([(tag, sub, ports)]) -> {tag: {"leak125": W,
+    "leak25": W}} (states summed; dff_drive's sequence, each state read DFF_READ after its
+    last edge)"""
     states = dff_states()
-    rb, ck, dd = [(0, 0)], [(0, 0)], [(0, states[0][3] * SZ_VDD)]
-    reads = []
-    for k, (d, c, r, q) in enumerate(states):
-        T = k * seg
-        if k:
-            rb += [(T, rb[-1][1]), (T + e, 0)]
-            ck += [(T, ck[-1][1]), (T + e, 0)]
-            dd += [(T, dd[-1][1]), (T + e, q * SZ_VDD)]
-        rb += [(T + 4e-9, 0), (T + 4e-9 + e, SZ_VDD), (T + 50e-9, SZ_VDD), (T + 50e-9 + e, r * SZ_VDD)]
-        ck += [(T + 10e-9, 0), (T + 10e-9 + e, SZ_VDD), (T + 20e-9, SZ_VDD), (T + 20e-9 + e, 0), (T + 30e-9, 0), (T + 30e-9 + e, c * SZ_VDD)]
-        dd += [(T + 40e-9, q * SZ_VDD), (T + 40e-9 + e, d * SZ_VDD)]
-        reads.append(T + 50e-9 + e + rd)
+    dd, ck, rb, reads, tstop = dff_drive(SZ_VDD)
     lines = ["VD d 0 %s" % pwl(dd), "VC c 0 %s" % pwl(ck), "VR r 0 %s" % pwl(rb)]
     for k, (tag, sub, ports) in enumerate(subs):
         where = {"D": "d", "CLK": "c", "RESET_B": "r", "Q": "q%d" % k, "VPWR": "vp%d" % k, "VPB": "vp%d" % k, "VGND": "0", "VNB": "0"}
@@ -1428,21 +1410,24 @@ def fl_leak_at(subs, nets, folder, name, tc, rd):
     # the nodes between off devices of a long-L flop
     deck = sz_head("figaudit flop sizing leakage", nets) + [".option abstol=1e-18"] + lines + [
         ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=12"]
-    deck += ["option temp=%d" % tc, "tran 1n %g 0 %g" % (len(states) * seg, rd / 100), "wrdata %s.txt %s" % (name, vecs),
-             "quit", ".endc", ".end"]
+    for tc in (125, 25):
+        deck += ["option temp=%d" % tc, "tran 1n %g 0 %g" % (tstop, DFF_READ / 100),
+                 "wrdata %s_%d.txt %s" % (name, tc, vecs), "destroy all"]
+    deck += ["quit", ".endc", ".end"]
     C.run("\n".join(deck), folder, name)
     res = {}
-    w = read_wrdata(os.path.join(folder, "%s.txt" % name))
-    t = w["time"]
-    for k, (tag, sub, ports) in enumerate(subs):
-        tot = 0.0
-        for j, (d, c, r, q) in enumerate(states):
-            qv = value_at(t, w["v(q%d)" % k], reads[j])
-            if abs(qv - (q if r else 0) * SZ_VDD) > 0.1 * SZ_VDD:
-                raise RuntimeError("figaudit: flop sizing %s: state D=%d CLK=%d RESET_B=%d Q=%d: Q reads %.3f V at %d C"
-                                   % (tag, d, c, r, q, qv, tc))
-            tot += leak_w(-value_at(t, w["i(vp%d)" % k], reads[j]) * SZ_VDD)
-        res[tag] = tot
+    for tc in (125, 25):
+        w = read_wrdata(os.path.join(folder, "%s_%d.txt" % (name, tc)))
+        t = w["time"]
+        for k, (tag, sub, ports) in enumerate(subs):
+            tot = 0.0
+            for j, (d, c, r, q) in enumerate(states):
+                qv = value_at(t, w["v(q%d)" % k], reads[j])
+                if abs(qv - (q if r else 0) * SZ_VDD) > 0.1 * SZ_VDD:
+                    raise RuntimeError("figaudit: flop sizing %s: state D=%d CLK=%d RESET_B=%d Q=%d: Q reads %.3f V at %d C"
+                                       % (tag, d, c, r, q, qv, tc))
+                tot += leak_w(-value_at(t, w["i(vp%d)" % k], reads[j]) * SZ_VDD)
+            res.setdefault(tag, {})["leak%d" % tc] = tot
     return res
 
 
@@ -1827,6 +1812,11 @@ def read_scale(path):
         return None
 
 
+def fl_clkq(x):
+    """a flop's CLK->Q figure: the larger of its rise and fall (None when neither)"""
+    return max(x.get("rise") or 0, x.get("fall") or 0) or None
+
+
 def cmp_flop(book, rep, c, block, m):
     """the flop's sizing block (fl_rows) against job_flop's measurements M: every row's
     leakage (kind sizeleak) and CLK->Q (delay), the bound from the kit's flop, each row's
@@ -1854,7 +1844,7 @@ def cmp_flop(book, rep, c, block, m):
         btok, ratio, reftok, margin = r["bound"]
         bound = float(btok)
         ref = m.get("ref") or {}
-        refq = max(ref.get("rise") or 0, ref.get("fall") or 0) or None
+        refq = fl_clkq(ref)
         book.add(rep, "delay", "%s bound's reference (kit CLK->Q)" % c, reftok, refq, 1e9)
         book.check(rep, "bound", c, abs(bound - float(reftok) * float(ratio) * float(margin)) <= 0.0015,
                    "bound %s is not %s x %s x %s" % (btok, reftok, ratio, margin))
@@ -1865,7 +1855,7 @@ def cmp_flop(book, rep, c, block, m):
         if x is None:
             book.cover(rep, where, "row not measured")
             continue
-        q = max(x["rise"] or 0, x["fall"] or 0) or None
+        q = fl_clkq(x)
         book.add(rep, "sizeleak", where + " 125 C", l125, x["leak125"], 1e12)
         book.add(rep, "sizeleak", where + " 25 C", l25, x["leak25"], 1e12)
         book.add(rep, "delay", where + " CLK->Q", clkq, q, 1e9)
@@ -1885,7 +1875,7 @@ def cmp_flop(book, rep, c, block, m):
         if x is None:
             book.cover(rep, c + " next", "not measured")
         else:
-            qa = max(x["rise"] or 0, x["fall"] or 0) or None
+            qa = fl_clkq(x)
             book.add(rep, "sizeleak", "%s next %s 125 C" % (c, sz_key(sz)), l125, x["leak125"], 1e12)
             book.add(rep, "delay", "%s next %s CLK->Q" % (c, sz_key(sz)), q, qa, 1e9)
             if bound is not None and qa is not None:
@@ -1899,7 +1889,7 @@ def cmp_flop(book, rep, c, block, m):
         else:
             book.add(rep, "sizeleak", c + " s=1 L=500 125 C", l125, x["leak125"], 1e12)
             book.add(rep, "sizeleak", c + " s=1 L=500 25 C", l25, x["leak25"], 1e12)
-            book.add(rep, "delay", c + " s=1 L=500 CLK->Q", q, max(x["rise"] or 0, x["fall"] or 0) or None, 1e9)
+            book.add(rep, "delay", c + " s=1 L=500 CLK->Q", q, fl_clkq(x), 1e9)
     if r["chosen"] is None:
         book.check(rep, "format", c + " chosen", False, "no chosen line")
     else:
@@ -1908,7 +1898,7 @@ def cmp_flop(book, rep, c, block, m):
         if x is None:
             book.cover(rep, c + " chosen", "not measured")
         else:
-            qa = max(x["rise"] or 0, x["fall"] or 0) or None
+            qa = fl_clkq(x)
             book.add(rep, "sizeleak", c + " chosen 125 C", l125, x["leak125"], 1e12)
             book.add(rep, "sizeleak", c + " chosen 25 C", l25, x["leak25"], 1e12)
             book.add(rep, "delay", c + " chosen CLK->Q", q, qa, 1e9)

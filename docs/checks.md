@@ -55,7 +55,9 @@ longest characterisations first. Issue 31's close, a clean clone of 9636bbc on 2
 checks 317 s, blocks 31 s, planted faults 205 s, gates 144 s; 157 passed, 2 failed: the
 regenerated ff Liberty differed from lib/ in the fifth digit of fA leakages (Magic writes
 a subckt's elements in an order that varies from run to run; `bench::clean_pex` now sorts
-them). The views stage went from 2714 s to 584 s: every characterisation deck drops each
+them). With that, a clean clone of 0ac00e4 on 2 cores: **2130 s** (35.5 min), 159 passed,
+0 failed (hygiene 25 s, layouts 49 s, cell checks 402 s, views 694 s, view checks 373 s,
+blocks 42 s, planted faults 254 s, gates 142 s; `reports/ci.txt`). The views stage went from 2714 s to 584-694 s: every characterisation deck drops each
 run's plot (ngspice kept them all and slowed down about ninefold over a session), holds
 the truncation error tight instead of the time step (`scripts/char.tcl`, CHAROPT), and
 the energy window is fixed (no reruns). Before that, characterisation was
