@@ -182,8 +182,8 @@ proc bench::ports {netlist top} {
 # ngspice numbers the nodes in the order it meets them, and the fA currents of a cold
 # corner's leakage (below Newton's current tolerance) then came out differently from two
 # equal extractions (pri_1 ff -40 C: 5.10 and 4.82 fA in one state).  Continuation lines
-# are joined and each subckt's element lines sorted by what follows the element's name
-# (the names are numbered in Magic's order too).
+# are joined, a capacitor's nodes put in one order, and each subckt's element lines
+# sorted by what follows the element's name (the names are numbered in Magic's order too).
 proc bench::pex_cmp {a b} {
     set ka [string range $a [string first " " $a] end]; set kb [string range $b [string first " " $b] end]
     set c [string compare $ka $kb]
@@ -197,7 +197,13 @@ proc bench::clean_pex {pex out} {
     foreach l [split $t \n] {
         if {[regexp -nocase {^\.subckt\s} $l]} { lappend o $l; set in 1; set body {}; continue }
         if {$in && [regexp -nocase {^\.ends} $l]} { lappend o {*}[lsort -command bench::pex_cmp $body] $l; set in 0; continue }
-        if {$in && [string trim $l] ne "" && ![string match {\**} $l]} { lappend body $l; continue }
+        if {$in && [string trim $l] ne "" && ![string match {\**} $l]} {
+            # a capacitor's two nodes in one order (Magic writes either)
+            if {[regexp {^(C\S*)\s+(\S+)\s+(\S+)\s+(.*)$} $l -> cn n1 n2 rest] && [string compare $n1 $n2] > 0} {
+                set l "$cn $n2 $n1 $rest"
+            }
+            lappend body $l; continue
+        }
         lappend o $l
     }
     set f [open $out w]; puts $f [join $o \n]; close $f
