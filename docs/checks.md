@@ -54,10 +54,15 @@ longest characterisations first. Issue 31's close, a clean clone of 9636bbc on 2
 **1861 s** (31.0 min): hygiene 28 s, layouts 60 s, cell checks 358 s, views 584 s, view
 checks 317 s, blocks 31 s, planted faults 205 s, gates 144 s; 157 passed, 2 failed: the
 regenerated ff Liberty differed from lib/ in the fifth digit of fA leakages (Magic writes
-a subckt's elements in an order that varies from run to run; `bench::clean_pex` now sorts
-them). With that, a clean clone of 0ac00e4 on 2 cores: **2130 s** (35.5 min), 159 passed,
-0 failed (hygiene 25 s, layouts 49 s, cell checks 402 s, views 694 s, view checks 373 s,
-blocks 42 s, planted faults 254 s, gates 142 s; `reports/ci.txt`). The views stage went from 2714 s to 584-694 s: every characterisation deck drops each
+a subckt's elements, and a capacitor's two nodes, in an order that varies from run to run;
+`bench::clean_pex` now puts both in one order: the 21 extractions of two builds are then
+equal line for line but for element names). With the elements sorted, a clean clone of 0ac00e4 on 2 cores took **2130 s** (35.5 min),
+159 passed, 0 failed (hygiene 25 s, layouts 49 s, cell checks 402 s, views 694 s, view
+checks 373 s, blocks 42 s, planted faults 254 s, gates 142 s), but the next commit's clone
+read dfrtp_1's ff leakage 0.3 % off: the capacitors' nodes. With those in one order too,
+16469cc: **2009 s** (33.5 min), 159 passed, 0 failed (hygiene 30 s, layouts 59 s, cell
+checks 416 s, views 582 s, view checks 350 s, blocks 41 s, planted faults 232 s, gates
+146 s; `reports/ci.txt`). The views stage went from 2714 s to 582-694 s: every characterisation deck drops each
 run's plot (ngspice kept them all and slowed down about ninefold over a session), holds
 the truncation error tight instead of the time step (`scripts/char.tcl`, CHAROPT), and
 the energy window is fixed (no reruns). Before that, characterisation was
